@@ -1,0 +1,62 @@
+# =============================================================================
+# analysis.py
+# tau, T0 and their checks for one cell at one corner
+# =============================================================================
+
+from stasync.characterise import fit
+
+EDGES = ("rise", "fall")
+
+
+def analyse(probe, runs, process, vdd):
+    """Fit the runs of both data edges. runs maps edge to EdgeRun."""
+    curves = [fit.make_curve(edge, side, runs[edge].samples) for edge in EDGES for side in (0, 1)]
+    tau, intercepts = fit.fit_curves(curves)
+
+    checks = [
+        fit.check_held_out(curves, tau, intercepts),
+        fit.check_deep_slopes(curves, tau),
+        fit.check_kick(tau, probe.tau_kick),
+        fit.check_tau_bound(tau, process, vdd),
+    ]
+
+    # window terms
+    lines, window = {}, []
+    for curve in curves:
+        counted, reason = fit.side_counts(curve, probe.balance_q)
+        line = {
+            "intercept": intercepts[curve.name],
+            "delta_min": float(curve.deltas[-1]),
+            "delta_max": float(curve.deltas[0]),
+            "points": len(curve.deltas),
+            "fitted": len(curve.fitted),
+            "deep_slope": fit.deep_slope(curve),
+            "counted": counted,
+            "reason": reason,
+            "excursion": float(max(curve.excursions)),
+        }
+        if counted:
+            delay, source = fit.propagation(curve, probe.kicks)
+            line["propagation"] = delay
+            line["propagation_source"] = source
+            line["window_intercept"] = intercepts[curve.name] + delay - runs[curve.edge].nominal
+            window.append(line["window_intercept"])
+        lines[curve.name] = line
+
+    ratio, error, where = fit.held_out_errors(curves, tau, intercepts)
+    return {
+        "tau": tau,
+        "t0": fit.t0(tau, window),
+        "tau_kick": probe.tau_kick,
+        "kicks": [kick.__dict__ for kick in probe.kicks],
+        "balance_q": probe.balance_q,
+        "nominal": {edge: runs[edge].nominal for edge in EDGES},
+        "bracket": {edge: runs[edge].bracket for edge in EDGES},
+        "deepest_delta": min(line["delta_min"] for line in lines.values()),
+        "held_out_worst": error,
+        "held_out_where": where,
+        "excursion": {edge: lines[f"{edge}_other"]["excursion"] for edge in EDGES},
+        "curves": lines,
+        "checks": [check.as_dict() for check in checks],
+        "passed": all(check.passed for check in checks),
+    }

@@ -1,0 +1,150 @@
+# =============================================================================
+# metastability.py
+# Balance-point search and sampling decks for one data edge
+# =============================================================================
+
+import math
+from dataclasses import dataclass, field
+
+from stasync.characterise import decks
+from stasync.characterise.ngspice import SimulationError, simulate
+from stasync.characterise.probe import DECISION, reference
+
+# -----------------------------------------------------------------------------
+# Settings
+# -----------------------------------------------------------------------------
+
+FIRST_DELTA     = 1e-11          # first sample, s from the balance point
+RATIO           = math.sqrt(10)  # two main samples a decade
+BISECTION_STEPS = 48
+BISECTION_FLOOR = 1e-20          # bracket at which bisection stops (s)
+FLOOR_FACTOR    = 100            # deepest sample, in final brackets
+INSERTIONS      = 12
+SLOPE_CHANGE    = 0.10
+MAX_POINTS      = 40
+RUN_TAUS        = 25             # run length past the nominal clock-to-Q
+EXTENSIONS      = 3              # longer reruns of a run that ends mid-rail
+DECIDED         = 0.9            # Q beyond 10% or 90% of the supply is decided
+TAU_STEPS       = 70             # time steps a tau, at least 1 ps
+
+
+@dataclass(frozen=True)
+class Numerics:
+    """Solver settings. The convergence rerun divides reltol by 10 and halves tmax."""
+    name:   str
+    reltol: float
+    scale:  float = 1.0          # tmax divisor
+
+    def tmax(self, tau):
+        return max(1e-12, tau / TAU_STEPS) / self.scale
+
+
+BASELINE    = Numerics("baseline", 1e-5)
+CONVERGENCE = Numerics("convergence", 1e-6, 2.0)
+
+
+def six_digits(value):
+    """A time as ngspice's six-digit substitution writes it."""
+    return float(f"{value:.5e}")
+
+
+# -----------------------------------------------------------------------------
+# Samples
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Sample:
+    side:      int       # 0 on the capturing side, 1 on the other
+    delta:     float     # distance from the balance point (s)
+    target:    float     # intended data time (s)
+    data_time: float     # data 50% crossing read back from the run (s)
+    captured:  bool
+    delay:     float     # last Q crossing after the clock edge (s), None if Q never crossed
+    decision:  float     # master decision after the clock edge (s), None if decided before it
+    excursion: float     # largest move of Q toward the other rail, share of the supply
+    inserted:  bool
+    extended:  int
+
+
+@dataclass
+class EdgeRun:
+    edge:       str                  # data edge, rise or fall
+    numerics:   str
+    nominal:    float                # clock-to-Q with the data well ahead (s)
+    balance:    float                # data time at the balance point (s)
+    bracket:    float                # final bisection bracket (s)
+    steps:      int
+    samples:    list = field(default_factory=list)
+    cached:     bool = False
+    settings:   dict = field(default_factory=dict)
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+def timing(probe, ramp):
+    """Clock times of the deck, from the probe's clock-to-Q and kick tau."""
+    nominal = max(probe.rise, probe.fall)
+    width = max(1e-9, 3 * (nominal + ramp))
+    rise1 = 0.1e-9
+    clock = rise1 + 2 * width + ramp / 2
+    return {
+        "rise1": rise1,
+        "fall1": rise1 + width,
+        "clock": clock,
+        "early": six_digits(clock - 0.75 * width),
+        "low_end": six_digits(clock - 0.75 * width),
+        "high_end": six_digits(clock + 0.5 * width),
+        "stop": clock + nominal + RUN_TAUS * probe.tau_kick,
+        "extension": RUN_TAUS * probe.tau_kick,
+    }
+
+
+def deck(cell, corner_name, header, probe, edge, numerics):
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"data edge {edge!r}")
+    ref = reference(cell, header)
+    tmax = numerics.tmax(probe.tau_kick)
+    return decks.render(
+        "metastability.sp",
+        cell=cell.name, netlist=cell.netlist, edge=edge, reltol=decks.spice(numerics.reltol),
+        ramp=ref.ramp, load=ref.load,
+        instance=cell.instance({cell.clock: "clk", cell.roles["data"][0]: "d", cell.output: "q"}),
+        output_fraction=header.thresholds[f"output_threshold_pct_{edge}"] / 100.0,
+        new_level=decks.corner_values(corner_name)["vdd"] if edge == "rise" else 0,
+        decided=DECIDED, decision=DECISION,
+        master=cell.master[0], master_inverted=cell.master[1],
+        step=decks.spice(tmax), tmax=decks.spice(tmax),
+        extensions=EXTENSIONS,
+        bisection_steps=BISECTION_STEPS, bisection_floor=BISECTION_FLOOR,
+        first_delta=FIRST_DELTA, ratio=decks.spice(RATIO), floor_factor=FLOOR_FACTOR,
+        insertions=INSERTIONS, slope_change=SLOPE_CHANGE, max_points=MAX_POINTS,
+        **timing(probe, ref.ramp),
+        **decks.corner_values(corner_name),
+    )
+
+
+def run_edge(cell, corner_name, header, probe, edge, numerics=BASELINE):
+    text = deck(cell, corner_name, header, probe, edge, numerics)
+    label = f"meta_{cell.name}_{corner_name}_{edge}_{numerics.name}"
+    result = simulate(text, label)
+    nominal = result.one("nominal")
+    balance = result.one("balance")
+    if nominal["delay"] <= 0:
+        raise SimulationError(f"{label}: Q did not cross with the data well ahead")
+    run = EdgeRun(edge=edge, numerics=numerics.name, nominal=nominal["delay"],
+                  balance=balance["b"], bracket=balance["bracket"], steps=int(balance["steps"]),
+                  cached=result.cached,
+                  settings={"reltol": numerics.reltol, "tmax": numerics.tmax(probe.tau_kick)})
+    for values in result.all("sample"):
+        run.samples.append(Sample(
+            side=int(values["side"]), delta=values["delta"], target=values["target"],
+            data_time=values["tdv"], captured=values["captured"] > 0.5,
+            delay=values["delay"] if values["delay"] > 0 else None,
+            decision=values["decision"] if values["decision"] > 0 else None,
+            excursion=values["excursion"], inserted=values["extra"] > 0.5,
+            extended=int(values["ext"])))
+    if not run.samples:
+        raise SimulationError(f"{label}: no samples were taken")
+    return run
