@@ -74,6 +74,8 @@ let points   = 0
 let captured = 0
 let tkv      = 0
 let qx       = 0
+let qs       = 0
+let send     = 0
 let excursion = 0
 let delay    = 0
 let tdv      = 0
@@ -154,14 +156,17 @@ let slope2   = 0
   let excursion = ({{ vdd }} - qx) / {{ vdd }}
 {% endif %}
   let delay = -1
-  if excursion > {{ output_fraction }}
+  meas tran qsm find v(q) at=$&tkv
+  let qs = qsm
+  if excursion > {{ output_fraction }} and abs(qs - vnew) > vhalf
     meas tran tqm when v(q)=vhalf cross=LAST from=$&tkv
     let delay = tqm - tkv
   end
   let decision = -1
   let separation = abs(v(x1.{{ master }}) - v(x1.{{ master_inverted }}))
   meas tran smin min separation from=$&tkv to=$&trun
-  if smin < dlevel
+  let send = separation[points - 1]
+  if smin < dlevel and send > dlevel
     meas tran tsm when separation=$&dlevel cross=LAST from=$&tkv
     let decision = tsm - tkv
   end
@@ -190,7 +195,7 @@ let slope2   = 0
     end
     let extra = {{ flag }}
     echo STASYNC record sample
-    print side delta target tdv captured delay decision excursion extra ext
+    print side delta target actual tdv captured delay decision excursion extra ext
     echo STASYNC end
     let side = side + 1
   end

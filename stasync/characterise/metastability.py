@@ -56,8 +56,9 @@ def six_digits(value):
 class Sample:
     side:      int       # 0 on the capturing side, 1 on the other
     delta:     float     # distance from the balance point (s)
-    target:    float     # intended data time (s)
-    data_time: float     # data 50% crossing read back from the run (s)
+    target:    float     # data time the script aimed at (s)
+    actual:    float     # data time after six-digit substitution, as the script sums it (s)
+    data_time: float     # data time read back from the deck through @iprobe[dc] (s)
     captured:  bool
     delay:     float     # last Q crossing after the clock edge (s), None if Q never crossed
     decision:  float     # master decision after the clock edge (s), None if decided before it
@@ -76,6 +77,7 @@ class EdgeRun:
     steps:      int
     samples:    list = field(default_factory=list)
     cached:     bool = False
+    key:        str = ""
     settings:   dict = field(default_factory=dict)
 
 
@@ -135,11 +137,12 @@ def run_edge(cell, corner_name, header, probe, edge, numerics=BASELINE):
         raise SimulationError(f"{label}: Q did not cross with the data well ahead")
     run = EdgeRun(edge=edge, numerics=numerics.name, nominal=nominal["delay"],
                   balance=balance["b"], bracket=balance["bracket"], steps=int(balance["steps"]),
-                  cached=result.cached,
+                  cached=result.cached, key=result.key,
                   settings={"reltol": numerics.reltol, "tmax": numerics.tmax(probe.tau_kick)})
     for values in result.all("sample"):
         run.samples.append(Sample(
             side=int(values["side"]), delta=values["delta"], target=values["target"],
+            actual=values["actual"],
             data_time=values["tdv"], captured=values["captured"] > 0.5,
             delay=values["delay"] if values["delay"] > 0 else None,
             decision=values["decision"] if values["decision"] > 0 else None,

@@ -1,0 +1,158 @@
+* stasync setup and hold: {{ cell }} {{ corner }}, pin {{ pin }}
+*==============================================================================
+* constraint.sp
+* Setup and hold by bisection on clock-to-Q push-out
+*==============================================================================
+
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {{ process }}
+.include "$ROOT/{{ netlist }}"
+.temp {{ temp }}
+.option reltol={{ reltol }} method=gear
+.param vdd={{ vdd }} sr=100p dr=100p w=1n td1=1n td2=1n v0=0 v1=1
+
+*------------------------------------------------------------------------------
+* Stimulus
+*------------------------------------------------------------------------------
+* A short first clock pulse with {{ store_ramp|spice }} s edges stores the level
+* opposite to the one captured next. The clock then stays low for w and rises
+* with the characterised ramp sr, crossing 50% at the time each case names.
+* The data pin moves from v0 to v1 (fractions of the supply) at td1 and back
+* at td2, both times at 50%. A setup case moves td1 towards the clock edge
+* under test; a hold case sets up the captured level early and moves td2.
+
+vvdd   vpwr 0 {vdd}
+vvss   vgnd 0 0
+vclock clk  0 pwl(0 0 {{ store_at|spice }} 0 {{ (store_at + store_ramp)|spice }} {vdd}
++                     {{ (store_at + store_ramp + store_high)|spice }} {vdd}
++                     {{ (store_at + 2 * store_ramp + store_high)|spice }} 0
++                     { {{ (store_at + 2 * store_ramp + store_high)|spice }}+w } 0
++                     { {{ (store_at + 2 * store_ramp + store_high)|spice }}+w+sr } {vdd})
+vdata  d    0 pwl(0 {v0*vdd} {td1-dr/2} {v0*vdd} {td1+dr/2} {v1*vdd}
++                     {td2-dr/2} {v1*vdd} {td2+dr/2} {v0*vdd})
+{{ instance }}
+cload  q    0 {{ load|spice }}
+
+.control
+set num_threads=1
+set numdgt=15
+
+let vhalf     = {{ vdd }} * {{ output_fraction }}
+let vclk      = {{ vdd }} * {{ input_fraction }}
+let level     = 0
+let points    = 0
+let qe        = 0
+let tk        = 0
+let delay     = 0
+let passed    = 0
+let reference = 0
+let lo        = 0
+let hi        = 0
+let mid       = 0
+let edge      = 0
+let steps     = 0
+let case      = 0
+
+{#- run: one transient, leaving passed (Q ends at the captured level and is at
+    most push_out later than reference) and delay -------------------------- #}
+{% macro run(item) %}
+  reset
+  tran {{ item.tmax|spice }} {{ item.stop|spice }} 0 {{ item.tmax|spice }}
+  let points = length(v(q))
+  let qe = v(q)[points - 1] / {{ vdd }}
+  meas tran tkm when v(clk)=vclk rise=2
+  let tk = tkm
+  let delay = -1
+  let passed = 0
+  if abs(qe - {{ item.captured }}) < 0.1
+{% if item.captured %}
+    meas tran tqm when v(q)=vhalf rise=LAST from=$&tk
+{% else %}
+    meas tran tqm when v(q)=vhalf fall=LAST from=$&tk
+{% endif %}
+    let delay = tqm - tk
+    if delay <= {{ push_out }} * reference
+      let passed = 1
+    end
+  end
+  destroy all
+{% endmacro %}
+
+{#- place: the data edge under test at distance mid from the clock edge ---- #}
+{% macro place(item) %}
+{% if item.kind == "setup" %}
+  let edge = {{ item.clock|spice }} - mid
+  alterparam td1 = $&edge
+{% else %}
+  let edge = {{ item.clock|spice }} + mid
+  alterparam td2 = $&edge
+{% endif %}
+{% endmacro %}
+{% for item in cases %}
+
+*------------------------------------------------------------------------------
+* case {{ loop.index0 }}: {{ item.kind }}, data {{ item.edge }}, clock ramp {{ item.clock_ramp|spice }} s, data ramp {{ item.data_ramp|spice }} s
+*------------------------------------------------------------------------------
+
+let case = {{ loop.index0 }}
+alterparam sr = {{ item.clock_ramp|spice }}
+alterparam dr = {{ item.data_ramp|spice }}
+alterparam w = {{ item.width|spice }}
+alterparam v0 = {{ item.v0 }}
+alterparam v1 = {{ item.v1 }}
+alterparam td1 = {{ item.td1|spice }}
+alterparam td2 = {{ item.td2|spice }}
+
+* reference, data far from the edge
+let reference = 1
+{{ run(item) }}
+if passed = 0
+  echo STASYNC record failure
+  print case qe
+  echo STASYNC end
+  quit
+end
+let reference = delay
+
+* bracket ends
+let mid = {{ item.low|spice }}
+{{ place(item) }}
+{{ run(item) }}
+if passed = 1
+  echo STASYNC record failure
+  print case mid passed
+  echo STASYNC end
+  quit
+end
+let mid = {{ item.high|spice }}
+{{ place(item) }}
+{{ run(item) }}
+if passed = 0
+  echo STASYNC record failure
+  print case mid passed
+  echo STASYNC end
+  quit
+end
+
+* bisection
+let lo = {{ item.low|spice }}
+let hi = {{ item.high|spice }}
+let steps = 0
+while hi - lo > {{ resolution|spice }}
+  let mid = (lo + hi) / 2
+{{ place(item) }}
+{{ run(item) }}
+  if passed = 1
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let steps = steps + 1
+end
+echo STASYNC record constraint
+print case hi lo reference steps
+echo STASYNC end
+{% endfor %}
+
+echo STASYNC done
+.endc
+.end

@@ -1,0 +1,105 @@
+# =============================================================================
+# constraints.py
+# Setup and hold tables from clock-to-Q push-out
+# =============================================================================
+
+from stasync.characterise import decks
+from stasync.characterise.ngspice import SimulationError, simulate
+from stasync.characterise.probe import reference
+
+# -----------------------------------------------------------------------------
+# Settings
+# -----------------------------------------------------------------------------
+
+PUSH_OUT    = 1.10       # clock-to-Q allowed, as a multiple of its reference
+RESOLUTION  = 2e-12      # bisection stops at this bracket (s)
+STORE_AT    = 0.1e-9     # first clock pulse, which stores the opposite level
+STORE_RAMP  = 20e-12
+STORE_HIGH  = 3          # ... high for this many probe clock-to-Q delays
+MARGIN      = 0.2e-9
+RUN_STEPS   = 800        # largest time step, as a share of the run; at least 1 ps
+
+EDGE_LEVELS = {"rise": 1, "fall": 0}
+
+
+def case(kind, edge, clock_ramp, data_ramp, probe):
+    """Times of one bisection; the bracket ends are checked by the deck itself."""
+    delay = max(probe.rise, probe.fall)
+    high = clock_ramp / 2 + data_ramp + 2 * delay
+    low = -(clock_ramp / 2 + data_ramp / 2 + delay)
+    width = high + 1.5 * data_ramp + MARGIN
+    fall_end = STORE_AT + 2 * STORE_RAMP + STORE_HIGH * delay
+    clock = fall_end + width + clock_ramp / 2
+    settled = clock + clock_ramp / 2 + 3 * delay
+    stop = settled + (high + data_ramp / 2 if kind == "hold" else data_ramp / 2)
+    item = {
+        "kind": kind, "edge": edge, "clock_ramp": clock_ramp, "data_ramp": data_ramp,
+        "width": width, "clock": clock, "stop": stop, "low": low, "high": high,
+        "tmax": max(1e-12, stop / RUN_STEPS),
+    }
+    new = EDGE_LEVELS[edge]
+    if kind == "setup":
+        # the data edge under test is the capture edge itself
+        item.update(v0=1 - new, v1=new, captured=new, td1=clock - high, td2=stop + 1e-9)
+    else:
+        # the data edge under test follows the clock and leaves the captured level
+        captured = 1 - new
+        item.update(v0=new, v1=captured, captured=captured,
+                    td1=fall_end + data_ramp / 2 + 20e-12, td2=stop + 1e-9)
+    return item
+
+
+def cases_for(cell, header, probe, pin):
+    index = cell.kit.indices(pin, cell.clock, "setup_rising")
+    items = []
+    for row, clock_slew in enumerate(index["index_1"]):
+        for column, data_slew in enumerate(index["index_2"]):
+            for kind in ("setup", "hold"):
+                for edge in ("rise", "fall"):
+                    item = case(kind, edge, header.ramp(clock_slew, "rise"),
+                                header.ramp(data_slew, edge), probe)
+                    item.update(row=row, column=column)
+                    items.append(item)
+    return items, index
+
+
+def deck(cell, corner_name, header, probe, pin, reltol):
+    items, index = cases_for(cell, header, probe, pin)
+    nodes = {cell.clock: "clk", pin: "d", cell.output: "q"}
+    for other in cell.roles["data"]:
+        if other != pin:
+            raise SimulationError(f"{cell.name}: constraints on {pin} with other data pins are not built")
+    return decks.render(
+        "constraint.sp",
+        cell=cell.name, pin=pin, netlist=cell.netlist, reltol=decks.spice(reltol),
+        instance=cell.instance(nodes), load=reference(cell, header).load,
+        input_fraction=header.thresholds["input_threshold_pct_rise"] / 100,
+        output_fraction=header.thresholds["output_threshold_pct_rise"] / 100,
+        push_out=PUSH_OUT, resolution=RESOLUTION, cases=items,
+        store_at=STORE_AT, store_ramp=STORE_RAMP,
+        store_high=STORE_HIGH * max(probe.rise, probe.fall),
+        **decks.corner_values(corner_name),
+    ), items, index
+
+
+def characterise(cell, corner_name, header, probe, pin, reltol):
+    """setup_rising and hold_rising arcs of one data pin, in seconds."""
+    text, items, index = deck(cell, corner_name, header, probe, pin, reltol)
+    result = simulate(text, f"constraint_{cell.name}_{pin}_{corner_name}")
+    found = result.all("constraint")
+    if len(found) != len(items):
+        raise SimulationError(f"constraint deck gave {len(found)} of {len(items)} cases")
+    rows, columns = len(index["index_1"]), len(index["index_2"])
+    arcs = {}
+    for kind in ("setup", "hold"):
+        arcs[kind] = {
+            "pin": pin, "related_pin": cell.clock, "timing_type": f"{kind}_rising",
+            "index_1": index["index_1"], "index_2": index["index_2"],
+            "tables": {f"{edge}_constraint": [[None] * columns for _ in range(rows)]
+                       for edge in ("rise", "fall")},
+        }
+    for values in found:
+        item = items[int(values["case"])]
+        table = arcs[item["kind"]]["tables"][f"{item['edge']}_constraint"]
+        table[item["row"]][item["column"]] = values["hi"]
+    return [arcs["setup"], arcs["hold"]]

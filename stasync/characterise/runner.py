@@ -1,0 +1,168 @@
+# =============================================================================
+# runner.py
+# Worker pool and result files for whole cells
+# =============================================================================
+
+import json
+import os
+from concurrent.futures import ThreadPoolExecutor, as_completed
+
+from tqdm import tqdm
+
+from stasync import kit
+from stasync.characterise import analysis, capacitance, constraints, decks, fit, metastability, nldm, probe
+from stasync.characterise.ngspice import SimulationError
+from stasync.project import ProjectError, result_path
+
+RELTOL = 1e-5
+
+
+# -----------------------------------------------------------------------------
+# Jobs
+# -----------------------------------------------------------------------------
+# Every job is one ngspice deck. The probes come first, because the other
+# decks take their timing from them; the rest run in any order.
+
+class Work:
+    def __init__(self, cell_name, corner_name):
+        self.cell = decks.load_cell(cell_name, corner_name)
+        self.corner = decks.corner_values(corner_name)
+        self.header = kit.header(self.cell.library, corner_name)
+        self.probe = None
+        self.parts = {}
+
+    @property
+    def label(self):
+        return f"{self.cell.name} {self.corner['corner']}"
+
+    def run_probe(self):
+        self.probe = probe.run_probe(self.cell, self.corner["corner"], self.header, RELTOL)
+
+    def jobs(self):
+        cell, corner, header, found = self.cell, self.corner["corner"], self.header, self.probe
+        work = {}
+        for edge in analysis.EDGES:
+            for numerics in (metastability.BASELINE, metastability.CONVERGENCE):
+                work[("meta", edge, numerics.name)] = (
+                    lambda edge=edge, numerics=numerics:
+                    metastability.run_edge(cell, corner, header, found, edge, numerics))
+        work[("nldm",)] = lambda: nldm.characterise(cell, corner, header, found, RELTOL)
+        for pin in cell.roles["data"]:
+            work[("constraint", pin)] = (
+                lambda pin=pin: constraints.characterise(cell, corner, header, found, pin, RELTOL))
+        work[("capacitance",)] = lambda: capacitance.characterise(cell, corner, header, RELTOL)
+        return work
+
+
+def run_pool(tasks, workers, description):
+    """Run labelled callables on a pool; return results and errors by label."""
+    results, errors = {}, {}
+    with ThreadPoolExecutor(max_workers=workers, thread_name_prefix="worker") as pool:
+        futures = {pool.submit(task): label for label, task in tasks.items()}
+        for future in tqdm(as_completed(futures), total=len(futures), desc=description,
+                           unit="deck", disable=None):
+            label = futures[future]
+            try:
+                results[label] = future.result()
+            except (SimulationError, ProjectError, fit.FitError) as error:
+                errors[label] = str(error)
+    return results, errors
+
+
+# -----------------------------------------------------------------------------
+# Result assembly
+# -----------------------------------------------------------------------------
+
+def metastability_result(work):
+    runs = {numerics: {edge: work.parts[("meta", edge, numerics)] for edge in analysis.EDGES}
+            for numerics in ("baseline", "convergence")}
+    process, vdd = work.corner["process"], work.corner["vdd"]
+    base = analysis.analyse(work.probe, runs["baseline"], process, vdd)
+    rerun = analysis.analyse(work.probe, runs["convergence"], process, vdd)
+    checks = fit.check_convergence(base, rerun)
+    base["checks"] += [check.as_dict() for check in checks]
+    base["passed"] = base["passed"] and all(check.passed for check in checks)
+    base["convergence"] = {"tau": rerun["tau"], "t0": rerun["t0"],
+                           "tau_change_pct": checks[0].value, "line_change": checks[1].value}
+    base["keys"] = {f"{name}_{edge}": run.key[:12] for name, edges in runs.items()
+                    for edge, run in edges.items()}
+    base["runs"] = {name: {edge: {"bracket": run.bracket, "steps": run.steps,
+                                  "balance": run.balance, "nominal": run.nominal,
+                                  "settings": run.settings,
+                                  "samples": [sample.__dict__ for sample in run.samples]}
+                           for edge, run in edges.items()}
+                    for name, edges in runs.items()}
+    return base
+
+
+def assemble(work):
+    cell = work.cell
+    capacitances = work.parts[("capacitance",)]
+    pins = {}
+    for name, pin in cell.kit.pins.items():
+        entry = {"direction": pin["direction"]}
+        if pin["direction"] == "input":
+            entry["clock"] = pin["clock"]
+            entry.update(capacitances[name])
+        else:
+            entry["function"] = pin["function"]
+        pins[name] = entry
+    arcs = [work.parts[("nldm",)]]
+    for pin in cell.roles["data"]:
+        arcs += work.parts[("constraint", pin)]
+    return {
+        "cell": cell.name,
+        "library": cell.library,
+        "corner": {"name": work.corner["corner"], "process": work.corner["process"],
+                   "vdd": work.corner["vdd"], "temp": work.corner["temp"]},
+        "area": kit.area(cell.library, cell.name),
+        "pins": pins,
+        "pg_pins": cell.kit.pg_pins,
+        "state": cell.kit.state,
+        "arcs": arcs,
+        "metastability": metastability_result(work),
+        "probe": {"rise": work.probe.rise, "fall": work.probe.fall,
+                  "balance": list(work.probe.balance), "balance_q": work.probe.balance_q},
+    }
+
+
+def save(result):
+    path = result_path(result["library"], result["corner"]["name"], result["cell"])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1, default=float) + "\n")
+    return path
+
+
+# -----------------------------------------------------------------------------
+# Entry
+# -----------------------------------------------------------------------------
+
+def characterise(cells, corners, workers=None):
+    """Characterise every cell at every corner; return the failures by cell and corner."""
+    workers = workers or os.cpu_count() or 1
+    items = [Work(cell, corner) for cell in cells for corner in corners]
+    for item in items:
+        result_path(item.cell.library, item.corner["corner"], item.cell.name).unlink(missing_ok=True)
+
+    _, errors = run_pool({item.label: item.run_probe for item in items}, workers, "probe")
+    failures = dict(errors)
+    items = [item for item in items if item.label not in errors]
+
+    tasks = {}
+    for item in items:
+        for key, task in item.jobs().items():
+            tasks[(item.label,) + key] = task
+    results, errors = run_pool(tasks, workers, "decks")
+    for (label, *key), message in errors.items():
+        failures.setdefault(label, f"{' '.join(key)}: {message}")
+
+    for item in items:
+        if item.label in failures:
+            continue
+        item.parts = {tuple(key): value for (label, *key), value in results.items()
+                      if label == item.label}
+        try:
+            save(assemble(item))
+        except (fit.FitError, SimulationError, ProjectError) as error:
+            failures[item.label] = f"analysis: {error}"
+    return failures

@@ -1,0 +1,119 @@
+# =============================================================================
+# cli.py
+# The stasync command and its subcommands
+# =============================================================================
+
+import argparse
+import json
+import sys
+
+from stasync import kit
+from stasync.project import ProjectError, build, library_of, result_path, table
+
+# -----------------------------------------------------------------------------
+# Sample
+# -----------------------------------------------------------------------------
+# The fixed sample that CI characterises afresh on every landing.
+
+SAMPLE_CELLS   = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hdll__dfrtp_1"]
+SAMPLE_CORNERS = ["tt_025C_1v80"]
+
+
+def selection(arguments):
+    cells = arguments.cell or SAMPLE_CELLS
+    corners = arguments.corner or SAMPLE_CORNERS
+    known = table()["cell"]
+    for cell in cells:
+        if cell not in known:
+            raise ProjectError(f"cell {cell} is not in cells.toml")
+    return cells, corners
+
+
+def liberty_path(library, corner):
+    return build() / "lib" / f"{library}__{corner}_stasync.lib"
+
+
+# -----------------------------------------------------------------------------
+# Subcommands
+# -----------------------------------------------------------------------------
+
+def command_characterise(arguments):
+    from stasync.characterise import runner
+
+    cells, corners = selection(arguments)
+    failures = runner.characterise(cells, corners, arguments.jobs)
+    for label, message in sorted(failures.items()):
+        print(f"FAILED {label}: {message}")
+    return 1 if failures else 0
+
+
+def command_liberty(arguments):
+    from stasync.models import liberty
+
+    cells, corners = selection(arguments)
+    status = 0
+    for corner in corners:
+        libraries = {}
+        for cell in cells:
+            path = result_path(library_of(cell), corner, cell)
+            if not path.is_file():
+                print(f"MISSING {cell} {corner}: no result file {path.relative_to(build().parent)}")
+                status = 1
+                continue
+            libraries.setdefault(library_of(cell), []).append(json.loads(path.read_text()))
+        for library, results in sorted(libraries.items()):
+            for cell, reason in liberty.left_out(results):
+                print(f"LEFT OUT {cell} {corner}: {reason}")
+            kept = [result for result in results
+                    if result["cell"] not in dict(liberty.left_out(results))]
+            if not kept:
+                continue
+            target = liberty_path(library, corner)
+            liberty.write_library(results, kit.header(library, corner), target)
+            print(f"wrote {target.relative_to(build().parent)}")
+    return status
+
+
+def command_report(arguments):
+    from stasync.models import report
+
+    cells, corners = selection(arguments)
+    path = report.write(cells, corners, arguments.output)
+    print(f"wrote {path}")
+    return 0
+
+
+# -----------------------------------------------------------------------------
+# Entry
+# -----------------------------------------------------------------------------
+
+def parser():
+    top = argparse.ArgumentParser(prog="stasync", description="Metastability characterisation of sky130 flip-flops")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    def add(name, function, text):
+        sub = commands.add_parser(name, help=text)
+        sub.add_argument("--cell", action="append", help="cell name (default: the CI sample)")
+        sub.add_argument("--corner", action="append", help="corner name (default: tt_025C_1v80)")
+        sub.set_defaults(function=function)
+        return sub
+
+    sub = add("characterise", command_characterise, "run ngspice and fit every figure")
+    sub.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
+    add("liberty", command_liberty, "write Liberty from the result files")
+    sub = add("report", command_report, "write the metastability report")
+    sub.add_argument("--output", default="reports/metastability.md")
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.function(arguments)
+    except (ProjectError, ValueError) as error:
+        print(f"stasync: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,494 @@
+# =============================================================================
+# liberty.py
+# Liberty writer for characterised cells
+# =============================================================================
+
+import math
+import numbers
+import re
+from pathlib import Path
+
+from stasync.kit import THRESHOLDS, UNIT_SCALE
+
+# -----------------------------------------------------------------------------
+# Settings
+# -----------------------------------------------------------------------------
+
+GENERATOR = "stasync liberty"
+SUFFIX    = "_stasync"
+DIGITS    = 10               # significant digits of every number
+INDENT    = "    "
+
+UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+         "pulling_resistance_unit")
+
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+# -----------------------------------------------------------------------------
+# Timing types and tables
+# -----------------------------------------------------------------------------
+
+DELAY_TYPES      = ("combinational", "rising_edge", "falling_edge", "clear", "preset")
+CONSTRAINT_TYPES = tuple(f"{check}_{edge}"
+                         for check in ("setup", "hold", "recovery", "removal")
+                         for edge in ("rising", "falling"))
+TIMING_SENSES    = ("positive_unate", "negative_unate", "non_unate")
+
+KINDS = {
+    "delay": {
+        "tables":    ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+        "variables": ("input_net_transition", "total_output_net_capacitance"),
+        "pin":       "output",
+    },
+    "constraint": {
+        "tables":    ("rise_constraint", "fall_constraint"),
+        "variables": ("related_pin_transition", "constrained_pin_transition"),
+        "pin":       "input",
+    },
+}
+
+# -----------------------------------------------------------------------------
+# Cell groups
+# -----------------------------------------------------------------------------
+
+STATE_ATTRIBUTES = {
+    "ff":    ("clocked_on", "next_state", "clear", "preset",
+              "clear_preset_var1", "clear_preset_var2"),
+    "latch": ("enable", "data_in", "clear", "preset",
+              "clear_preset_var1", "clear_preset_var2"),
+}
+
+PG_TYPES = ("primary_power", "primary_ground", "backup_power", "backup_ground",
+            "internal_power", "internal_ground", "nwell", "pwell", "deepnwell", "deeppwell")
+BIAS     = {"primary_ground": "pwell", "primary_power": "nwell"}
+
+
+# -----------------------------------------------------------------------------
+# Values
+# -----------------------------------------------------------------------------
+
+def _number(value, what):
+    """Ten significant digits, trailing zeros kept."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError(f"{what} is not a number: {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{what} is not finite: {value}")
+    return format(value + 0.0, f"#.{DIGITS}g")    # add 0.0: -0.0 would print its sign
+
+
+def _name(value, what):
+    if not isinstance(value, str) or not NAME.fullmatch(value):
+        raise ValueError(f"{what} is not a Liberty name: {value!r}")
+    return value
+
+
+def _quoted(value, what):
+    if not isinstance(value, str) or not value or re.search(r'["\\\n]', value):
+        raise ValueError(f"{what} cannot be written as a Liberty string: {value!r}")
+    return f'"{value}"'
+
+
+def _field(mapping, key, what):
+    if not isinstance(mapping, dict):
+        raise ValueError(f"{what} is not a mapping")
+    if key not in mapping or mapping[key] is None:
+        raise ValueError(f"{what} has no {key}")
+    return mapping[key]
+
+
+def _unit_scale(text, what):
+    match = re.fullmatch(r"([0-9.eE+-]+)\s*([a-zA-Z]+)", text.strip())
+    if not match or match.group(2).lower() not in UNIT_SCALE:
+        raise ValueError(f"cannot read the header {what} {text!r}")
+    return float(match.group(1)) * UNIT_SCALE[match.group(2).lower()]
+
+
+# -----------------------------------------------------------------------------
+# Lines
+# -----------------------------------------------------------------------------
+
+def _attribute(name, value):
+    return [f"{name} : {value};"]
+
+
+def _group(kind, argument, body):
+    return [f"{kind} ({argument}) {{", *(INDENT + line for line in body), "}"]
+
+
+def _index(name, values, what):
+    return [f'{name} ("{", ".join(_number(value, what) for value in values)}");']
+
+
+def _values(rows, what):
+    """One row a line, joined by the Liberty line continuation."""
+    quoted = ['"' + ", ".join(_number(value, what) for value in row) + '"' for row in rows]
+    lead = "values ("
+    lines = [lead + quoted[0]]
+    lines += [" " * len(lead) + row for row in quoted[1:]]
+    return [line + ", \\" for line in lines[:-1]] + [lines[-1] + ");"]
+
+
+# -----------------------------------------------------------------------------
+# Selection
+# -----------------------------------------------------------------------------
+
+def _reason(result):
+    """Why a cell cannot be written, or None."""
+    meta = result.get("metastability")
+    if not isinstance(meta, dict):
+        return "no metastability result"
+    if "passed" not in meta:
+        return "metastability result has no verdict"
+    if meta["passed"] is not True:
+        return "metastability checks failed"
+    missing = [key for key in ("tau", "t0") if meta.get(key) is None]
+    if missing:
+        return f"metastability result has no {' or '.join(missing)}"
+    return None
+
+
+def _check_results(results):
+    """Common library and corner of the results."""
+    if not isinstance(results, (list, tuple)) or not results:
+        raise ValueError("no results to write")
+    cells, libraries, corners = set(), set(), set()
+    for result in results:
+        cell = _name(_field(result, "cell", "a result"), "cell name")
+        if cell in cells:
+            raise ValueError(f"cell {cell} appears twice in the results")
+        cells.add(cell)
+        libraries.add(_field(result, "library", cell))
+        corners.add(_field(_field(result, "corner", cell), "name", f"{cell} corner"))
+    if len(libraries) > 1:
+        raise ValueError(f"results from two or more libraries: {', '.join(sorted(libraries))}")
+    if len(corners) > 1:
+        raise ValueError(f"results from two or more corners: {', '.join(sorted(corners))}")
+    return libraries.pop(), corners.pop()
+
+
+def left_out(results):
+    """(cell, reason) for every result that write_library leaves out."""
+    _check_results(results)
+    return [(result["cell"], reason) for result in results
+            if (reason := _reason(result)) is not None]
+
+
+# -----------------------------------------------------------------------------
+# Header
+# -----------------------------------------------------------------------------
+
+def _check_header(header, library, corner):
+    for name in UNITS:
+        if not isinstance(getattr(header, name, None), str) or not getattr(header, name):
+            raise ValueError(f"the kit header has no {name}")
+    capacitance = getattr(header, "capacitance_unit", None)
+    if not capacitance or len(capacitance) != 2 or not capacitance[1]:
+        raise ValueError("the kit header has no capacitive_load_unit")
+
+    # scales against the unit text
+    for what, text, scale in (
+            ("time_unit", header.time_unit, header.time_scale),
+            ("capacitive_load_unit", f"{capacitance[0]}{capacitance[1]}", header.capacitance_scale)):
+        if not isinstance(scale, numbers.Real) or not math.isclose(scale, _unit_scale(text, what)):
+            raise ValueError(f"the kit header {what} {text} does not match its scale {scale}")
+
+    if header.library != f"{library}__{corner}":
+        raise ValueError(f"results for {library} at {corner} do not match the kit header {header.library}")
+
+
+def _header(header, templates):
+    thresholds = header.thresholds or {}
+    conditions = header.operating_conditions or {}
+    lines = [
+        "define (sync_tau, cell, float);",
+        "define (sync_t0, cell, float);",
+        'technology ("cmos");',
+        *_attribute("delay_model", '"table_lookup"'),
+    ]
+
+    # units
+    for name in UNITS:
+        lines += _attribute(name, _quoted(getattr(header, name), name))
+    number, unit = header.capacitance_unit
+    lines.append(f'capacitive_load_unit ({_number(number, "capacitive_load_unit")}, '
+                 f'{_quoted(unit, "capacitive_load_unit")});')
+
+    # thresholds and derate
+    for name in THRESHOLDS:
+        lines += _attribute(name, _number(_field(thresholds, name, "the kit header"), name))
+    lines += _attribute("slew_derate_from_library",
+                        _number(header.slew_derate, "slew_derate_from_library"))
+
+    # operating conditions
+    for name in ("process", "temperature", "voltage"):
+        lines += _attribute(f"nom_{name}",
+                            _number(_field(header.nominal, name, "the kit header nominal"), name))
+    name = _field(conditions, "name", "the kit operating conditions")
+    lines += _attribute("default_operating_conditions", _quoted(name, "operating conditions"))
+    lines += _group("operating_conditions", _quoted(name, "operating conditions"), [
+        *_attribute("process", _number(_field(conditions, "process", name), "process")),
+        *_attribute("temperature", _number(_field(conditions, "temperature", name), "temperature")),
+        *_attribute("voltage", _number(_field(conditions, "voltage", name), "voltage")),
+        *_attribute("tree_type", _quoted(_field(conditions, "tree_type", name), "tree_type")),
+    ])
+    for supply, voltage in (header.voltage_map or {}).items():
+        lines.append(f'voltage_map ({_quoted(_name(supply, "voltage_map name"), supply)}, '
+                     f'{_number(voltage, f"voltage_map {supply}")});')
+
+    # templates
+    for kind, rows, columns in sorted(templates):
+        variable_1, variable_2 = KINDS[kind]["variables"]
+        lines += _group("lu_table_template", f'"{_template(kind, rows, columns)}"', [
+            *_attribute("variable_1", f'"{variable_1}"'),
+            *_attribute("variable_2", f'"{variable_2}"'),
+            f'index_1 ("{", ".join(str(n) for n in range(1, rows + 1))}");',
+            f'index_2 ("{", ".join(str(n) for n in range(1, columns + 1))}");',
+        ])
+    return lines
+
+
+def _template(kind, rows, columns):
+    return f"{kind}_{rows}x{columns}"
+
+
+# -----------------------------------------------------------------------------
+# Timing
+# -----------------------------------------------------------------------------
+
+def _kind(timing_type, what):
+    if timing_type in DELAY_TYPES:
+        return "delay"
+    if timing_type in CONSTRAINT_TYPES:
+        return "constraint"
+    raise ValueError(f"{what}: unknown timing_type {timing_type!r}")
+
+
+def _indices(arc, what):
+    found = []
+    for name in ("index_1", "index_2"):
+        values = _field(arc, name, what)
+        if not isinstance(values, (list, tuple)) or len(values) < 2:
+            raise ValueError(f"{what} {name} needs two or more values")
+        parsed = [float(_number(value, f"{what} {name}")) for value in values]
+        if any(value < 0 for value in parsed):
+            raise ValueError(f"{what} {name} has a negative value")
+        if any(later <= earlier for earlier, later in zip(parsed, parsed[1:])):
+            raise ValueError(f"{what} {name} is not strictly increasing")
+        found.append(values)
+    return found
+
+
+def _timing(arc, pins, header, templates, what):
+    timing_type = _field(arc, "timing_type", what)
+    kind = _kind(timing_type, what)
+    related = _field(arc, "related_pin", what)
+    if pins.get(related, {}).get("direction") != "input":
+        raise ValueError(f"{what}: related_pin {related!r} is not an input pin of the cell")
+    index_1, index_2 = _indices(arc, what)
+    template = _template(kind, len(index_1), len(index_2))
+    templates.add((kind, len(index_1), len(index_2)))
+
+    body = _attribute("related_pin", _quoted(related, "related_pin"))
+    body += _attribute("timing_type", _quoted(timing_type, "timing_type"))
+    if kind == "delay" and arc.get("timing_sense") is not None:
+        if arc["timing_sense"] not in TIMING_SENSES:
+            raise ValueError(f"{what}: unknown timing_sense {arc['timing_sense']!r}")
+        body += _attribute("timing_sense", f'"{arc["timing_sense"]}"')
+
+    # tables
+    tables = _field(arc, "tables", what)
+    if not isinstance(tables, dict) or not tables:
+        raise ValueError(f"{what} has no tables")
+    unknown = sorted(set(tables) - set(KINDS[kind]["tables"]))
+    if unknown:
+        raise ValueError(f"{what}: {', '.join(unknown)} do not belong to a {timing_type} arc")
+    for name in KINDS[kind]["tables"]:
+        if name not in tables:
+            continue
+        label = f"{what} {name}"
+        rows = tables[name]
+        try:
+            fits = len(rows) == len(index_1) and all(len(row) == len(index_2) for row in rows)
+        except TypeError:
+            fits = False
+        if not fits:
+            raise ValueError(f"{label} is not {len(index_1)} rows of {len(index_2)} "
+                             f"as its index_1 and index_2 are")
+        library_rows = [[_seconds(value, header, label) for value in row] for row in rows]
+        body += _group(name, f'"{template}"', [
+            *_index("index_1", index_1, f"{what} index_1"),
+            *_index("index_2", index_2, f"{what} index_2"),
+            *_values(library_rows, label),
+        ])
+    return kind, _group("timing", "", body)
+
+
+def _seconds(value, header, what):
+    """A time in seconds, in the library time unit."""
+    _number(value, what)
+    return value / header.time_scale
+
+
+# -----------------------------------------------------------------------------
+# Cell
+# -----------------------------------------------------------------------------
+
+def _pg_pins(pg_pins, header, cell):
+    if not isinstance(pg_pins, dict) or not pg_pins:
+        raise ValueError(f"{cell} has no pg_pins")
+    by_type = {}
+    for pin, pg_type in pg_pins.items():
+        _name(pin, f"{cell} pg_pin")
+        if pg_type not in PG_TYPES:
+            raise ValueError(f"{cell} pg_pin {pin}: unknown pg_type {pg_type!r}")
+        if pin not in (header.voltage_map or {}):
+            raise ValueError(f"{cell} pg_pin {pin} has no voltage_map entry in the kit header")
+        by_type.setdefault(pg_type, []).append(pin)
+    for pg_type in ("primary_power", "primary_ground"):
+        if len(by_type.get(pg_type, [])) != 1:
+            raise ValueError(f"{cell} needs one {pg_type} pg_pin")
+
+    lines = []
+    for pin in sorted(pg_pins):
+        body = _attribute("pg_type", f'"{pg_pins[pin]}"')
+        body += _attribute("voltage_name", f'"{pin}"')
+        bias = by_type.get(BIAS.get(pg_pins[pin]), [])
+        if len(bias) == 1:
+            body += _attribute("related_bias_pin", f'"{bias[0]}"')
+        lines += _group("pg_pin", f'"{pin}"', body)
+    return lines, by_type["primary_power"][0], by_type["primary_ground"][0]
+
+
+def _state(state, cell):
+    group = _field(state, "group", f"{cell} state")
+    if group not in STATE_ATTRIBUTES:
+        raise ValueError(f"{cell} state group {group!r} is neither ff nor latch")
+    names = _field(state, "names", f"{cell} state")
+    if not isinstance(names, (list, tuple)) or len(names) != 2:
+        raise ValueError(f"{cell} {group} needs two state names")
+    unknown = sorted(set(state) - {"group", "names"} - set(STATE_ATTRIBUTES[group]))
+    if unknown:
+        raise ValueError(f"{cell} {group}: unknown attributes {', '.join(unknown)}")
+    body = []
+    for key in STATE_ATTRIBUTES[group]:
+        if state.get(key) is not None:
+            body += _attribute(key, _quoted(state[key], f"{cell} {group} {key}"))
+    argument = ", ".join(_quoted(_name(name, f"{cell} state name"), cell) for name in names)
+    return _group(group, argument, body)
+
+
+def _pin(pin, spec, power, ground, timing, header, cell):
+    what = f"{cell} pin {pin}"
+    direction = _field(spec, "direction", what)
+    body = _attribute("direction", _quoted(direction, what))
+    if direction == "input":
+        rise = _field(spec, "rise_capacitance", what)
+        fall = _field(spec, "fall_capacitance", what)
+        _number(rise, f"{what} rise_capacitance")
+        _number(fall, f"{what} fall_capacitance")
+        if not isinstance(spec.get("clock"), bool):
+            raise ValueError(f"{what} clock is not true or false")
+        scale = header.capacitance_scale
+        body += _attribute("clock", '"true"' if spec["clock"] else '"false"')
+        body += _attribute("capacitance", _number((rise + fall) / 2 / scale, what))
+        body += _attribute("rise_capacitance", _number(rise / scale, what))
+        body += _attribute("fall_capacitance", _number(fall / scale, what))
+    elif direction == "output":
+        body += _attribute("function", _quoted(_field(spec, "function", what), what))
+    else:
+        raise ValueError(f"{what}: direction {direction!r} is neither input nor output")
+    body += _attribute("related_power_pin", f'"{power}"')
+    body += _attribute("related_ground_pin", f'"{ground}"')
+    for lines in timing:
+        body += lines
+    return _group("pin", f'"{pin}"', body)
+
+
+def _cell(result, header, templates):
+    cell = result["cell"]
+    meta = result["metastability"]
+    pins = _field(result, "pins", cell)
+    if not isinstance(pins, dict) or not pins:
+        raise ValueError(f"{cell} has no pins")
+    for pin, spec in pins.items():
+        _name(pin, f"{cell} pin")
+        _field(spec, "direction", f"{cell} pin {pin}")
+
+    # timing groups by pin
+    timing, seen = {}, set()
+    arcs = _field(result, "arcs", cell)
+    if not isinstance(arcs, (list, tuple)):
+        raise ValueError(f"{cell} arcs is not a list")
+    for arc in arcs:
+        pin = _field(arc, "pin", f"{cell} arc")
+        key = (pin, arc.get("related_pin"), arc.get("timing_type"))
+        what = f"{cell} {key[2]} arc {key[1]}->{pin}"
+        if key in seen:
+            raise ValueError(f"{what} appears twice")
+        seen.add(key)
+        if pin not in pins:
+            raise ValueError(f"{what}: {pin!r} is not a pin of the cell")
+        kind, lines = _timing(arc, pins, header, templates, what)
+        if pins[pin]["direction"] != KINDS[kind]["pin"]:
+            raise ValueError(f"{what}: a {kind} arc belongs on an {KINDS[kind]['pin']} pin")
+        timing.setdefault(pin, []).append(lines)
+
+    # body
+    pg_lines, power, ground = _pg_pins(result.get("pg_pins"), header, cell)
+    tau = _number(_field(meta, "tau", cell) / header.time_scale, f"{cell} tau")
+    t0 = _number(_field(meta, "t0", cell) / header.time_scale, f"{cell} t0")
+    if float(tau) <= 0 or float(t0) <= 0:
+        raise ValueError(f"{cell}: tau and t0 must be positive")
+    body = _attribute("area", _number(_field(result, "area", cell), f"{cell} area"))
+    body.append(f"/* sync_tau and sync_t0 in {header.time_unit} */")
+    body += _attribute("sync_tau", tau)
+    body += _attribute("sync_t0", t0)
+    body += pg_lines
+    body += _state(_field(result, "state", cell), cell)
+    for pin in sorted(pins):
+        body += _pin(pin, pins[pin], power, ground, timing.get(pin, []), header, cell)
+    return _group("cell", f'"{cell}"', body)
+
+
+# -----------------------------------------------------------------------------
+# Library
+# -----------------------------------------------------------------------------
+
+def library_text(results, header):
+    """Liberty text of the written cells; see write_library."""
+    library, corner = _check_results(results)
+    _check_header(header, library, corner)
+    written = sorted((result for result in results if _reason(result) is None),
+                     key=lambda result: result["cell"])
+    if not written:
+        raise ValueError(f"every cell of {library} at {corner} is left out")
+
+    templates, cells = set(), []
+    for result in written:
+        cells += _cell(result, header, templates)
+
+    name = header.library + SUFFIX
+    comment = [
+        "/*",
+        f" * {name}",
+        f" * Generated by {GENERATOR}. Do not edit by hand.",
+        f" * Units, thresholds and operating conditions from the kit header {header.library}.",
+        " */",
+    ]
+    lines = comment + _group("library", f'"{name}"', _header(header, templates) + cells)
+    return "\n".join(lines) + "\n"
+
+
+def write_library(results, header, path):
+    """Write one library at one corner and return its text.
+
+    Cells that failed their metastability checks, or lack tau or t0, are left
+    out; left_out lists them. Transition tables arrive already divided by the
+    slew derate, so every time is only rescaled to the header's time unit.
+    """
+    text = library_text(results, header)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text, encoding="ascii", newline="\n")
+    return text

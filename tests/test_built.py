@@ -1,0 +1,105 @@
+# =============================================================================
+# test_built.py
+# Checks on the sample that CI has just characterised
+# =============================================================================
+
+import json
+import re
+
+import pytest
+
+from stasync import kit
+from stasync.cli import SAMPLE_CELLS, SAMPLE_CORNERS, liberty_path
+from stasync.project import library_of, result_path
+
+pytestmark = pytest.mark.built
+
+# Absolute tau bounds per corner group, in seconds.
+TAU_BOUNDS = {
+    "tt": (10e-12, 200e-12),
+    "ff": (10e-12, 200e-12),
+    "ss": (20e-12, 2e-9),
+    "ss_1v44": (50e-12, 50e-9),
+}
+
+SAMPLES = [(cell, corner) for cell in SAMPLE_CELLS for corner in SAMPLE_CORNERS]
+
+
+def load(cell, corner):
+    path = result_path(library_of(cell), corner, cell)
+    assert path.is_file(), f"{path} is missing: run stasync characterise"
+    return json.loads(path.read_text())
+
+
+def group(corner):
+    process = corner["process"]
+    if process == "ss":
+        return "ss_1v44" if abs(corner["vdd"] - 1.44) < 1e-6 else "ss"
+    return process
+
+
+# -----------------------------------------------------------------------------
+# Fit checks of the sample
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell, corner", SAMPLES)
+def test_sample_passes_every_metastability_check(cell, corner):
+    meta = load(cell, corner)["metastability"]
+    failed = [check for check in meta["checks"] if not check["passed"]]
+    assert not failed, f"{cell} {corner}: {failed}"
+
+
+@pytest.mark.parametrize("cell, corner", SAMPLES)
+def test_deepest_data_times_read_back_exactly(cell, corner):
+    """Six-digit substitution loses nothing: the deepest decks are distinct and exact."""
+    runs = load(cell, corner)["metastability"]["runs"]["baseline"]
+    for edge, run in runs.items():
+        for side in (0, 1):
+            deepest = sorted((s for s in run["samples"] if s["side"] == side),
+                             key=lambda s: s["delta"])[:4]
+            times = [sample["data_time"] for sample in deepest]
+            assert len(set(times)) == len(times), f"{edge} side {side}: repeated data times"
+            for sample in deepest:
+                assert abs(sample["data_time"] - sample["actual"]) <= 1e-21
+                assert abs(sample["actual"] - sample["target"]) <= 1e-20
+
+
+# -----------------------------------------------------------------------------
+# Written Liberty
+# -----------------------------------------------------------------------------
+
+def liberty_attributes(text, name):
+    """Cell name to the value of a cell-level attribute."""
+    found = {}
+    for cell, body in re.findall(r'cell \("([^"]+)"\) \{(.*?)\n    \}\n', text, re.S):
+        match = re.search(r"^\s*%s\s*:\s*([-+0-9.eE]+)\s*;" % name, body, re.M)
+        if match:
+            found[cell] = float(match.group(1))
+    return found
+
+
+@pytest.mark.parametrize("corner", SAMPLE_CORNERS)
+@pytest.mark.parametrize("library", sorted({library_of(cell) for cell in SAMPLE_CELLS}))
+def test_tau_bound_in_written_liberty(library, corner):
+    path = liberty_path(library, corner)
+    assert path.is_file(), f"{path} is missing: run stasync liberty"
+    text = path.read_text()
+    scale = kit.read_header(text).time_scale
+    taus = liberty_attributes(text, "sync_tau")
+    expected = [cell for cell in SAMPLE_CELLS if library_of(cell) == library]
+    assert sorted(taus) == sorted(expected)
+    for cell, value in taus.items():
+        low, high = TAU_BOUNDS[group(load(cell, corner)["corner"])]
+        tau = value * scale
+        assert low <= tau <= high, f"{cell}: tau {tau:.3e} s is outside its bound {low:g} to {high:g} s"
+
+
+@pytest.mark.parametrize("corner", SAMPLE_CORNERS)
+@pytest.mark.parametrize("library", sorted({library_of(cell) for cell in SAMPLE_CELLS}))
+def test_written_tau_equals_the_fit(library, corner):
+    text = liberty_path(library, corner).read_text()
+    scale = kit.read_header(text).time_scale
+    for cell, value in liberty_attributes(text, "sync_tau").items():
+        assert value * scale == pytest.approx(load(cell, corner)["metastability"]["tau"], rel=1e-8)
+    for cell, value in liberty_attributes(text, "sync_t0").items():
+        assert value * scale == pytest.approx(load(cell, corner)["metastability"]["t0"], rel=1e-8)

@@ -1,0 +1,83 @@
+# =============================================================================
+# test_kit.py
+# Kit headers, slew derate and unknown kits
+# =============================================================================
+
+import pytest
+
+from stasync import kit
+
+
+# -----------------------------------------------------------------------------
+# Slew sense
+# -----------------------------------------------------------------------------
+# The time between the slew thresholds is the index times the derate, and a
+# measured threshold time is written divided by it. Only hdll (0.75) shows
+# the sense: dividing instead of multiplying gives 0.376 ns at 0.282 ns.
+
+def test_hdll_ramp_multiplies_the_index_by_the_derate():
+    header = kit.header("sky130_fd_sc_hdll", "tt_025C_1v80")
+    assert header.slew_derate == 0.75
+    # 0.282 ns x 0.75 between 20% and 80%, so 0.3525 ns from 0% to 100%
+    assert header.ramp(0.282, "rise") == pytest.approx(0.3525e-9, rel=1e-9)
+    assert header.slew_index(0.2115e-9, "rise") == pytest.approx(0.282, rel=1e-9)
+
+
+def test_hd_ramp_with_unit_derate():
+    header = kit.header("sky130_fd_sc_hd", "tt_025C_1v80")
+    assert header.slew_derate == 1.0
+    assert header.ramp(0.282, "fall") == pytest.approx(0.47e-9, rel=1e-9)
+    assert header.time_scale == 1e-9
+    assert header.capacitance_scale == 1e-12
+
+
+def test_header_units_and_conditions():
+    header = kit.header("sky130_fd_sc_hd", "tt_025C_1v80")
+    assert header.library == "sky130_fd_sc_hd__tt_025C_1v80"
+    assert header.operating_conditions["voltage"] == 1.8
+    assert header.thresholds["slew_upper_threshold_pct_rise"] == 80.0
+
+
+# -----------------------------------------------------------------------------
+# Bad input
+# -----------------------------------------------------------------------------
+
+def test_unknown_kit_fails_with_its_name():
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.header("nokit", "tt_025C_1v80")
+
+
+def test_corner_the_kit_does_not_ship_fails():
+    with pytest.raises(kit.KitError, match="ships no Liberty"):
+        kit.header("sky130_fd_sc_hdll", "tt_100C_1v80")
+
+
+def test_missing_cell_fails():
+    with pytest.raises(kit.KitError, match="no cell"):
+        kit.kit_cell("sky130_fd_sc_hd", "tt_025C_1v80", "sky130_fd_sc_hd__nocell_1")
+
+
+def test_header_without_time_unit_fails():
+    text = 'library ("x") {\n  voltage_unit : "1V";\n}\n'
+    with pytest.raises(kit.KitError, match="time_unit"):
+        kit.read_header(text)
+
+
+def test_garbled_header_fails():
+    with pytest.raises(kit.KitError):
+        kit.read_header('library ("x") {\n  time_unit : "1ns"\n  ((( }\n')
+
+
+def test_unreadable_unit_fails():
+    with pytest.raises(kit.KitError, match="unit"):
+        kit._unit("fast", "time_unit")
+
+
+def test_kit_cell_indices_and_area():
+    cell = kit.kit_cell("sky130_fd_sc_hd", "tt_025C_1v80", "sky130_fd_sc_hd__dfxtp_1")
+    index = cell.indices("Q", "CLK", "rising_edge")
+    assert len(index["index_1"]) == 7 and len(index["index_2"]) == 7
+    assert cell.state["clocked_on"] == "CLK"
+    assert kit.area("sky130_fd_sc_hd", "sky130_fd_sc_hd__dfxtp_1") == pytest.approx(20.0192)
+    with pytest.raises(kit.KitError, match="no recovery_rising"):
+        cell.indices("D", "CLK", "recovery_rising")

@@ -1,0 +1,325 @@
+# =============================================================================
+# test_liberty.py
+# Liberty writer: units, tables, selection, errors, readers
+# =============================================================================
+
+import dataclasses
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from stasync import kit
+from stasync.models.liberty import left_out, write_library
+from stasync.project import ProjectError
+
+CASES  = Path(__file__).parent / "cases" / "liberty"
+CORNER = {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}
+
+DELAY_SLEWS = [0.01, 0.1, 0.5]       # ns
+DELAY_LOADS = [0.001, 0.01]          # pF
+CLOCK_SLEWS = [0.02, 0.4]            # ns
+DATA_SLEWS  = [0.03, 0.2, 0.9]       # ns
+
+
+# -----------------------------------------------------------------------------
+# Made-up results
+# -----------------------------------------------------------------------------
+
+def table(base, rows, columns):
+    """Seconds; base plus 10 ps a row and 1 ps a column, so no two entries match."""
+    return [[base + 10e-12 * row + 1e-12 * column for column in range(columns)]
+            for row in range(rows)]
+
+
+def constraint(pin, timing_type, base):
+    return {
+        "pin": pin, "related_pin": "CLK", "timing_type": timing_type,
+        "index_1": CLOCK_SLEWS, "index_2": DATA_SLEWS,
+        "tables": {"rise_constraint": table(base, 2, 3),
+                   "fall_constraint": table(base + 5e-12, 2, 3)},
+    }
+
+
+def result(cell="sky130_fd_sc_hd__dfxtp_1", library="sky130_fd_sc_hd", reset=False):
+    data = {"direction": "input", "clock": False,
+            "rise_capacitance": 1.6e-15, "fall_capacitance": 1.7e-15}
+    pins = {
+        "CLK": {"direction": "input", "clock": True,
+                "rise_capacitance": 1.8e-15, "fall_capacitance": 1.7e-15},
+        "D":   dict(data),
+        "Q":   {"direction": "output", "function": "IQ"},
+    }
+    state = {"group": "ff", "names": ["IQ", "IQ_N"], "clocked_on": "CLK", "next_state": "D"}
+    if reset:
+        pins["RESET_B"] = dict(data)
+        state["clear"] = "!RESET_B"
+    return {
+        "cell": cell, "library": library, "corner": dict(CORNER), "area": 20.0192,
+        "pins": pins,
+        "pg_pins": {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell",
+                    "VPWR": "primary_power"},
+        "state": state,
+        "arcs": [
+            {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+             "timing_sense": "non_unate", "index_1": DELAY_SLEWS, "index_2": DELAY_LOADS,
+             "tables": {"cell_rise": table(300e-12, 3, 2), "cell_fall": table(350e-12, 3, 2),
+                        "rise_transition": table(40e-12, 3, 2),
+                        "fall_transition": table(30e-12, 3, 2)}},
+            constraint("D", "setup_rising", 120e-12),
+            constraint("D", "hold_rising", -60e-12),
+        ],
+        "metastability": {"tau": 7.17e-11, "t0": 5.36e-12, "passed": True, "checks": []},
+    }
+
+
+# -----------------------------------------------------------------------------
+# Headers and reading back
+# -----------------------------------------------------------------------------
+
+def kit_header(library):
+    """The kit header; a missing PDK fails the test."""
+    try:
+        return kit.header(library, "tt_025C_1v80")
+    except ProjectError as error:
+        pytest.fail(f"cannot read the {library} kit header: {error}")
+
+
+@pytest.fixture
+def hd():
+    return kit_header("sky130_fd_sc_hd")
+
+
+@pytest.fixture
+def picoseconds():
+    return kit.read_header((CASES / "header_1ps.lib").read_text())
+
+
+def written(results, header, tmp_path):
+    text = write_library(results, header, tmp_path / "written.lib")
+    return text, parse_liberty(text)
+
+
+def cell_of(library, name="sky130_fd_sc_hd__dfxtp_1"):
+    return library.get_group("cell", name)
+
+
+def timing(cell, pin, timing_type):
+    groups = [group for group in cell.get_group("pin", pin).get_groups("timing")
+              if group["timing_type"] == timing_type]
+    assert len(groups) == 1
+    return groups[0]
+
+
+def run(command):
+    """Output of a reader on PATH; a missing reader fails the test."""
+    if shutil.which(command[0]) is None:
+        pytest.fail(f"{command[0]} is not on PATH")
+    done = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    return done.returncode, done.stdout + done.stderr
+
+
+# -----------------------------------------------------------------------------
+# Units
+# -----------------------------------------------------------------------------
+
+def test_tau_and_t0_in_nanoseconds(hd, tmp_path):
+    text, library = written([result()], hd, tmp_path)
+    cell = cell_of(library)
+    assert float(cell["sync_tau"]) == pytest.approx(0.0717, rel=1e-12)
+    assert float(cell["sync_t0"]) == pytest.approx(0.00536, rel=1e-12)
+    assert "sync_tau : 0.07170000000;" in text
+    assert "/* sync_tau and sync_t0 in 1ns */" in text
+    assert "define (sync_tau, cell, float);" in text
+
+
+def test_tau_capacitance_and_tables_in_picoseconds(picoseconds, tmp_path):
+    _, library = written([result()], picoseconds, tmp_path)
+    cell = cell_of(library)
+    assert float(cell["sync_tau"]) == pytest.approx(71.7, rel=1e-12)
+    assert float(cell["sync_t0"]) == pytest.approx(5.36, rel=1e-12)
+    clock = cell.get_group("pin", "CLK")
+    assert float(clock["rise_capacitance"]) == pytest.approx(1.8, rel=1e-12)
+    assert float(clock["capacitance"]) == pytest.approx(1.75, rel=1e-12)
+    rise = timing(cell, "Q", "rising_edge").get_group("cell_rise").get_array("values")
+    assert rise[2][1] == pytest.approx(300 + 20 + 1, rel=1e-12)
+
+
+def test_capacitance_in_picofarads(hd, tmp_path):
+    _, library = written([result()], hd, tmp_path)
+    data = cell_of(library).get_group("pin", "D")
+    assert float(data["rise_capacitance"]) == pytest.approx(0.0016, rel=1e-12)
+    assert float(data["fall_capacitance"]) == pytest.approx(0.0017, rel=1e-12)
+    assert float(data["capacitance"]) == pytest.approx(0.00165, rel=1e-12)
+    assert data["clock"] == "false"
+
+
+def test_tables_from_seconds(hd, tmp_path):
+    _, library = written([result()], hd, tmp_path)
+    cell = cell_of(library)
+    expected = {"cell_rise": 0.300, "cell_fall": 0.350,
+                "rise_transition": 0.040, "fall_transition": 0.030}
+    arc = timing(cell, "Q", "rising_edge")
+    for name, base in expected.items():
+        group = arc.get_group(name)
+        assert list(group.get_array("index_1")[0]) == pytest.approx(DELAY_SLEWS)
+        assert list(group.get_array("index_2")[0]) == pytest.approx(DELAY_LOADS)
+        values = group.get_array("values")
+        assert values.shape == (3, 2)
+        for row in range(3):
+            for column in range(2):
+                assert values[row][column] == pytest.approx(base + 0.010 * row + 0.001 * column)
+
+    hold = timing(cell, "D", "hold_rising")
+    assert hold["related_pin"] == "CLK"
+    values = hold.get_group("fall_constraint").get_array("values")
+    assert values.shape == (2, 3)
+    assert values[1][2] == pytest.approx(-0.055 + 0.010 + 0.002)
+
+
+# -----------------------------------------------------------------------------
+# Header and reproducibility
+# -----------------------------------------------------------------------------
+
+def test_hdll_header_copied(tmp_path):
+    header = kit_header("sky130_fd_sc_hdll")
+    results = [result("sky130_fd_sc_hdll__dfrtp_1", "sky130_fd_sc_hdll", reset=True)]
+    text, library = written(results, header, tmp_path)
+    assert library.args[0] == "sky130_fd_sc_hdll__tt_025C_1v80_stasync"
+    assert float(library["slew_derate_from_library"]) == pytest.approx(0.75)
+    assert float(library["slew_upper_threshold_pct_rise"]) == pytest.approx(80.0)
+    assert library["time_unit"] == "1ns"
+    assert "Generated by stasync liberty. Do not edit by hand." in text
+    assert "kit header sky130_fd_sc_hdll__tt_025C_1v80" in text
+    cell = cell_of(library, "sky130_fd_sc_hdll__dfrtp_1")
+    assert cell.get_group("ff", "IQ")["clear"] == "!RESET_B"
+
+
+def test_reproducible(hd, tmp_path):
+    first = write_library([result(), result("sky130_fd_sc_hd__dfrtp_1", reset=True)],
+                          hd, tmp_path / "first.lib")
+    second = write_library([result("sky130_fd_sc_hd__dfrtp_1", reset=True), result()],
+                           hd, tmp_path / "second.lib")
+    assert first == second
+    assert (tmp_path / "first.lib").read_bytes() == (tmp_path / "second.lib").read_bytes()
+
+
+# -----------------------------------------------------------------------------
+# Left out cells
+# -----------------------------------------------------------------------------
+
+def test_failed_cells_left_out(hd, tmp_path):
+    failed = result("sky130_fd_sc_hd__dfrtp_1", reset=True)
+    failed["metastability"]["passed"] = False
+    untimed = result("sky130_fd_sc_hd__dfxtp_2")
+    del untimed["metastability"]["t0"]
+    results = [result(), failed, untimed]
+
+    text = write_library(results, hd, tmp_path / "written.lib")
+    assert "sky130_fd_sc_hd__dfxtp_1" in text
+    assert "sky130_fd_sc_hd__dfrtp_1" not in text
+    assert "sky130_fd_sc_hd__dfxtp_2" not in text
+    assert left_out(results) == [
+        ("sky130_fd_sc_hd__dfrtp_1", "metastability checks failed"),
+        ("sky130_fd_sc_hd__dfxtp_2", "metastability result has no t0"),
+    ]
+
+
+# -----------------------------------------------------------------------------
+# Malformed input
+# -----------------------------------------------------------------------------
+
+def short_rows(results, header):
+    results[0]["arcs"][0]["tables"]["cell_rise"].pop()
+    return results, header
+
+
+def short_columns(results, header):
+    results[0]["arcs"][1]["tables"]["fall_constraint"][1].pop()
+    return results, header
+
+
+def infinite_table(results, header):
+    results[0]["arcs"][0]["tables"]["cell_fall"][1][1] = math.nan
+    return results, header
+
+
+def infinite_tau(results, header):
+    results[0]["metastability"]["tau"] = math.inf
+    return results, header
+
+
+def no_time_unit(results, header):
+    return results, dataclasses.replace(header, time_unit="")
+
+
+def no_capacitance_unit(results, header):
+    return results, dataclasses.replace(header, capacitance_unit=None)
+
+
+def unknown_timing_type(results, header):
+    results[0]["arcs"][2]["timing_type"] = "hold_sideways"
+    return results, header
+
+
+def no_results(results, header):
+    return [], header
+
+
+def two_corners(results, header):
+    other = result("sky130_fd_sc_hd__dfxtp_2")
+    other["corner"]["name"] = "ss_n40C_1v44"
+    return results + [other], header
+
+
+def two_libraries(results, header):
+    return results + [result("sky130_fd_sc_hdll__dfxtp_1", "sky130_fd_sc_hdll")], header
+
+
+@pytest.mark.parametrize("change, message", [
+    (short_rows,          "cell_rise is not 3 rows of 2"),
+    (short_columns,       "fall_constraint is not 2 rows of 3"),
+    (infinite_table,      "cell_fall is not finite"),
+    (infinite_tau,        "tau is not finite"),
+    (no_time_unit,        "no time_unit"),
+    (no_capacitance_unit, "no capacitive_load_unit"),
+    (unknown_timing_type, "unknown timing_type 'hold_sideways'"),
+    (no_results,          "no results"),
+    (two_corners,         "two or more corners"),
+    (two_libraries,       "two or more libraries"),
+])
+def test_malformed_input_raises(hd, tmp_path, change, message):
+    results, header = change([result()], hd)
+    with pytest.raises(ValueError, match=message):
+        write_library(results, header, tmp_path / "written.lib")
+    assert not (tmp_path / "written.lib").exists()
+
+
+# -----------------------------------------------------------------------------
+# Readers
+# -----------------------------------------------------------------------------
+
+@pytest.fixture
+def both_cells(hd, tmp_path):
+    path = tmp_path / "stasync.lib"
+    write_library([result(), result("sky130_fd_sc_hd__dfrtp_1", reset=True)], hd, path)
+    return path
+
+
+def test_opensta_reads(both_cells, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {both_cells}\n"
+                      "puts \"cells [llength [get_lib_cells */*]]\"\n")
+    code, output = run(["sta", "-no_init", "-no_splash", "-exit", str(script)])
+    assert code == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert "cells 2" in output, output
+
+
+def test_yosys_reads(both_cells):
+    code, output = run(["yosys", "-q", "-p", f"read_liberty -lib {both_cells}"])
+    assert code == 0, output
+    assert "warning" not in output.lower() and "error" not in output.lower(), output

@@ -1,0 +1,137 @@
+# =============================================================================
+# test_ngspice.py
+# Record protocol, cache entries and missing inputs
+# =============================================================================
+
+import os
+from pathlib import Path
+
+import pytest
+
+from stasync.characterise import decks, ngspice
+from stasync.project import ProjectError
+
+GOOD = """Circuit: * a deck
+STASYNC record point
+row = 1.000000000000000e+00
+delay_rise = 3.124400000000001e-10
+STASYNC end
+STASYNC done
+"""
+
+
+# -----------------------------------------------------------------------------
+# Protocol
+# -----------------------------------------------------------------------------
+
+def test_records_parse():
+    records = ngspice.parse(GOOD)
+    assert records == [("point", {"row": 1.0, "delay_rise": 3.124400000000001e-10})]
+
+
+def test_garbled_value_line_fails():
+    with pytest.raises(ngspice.SimulationError, match="unparsed line"):
+        ngspice.parse(GOOD.replace("row = 1.000000000000000e+00", "row = 1.0e+0x"))
+
+
+def test_missing_end_fails():
+    with pytest.raises(ngspice.SimulationError, match="no end line"):
+        ngspice.parse(GOOD.replace("STASYNC end\nSTASYNC done\n", ""))
+
+
+def test_missing_done_fails():
+    with pytest.raises(ngspice.SimulationError, match="done line"):
+        ngspice.parse(GOOD.replace("STASYNC done\n", ""))
+
+
+def test_ngspice_error_line_fails():
+    with pytest.raises(ngspice.SimulationError, match="measure"):
+        ngspice.parse("Error: measure  tq  when(WHEN) : out of interval\n" + GOOD)
+
+
+def test_failure_record_fails():
+    text = "STASYNC record failure\ntarget = 2.5e-09\nSTASYNC end\n"
+    with pytest.raises(ngspice.SimulationError, match="failed step"):
+        ngspice.parse(text)
+
+
+def test_unknown_protocol_line_fails():
+    with pytest.raises(ngspice.SimulationError, match="protocol"):
+        ngspice.parse("STASYNC recrod point\n" + GOOD)
+
+
+# -----------------------------------------------------------------------------
+# Cache
+# -----------------------------------------------------------------------------
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    (tmp_path / "stasync").mkdir()
+    (tmp_path / "pyproject.toml").write_text("")
+    (tmp_path / "deck.inc").write_text("* included\n")
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+DECK = '* cache test\n.include "$ROOT/deck.inc"\n'
+
+
+def test_corrupt_cache_entry_fails(project):
+    key = ngspice.key(DECK)
+    entry = project / "build" / "cache" / key[:2] / f"{key}.out"
+    entry.parent.mkdir(parents=True)
+    entry.write_text("STASYNC record point\nrow = garbage\n")
+    with pytest.raises(ngspice.SimulationError, match="corrupt"):
+        ngspice.simulate(DECK, "test")
+
+
+def test_cached_entry_is_read_through_the_parser(project):
+    key = ngspice.key(DECK)
+    entry = project / "build" / "cache" / key[:2] / f"{key}.out"
+    entry.parent.mkdir(parents=True)
+    entry.write_text(GOOD)
+    run = ngspice.simulate(DECK, "test")
+    assert run.cached and run.one("point")["row"] == 1.0
+
+
+def test_key_follows_included_file_and_not_the_folder(project, tmp_path_factory):
+    first = ngspice.key(DECK)
+    (project / "deck.inc").write_text("* changed\n")
+    assert ngspice.key(DECK) != first
+    (project / "deck.inc").write_text("* included\n")
+    copy = tmp_path_factory.mktemp("copy")
+    (copy / "stasync").mkdir()
+    (copy / "pyproject.toml").write_text("")
+    (copy / "deck.inc").write_text("* included\n")
+    os.chdir(copy)
+    assert ngspice.key(DECK) == first
+
+
+def test_missing_include_fails(project):
+    with pytest.raises(ngspice.SimulationError, match="missing"):
+        ngspice.key('* x\n.include "$ROOT/absent.inc"\n')
+
+
+# -----------------------------------------------------------------------------
+# Netlists
+# -----------------------------------------------------------------------------
+
+def test_missing_netlist_fails(project):
+    with pytest.raises(ProjectError, match="signoff extract"):
+        decks.load_cell("sky130_fd_sc_hd__dfxtp_1")
+
+
+def test_netlist_with_an_unknown_pin_fails(project):
+    netlist = project / "build" / "extracted" / "sky130_fd_sc_hd__dfxtp_1.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text(".subckt sky130_fd_sc_hd__dfxtp_1 CLK D SCAN VGND VNB VPB VPWR Q\n.ends\n")
+    with pytest.raises(ProjectError, match="no role: SCAN"):
+        decks.load_cell("sky130_fd_sc_hd__dfxtp_1")
+
+
+def test_netlist_without_the_subcircuit_fails(project):
+    netlist = project / "build" / "extracted" / "sky130_fd_sc_hd__dfxtp_1.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("* garbled\n")
+    with pytest.raises(ProjectError, match="no subcircuit"):
+        decks.load_cell("sky130_fd_sc_hd__dfxtp_1")

@@ -1,0 +1,69 @@
+# stasync
+
+stasync characterises the metastability of sky130_fd_sc_hd and
+sky130_fd_sc_hdll flip-flops with ngspice. It fits the resolution time
+constant tau and the window T0 of each cell, and writes Liberty with NLDM
+clock-to-Q, setup and hold tables and the two figures as user attributes
+(`sync_tau`, `sync_t0`, in the library's time unit). Later releases add
+Verilog, SDF and the design lifetime stage; what is not built yet stands in
+`signoff/pending`.
+
+## 1. Set-up
+
+The machine must provide ngspice, OpenSTA (`sta`), Yosys, Magic, Netgen, the
+sky130 kits under `$PDK_ROOT`, and `signoff`. stasync itself needs Python 3.11
+and the packages in `pyproject.toml` (numpy, lmfit, liberty-parser, jinja2,
+tqdm; pytest for the tests).
+
+    python3 -m venv ~/.local/stasync-venv && . ~/.local/stasync-venv/bin/activate
+    pip install -e ".[test]"
+
+Two commands cover normal use. The first runs the main job on the built-in
+sample (hd dfxtp_1 and hdll dfrtp_1 at tt_025C_1v80): extraction, the whole
+characterisation, the Liberty files in `build/lib` and
+`reports/metastability.md`. The second runs what CI runs: the unit tests, the
+sample afresh, the tests on the built models and `signoff run` on both
+configurations.
+
+    make sample
+    make test
+
+`.ci/run` installs the packages and calls `make test`.
+
+## 2. Sign-off
+
+`signoff` is a tool that this project needs. It is installed and tested on
+the machine, and the project only configures it, in `signoff/stasync_hd.toml`
+and `signoff/stasync_hdll.toml`. A library is signed off only when the last
+line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every
+failure stands in `signoff/pending`, which CI prints on every run.
+
+## 3. Commands
+
+| Command | Result |
+|---|---|
+| `stasync characterise [--cell C] [--corner K] [--jobs N]` | `build/results/LIB/CORNER/baseline/CELL.json` |
+| `stasync liberty [--cell C] [--corner K]` | `build/lib/LIB__CORNER_stasync.lib`; lists cells left out |
+| `stasync report [--output F]` | the metastability report |
+
+Every ngspice run is cached in `build/cache` by the SHA-256 of its deck, the
+files it includes and the ngspice version, so a repeated command only fits
+and writes again.
+
+## 4. Layout
+
+| Path | Contents |
+|---|---|
+| `stasync/characterise` | deck rendering, ngspice runner and cache, probe, metastability, NLDM, constraints, fit |
+| `stasync/models` | Liberty writer and report |
+| `decks/` | SPICE deck templates (Jinja) |
+| `signoff/` | signoff configurations and the pending list |
+| `models/sample` | committed sample Liberty, rebuilt and compared in CI |
+| `tests/` | unit tests, tests on built models, `cases/`, `fixtures/`, `faults/` |
+| `doc/` | datasheet and design review |
+| `reports/` | short committed reports |
+
+## 5. Packages
+
+Every package named in the requirements is served by PyPI, so none is
+replaced.
