@@ -7,12 +7,16 @@
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {{ process }}
 .include "$ROOT/{{ netlist }}"
 .temp {{ temp }}
-.option reltol={{ reltol }} method=gear
+.option reltol={{ reltol }} trtol={{ trtol }} method=gear
 .param vdd={{ vdd }} sr={{ ramp|spice }} tc={{ early|spice }} tf=0
 
 * Gear integration, because the trapezoidal rule rings where Q switches while
 * the master is still deciding, which moved the decision time of single
-* samples by up to 5 ps at tt.
+* samples by up to 5 ps at tt. trtol grows as reltol shrinks, so that the
+* truncation-error control, which does not bind at the baseline, does not
+* start to bind in the convergence rerun either: where it did, neighbouring
+* runs took different steps and single samples jumped by up to 100 ps.
+* Halving the step cap is what tests the time discretisation.
 
 *------------------------------------------------------------------------------
 * Supplies and clock

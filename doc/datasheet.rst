@@ -96,21 +96,24 @@ the supply is rerun longer up to three times and is otherwise an error.
 4.2 Samples and fit
 ~~~~~~~~~~~~~~~~~~~
 
-Both sides of the balance point are sampled two points a decade from 10 ps
+Both sides of the balance point are sampled two points a decade from 1 ps
 down to 100 final brackets, with one more point wherever the slope changes
-by more than 10% between neighbouring pairs, up to 12 in all. Each sample
-records the master's decision time (the last time after the clock edge at
-which the two master nodes are half the supply apart), Q's last crossing and
-Q's largest move towards the other rail.
+by more than 10% between neighbouring pairs, up to 12 in all. The first
+sample lies at 1 ps rather than 10 ps, because the slope settles only below
+about 0.1 ps. Each sample records the master's decision time (the last time
+after the clock edge at which the two master nodes are half the supply
+apart), Q's last crossing of half the supply and Q's largest move towards
+the other rail.
 
 The decision time d of every side of both edges is fitted together with lmfit
 as d = a - tau ln(delta / 1 s), one tau and one intercept a for each side. The
-fit starts at the first point from which every pair of neighbouring slopes
-agrees within 10%, and ends at the floor, the last point before the first one
-that is decided the wrong way or does not rise. Alternate points and the two
-deepest points are held out.
+fit starts where every slope lies within 2% of the median slope of the
+deeper half of the pairs, the two pairs that touch the deepest points left
+aside, and ends at the floor, the last point before the first one that is
+decided the wrong way or does not rise. Alternate points and the two deepest
+points are held out.
 
-The master's decision time is fitted rather than Q's crossing, because the
+The master's decision time gives tau rather than Q's crossing, because the
 transparent slave drifts towards its own threshold while the master hovers.
 For hd dfxtp_1 at tt, Q's crossing on falling data led the decision by up to
 10 ps at the deepest samples and its slope fell to 64 ps, while the decision
@@ -119,40 +122,42 @@ times of all four sides settled within 1% of the kick tau.
 4.3 Window
 ~~~~~~~~~~
 
-Q's final transition comes the master-to-Q delay p after the decision. The
-window in which Q is still unresolved t seconds after its nominal clock-to-Q
-is T0 exp(-t / tau), with
+A side of an edge counts in the window when Q crosses half the supply at its
+two deepest samples, so that Q's final transition comes late. A side on which
+Q moves by more than 10% of the supply there without crossing cannot be timed,
+and the fit fails. Q's clock-to-Q beyond the nominal one on a counted side is
+fitted as a_q - tau ln(delta / 1 s), with tau from the decision fit and a_q
+the mean over the fitted points. The window in which Q is still unresolved t
+seconds after its nominal clock-to-Q is T0 exp(-t / tau), with
 
-    T0 = 1/2 sum over counted sides of exp((a + p - tcq_nom) / tau)
+    T0 = 1/2 sum over counted sides of exp(a_q / tau)
 
-where tcq_nom is the clock-to-Q of the same deck with the data well ahead,
-and rising and falling data are equally likely. The capturing side always
-counts. The other side counts when Q, read at the balance point, differs
-from that side's final level by more than 10% of the supply, or when Q moved
-that far in the samples. p is taken from the kick that ends at the side's
-final level, or, where Q does not cross in that kick, from the side's three
-deepest samples.
+where rising and falling data are equally likely and the nominal clock-to-Q
+is that of the same deck with the data well ahead. Resolution times past the
+deepest sample, about 1.7 ns at tt, are extrapolated.
 
 4.4 Checks
 ~~~~~~~~~~
 
-A cell at a corner whose fit misses any check below has no result and is
-left out of the written Liberty.
+A cell at a corner whose fit misses any check below is left out of the
+written Liberty and listed.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
      - Limit
-   * - Held-out and two deepest points against the fit
-     - 5% of the measured decision delay or 2 ps, whichever is larger
+   * - Held-out and two deepest decision times against the fit
+     - 5% of the measured delay or 2 ps, whichever is larger
+   * - Held-out and two deepest clock-to-Q of counted sides against tau and T0
+     - 5% of the measured delay or 2 ps, whichever is larger
    * - Fitted tau against the slope of the two deepest points of each side
      - 2%
    * - Fitted tau against the kick tau
      - 15%
    * - Convergence rerun, reltol divided by 10 and time step halved: tau
      - 1%
-   * - Convergence rerun: fitted lines over the common range of delta
+   * - Convergence rerun: fitted decision lines over the common range of delta
      - 0.5 ps
    * - tau at tt and ff
      - 10 ps to 200 ps
@@ -165,9 +170,13 @@ left out of the written Liberty.
 ~~~~~~~~~~~~
 
 Metastability decks use gear integration with reltol 1e-5 and a time step
-capped at the larger of 1 ps and tau/70. With the trapezoidal rule, single
-samples on the falling-data capturing side of hd dfxtp_1 jumped by up to 5 ps
-near 1 ns, which gear did not show on two shifted sample grids.
+capped at tau/160 from the kick. With the trapezoidal rule, single samples on
+the falling-data capturing side of hd dfxtp_1 jumped by up to 5 ps near 1 ns,
+which gear did not show on two shifted sample grids. The convergence rerun
+divides reltol by ten and halves the cap, and multiplies trtol by ten, so
+that the truncation-error control, which does not bind at the baseline, does
+not start to bind there either. Where it did, single samples jumped by up to
+140 ps.
 
 5. Results
 ----------

@@ -178,3 +178,95 @@ shortest simulation that shows it where the part is built.
      - medium
      - Refer dlxtp_1 to its D-to-Q delay with GATE held high.
      - Pending row ``stasync:latch:t0_reference``.
+
+3. Review of the changed method
+-------------------------------
+
+The implementation changed sections 5.1 to 5.4 of the plan: the fit uses the
+master's decision time, data edges are behavioural ramps, decks integrate with
+gear, and the window sides follow measured behaviour. A reviewer who had no
+part in the change received the requirements, the plan and the change, and
+worked cases through it with runs of their own. The findings and their cover
+are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - C1
+     - hd dfxtp_1 at ss_n40C_1v44 has a kick tau near 20 ns, so a step cap
+       of tau/70 (270 ps) is three times the 88.6 ps data ramp. With no
+       breakpoint at the data edge, capture was not monotonic in data time
+       (no, no, yes, yes, no, yes, no over 13 times 2e-14 s apart), and the
+       slope never settled.
+     - high
+     - Not fixed yet: the ss corner is not built. The step cap must also
+       hold a fraction of the data ramp there, or the ramp corners must
+       return as breakpoints, chosen by measurement at that corner.
+     - Pending row ``stasync:corner:ss_n40C_1v44``.
+   * - C2
+     - The convergence rerun at reltol 1e-6 scattered single samples by up
+       to 140 ps on hdll dfrtp_1 (non-capturing side, rising data), and with
+       the baseline cap of tau/70 the fitted lines moved by 0.84 ps (hd) and
+       1.2 to 1.7 ps (hdll) against the 0.5 ps bound.
+     - high
+     - trtol is scaled by the baseline reltol over the run's reltol, so the
+       truncation-error control, which does not bind at the baseline, does
+       not start to bind in the rerun; the four curves of both cells were
+       then smooth. The step cap is tau/160 at the baseline and tau/320 in
+       the rerun.
+     - ``convergence_line`` check of the CI sample, with its value in
+       ``reports/metastability.md``.
+   * - C3
+     - The settled-start rule accepted a slope that drifts from 63 ps to
+       72 ps, so a held-out point at 3.16e-12 s missed by 19.8 ps against
+       16.4 ps allowed; one noisy pair could also reject a whole curve.
+     - high
+     - The fit starts where every slope lies within 2% of the median slope
+       of the deeper half, leaving out the two pairs that touch the deepest
+       points, which the deep-slope check judges.
+     - ``tests/test_fit.py::test_settled_start_just_inside_and_past_two_percent``.
+   * - C4
+     - T0 used the master-to-Q delay of a kick from the DC balance state,
+       but at the sampled resolution times Q crossed up to 70 ps later than
+       that on hdll, and 11 of 13 predicted clock-to-Q points missed 5%. The
+       requirements prove T0 on clock-to-Q, which was not checked.
+     - high
+     - The window intercept of each counted side is fitted to Q's own last
+       crossing with tau from the decision fit, and a ``clock_to_q`` check
+       holds the held-out and deepest clock-to-Q points to 5% or 2 ps.
+     - ``tests/test_fit.py::test_clock_to_q_check_just_inside_and_past_its_allowance``;
+       the check on the CI sample.
+   * - C5
+     - Counting a side by Q's DC reading at the balance point is a knife
+       edge: the reading is 0.36 of the supply for hd at tt, -40 C, 0.000 at
+       25 C and 1.0 at ss, -40 C, and at tt, 25 C it counted a side on which
+       Q never moved more than 1.7%, doubling T0.
+     - medium
+     - A side counts when Q crosses half the supply at its two deepest
+       samples; a side on which Q moves by more than 10% there without
+       crossing cannot be timed and fails.
+     - ``tests/test_fit.py::test_window_counts_the_sides_where_q_crosses``,
+       ``test_disturbed_side_without_a_crossing_fails``.
+   * - C6
+     - The probe timed the decision from the offset-corrected difference and
+       the decks from the raw difference of the master nodes; the offset at
+       balance reaches 50 mV at ff, 1.95 V, 150 C.
+     - low
+     - The probe's decision time is no longer used for T0; it is recorded
+       only.
+     - None needed.
+   * - C7
+     - The reviewer's hold runs show that the transparent slave settles with
+       a time constant of about 3 ns: the master-to-Q delay of hdll was
+       128 ps after a 4 ns hold and 108 ps after 8 ns, while the deepest
+       samples reach about 1.7 ns. Resolution times beyond the samples are
+       extrapolated.
+     - medium
+     - Not fixed: the fit cannot see behaviour past its deepest sample.
+     - Pending row ``stasync:model:slave_drift``.

@@ -126,10 +126,7 @@ def _string(value):
 def read_header(text):
     """Header of a Liberty library: the text before its first cell group."""
     start = re.search(r"^\s*cell\s*\(", text, re.M)
-    head = text[:start.start()] if start else text
-    head = head.rstrip()
-    if not head.endswith("}"):
-        head += "\n}\n"
+    head = text[:start.start()] + "\n}\n" if start else text
     try:
         lib = parse_liberty(head)
     except Exception as error:  # liberty-parser raises bare exceptions on bad text

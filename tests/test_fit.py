@@ -85,6 +85,24 @@ def test_settled_start_skips_the_bend():
     assert made.start > 0
 
 
+def settled_curve(first_slope):
+    """Decision delays whose first slope is first_slope and every later one 72 ps."""
+    logs = [math.log(delta) for delta in deltas(8)]
+    values = [0.0]
+    for index in range(1, 8):
+        slope = first_slope if index == 1 else 72e-12
+        values.append(values[-1] + slope * (logs[index - 1] - logs[index]))
+    return deltas(8), values
+
+
+def test_settled_start_just_inside_and_past_two_percent():
+    import numpy as np
+    inside = settled_curve(72e-12 * 1.019)
+    past = settled_curve(72e-12 * 1.021)
+    assert fit.settled_start(np.array(inside[0]), np.array(inside[1])) == 0
+    assert fit.settled_start(np.array(past[0]), np.array(past[1])) == 1
+
+
 def test_floor_stops_at_first_non_rising_point():
     values = samples(-1.5e-9)
     values[10].decision = values[9].decision - 1e-12
@@ -212,33 +230,63 @@ def test_t0_needs_a_positive_tau():
         fit.t0(0.0, [-1.9e-9])
 
 
-def probe_with(balance_q, propagation_up=None, propagation_down=100e-12):
+def probe_with(balance_q):
     return Probe(rise=300e-12, fall=310e-12, balance=(0.79, 0.78), balance_q=balance_q,
-                 kicks=(Kick(1, TAU, 500e-12, 0.0, propagation_up),
-                        Kick(-1, TAU, 500e-12, 1.0, propagation_down)))
+                 kicks=(Kick(1, TAU, 500e-12, 0.0, None), Kick(-1, TAU, 500e-12, 1.0, 100e-12)))
 
 
-def edge_runs():
+def edge_runs(other_delay=None, other_excursion=0.001):
+    """Both edges; Q crosses 120 ps after the decision on the capturing side."""
     from stasync.characterise.metastability import EdgeRun
     runs = {}
     for edge, offset in (("rise", 0.0), ("fall", -50e-12)):
-        values = samples(-1.5e-9 + offset) + samples(-1.55e-9 + offset, side=1)
+        capture = samples(-1.5e-9 + offset)
+        other = samples(-1.55e-9 + offset, side=1)
+        for sample in other:
+            sample.delay = None if other_delay is None else sample.decision + other_delay
+            sample.excursion = other_excursion
         runs[edge] = EdgeRun(edge=edge, numerics="baseline", nominal=300e-12, balance=2.5e-9,
-                             bracket=1e-20, steps=37, samples=values)
+                             bracket=1e-20, steps=37, samples=capture + other)
     return runs
 
 
-def test_window_counts_the_other_side_where_q_reads_the_new_level():
+def test_window_counts_the_sides_where_q_crosses():
     result = analysis.analyse(probe_with(balance_q=0.0), edge_runs(), "tt", 1.8)
     counted = {name for name, line in result["curves"].items() if line["counted"]}
-    assert counted == {"rise_capture", "fall_capture", "fall_other"}
+    assert counted == {"rise_capture", "fall_capture"}
+    result = analysis.analyse(probe_with(balance_q=0.0), edge_runs(other_delay=150e-12), "tt", 1.8)
+    counted = {name for name, line in result["curves"].items() if line["counted"]}
+    assert counted == {"rise_capture", "rise_other", "fall_capture", "fall_other"}
+
+
+def test_disturbed_side_without_a_crossing_fails():
+    with pytest.raises(fit.FitError, match="cannot be timed"):
+        analysis.analyse(probe_with(balance_q=0.0), edge_runs(other_excursion=0.11), "tt", 1.8)
+    analysis.analyse(probe_with(balance_q=0.0), edge_runs(other_excursion=0.09), "tt", 1.8)
 
 
 def test_window_hand_calculation_at_one_point():
     result = analysis.analyse(probe_with(balance_q=0.0), edge_runs(), "tt", 1.8)
     lines = result["curves"]
-    # rise capture ends at Q = 1: the kick that ends at 1 gives 100 ps
-    expected = lines["rise_capture"]["intercept"] + 100e-12 - 300e-12
-    assert lines["rise_capture"]["window_intercept"] == pytest.approx(expected, rel=1e-9)
-    terms = [line["window_intercept"] for line in lines.values() if line["counted"]]
-    assert result["t0"] == pytest.approx(0.5 * sum(math.exp(a / result["tau"]) for a in terms), rel=1e-9)
+    # the samples put Q 100 ps after the decision, and tcq_nom is 300 ps
+    for name in ("rise_capture", "fall_capture"):
+        expected = lines[name]["intercept"] + 100e-12 - 300e-12
+        assert lines[name]["window_intercept"] == pytest.approx(expected, rel=1e-9)
+    # tau 70 ps; intercepts of decision -1.5 ns and -1.55 ns, so a_q = -1.7 ns and -1.75 ns:
+    # exp(-1700/70) = 2.7471e-11, exp(-1750/70) = 1.3888e-11, T0 = (2.7471 + 1.3888)e-11 / 2
+    assert result["t0"] == pytest.approx(2.06795e-11, rel=1e-4)
+    assert result["checks"][1]["name"] == "clock_to_q" and result["checks"][1]["passed"]
+
+
+def test_clock_to_q_check_just_inside_and_past_its_allowance():
+    runs = edge_runs()
+    result = analysis.analyse(probe_with(balance_q=0.0), runs, "tt", 1.8)
+    curve = fit.make_curve("rise", 0, runs["rise"].samples)
+    rank = curve.deep[-1]
+    sample = sorted((s for s in runs["rise"].samples if s.side == 0), key=lambda s: -s.delta)[curve.start + rank]
+    measured = sample.delay
+    for share, passed in ((0.0520, True), (0.0530, False)):
+        sample.delay = measured * (1 + share)
+        again = analysis.analyse(probe_with(balance_q=0.0), runs, "tt", 1.8)
+        assert again["checks"][1]["passed"] is passed
+    assert result["t0"] > 0

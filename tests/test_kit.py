@@ -57,6 +57,14 @@ def test_missing_cell_fails():
         kit.kit_cell("sky130_fd_sc_hd", "tt_025C_1v80", "sky130_fd_sc_hd__nocell_1")
 
 
+def test_header_ending_in_a_group_before_the_first_cell():
+    text = kit.liberty_text(kit.liberty_path("sky130_fd_sc_hd", "tt_025C_1v80"))
+    head = text[:text.index("    cell (")]
+    text = (head + '    lu_table_template ("extra") {\n        variable_1 : "input_net_transition";\n'
+            '        index_1 ("1, 2");\n    }\n    cell ("x") {\n        area : 1;\n    }\n}\n')
+    assert kit.read_header(text).time_scale == 1e-9
+
+
 def test_header_without_time_unit_fails():
     text = 'library ("x") {\n  voltage_unit : "1V";\n}\n'
     with pytest.raises(kit.KitError, match="time_unit"):

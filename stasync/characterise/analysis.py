@@ -12,19 +12,13 @@ def analyse(probe, runs, process, vdd):
     """Fit the runs of both data edges. runs maps edge to EdgeRun."""
     curves = [fit.make_curve(edge, side, runs[edge].samples) for edge in EDGES for side in (0, 1)]
     tau, intercepts = fit.fit_curves(curves)
+    nominals = {edge: runs[edge].nominal for edge in EDGES}
 
-    checks = [
-        fit.check_held_out(curves, tau, intercepts),
-        fit.check_deep_slopes(curves, tau),
-        fit.check_kick(tau, probe.tau_kick),
-        fit.check_tau_bound(tau, process, vdd),
-    ]
-
-    # window terms
-    lines, window = {}, []
+    # window sides
+    windows, lines = {}, {}
     for curve in curves:
-        counted, reason = fit.side_counts(curve, probe.balance_q)
-        line = {
+        counted, reason = fit.side_counts(curve)
+        lines[curve.name] = {
             "intercept": intercepts[curve.name],
             "delta_min": float(curve.deltas[-1]),
             "delta_max": float(curve.deltas[0]),
@@ -36,25 +30,31 @@ def analyse(probe, runs, process, vdd):
             "excursion": float(max(curve.excursions)),
         }
         if counted:
-            delay, source = fit.propagation(curve, probe.kicks)
-            line["propagation"] = delay
-            line["propagation_source"] = source
-            line["window_intercept"] = intercepts[curve.name] + delay - runs[curve.edge].nominal
-            window.append(line["window_intercept"])
-        lines[curve.name] = line
+            windows[curve.name] = fit.window_intercept(curve, tau, nominals[curve.edge])
+            lines[curve.name]["window_intercept"] = windows[curve.name]
 
+    checks = [
+        fit.check_held_out(curves, tau, intercepts),
+        fit.check_clock_to_q(curves, tau, windows, nominals),
+        fit.check_deep_slopes(curves, tau),
+        fit.check_kick(tau, probe.tau_kick),
+        fit.check_tau_bound(tau, process, vdd),
+    ]
     ratio, error, where = fit.held_out_errors(curves, tau, intercepts)
+    q_ratio, q_error, q_where = fit.clock_to_q_errors(curves, tau, windows, nominals)
     return {
         "tau": tau,
-        "t0": fit.t0(tau, window),
+        "t0": fit.t0(tau, list(windows.values())),
         "tau_kick": probe.tau_kick,
         "kicks": [kick.__dict__ for kick in probe.kicks],
         "balance_q": probe.balance_q,
-        "nominal": {edge: runs[edge].nominal for edge in EDGES},
+        "nominal": nominals,
         "bracket": {edge: runs[edge].bracket for edge in EDGES},
         "deepest_delta": min(line["delta_min"] for line in lines.values()),
         "held_out_worst": error,
         "held_out_where": where,
+        "clock_to_q_worst": q_error,
+        "clock_to_q_where": q_where,
         "excursion": {edge: lines[f"{edge}_other"]["excursion"] for edge in EDGES},
         "curves": lines,
         "checks": [check.as_dict() for check in checks],

@@ -14,7 +14,7 @@ import numpy as np
 # Limits
 # -----------------------------------------------------------------------------
 
-SETTLED         = 0.10     # neighbouring slopes within this share: the fit starts
+SETTLED         = 0.02     # slopes within this share of their deep median: the fit starts
 HELD_OUT_PCT    = 5.0      # held-out and deepest points: 5% or 2 ps
 HELD_OUT_PS     = 2.0
 DEEP_SLOPE_PCT  = 2.0      # fitted tau against the slope of the two deepest points
@@ -86,17 +86,24 @@ def valid_points(samples, side):
 
 
 def settled_start(deltas, values):
-    """First point from which every two neighbouring slopes against ln(delta) agree within SETTLED."""
-    logs = np.log(deltas)
-    slopes = -np.diff(values) / np.diff(logs)
-    start = None
-    for index in range(len(slopes) - 1):
-        agree = slopes[index] > 0 and abs(slopes[index + 1] - slopes[index]) <= SETTLED * slopes[index]
-        if not agree:
-            start = None
-        elif start is None:
-            start = index
-    if start is None:
+    """First point of the settled range, where the slope against ln(delta) stays near its reference.
+
+    The reference is the median slope over the deeper half of the pairs, and
+    the settled range runs from the first point from which every slope lies
+    within SETTLED of it. The two pairs that touch the deepest points do not
+    take part, because those points are the deep-slope check.
+    """
+    slopes = -np.diff(values) / np.diff(np.log(deltas))
+    body = slopes[:-2]
+    if len(body) < 2:
+        raise FitError("too few points to find where the slope settles")
+    reference = float(np.median(body[len(body) // 2:]))
+    if reference <= 0:
+        raise FitError("the slope is not positive")
+    start = len(body)
+    while start > 0 and abs(body[start - 1] - reference) <= SETTLED * reference:
+        start -= 1
+    if start == len(body):
         raise FitError("the slope never settles")
     return start
 
@@ -263,37 +270,66 @@ def check_convergence(base, rerun):
 # -----------------------------------------------------------------------------
 # Window T0
 # -----------------------------------------------------------------------------
-# Q's final transition comes the master-to-Q delay after the master decides.
-# A side of an edge adds exp(a / tau) to the window, with a the intercept of
-# that final transition measured from the nominal clock-to-Q of the edge. The
-# capturing side always counts. The other side counts when Q, held at the
-# balance point, reads away from its final level, or when it was disturbed by
-# more than DISTURBED in the samples. Rising and falling data are equally likely.
+# The window is fitted to Q's own last crossing. A side counts when Q
+# crosses half the supply at its two deepest samples, so that its final
+# transition comes late. A side on which Q moved by more than DISTURBED of the
+# supply at its deepest samples without crossing cannot be timed, and fails.
+# The counted side's clock-to-Q beyond the nominal one follows
+# a_q - tau ln(delta), with tau from the decision fit and a_q the mean over
+# the fitted points. Rising and falling data are equally likely.
 
 def t0(tau, intercepts):
-    """Window T0 from the intercepts a (s) of every counted side."""
+    """Window T0 from the clock-to-Q intercepts a_q (s) of every counted side."""
     if tau <= 0:
         raise FitError("tau must be positive")
     return 0.5 * sum(math.exp(a / tau) for a in intercepts)
 
 
-def side_counts(curve, balance_q):
-    if curve.side == 0:
-        return True, "capturing side"
-    if abs(curve.final_level - balance_q) > DISTURBED:
-        return True, f"Q reads {balance_q:.3f} of the supply at the balance point"
-    if max(curve.excursions) > DISTURBED:
-        return True, f"Q disturbed by {max(curve.excursions):.3f} of the supply"
-    return False, f"Q disturbed by {max(curve.excursions):.4f} of the supply at most"
+def side_counts(curve):
+    deepest = [curve.q_delays[rank] for rank in curve.deep]
+    if all(delay is not None for delay in deepest):
+        return True, "Q crosses at the deepest samples"
+    if max(curve.excursions[rank] for rank in curve.deep) > DISTURBED:
+        raise FitError(f"{curve.name}: Q moves by more than {DISTURBED:.0%} of the supply "
+                       f"at the deepest samples without crossing, so it cannot be timed")
+    return False, f"Q moves by {max(curve.excursions):.4f} of the supply at most"
 
 
-def propagation(curve, kicks):
-    """Master decision to Q's final crossing (s) for the side's final level."""
-    for kick in kicks:
-        if round(kick.final_q) == curve.final_level and kick.propagation is not None:
-            return kick.propagation, "kick from the balance point"
-    measured = [q - d for q, d in zip(curve.q_delays, curve.decisions) if q is not None]
-    if not measured:
-        raise FitError(f"{curve.name}: Q never crosses, so its final transition cannot be timed")
-    deepest = measured[-3:]
-    return statistics.median(deepest), "deepest samples of this side"
+def window_intercept(curve, tau, nominal):
+    """Intercept a_q of Q's clock-to-Q beyond nominal, over the fitted points."""
+    values = [curve.q_delays[rank] - nominal + tau * math.log(curve.deltas[rank])
+              for rank in curve.fitted if curve.q_delays[rank] is not None]
+    if len(values) < MIN_FIT_POINTS:
+        raise FitError(f"{curve.name}: Q crosses at {len(values)} fitted points, too few")
+    return sum(values) / len(values)
+
+
+def clock_to_q_errors(curves, tau, intercepts, nominals):
+    """Worst error of the predicted clock-to-Q over held-out and deepest points of counted sides.
+
+    intercepts maps a counted curve to a_q; nominals maps an edge to tcq_nom.
+    Returns (worst ratio of error to its allowance, worst error in s, its point).
+    """
+    worst = (0.0, 0.0, None)
+    for curve in curves:
+        if curve.name not in intercepts:
+            continue
+        for rank in curve.held_out + curve.deep:
+            measured = curve.q_delays[rank]
+            if measured is None:
+                raise FitError(f"{curve.name}: Q does not cross at held-out delta {curve.deltas[rank]:.3e}")
+            predicted = nominals[curve.edge] + predict(tau, intercepts[curve.name], curve.deltas[rank])
+            error = abs(predicted - measured)
+            allowed = max(HELD_OUT_PCT / 100 * measured, HELD_OUT_PS * 1e-12)
+            if error / allowed > worst[0]:
+                worst = (error / allowed, error, (curve.name, float(curve.deltas[rank])))
+    return worst
+
+
+def check_clock_to_q(curves, tau, intercepts, nominals):
+    if not intercepts:
+        raise FitError("no side of either edge counts in the window")
+    ratio, error, where = clock_to_q_errors(curves, tau, intercepts, nominals)
+    return Check("clock_to_q", error, ratio, ratio <= 1.0, "s",
+                 f"worst at {where[0]} delta {where[1]:.3e} s, {ratio:.2f} of its allowance"
+                 if where else "")

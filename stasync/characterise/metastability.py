@@ -14,7 +14,7 @@ from stasync.characterise.probe import DECISION, reference
 # Settings
 # -----------------------------------------------------------------------------
 
-FIRST_DELTA     = 1e-11          # first sample, s from the balance point
+FIRST_DELTA     = 1e-12          # first sample, s from the balance point
 RATIO           = math.sqrt(10)  # two main samples a decade
 BISECTION_STEPS = 48
 BISECTION_FLOOR = 1e-20          # bracket at which bisection stops (s)
@@ -25,7 +25,9 @@ MAX_POINTS      = 40
 RUN_TAUS        = 25             # run length past the nominal clock-to-Q
 EXTENSIONS      = 3              # longer reruns of a run that ends mid-rail
 DECIDED         = 0.9            # Q beyond 10% or 90% of the supply is decided
-TAU_STEPS       = 70             # time steps a tau, at least 1 ps
+TAU_STEPS       = 160            # time steps a tau
+BASELINE_RELTOL = 1e-5
+TRTOL           = 7              # ngspice's default, at the baseline reltol
 
 
 @dataclass(frozen=True)
@@ -36,11 +38,15 @@ class Numerics:
     scale:  float = 1.0          # tmax divisor
 
     def tmax(self, tau):
-        return max(1e-12, tau / TAU_STEPS) / self.scale
+        return tau / TAU_STEPS / self.scale
+
+    @property
+    def trtol(self):
+        return TRTOL * BASELINE_RELTOL / self.reltol
 
 
-BASELINE    = Numerics("baseline", 1e-5)
-CONVERGENCE = Numerics("convergence", 1e-6, 2.0)
+BASELINE    = Numerics("baseline", BASELINE_RELTOL)
+CONVERGENCE = Numerics("convergence", BASELINE_RELTOL / 10, 2.0)
 
 
 def six_digits(value):
@@ -111,6 +117,7 @@ def deck(cell, corner_name, header, probe, edge, numerics):
     return decks.render(
         "metastability.sp",
         cell=cell.name, netlist=cell.netlist, edge=edge, reltol=decks.spice(numerics.reltol),
+        trtol=decks.spice(numerics.trtol),
         ramp=ref.ramp, load=ref.load,
         instance=cell.instance({cell.clock: "clk", cell.roles["data"][0]: "d", cell.output: "q"}),
         output_fraction=header.thresholds[f"output_threshold_pct_{edge}"] / 100.0,
@@ -138,7 +145,8 @@ def run_edge(cell, corner_name, header, probe, edge, numerics=BASELINE):
     run = EdgeRun(edge=edge, numerics=numerics.name, nominal=nominal["delay"],
                   balance=balance["b"], bracket=balance["bracket"], steps=int(balance["steps"]),
                   cached=result.cached, key=result.key,
-                  settings={"reltol": numerics.reltol, "tmax": numerics.tmax(probe.tau_kick)})
+                  settings={"reltol": numerics.reltol, "trtol": numerics.trtol,
+                            "tmax": numerics.tmax(probe.tau_kick)})
     for values in result.all("sample"):
         run.samples.append(Sample(
             side=int(values["side"]), delta=values["delta"], target=values["target"],

@@ -102,10 +102,10 @@ def version():
     if not ngspice:
         raise SimulationError("ngspice is not on PATH")
     result = subprocess.run([ngspice, "-v"], capture_output=True, text=True, check=False)
-    lines = [line.strip("* ").strip() for line in result.stdout.splitlines() if "ngspice-" in line]
-    if result.returncode != 0 or not lines:
+    found = re.search(r"ngspice-\S+", result.stdout)
+    if result.returncode != 0 or not found:
         raise SimulationError("cannot read the ngspice version")
-    return lines[0]
+    return found.group(0)
 
 
 def resolve(text):

@@ -27,12 +27,14 @@ def counted_sides(meta):
 def row(result):
     meta = result["metastability"]
     held = check(result, "held_out")
+    clock_to_q = check(result, "clock_to_q")
     return [
         result["cell"],
         result["corner"]["name"],
         f"{meta['tau'] * 1e12:.2f}",
         f"{meta['t0'] * 1e12:.3g}",
         f"{meta['held_out_worst'] * 1e12:.2f} ({held['limit']:.2f})",
+        f"{meta['clock_to_q_worst'] * 1e12:.2f} ({clock_to_q['limit']:.2f})",
         f"{meta['deepest_delta']:.1e}",
         f"{meta['tau_kick'] * 1e12:.2f}",
         f"{meta['convergence']['tau_change_pct']:.3f} / {meta['convergence']['line_change'] * 1e12:.3f}",
@@ -93,14 +95,16 @@ def write(cells, corners, output):
         "",
         "## 2. Results",
         "",
-        "tau and T0 are fitted to the master latch's decision delay against ln(delta), as",
-        "described in the datasheet. The held-out column gives the worst error over the",
+        "tau is fitted to the master latch's decision delay against ln(delta) and T0 to Q's",
+        "own clock-to-Q on the counted sides, as the datasheet describes. The two held-out",
+        "columns give the worst error of the decision delay and of the clock-to-Q over the",
         "held-out and two deepest points, with its share of the 5% or 2 ps allowance in",
         "brackets. The convergence column gives the change of tau (%) and of the fitted lines (ps)",
         "in the rerun with reltol divided by ten and the time step halved. The excursion",
         "column gives the largest move of Q on the non-capturing side for rising and falling data.",
         "",
-        table(["Cell", "Corner", "tau (ps)", "T0 (ps)", "Held-out (ps)", "Deepest delta (s)",
+        table(["Cell", "Corner", "tau (ps)", "T0 (ps)", "Held-out decision (ps)",
+               "Held-out clock-to-Q (ps)", "Deepest delta (s)",
                "Kick tau (ps)", "Convergence (% / ps)", "Excursion (rise / fall)",
                "Sides in T0", "Checks"],
               [row(result) for result in results]),
