@@ -63,11 +63,7 @@ def command_liberty(arguments):
             libraries.setdefault(library_of(cell), []).append(json.loads(path.read_text()))
         for library, results in sorted(libraries.items()):
             for cell, reason in liberty.left_out(results):
-                print(f"LEFT OUT {cell} {corner}: {reason}")
-            kept = [result for result in results
-                    if result["cell"] not in dict(liberty.left_out(results))]
-            if not kept:
-                continue
+                print(f"LEFT OUT sync_tau and sync_t0 of {cell} {corner}: {reason}")
             target = liberty_path(library, corner)
             liberty.write_library(results, kit.header(library, corner), target)
             print(f"wrote {target.relative_to(build().parent)}")

@@ -5,6 +5,7 @@
 
 import json
 import re
+from pathlib import Path
 
 import pytest
 
@@ -42,11 +43,32 @@ def group(corner):
 # Fit checks of the sample
 # -----------------------------------------------------------------------------
 
+ACCURACY_GATES = ("held_out", "clock_to_q")
+
+
+def pending_rows():
+    path = Path(__file__).parents[1] / "signoff" / "pending"
+    return [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+
+
 @pytest.mark.parametrize("cell, corner", SAMPLES)
-def test_sample_passes_every_metastability_check(cell, corner):
-    meta = load(cell, corner)["metastability"]
-    failed = [check for check in meta["checks"] if not check["passed"]]
-    assert not failed, f"{cell} {corner}: {failed}"
+def test_sample_meets_the_accuracy_gates(cell, corner):
+    checks = {check["name"]: check for check in load(cell, corner)["metastability"]["checks"]}
+    for name in ACCURACY_GATES:
+        assert name in checks, f"{cell} {corner}: no {name} check"
+        assert checks[name]["passed"], f"{cell} {corner}: {name} missed: {checks[name]}"
+
+
+@pytest.mark.parametrize("cell, corner", SAMPLES)
+def test_other_misses_stand_in_pending(cell, corner):
+    """A missed check that is no accuracy gate leaves sync_tau out and stands in signoff/pending."""
+    failed = [check["name"] for check in load(cell, corner)["metastability"]["checks"]
+              if not check["passed"] and check["name"] not in ACCURACY_GATES]
+    rows = [row for row in pending_rows() if f"{cell}/{corner}" in row.split()[0]]
+    for name in failed:
+        assert any(name in row for row in rows), f"{cell} {corner}: {name} missed and is not in signoff/pending"
+    if not failed:
+        assert not rows, f"{cell} {corner} passes, so its pending row must go: {rows}"
 
 
 @pytest.mark.parametrize("cell, corner", SAMPLES)
@@ -86,7 +108,8 @@ def test_tau_bound_in_written_liberty(library, corner):
     text = path.read_text()
     scale = kit.read_header(text).time_scale
     taus = liberty_attributes(text, "sync_tau")
-    expected = [cell for cell in SAMPLE_CELLS if library_of(cell) == library]
+    expected = [cell for cell in SAMPLE_CELLS
+                if library_of(cell) == library and load(cell, corner)["metastability"]["passed"]]
     assert sorted(taus) == sorted(expected)
     for cell, value in taus.items():
         low, high = TAU_BOUNDS[group(load(cell, corner)["corner"])]

@@ -5,6 +5,7 @@
 
 import dataclasses
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -211,19 +212,25 @@ def test_reproducible(hd, tmp_path):
 # Left out cells
 # -----------------------------------------------------------------------------
 
-def test_failed_cells_left_out(hd, tmp_path):
+def test_failed_metastability_leaves_out_only_the_sync_attributes(hd, tmp_path):
     failed = result("sky130_fd_sc_hd__dfrtp_1", reset=True)
     failed["metastability"]["passed"] = False
+    failed["metastability"]["checks"] = [{"name": "convergence_line", "passed": False},
+                                         {"name": "kick", "passed": True}]
     untimed = result("sky130_fd_sc_hd__dfxtp_2")
     del untimed["metastability"]["t0"]
     results = [result(), failed, untimed]
 
     text = write_library(results, hd, tmp_path / "written.lib")
-    assert "sky130_fd_sc_hd__dfxtp_1" in text
-    assert "sky130_fd_sc_hd__dfrtp_1" not in text
-    assert "sky130_fd_sc_hd__dfxtp_2" not in text
+    cells = {name: body for name, body in re.findall(r'cell \("([^"]+)"\) \{(.*?)\n    \}\n', text, re.S)}
+    assert sorted(cells) == ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfxtp_1",
+                             "sky130_fd_sc_hd__dfxtp_2"]
+    assert "sync_tau :" in cells["sky130_fd_sc_hd__dfxtp_1"]
+    for name in ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfxtp_2"):
+        assert "sync_tau :" not in cells[name] and "sync_t0 :" not in cells[name]
+        assert "cell_rise" in cells[name]
     assert left_out(results) == [
-        ("sky130_fd_sc_hd__dfrtp_1", "metastability checks failed"),
+        ("sky130_fd_sc_hd__dfrtp_1", "metastability checks failed: convergence_line"),
         ("sky130_fd_sc_hd__dfxtp_2", "metastability result has no t0"),
     ]
 

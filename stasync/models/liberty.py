@@ -134,14 +134,15 @@ def _values(rows, what):
 # -----------------------------------------------------------------------------
 
 def _reason(result):
-    """Why a cell cannot be written, or None."""
+    """Why a cell's sync_tau and sync_t0 cannot be written, or None."""
     meta = result.get("metastability")
     if not isinstance(meta, dict):
         return "no metastability result"
     if "passed" not in meta:
         return "metastability result has no verdict"
     if meta["passed"] is not True:
-        return "metastability checks failed"
+        failed = [check["name"] for check in meta.get("checks", []) if not check.get("passed")]
+        return "metastability checks failed" + (f": {', '.join(failed)}" if failed else "")
     missing = [key for key in ("tau", "t0") if meta.get(key) is None]
     if missing:
         return f"metastability result has no {' or '.join(missing)}"
@@ -168,7 +169,7 @@ def _check_results(results):
 
 
 def left_out(results):
-    """(cell, reason) for every result that write_library leaves out."""
+    """(cell, reason) for every cell whose sync_tau and sync_t0 write_library leaves out."""
     _check_results(results)
     return [(result["cell"], reason) for result in results
             if (reason := _reason(result)) is not None]
@@ -407,7 +408,7 @@ def _pin(pin, spec, power, ground, timing, header, cell):
 
 def _cell(result, header, templates):
     cell = result["cell"]
-    meta = result["metastability"]
+    meta = result.get("metastability")
     pins = _field(result, "pins", cell)
     if not isinstance(pins, dict) or not pins:
         raise ValueError(f"{cell} has no pins")
@@ -436,14 +437,18 @@ def _cell(result, header, templates):
 
     # body
     pg_lines, power, ground = _pg_pins(result.get("pg_pins"), header, cell)
-    tau = _number(_field(meta, "tau", cell) / header.time_scale, f"{cell} tau")
-    t0 = _number(_field(meta, "t0", cell) / header.time_scale, f"{cell} t0")
-    if float(tau) <= 0 or float(t0) <= 0:
-        raise ValueError(f"{cell}: tau and t0 must be positive")
     body = _attribute("area", _number(_field(result, "area", cell), f"{cell} area"))
-    body.append(f"/* sync_tau and sync_t0 in {header.time_unit} */")
-    body += _attribute("sync_tau", tau)
-    body += _attribute("sync_t0", t0)
+    reason = _reason(result)
+    if reason is None:
+        tau = _number(_field(meta, "tau", cell) / header.time_scale, f"{cell} tau")
+        t0 = _number(_field(meta, "t0", cell) / header.time_scale, f"{cell} t0")
+        if float(tau) <= 0 or float(t0) <= 0:
+            raise ValueError(f"{cell}: tau and t0 must be positive")
+        body.append(f"/* sync_tau and sync_t0 in {header.time_unit} */")
+        body += _attribute("sync_tau", tau)
+        body += _attribute("sync_t0", t0)
+    else:
+        body.append(f"/* sync_tau and sync_t0 left out: {reason} */")
     body += pg_lines
     body += _state(_field(result, "state", cell), cell)
     for pin in sorted(pins):
@@ -459,10 +464,7 @@ def library_text(results, header):
     """Liberty text of the written cells; see write_library."""
     library, corner = _check_results(results)
     _check_header(header, library, corner)
-    written = sorted((result for result in results if _reason(result) is None),
-                     key=lambda result: result["cell"])
-    if not written:
-        raise ValueError(f"every cell of {library} at {corner} is left out")
+    written = sorted(results, key=lambda result: result["cell"])
 
     templates, cells = set(), []
     for result in written:

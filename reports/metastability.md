@@ -4,7 +4,7 @@
 
 ## 1. Run
 
-The figures below were made by `stasync characterise` and `stasync report` with ngspice-45 : Circuit level simulation program,
+The figures below were made by `stasync characterise` and `stasync report` with ngspice-45,
 on the C-only extracted netlists that `signoff extract` writes. Each row names its
 decks by the first twelve digits of their cache keys, so a rerun of the same
 decks reproduces it: dfrtp_1 tt_025C_1v80 f21fc0a6c2c9 4f9084448770, dfxtp_1 tt_025C_1v80 1a811a443ac0 44f70777f657.
