@@ -63,14 +63,18 @@ and ``fall_transition`` together.
 Setup and hold are found by bisection to 2 ps on the kit's 3 by 3 constraint
 index. A data time passes when Q ends at the captured level no more than 10%
 later than its clock-to-Q with the data far from the edge. The output is
-loaded with the third load of the clock-to-Q index.
+loaded with the third load of the clock-to-Q index. signoff compares
+constraints only roughly, so a second simulation proves the written values
+at the centre point of the index: each of the four values read back from the
+Liberty file must pass and the same value 4 ps tighter must fail.
 
 3.3 Capacitance
 ~~~~~~~~~~~~~~~
 
 Each input pin is driven by its own source, with the clock and data low, and
 its rise and fall capacitance is the charge through that source over each
-edge divided by the supply.
+edge divided by the supply. signoff compares it with its own simulation
+within a factor of 1.35; no tighter bound is claimed.
 
 4. Metastability
 ----------------

@@ -126,3 +126,57 @@ def test_written_tau_equals_the_fit(library, corner):
         assert value * scale == pytest.approx(load(cell, corner)["metastability"]["tau"], rel=1e-8)
     for cell, value in liberty_attributes(text, "sync_t0").items():
         assert value * scale == pytest.approx(load(cell, corner)["metastability"]["t0"], rel=1e-8)
+
+
+# -----------------------------------------------------------------------------
+# Setup and hold, second simulation at one grid point
+# -----------------------------------------------------------------------------
+# signoff compares constraints only roughly. Each written value at the centre
+# of the 3 by 3 index must pass the 10% push-out rule, and fail 4 ps short.
+
+def written_constraints(library, corner, cell, pin="D"):
+    from liberty.parser import parse_liberty
+
+    text = liberty_path(library, corner).read_text()
+    scale = kit.read_header(text).time_scale
+    group = parse_liberty(text)
+    cells = [c for c in group.get_groups("cell") if str(c.args[0]).strip('"') == cell]
+    assert cells, f"{cell} is not in the written library"
+    found = []
+    for pins in cells[0].get_groups("pin"):
+        if str(pins.args[0]).strip('"') != pin:
+            continue
+        for arc in pins.get_groups("timing"):
+            kind = str(arc["timing_type"]).strip('"').split("_")[0]
+            for table in arc.groups:
+                edge = table.group_name.split("_")[0]
+                found.append((kind, edge, 1, 1, table.get_array("values")[1][1] * scale))
+    assert len(found) == 4, f"{cell}: {len(found)} constraint tables on {pin}"
+    return found
+
+
+def verify(cell, corner, values):
+    from stasync.characterise import constraints, runner
+
+    work = runner.Work(cell, corner)
+    work.run_probe()
+    return constraints.verify_point(work.cell, corner, work.header, work.probe, "D", values,
+                                    runner.RELTOL)
+
+
+@pytest.mark.parametrize("cell, corner", SAMPLES)
+def test_written_setup_and_hold_at_the_centre_point(cell, corner):
+    assert verify(cell, corner, written_constraints(library_of(cell), corner, cell)) == 4
+
+
+def test_constraint_check_fails_on_values_off_by_ten_picoseconds():
+    from stasync.characterise.ngspice import SimulationError
+
+    cell, corner = SAMPLES[0]
+    values = written_constraints(library_of(cell), corner, cell)
+    setup = [value for value in values if value[0] == "setup" and value[1] == "rise"]
+    loose = [(*setup[0][:4], setup[0][4] + 10e-12)]
+    tight = [(*setup[0][:4], setup[0][4] - 10e-12)]
+    for wrong in (loose, tight):
+        with pytest.raises(SimulationError, match="failed step"):
+            verify(cell, corner, wrong)

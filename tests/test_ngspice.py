@@ -121,17 +121,14 @@ def test_missing_netlist_fails(project):
         decks.load_cell("sky130_fd_sc_hd__dfxtp_1")
 
 
-def test_netlist_with_an_unknown_pin_fails(project):
+@pytest.mark.parametrize("text, message", [
+    (".subckt sky130_fd_sc_hd__dfxtp_1 CLK D SCAN VGND VNB VPB VPWR Q\n.ends\n", "no role: SCAN"),
+    (".subckt sky130_fd_sc_hd__dfxtp_1 CLK VGND VNB VPB VPWR Q\n.ends\n", "lacks pins D"),
+    ("* garbled\n", "no subcircuit"),
+])
+def test_garbled_netlist_fails(project, text, message):
     netlist = project / "build" / "extracted" / "sky130_fd_sc_hd__dfxtp_1.spice"
     netlist.parent.mkdir(parents=True)
-    netlist.write_text(".subckt sky130_fd_sc_hd__dfxtp_1 CLK D SCAN VGND VNB VPB VPWR Q\n.ends\n")
-    with pytest.raises(ProjectError, match="no role: SCAN"):
-        decks.load_cell("sky130_fd_sc_hd__dfxtp_1")
-
-
-def test_netlist_without_the_subcircuit_fails(project):
-    netlist = project / "build" / "extracted" / "sky130_fd_sc_hd__dfxtp_1.spice"
-    netlist.parent.mkdir(parents=True)
-    netlist.write_text("* garbled\n")
-    with pytest.raises(ProjectError, match="no subcircuit"):
+    netlist.write_text(text)
+    with pytest.raises(ProjectError, match=message):
         decks.load_cell("sky130_fd_sc_hd__dfxtp_1")

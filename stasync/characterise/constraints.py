@@ -63,23 +63,27 @@ def cases_for(cell, header, probe, pin):
     return items, index
 
 
-def deck(cell, corner_name, header, probe, pin, reltol):
-    items, index = cases_for(cell, header, probe, pin)
-    nodes = {cell.clock: "clk", pin: "d", cell.output: "q"}
+def render(cell, corner_name, header, probe, pin, reltol, items, resolution):
     for other in cell.roles["data"]:
         if other != pin:
             raise SimulationError(f"{cell.name}: constraints on {pin} with other data pins are not built")
     return decks.render(
         "constraint.sp",
         cell=cell.name, pin=pin, netlist=cell.netlist, reltol=decks.spice(reltol),
-        instance=cell.instance(nodes), load=reference(cell, header).load,
+        instance=cell.instance({cell.clock: "clk", pin: "d", cell.output: "q"}),
+        load=reference(cell, header).load,
         input_fraction=header.thresholds["input_threshold_pct_rise"] / 100,
         output_fraction=header.thresholds["output_threshold_pct_rise"] / 100,
-        push_out=PUSH_OUT, resolution=RESOLUTION, cases=items,
+        push_out=PUSH_OUT, resolution=resolution, cases=items,
         store_at=STORE_AT, store_ramp=STORE_RAMP,
         store_high=STORE_HIGH * max(probe.rise, probe.fall),
         **decks.corner_values(corner_name),
-    ), items, index
+    )
+
+
+def deck(cell, corner_name, header, probe, pin, reltol):
+    items, index = cases_for(cell, header, probe, pin)
+    return render(cell, corner_name, header, probe, pin, reltol, items, RESOLUTION), items, index
 
 
 def characterise(cell, corner_name, header, probe, pin, reltol):
@@ -103,3 +107,29 @@ def characterise(cell, corner_name, header, probe, pin, reltol):
         table = arcs[item["kind"]]["tables"][f"{item['edge']}_constraint"]
         table[item["row"]][item["column"]] = values["hi"]
     return [arcs["setup"], arcs["hold"]]
+
+
+# -----------------------------------------------------------------------------
+# Second simulation at one grid point
+# -----------------------------------------------------------------------------
+# A written setup or hold value must pass, and the same value SHORTFALL
+# tighter must fail. The deck's own bracket checks judge both, with no
+# bisection step between them.
+
+SHORTFALL = 2 * RESOLUTION
+
+
+def verify_point(cell, corner_name, header, probe, pin, values, reltol):
+    """values: [(kind, edge, row, column, seconds)] read back from a written library."""
+    index = cell.kit.indices(pin, cell.clock, "setup_rising")
+    items = []
+    for kind, edge, row, column, value in values:
+        item = case(kind, edge, header.ramp(index["index_1"][row], "rise"),
+                    header.ramp(index["index_2"][column], edge), probe)
+        item.update(row=row, column=column, low=value - SHORTFALL, high=value)
+        items.append(item)
+    text = render(cell, corner_name, header, probe, pin, reltol, items, 1.0)
+    result = simulate(text, f"verify_{cell.name}_{pin}_{corner_name}")
+    if len(result.all("constraint")) != len(items):
+        raise SimulationError(f"the check deck judged {len(result.all('constraint'))} of {len(items)} values")
+    return len(items)

@@ -139,7 +139,7 @@ def save(result):
 
 def characterise(cells, corners, workers=None):
     """Characterise every cell at every corner; return the failures by cell and corner."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     items = [Work(cell, corner) for cell in cells for corner in corners]
     for item in items:
         result_path(item.cell.library, item.corner["corner"], item.cell.name).unlink(missing_ok=True)
