@@ -79,6 +79,13 @@ def command_report(arguments):
     return 0
 
 
+def command_pairs(arguments):
+    from stasync.models import pairs
+
+    print(f"wrote {pairs.write(arguments.output)}")
+    return 0
+
+
 # -----------------------------------------------------------------------------
 # Entry
 # -----------------------------------------------------------------------------
@@ -99,6 +106,9 @@ def parser():
     add("liberty", command_liberty, "write Liberty from the result files")
     sub = add("report", command_report, "write the metastability report")
     sub.add_argument("--output", default="reports/metastability.md")
+    sub = commands.add_parser("pairs", help="write the report of cells present in both kits")
+    sub.add_argument("--output", default="reports/pairs.md")
+    sub.set_defaults(function=command_pairs)
     return top
 
 

@@ -79,7 +79,7 @@ def test_deep_slope_picks_the_worst_curve_in_either_order():
         assert not result.passed and "fall_capture" in result.note
 
 
-def test_settled_start_skips_the_bend():
+def test_settled_start_comes_after_the_bend():
     values = samples(-1.5e-9, bend=60e-12)
     made = fit.make_curve("rise", 0, values)
     assert made.start > 0

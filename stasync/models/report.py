@@ -7,7 +7,7 @@ import json
 from pathlib import Path
 
 from stasync.characterise.ngspice import version
-from stasync.project import build, library_of, result_path, root
+from stasync.project import ProjectError, build, library_of, result_path, root
 
 # -----------------------------------------------------------------------------
 # Rows
@@ -78,7 +78,7 @@ def write(cells, corners, output):
             else:
                 missing.append((cell, corner))
     if not results:
-        raise FileNotFoundError("no result files: run stasync characterise first")
+        raise ProjectError("no result files: run stasync characterise first")
 
     keys = sorted({sample_key(result) for result in results})
     text = [
@@ -117,14 +117,45 @@ def write(cells, corners, output):
               [line for result in results for line in check_rows(result)]),
         "",
     ]
+    text += kit_section(sorted({result["library"] for result in results}), corners)
     if missing:
-        text += ["## 4. Missing results", "",
+        text += ["## 5. Missing results", "",
                  "No result file was found for the cells below, so they are not reported.", "",
                  table(["Cell", "Corner"], missing), ""]
     path = root() / output
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(text))
     return Path(output)
+
+
+SIGNOFF_NAMES = {"sky130_fd_sc_hd": "stasync_hd", "sky130_fd_sc_hdll": "stasync_hdll"}
+
+
+def kit_section(libraries, corners):
+    """Median errors against the kit tables, as the last signoff run reported them."""
+    rows, absent = [], []
+    for library in libraries:
+        path = build() / "signoff" / SIGNOFF_NAMES[library] / "report.json"
+        if not path.is_file():
+            absent.append(library)
+            continue
+        figures = json.loads(path.read_text()).get("figures", {})
+        for corner in corners:
+            delays = figures.get(f"kit_median_error_{corner}_extracted_pct")
+            constraints = figures.get(f"kit_median_error_{corner}_constraints_pct")
+            rows.append([library, corner,
+                         "not reported" if delays is None else f"{delays:.2f}",
+                         "not reported" if constraints is None else f"{constraints:.2f}"])
+    lines = ["## 4. Kit comparison", "",
+             "The median errors of the written delays, slews and constraints against the kit's own",
+             "tables at the same corner are those of the last `signoff run` on each library",
+             "(its reference check). The bound on delays and slews is 10% for extracted netlists;",
+             "constraints are reported by signoff and not judged there.", ""]
+    if rows:
+        lines += [table(["Library", "Corner", "Delays and slews (%)", "Constraints (%)"], rows), ""]
+    for library in absent:
+        lines += [f"signoff has not run on {library}, so its kit comparison is not reported.", ""]
+    return lines
 
 
 def sample_key(result):
