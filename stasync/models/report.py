@@ -102,6 +102,8 @@ def write(cells, corners, output):
         "brackets. The convergence column gives the change of tau (%) and of the fitted lines (ps)",
         "in the rerun with reltol divided by ten and the time step halved. The excursion",
         "column gives the largest move of Q on the non-capturing side for rising and falling data.",
+        "A row marked FAIL keeps its timing tables in the written library but not sync_tau and",
+        "sync_t0, and stands in signoff/pending with its measured figure.",
         "",
         table(["Cell", "Corner", "tau (ps)", "T0 (ps)", "Held-out decision (ps)",
                "Held-out clock-to-Q (ps)", "Deepest delta (s)",

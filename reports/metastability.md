@@ -7,7 +7,7 @@
 The figures below were made by `stasync characterise` and `stasync report` with ngspice-45,
 on the C-only extracted netlists that `signoff extract` writes. Each row names its
 decks by the first twelve digits of their cache keys, so a rerun of the same
-decks reproduces it: dfrtp_1 tt_025C_1v80 f21fc0a6c2c9 4f9084448770, dfxtp_1 tt_025C_1v80 1a811a443ac0 44f70777f657.
+decks reproduces it: dfrtp_1 tt_025C_1v80 db17c9aa9e1b 6ced5bf11f3c, dfxtp_1 tt_025C_1v80 9dc78eb4430e 443599efa605.
 
 ## 2. Results
 
@@ -18,6 +18,8 @@ held-out and two deepest points, with its share of the 5% or 2 ps allowance in
 brackets. The convergence column gives the change of tau (%) and of the fitted lines (ps)
 in the rerun with reltol divided by ten and the time step halved. The excursion
 column gives the largest move of Q on the non-capturing side for rising and falling data.
+A row marked FAIL keeps its timing tables in the written library but not sync_tau and
+sync_t0, and stands in signoff/pending with its measured figure.
 
 | Cell | Corner | tau (ps) | T0 (ps) | Held-out decision (ps) | Held-out clock-to-Q (ps) | Deepest delta (s) | Kick tau (ps) | Convergence (% / ps) | Excursion (rise / fall) | Sides in T0 | Checks |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -44,3 +46,15 @@ Every check on every fit is listed below with its measured value and limit.
 | sky130_fd_sc_hdll__dfrtp_1 | tau_bound | 97.831 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
 | sky130_fd_sc_hdll__dfrtp_1 | convergence_tau | 0.003 % | 1.000 % | pass |  |
 | sky130_fd_sc_hdll__dfrtp_1 | convergence_line | 0.970 ps | 0.500 ps | FAIL |  |
+
+## 4. Kit comparison
+
+The median errors of the written delays, slews and constraints against the kit's own
+tables at the same corner are those of the last `signoff run` on each library
+(its reference check). The bound on delays and slews is 10% for extracted netlists;
+constraints are reported by signoff and not judged there.
+
+| Library | Corner | Delays and slews (%) | Constraints (%) |
+|---|---|---|---|
+| sky130_fd_sc_hd | tt_025C_1v80 | 5.25 | 11.31 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | 9.46 | 12.53 |
