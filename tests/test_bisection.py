@@ -30,14 +30,17 @@ def run(edge):
                   kicks=(Kick(1, 20e-12, 1e-10, 1.0, 1e-11), Kick(-1, 20e-12, 1e-10, 0.0, 1e-11)))
     header = kit.header("sky130_fd_sc_hd", "tt_025C_1v80")
     cell = synthetic_cell()
-    original = metastability.MAX_POINTS, metastability.BISECTION_FLOOR
-    metastability.MAX_POINTS, metastability.BISECTION_FLOOR = 1, 1e-13
+    settings = ("MAX_POINTS", "BISECTION_FLOOR", "FLOOR_FACTOR")
+    original = [getattr(metastability, name) for name in settings]
+    for name, value in zip(settings, (1, 1e-13, 1)):
+        setattr(metastability, name, value)
     try:
         result = metastability.run_edge(cell, "tt_025C_1v80", header, probe, edge)
         ramp = header.ramp(0.05, "rise")
         clock = metastability.timing(probe, ramp)["clock"]
     finally:
-        metastability.MAX_POINTS, metastability.BISECTION_FLOOR = original
+        for name, value in zip(settings, original):
+            setattr(metastability, name, value)
     return result, clock
 
 

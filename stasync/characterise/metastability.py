@@ -26,6 +26,8 @@ RUN_TAUS        = 25             # run length past the nominal clock-to-Q
 EXTENSIONS      = 3              # longer reruns of a run that ends mid-rail
 DECIDED         = 0.9            # Q beyond 10% or 90% of the supply is decided
 TAU_STEPS       = 160            # time steps a tau
+RERUN_BRACKET   = 1e-12          # convergence rerun: bracket half-width about the baseline balance
+RERUN_FIRST     = 1e-13          # convergence rerun: first sample, inside the settled range
 BASELINE_RELTOL = 1e-5
 TRTOL           = 7              # ngspice's default, at the baseline reltol
 
@@ -109,11 +111,22 @@ def timing(probe, ramp):
     }
 
 
-def deck(cell, corner_name, header, probe, edge, numerics):
+def deck(cell, corner_name, header, probe, edge, numerics, around=None):
+    """The control script; around is the baseline balance point for a convergence rerun.
+
+    A rerun searches its own balance point again, but from a bracket of
+    RERUN_BRACKET either side of the baseline's, whose ends the deck checks,
+    and samples the settled range only, with no inserted points.
+    """
     if edge not in ("rise", "fall"):
         raise ValueError(f"data edge {edge!r}")
     ref = reference(cell, header)
     tmax = numerics.tmax(probe.tau_kick)
+    times = timing(probe, ref.ramp)
+    first, insertions = FIRST_DELTA, INSERTIONS
+    if around is not None:
+        times.update(low_end=around - RERUN_BRACKET, high_end=around + RERUN_BRACKET)
+        first, insertions = RERUN_FIRST, 0
     return decks.render(
         "metastability.sp",
         cell=cell.name, netlist=cell.netlist, edge=edge, reltol=decks.spice(numerics.reltol),
@@ -127,15 +140,15 @@ def deck(cell, corner_name, header, probe, edge, numerics):
         step=decks.spice(tmax), tmax=decks.spice(tmax),
         extensions=EXTENSIONS,
         bisection_steps=BISECTION_STEPS, bisection_floor=BISECTION_FLOOR,
-        first_delta=FIRST_DELTA, ratio=decks.spice(RATIO), floor_factor=FLOOR_FACTOR,
-        insertions=INSERTIONS, slope_change=SLOPE_CHANGE, max_points=MAX_POINTS,
-        **timing(probe, ref.ramp),
+        first_delta=first, ratio=decks.spice(RATIO), floor_factor=FLOOR_FACTOR,
+        insertions=insertions, slope_change=SLOPE_CHANGE, max_points=MAX_POINTS,
+        **times,
         **decks.corner_values(corner_name),
     )
 
 
-def run_edge(cell, corner_name, header, probe, edge, numerics=BASELINE):
-    text = deck(cell, corner_name, header, probe, edge, numerics)
+def run_edge(cell, corner_name, header, probe, edge, numerics=BASELINE, around=None):
+    text = deck(cell, corner_name, header, probe, edge, numerics, around)
     label = f"meta_{cell.name}_{corner_name}_{edge}_{numerics.name}"
     result = simulate(text, label)
     nominal = result.one("nominal")

@@ -39,19 +39,27 @@ class Work:
         self.probe = probe.run_probe(self.cell, self.corner["corner"], self.header, RELTOL)
 
     def jobs(self):
+        """Every deck but the convergence reruns, which need the baseline balance points."""
         cell, corner, header, found = self.cell, self.corner["corner"], self.header, self.probe
         work = {}
         for edge in analysis.EDGES:
-            for numerics in (metastability.BASELINE, metastability.CONVERGENCE):
-                work[("meta", edge, numerics.name)] = (
-                    lambda edge=edge, numerics=numerics:
-                    metastability.run_edge(cell, corner, header, found, edge, numerics))
+            work[("meta", edge, "baseline")] = (
+                lambda edge=edge: metastability.run_edge(cell, corner, header, found, edge))
         work[("nldm",)] = lambda: nldm.characterise(cell, corner, header, found, RELTOL)
         for pin in cell.roles["data"]:
             work[("constraint", pin)] = (
                 lambda pin=pin: constraints.characterise(cell, corner, header, found, pin, RELTOL))
         work[("capacitance",)] = lambda: capacitance.characterise(cell, corner, header, RELTOL)
         return work
+
+    def reruns(self, baselines):
+        """Convergence reruns about the baseline balance point of each edge."""
+        cell, corner, header, found = self.cell, self.corner["corner"], self.header, self.probe
+        return {("meta", edge, "convergence"):
+                (lambda edge=edge: metastability.run_edge(
+                    cell, corner, header, found, edge, metastability.CONVERGENCE,
+                    around=baselines[edge].balance))
+                for edge in analysis.EDGES}
 
 
 def run_pool(tasks, workers, description):
@@ -148,13 +156,23 @@ def characterise(cells, corners, workers=None):
     failures = dict(errors)
     items = [item for item in items if item.label not in errors]
 
-    tasks = {}
-    for item in items:
-        for key, task in item.jobs().items():
-            tasks[(item.label,) + key] = task
-    results, errors = run_pool(tasks, workers, "decks")
-    for (label, *key), message in errors.items():
-        failures.setdefault(label, f"{' '.join(key)}: {message}")
+    results = {}
+    for phase in ("decks", "reruns"):
+        tasks = {}
+        for item in items:
+            if item.label in failures:
+                continue
+            if phase == "decks":
+                jobs = item.jobs()
+            else:
+                jobs = item.reruns({edge: results[(item.label, "meta", edge, "baseline")]
+                                    for edge in analysis.EDGES})
+            for key, task in jobs.items():
+                tasks[(item.label,) + key] = task
+        found, errors = run_pool(tasks, workers, phase)
+        results.update(found)
+        for (label, *key), message in errors.items():
+            failures.setdefault(label, f"{' '.join(key)}: {message}")
 
     for item in items:
         if item.label in failures:

@@ -24,7 +24,7 @@ sync_t0, and stands in signoff/pending with its measured figure.
 | Cell | Corner | tau (ps) | T0 (ps) | Held-out decision (ps) | Held-out clock-to-Q (ps) | Deepest delta (s) | Kick tau (ps) | Convergence (% / ps) | Excursion (rise / fall) | Sides in T0 | Checks |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfxtp_1 | tt_025C_1v80 | 72.03 | 3.87 | 3.65 (0.06) | 43.48 (0.68) | 1.0e-18 | 72.04 | 0.004 / 0.190 | 0.0015 / 0.0148 | rise_capture, fall_capture | pass |
-| sky130_fd_sc_hdll__dfrtp_1 | tt_025C_1v80 | 97.83 | 6.27 | 2.94 (0.04) | 12.17 (0.37) | 3.2e-18 | 97.66 | 0.003 / 0.970 | 0.0007 / 0.0042 | rise_capture, fall_capture | FAIL |
+| sky130_fd_sc_hdll__dfrtp_1 | tt_025C_1v80 | 97.83 | 6.27 | 2.94 (0.04) | 12.17 (0.37) | 3.2e-18 | 97.66 | 0.090 / 1.741 | 0.0007 / 0.0042 | rise_capture, fall_capture | FAIL |
 
 ## 3. Checks
 
@@ -44,8 +44,8 @@ Every check on every fit is listed below with its measured value and limit.
 | sky130_fd_sc_hdll__dfrtp_1 | deep_slope | 0.341 % | 2.000 % | pass | fall_capture slope 97.50 ps |
 | sky130_fd_sc_hdll__dfrtp_1 | kick | 0.179 % | 15.000 % | pass | kick tau 97.66 ps |
 | sky130_fd_sc_hdll__dfrtp_1 | tau_bound | 97.831 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
-| sky130_fd_sc_hdll__dfrtp_1 | convergence_tau | 0.003 % | 1.000 % | pass |  |
-| sky130_fd_sc_hdll__dfrtp_1 | convergence_line | 0.970 ps | 0.500 ps | FAIL |  |
+| sky130_fd_sc_hdll__dfrtp_1 | convergence_tau | 0.090 % | 1.000 % | pass |  |
+| sky130_fd_sc_hdll__dfrtp_1 | convergence_line | 1.741 ps | 0.500 ps | FAIL |  |
 
 ## 4. Kit comparison
 
