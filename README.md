@@ -45,6 +45,7 @@ failure stands in `signoff/pending`, which CI prints on every run.
 | `stasync characterise [--cell C] [--corner K] [--jobs N]` | `build/results/LIB/CORNER/baseline/CELL.json` |
 | `stasync liberty [--cell C] [--corner K]` | `build/lib/LIB__CORNER_stasync.lib`; lists cells left out |
 | `stasync report [--output F]` | the metastability report |
+| `stasync pairs [--output F]` | `reports/pairs.md`, the requested cells present in both kits |
 
 Every ngspice run is cached in `build/cache` by the SHA-256 of its deck, the
 files it includes and the ngspice version, so a repeated command only fits
