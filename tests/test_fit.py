@@ -290,3 +290,25 @@ def test_clock_to_q_check_just_inside_and_past_its_allowance():
         again = analysis.analyse(probe_with(balance_q=0.0), runs, "tt", 1.8)
         assert again["checks"][1]["passed"] is passed
     assert result["t0"] > 0
+
+
+def test_held_out_picks_the_worst_curve_in_either_order():
+    good = fit.make_curve("rise", 0, samples(-1.5e-9))
+    bad = fit.make_curve("fall", 0, samples(-1.5e-9))
+    tau, intercepts = fit.fit_curves([good, bad])
+    bad.decisions[bad.held_out[0]] *= 1.2
+    for curves in ([good, bad], [bad, good]):
+        result = fit.check_held_out(curves, tau, intercepts)
+        assert not result.passed and "fall_capture" in result.note
+
+
+def test_clock_to_q_picks_the_worst_side_in_either_order():
+    runs = edge_runs()
+    curves = [fit.make_curve(edge, 0, runs[edge].samples) for edge in ("rise", "fall")]
+    tau, _ = fit.fit_curves(curves)
+    windows = {curve.name: fit.window_intercept(curve, tau, 300e-12) for curve in curves}
+    nominals = {"rise": 300e-12, "fall": 300e-12}
+    curves[1].q_delays[curves[1].deep[-1]] *= 1.2
+    for ordered in (curves, curves[::-1]):
+        result = fit.check_clock_to_q(ordered, tau, windows, nominals)
+        assert not result.passed and "fall_capture" in result.note

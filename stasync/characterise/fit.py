@@ -4,7 +4,6 @@
 # =============================================================================
 
 import math
-import statistics
 from dataclasses import dataclass, field
 
 import lmfit
