@@ -89,3 +89,17 @@ def test_kit_cell_indices_and_area():
     assert kit.area("sky130_fd_sc_hd", "sky130_fd_sc_hd__dfxtp_1") == pytest.approx(20.0192)
     with pytest.raises(kit.KitError, match="no recovery_rising"):
         cell.indices("D", "CLK", "recovery_rising")
+
+
+def test_clock_to_q_deck_needs_one_set_of_thresholds():
+    import dataclasses
+
+    from stasync.characterise import nldm
+    from stasync.characterise.ngspice import SimulationError
+
+    header = kit.header("sky130_fd_sc_hd", "tt_025C_1v80")
+    nldm.check_thresholds(header)
+    for name in ("output_threshold_pct_fall", "slew_upper_threshold_pct_fall"):
+        thresholds = dict(header.thresholds, **{name: header.thresholds[name] + 1})
+        with pytest.raises(SimulationError, match="differ"):
+            nldm.check_thresholds(dataclasses.replace(header, thresholds=thresholds))

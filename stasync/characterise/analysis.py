@@ -40,8 +40,7 @@ def analyse(probe, runs, process, vdd):
         fit.check_kick(tau, probe.tau_kick),
         fit.check_tau_bound(tau, process, vdd),
     ]
-    ratio, error, where = fit.held_out_errors(curves, tau, intercepts)
-    q_ratio, q_error, q_where = fit.clock_to_q_errors(curves, tau, windows, nominals)
+    held_out, clock_to_q = checks[0], checks[1]
     return {
         "tau": tau,
         "t0": fit.t0(tau, list(windows.values())),
@@ -51,10 +50,10 @@ def analyse(probe, runs, process, vdd):
         "nominal": nominals,
         "bracket": {edge: runs[edge].bracket for edge in EDGES},
         "deepest_delta": min(line["delta_min"] for line in lines.values()),
-        "held_out_worst": error,
-        "held_out_where": where,
-        "clock_to_q_worst": q_error,
-        "clock_to_q_where": q_where,
+        "held_out_worst": held_out.value,
+        "held_out_where": held_out.where,
+        "clock_to_q_worst": clock_to_q.value,
+        "clock_to_q_where": clock_to_q.where,
         "excursion": {edge: lines[f"{edge}_other"]["excursion"] for edge in EDGES},
         "curves": lines,
         "checks": [check.as_dict() for check in checks],

@@ -180,39 +180,45 @@ class Check:
     passed: bool
     unit:   str = ""
     note:   str = ""
+    where:  tuple = None     # worst point (curve, delta), for checks that pick one
 
     def as_dict(self):
         return dict(self.__dict__)
 
 
-def held_out_errors(curves, tau, intercepts):
-    """Worst error over the held-out and deepest points, against 5% or 2 ps.
+def worst_error(points):
+    """Worst of (name, delta, predicted, measured) against 5% of measured or 2 ps.
 
-    Returns (worst ratio of error to its allowance, worst error in s, its point).
+    Returns (ratio of error to its allowance, error in s, (name, delta)) of the worst point.
     """
     worst = (0.0, 0.0, None)
-    for curve in curves:
-        for rank in curve.held_out + curve.deep:
-            delta = curve.deltas[rank]
-            measured = curve.decisions[rank]
-            error = abs(predict(tau, intercepts[curve.name], delta) - measured)
-            allowed = max(HELD_OUT_PCT / 100 * measured, HELD_OUT_PS * 1e-12)
-            if error / allowed > worst[0]:
-                worst = (error / allowed, error, (curve.name, float(delta)))
+    for name, delta, predicted, measured in points:
+        error = abs(predicted - measured)
+        allowed = max(HELD_OUT_PCT / 100 * measured, HELD_OUT_PS * 1e-12)
+        if error / allowed > worst[0]:
+            worst = (error / allowed, error, (name, float(delta)))
     return worst
+
+
+def worst_check(name, points):
+    ratio, error, where = worst_error(points)
+    return Check(name, error, ratio, ratio <= 1.0, "s",
+                 f"worst at {where[0]} delta {where[1]:.3e} s, {ratio:.2f} of its allowance"
+                 if where else "", where)
+
+
+def check_held_out(curves, tau, intercepts):
+    """Decision delays at the held-out and two deepest points against the fit."""
+    return worst_check("held_out", [
+        (curve.name, curve.deltas[rank], predict(tau, intercepts[curve.name], curve.deltas[rank]),
+         curve.decisions[rank])
+        for curve in curves for rank in curve.held_out + curve.deep])
 
 
 def deep_slope(curve):
     first, second = curve.deep
     return ((curve.decisions[second] - curve.decisions[first])
             / math.log(curve.deltas[first] / curve.deltas[second]))
-
-
-def check_held_out(curves, tau, intercepts):
-    ratio, error, where = held_out_errors(curves, tau, intercepts)
-    return Check("held_out", error, ratio, ratio <= 1.0, "s",
-                 f"worst at {where[0]} delta {where[1]:.3e} s, {ratio:.2f} of its allowance"
-                 if where else "")
 
 
 def check_deep_slopes(curves, tau):
@@ -303,13 +309,14 @@ def window_intercept(curve, tau, nominal):
     return sum(values) / len(values)
 
 
-def clock_to_q_errors(curves, tau, intercepts, nominals):
-    """Worst error of the predicted clock-to-Q over held-out and deepest points of counted sides.
+def check_clock_to_q(curves, tau, intercepts, nominals):
+    """Clock-to-Q at the held-out and two deepest points of counted sides against tau and T0.
 
     intercepts maps a counted curve to a_q; nominals maps an edge to tcq_nom.
-    Returns (worst ratio of error to its allowance, worst error in s, its point).
     """
-    worst = (0.0, 0.0, None)
+    if not intercepts:
+        raise FitError("no side of either edge counts in the window")
+    points = []
     for curve in curves:
         if curve.name not in intercepts:
             continue
@@ -318,17 +325,5 @@ def clock_to_q_errors(curves, tau, intercepts, nominals):
             if measured is None:
                 raise FitError(f"{curve.name}: Q does not cross at held-out delta {curve.deltas[rank]:.3e}")
             predicted = nominals[curve.edge] + predict(tau, intercepts[curve.name], curve.deltas[rank])
-            error = abs(predicted - measured)
-            allowed = max(HELD_OUT_PCT / 100 * measured, HELD_OUT_PS * 1e-12)
-            if error / allowed > worst[0]:
-                worst = (error / allowed, error, (curve.name, float(curve.deltas[rank])))
-    return worst
-
-
-def check_clock_to_q(curves, tau, intercepts, nominals):
-    if not intercepts:
-        raise FitError("no side of either edge counts in the window")
-    ratio, error, where = clock_to_q_errors(curves, tau, intercepts, nominals)
-    return Check("clock_to_q", error, ratio, ratio <= 1.0, "s",
-                 f"worst at {where[0]} delta {where[1]:.3e} s, {ratio:.2f} of its allowance"
-                 if where else "")
+            points.append((curve.name, curve.deltas[rank], predicted, measured))
+    return worst_check("clock_to_q", points)

@@ -18,6 +18,14 @@ STEPS_PER_RAMP = 200        # time steps across the clock ramp, at least 1 ps ap
 CAPTURED       = 0.9
 
 
+def check_thresholds(header):
+    """The deck times both output edges with one set of thresholds, so rise and fall must agree."""
+    for name in ("input_threshold_pct", "output_threshold_pct",
+                 "slew_lower_threshold_pct", "slew_upper_threshold_pct"):
+        if header.thresholds[f"{name}_rise"] != header.thresholds[f"{name}_fall"]:
+            raise SimulationError(f"{name}_rise and _fall differ; the deck times both edges with one")
+
+
 def grid_points(cell, header, probe, index):
     points = []
     for row, slew in enumerate(index["index_1"]):
@@ -55,9 +63,7 @@ def deck(cell, corner_name, header, probe, reltol):
 
 def characterise(cell, corner_name, header, probe, reltol):
     """The rising_edge arc of Q from the clock, in seconds, on the kit's own index."""
-    for edge in ("rise", "fall"):
-        if header.thresholds[f"output_threshold_pct_{edge}"] != header.thresholds["output_threshold_pct_rise"]:
-            raise SimulationError("rise and fall output thresholds differ; the deck assumes one")
+    check_thresholds(header)
     text, index = deck(cell, corner_name, header, probe, reltol)
     result = simulate(text, f"nldm_{cell.name}_{corner_name}")
     rows, columns = len(index["index_1"]), len(index["index_2"])

@@ -14,14 +14,15 @@ from stasync.characterise import analysis, capacitance, constraints, decks, fit,
 from stasync.characterise.ngspice import SimulationError
 from stasync.project import ProjectError, result_path
 
-RELTOL = 1e-5
+RELTOL = metastability.BASELINE_RELTOL
 
 
 # -----------------------------------------------------------------------------
 # Jobs
 # -----------------------------------------------------------------------------
 # Every job is one ngspice deck. The probes come first, because the other
-# decks take their timing from them; the rest run in any order.
+# decks take their timing from them, and the convergence reruns last, because
+# they start about the baseline balance points; within a phase any order.
 
 class Work:
     def __init__(self, cell_name, corner_name):
