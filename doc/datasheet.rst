@@ -179,8 +179,8 @@ the falling-data capturing side of hd dfxtp_1 jumped by up to 5 ps near 1 ns,
 which gear did not show on two shifted sample grids. The convergence rerun
 divides reltol by ten and halves the cap, and multiplies trtol by ten, so
 that the truncation-error control, which does not bind at the baseline, does
-not start to bind there either. Where it did, single samples jumped by up to
-140 ps. The rerun searches its balance point again from a bracket of 1 ps
+not start to bind there either. Where it did, single samples jumped by 50 ps
+to 140 ps. The rerun searches its balance point again from a bracket of 1 ps
 either side of the baseline's, whose ends the deck checks, and samples the
 main points from 0.1 ps down with no inserted points, which covers the
 baseline's fit range at about 60% of the runs.
