@@ -48,6 +48,49 @@ def test_ngspice_error_line_fails():
         ngspice.parse("Error: measure  tq  when(WHEN) : out of interval\n" + GOOD)
 
 
+# Lines as ngspice 45 prints them, each with the FATAL pattern that must
+# catch it. Several also start with "Error", so the test names the pattern
+# too: dropping one that "Error" shadows must still fail here.
+FATAL_LINES = [
+    pytest.param(r"^\s*error\b",
+                 "Error on line 31 or its substitute:", id="error"),
+    pytest.param("warning from checkvalid",
+                 "Warning from checkvalid: vector tqm is not available or has zero length.", id="checkvalid"),
+    pytest.param("could not find a valid modelname",
+                 "could not find a valid modelname", id="modelname"),
+    pytest.param("timestep too small",
+                 "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.a_466_413",
+                 id="timestep"),
+    pytest.param("singular matrix",
+                 "Warning: singular matrix:  check node x1.a_634_159", id="singular"),
+    pytest.param(r"simulation\(s\) aborted",
+                 "tran simulation(s) aborted", id="aborted"),
+    pytest.param("no such vector",
+                 "Error: measure  tqm  when(WHEN) : no such vector as 'v(q)'", id="vector"),
+    pytest.param("unknown subckt",
+                 "Error: unknown subckt: x1 clk d vgnd vgnd vpwr vpwr q sky130_fd_sc_hd__dfxtp_1", id="subckt"),
+    pytest.param("can't find (?:model|init file|file)",
+                 "warning, can't find model 'sky130_fd_pr__nfet_01v8' from line", id="model"),
+]
+
+
+@pytest.mark.parametrize("pattern, line", FATAL_LINES)
+def test_fatal_ngspice_line_fails(pattern, line):
+    assert pattern in [fatal.pattern for fatal in ngspice.FATAL if fatal.search(line)]
+    with pytest.raises(ngspice.SimulationError, match="ngspice reported at line 1"):
+        ngspice.parse(line + "\n" + GOOD)
+
+
+def test_every_fatal_pattern_has_a_line():
+    listed = sorted(case.values[0] for case in FATAL_LINES)
+    assert sorted(fatal.pattern for fatal in ngspice.FATAL) == listed
+
+
+def test_harmless_ngspice_line_passes():
+    text = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n" + GOOD
+    assert ngspice.parse(text) == ngspice.parse(GOOD)
+
+
 def test_failure_record_fails():
     text = "STASYNC record failure\ntarget = 2.5e-09\nSTASYNC end\n"
     with pytest.raises(ngspice.SimulationError, match="failed step"):
