@@ -93,6 +93,7 @@ let bracket  = 0
 let b        = 0
 let floor    = 0
 let dl       = {{ first_delta|spice }}
+let index    = 0
 let dtarget  = 0
 let delta    = 0
 let side     = 0
@@ -199,7 +200,7 @@ let slope2   = 0
     end
     let extra = {{ flag }}
     echo STASYNC record sample
-    print side delta target actual tdv captured delay decision excursion extra ext
+    print side dtarget delta target actual tdv captured delay decision excursion extra ext
     echo STASYNC end
     let side = side + 1
   end
@@ -271,6 +272,7 @@ echo STASYNC record balance
 print b bracket steps tcv
 echo STASYNC end
 
+{% if deltas is none %}
 *------------------------------------------------------------------------------
 * Sampling down to the floor, with inserted points at bends
 *------------------------------------------------------------------------------
@@ -301,6 +303,22 @@ while dl >= floor and count < {{ max_points }}
   let main = main + 1
   let dl = dl / {{ ratio }}
 end
+{% else %}
+*------------------------------------------------------------------------------
+* Sampling at the baseline's deltas
+*------------------------------------------------------------------------------
+* The convergence rerun samples exactly the distances of the baseline's fit
+* range, measured from its own balance point, so both runs fit the same ranks.
+
+let tcv = $&b
+compose dlist values {{ deltas|map("spice")|join(" ") }}
+let index = 0
+while index < length(dlist)
+  let dtarget = dlist[index]
+{{ sample(0) }}
+  let index = index + 1
+end
+{% endif %}
 
 echo STASYNC done
 .endc

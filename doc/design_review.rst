@@ -88,9 +88,9 @@ not built yet says so and stands in ``signoff/pending``.
      - T0 was fitted at the deck's slew and load, and the non-capturing side
        was assumed harmless.
      - medium
-     - t is measured beyond the nominal clock-to-Q of the same deck; the
-       non-capturing side's excursion is measured and reported, and the side
-       counts in T0 by the rule of row R2-1.
+     - t is measured beyond the nominal clock-to-Q of the same deck. The
+       non-capturing side's excursion is measured and reported, and a side
+       counts in T0 by the rule of row C5.
      - ``tests/test_fit.py::test_window_hand_calculation_at_one_point``; the
        excursion per cell in ``reports/metastability.md``.
    * - DR10
@@ -143,14 +143,11 @@ shortest simulation that shows it where the part is built.
        master the same way for both data edges, and on one edge the
        logarithmic delay lies on the side that the plan ignores.
      - high
-     - Held in part. In a DC operating point at the balance with CLK high,
-       Q of hd dfxtp_1 at tt reads 0.0002 of the supply, and on falling data
-       Q's crossing led the master's decision by up to 10 ps at the deepest
-       samples. The fit now uses the master's decision time on all four
-       sides, and a side counts in T0 when it captures, when Q's balance
-       reading differs from its final level by more than 10% of the supply,
-       or when Q moved that far in the samples.
-     - ``tests/test_fit.py::test_window_counts_the_other_side_where_q_reads_the_new_level``;
+     - Held in part. On falling data Q's crossing of hd dfxtp_1 at tt led
+       the master's decision by up to 10 ps at the deepest samples. The fit
+       uses the master's decision time on all four sides, and a side counts
+       in T0 by the rule of row C5.
+     - ``tests/test_fit.py::test_window_counts_the_sides_where_q_crosses``;
        the counted sides per cell in ``reports/metastability.md``.
    * - R2-2
      - The master's tau is applied to the whole period although the slave

@@ -99,11 +99,6 @@ class Header:
         upper = self.thresholds[f"slew_upper_threshold_pct_{edge}"]
         return index * self.time_scale * self.slew_derate * 100.0 / (upper - lower)
 
-    def slew_index(self, measured, edge):
-        """Library slew value for a measured threshold-to-threshold time in seconds."""
-        del edge
-        return measured / self.slew_derate / self.time_scale
-
 
 def _unit(text, what):
     match = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([a-zA-Z]+)\s*", str(text).strip('"'))
@@ -128,18 +123,18 @@ def read_header(text):
     start = re.search(r"^\s*cell\s*\(", text, re.M)
     head = text[:start.start()] + "\n}\n" if start else text
     try:
-        lib = parse_liberty(head)
+        library = parse_liberty(head)
     except Exception as error:  # liberty-parser raises bare exceptions on bad text
         raise KitError(f"cannot parse the Liberty header: {error}") from error
 
     def attribute(name):
-        if name not in lib:
+        if name not in library:
             raise KitError(f"the Liberty header has no {name}")
-        return lib[name]
+        return library[name]
 
     number, unit = _unit(attribute("time_unit"), "time_unit")
     time_scale = _scale(number, unit, "time")
-    capacitance = lib.get_attributes("capacitive_load_unit")
+    capacitance = library.get_attributes("capacitive_load_unit")
     if not capacitance:
         raise KitError("the Liberty header has no capacitive_load_unit")
     cap_number, cap_unit = capacitance[0]
@@ -149,17 +144,17 @@ def read_header(text):
         if thresholds[f"slew_upper_threshold_pct_{edge}"] <= thresholds[f"slew_lower_threshold_pct_{edge}"]:
             raise KitError(f"slew thresholds for {edge} are not in order")
 
-    conditions = lib.get_groups("operating_conditions")
+    conditions = library.get_groups("operating_conditions")
     default = _string(attribute("default_operating_conditions"))
     chosen = [group for group in conditions if _string(group.args[0]) == default]
     if not chosen:
         raise KitError(f"operating_conditions {default} is missing")
     chosen = chosen[0]
     voltage_map = {_string(name): float(value)
-                   for name, value in lib.get_attributes("voltage_map")}
+                   for name, value in library.get_attributes("voltage_map")}
 
     return Header(
-        library=_string(lib.args[0]),
+        library=_string(library.args[0]),
         time_unit=_string(attribute("time_unit")),
         time_scale=time_scale,
         voltage_unit=_string(attribute("voltage_unit")),
@@ -238,10 +233,10 @@ class KitCell:
 def read_cell(text, cell):
     body = cell_text(text, cell)
     try:
-        lib = parse_liberty('library ("kit") {\n' + body + "\n}\n")
+        library = parse_liberty('library ("kit") {\n' + body + "\n}\n")
     except Exception as error:  # liberty-parser raises bare exceptions on bad text
         raise KitError(f"cannot parse kit cell {cell}: {error}") from error
-    group = lib.get_groups("cell")[0]
+    group = library.get_groups("cell")[0]
 
     pins, timing = {}, []
     for pin in group.get_groups("pin"):

@@ -59,16 +59,42 @@ def test_sample_meets_the_accuracy_gates(cell, corner):
         assert checks[name]["passed"], f"{cell} {corner}: {name} missed: {checks[name]}"
 
 
+def rows_for(cell, corner):
+    return [row for row in pending_rows() if f"{cell}/{corner}" in row.split()[0]]
+
+
 @pytest.mark.parametrize("cell, corner", SAMPLES)
 def test_other_misses_stand_in_pending(cell, corner):
     """A missed check that is no accuracy gate leaves sync_tau out and stands in signoff/pending."""
     failed = [check["name"] for check in load(cell, corner)["metastability"]["checks"]
               if not check["passed"] and check["name"] not in ACCURACY_GATES]
-    rows = [row for row in pending_rows() if f"{cell}/{corner}" in row.split()[0]]
+    rows = rows_for(cell, corner)
     for name in failed:
-        assert any(name in row for row in rows), f"{cell} {corner}: {name} missed and is not in signoff/pending"
+        assert any(re.search(r"\b%s\b" % name, row) for row in rows), \
+            f"{cell} {corner}: {name} missed and is not in signoff/pending"
     if not failed:
         assert not rows, f"{cell} {corner} passes, so its pending row must go: {rows}"
+
+
+# A pending row quotes each missed figure as "CHECK VALUE UNIT against LIMIT UNIT".
+QUOTE = re.compile(r"\b(\w+) ([-+0-9.]+) (ps|%) against ([-+0-9.]+) (ps|%)")
+SCALE = {"ps": 1e12, "%": 1.0}
+
+
+@pytest.mark.parametrize("cell, corner", SAMPLES)
+def test_pending_figures_are_those_of_the_result(cell, corner):
+    checks = {check["name"]: check for check in load(cell, corner)["metastability"]["checks"]}
+    for row in rows_for(cell, corner):
+        quotes = QUOTE.findall(row)
+        assert quotes, f"pending row quotes no figure: {row}"
+        for name, value, unit, limit, limit_unit in quotes:
+            assert name in checks, f"pending row quotes {name}, which the result lacks"
+            check = checks[name]
+            assert not check["passed"], f"pending row quotes {name}, which passed"
+            for quoted, measured, shown in ((value, check["value"], unit), (limit, check["limit"], limit_unit)):
+                digits = len(quoted.split(".")[1]) if "." in quoted else 0
+                assert abs(float(quoted) - measured * SCALE[shown]) <= 0.5 * 10 ** -digits + 1e-12, \
+                    f"pending row quotes {name} {quoted} {shown}; the result has {measured * SCALE[shown]:.6g}"
 
 
 @pytest.mark.parametrize("cell, corner", SAMPLES)
@@ -100,6 +126,28 @@ def liberty_attributes(text, name):
     return found
 
 
+def bound_of(tau, corner):
+    low, high = TAU_BOUNDS[group(corner)]
+    return low <= tau <= high, f"tau {tau:.3e} s is outside its bound {low:g} to {high:g} s"
+
+
+@pytest.mark.parametrize("corner", SAMPLE_CORNERS)
+@pytest.mark.parametrize("library", sorted({library_of(cell) for cell in SAMPLE_CELLS}))
+def test_fitted_tau_within_its_bound_whatever_the_verdict(library, corner):
+    """Every sample result's tau, passed or not, and the rerun's; at least one per library."""
+    checked = 0
+    for cell in SAMPLE_CELLS:
+        if library_of(cell) != library:
+            continue
+        result = load(cell, corner)
+        meta = result["metastability"]
+        for tau in (meta["tau"], meta["convergence"]["tau"]):
+            inside, message = bound_of(tau, result["corner"])
+            assert inside, f"{cell}: {message}"
+            checked += 1
+    assert checked >= 2, f"{library}: no fitted tau was checked"
+
+
 @pytest.mark.parametrize("corner", SAMPLE_CORNERS)
 @pytest.mark.parametrize("library", sorted({library_of(cell) for cell in SAMPLE_CELLS}))
 def test_tau_bound_in_written_liberty(library, corner):
@@ -112,9 +160,8 @@ def test_tau_bound_in_written_liberty(library, corner):
                 if library_of(cell) == library and load(cell, corner)["metastability"]["passed"]]
     assert sorted(taus) == sorted(expected)
     for cell, value in taus.items():
-        low, high = TAU_BOUNDS[group(load(cell, corner)["corner"])]
-        tau = value * scale
-        assert low <= tau <= high, f"{cell}: tau {tau:.3e} s is outside its bound {low:g} to {high:g} s"
+        inside, message = bound_of(value * scale, load(cell, corner)["corner"])
+        assert inside, f"{cell}: {message}"
 
 
 @pytest.mark.parametrize("corner", SAMPLE_CORNERS)

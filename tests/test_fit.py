@@ -5,10 +5,11 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from stasync.characterise import analysis, fit
-from stasync.characterise.metastability import Sample
+from stasync.characterise.metastability import EdgeRun, Sample
 from stasync.characterise.probe import Kick, Probe
 
 TAU = 70e-12
@@ -17,29 +18,51 @@ TAU = 70e-12
 # -----------------------------------------------------------------------------
 # Synthetic samples
 # -----------------------------------------------------------------------------
+# 16 points two a decade from 10 ps: even ranks 0 to 14 are fit candidates,
+# so the range ends on rank 14 and rank 15 lies below the floor.
 
 def deltas(count=16):
     return [1e-11 * 10 ** (-k / 2) for k in range(count)]
 
 
 def samples(intercept, tau=TAU, side=0, deep_tau=None, count=16, bend=0.0):
-    """Decision delays on a straight line in ln(delta); the last two points may use deep_tau."""
+    """Decision delays on a straight line in ln(delta); ranks 13 and 14 may follow deep_tau."""
     found = []
     values = deltas(count)
     for rank, delta in enumerate(values):
         decision = intercept - tau * math.log(delta) + bend * math.exp(-rank)
-        if deep_tau is not None and rank >= count - 2:
-            anchor = values[count - 3]
+        if deep_tau is not None and rank in (13, 14):
+            anchor = values[12]
             start = intercept - tau * math.log(anchor)
             decision = start + deep_tau * math.log(anchor / delta)
-        found.append(Sample(side=side, delta=delta, target=0.0, actual=0.0, data_time=0.0,
-                            captured=side == 0, delay=decision + 100e-12, decision=decision,
-                            excursion=1.0 if side == 0 else 0.001, inserted=False, extended=0))
+        found.append(Sample(side=side, distance=delta, delta=delta, target=0.0, actual=0.0,
+                            data_time=0.0, captured=side == 0, delay=decision + 100e-12,
+                            decision=decision, excursion=1.0 if side == 0 else 0.001,
+                            inserted=False, extended=0))
     return found
 
 
 def curve(side=0, **options):
     return fit.make_curve("rise", side, samples(-1.5e-9, side=side, **options))
+
+
+def probe():
+    return Probe(rise=300e-12, fall=310e-12, balance=(0.79, 0.78), balance_q=0.0,
+                 kicks=(Kick(1, TAU, 500e-12, 0.0, None), Kick(-1, TAU, 500e-12, 1.0, 100e-12)))
+
+
+def edge_runs(other_delay=None, other_excursion=0.001, nominal=300e-12):
+    """Both edges; Q crosses 100 ps after the decision on the capturing side."""
+    runs = {}
+    for edge, offset in (("rise", 0.0), ("fall", -50e-12)):
+        capture = samples(-1.5e-9 + offset)
+        other = samples(-1.55e-9 + offset, side=1)
+        for sample in other:
+            sample.delay = None if other_delay is None else sample.decision + other_delay
+            sample.excursion = other_excursion
+        runs[edge] = EdgeRun(edge=edge, numerics="baseline", nominal=nominal, balance=2.5e-9,
+                             bracket=1e-20, steps=37, samples=capture + other)
+    return runs
 
 
 # -----------------------------------------------------------------------------
@@ -54,6 +77,14 @@ def test_fit_recovers_known_tau_and_intercepts():
     assert intercepts["fall_capture"] == pytest.approx(-1.6e-9, rel=1e-6)
     assert fit.check_deep_slopes(curves, tau).passed
     assert fit.check_held_out(curves, tau, intercepts).passed
+
+
+def test_roles_follow_rank_parity():
+    made = curve()
+    assert made.start == 0 and len(made.deltas) == 15
+    assert made.fitted == [0, 2, 4, 6, 8, 10, 12]
+    assert made.held_out == [1, 3, 5, 7, 9, 11]
+    assert made.deep == [13, 14]
 
 
 def test_deep_tau_three_percent_off_fails_slope_check():
@@ -79,40 +110,91 @@ def test_deep_slope_picks_the_worst_curve_in_either_order():
         assert not result.passed and "fall_capture" in result.note
 
 
+# -----------------------------------------------------------------------------
+# Start and floor, from the even ranks alone
+# -----------------------------------------------------------------------------
+
 def test_settled_start_comes_after_the_bend():
-    values = samples(-1.5e-9, bend=60e-12)
-    made = fit.make_curve("rise", 0, values)
-    assert made.start > 0
+    made = fit.make_curve("rise", 0, samples(-1.5e-9, bend=60e-12))
+    assert made.start > 0 and made.start % 2 == 0
 
 
-def settled_curve(first_slope):
-    """Decision delays whose first slope is first_slope and every later one 72 ps."""
-    logs = [math.log(delta) for delta in deltas(8)]
+def settled_curve(first_slope, count=9):
+    """Decision delays whose slope over the first even pair is first_slope and 72 ps elsewhere."""
+    logs = [math.log(delta) for delta in deltas(count)]
     values = [0.0]
-    for index in range(1, 8):
-        slope = first_slope if index == 1 else 72e-12
+    for index in range(1, count):
+        slope = first_slope if index <= 2 else 72e-12
         values.append(values[-1] + slope * (logs[index - 1] - logs[index]))
-    return deltas(8), values
+    return np.array(deltas(count)), np.array(values)
 
 
 def test_settled_start_just_inside_and_past_two_percent():
-    import numpy as np
-    inside = settled_curve(72e-12 * 1.019)
-    past = settled_curve(72e-12 * 1.021)
-    assert fit.settled_start(np.array(inside[0]), np.array(inside[1])) == 0
-    assert fit.settled_start(np.array(past[0]), np.array(past[1])) == 1
+    assert fit.settled_start(*settled_curve(72e-12 * 1.019)) == 0
+    assert fit.settled_start(*settled_curve(72e-12 * 1.021)) == 2
 
 
-def test_floor_stops_at_first_non_rising_point():
+def test_settled_start_ignores_held_out_ranks():
+    clean = samples(-1.5e-9)
+    bent = samples(-1.5e-9)
+    for rank in (1, 3):
+        bent[rank].decision += 20e-12
+    assert fit.make_curve("rise", 0, bent).start == fit.make_curve("rise", 0, clean).start == 0
+
+
+def test_floor_stops_before_the_first_even_rank_that_does_not_rise():
     values = samples(-1.5e-9)
-    values[10].decision = values[9].decision - 1e-12
-    assert len(fit.valid_points(values, 0)) == 10
+    values[12].decision = values[10].decision - 1e-12
+    made = fit.make_curve("rise", 0, values)
+    assert made.start + len(made.deltas) - 1 == 10
 
 
-def test_floor_stops_where_the_capture_side_does_not_capture():
+def test_floor_stops_where_an_even_rank_does_not_capture():
     values = samples(-1.5e-9)
     values[12].captured = False
-    assert len(fit.valid_points(values, 0)) == 12
+    made = fit.make_curve("rise", 0, values)
+    assert made.start + len(made.deltas) - 1 == 10
+
+
+def test_held_out_point_that_does_not_rise_is_judged_not_trimmed():
+    values = samples(-1.5e-9)
+    values[9].decision = values[8].decision - 1e-12
+    made = fit.make_curve("rise", 0, values)
+    assert len(made.deltas) == 15
+    tau, intercepts = fit.fit_curves([made])
+    assert not fit.check_held_out([made], tau, intercepts).passed
+
+
+@pytest.mark.parametrize("rank", [5, 13])
+def test_held_out_point_decided_the_wrong_way_fails(rank):
+    values = samples(-1.5e-9)
+    values[rank].captured = False
+    with pytest.raises(fit.FitError, match="wrong way"):
+        fit.make_curve("rise", 0, values)
+
+
+@pytest.mark.parametrize("rank", [7, 13])
+def test_held_out_point_without_a_decision_fails(rank):
+    values = samples(-1.5e-9)
+    values[rank].decision = None
+    with pytest.raises(fit.FitError, match="no master decision"):
+        fit.make_curve("rise", 0, values)
+
+
+def test_missing_first_decision_fails():
+    values = samples(-1.5e-9)
+    values[0].decision = None
+    with pytest.raises(fit.FitError):
+        fit.make_curve("rise", 0, values)
+
+
+def test_split_just_inside_and_past_three_fitted_points():
+    fitted, held_out, deep = fit.split(7)
+    assert fitted == [0, 2, 4] and held_out == [1, 3] and deep == [5, 6]
+    with pytest.raises(fit.FitError, match="fewer than 3"):
+        fit.split(5)
+    with pytest.raises(fit.FitError, match="even rank"):
+        fit.split(8)
 
 
 def test_too_few_points_fail():
@@ -120,31 +202,45 @@ def test_too_few_points_fail():
         fit.make_curve("rise", 0, samples(-1.5e-9, count=6))
 
 
-def test_missing_decisions_fail():
-    values = samples(-1.5e-9)
-    values[1].decision = None
+def test_no_samples_fail():
     with pytest.raises(fit.FitError):
-        fit.make_curve("rise", 0, values)
+        fit.make_curve("rise", 0, [])
+
+
+def test_fixed_range_beyond_the_samples_fails():
+    with pytest.raises(fit.FitError, match="range needs"):
+        fit.make_curve("rise", 0, samples(-1.5e-9), start=0, floor=16)
 
 
 # -----------------------------------------------------------------------------
-# Held-out points: 5% or 2 ps
+# Held-out points: 5% or 2 ps, every rank
 # -----------------------------------------------------------------------------
+# One held-out point at a time is moved late, just inside and just past its
+# allowance. A late point can move neither the start nor the floor, so every
+# rank is judged. The allowance is 5% of the measured delay: a point moved by
+# s of its predicted delay misses past s = 0.05 / 0.95, 0.0526.
 
-def shifted_held_out(share):
-    """Move one held-out point later by share of its predicted delay."""
-    made = curve()
+HELD_OUT_RANKS = [1, 3, 5, 7, 9, 11, 13, 14]
+
+
+def moved(rank, share):
+    values = samples(-1.5e-9)
+    made = fit.make_curve("rise", 0, values)
     tau, intercepts = fit.fit_curves([made])
-    rank = made.held_out[0]
-    predicted = fit.predict(tau, intercepts[made.name], made.deltas[rank])
-    made.decisions[rank] = predicted * (1 + share)
-    return fit.check_held_out([made], tau, intercepts)
+    predicted = fit.predict(tau, intercepts[made.name], values[rank].delta)
+    values[rank].decision = predicted * (1 + share)
+    made = fit.make_curve("rise", 0, values)
+    tau, intercepts = fit.fit_curves([made])
+    return made, fit.check_held_out([made], tau, intercepts)
 
 
-def test_held_out_just_inside_and_past_five_percent():
-    # the allowance is 5% of the measured delay: a shift of s fails past s = 0.05 / 0.95
-    assert shifted_held_out(0.0520).passed
-    assert not shifted_held_out(0.0530).passed
+@pytest.mark.parametrize("rank", HELD_OUT_RANKS)
+def test_each_held_out_rank_just_inside_and_past_its_allowance(rank):
+    made, inside = moved(rank, 0.0520)
+    assert inside.passed and len(made.deltas) == 15
+    made, past = moved(rank, 0.0530)
+    assert not past.passed and len(made.deltas) == 15
+    assert past.where[1] == pytest.approx(deltas()[rank])
 
 
 def test_held_out_floor_of_two_picoseconds():
@@ -158,8 +254,49 @@ def test_held_out_floor_of_two_picoseconds():
     assert not fit.check_held_out([made], tau, intercepts).passed
 
 
+def test_held_out_picks_the_worst_curve_in_either_order():
+    good = fit.make_curve("rise", 0, samples(-1.5e-9))
+    bad = fit.make_curve("fall", 0, samples(-1.5e-9))
+    tau, intercepts = fit.fit_curves([good, bad])
+    bad.decisions[bad.held_out[0]] *= 1.2
+    for curves in ([good, bad], [bad, good]):
+        result = fit.check_held_out(curves, tau, intercepts)
+        assert not result.passed and "fall_capture" in result.note
+
+
 # -----------------------------------------------------------------------------
-# Kick, bounds and convergence
+# Worst point and limits
+# -----------------------------------------------------------------------------
+
+def test_worst_check_reports_the_limit_at_the_worst_point():
+    # 1 ns measured: allowance 50 ps, error 30 ps (0.6); 100 ps measured: 5 ps, error 4 ps (0.8)
+    points = [("a", 1e-15, 1.030e-9, 1.0e-9), ("b", 1e-16, 104e-12, 100e-12)]
+    for ordered in (points, points[::-1]):
+        result = fit.worst_check("held_out", ordered)
+        assert result.where[0] == "b"
+        assert result.value == pytest.approx(4e-12, rel=1e-9)
+        assert result.limit == pytest.approx(5e-12, rel=1e-9)
+        assert result.passed
+
+
+def test_worst_check_of_nothing_fails():
+    with pytest.raises(fit.FitError, match="no points"):
+        fit.worst_check("held_out", [])
+
+
+@pytest.mark.parametrize("predicted, measured", [(math.nan, 1e-9), (1e-9, math.inf)])
+def test_worst_check_of_a_non_finite_delay_fails(predicted, measured):
+    with pytest.raises(fit.FitError, match="finite"):
+        fit.worst_check("held_out", [("a", 1e-15, 1e-9, 1e-9), ("b", 1e-16, predicted, measured)])
+
+
+def test_check_with_a_non_finite_value_fails():
+    with pytest.raises(fit.FitError, match="finite"):
+        fit.Check("kick", math.nan, 15.0, True, "%")
+
+
+# -----------------------------------------------------------------------------
+# Kick and bounds
 # -----------------------------------------------------------------------------
 
 def test_kick_just_inside_and_past_fifteen_percent():
@@ -180,6 +317,8 @@ def test_tau_bounds_just_inside_and_past(process, vdd, low, high):
     assert fit.check_tau_bound(high * 0.999, process, vdd).passed
     assert not fit.check_tau_bound(low * 0.999, process, vdd).passed
     assert not fit.check_tau_bound(high * 1.001, process, vdd).passed
+    assert fit.check_tau_bound(low * 0.999, process, vdd).limit == low
+    assert fit.check_tau_bound(high * 1.001, process, vdd).limit == high
 
 
 def test_tau_bound_for_an_unknown_process_fails():
@@ -187,31 +326,113 @@ def test_tau_bound_for_an_unknown_process_fails():
         fit.check_tau_bound(50e-12, "nokit", 1.8)
 
 
-def fitted(tau, intercept):
-    return {"tau": tau, "curves": {"rise_capture": {"intercept": intercept,
-                                                    "delta_min": 1e-18, "delta_max": 1e-13}}}
+# -----------------------------------------------------------------------------
+# Convergence
+# -----------------------------------------------------------------------------
+
+def fitted(tau, intercepts, windows=None, t0=1e-12):
+    """An analysis result of curves a and b over 1e-18 s to 1e-13 s."""
+    windows = windows or {}
+    return {"tau": tau, "t0": t0, "curves": {
+        name: {"intercept": intercept, "delta_min": 1e-18, "delta_max": 1e-13,
+               "counted": name in windows, "window_intercept": windows.get(name)}
+        for name, intercept in intercepts.items()}}
+
+
+BASE = fitted(TAU, {"a": -1.5e-9, "b": -1.6e-9}, {"a": -1.7e-9})
 
 
 def test_convergence_tau_just_inside_and_past_one_percent():
-    base = fitted(TAU, -1.5e-9)
-    inside = fit.check_convergence(base, fitted(TAU * 1.0099, -1.5e-9 + 0.0099 * TAU * math.log(1e-13)))
-    past = fit.check_convergence(base, fitted(TAU * 1.0101, -1.5e-9))
-    assert inside[0].passed
-    assert not past[0].passed
+    # the intercept moves with tau so that the lines still meet at 1e-13 s
+    def rerun(factor):
+        shift = (factor - 1) * TAU * math.log(1e-13)
+        return fitted(TAU * factor, {"a": -1.5e-9 + shift, "b": -1.6e-9 + shift}, {"a": -1.7e-9 + shift})
+    assert fit.check_convergence(BASE, rerun(1.0099))[0].passed
+    assert not fit.check_convergence(BASE, rerun(1.0101))[0].passed
 
 
 def test_convergence_line_just_inside_and_past_half_a_picosecond():
-    base = fitted(TAU, -1.5e-9)
-    assert fit.check_convergence(base, fitted(TAU, -1.5e-9 + 0.49e-12))[1].passed
-    assert not fit.check_convergence(base, fitted(TAU, -1.5e-9 + 0.51e-12))[1].passed
+    for change, passed in ((0.49e-12, True), (0.51e-12, False)):
+        rerun = fitted(TAU, {"a": -1.5e-9, "b": -1.6e-9 + change}, {"a": -1.7e-9})
+        assert fit.check_convergence(BASE, rerun)[1].passed is passed
 
 
-def test_convergence_without_a_shared_range_fails():
-    base = fitted(TAU, -1.5e-9)
-    other = fitted(TAU, -1.5e-9)
-    other["curves"]["rise_capture"].update(delta_min=1e-25, delta_max=1e-20)
-    with pytest.raises(fit.FitError):
-        fit.check_convergence(base, other)
+def test_convergence_line_picks_the_worst_curve_and_end_in_either_order():
+    # a moves 0.3 ps at both ends; b's slope changes, so it moves most at the deep end
+    tilt = 0.8e-12 / math.log(1e-13 / 1e-18)
+    rerun = {"tau": TAU, "t0": 1e-12, "curves": {
+        "a": dict(BASE["curves"]["a"], intercept=-1.5e-9 + 0.3e-12),
+        "b": dict(BASE["curves"]["b"])}}
+    rerun["curves"]["b"]["intercept"] = -1.6e-9
+    base = {"tau": TAU, "t0": 1e-12, "curves": dict(BASE["curves"])}
+    base["curves"]["b"] = dict(BASE["curves"]["b"], intercept=-1.6e-9)
+    rerun_tau = dict(rerun, tau=TAU + tilt)
+    rerun_tau["curves"] = {name: dict(line, intercept=line["intercept"] + tilt * math.log(1e-13))
+                           for name, line in rerun["curves"].items()}
+    for curves in (base["curves"], dict(reversed(list(base["curves"].items())))):
+        result = fit.check_convergence(dict(base, curves=curves), rerun_tau)[1]
+        assert result.where[1] == pytest.approx(1e-18)
+        assert result.value == pytest.approx(0.8e-12, rel=1e-6)
+        assert not result.passed
+
+
+def test_convergence_window_just_inside_and_past_half_a_picosecond():
+    for change, passed in ((0.49e-12, True), (0.51e-12, False)):
+        rerun = fitted(TAU, {"a": -1.5e-9, "b": -1.6e-9}, {"a": -1.7e-9 + change})
+        result = fit.check_convergence(BASE, rerun)[2]
+        assert result.name == "convergence_t0" and result.passed is passed
+
+
+def test_convergence_window_picks_the_worst_side_in_either_order():
+    base = fitted(TAU, {"a": -1.5e-9, "b": -1.6e-9}, {"a": -1.7e-9, "b": -1.8e-9})
+    rerun = fitted(TAU, {"a": -1.5e-9, "b": -1.6e-9}, {"a": -1.7e-9 + 0.2e-12, "b": -1.8e-9 - 0.7e-12})
+    for ordered in (base, dict(base, curves=dict(reversed(list(base["curves"].items()))))):
+        result = fit.check_convergence(ordered, rerun)[2]
+        assert result.where[0] == "b" and not result.passed
+
+
+def test_convergence_with_other_counted_sides_fails():
+    rerun = fitted(TAU, {"a": -1.5e-9, "b": -1.6e-9}, {"b": -1.7e-9})
+    with pytest.raises(fit.FitError, match="counts sides"):
+        fit.check_convergence(BASE, rerun)
+
+
+def test_convergence_over_another_range_fails():
+    rerun = fitted(TAU, {"a": -1.5e-9, "b": -1.6e-9}, {"a": -1.7e-9})
+    rerun["curves"]["b"]["delta_min"] = 1.1e-18
+    with pytest.raises(fit.FitError, match="range ends"):
+        fit.check_convergence(BASE, rerun)
+
+
+def test_convergence_without_a_curve_fails():
+    rerun = fitted(TAU, {"a": -1.5e-9}, {"a": -1.7e-9})
+    with pytest.raises(fit.FitError, match="no curve b"):
+        fit.check_convergence(BASE, rerun)
+
+
+def test_rerun_plan_keeps_ranks_and_roles():
+    runs = edge_runs()
+    base = analysis.analyse(probe(), runs, "tt", 1.8)
+    distances, ranges = analysis.rerun_plan(base, runs)
+    assert distances["rise"] == pytest.approx(deltas()[:15])
+    assert ranges["rise_capture"] == (0, 14)
+    # the rerun of the same samples fits the same points to the same figures
+    rerun = {}
+    for edge, run in runs.items():
+        kept = [s for s in run.samples if s.distance >= min(distances[edge]) * 0.999]
+        rerun[edge] = EdgeRun(edge=edge, numerics="convergence", nominal=run.nominal,
+                              balance=run.balance, bracket=run.bracket, steps=run.steps, samples=kept)
+    again = analysis.analyse(probe(), rerun, "tt", 1.8, ranges)
+    assert again["tau"] == pytest.approx(base["tau"], rel=1e-9)
+    assert all(check.passed for check in fit.check_convergence(base, again))
+
+
+def test_rerun_plan_fails_on_sides_sampled_apart():
+    runs = edge_runs()
+    base = analysis.analyse(probe(), runs, "tt", 1.8)
+    runs["fall"].samples[-1].distance *= 1.5
+    with pytest.raises(fit.FitError, match="different distances"):
+        analysis.rerun_plan(base, runs)
 
 
 # -----------------------------------------------------------------------------
@@ -230,43 +451,44 @@ def test_t0_needs_a_positive_tau():
         fit.t0(0.0, [-1.9e-9])
 
 
-def probe_with(balance_q):
-    return Probe(rise=300e-12, fall=310e-12, balance=(0.79, 0.78), balance_q=balance_q,
-                 kicks=(Kick(1, TAU, 500e-12, 0.0, None), Kick(-1, TAU, 500e-12, 1.0, 100e-12)))
-
-
-def edge_runs(other_delay=None, other_excursion=0.001):
-    """Both edges; Q crosses 120 ps after the decision on the capturing side."""
-    from stasync.characterise.metastability import EdgeRun
-    runs = {}
-    for edge, offset in (("rise", 0.0), ("fall", -50e-12)):
-        capture = samples(-1.5e-9 + offset)
-        other = samples(-1.55e-9 + offset, side=1)
-        for sample in other:
-            sample.delay = None if other_delay is None else sample.decision + other_delay
-            sample.excursion = other_excursion
-        runs[edge] = EdgeRun(edge=edge, numerics="baseline", nominal=300e-12, balance=2.5e-9,
-                             bracket=1e-20, steps=37, samples=capture + other)
-    return runs
-
-
 def test_window_counts_the_sides_where_q_crosses():
-    result = analysis.analyse(probe_with(balance_q=0.0), edge_runs(), "tt", 1.8)
+    result = analysis.analyse(probe(), edge_runs(), "tt", 1.8)
     counted = {name for name, line in result["curves"].items() if line["counted"]}
     assert counted == {"rise_capture", "fall_capture"}
-    result = analysis.analyse(probe_with(balance_q=0.0), edge_runs(other_delay=150e-12), "tt", 1.8)
+    result = analysis.analyse(probe(), edge_runs(other_delay=150e-12), "tt", 1.8)
     counted = {name for name, line in result["curves"].items() if line["counted"]}
     assert counted == {"rise_capture", "rise_other", "fall_capture", "fall_other"}
 
 
 def test_disturbed_side_without_a_crossing_fails():
     with pytest.raises(fit.FitError, match="cannot be timed"):
-        analysis.analyse(probe_with(balance_q=0.0), edge_runs(other_excursion=0.11), "tt", 1.8)
-    analysis.analyse(probe_with(balance_q=0.0), edge_runs(other_excursion=0.09), "tt", 1.8)
+        analysis.analyse(probe(), edge_runs(other_excursion=0.11), "tt", 1.8)
+    analysis.analyse(probe(), edge_runs(other_excursion=0.09), "tt", 1.8)
+
+
+def test_disturbed_side_picks_the_larger_deep_excursion_in_either_order():
+    made = curve(side=1)
+    made.q_delays = [None] * len(made.q_delays)
+    for first, second in ((0.05, 0.15), (0.15, 0.05)):
+        made.excursions[made.deep[0]], made.excursions[made.deep[1]] = first, second
+        with pytest.raises(fit.FitError, match="cannot be timed"):
+            fit.side_counts(made)
+
+
+def test_window_intercept_just_inside_and_past_three_crossings():
+    made = curve()
+    crossing = [None] * len(made.q_delays)
+    for rank in made.fitted[:3]:
+        crossing[rank] = made.q_delays[rank]
+    made.q_delays = crossing
+    assert math.isfinite(fit.window_intercept(made, TAU, 300e-12))
+    made.q_delays[made.fitted[2]] = None
+    with pytest.raises(fit.FitError, match="2 fitted points"):
+        fit.window_intercept(made, TAU, 300e-12)
 
 
 def test_window_hand_calculation_at_one_point():
-    result = analysis.analyse(probe_with(balance_q=0.0), edge_runs(), "tt", 1.8)
+    result = analysis.analyse(probe(), edge_runs(), "tt", 1.8)
     lines = result["curves"]
     # the samples put Q 100 ps after the decision, and tcq_nom is 300 ps
     for name in ("rise_capture", "fall_capture"):
@@ -278,28 +500,23 @@ def test_window_hand_calculation_at_one_point():
     assert result["checks"][1]["name"] == "clock_to_q" and result["checks"][1]["passed"]
 
 
+def test_window_follows_the_run_own_nominal():
+    # 10 ps more nominal clock-to-Q: every a_q 10 ps less
+    first = analysis.analyse(probe(), edge_runs(), "tt", 1.8)
+    second = analysis.analyse(probe(), edge_runs(nominal=310e-12), "tt", 1.8)
+    for name in ("rise_capture", "fall_capture"):
+        assert (first["curves"][name]["window_intercept"] - second["curves"][name]["window_intercept"]
+                == pytest.approx(10e-12, rel=1e-6))
+
+
 def test_clock_to_q_check_just_inside_and_past_its_allowance():
     runs = edge_runs()
-    result = analysis.analyse(probe_with(balance_q=0.0), runs, "tt", 1.8)
-    curve = fit.make_curve("rise", 0, runs["rise"].samples)
-    rank = curve.deep[-1]
-    sample = sorted((s for s in runs["rise"].samples if s.side == 0), key=lambda s: -s.delta)[curve.start + rank]
+    sample = fit.side_points(runs["rise"].samples, 0)[14]
     measured = sample.delay
     for share, passed in ((0.0520, True), (0.0530, False)):
         sample.delay = measured * (1 + share)
-        again = analysis.analyse(probe_with(balance_q=0.0), runs, "tt", 1.8)
+        again = analysis.analyse(probe(), runs, "tt", 1.8)
         assert again["checks"][1]["passed"] is passed
-    assert result["t0"] > 0
-
-
-def test_held_out_picks_the_worst_curve_in_either_order():
-    good = fit.make_curve("rise", 0, samples(-1.5e-9))
-    bad = fit.make_curve("fall", 0, samples(-1.5e-9))
-    tau, intercepts = fit.fit_curves([good, bad])
-    bad.decisions[bad.held_out[0]] *= 1.2
-    for curves in ([good, bad], [bad, good]):
-        result = fit.check_held_out(curves, tau, intercepts)
-        assert not result.passed and "fall_capture" in result.note
 
 
 def test_clock_to_q_picks_the_worst_side_in_either_order():

@@ -20,7 +20,6 @@ def test_hdll_ramp_multiplies_the_index_by_the_derate():
     assert header.slew_derate == 0.75
     # 0.282 ns x 0.75 between 20% and 80%, so 0.3525 ns from 0% to 100%
     assert header.ramp(0.282, "rise") == pytest.approx(0.3525e-9, rel=1e-9)
-    assert header.slew_index(0.2115e-9, "rise") == pytest.approx(0.282, rel=1e-9)
 
 
 def test_hd_ramp_with_unit_derate():

@@ -6,11 +6,22 @@
 from stasync.characterise import fit
 
 EDGES = ("rise", "fall")
+SIDES = (0, 1)
 
 
-def analyse(probe, runs, process, vdd):
-    """Fit the runs of both data edges. runs maps edge to EdgeRun."""
-    curves = [fit.make_curve(edge, side, runs[edge].samples) for edge in EDGES for side in (0, 1)]
+def analyse(probe, runs, process, vdd, ranges=None):
+    """Fit the runs of both data edges. runs maps edge to EdgeRun.
+
+    ranges maps a curve name to its (start, floor) ranks, fixed for a
+    convergence rerun; without it each curve chooses its own.
+    """
+    curves = []
+    for edge in EDGES:
+        for side in SIDES:
+            start, floor = (None, None)
+            if ranges is not None:
+                start, floor = ranges[f"{edge}_{'capture' if side == 0 else 'other'}"]
+            curves.append(fit.make_curve(edge, side, runs[edge].samples, start, floor))
     tau, intercepts = fit.fit_curves(curves)
     nominals = {edge: runs[edge].nominal for edge in EDGES}
 
@@ -22,6 +33,8 @@ def analyse(probe, runs, process, vdd):
             "intercept": intercepts[curve.name],
             "delta_min": float(curve.deltas[-1]),
             "delta_max": float(curve.deltas[0]),
+            "start": curve.start,
+            "floor": curve.start + len(curve.deltas) - 1,
             "points": len(curve.deltas),
             "fitted": len(curve.fitted),
             "deep_slope": fit.deep_slope(curve),
@@ -46,7 +59,6 @@ def analyse(probe, runs, process, vdd):
         "t0": fit.t0(tau, list(windows.values())),
         "tau_kick": probe.tau_kick,
         "kicks": [kick.__dict__ for kick in probe.kicks],
-        "balance_q": probe.balance_q,
         "nominal": nominals,
         "bracket": {edge: runs[edge].bracket for edge in EDGES},
         "deepest_delta": min(line["delta_min"] for line in lines.values()),
@@ -59,3 +71,32 @@ def analyse(probe, runs, process, vdd):
         "checks": [check.as_dict() for check in checks],
         "passed": all(check.passed for check in checks),
     }
+
+
+# -----------------------------------------------------------------------------
+# Convergence rerun
+# -----------------------------------------------------------------------------
+# Both sides of an edge are sampled at the same distances, so one list per
+# edge serves both: it runs from the shallower start to the deeper floor of
+# the two sides, and each side keeps its ranks shifted by that start.
+
+def rerun_plan(base, runs):
+    """Per edge, the distances to sample again; and the ranges of every curve in the rerun."""
+    distances, ranges = {}, {}
+    for edge in EDGES:
+        lines = [base["curves"][f"{edge}_{name}"] for name in ("capture", "other")]
+        first = min(line["start"] for line in lines)
+        last = max(line["floor"] for line in lines)
+        sides = [fit.side_points(runs[edge].samples, side) for side in SIDES]
+        if len(sides[0]) != len(sides[1]):
+            raise fit.FitError(f"data {edge}: the two sides hold {len(sides[0])} and {len(sides[1])} samples")
+        for capture, other in zip(*sides):
+            if capture.distance != other.distance:
+                raise fit.FitError(f"data {edge}: the sides were sampled at different distances "
+                                   f"({capture.distance:.6e} s and {other.distance:.6e} s)")
+        if first % 2:
+            raise fit.FitError(f"data {edge}: the rerun would start on an odd rank")
+        distances[edge] = [sample.distance for sample in sides[0][first:last + 1]]
+        for name, line in zip(("capture", "other"), lines):
+            ranges[f"{edge}_{name}"] = (line["start"] - first, line["floor"] - first)
+    return distances, ranges

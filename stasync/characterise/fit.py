@@ -22,6 +22,7 @@ CONVERGED_PCT   = 1.0      # tau of the convergence rerun
 CONVERGED_PS    = 0.5      # fitted lines of the convergence rerun
 DISTURBED       = 0.10     # Q moved by this share of the supply: the side counts in T0
 MIN_FIT_POINTS  = 3        # per curve, after holding points out
+RANGE_MATCH     = 0.01     # rerun range ends against the baseline's, in ln(delta)
 
 TAU_BOUNDS = {             # seconds, per corner group
     "tt":          (10e-12, 200e-12),
@@ -40,7 +41,11 @@ class FitError(ValueError):
 # Curves
 # -----------------------------------------------------------------------------
 # One curve for each data edge and side of the balance point: the master's
-# decision delay after the clock edge against delta.
+# decision delay after the clock edge against delta. Every sample of a side
+# has a fixed role by its rank in delta, largest first: even ranks are fitted
+# and odd ranks held out. The fit range and its floor are chosen from the even
+# ranks alone, so a held-out point can never move the range that judges it;
+# the two deepest points of the range are held out as well.
 
 @dataclass
 class Curve:
@@ -50,7 +55,7 @@ class Curve:
     decisions:  np.ndarray
     q_delays:   list                 # Q's last crossing, None where Q did not cross
     excursions: np.ndarray
-    start:      int = 0              # first point of the fit range
+    start:      int = 0              # rank of the first point of the fit range
     fitted:     list = field(default_factory=list)
     held_out:   list = field(default_factory=list)
     deep:       list = field(default_factory=list)
@@ -59,75 +64,104 @@ class Curve:
     def name(self):
         return f"{self.edge}_{'capture' if self.side == 0 else 'other'}"
 
-    @property
-    def final_level(self):
-        """Q at the end, 1 or 0."""
-        new = 1 if self.edge == "rise" else 0
-        return new if self.side == 0 else 1 - new
+
+def side_points(samples, side):
+    """Samples of one side, largest delta first."""
+    return sorted((s for s in samples if s.side == side), key=lambda s: -s.delta)
 
 
-def valid_points(samples, side):
-    """Samples of one side, largest delta first, down to the floor.
+def usable(sample, side):
+    """Decided the right way, with a master decision."""
+    return sample.captured == (side == 0) and sample.decision is not None
 
-    The floor is the last point before the first one that is decided the wrong
-    way, has no master decision, or does not rise above its neighbour.
+
+def floor_rank(points, side):
+    """Last even rank of the fit range.
+
+    The walk runs down the even ranks and stops before the first one that is
+    decided the wrong way, has no master decision, or does not rise above the
+    even rank before it.
     """
-    points = sorted((s for s in samples if s.side == side), key=lambda s: -s.delta)
-    kept = []
-    for sample in points:
-        wrong = sample.captured != (side == 0)
-        if wrong or sample.decision is None:
+    last = None
+    for rank in range(0, len(points), 2):
+        sample = points[rank]
+        if not usable(sample, side):
             break
-        if kept and sample.decision <= kept[-1].decision:
+        if last is not None and sample.decision <= points[last].decision:
             break
-        kept.append(sample)
-    return kept
+        last = rank
+    if last is None:
+        raise FitError(f"side {side}: the first sample is not usable")
+    return last
 
 
 def settled_start(deltas, values):
-    """First point of the settled range, where the slope against ln(delta) stays near its reference.
+    """First even rank of the settled range, from the even ranks above the two deepest points.
 
-    The reference is the median slope over the deeper half of the pairs, and
-    the settled range runs from the first point from which every slope lies
-    within SETTLED of it. The two pairs that touch the deepest points do not
-    take part, because those points are the deep-slope check.
+    Slopes against ln(delta) are taken between successive even ranks, leaving
+    out the pair that reaches the deepest point. The reference is the median
+    slope over the deeper half of those pairs, and the settled range runs from
+    the first even rank from which every slope lies within SETTLED of it.
     """
-    slopes = -np.diff(values) / np.diff(np.log(deltas))
-    body = slopes[:-2]
-    if len(body) < 2:
+    last = len(deltas) - 1
+    if last % 2:
+        raise FitError("the fit range must end on an even rank")
+    ranks = np.arange(0, last - 1, 2)
+    logs = np.log(np.asarray(deltas, dtype=float)[ranks])
+    slopes = -np.diff(np.asarray(values, dtype=float)[ranks]) / np.diff(logs)
+    if len(slopes) < 2:
         raise FitError("too few points to find where the slope settles")
-    reference = float(np.median(body[len(body) // 2:]))
-    if reference <= 0:
+    reference = float(np.median(slopes[len(slopes) // 2:]))
+    if not reference > 0:
         raise FitError("the slope is not positive")
-    start = len(body)
-    while start > 0 and abs(body[start - 1] - reference) <= SETTLED * reference:
-        start -= 1
-    if start == len(body):
+    pair = len(slopes)
+    while pair > 0 and abs(slopes[pair - 1] - reference) <= SETTLED * reference:
+        pair -= 1
+    if pair == len(slopes):
         raise FitError("the slope never settles")
-    return start
+    return 2 * pair
 
 
 def split(count):
-    """Fitted, held-out and deepest ranks of count points in the fit range."""
-    if count < 2 + 2 * MIN_FIT_POINTS - 1:
-        raise FitError(f"{count} points in the fit range, too few to hold any out")
-    deep = [count - 2, count - 1]
+    """Fitted, held-out and deepest ranks of count points in the fit range, which starts on an even rank."""
+    if count % 2 == 0:
+        raise FitError(f"{count} points in the fit range; it must end on an even rank")
     fitted = [rank for rank in range(count - 2) if rank % 2 == 0]
+    if len(fitted) < MIN_FIT_POINTS:
+        raise FitError(f"{count} points in the fit range, {len(fitted)} to fit, "
+                       f"fewer than {MIN_FIT_POINTS}")
     held_out = [rank for rank in range(count - 2) if rank % 2 == 1]
-    return fitted, held_out, deep
+    return fitted, held_out, [count - 2, count - 1]
 
 
-def make_curve(edge, side, samples):
-    points = valid_points(samples, side)
-    if len(points) < 3:
-        raise FitError(f"{edge} side {side}: {len(points)} usable points")
-    deltas = np.array([p.delta for p in points])
-    decisions = np.array([p.decision for p in points])
-    start = settled_start(deltas, decisions)
-    curve = Curve(edge=edge, side=side, deltas=deltas[start:], decisions=decisions[start:],
-                  q_delays=[p.delay for p in points[start:]],
-                  excursions=np.array([p.excursion for p in points[start:]]), start=start)
-    curve.fitted, curve.held_out, curve.deep = split(len(curve.deltas))
+def make_curve(edge, side, samples, start=None, floor=None):
+    """The curve of one side; start and floor fix the range by rank, as a convergence rerun does.
+
+    Every point of the range must be usable, held-out and deepest points too:
+    a bad one fails the curve and is never trimmed away.
+    """
+    points = side_points(samples, side)
+    name = f"{edge} side {side}"
+    if floor is None:
+        floor = floor_rank(points, side)
+    elif floor >= len(points):
+        raise FitError(f"{name}: {len(points)} samples, the range needs {floor + 1}")
+    if start is None:
+        start = settled_start([p.delta for p in points[:floor + 1]],
+                              [p.decision for p in points[:floor + 1]])
+    if start % 2 or floor % 2 or start >= floor:
+        raise FitError(f"{name}: range {start} to {floor} does not run between even ranks")
+    chosen = points[start:floor + 1]
+    for rank, sample in enumerate(chosen, start):
+        if not usable(sample, side):
+            raise FitError(f"{name}: rank {rank} at delta {sample.delta:.3e} s is decided the wrong "
+                           f"way or has no master decision, inside the fit range")
+    curve = Curve(edge=edge, side=side,
+                  deltas=np.array([p.delta for p in chosen]),
+                  decisions=np.array([p.decision for p in chosen]),
+                  q_delays=[p.delay for p in chosen],
+                  excursions=np.array([p.excursion for p in chosen]), start=start)
+    curve.fitted, curve.held_out, curve.deep = split(len(chosen))
     return curve
 
 
@@ -171,6 +205,8 @@ def predict(tau, intercept, delta):
 # -----------------------------------------------------------------------------
 # Checks
 # -----------------------------------------------------------------------------
+# value and limit are in unit. A check that picks a worst point keeps the
+# limit that applies there, so value over limit is its share of the allowance.
 
 @dataclass
 class Check:
@@ -182,29 +218,39 @@ class Check:
     note:   str = ""
     where:  tuple = None     # worst point (curve, delta), for checks that pick one
 
+    def __post_init__(self):
+        for what in ("value", "limit"):
+            number = getattr(self, what)
+            if not isinstance(number, (int, float)) or not math.isfinite(number):
+                raise FitError(f"check {self.name}: {what} {number!r} is not a finite number")
+
     def as_dict(self):
         return dict(self.__dict__)
 
 
-def worst_error(points):
-    """Worst of (name, delta, predicted, measured) against 5% of measured or 2 ps.
-
-    Returns (ratio of error to its allowance, error in s, (name, delta)) of the worst point.
-    """
-    worst = (0.0, 0.0, None)
-    for name, delta, predicted, measured in points:
-        error = abs(predicted - measured)
-        allowed = max(HELD_OUT_PCT / 100 * measured, HELD_OUT_PS * 1e-12)
-        if error / allowed > worst[0]:
-            worst = (error / allowed, error, (name, float(delta)))
-    return worst
+def allowance(measured):
+    """5% of the measured delay or 2 ps, whichever is larger."""
+    return max(HELD_OUT_PCT / 100 * measured, HELD_OUT_PS * 1e-12)
 
 
 def worst_check(name, points):
-    ratio, error, where = worst_error(points)
-    return Check(name, error, ratio, ratio <= 1.0, "s",
-                 f"worst at {where[0]} delta {where[1]:.3e} s, {ratio:.2f} of its allowance"
-                 if where else "", where)
+    """Worst of (curve, delta, predicted, measured) against its allowance.
+
+    The worst point is the one with the largest share of its own allowance.
+    """
+    if not points:
+        raise FitError(f"{name}: no points to judge")
+    worst = None
+    for curve, delta, predicted, measured in points:
+        if not (math.isfinite(predicted) and math.isfinite(measured)):
+            raise FitError(f"{name}: {curve} at delta {delta:.3e} s has no finite delay")
+        error = abs(predicted - measured)
+        allowed = allowance(measured)
+        if worst is None or error / allowed > worst[0]:
+            worst = (error / allowed, error, allowed, (curve, float(delta)))
+    share, error, allowed, where = worst
+    return Check(name, error, allowed, error <= allowed, "s",
+                 f"worst at {where[0]} delta {where[1]:.3e} s, {share:.2f} of its allowance", where)
 
 
 def check_held_out(curves, tau, intercepts):
@@ -222,6 +268,8 @@ def deep_slope(curve):
 
 
 def check_deep_slopes(curves, tau):
+    if not curves:
+        raise FitError("deep_slope: no curves to judge")
     worst = max(curves, key=lambda curve: abs(deep_slope(curve) - tau))
     error = abs(deep_slope(worst) - tau) / tau * 100
     return Check("deep_slope", error, DEEP_SLOPE_PCT, error <= DEEP_SLOPE_PCT, "%",
@@ -243,33 +291,69 @@ def tau_group(process, vdd):
 
 
 def check_tau_bound(tau, process, vdd):
+    """tau inside its corner group's bounds; the limit reported is the bound that tau is nearer."""
     group = tau_group(process, vdd)
     low, high = TAU_BOUNDS[group]
-    return Check("tau_bound", tau, high, low <= tau <= high, "s",
+    nearer = low if tau < math.sqrt(low * high) else high
+    return Check("tau_bound", tau, nearer, low <= tau <= high, "s",
                  f"group {group}: {low * 1e12:g} ps to {high * 1e12:g} ps")
 
 
-def check_convergence(base, rerun):
-    """Rerun at tighter tolerances: tau within 1%, every line within 0.5 ps."""
-    tau_change = abs(rerun["tau"] - base["tau"]) / base["tau"] * 100
-    worst_line = 0.0
-    for name, line in base["curves"].items():
-        other = rerun["curves"].get(name)
+# -----------------------------------------------------------------------------
+# Convergence
+# -----------------------------------------------------------------------------
+# The rerun samples the baseline's own deltas over its fit range, with the
+# same ranks in each role, and times Q from its own nominal clock-to-Q. Lines
+# are compared at both ends of each curve's range.
+
+def _line_ends(name, base_line, rerun_line):
+    low, high = base_line["delta_min"], base_line["delta_max"]
+    for delta, other in ((low, rerun_line["delta_min"]), (high, rerun_line["delta_max"])):
+        if abs(math.log(other / delta)) > RANGE_MATCH:
+            raise FitError(f"curve {name}: the rerun's range ends at {other:.3e} s, "
+                           f"the baseline's at {delta:.3e} s")
+    return low, high
+
+
+def worst_line_change(base, rerun, key, names):
+    """Largest change of a fitted line over the two ends of each named curve, and where."""
+    worst = None
+    for name in names:
+        line, other = base["curves"][name], rerun["curves"].get(name)
         if other is None:
             raise FitError(f"the convergence rerun has no curve {name}")
-        low = max(line["delta_min"], other["delta_min"])
-        high = min(line["delta_max"], other["delta_max"])
-        if low >= high:
-            raise FitError(f"curve {name}: the two runs share no range of delta")
-        for delta in (low, high):
-            difference = abs(predict(base["tau"], line["intercept"], delta)
-                             - predict(rerun["tau"], other["intercept"], delta))
-            worst_line = max(worst_line, difference)
-    return [
-        Check("convergence_tau", tau_change, CONVERGED_PCT, tau_change <= CONVERGED_PCT, "%"),
-        Check("convergence_line", worst_line, CONVERGED_PS * 1e-12,
-              worst_line <= CONVERGED_PS * 1e-12, "s"),
-    ]
+        for delta in _line_ends(name, line, other):
+            change = abs(predict(base["tau"], line[key], delta) - predict(rerun["tau"], other[key], delta))
+            if worst is None or change > worst[0]:
+                worst = (change, (name, float(delta)))
+    if worst is None:
+        raise FitError(f"no curve to compare for {key}")
+    return worst
+
+
+def check_convergence(base, rerun):
+    """Rerun at tighter tolerances: tau within 1%, decision and window lines within 0.5 ps."""
+    tau_change = abs(rerun["tau"] - base["tau"]) / base["tau"] * 100
+    checks = [Check("convergence_tau", tau_change, CONVERGED_PCT, tau_change <= CONVERGED_PCT, "%",
+                    f"tau {base['tau'] * 1e12:.3f} ps, rerun {rerun['tau'] * 1e12:.3f} ps")]
+
+    line, where = worst_line_change(base, rerun, "intercept", sorted(base["curves"]))
+    checks.append(Check("convergence_line", line, CONVERGED_PS * 1e-12,
+                        line <= CONVERGED_PS * 1e-12, "s",
+                        f"worst at {where[0]} delta {where[1]:.3e} s", where))
+
+    counted = sorted(name for name, curve in base["curves"].items() if curve["counted"])
+    again = sorted(name for name, curve in rerun["curves"].items() if curve["counted"])
+    if counted != again:
+        raise FitError(f"the rerun counts sides {', '.join(again)} in T0, "
+                       f"the baseline {', '.join(counted)}")
+    window, where = worst_line_change(base, rerun, "window_intercept", counted)
+    t0_change = abs(rerun["t0"] - base["t0"]) / base["t0"] * 100
+    checks.append(Check("convergence_t0", window, CONVERGED_PS * 1e-12,
+                        window <= CONVERGED_PS * 1e-12, "s",
+                        f"worst at {where[0]} delta {where[1]:.3e} s; T0 moved {t0_change:.2f}%",
+                        where))
+    return checks
 
 
 # -----------------------------------------------------------------------------

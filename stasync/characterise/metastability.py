@@ -25,30 +25,30 @@ MAX_POINTS      = 40
 RUN_TAUS        = 25             # run length past the nominal clock-to-Q
 EXTENSIONS      = 3              # longer reruns of a run that ends mid-rail
 DECIDED         = 0.9            # Q beyond 10% or 90% of the supply is decided
-TAU_STEPS       = 160            # time steps a tau
 RERUN_BRACKET   = 1e-12          # convergence rerun: bracket half-width about the baseline balance
-RERUN_FIRST     = 1e-13          # convergence rerun: first sample, inside the settled range
-BASELINE_RELTOL = 1e-5
-TRTOL           = 7              # ngspice's default, at the baseline reltol
 
 
 @dataclass(frozen=True)
 class Numerics:
-    """Solver settings. The convergence rerun divides reltol by 10 and halves tmax."""
+    """Solver settings of one run; tmax is tau_kick / steps."""
     name:   str
     reltol: float
-    scale:  float = 1.0          # tmax divisor
+    steps:  int                  # time steps a tau
+    trtol:  float
 
     def tmax(self, tau):
-        return tau / TAU_STEPS / self.scale
+        return tau / self.steps
 
-    @property
-    def trtol(self):
-        return TRTOL * BASELINE_RELTOL / self.reltol
+    def settings(self, tau):
+        return {"reltol": self.reltol, "trtol": self.trtol, "tmax": self.tmax(tau),
+                "steps_per_tau": self.steps}
 
 
-BASELINE    = Numerics("baseline", BASELINE_RELTOL)
-CONVERGENCE = Numerics("convergence", BASELINE_RELTOL / 10, 2.0)
+# The rerun divides reltol by ten and halves the step cap. trtol grows tenfold
+# with it, so that the truncation-error bound, which does not bind at the
+# baseline, does not start to bind in the rerun either.
+BASELINE    = Numerics("baseline",    1e-5, 160, 7)
+CONVERGENCE = Numerics("convergence", 1e-6, 320, 70)
 
 
 def six_digits(value):
@@ -63,7 +63,8 @@ def six_digits(value):
 @dataclass
 class Sample:
     side:      int       # 0 on the capturing side, 1 on the other
-    delta:     float     # distance from the balance point (s)
+    distance:  float     # distance from the balance point that the script aimed at (s)
+    delta:     float     # distance from the balance point as applied (s)
     target:    float     # data time the script aimed at (s)
     actual:    float     # data time after six-digit substitution, as the script sums it (s)
     data_time: float     # data time read back from the deck through @iprobe[dc] (s)
@@ -111,27 +112,30 @@ def timing(probe, ramp):
     }
 
 
-def deck(cell, corner_name, header, probe, edge, numerics, around=None):
-    """The control script; around is the baseline balance point for a convergence rerun.
+def deck(cell, corner_name, header, probe, edge, numerics, rerun=None):
+    """The control script; rerun is (baseline balance, baseline distances) for a convergence rerun.
 
     A rerun searches its own balance point again, but from a bracket of
     RERUN_BRACKET either side of the baseline's, whose ends the deck checks,
-    and samples the settled range only, with no inserted points.
+    and then samples exactly the given distances.
     """
     if edge not in ("rise", "fall"):
         raise ValueError(f"data edge {edge!r}")
-    ref = reference(cell, header)
+    conditions = reference(cell, header)
     tmax = numerics.tmax(probe.tau_kick)
-    times = timing(probe, ref.ramp)
-    first, insertions = FIRST_DELTA, INSERTIONS
-    if around is not None:
+    times = timing(probe, conditions.ramp)
+    distances = None
+    if rerun is not None:
+        around, distances = rerun
+        if not distances or any(not value > 0 for value in distances):
+            raise ValueError("a convergence rerun needs the baseline's positive distances")
         times.update(low_end=around - RERUN_BRACKET, high_end=around + RERUN_BRACKET)
-        first, insertions = RERUN_FIRST, 0
+        distances = sorted(distances, reverse=True)
     return decks.render(
         "metastability.sp",
         cell=cell.name, netlist=cell.netlist, edge=edge, reltol=decks.spice(numerics.reltol),
         trtol=decks.spice(numerics.trtol),
-        ramp=ref.ramp, load=ref.load,
+        ramp=conditions.ramp, load=conditions.load,
         instance=cell.instance({cell.clock: "clk", cell.roles["data"][0]: "d", cell.output: "q"}),
         output_fraction=header.thresholds[f"output_threshold_pct_{edge}"] / 100.0,
         new_level=decks.corner_values(corner_name)["vdd"] if edge == "rise" else 0,
@@ -140,15 +144,16 @@ def deck(cell, corner_name, header, probe, edge, numerics, around=None):
         step=decks.spice(tmax), tmax=decks.spice(tmax),
         extensions=EXTENSIONS,
         bisection_steps=BISECTION_STEPS, bisection_floor=BISECTION_FLOOR,
-        first_delta=first, ratio=decks.spice(RATIO), floor_factor=FLOOR_FACTOR,
-        insertions=insertions, slope_change=SLOPE_CHANGE, max_points=MAX_POINTS,
+        first_delta=FIRST_DELTA, ratio=decks.spice(RATIO), floor_factor=FLOOR_FACTOR,
+        insertions=INSERTIONS, slope_change=SLOPE_CHANGE, max_points=MAX_POINTS,
+        deltas=distances,
         **times,
         **decks.corner_values(corner_name),
     )
 
 
-def run_edge(cell, corner_name, header, probe, edge, numerics=BASELINE, around=None):
-    text = deck(cell, corner_name, header, probe, edge, numerics, around)
+def run_edge(cell, corner_name, header, probe, edge, numerics=BASELINE, rerun=None):
+    text = deck(cell, corner_name, header, probe, edge, numerics, rerun)
     label = f"meta_{cell.name}_{corner_name}_{edge}_{numerics.name}"
     result = simulate(text, label)
     nominal = result.one("nominal")
@@ -158,11 +163,11 @@ def run_edge(cell, corner_name, header, probe, edge, numerics=BASELINE, around=N
     run = EdgeRun(edge=edge, numerics=numerics.name, nominal=nominal["delay"],
                   balance=balance["b"], bracket=balance["bracket"], steps=int(balance["steps"]),
                   cached=result.cached, key=result.key,
-                  settings={"reltol": numerics.reltol, "trtol": numerics.trtol,
-                            "tmax": numerics.tmax(probe.tau_kick)})
+                  settings=numerics.settings(probe.tau_kick))
     for values in result.all("sample"):
         run.samples.append(Sample(
-            side=int(values["side"]), delta=values["delta"], target=values["target"],
+            side=int(values["side"]), distance=values["dtarget"], delta=values["delta"],
+            target=values["target"],
             actual=values["actual"],
             data_time=values["tdv"], captured=values["captured"] > 0.5,
             delay=values["delay"] if values["delay"] > 0 else None,

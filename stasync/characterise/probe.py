@@ -74,7 +74,7 @@ class Probe:
 
 
 def probe_deck(cell, corner_name, header, reltol):
-    ref = reference(cell, header)
+    conditions = reference(cell, header)
     width = PROBE_WIDTH
     rise1 = 0.2e-9
     times = {
@@ -87,7 +87,7 @@ def probe_deck(cell, corner_name, header, reltol):
     return decks.render(
         "probe.sp",
         cell=cell.name, netlist=cell.netlist, reltol=decks.spice(reltol),
-        ramp=ref.ramp, load=decks.spice(ref.load),
+        ramp=conditions.ramp, load=decks.spice(conditions.load),
         instance=cell.instance({cell.clock: "clk", cell.roles["data"][0]: "d", cell.output: "q"}),
         master=cell.master[0], master_inverted=cell.master[1],
         output_fraction=header.thresholds["output_threshold_pct_rise"] / 100.0,

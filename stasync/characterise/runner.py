@@ -14,7 +14,7 @@ from stasync.characterise import analysis, capacitance, constraints, decks, fit,
 from stasync.characterise.ngspice import SimulationError
 from stasync.project import ProjectError, result_path
 
-RELTOL = metastability.BASELINE_RELTOL
+RELTOL = 1e-5     # probe, tables and capacitance
 
 
 # -----------------------------------------------------------------------------
@@ -54,12 +54,14 @@ class Work:
         return work
 
     def reruns(self, baselines):
-        """Convergence reruns about the baseline balance point of each edge."""
+        """Convergence reruns about the baseline balance point of each edge, at its distances."""
         cell, corner, header, found = self.cell, self.corner["corner"], self.header, self.probe
+        base = analysis.analyse(found, baselines, self.corner["process"], self.corner["vdd"])
+        distances, _ = analysis.rerun_plan(base, baselines)
         return {("meta", edge, "convergence"):
                 (lambda edge=edge: metastability.run_edge(
                     cell, corner, header, found, edge, metastability.CONVERGENCE,
-                    around=baselines[edge].balance))
+                    rerun=(baselines[edge].balance, distances[edge])))
                 for edge in analysis.EDGES}
 
 
@@ -83,16 +85,29 @@ def run_pool(tasks, workers, description):
 # -----------------------------------------------------------------------------
 
 def metastability_result(work):
+    """Baseline fit with its checks, the rerun's own checks and the convergence checks."""
     runs = {numerics: {edge: work.parts[("meta", edge, numerics)] for edge in analysis.EDGES}
             for numerics in ("baseline", "convergence")}
     process, vdd = work.corner["process"], work.corner["vdd"]
     base = analysis.analyse(work.probe, runs["baseline"], process, vdd)
-    rerun = analysis.analyse(work.probe, runs["convergence"], process, vdd)
-    checks = fit.check_convergence(base, rerun)
-    base["checks"] += [check.as_dict() for check in checks]
-    base["passed"] = base["passed"] and all(check.passed for check in checks)
-    base["convergence"] = {"tau": rerun["tau"], "t0": rerun["t0"],
-                           "tau_change_pct": checks[0].value, "line_change": checks[1].value}
+    _, ranges = analysis.rerun_plan(base, runs["baseline"])
+    rerun = analysis.analyse(work.probe, runs["convergence"], process, vdd, ranges)
+    checks = [check.as_dict() for check in fit.check_convergence(base, rerun)]
+    for check in rerun["checks"]:
+        checks.append(dict(check, name=f"rerun_{check['name']}"))
+    base["checks"] += checks
+    base["passed"] = base["passed"] and all(check["passed"] for check in checks)
+    named = {check["name"]: check for check in checks}
+    base["convergence"] = {
+        "tau": rerun["tau"], "t0": rerun["t0"], "nominal": rerun["nominal"],
+        "tau_change_pct": named["convergence_tau"]["value"],
+        "line_change": named["convergence_line"]["value"],
+        "window_change": named["convergence_t0"]["value"],
+        "t0_change_pct": abs(rerun["t0"] - base["t0"]) / base["t0"] * 100,
+        "passed": rerun["passed"],
+        "curves": rerun["curves"],
+    }
+    base["settings"] = {name: edges["rise"].settings for name, edges in runs.items()}
     base["keys"] = {f"{name}_{edge}": run.key[:12] for name, edges in runs.items()
                     for edge, run in edges.items()}
     base["runs"] = {name: {edge: {"bracket": run.bracket, "steps": run.steps,
@@ -166,8 +181,12 @@ def characterise(cells, corners, workers=None):
             if phase == "decks":
                 jobs = item.jobs()
             else:
-                jobs = item.reruns({edge: results[(item.label, "meta", edge, "baseline")]
-                                    for edge in analysis.EDGES})
+                try:
+                    jobs = item.reruns({edge: results[(item.label, "meta", edge, "baseline")]
+                                        for edge in analysis.EDGES})
+                except fit.FitError as error:
+                    failures[item.label] = f"baseline fit: {error}"
+                    continue
             for key, task in jobs.items():
                 tasks[(item.label,) + key] = task
         found, errors = run_pool(tasks, workers, phase)

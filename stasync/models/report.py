@@ -13,31 +13,48 @@ from stasync.project import ProjectError, build, library_of, result_path, root
 # Rows
 # -----------------------------------------------------------------------------
 
+UNITS = {"s": (1e12, "ps"), "%": (1.0, "%")}
+
+
 def check(result, name):
     for item in result["metastability"]["checks"]:
         if item["name"] == name:
             return item
-    raise KeyError(f"{result['cell']}: no {name} check in the result")
+    raise ProjectError(f"{result['cell']}: no {name} check in the result")
+
+
+def figure(value, unit):
+    """A check's value or limit in the report's unit."""
+    if unit not in UNITS:
+        raise ProjectError(f"a check is in unit {unit!r}, which the report does not know")
+    scale, shown = UNITS[unit]
+    return f"{value * scale:.3f} {shown}"
 
 
 def counted_sides(meta):
     return ", ".join(name for name, line in meta["curves"].items() if line["counted"])
 
 
+def share(item):
+    return f"{item['value'] / item['limit']:.2f}"
+
+
 def row(result):
     meta = result["metastability"]
     held = check(result, "held_out")
     clock_to_q = check(result, "clock_to_q")
+    convergence = meta["convergence"]
     return [
         result["cell"],
         result["corner"]["name"],
         f"{meta['tau'] * 1e12:.2f}",
         f"{meta['t0'] * 1e12:.3g}",
-        f"{meta['held_out_worst'] * 1e12:.2f} ({held['limit']:.2f})",
-        f"{meta['clock_to_q_worst'] * 1e12:.2f} ({clock_to_q['limit']:.2f})",
+        f"{held['value'] * 1e12:.2f} ({share(held)})",
+        f"{clock_to_q['value'] * 1e12:.2f} ({share(clock_to_q)})",
         f"{meta['deepest_delta']:.1e}",
         f"{meta['tau_kick'] * 1e12:.2f}",
-        f"{meta['convergence']['tau_change_pct']:.3f} / {meta['convergence']['line_change'] * 1e12:.3f}",
+        f"{convergence['tau_change_pct']:.3f} / {convergence['line_change'] * 1e12:.3f}"
+        f" / {convergence['window_change'] * 1e12:.3f}",
         f"{meta['excursion']['rise']:.4f} / {meta['excursion']['fall']:.4f}",
         counted_sides(meta),
         "pass" if meta["passed"] else "FAIL",
@@ -47,14 +64,24 @@ def row(result):
 def check_rows(result):
     rows = []
     for item in result["metastability"]["checks"]:
-        unit = item["unit"]
-        scale, shown = (1e12, "ps") if unit == "s" else (1, unit)
-        value = item["value"] * scale
-        limit = item["limit"] * scale if item["name"] != "held_out" else item["limit"]
-        limit_unit = shown if item["name"] != "held_out" else "of allowance"
-        rows.append([result["cell"], item["name"], f"{value:.3f} {shown}",
-                     f"{limit:.3f} {limit_unit}", "pass" if item["passed"] else "FAIL",
+        rows.append([result["cell"], item["name"], figure(item["value"], item["unit"]),
+                     figure(item["limit"], item["unit"]), "pass" if item["passed"] else "FAIL",
                      item.get("note", "")])
+    return rows
+
+
+SETTINGS = (("reltol", "reltol", "{:g}"), ("trtol", "trtol", "{:g}"),
+            ("tmax", "step cap (ps)", "{:.3f}"), ("steps_per_tau", "steps a tau", "{:d}"))
+
+
+def settings_rows(result):
+    settings = result["metastability"]["settings"]
+    rows = []
+    for run in ("baseline", "convergence"):
+        values = settings[run]
+        rows.append([result["cell"], run] + [
+            shown.format(values[key] * 1e12 if key == "tmax" else values[key])
+            for key, _, shown in SETTINGS])
     return rows
 
 
@@ -99,30 +126,41 @@ def write(cells, corners, output):
         "tau is fitted to the master latch's decision delay against ln(delta) and T0 to Q's",
         "own clock-to-Q on the counted sides, as the datasheet describes. The two held-out",
         "columns give the worst error of the decision delay and of the clock-to-Q over the",
-        "held-out and two deepest points, with its share of the 5% or 2 ps allowance in",
-        "brackets. The convergence column gives the change of tau (%) and of the fitted lines (ps)",
-        "in the rerun with reltol divided by ten and the time step halved. The excursion",
-        "column gives the largest move of Q on the non-capturing side for rising and falling data.",
-        "A row marked FAIL keeps its timing tables in the written library but not sync_tau and",
-        "sync_t0, and stands in signoff/pending with its measured figure.",
+        "held-out and two deepest points, with its share of the 5% or 2 ps allowance at that",
+        "point in brackets. The convergence column gives the change of tau (%), of the fitted",
+        "decision lines (ps) and of the window lines (ps) in the convergence rerun, which samples",
+        "the baseline's own distances over its fit range and times Q from its own nominal",
+        "clock-to-Q. The excursion column gives the largest move of Q on the non-capturing side",
+        "for rising and falling data. A row marked FAIL keeps its timing tables in the written",
+        "library but not sync_tau and sync_t0, and stands in signoff/pending with its measured",
+        "figure.",
         "",
         table(["Cell", "Corner", "tau (ps)", "T0 (ps)", "Held-out decision (ps)",
                "Held-out clock-to-Q (ps)", "Deepest delta (s)",
-               "Kick tau (ps)", "Convergence (% / ps)", "Excursion (rise / fall)",
+               "Kick tau (ps)", "Convergence (% / ps / ps)", "Excursion (rise / fall)",
                "Sides in T0", "Checks"],
               [row(result) for result in results]),
         "",
         "## 3. Checks",
         "",
-        "Every check on every fit is listed below with its measured value and limit.",
+        "Every check on every fit is listed below with its measured value and its limit. A check",
+        "that picks a worst point gives the limit that applies at that point. Checks named",
+        "rerun_ are those of the convergence rerun's own fit.",
         "",
         table(["Cell", "Check", "Value", "Limit", "Result", "Note"],
               [line for result in results for line in check_rows(result)]),
         "",
+        "## 4. Solver settings",
+        "",
+        "The baseline and the convergence rerun differ in the settings below and in no other.",
+        "",
+        table(["Cell", "Run"] + [title for _, title, _ in SETTINGS],
+              [line for result in results for line in settings_rows(result)]),
+        "",
     ]
     text += kit_section(sorted({result["library"] for result in results}), corners, cells)
     if missing:
-        text += ["## 5. Missing results", "",
+        text += ["## 6. Missing results", "",
                  "No result file was found for the cells below, so they are not reported.", "",
                  table(["Cell", "Corner"], missing), ""]
     path = root() / output
@@ -142,7 +180,7 @@ def kit_section(libraries, corners, cells):
     from stasync.cli import SAMPLE_CELLS, SAMPLE_CORNERS
 
     if sorted(cells) != sorted(SAMPLE_CELLS) or sorted(corners) != sorted(SAMPLE_CORNERS):
-        return ["## 4. Kit comparison", "",
+        return ["## 5. Kit comparison", "",
                 "signoff runs only on the sample libraries, which hold "
                 f"{' and '.join(SAMPLE_CELLS)}, so no kit comparison is given for this selection.", ""]
     rows, absent = [], []
@@ -158,7 +196,7 @@ def kit_section(libraries, corners, cells):
             rows.append([library, corner,
                          "not reported" if delays is None else f"{delays:.2f}",
                          "not reported" if constraints is None else f"{constraints:.2f}"])
-    lines = ["## 4. Kit comparison", "",
+    lines = ["## 5. Kit comparison", "",
              "The median errors of the written delays, slews and constraints against the kit's own",
              "tables at the same corner are those of the last `signoff run` on each library",
              "(its reference check). The bound on delays and slews is 10% for extracted netlists;",
