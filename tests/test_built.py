@@ -170,9 +170,9 @@ def test_written_tau_equals_the_fit(library, corner):
     text = liberty_path(library, corner).read_text()
     scale = kit.read_header(text).time_scale
     for cell, value in liberty_attributes(text, "sync_tau").items():
-        assert value * scale == pytest.approx(load(cell, corner)["metastability"]["tau"], rel=1e-8)
+        assert value * scale == pytest.approx(load(cell, corner)["metastability"]["tau"], rel=1e-8, abs=0)
     for cell, value in liberty_attributes(text, "sync_t0").items():
-        assert value * scale == pytest.approx(load(cell, corner)["metastability"]["t0"], rel=1e-8)
+        assert value * scale == pytest.approx(load(cell, corner)["metastability"]["t0"], rel=1e-8, abs=0)
 
 
 # -----------------------------------------------------------------------------

@@ -72,9 +72,9 @@ def edge_runs(other_delay=None, other_excursion=0.001, nominal=300e-12):
 def test_fit_recovers_known_tau_and_intercepts():
     curves = [fit.make_curve("rise", 0, samples(-1.5e-9)), fit.make_curve("fall", 0, samples(-1.6e-9))]
     tau, intercepts = fit.fit_curves(curves)
-    assert tau == pytest.approx(TAU, rel=1e-6)
-    assert intercepts["rise_capture"] == pytest.approx(-1.5e-9, rel=1e-6)
-    assert intercepts["fall_capture"] == pytest.approx(-1.6e-9, rel=1e-6)
+    assert tau == pytest.approx(TAU, rel=1e-6, abs=0)
+    assert intercepts["rise_capture"] == pytest.approx(-1.5e-9, rel=1e-6, abs=0)
+    assert intercepts["fall_capture"] == pytest.approx(-1.6e-9, rel=1e-6, abs=0)
     assert fit.check_deep_slopes(curves, tau).passed
     assert fit.check_held_out(curves, tau, intercepts).passed
 
@@ -240,7 +240,7 @@ def test_each_held_out_rank_just_inside_and_past_its_allowance(rank):
     assert inside.passed and len(made.deltas) == 15
     made, past = moved(rank, 0.0530)
     assert not past.passed and len(made.deltas) == 15
-    assert past.where[1] == pytest.approx(deltas()[rank])
+    assert past.where[1] == pytest.approx(deltas()[rank], rel=1e-9, abs=0)
 
 
 def test_held_out_floor_of_two_picoseconds():
@@ -274,8 +274,8 @@ def test_worst_check_reports_the_limit_at_the_worst_point():
     for ordered in (points, points[::-1]):
         result = fit.worst_check("held_out", ordered)
         assert result.where[0] == "b"
-        assert result.value == pytest.approx(4e-12, rel=1e-9)
-        assert result.limit == pytest.approx(5e-12, rel=1e-9)
+        assert result.value == pytest.approx(4e-12, rel=1e-9, abs=0)
+        assert result.limit == pytest.approx(5e-12, rel=1e-9, abs=0)
         assert result.passed
 
 
@@ -358,10 +358,12 @@ def test_convergence_line_just_inside_and_past_half_a_picosecond():
 
 
 def test_convergence_line_picks_the_worst_curve_and_end_in_either_order():
-    # a moves 0.3 ps at both ends; b's slope changes, so it moves most at the deep end
+    # tau changes so that every line moves 0.8 ps later at the deep end and not
+    # at the shallow end; a also moves 0.3 ps earlier throughout, so it moves
+    # 0.5 ps at the deep end and 0.3 ps at the shallow end, and b is the worst
     tilt = 0.8e-12 / math.log(1e-13 / 1e-18)
     rerun = {"tau": TAU, "t0": 1e-12, "curves": {
-        "a": dict(BASE["curves"]["a"], intercept=-1.5e-9 + 0.3e-12),
+        "a": dict(BASE["curves"]["a"], intercept=-1.5e-9 - 0.3e-12),
         "b": dict(BASE["curves"]["b"])}}
     rerun["curves"]["b"]["intercept"] = -1.6e-9
     base = {"tau": TAU, "t0": 1e-12, "curves": dict(BASE["curves"])}
@@ -371,8 +373,9 @@ def test_convergence_line_picks_the_worst_curve_and_end_in_either_order():
                            for name, line in rerun["curves"].items()}
     for curves in (base["curves"], dict(reversed(list(base["curves"].items())))):
         result = fit.check_convergence(dict(base, curves=curves), rerun_tau)[1]
-        assert result.where[1] == pytest.approx(1e-18)
-        assert result.value == pytest.approx(0.8e-12, rel=1e-6)
+        assert result.where[0] == "b"
+        assert result.where[1] == pytest.approx(1e-18, rel=1e-9, abs=0)
+        assert result.value == pytest.approx(0.8e-12, rel=1e-6, abs=0)
         assert not result.passed
 
 
@@ -414,7 +417,7 @@ def test_rerun_plan_keeps_ranks_and_roles():
     runs = edge_runs()
     base = analysis.analyse(probe(), runs, "tt", 1.8)
     distances, ranges = analysis.rerun_plan(base, runs)
-    assert distances["rise"] == pytest.approx(deltas()[:15])
+    assert distances["rise"] == pytest.approx(deltas()[:15], rel=1e-9, abs=0)
     assert ranges["rise_capture"] == (0, 14)
     # the rerun of the same samples fits the same points to the same figures
     rerun = {}
@@ -423,7 +426,7 @@ def test_rerun_plan_keeps_ranks_and_roles():
         rerun[edge] = EdgeRun(edge=edge, numerics="convergence", nominal=run.nominal,
                               balance=run.balance, bracket=run.bracket, steps=run.steps, samples=kept)
     again = analysis.analyse(probe(), rerun, "tt", 1.8, ranges)
-    assert again["tau"] == pytest.approx(base["tau"], rel=1e-9)
+    assert again["tau"] == pytest.approx(base["tau"], rel=1e-9, abs=0)
     assert all(check.passed for check in fit.check_convergence(base, again))
 
 
@@ -441,9 +444,9 @@ def test_rerun_plan_fails_on_sides_sampled_apart():
 
 def test_t0_against_a_hand_calculation():
     # tau 70 ps; intercepts -1.9 ns and -1.8 ns:
-    # exp(-1900/70) = exp(-27.142857) = 1.6339e-12, exp(-1800/70) = exp(-25.714286) = 6.8188e-12
-    # T0 = (1.6339e-12 + 6.8188e-12) / 2 = 4.2264e-12 s
-    assert fit.t0(70e-12, [-1.9e-9, -1.8e-9]) == pytest.approx(4.2264e-12, rel=1e-4)
+    # exp(-1900/70) = exp(-27.142857) = 1.6293e-12, exp(-1800/70) = exp(-25.714286) = 6.7987e-12
+    # T0 = (1.6293e-12 + 6.7987e-12) / 2 = 4.2140e-12 s
+    assert fit.t0(70e-12, [-1.9e-9, -1.8e-9]) == pytest.approx(4.2140e-12, rel=1e-4, abs=0)
 
 
 def test_t0_needs_a_positive_tau():
@@ -493,10 +496,10 @@ def test_window_hand_calculation_at_one_point():
     # the samples put Q 100 ps after the decision, and tcq_nom is 300 ps
     for name in ("rise_capture", "fall_capture"):
         expected = lines[name]["intercept"] + 100e-12 - 300e-12
-        assert lines[name]["window_intercept"] == pytest.approx(expected, rel=1e-9)
+        assert lines[name]["window_intercept"] == pytest.approx(expected, rel=1e-9, abs=0)
     # tau 70 ps; intercepts of decision -1.5 ns and -1.55 ns, so a_q = -1.7 ns and -1.75 ns:
-    # exp(-1700/70) = 2.7471e-11, exp(-1750/70) = 1.3888e-11, T0 = (2.7471 + 1.3888)e-11 / 2
-    assert result["t0"] == pytest.approx(2.06795e-11, rel=1e-4)
+    # exp(-1700/70) = 2.8369e-11, exp(-1750/70) = 1.3888e-11, T0 = (2.8369 + 1.3888)e-11 / 2
+    assert result["t0"] == pytest.approx(2.11285e-11, rel=1e-4, abs=0)
     assert result["checks"][1]["name"] == "clock_to_q" and result["checks"][1]["passed"]
 
 
@@ -506,7 +509,7 @@ def test_window_follows_the_run_own_nominal():
     second = analysis.analyse(probe(), edge_runs(nominal=310e-12), "tt", 1.8)
     for name in ("rise_capture", "fall_capture"):
         assert (first["curves"][name]["window_intercept"] - second["curves"][name]["window_intercept"]
-                == pytest.approx(10e-12, rel=1e-6))
+                == pytest.approx(10e-12, rel=1e-6, abs=0))
 
 
 def test_clock_to_q_check_just_inside_and_past_its_allowance():

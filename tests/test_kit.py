@@ -19,13 +19,13 @@ def test_hdll_ramp_multiplies_the_index_by_the_derate():
     header = kit.header("sky130_fd_sc_hdll", "tt_025C_1v80")
     assert header.slew_derate == 0.75
     # 0.282 ns x 0.75 between 20% and 80%, so 0.3525 ns from 0% to 100%
-    assert header.ramp(0.282, "rise") == pytest.approx(0.3525e-9, rel=1e-9)
+    assert header.ramp(0.282, "rise") == pytest.approx(0.3525e-9, rel=1e-9, abs=0)
 
 
 def test_hd_ramp_with_unit_derate():
     header = kit.header("sky130_fd_sc_hd", "tt_025C_1v80")
     assert header.slew_derate == 1.0
-    assert header.ramp(0.282, "fall") == pytest.approx(0.47e-9, rel=1e-9)
+    assert header.ramp(0.282, "fall") == pytest.approx(0.47e-9, rel=1e-9, abs=0)
     assert header.time_scale == 1e-9
     assert header.capacitance_scale == 1e-12
 

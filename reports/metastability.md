@@ -7,54 +7,80 @@
 The figures below were made by `stasync characterise` and `stasync report` with ngspice-45,
 on the C-only extracted netlists that `signoff extract` writes. Each row names its
 decks by the first twelve digits of their cache keys, so a rerun of the same
-decks reproduces it: dfrtp_1 tt_025C_1v80 db17c9aa9e1b 6ced5bf11f3c, dfxtp_1 tt_025C_1v80 9dc78eb4430e 443599efa605.
+decks reproduces it: dfrtp_1 tt_025C_1v80 1657edf5d793 cdaf2264de73, dfxtp_1 tt_025C_1v80 5e4b8e7a52d4 7dd3c2cc8698.
 
 ## 2. Results
 
 tau is fitted to the master latch's decision delay against ln(delta) and T0 to Q's
 own clock-to-Q on the counted sides, as the datasheet describes. The two held-out
 columns give the worst error of the decision delay and of the clock-to-Q over the
-held-out and two deepest points, with its share of the 5% or 2 ps allowance in
-brackets. The convergence column gives the change of tau (%) and of the fitted lines (ps)
-in the rerun with reltol divided by ten and the time step halved. The excursion
-column gives the largest move of Q on the non-capturing side for rising and falling data.
-A row marked FAIL keeps its timing tables in the written library but not sync_tau and
-sync_t0, and stands in signoff/pending with its measured figure.
+held-out and two deepest points, with its share of the 5% or 2 ps allowance at that
+point in brackets. The convergence column gives the change of tau (%), of the fitted
+decision lines (ps) and of the window lines (ps) in the convergence rerun, which samples
+the baseline's own distances over its fit range and times Q from its own nominal
+clock-to-Q. The excursion column gives the largest move of Q on the non-capturing side
+for rising and falling data. A row marked FAIL keeps its timing tables in the written
+library but not sync_tau and sync_t0, and stands in signoff/pending with its measured
+figure.
 
-| Cell | Corner | tau (ps) | T0 (ps) | Held-out decision (ps) | Held-out clock-to-Q (ps) | Deepest delta (s) | Kick tau (ps) | Convergence (% / ps) | Excursion (rise / fall) | Sides in T0 | Checks |
+| Cell | Corner | tau (ps) | T0 (ps) | Held-out decision (ps) | Held-out clock-to-Q (ps) | Deepest delta (s) | Kick tau (ps) | Convergence (% / ps / ps) | Excursion (rise / fall) | Sides in T0 | Checks |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | tt_025C_1v80 | 72.03 | 3.87 | 3.65 (0.06) | 43.48 (0.68) | 1.0e-18 | 72.04 | 0.004 / 0.190 | 0.0015 / 0.0148 | rise_capture, fall_capture | pass |
-| sky130_fd_sc_hdll__dfrtp_1 | tt_025C_1v80 | 97.83 | 6.27 | 2.94 (0.04) | 12.17 (0.37) | 3.2e-18 | 97.66 | 0.090 / 1.741 | 0.0007 / 0.0042 | rise_capture, fall_capture | FAIL |
+| sky130_fd_sc_hd__dfxtp_1 | tt_025C_1v80 | 72.29 | 3.75 | 3.99 (0.07) | 34.67 (0.58) | 1.0e-18 | 72.04 | 0.013 / 0.233 / 0.228 | 0.0015 / 0.0130 | rise_capture, fall_capture | pass |
+| sky130_fd_sc_hdll__dfrtp_1 | tt_025C_1v80 | 97.83 | 6.27 | 2.66 (0.03) | 12.17 (0.37) | 1.0e-17 | 97.66 | 0.030 / 0.743 / 0.652 | 0.0007 / 0.0036 | rise_capture, fall_capture | FAIL |
 
 ## 3. Checks
 
-Every check on every fit is listed below with its measured value and limit.
+Every check on every fit is listed below with its measured value and its limit. A check
+that picks a worst point gives the limit that applies at that point. Checks named
+rerun_ are those of the convergence rerun's own fit.
 
 | Cell | Check | Value | Limit | Result | Note |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | held_out | 3.654 ps | 0.057 of allowance | pass | worst at fall_capture delta 3.165e-18 s, 0.06 of its allowance |
-| sky130_fd_sc_hd__dfxtp_1 | clock_to_q | 43.480 ps | 680843815807.573 ps | pass | worst at fall_capture delta 3.165e-18 s, 0.68 of its allowance |
-| sky130_fd_sc_hd__dfxtp_1 | deep_slope | 0.642 % | 2.000 % | pass | fall_capture slope 71.57 ps |
-| sky130_fd_sc_hd__dfxtp_1 | kick | 0.010 % | 15.000 % | pass | kick tau 72.04 ps |
-| sky130_fd_sc_hd__dfxtp_1 | tau_bound | 72.029 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
-| sky130_fd_sc_hd__dfxtp_1 | convergence_tau | 0.004 % | 1.000 % | pass |  |
-| sky130_fd_sc_hd__dfxtp_1 | convergence_line | 0.190 ps | 0.500 ps | pass |  |
-| sky130_fd_sc_hdll__dfrtp_1 | held_out | 2.942 ps | 0.035 of allowance | pass | worst at fall_other delta 3.165e-18 s, 0.04 of its allowance |
-| sky130_fd_sc_hdll__dfrtp_1 | clock_to_q | 12.168 ps | 367228804990.370 ps | pass | worst at rise_capture delta 3.162e-13 s, 0.37 of its allowance |
-| sky130_fd_sc_hdll__dfrtp_1 | deep_slope | 0.341 % | 2.000 % | pass | fall_capture slope 97.50 ps |
+| sky130_fd_sc_hd__dfxtp_1 | held_out | 3.985 ps | 60.263 ps | pass | worst at fall_capture delta 1.000e-17 s, 0.07 of its allowance |
+| sky130_fd_sc_hd__dfxtp_1 | clock_to_q | 34.667 ps | 60.205 ps | pass | worst at fall_capture delta 1.000e-17 s, 0.58 of its allowance |
+| sky130_fd_sc_hd__dfxtp_1 | deep_slope | 1.021 % | 2.000 % | pass | fall_capture slope 71.55 ps |
+| sky130_fd_sc_hd__dfxtp_1 | kick | 0.348 % | 15.000 % | pass | kick tau 72.04 ps |
+| sky130_fd_sc_hd__dfxtp_1 | tau_bound | 72.288 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
+| sky130_fd_sc_hd__dfxtp_1 | convergence_tau | 0.013 % | 1.000 % | pass | tau 72.288 ps, rerun 72.278 ps |
+| sky130_fd_sc_hd__dfxtp_1 | convergence_line | 0.233 ps | 0.500 ps | pass | worst at rise_capture delta 1.005e-18 s |
+| sky130_fd_sc_hd__dfxtp_1 | convergence_t0 | 0.228 ps | 0.500 ps | pass | worst at rise_capture delta 1.005e-18 s; T0 moved 0.00% |
+| sky130_fd_sc_hd__dfxtp_1 | rerun_held_out | 3.896 ps | 60.270 ps | pass | worst at fall_capture delta 9.995e-18 s, 0.06 of its allowance |
+| sky130_fd_sc_hd__dfxtp_1 | rerun_clock_to_q | 34.589 ps | 60.211 ps | pass | worst at fall_capture delta 9.995e-18 s, 0.57 of its allowance |
+| sky130_fd_sc_hd__dfxtp_1 | rerun_deep_slope | 1.003 % | 2.000 % | pass | fall_other slope 71.55 ps |
+| sky130_fd_sc_hd__dfxtp_1 | rerun_kick | 0.335 % | 15.000 % | pass | kick tau 72.04 ps |
+| sky130_fd_sc_hd__dfxtp_1 | rerun_tau_bound | 72.278 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
+| sky130_fd_sc_hdll__dfrtp_1 | held_out | 2.660 ps | 78.438 ps | pass | worst at fall_other delta 1.000e-17 s, 0.03 of its allowance |
+| sky130_fd_sc_hdll__dfrtp_1 | clock_to_q | 12.168 ps | 33.134 ps | pass | worst at rise_capture delta 3.162e-13 s, 0.37 of its allowance |
+| sky130_fd_sc_hdll__dfrtp_1 | deep_slope | 0.314 % | 2.000 % | pass | fall_capture slope 97.52 ps |
 | sky130_fd_sc_hdll__dfrtp_1 | kick | 0.179 % | 15.000 % | pass | kick tau 97.66 ps |
 | sky130_fd_sc_hdll__dfrtp_1 | tau_bound | 97.831 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
-| sky130_fd_sc_hdll__dfrtp_1 | convergence_tau | 0.090 % | 1.000 % | pass |  |
-| sky130_fd_sc_hdll__dfrtp_1 | convergence_line | 1.741 ps | 0.500 ps | FAIL |  |
+| sky130_fd_sc_hdll__dfrtp_1 | convergence_tau | 0.030 % | 1.000 % | pass | tau 97.831 ps, rerun 97.860 ps |
+| sky130_fd_sc_hdll__dfrtp_1 | convergence_line | 0.743 ps | 0.500 ps | FAIL | worst at rise_other delta 1.000e-17 s |
+| sky130_fd_sc_hdll__dfrtp_1 | convergence_t0 | 0.652 ps | 0.500 ps | FAIL | worst at rise_capture delta 9.995e-18 s; T0 moved 0.01% |
+| sky130_fd_sc_hdll__dfrtp_1 | rerun_held_out | 1.229 ps | 22.773 ps | pass | worst at rise_capture delta 3.162e-13 s, 0.05 of its allowance |
+| sky130_fd_sc_hdll__dfrtp_1 | rerun_clock_to_q | 11.689 ps | 33.128 ps | pass | worst at rise_capture delta 3.162e-13 s, 0.35 of its allowance |
+| sky130_fd_sc_hdll__dfrtp_1 | rerun_deep_slope | 0.376 % | 2.000 % | pass | fall_other slope 97.49 ps |
+| sky130_fd_sc_hdll__dfrtp_1 | rerun_kick | 0.209 % | 15.000 % | pass | kick tau 97.66 ps |
+| sky130_fd_sc_hdll__dfrtp_1 | rerun_tau_bound | 97.860 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
 
-## 4. Kit comparison
+## 4. Solver settings
+
+The baseline and the convergence rerun differ in the settings below and in no other.
+
+| Cell | Run | reltol | trtol | step cap (ps) | steps a tau |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | baseline | 1e-05 | 7 | 0.450 | 160 |
+| sky130_fd_sc_hd__dfxtp_1 | convergence | 1e-06 | 70 | 0.225 | 320 |
+| sky130_fd_sc_hdll__dfrtp_1 | baseline | 1e-05 | 7 | 0.610 | 160 |
+| sky130_fd_sc_hdll__dfrtp_1 | convergence | 1e-06 | 70 | 0.305 | 320 |
+
+## 5. Kit comparison
 
 The median errors of the written delays, slews and constraints against the kit's own
 tables at the same corner are those of the last `signoff run` on each library
 (its reference check). The bound on delays and slews is 10% for extracted netlists;
 constraints are reported by signoff and not judged there.
 
-| Library | Corner | Delays and slews (%) | Constraints (%) |
-|---|---|---|---|
-| sky130_fd_sc_hd | tt_025C_1v80 | 5.25 | 11.31 |
-| sky130_fd_sc_hdll | tt_025C_1v80 | 9.46 | 12.53 |
+signoff has not run on sky130_fd_sc_hd, so its kit comparison is not reported.
+
+signoff has not run on sky130_fd_sc_hdll, so its kit comparison is not reported.
