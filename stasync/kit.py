@@ -4,6 +4,7 @@
 # =============================================================================
 
 import gzip
+import math
 import re
 from dataclasses import dataclass
 from functools import cache
@@ -99,18 +100,40 @@ class Header:
         upper = self.thresholds[f"slew_upper_threshold_pct_{edge}"]
         return index * self.time_scale * self.slew_derate * 100.0 / (upper - lower)
 
+    # record in each result ------------------------------------------------
 
-def _unit(text, what):
-    match = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([a-zA-Z]+)\s*", str(text).strip('"'))
+    def record(self):
+        """Units, thresholds and derate that every time of a result depends on."""
+        number, unit = self.capacitance_unit
+        return {
+            "library":                  self.library,
+            "time_unit":                self.time_unit,
+            "capacitive_load_unit":     [number, unit],
+            **{name: self.thresholds[name] for name in THRESHOLDS},
+            "slew_derate_from_library": self.slew_derate,
+        }
+
+
+def _number(value, what, source):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise KitError(f"{source}: {what} '{value}' is not a number") from None
+    if not math.isfinite(number):
+        raise KitError(f"{source}: {what} '{value}' is not finite")
+    return number
+
+
+def _unit(text, what, source):
+    match = re.fullmatch(r"\s*([0-9]+\.?[0-9]*|\.[0-9]+)\s*([a-zA-Z]+)\s*", str(text).strip('"'))
     if not match:
-        raise KitError(f"cannot read {what} {text!r}")
-    number, unit = float(match.group(1)), match.group(2).lower()
-    return number, unit
+        raise KitError(f"{source}: cannot read {what} '{_string(text)}'")
+    return float(match.group(1)), match.group(2).lower()
 
 
-def _scale(number, unit, what):
+def _scale(number, unit, what, source):
     if unit not in UNIT_SCALE:
-        raise KitError(f"unknown {what} unit {unit!r}")
+        raise KitError(f"{source}: unknown {what} unit {unit!r}")
     return number * UNIT_SCALE[unit]
 
 
@@ -118,68 +141,81 @@ def _string(value):
     return str(value).strip('"')
 
 
-def read_header(text):
-    """Header of a Liberty library: the text before its first cell group."""
+def read_header(text, path=None):
+    """Header of a Liberty library: the text before its first cell group.
+
+    path names the file in every error; without it the text is called the
+    Liberty header.
+    """
+    source = str(path) if path is not None else "the Liberty header"
     start = re.search(r"^\s*cell\s*\(", text, re.M)
     head = text[:start.start()] + "\n}\n" if start else text
     try:
         library = parse_liberty(head)
     except Exception as error:  # liberty-parser raises bare exceptions on bad text
-        raise KitError(f"cannot parse the Liberty header: {error}") from error
+        raise KitError(f"cannot parse {source}: {error}") from error
 
-    def attribute(name):
-        if name not in library:
-            raise KitError(f"the Liberty header has no {name}")
-        return library[name]
+    def attribute(name, group=library, what=""):
+        if name not in group:
+            raise KitError(f"{source}: {what}{name} is missing")
+        return group[name]
 
-    number, unit = _unit(attribute("time_unit"), "time_unit")
-    time_scale = _scale(number, unit, "time")
+    def number(name, group=library, what=""):
+        return _number(attribute(name, group, what), what + name, source)
+
+    # units
+    time_number, time_unit = _unit(attribute("time_unit"), "time_unit", source)
     capacitance = library.get_attributes("capacitive_load_unit")
-    if not capacitance:
-        raise KitError("the Liberty header has no capacitive_load_unit")
-    cap_number, cap_unit = capacitance[0]
-    cap_unit = _string(cap_unit).lower()
-    thresholds = {name: float(attribute(name)) for name in THRESHOLDS}
+    if not capacitance or len(capacitance[0]) != 2:
+        raise KitError(f"{source}: no capacitive_load_unit of a number and a unit")
+    cap_number = _number(capacitance[0][0], "capacitive_load_unit", source)
+    cap_unit = _string(capacitance[0][1]).lower()
+
+    # thresholds and derate
+    thresholds = {name: number(name) for name in THRESHOLDS}
     for edge in ("rise", "fall"):
         if thresholds[f"slew_upper_threshold_pct_{edge}"] <= thresholds[f"slew_lower_threshold_pct_{edge}"]:
-            raise KitError(f"slew thresholds for {edge} are not in order")
+            raise KitError(f"{source}: slew thresholds for {edge} are not in order")
+    slew_derate = number("slew_derate_from_library")
+    if slew_derate <= 0:
+        raise KitError(f"{source}: slew_derate_from_library {slew_derate} is not positive")
 
+    # operating conditions
     conditions = library.get_groups("operating_conditions")
     default = _string(attribute("default_operating_conditions"))
     chosen = [group for group in conditions if _string(group.args[0]) == default]
     if not chosen:
-        raise KitError(f"operating_conditions {default} is missing")
+        raise KitError(f"{source}: operating_conditions {default} is missing")
     chosen = chosen[0]
-    voltage_map = {_string(name): float(value)
+    voltage_map = {_string(name): _number(value, f"voltage_map {_string(name)}", source)
                    for name, value in library.get_attributes("voltage_map")}
 
     return Header(
         library=_string(library.args[0]),
         time_unit=_string(attribute("time_unit")),
-        time_scale=time_scale,
+        time_scale=_scale(time_number, time_unit, "time", source),
         voltage_unit=_string(attribute("voltage_unit")),
         current_unit=_string(attribute("current_unit")),
         leakage_power_unit=_string(attribute("leakage_power_unit")),
         pulling_resistance_unit=_string(attribute("pulling_resistance_unit")),
-        capacitance_unit=(float(cap_number), cap_unit),
-        capacitance_scale=_scale(float(cap_number), cap_unit, "capacitance"),
+        capacitance_unit=(cap_number, cap_unit),
+        capacitance_scale=_scale(cap_number, cap_unit, "capacitance", source),
         thresholds=thresholds,
-        slew_derate=float(attribute("slew_derate_from_library")),
-        nominal={name: float(attribute(f"nom_{name}"))
-                 for name in ("process", "temperature", "voltage")},
+        slew_derate=slew_derate,
+        nominal={name: number(f"nom_{name}") for name in ("process", "temperature", "voltage")},
         operating_conditions={
             "name": default,
-            "process": float(chosen["process"]),
-            "temperature": float(chosen["temperature"]),
-            "voltage": float(chosen["voltage"]),
-            "tree_type": _string(chosen["tree_type"]),
+            **{name: number(name, chosen, f"operating_conditions {default} ")
+               for name in ("process", "temperature", "voltage")},
+            "tree_type": _string(attribute("tree_type", chosen, f"operating_conditions {default} ")),
         },
         voltage_map=voltage_map,
     )
 
 
 def header(library, corner):
-    return read_header(liberty_text(liberty_path(library, corner)))
+    path = liberty_path(library, corner)
+    return read_header(liberty_text(path), path)
 
 
 # -----------------------------------------------------------------------------

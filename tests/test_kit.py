@@ -3,9 +3,14 @@
 # Kit headers, slew derate and unknown kits
 # =============================================================================
 
+import re
+from pathlib import Path
+
 import pytest
 
 from stasync import kit
+
+PICOSECONDS = Path(__file__).parent / "cases" / "liberty" / "header_1ps.lib"
 
 
 # -----------------------------------------------------------------------------
@@ -76,8 +81,61 @@ def test_garbled_header_fails():
 
 
 def test_unreadable_unit_fails():
-    with pytest.raises(kit.KitError, match="unit"):
-        kit._unit("fast", "time_unit")
+    with pytest.raises(kit.KitError, match="kit.lib: cannot read time_unit 'fast'"):
+        kit._unit("fast", "time_unit", "kit.lib")
+
+
+# -----------------------------------------------------------------------------
+# Garbled values
+# -----------------------------------------------------------------------------
+# Each names the attribute and the file; O for 0 and l for 1 are the usual
+# garbles of a hand edit.
+
+@pytest.mark.parametrize("good, bad, message", [
+    ("slew_derate_from_library : 0.8;", "slew_derate_from_library : O.8;",
+     "slew_derate_from_library 'O.8' is not a number"),
+    ("slew_derate_from_library : 0.8;", "slew_derate_from_library : 0.0;",
+     "slew_derate_from_library 0.0 is not positive"),
+    ("input_threshold_pct_fall : 50.0;", "input_threshold_pct_fall : 5O.0;",
+     "input_threshold_pct_fall '5O.0' is not a number"),
+    ("slew_upper_threshold_pct_rise : 90.0;", "slew_upper_threshold_pct_rise : 90.0%;",
+     "slew_upper_threshold_pct_rise '90.0%' is not a number"),
+    ('time_unit : "1ps";', 'time_unit : "1..ps";',
+     "cannot read time_unit '1..ps'"),
+    ('capacitive_load_unit(1, "ff");', 'capacitive_load_unit(l, "ff");',
+     "capacitive_load_unit 'l' is not a number"),
+    ('capacitive_load_unit(1, "ff");', 'capacitive_load_unit(1, "zf");',
+     "unknown capacitance unit 'zf'"),
+    ("nom_voltage : 1.8;", "nom_voltage : nan;",
+     "nom_voltage 'nan' is not finite"),
+    ("        process : 1.0;", "        process : l.0;",
+     "operating_conditions tt_025C_1v80 process 'l.0' is not a number"),
+    ('voltage_map("VPB", 1.8);', 'voltage_map("VPB", 1.8V);',
+     "voltage_map VPB '1.8V' is not a number"),
+])
+def test_garbled_value_names_attribute_and_file(good, bad, message):
+    text = PICOSECONDS.read_text()
+    assert text.count(good) == 1
+    with pytest.raises(kit.KitError, match=re.escape(f"{PICOSECONDS}: {message}")):
+        kit.read_header(text.replace(good, bad), PICOSECONDS)
+
+
+def test_header_names_the_kit_file(monkeypatch):
+    path = kit.liberty_path("sky130_fd_sc_hd", "tt_025C_1v80")
+    text = kit.liberty_text(path).replace("slew_derate_from_library : 1.0000000000;",
+                                          "slew_derate_from_library : l.0;", 1)
+    monkeypatch.setattr(kit, "liberty_text", lambda _: text)
+    with pytest.raises(kit.KitError, match=re.escape(f"{path}: slew_derate_from_library 'l.0'")):
+        kit.header("sky130_fd_sc_hd", "tt_025C_1v80")
+
+
+def test_record_of_the_header():
+    record = kit.read_header(PICOSECONDS.read_text()).record()
+    assert record["library"] == "sky130_fd_sc_hd__tt_025C_1v80"
+    assert record["time_unit"] == "1ps"
+    assert record["capacitive_load_unit"] == [1.0, "ff"]
+    assert record["slew_derate_from_library"] == 0.8
+    assert [name for name in record if "threshold" in name] == list(kit.THRESHOLDS)
 
 
 def test_kit_cell_indices_and_area():

@@ -4,16 +4,19 @@
 # =============================================================================
 
 import dataclasses
+import json
 import math
 import re
 import shutil
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 from liberty.parser import parse_liberty
 
 from stasync import kit
+from stasync.characterise import runner
 from stasync.models.liberty import left_out, write_library
 from stasync.project import ProjectError
 
@@ -45,7 +48,8 @@ def constraint(pin, timing_type, base):
     }
 
 
-def result(cell="sky130_fd_sc_hd__dfxtp_1", library="sky130_fd_sc_hd", reset=False):
+def result(cell="sky130_fd_sc_hd__dfxtp_1", library="sky130_fd_sc_hd", reset=False, header=None):
+    """A good result, recording header or else the library's kit header."""
     data = {"direction": "input", "clock": False,
             "rise_capacitance": 1.6e-15, "fall_capacitance": 1.7e-15}
     pins = {
@@ -59,8 +63,10 @@ def result(cell="sky130_fd_sc_hd__dfxtp_1", library="sky130_fd_sc_hd", reset=Fal
         pins["RESET_B"] = dict(data)
         state["clear"] = "!RESET_B"
     return {
-        "cell": cell, "library": library, "corner": dict(CORNER), "area": 20.0192,
+        "cell": cell, "library": library, "corner": dict(CORNER),
+        "header": (header or kit_header(library)).record(), "area": 20.0192,
         "pins": pins,
+        "roles": {"clock": "CLK", "output": "Q", "data": ["D"], "edge": "rising"},
         "pg_pins": {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell",
                     "VPWR": "primary_power"},
         "state": state,
@@ -138,7 +144,7 @@ def test_tau_and_t0_in_nanoseconds(hd, tmp_path):
 
 
 def test_tau_capacitance_and_tables_in_picoseconds(picoseconds, tmp_path):
-    _, library = written([result()], picoseconds, tmp_path)
+    _, library = written([result(header=picoseconds)], picoseconds, tmp_path)
     cell = cell_of(library)
     assert float(cell["sync_tau"]) == pytest.approx(71.7, rel=1e-12)
     assert float(cell["sync_t0"]) == pytest.approx(5.36, rel=1e-12)
@@ -206,6 +212,42 @@ def test_reproducible(hd, tmp_path):
                            hd, tmp_path / "second.lib")
     assert first == second
     assert (tmp_path / "first.lib").read_bytes() == (tmp_path / "second.lib").read_bytes()
+
+
+# -----------------------------------------------------------------------------
+# Result from the runner
+# -----------------------------------------------------------------------------
+
+def test_assembled_result_records_roles_and_header(hd, monkeypatch, tmp_path):
+    made = result()
+    monkeypatch.setattr(runner, "metastability_result", lambda work: made["metastability"])
+
+    # work of one cell, its decks already run
+    inputs = [pin for pin, spec in made["pins"].items() if spec["direction"] == "input"]
+    kit_pins = {pin: {"direction": spec["direction"], "clock": spec.get("clock", False),
+                      "function": spec.get("function")} for pin, spec in made["pins"].items()}
+    cell = SimpleNamespace(
+        name=made["cell"], library=made["library"], clock="CLK", output="Q",
+        roles={"clock": "CLK", "output": "Q", "data": ["D"], "static": {}},
+        kit=SimpleNamespace(pins=kit_pins, pg_pins=made["pg_pins"], state=made["state"]))
+    parts = {
+        ("capacitance",):    {pin: {name: made["pins"][pin][name]
+                                    for name in ("rise_capacitance", "fall_capacitance")}
+                              for pin in inputs},
+        ("nldm",):           made["arcs"][0],
+        ("constraint", "D"): made["arcs"][1:],
+    }
+    work = SimpleNamespace(
+        cell=cell, header=hd, parts=parts,
+        corner={"corner": CORNER["name"], "process": "tt", "vdd": 1.8, "temp": 25},
+        probe=SimpleNamespace(rise=1e-10, fall=1e-10, balance=(0.0, 0.0), balance_q=0.0))
+
+    # through the result file's JSON
+    assembled = json.loads(json.dumps(runner.assemble(work), default=float))
+    assert assembled["roles"] == {"clock": "CLK", "output": "Q", "data": ["D"], "edge": "rising"}
+    assert assembled["header"] == hd.record()
+    expected = write_library([made], hd, tmp_path / "made.lib")
+    assert write_library([assembled], hd, tmp_path / "assembled.lib") == expected
 
 
 # -----------------------------------------------------------------------------
@@ -286,17 +328,124 @@ def two_libraries(results, header):
     return results + [result("sky130_fd_sc_hdll__dfxtp_1", "sky130_fd_sc_hdll")], header
 
 
+def none_in_table(results, header):
+    results[0]["arcs"][1]["tables"]["rise_constraint"][0][2] = None
+    return results, header
+
+
+def only_cell_rise(results, header):
+    tables = results[0]["arcs"][0]["tables"]
+    results[0]["arcs"][0]["tables"] = {"cell_rise": tables["cell_rise"]}
+    return results, header
+
+
+def no_fall_constraint(results, header):
+    del results[0]["arcs"][2]["tables"]["fall_constraint"]
+    return results, header
+
+
+def no_arcs(results, header):
+    results[0]["arcs"] = []
+    return results, header
+
+
+def no_setup(results, header):
+    del results[0]["arcs"][1]
+    return results, header
+
+
+def no_hold(results, header):
+    del results[0]["arcs"][2]
+    return results, header
+
+
+def falling_capture(results, header):
+    results[0]["roles"]["edge"] = "falling"
+    return results, header
+
+
+def data_pin_not_in_cell(results, header):
+    results[0]["roles"]["data"] = ["D", "DE"]
+    return results, header
+
+
+def no_roles(results, header):
+    del results[0]["roles"]
+    return results, header
+
+
+def no_recorded_header(results, header):
+    del results[0]["header"]
+    return results, header
+
+
+def no_recorded_derate(results, header):
+    del results[0]["header"]["slew_derate_from_library"]
+    return results, header
+
+
+def recorded_in_picoseconds(results, header):
+    results[0]["header"]["time_unit"] = "1ps"
+    return results, header
+
+
+def written_in_picoseconds(results, header):
+    return results, kit.read_header((CASES / "header_1ps.lib").read_text())
+
+
+def recorded_derate_lower(results, header):
+    results[0]["header"]["slew_derate_from_library"] = 0.5
+    return results, header
+
+
+def written_derate_lower(results, header):
+    return results, dataclasses.replace(header, slew_derate=0.5)
+
+
+def recorded_threshold_lower(results, header):
+    results[0]["header"]["slew_lower_threshold_pct_fall"] = 10.0
+    return results, header
+
+
+def recorded_in_femtofarads(results, header):
+    results[0]["header"]["capacitive_load_unit"] = [1.0, "ff"]
+    return results, header
+
+
 @pytest.mark.parametrize("change, message", [
-    (short_rows,          "cell_rise is not 3 rows of 2"),
-    (short_columns,       "fall_constraint is not 2 rows of 3"),
-    (infinite_table,      "cell_fall is not finite"),
-    (infinite_tau,        "tau is not finite"),
-    (no_time_unit,        "no time_unit"),
-    (no_capacitance_unit, "no capacitive_load_unit"),
-    (unknown_timing_type, "unknown timing_type 'hold_sideways'"),
-    (no_results,          "no results"),
-    (two_corners,         "two or more corners"),
-    (two_libraries,       "two or more libraries"),
+    (short_rows,               "cell_rise is not 3 rows of 2"),
+    (short_columns,            "fall_constraint is not 2 rows of 3"),
+    (infinite_table,           "cell_fall is not finite"),
+    (infinite_tau,             "tau is not finite"),
+    (no_time_unit,             "no time_unit"),
+    (no_capacitance_unit,      "no capacitive_load_unit"),
+    (unknown_timing_type,      "unknown timing_type 'hold_sideways'"),
+    (no_results,               "no results"),
+    (two_corners,              "two or more corners"),
+    (two_libraries,            "two or more libraries"),
+    (none_in_table,            "rise_constraint is not a number: None"),
+    (only_cell_rise,           "dfxtp_1 rising_edge arc CLK->Q has no cell_fall"),
+    (no_fall_constraint,       "dfxtp_1 hold_rising arc CLK->D has no fall_constraint"),
+    (no_arcs,                  "dfxtp_1 has no rising_edge arc CLK->Q"),
+    (no_setup,                 "dfxtp_1 has no setup_rising arc CLK->D"),
+    (no_hold,                  "dfxtp_1 has no hold_rising arc CLK->D"),
+    (falling_capture,          "dfxtp_1 has no falling_edge arc CLK->Q"),
+    (data_pin_not_in_cell,     "dfxtp_1 role pin DE is not an input pin"),
+    (no_roles,                 "dfxtp_1 records no pin roles"),
+    (no_recorded_header,       "dfxtp_1 records no kit header"),
+    (no_recorded_derate,       "dfxtp_1 records no slew_derate_from_library"),
+    (recorded_in_picoseconds,
+     r"dfxtp_1 was characterised with time_unit '1ps', but the kit header \S+ has '1ns'"),
+    (written_in_picoseconds,
+     r"dfxtp_1 was characterised with time_unit '1ns', but the kit header \S+ has '1ps'"),
+    (recorded_derate_lower,
+     r"dfxtp_1 was characterised with slew_derate_from_library 0.5, but .* has 1.0$"),
+    (written_derate_lower,
+     r"dfxtp_1 was characterised with slew_derate_from_library 1.0, but .* has 0.5$"),
+    (recorded_threshold_lower,
+     r"dfxtp_1 was characterised with slew_lower_threshold_pct_fall 10.0, but .* has 20.0$"),
+    (recorded_in_femtofarads,
+     r"dfxtp_1 was characterised with capacitive_load_unit \[1.0, 'ff'\], but .* has \[1.0, 'pf'\]"),
 ])
 def test_malformed_input_raises(hd, tmp_path, change, message):
     results, header = change([result()], hd)

@@ -139,8 +139,11 @@ def assemble(work):
         "library": cell.library,
         "corner": {"name": work.corner["corner"], "process": work.corner["process"],
                    "vdd": work.corner["vdd"], "temp": work.corner["temp"]},
+        "header": work.header.record(),
         "area": kit.area(cell.library, cell.name),
         "pins": pins,
+        "roles": {"clock": cell.clock, "output": cell.output, "data": list(cell.roles["data"]),
+                  "edge": "rising"},     # capture edge of every cell in cells.toml
         "pg_pins": cell.kit.pg_pins,
         "state": cell.kit.state,
         "arcs": arcs,

@@ -305,10 +305,8 @@ def _timing(arc, pins, header, templates, what):
     if unknown:
         raise ValueError(f"{what}: {', '.join(unknown)} do not belong to a {timing_type} arc")
     for name in KINDS[kind]["tables"]:
-        if name not in tables:
-            continue
         label = f"{what} {name}"
-        rows = tables[name]
+        rows = _field(tables, name, what)
         try:
             fits = len(rows) == len(index_1) and all(len(row) == len(index_2) for row in rows)
         except TypeError:
@@ -329,6 +327,55 @@ def _seconds(value, header, what):
     """A time in seconds, in the library time unit."""
     _number(value, what)
     return value / header.time_scale
+
+
+# -----------------------------------------------------------------------------
+# Recorded header and roles
+# -----------------------------------------------------------------------------
+
+def _check_recorded(result, header, cell):
+    """Refuse a result characterised under other units, thresholds or derate."""
+    recorded = result.get("header")
+    if not isinstance(recorded, dict):
+        raise ValueError(f"{cell} records no kit header; characterise it again")
+    expected = header.record()
+    for name in [*expected, *sorted(set(recorded) - set(expected))]:
+        if name not in recorded:
+            raise ValueError(f"{cell} records no {name} in its kit header")
+        if recorded[name] != expected.get(name):
+            raise ValueError(f"{cell} was characterised with {name} {recorded[name]!r}, "
+                             f"but the kit header {header.library} has {expected.get(name)!r}")
+
+
+def _check_roles(result, pins, arcs, cell):
+    """Clock-to-Q arc, and setup and hold on every data pin, at the capture edge."""
+    roles = result.get("roles")
+    if not isinstance(roles, dict):
+        raise ValueError(f"{cell} records no pin roles; characterise it again")
+    what = f"{cell} roles"
+    edge = _field(roles, "edge", what)
+    if edge not in ("rising", "falling"):
+        raise ValueError(f"{cell} capture edge {edge!r} is neither rising nor falling")
+    clock = _field(roles, "clock", what)
+    output = _field(roles, "output", what)
+    data = _field(roles, "data", what)
+    if not isinstance(data, list) or not data:
+        raise ValueError(f"{cell} roles name no data pin")
+
+    # pins of the roles
+    for pin, direction in [(clock, "input"), (output, "output"), *((pin, "input") for pin in data)]:
+        _name(pin, f"{cell} role pin")
+        if pins.get(pin, {}).get("direction") != direction:
+            raise ValueError(f"{cell} role pin {pin} is not an {direction} pin of the cell")
+    if clock in data:
+        raise ValueError(f"{cell} clock {clock} is also a data pin")
+
+    # required arcs
+    required = [(output, f"{edge}_edge")]
+    required += [(pin, f"{check}_{edge}") for pin in data for check in ("setup", "hold")]
+    for pin, timing_type in required:
+        if (pin, clock, timing_type) not in arcs:
+            raise ValueError(f"{cell} has no {timing_type} arc {clock}->{pin}")
 
 
 # -----------------------------------------------------------------------------
@@ -415,6 +462,7 @@ def _cell(result, header, templates):
     for pin, spec in pins.items():
         _name(pin, f"{cell} pin")
         _field(spec, "direction", f"{cell} pin {pin}")
+    _check_recorded(result, header, cell)
 
     # timing groups by pin
     timing, seen = {}, set()
@@ -434,6 +482,7 @@ def _cell(result, header, templates):
         if pins[pin]["direction"] != KINDS[kind]["pin"]:
             raise ValueError(f"{what}: a {kind} arc belongs on an {KINDS[kind]['pin']} pin")
         timing.setdefault(pin, []).append(lines)
+    _check_roles(result, pins, seen, cell)
 
     # body
     pg_lines, power, ground = _pg_pins(result.get("pg_pins"), header, cell)
@@ -488,6 +537,9 @@ def write_library(results, header, path):
     Cells that failed their metastability checks, or lack tau or t0, are left
     out; left_out lists them. Transition tables arrive already divided by the
     slew derate, so every time is only rescaled to the header's time unit.
+    Every result must record the same units, thresholds and derate as header,
+    and its clock-to-Q arc and the setup and hold of each data pin with every
+    table.
     """
     text = library_text(results, header)
     path = Path(path)
