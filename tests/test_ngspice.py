@@ -3,7 +3,9 @@
 # Record protocol, cache entries and missing inputs
 # =============================================================================
 
+import hashlib
 import os
+from pathlib import Path
 
 import pytest
 
@@ -69,8 +71,10 @@ FATAL_LINES = [
                  "Error: measure  tqm  when(WHEN) : no such vector as 'v(q)'", id="vector"),
     pytest.param("unknown subckt",
                  "Error: unknown subckt: x1 clk d vgnd vgnd vpwr vpwr q sky130_fd_sc_hd__dfxtp_1", id="subckt"),
-    pytest.param("can't find (?:model|init file|file)",
+    pytest.param("can't find (?:model|init file|the initialization file|file)",
                  "warning, can't find model 'sky130_fd_pr__nfet_01v8' from line", id="model"),
+    pytest.param("can't find (?:model|init file|the initialization file|file)",
+                 "Warning: can't find the initialization file spinit.", id="spinit"),
 ]
 
 
@@ -82,7 +86,7 @@ def test_fatal_ngspice_line_fails(pattern, line):
 
 
 def test_every_fatal_pattern_has_a_line():
-    listed = sorted(case.values[0] for case in FATAL_LINES)
+    listed = sorted({case.values[0] for case in FATAL_LINES})
     assert sorted(fatal.pattern for fatal in ngspice.FATAL) == listed
 
 
@@ -118,22 +122,97 @@ def project(tmp_path, monkeypatch):
 DECK = '* cache test\n.include "$ROOT/deck.inc"\n'
 
 
-def test_corrupt_cache_entry_fails(project):
-    key = ngspice.key(DECK)
-    entry = project / "build" / "cache" / key[:2] / f"{key}.out"
-    entry.parent.mkdir(parents=True)
-    entry.write_text("STASYNC record point\nrow = garbage\n")
-    with pytest.raises(ngspice.SimulationError, match="corrupt"):
-        ngspice.simulate(DECK, "test")
+# A real entry: the capacitance deck of hd dfxtp_1 at tt_025C_1v80, key
+# b52699173a61..., with its digest line added when it was copied.
+CACHE = Path(__file__).parent / "cases" / "cache"
+REAL  = CACHE / "b52699173a61f9ad27be7d6363c22e73c512e7685413979d24cd9d6e6ab55709.out"
+
+FAKE = """#!/bin/sh
+echo "$3" >> "$FAKE_NGSPICE_CALLS"
+cat "$FAKE_NGSPICE_OUTPUT"
+"""
 
 
-def test_cached_entry_is_read_through_the_parser(project):
+@pytest.fixture
+def fake(project, monkeypatch):
+    """An ngspice on PATH that prints the real entry's output and counts its runs."""
+    folder = project / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text(FAKE)
+    (folder / "ngspice").chmod(0o755)
+    output = project / "output.txt"
+    output.write_bytes(REAL.read_bytes().split(b"\n", 1)[1])
+    calls = project / "calls.txt"
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_NGSPICE_OUTPUT", str(output))
+    monkeypatch.setenv("FAKE_NGSPICE_CALLS", str(calls))
+    monkeypatch.setattr(ngspice, "version", lambda: "ngspice-test")
+    return calls
+
+
+def place(project, text):
     key = ngspice.key(DECK)
     entry = project / "build" / "cache" / key[:2] / f"{key}.out"
-    entry.parent.mkdir(parents=True)
-    entry.write_text(GOOD)
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    entry.write_bytes(text)
+    return entry
+
+
+def test_real_entry_is_read_without_ngspice(project, fake):
+    place(project, REAL.read_bytes())
     run = ngspice.simulate(DECK, "test")
-    assert run.cached and run.one("point")["row"] == 1.0
+    assert run.cached and run.one("CLK")["rise_charge"] == 3.667882e-15
+    assert not fake.exists()
+
+
+def changed_digit(data):
+    changed = data.replace(b"rise_charge = 3.667882", b"rise_charge = 3.687882")
+    assert changed != data
+    return changed
+
+
+def digest_line(body):
+    return f"* stasync cache sha256 {hashlib.sha256(body).hexdigest()}\n".encode()
+
+
+@pytest.mark.parametrize("spoil, reason", [
+    pytest.param(changed_digit, "digest does not match", id="digit"),
+    pytest.param(lambda data: data[:len(data) // 2], "digest does not match", id="truncated"),
+    pytest.param(lambda data: data.split(b"\n", 1)[1], "no digest line", id="no-digest"),
+    pytest.param(lambda data: digest_line(b"STASYNC record point\nrow = garbage\n")
+                 + b"STASYNC record point\nrow = garbage\n", "does not parse", id="garbled"),
+])
+def test_corrupt_entry_is_set_aside_and_run_again(project, fake, capsys, spoil, reason):
+    spoilt = spoil(REAL.read_bytes())
+    entry = place(project, spoilt)
+    run = ngspice.simulate(DECK, "test")
+    assert not run.cached and run.one("CLK")["rise_charge"] == 3.667882e-15
+    assert fake.read_text() == "test.sp\n"
+
+    aside = project / "build" / "cache" / "corrupt" / entry.name
+    assert aside.read_bytes() == spoilt
+    assert entry.read_bytes() == REAL.read_bytes()
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and reason in error
+    assert f"build/cache/{entry.parent.name}/{entry.name}" in error and "running the deck again" in error
+
+
+def test_second_corrupt_entry_is_numbered(project, fake):
+    entry = place(project, changed_digit(REAL.read_bytes()))
+    earlier = project / "build" / "cache" / "corrupt" / entry.name
+    earlier.parent.mkdir(parents=True)
+    earlier.write_text("earlier\n")
+    ngspice.simulate(DECK, "test")
+    assert earlier.read_text() == "earlier\n"
+    assert (earlier.parent / f"{entry.stem}.1.out").read_bytes() == changed_digit(REAL.read_bytes())
+
+
+def test_new_entry_carries_its_digest(project, fake):
+    ngspice.simulate(DECK, "test")
+    key = ngspice.key(DECK)
+    entry = project / "build" / "cache" / key[:2] / f"{key}.out"
+    assert entry.read_bytes() == REAL.read_bytes()
+    assert not list(entry.parent.glob("*.tmp"))
 
 
 def test_key_follows_included_file_and_not_the_folder(project, tmp_path_factory):

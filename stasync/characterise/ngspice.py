@@ -8,7 +8,9 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import threading
+import time
 from dataclasses import dataclass
 from functools import cache
 from pathlib import Path
@@ -18,6 +20,10 @@ from stasync.project import ProjectError, build, pdk_root, root
 
 class SimulationError(ProjectError):
     """An ngspice run that failed, or output that does not parse."""
+
+
+class Interrupted(ProjectError):
+    """An interrupt that stopped the runs of stasync."""
 
 
 # -----------------------------------------------------------------------------
@@ -44,7 +50,7 @@ FATAL = (
     re.compile(r"simulation\(s\) aborted", re.I),
     re.compile(r"no such vector", re.I),
     re.compile(r"unknown subckt", re.I),
-    re.compile(r"can't find (?:model|init file|file)", re.I),
+    re.compile(r"can't find (?:model|init file|the initialization file|file)", re.I),
 )
 
 
@@ -188,16 +194,134 @@ def run_folder():
     return folder
 
 
+# -----------------------------------------------------------------------------
+# Cache entries
+# -----------------------------------------------------------------------------
+# An entry is the ngspice output behind one header line
+#     * stasync cache sha256 HEX
+# that holds the SHA-256 of the UTF-8 output below it. A missing or wrong
+# digest, or output that does not parse, makes the entry corrupt: it moves to
+# build/cache/corrupt and the deck runs again.
+
+HEADER = re.compile(rb"\* stasync cache sha256 ([0-9a-f]{64})\n")
+
+
+def read_entry(entry):
+    """Records of a cache entry, or the reason that it is corrupt."""
+    data = entry.read_bytes()
+    header = HEADER.match(data)
+    if not header:
+        return None, "it has no digest line"
+    body = data[header.end():]
+    if hashlib.sha256(body).hexdigest() != header.group(1).decode():
+        return None, "its digest does not match its content"
+    try:
+        return parse(body.decode()), None
+    except SimulationError as error:
+        return None, f"it does not parse: {error}"
+
+
+def write_entry(entry, text):
+    """Write an entry through a temporary file, so a reader sees it whole or not at all."""
+    body = text.encode()
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    temporary = entry.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
+    digest = hashlib.sha256(body).hexdigest()
+    temporary.write_bytes(f"* stasync cache sha256 {digest}\n".encode() + body)
+    temporary.replace(entry)
+
+
+def set_aside(entry):
+    """Move a corrupt entry to build/cache/corrupt, numbered if an earlier one is there."""
+    folder = cache_folder() / "corrupt"
+    folder.mkdir(parents=True, exist_ok=True)
+    target, count = folder / entry.name, 0
+    while target.exists():
+        count += 1
+        target = folder / f"{entry.stem}.{count}{entry.suffix}"
+    entry.replace(target)
+    return target
+
+
+# -----------------------------------------------------------------------------
+# Running ngspice
+# -----------------------------------------------------------------------------
+# Every ngspice that stasync starts is registered, so that an interrupt can
+# stop them all; once stop_runs() has begun, no new run starts until
+# allow_runs().
+
+GRACE_POLLS  = 20        # polls after terminate before kill
+POLL_SECONDS = 0.05
+
+_running   = set()
+_stopped   = set()
+_cancelled = threading.Event()
+_runs_lock = threading.Lock()
+
+
+def stop_runs():
+    """Refuse new runs and end every running ngspice; return how many were stopped."""
+    with _runs_lock:
+        _cancelled.set()
+        processes = list(_running)
+        _stopped.update(processes)
+
+    # terminate, then kill what outlives the grace
+    for process in processes:
+        process.terminate()
+    for _ in range(GRACE_POLLS):
+        if all(process.poll() is not None for process in processes):
+            break
+        time.sleep(POLL_SECONDS)
+    for process in processes:
+        if process.poll() is None:
+            process.kill()
+    return len(processes)
+
+
+def allow_runs():
+    """Let runs start again once the stopped ones have returned."""
+    _cancelled.clear()
+
+
+def run_ngspice(ngspice, path, folder, label):
+    """One ngspice run of a deck file; its output, or Interrupted if it was stopped."""
+    with _runs_lock:
+        if _cancelled.is_set():
+            raise Interrupted(f"{label}: not started, the runs are being stopped")
+        process = subprocess.Popen([ngspice, "-b", "-n", path.name], cwd=folder, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                   env=dict(os.environ, OMP_NUM_THREADS="1"))
+        _running.add(process)
+
+    # kill the run if this thread itself is interrupted
+    try:
+        stdout, stderr = process.communicate()
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    finally:
+        with _runs_lock:
+            _running.discard(process)
+            stopped = process in _stopped
+            _stopped.discard(process)
+    if stopped:
+        raise Interrupted(f"{label}: ngspice was stopped")
+    return process.returncode, stdout + stderr
+
+
 def simulate(deck, label):
     """Run a deck through ngspice, or read its cached output, and parse the records."""
     deck_key = key(deck)
     entry = cache_folder() / deck_key[:2] / f"{deck_key}.out"
     if entry.is_file():
-        text = entry.read_text()
-        try:
-            return Run(parse(text), True, deck_key)
-        except SimulationError as error:
-            raise SimulationError(f"cache entry {entry.relative_to(root())} for {label} is corrupt: {error}") from error
+        records, reason = read_entry(entry)
+        if records is not None:
+            return Run(records, True, deck_key)
+        target = set_aside(entry)
+        print(f"stasync: cache entry {entry.relative_to(root())} for {label} is corrupt ({reason}); "
+              f"moved to {target.relative_to(root())}, running the deck again", file=sys.stderr, flush=True)
 
     folder = run_folder()
     path = folder / f"{label}.sp"
@@ -205,19 +329,14 @@ def simulate(deck, label):
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise SimulationError("ngspice is not on PATH")
-    result = subprocess.run([ngspice, "-b", "-n", path.name], cwd=folder, capture_output=True,
-                            text=True, check=False, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    text = result.stdout + result.stderr
+    returncode, text = run_ngspice(ngspice, path, folder, label)
     (folder / f"{label}.log").write_text(text)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} on {label} (log in {folder.relative_to(root())})")
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited {returncode} on {label} (log in {folder.relative_to(root())})")
     try:
         records = parse(text)
     except SimulationError as error:
         raise SimulationError(f"{label}: {error} (log in {folder.relative_to(root())})") from error
 
-    entry.parent.mkdir(parents=True, exist_ok=True)
-    temporary = entry.with_suffix(f".{threading.get_ident()}.tmp")
-    temporary.write_text(text)
-    temporary.replace(entry)
+    write_entry(entry, text)
     return Run(records, False, deck_key)

@@ -5,13 +5,15 @@
 
 import json
 import os
-from concurrent.futures import ThreadPoolExecutor, as_completed
+import sys
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 
 from tqdm import tqdm
 
 from stasync import kit
 from stasync.characterise import analysis, capacitance, constraints, decks, fit, metastability, nldm, probe
-from stasync.characterise.ngspice import SimulationError
+from stasync.characterise.ngspice import Interrupted, SimulationError, allow_runs, stop_runs
 from stasync.project import ProjectError, result_path
 
 RELTOL = 1e-5     # probe, tables and capacitance
@@ -65,18 +67,65 @@ class Work:
                 for edge in analysis.EDGES}
 
 
+# -----------------------------------------------------------------------------
+# Pool
+# -----------------------------------------------------------------------------
+# The main thread waits in short polls, so that an interrupt is taken at once
+# and not when the phase ends. Off a terminal, each finished task prints one
+# line instead of the progress bar.
+
+POLL_SECONDS = 0.2
+
+
+def timed(task, label, spans):
+    """Run one task and keep its start and end times by label."""
+    begun = time.monotonic()
+    try:
+        return task()
+    finally:
+        spans[label] = (begun, time.monotonic())
+
+
+def progress_line(description, count, total, label, failed, phase, task):
+    name = " ".join(label) if isinstance(label, tuple) else label
+    status = "FAILED" if failed else "ok"
+    return f"{description} {count}/{total} {name}: {status} in {task:.1f} s, {phase:.1f} s into {description}"
+
+
 def run_pool(tasks, workers, description):
     """Run labelled callables on a pool; return results and errors by label."""
-    results, errors = {}, {}
-    with ThreadPoolExecutor(max_workers=workers, thread_name_prefix="worker") as pool:
-        futures = {pool.submit(task): label for label, task in tasks.items()}
-        for future in tqdm(as_completed(futures), total=len(futures), desc=description,
-                           unit="deck", disable=None):
-            label = futures[future]
-            try:
-                results[label] = future.result()
-            except (SimulationError, ProjectError, fit.FitError) as error:
-                errors[label] = str(error)
+    results, errors, spans = {}, {}, {}
+    started = time.monotonic()
+    lines = not sys.stdout.isatty()
+    with (ThreadPoolExecutor(max_workers=workers, thread_name_prefix="worker") as pool,
+          tqdm(total=len(tasks), desc=description, unit="deck", disable=None) as bar):
+        futures = {}
+        try:
+            for label, task in tasks.items():
+                futures[pool.submit(timed, task, label, spans)] = label
+            pending = set(futures)
+            while pending:
+                finished, pending = wait(pending, timeout=POLL_SECONDS, return_when=FIRST_COMPLETED)
+                for future in finished:
+                    label = futures[future]
+                    try:
+                        results[label] = future.result()
+                    except (SimulationError, ProjectError, fit.FitError) as error:
+                        errors[label] = str(error)
+                    bar.update()
+                    if lines:
+                        begun, ended = spans[label]
+                        print(progress_line(description, len(results) + len(errors), len(futures), label,
+                                            label in errors, ended - started, ended - begun), flush=True)
+        except KeyboardInterrupt:
+            # cancel the queue before stopping ngspice, so no freed worker takes a queued task
+            pool.shutdown(wait=False, cancel_futures=True)
+            stopped = stop_runs()
+            pool.shutdown(wait=True)
+            allow_runs()
+            cancelled = sum(future.cancelled() for future in futures) + len(tasks) - len(futures)
+            raise Interrupted(f"interrupted: {cancelled} decks cancelled, {stopped} ngspice runs stopped; "
+                              f"finished runs stay in build/cache") from None
     return results, errors
 
 
