@@ -8,7 +8,7 @@
 .include "$ROOT/{{ netlist }}"
 .temp {{ temp }}
 .option reltol={{ reltol }} method=gear
-.param vdd={{ vdd }} sr=100p dr=100p w=1n td1=1n td2=1n v0=0 v1=1
+.param vdd={{ vdd }} sr=100p dr=100p w=1n td1=1n td2=2n v0=0 v1=1
 
 *------------------------------------------------------------------------------
 * Stimulus
@@ -18,7 +18,8 @@
 * with the characterised ramp sr, crossing 50% at the time each case names.
 * The data pin moves from v0 to v1 (fractions of the supply) at td1 and back
 * at td2, both times at 50%. A setup case moves td1 towards the clock edge
-* under test; a hold case sets up the captured level early and moves td2.
+* under test from a reference far ahead of it; a hold case sets up the
+* captured level early and moves td2 from a reference after the run.
 
 vvdd   vpwr 0 {vdd}
 vvss   vgnd 0 0
@@ -106,20 +107,22 @@ alterparam td2 = {{ item.td2|spice }}
 let reference = 1
 {{ run(item) }}
 if passed = 0
+  let reference_q = qe
   echo STASYNC record failure
-  print case qe
+  print case reference_q
   echo STASYNC end
   quit
 end
 let reference = delay
 
-* bracket ends
+* bracket ends, judged against that reference
 let mid = {{ item.low|spice }}
 {{ place(item) }}
 {{ run(item) }}
 if passed = 1
+  let low_end = mid
   echo STASYNC record failure
-  print case mid passed
+  print case low_end delay reference
   echo STASYNC end
   quit
 end
@@ -127,8 +130,9 @@ let mid = {{ item.high|spice }}
 {{ place(item) }}
 {{ run(item) }}
 if passed = 0
+  let high_end = mid
   echo STASYNC record failure
-  print case mid passed
+  print case high_end delay reference
   echo STASYNC end
   quit
 end

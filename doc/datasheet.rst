@@ -62,8 +62,13 @@ and ``fall_transition`` together.
 
 Setup and hold are found by bisection to 2 ps on the kit's 3 by 3 constraint
 index. A data time passes when Q ends at the captured level no more than 10%
-later than its clock-to-Q with the data far from the edge. The output is
-loaded with the third load of the clock-to-Q index. signoff compares
+later than its clock-to-Q with the data far from the edge. The passing end
+of the bracket lies half the clock ramp, the data ramp and two clock-to-Q
+delays from the clock edge. The setup reference puts the data edge twice that
+distance ahead of the clock, and the hold reference moves the data only after
+the run ends. Both bracket ends are judged against the reference like any
+other time, so a cell already pushed out at the passing end fails. The output
+is loaded with the third load of the clock-to-Q index. signoff compares
 constraints only roughly, so a second simulation proves the written values
 at the centre point of the index: each of the four values read back from the
 Liberty file must pass and the same value 4 ps tighter must fail.

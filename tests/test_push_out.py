@@ -1,16 +1,17 @@
 # =============================================================================
 # test_push_out.py
-# Setup bisection against the clock-to-Q push-out rule
+# Constraint deck times and the push-out rule
 # =============================================================================
+
+import subprocess
+from functools import cache
 
 import pytest
 
-from stasync import kit
+from stasync import kit, project
 from stasync.characterise import constraints, decks
-from stasync.characterise.ngspice import simulate
+from stasync.characterise.ngspice import SimulationError, resolve, simulate
 from stasync.characterise.probe import Probe
-
-pytestmark = pytest.mark.ngspice
 
 PORTS = ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
 ROLES = {"clock": "CLK", "data": ["D"], "output": "Q", "static": {}, "master": ["m", "mb"]}
@@ -21,10 +22,10 @@ ROLES = {"clock": "CLK", "data": ["D"], "output": "Q", "static": {}, "master": [
 # -----------------------------------------------------------------------------
 # The delay law of tests/cases/synthetic_push_out.spice, in seconds.
 
-CLOCK = 1.19e-9      # clock edge under test
-BASE  = 100e-12      # clock-to-Q with the data well ahead
-KNEE  = 200e-12      # setup below which clock-to-Q grows
-SLOPE = 0.25         # clock-to-Q gained for each second of setup lost
+STORED = 0.44e-9     # end of the storing pulse; the clock edge follows by w + sr/2
+BASE   = 100e-12     # clock-to-Q with the data well ahead
+KNEE   = 200e-12     # setup below which clock-to-Q grows
+SLOPE  = 0.25        # clock-to-Q gained for each second of setup lost
 
 RAMP  = 100e-12      # clock and data ramps
 PROBE = Probe(rise=100e-12, fall=100e-12, balance=(0.9, 0.9), balance_q=0.5, kicks=())
@@ -34,22 +35,22 @@ def delay(setup):
     return BASE + SLOPE * max(0.0, KNEE - setup)
 
 
-def synthetic_cell():
+def synthetic_cell(name="stasync_test_push_out"):
     index = {"index_1": [0.01, 0.02, 0.05], "index_2": [0.001, 0.002, 0.003]}
     timing = [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
                "tables": {"cell_rise": index}}]
-    kit_cell = kit.KitCell(name="stasync_test_push_out", pins={}, pg_pins={}, state={}, timing=timing)
-    return decks.Cell(name="stasync_test_push_out", library="sky130_fd_sc_hd",
+    kit_cell = kit.KitCell(name=name, pins={}, pg_pins={}, state={}, timing=timing)
+    return decks.Cell(name=name, library="sky130_fd_sc_hd",
                       netlist="tests/cases/synthetic_push_out.spice", ports=PORTS, roles=ROLES,
                       kit=kit_cell)
 
 
-def bisect(label):
+def bisect(label, name="stasync_test_push_out"):
     """hi, lo and reference of one setup case with the data rising."""
     item = constraints.case("setup", "rise", RAMP, RAMP, PROBE)
-    assert item["clock"] == pytest.approx(CLOCK, rel=1e-12, abs=0)
+    assert item["clock"] == pytest.approx(STORED + item["width"] + RAMP / 2, rel=1e-12, abs=0)
     header = kit.header("sky130_fd_sc_hd", "tt_025C_1v80")
-    text = constraints.render(synthetic_cell(), "tt_025C_1v80", header, PROBE, "D", 1e-5,
+    text = constraints.render(synthetic_cell(name), "tt_025C_1v80", header, PROBE, "D", 1e-5,
                               [item], constraints.RESOLUTION)
     return simulate(text, f"push_out_{label}").one("constraint")
 
@@ -61,6 +62,7 @@ def bisect(label):
 # bracket tighter, failed. Judged by the cell's own delay law, hi must be
 # at most 10% late and lo more than 10% late.
 
+@pytest.mark.ngspice
 def test_setup_stops_at_ten_percent_push_out():
     found = bisect("setting")
     assert found["reference"] == pytest.approx(BASE, abs=0.01e-12)
@@ -70,6 +72,7 @@ def test_setup_stops_at_ten_percent_push_out():
     assert delay(found["hi"]) <= 1.10 * found["reference"] < delay(found["lo"])
 
 
+@pytest.mark.ngspice
 def test_tighter_push_out_moves_the_setup(monkeypatch):
     monkeypatch.setattr(constraints, "PUSH_OUT", 1.05)
     found = bisect("five_percent")
@@ -77,3 +80,102 @@ def test_tighter_push_out_moves_the_setup(monkeypatch):
     # 5% late at 180 ps instead of 10% at 160 ps
     assert delay(found["hi"]) <= 1.05 * found["reference"] < delay(found["lo"])
     assert found["hi"] == pytest.approx(180e-12, abs=constraints.RESOLUTION)
+
+
+# -----------------------------------------------------------------------------
+# Setup reference
+# -----------------------------------------------------------------------------
+# The bracket end is 350 ps of setup. stasync_test_push_out_inside gives
+# 107.5 ps there and stasync_test_push_out_past 112.5 ps, against 100 ps with
+# the data far ahead. A reference taken at the bracket end itself would pass
+# both.
+
+def test_setup_reference_is_far_ahead_of_the_bracket_end():
+    item = constraints.case("setup", "rise", RAMP, RAMP, PROBE)
+    assert item["clock"] - item["td1"] >= 2 * item["high"]
+
+
+@pytest.mark.ngspice
+def test_bracket_end_just_inside_push_out_passes():
+    found = bisect("inside", "stasync_test_push_out_inside")
+    assert found["reference"] == pytest.approx(BASE, abs=0.01e-12)
+
+    # 10% late at 340 ps
+    assert found["hi"] == pytest.approx(340e-12, abs=constraints.RESOLUTION)
+
+
+@pytest.mark.ngspice
+def test_bracket_end_just_past_push_out_fails():
+    with pytest.raises(SimulationError, match="push_out_past.*failed step.*'high_end'"):
+        bisect("past", "stasync_test_push_out_past")
+
+
+# -----------------------------------------------------------------------------
+# Data PWL times
+# -----------------------------------------------------------------------------
+# ngspice only warns on a PWL whose times do not increase. Every case of the
+# kits' constraint indices, at every corner and for probe delays from fast to
+# slow, must give increasing times with its data edge under test at either
+# bracket end and at the reference.
+
+DELAYS = (20e-12, 100e-12, 400e-12, 1e-9)
+
+
+def data_times(item, distance=None):
+    """vdata's PWL times, the edge under test at distance from the clock edge."""
+    td1, td2, ramp = item["td1"], item["td2"], item["data_ramp"]
+    if distance is not None and item["kind"] == "setup":
+        td1 = item["clock"] - distance
+    elif distance is not None:
+        td2 = item["clock"] + distance
+    return [0.0, td1 - ramp / 2, td1 + ramp / 2, td2 - ramp / 2, td2 + ramp / 2]
+
+
+@cache
+def kit_cases():
+    items = []
+    for name, roles in project.table()["cell"].items():
+        library = project.library_of(name)
+        for corner in project.table()["corner"]:
+            header = kit.header(library, corner)
+            index = kit.kit_cell(library, corner, name).indices(roles["data"][0], roles["clock"],
+                                                               "setup_rising")
+            for clock_slew in index["index_1"]:
+                for data_slew in index["index_2"]:
+                    for delay in DELAYS:
+                        probe = Probe(rise=delay, fall=delay, balance=(0.9, 0.9), balance_q=0.5, kicks=())
+                        for kind in ("setup", "hold"):
+                            for edge in ("rise", "fall"):
+                                items.append(constraints.case(kind, edge, header.ramp(clock_slew, "rise"),
+                                                              header.ramp(data_slew, edge), probe))
+    return items
+
+
+def test_data_times_increase_in_every_kit_case():
+    bad = []
+    for item in kit_cases():
+        for distance in (None, item["low"], item["high"]):
+            times = data_times(item, distance)
+            if any(later <= earlier for earlier, later in zip(times, times[1:])):
+                bad.append((item["kind"], item["data_ramp"], distance, times))
+    assert not bad, f"{len(bad)} data PWLs do not increase, first {bad[0]}"
+
+
+def test_return_edge_follows_every_run():
+    for item in kit_cases():
+        assert data_times(item)[3] > item["stop"]
+
+
+# the hd kit's largest data ramp at tt, beyond 2 x 100 ps + 1 ns
+@pytest.mark.ngspice
+def test_ngspice_reads_increasing_data_times(tmp_path):
+    items = [constraints.case("setup", edge, RAMP, 2.5e-9, PROBE) for edge in ("rise", "fall")]
+    header = kit.header("sky130_fd_sc_hd", "tt_025C_1v80")
+    text = constraints.render(synthetic_cell(), "tt_025C_1v80", header, PROBE, "D", 1e-5,
+                              items, constraints.RESOLUTION)
+    (tmp_path / "deck.sp").write_text(resolve(text))
+
+    result = subprocess.run(["ngspice", "-b", "-n", "deck.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, check=False)
+    assert result.returncode == 0 and "STASYNC done" in result.stdout
+    assert "non-increasing" not in result.stdout + result.stderr

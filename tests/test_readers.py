@@ -160,10 +160,38 @@ def test_missing_constraint_record_fails(monkeypatch, hd):
     assert simulator.decks
 
 
+@pytest.mark.parametrize("case, message", [
+    (3.0,  "stasync_test_step D: constraint case 3 came back twice"),
+    (16.0, "stasync_test_step D: constraint case 16 is not in the deck"),
+    (-1.0, "stasync_test_step D: constraint case -1 is not in the deck"),
+    (2.5,  "stasync_test_step D: constraint case 2.5 is not in the deck"),
+    (None, "stasync_test_step D: constraint record without its case"),
+], ids=["repeated", "past_the_last", "negative", "fraction", "no_case"])
+def test_garbled_constraint_case_fails(monkeypatch, hd, case, message):
+    records = constraint_records()
+    records[-1][1]["case"] = case
+    if case is None:
+        del records[-1][1]["case"]
+    simulator = stub(monkeypatch, constraints, records)
+    with pytest.raises(SimulationError, match=message):
+        constraints.characterise(synthetic_cell(), CORNER, hd, PROBE, "D", RELTOL)
+    assert simulator.decks
+
+
 def test_missing_check_record_fails(monkeypatch, hd):
     simulator = stub(monkeypatch, constraints, constraint_records(1))
     values = [("setup", "rise", 0, 0, 50e-12), ("hold", "fall", 1, 1, -20e-12)]
     with pytest.raises(SimulationError, match="judged 1 of 2"):
+        constraints.verify_point(synthetic_cell(), CORNER, hd, PROBE, "D", values, RELTOL)
+    assert simulator.decks
+
+
+def test_repeated_check_record_fails(monkeypatch, hd):
+    records = constraint_records(2)
+    records[1][1]["case"] = 0.0
+    simulator = stub(monkeypatch, constraints, records)
+    values = [("setup", "rise", 0, 0, 50e-12), ("hold", "fall", 1, 1, -20e-12)]
+    with pytest.raises(SimulationError, match="stasync_test_step D: check case 0 came back twice"):
         constraints.verify_point(synthetic_cell(), CORNER, hd, PROBE, "D", values, RELTOL)
     assert simulator.decks
 

@@ -17,6 +17,8 @@ STORE_AT    = 0.1e-9     # first clock pulse, which stores the opposite level
 STORE_RAMP  = 20e-12
 STORE_HIGH  = 3          # ... high for this many probe clock-to-Q delays
 MARGIN      = 0.2e-9
+REFERENCE   = 2          # setup reference data edge, in bracket ends ahead of the clock
+RETURN      = 1e-9       # data return edge, after the run and the latest data edge
 RUN_STEPS   = 800        # largest time step, as a share of the run; at least 1 ps
 
 EDGE_LEVELS = {"rise": 1, "fall": 0}
@@ -27,11 +29,17 @@ def case(kind, edge, clock_ramp, data_ramp, probe):
     delay = max(probe.rise, probe.fall)
     high = clock_ramp / 2 + data_ramp + 2 * delay
     low = -(clock_ramp / 2 + data_ramp / 2 + delay)
-    width = high + 1.5 * data_ramp + MARGIN
+
+    # setup reference far ahead, still after the storing pulse
+    ahead = REFERENCE * high if kind == "setup" else high
+    width = ahead + 1.5 * data_ramp + MARGIN
     fall_end = STORE_AT + 2 * STORE_RAMP + STORE_HIGH * delay
     clock = fall_end + width + clock_ramp / 2
     settled = clock + clock_ramp / 2 + 3 * delay
     stop = settled + (high + data_ramp / 2 if kind == "hold" else data_ramp / 2)
+
+    # return the data after the run and after a late setup edge, which can outlast the run
+    back = stop + data_ramp + RETURN
     item = {
         "kind": kind, "edge": edge, "clock_ramp": clock_ramp, "data_ramp": data_ramp,
         "width": width, "clock": clock, "stop": stop, "low": low, "high": high,
@@ -40,13 +48,27 @@ def case(kind, edge, clock_ramp, data_ramp, probe):
     new = EDGE_LEVELS[edge]
     if kind == "setup":
         # the data edge under test is the capture edge itself
-        item.update(v0=1 - new, v1=new, captured=new, td1=clock - high, td2=stop + 1e-9)
+        item.update(v0=1 - new, v1=new, captured=new, td1=clock - ahead, td2=back)
     else:
         # the data edge under test follows the clock and leaves the captured level
         captured = 1 - new
         item.update(v0=new, v1=captured, captured=captured,
-                    td1=fall_end + data_ramp / 2 + 20e-12, td2=stop + 1e-9)
+                    td1=fall_end + data_ramp / 2 + 20e-12, td2=back)
     return item
+
+
+def check_cases(found, items, what):
+    """Fail unless every record names a case of items and no case comes back twice."""
+    seen = set()
+    for values in found:
+        if "case" not in values or "hi" not in values:
+            raise SimulationError(f"{what} record without its case or hi: {values}")
+        number = values["case"]
+        if number != int(number) or not 0 <= number < len(items):
+            raise SimulationError(f"{what} case {number:g} is not in the deck")
+        if number in seen:
+            raise SimulationError(f"{what} case {number:g} came back twice")
+        seen.add(number)
 
 
 def cases_for(cell, header, probe, pin):
@@ -93,6 +115,7 @@ def characterise(cell, corner_name, header, probe, pin, reltol):
     found = result.all("constraint")
     if len(found) != len(items):
         raise SimulationError(f"constraint deck gave {len(found)} of {len(items)} cases")
+    check_cases(found, items, f"{cell.name} {pin}: constraint")
     rows, columns = len(index["index_1"]), len(index["index_2"])
     arcs = {}
     for kind in ("setup", "hold"):
@@ -130,6 +153,8 @@ def verify_point(cell, corner_name, header, probe, pin, values, reltol):
         items.append(item)
     text = render(cell, corner_name, header, probe, pin, reltol, items, 1.0)
     result = simulate(text, f"verify_{cell.name}_{pin}_{corner_name}")
-    if len(result.all("constraint")) != len(items):
-        raise SimulationError(f"the check deck judged {len(result.all('constraint'))} of {len(items)} values")
+    found = result.all("constraint")
+    if len(found) != len(items):
+        raise SimulationError(f"the check deck judged {len(found)} of {len(items)} values")
+    check_cases(found, items, f"{cell.name} {pin}: check")
     return len(items)
