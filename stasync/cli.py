@@ -4,11 +4,11 @@
 # =============================================================================
 
 import argparse
-import json
+import os
 import sys
 
 from stasync import kit
-from stasync.project import ProjectError, build, library_of, result_path, table
+from stasync.project import ProjectError, build, library_of, load_result, result_path, table
 
 # -----------------------------------------------------------------------------
 # Sample
@@ -22,11 +22,24 @@ SAMPLE_CORNERS = ["tt_025C_1v80"]
 def selection(arguments):
     cells = arguments.cell or SAMPLE_CELLS
     corners = arguments.corner or SAMPLE_CORNERS
-    known = table()["cell"]
-    for cell in cells:
-        if cell not in known:
-            raise ProjectError(f"cell {cell} is not in cells.toml")
+    for kind, names, known in (("cell", cells, table()["cell"]), ("corner", corners, table()["corner"])):
+        for name in names:
+            if name not in known:
+                raise ProjectError(f"{kind} {name} is not in cells.toml")
+            if names.count(name) > 1:
+                raise ProjectError(f"{kind} {name} is named more than once")
     return cells, corners
+
+
+def jobs(text):
+    """--jobs: a whole number of at least 1."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} is fewer than one ngspice run at once")
+    return value
 
 
 def liberty_path(library, corner):
@@ -60,7 +73,7 @@ def command_liberty(arguments):
                 print(f"MISSING {cell} {corner}: no result file {path.relative_to(build().parent)}")
                 status = 1
                 continue
-            libraries.setdefault(library_of(cell), []).append(json.loads(path.read_text()))
+            libraries.setdefault(library_of(cell), []).append(load_result(path))
         for library, results in sorted(libraries.items()):
             for cell, reason in liberty.left_out(results):
                 print(f"LEFT OUT sync_tau and sync_t0 of {cell} {corner}: {reason}")
@@ -102,7 +115,8 @@ def parser():
         return sub
 
     sub = add("characterise", command_characterise, "run ngspice and fit every figure")
-    sub.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
+    sub.add_argument("--jobs", type=jobs, default=len(os.sched_getaffinity(0)),
+                     help="ngspice runs at once (default: the cores this process may use)")
     add("liberty", command_liberty, "write Liberty from the result files")
     sub = add("report", command_report, "write the metastability report")
     sub.add_argument("--output", default="reports/metastability.md")
@@ -113,11 +127,19 @@ def parser():
 
 
 def main(argv=None):
+    from stasync.characterise.ngspice import Interrupted
+
     arguments = parser().parse_args(argv)
     try:
         return arguments.function(arguments)
+    except Interrupted as error:
+        print(f"stasync: {error}", file=sys.stderr)
+        return 130
     except (ProjectError, ValueError) as error:
         print(f"stasync: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"stasync: {error.filename or 'a file'}: {error.strerror or error}", file=sys.stderr)
         return 2
 
 

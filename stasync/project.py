@@ -3,6 +3,7 @@
 # Project root, build folders and the cell table
 # =============================================================================
 
+import json
 import os
 import tomllib
 from functools import cache
@@ -45,6 +46,37 @@ def result_path(library, corner, cell, variant="baseline"):
 
 def netlist_path(cell):
     return build() / "extracted" / f"{cell}.spice"
+
+
+# -----------------------------------------------------------------------------
+# Result files
+# -----------------------------------------------------------------------------
+# The keys that every reader of a result relies on, by level.
+
+RESULT_KEYS = {
+    "":               ("cell", "library", "corner", "area", "pins", "arcs", "metastability"),
+    "corner":         ("name", "process", "vdd", "temp"),
+    "metastability":  ("tau", "t0", "tau_kick", "deepest_delta", "excursion", "curves",
+                       "convergence", "checks", "settings", "passed", "keys"),
+}
+
+
+def load_result(path):
+    """A result file, read and checked for its keys; a garbled one names the file."""
+    name = path.relative_to(root()) if path.is_relative_to(root()) else path
+    try:
+        result = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ProjectError(f"result {name} does not parse at line {error.lineno}: {error.msg}") from None
+    for level, keys in RESULT_KEYS.items():
+        group = result.get(level) if level else result
+        if not isinstance(group, dict):
+            raise ProjectError(f"result {name} has no {level or 'result'} group")
+        missing = [key for key in keys if key not in group]
+        if missing:
+            where = f"{level} " if level else ""
+            raise ProjectError(f"result {name} lacks {where}{', '.join(missing)}")
+    return result
 
 
 # -----------------------------------------------------------------------------

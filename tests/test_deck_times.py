@@ -74,10 +74,12 @@ def test_metastability_clock_phases_follow_the_slower_edge(rise, fall):
 def test_constraint_bracket_follows_the_slower_edge(rise, fall):
     item = constraints.case("setup", "rise", 100e-12, 40e-12, probe(rise, fall))
 
-    # 50 ps half clock ramp, 40 ps data ramp, two delays
+    # 50 ps half clock ramp, 40 ps data ramp, two delays; the store pulse ends
+    # at 1.04 ns and the clock-low phase holds the reference twice high ahead,
+    # 2 x 690 + 1.5 x 40 + 200 = 1640 ps
     assert item["high"] == near(690e-12)
     assert item["low"] == near(-370e-12)
-    assert item["clock"] == near(2.04e-9)
+    assert item["clock"] == near(2.73e-9)
 
 
 @ORDERS

@@ -75,6 +75,8 @@ FATAL_LINES = [
                  "warning, can't find model 'sky130_fd_pr__nfet_01v8' from line", id="model"),
     pytest.param("can't find (?:model|init file|the initialization file|file)",
                  "Warning: can't find the initialization file spinit.", id="spinit"),
+    pytest.param("non-increasing PWL time points",
+                 "Warning : voltage source vdata has non-increasing PWL time points.", id="pwl"),
 ]
 
 

@@ -33,7 +33,7 @@ def result():
     settings = {"baseline": {"reltol": 1e-5, "trtol": 7, "tmax": 0.45e-12, "steps_per_tau": 160},
                 "convergence": {"reltol": 1e-6, "trtol": 70, "tmax": 0.225e-12, "steps_per_tau": 320}}
     return {
-        "cell": CELL, "library": "sky130_fd_sc_hd",
+        "cell": CELL, "library": "sky130_fd_sc_hd", "area": 20.0192, "pins": {}, "arcs": [],
         "corner": {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25},
         "metastability": {
             "tau": 72.03e-12, "t0": 3.87e-12, "tau_kick": 72.04e-12, "deepest_delta": 1.0e-18,

@@ -51,6 +51,7 @@ FATAL = (
     re.compile(r"no such vector", re.I),
     re.compile(r"unknown subckt", re.I),
     re.compile(r"can't find (?:model|init file|the initialization file|file)", re.I),
+    re.compile(r"non-increasing PWL time points", re.I),
 )
 
 

@@ -13,8 +13,8 @@ from tqdm import tqdm
 
 from stasync import kit
 from stasync.characterise import analysis, capacitance, constraints, decks, fit, metastability, nldm, probe
-from stasync.characterise.ngspice import Interrupted, SimulationError, allow_runs, stop_runs
-from stasync.project import ProjectError, result_path
+from stasync.characterise.ngspice import Interrupted, SimulationError, allow_runs, stop_runs, version
+from stasync.project import ProjectError, build, result_path
 
 RELTOL = 1e-5     # probe, tables and capacitance
 
@@ -203,31 +203,54 @@ def assemble(work):
 
 
 def save(result):
+    """Write a result through a temporary file, so an old result is replaced only by a whole new one."""
     path = result_path(result["library"], result["corner"]["name"], result["cell"])
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(result, indent=1, default=float) + "\n")
+    temporary = path.with_suffix(".json.tmp")
+    temporary.write_text(json.dumps(result, indent=1, default=float) + "\n")
+    temporary.replace(path)
     return path
+
+
+def withdraw(item):
+    """Remove the result and library that a failed cell leaves behind, so neither looks current."""
+    corner = item.corner["corner"]
+    removed = []
+    for path in (result_path(item.cell.library, corner, item.cell.name),
+                 build() / "lib" / f"{item.cell.library}__{corner}_stasync.lib"):
+        if path.is_file():
+            path.unlink()
+            removed.append(str(path.relative_to(build().parent)))
+    return removed
 
 
 # -----------------------------------------------------------------------------
 # Entry
 # -----------------------------------------------------------------------------
 
-def characterise(cells, corners, workers=None):
-    """Characterise every cell at every corner; return the failures by cell and corner."""
-    workers = workers or len(os.sched_getaffinity(0))
+def characterise(cells, corners, workers):
+    """Characterise every cell at every corner; return the failures by cell and corner.
+
+    Arguments, tools and netlists are checked before any deck runs, and no
+    earlier result is touched until a cell has a new one or has failed.
+    """
+    if not isinstance(workers, int) or workers < 1:
+        raise ProjectError(f"--jobs must be a whole number of at least 1, not {workers!r}")
+    for kind, names in (("cell", cells), ("corner", corners)):
+        repeated = sorted({name for name in names if names.count(name) > 1})
+        if repeated:
+            raise ProjectError(f"{kind} {', '.join(repeated)} is named more than once")
+    version()
     items = [Work(cell, corner) for cell in cells for corner in corners]
-    for item in items:
-        result_path(item.cell.library, item.corner["corner"], item.cell.name).unlink(missing_ok=True)
 
     _, errors = run_pool({item.label: item.run_probe for item in items}, workers, "probe")
     failures = dict(errors)
-    items = [item for item in items if item.label not in errors]
+    running = [item for item in items if item.label not in errors]
 
     results = {}
     for phase in ("decks", "reruns"):
         tasks = {}
-        for item in items:
+        for item in running:
             if item.label in failures:
                 continue
             if phase == "decks":
@@ -246,7 +269,7 @@ def characterise(cells, corners, workers=None):
         for (label, *key), message in errors.items():
             failures.setdefault(label, f"{' '.join(key)}: {message}")
 
-    for item in items:
+    for item in running:
         if item.label in failures:
             continue
         item.parts = {tuple(key): value for (label, *key), value in results.items()
@@ -255,4 +278,10 @@ def characterise(cells, corners, workers=None):
             save(assemble(item))
         except (fit.FitError, SimulationError, ProjectError) as error:
             failures[item.label] = f"analysis: {error}"
+
+    for item in items:
+        if item.label in failures:
+            removed = withdraw(item)
+            if removed:
+                failures[item.label] += f" (removed {', '.join(removed)})"
     return failures

@@ -7,7 +7,7 @@ import json
 from pathlib import Path
 
 from stasync.characterise.ngspice import version
-from stasync.project import ProjectError, build, library_of, result_path, root
+from stasync.project import ProjectError, build, library_of, load_result, result_path, root
 
 # -----------------------------------------------------------------------------
 # Rows
@@ -101,7 +101,7 @@ def write(cells, corners, output):
         for cell in cells:
             path = result_path(library_of(cell), corner, cell)
             if path.is_file():
-                results.append(json.loads(path.read_text()))
+                results.append(load_result(path))
             else:
                 missing.append((cell, corner))
     if not results:
