@@ -48,7 +48,8 @@ def run(edge):
 def test_bisection_finds_the_step(edge):
     result, clock = run(edge)
     assert result.bracket <= 1e-13
-    # the sampler opens where the clock ramp crosses half the supply
-    assert result.balance == pytest.approx(clock, abs=2e-14)
+    # the sampler opens where the clock ramp crosses half the supply; the
+    # midpoint of the final bracket lies within half of it, plus the 1 fs RC
+    assert result.balance == pytest.approx(clock, abs=result.bracket / 2 + 2e-15)
     capture, other = sorted(result.samples, key=lambda sample: sample.side)
     assert capture.captured and not other.captured

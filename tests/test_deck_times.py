@@ -59,9 +59,10 @@ def synthetic_cell():
 def test_metastability_clock_phases_follow_the_slower_edge(rise, fall):
     times = metastability.timing(probe(rise, fall), 100e-12)
 
-    # 3 x (300 ps + 100 ps ramp) beats the 1 ns floor
-    assert times["fall1"] - times["rise1"] == near(1.2e-9)
-    assert times["clock"] == near(2.55e-9)
+    # 1.5 x (300 ps + 100 ps ramp) beats the 0.5 ns floor; the edge under
+    # test crosses half the supply at 0.1 + 2 x 0.6 + 0.05 ns
+    assert times["fall1"] - times["rise1"] == near(0.6e-9)
+    assert times["clock"] == near(1.35e-9)
     assert times["stop"] - times["clock"] == near(
         SLOWER + metastability.RUN_TAUS * TAU)
 

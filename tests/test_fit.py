@@ -3,6 +3,7 @@
 # Fit, window and metastability checks on synthetic curves
 # =============================================================================
 
+import json
 import math
 
 import numpy as np
@@ -18,21 +19,21 @@ TAU = 70e-12
 # -----------------------------------------------------------------------------
 # Synthetic samples
 # -----------------------------------------------------------------------------
-# 16 points two a decade from 10 ps: even ranks 0 to 14 are fit candidates,
-# so the range ends on rank 14 and rank 15 lies below the floor.
+# 16 points two a decade from 10 ps: the two deepest, ranks 14 and 15, are
+# held out, and of the others even ranks are fitted and odd ranks held out.
 
 def deltas(count=16):
     return [1e-11 * 10 ** (-k / 2) for k in range(count)]
 
 
 def samples(intercept, tau=TAU, side=0, deep_tau=None, count=16, bend=0.0):
-    """Decision delays on a straight line in ln(delta); ranks 13 and 14 may follow deep_tau."""
+    """Decision delays on a straight line in ln(delta); the two deepest may follow deep_tau."""
     found = []
     values = deltas(count)
     for rank, delta in enumerate(values):
         decision = intercept - tau * math.log(delta) + bend * math.exp(-rank)
-        if deep_tau is not None and rank in (13, 14):
-            anchor = values[12]
+        if deep_tau is not None and rank >= count - 2:
+            anchor = values[count - 3]
             start = intercept - tau * math.log(anchor)
             decision = start + deep_tau * math.log(anchor / delta)
         found.append(Sample(side=side, distance=delta, delta=delta, target=0.0, actual=0.0,
@@ -81,10 +82,10 @@ def test_fit_recovers_known_tau_and_intercepts():
 
 def test_roles_follow_rank_parity():
     made = curve()
-    assert made.start == 0 and len(made.deltas) == 15
+    assert made.start == 0 and len(made.deltas) == 16
     assert made.fitted == [0, 2, 4, 6, 8, 10, 12]
-    assert made.held_out == [1, 3, 5, 7, 9, 11]
-    assert made.deep == [13, 14]
+    assert made.held_out == [1, 3, 5, 7, 9, 11, 13]
+    assert made.deep == [14, 15]
 
 
 def test_deep_tau_three_percent_off_fails_slope_check():
@@ -142,59 +143,72 @@ def test_settled_start_ignores_held_out_ranks():
     assert fit.make_curve("rise", 0, bent).start == fit.make_curve("rise", 0, clean).start == 0
 
 
-def test_floor_stops_before_the_first_even_rank_that_does_not_rise():
+def test_fitted_point_that_does_not_rise_deep_in_the_range_fails():
+    # the start rule finds no settled range after the bend
     values = samples(-1.5e-9)
     values[12].decision = values[10].decision - 1e-12
-    made = fit.make_curve("rise", 0, values)
-    assert made.start + len(made.deltas) - 1 == 10
+    with pytest.raises(fit.FitError, match="never settles"):
+        fit.make_curve("rise", 0, values)
 
 
-def test_floor_stops_where_an_even_rank_does_not_capture():
+def test_fitted_point_that_does_not_rise_early_moves_the_start_past_it():
     values = samples(-1.5e-9)
-    values[12].captured = False
-    made = fit.make_curve("rise", 0, values)
-    assert made.start + len(made.deltas) - 1 == 10
+    values[6].decision = values[4].decision - 1e-12
+    assert fit.make_curve("rise", 0, values).start == 8
 
 
 def test_held_out_point_that_does_not_rise_is_judged_not_trimmed():
     values = samples(-1.5e-9)
     values[9].decision = values[8].decision - 1e-12
     made = fit.make_curve("rise", 0, values)
-    assert len(made.deltas) == 15
+    assert len(made.deltas) == 16
     tau, intercepts = fit.fit_curves([made])
     assert not fit.check_held_out([made], tau, intercepts).passed
 
 
-@pytest.mark.parametrize("rank", [5, 13])
-def test_held_out_point_decided_the_wrong_way_fails(rank):
+@pytest.mark.parametrize("share", [0.06, 0.12])
+def test_deepest_point_early_fails_however_far(share):
+    # 12% early no longer rises above rank 13; it must fail all the same
+    values = samples(-1.5e-9)
+    values[15].decision *= 1 - share
+    made = fit.make_curve("rise", 0, values)
+    assert len(made.deltas) == 16
+    tau, intercepts = fit.fit_curves([made])
+    result = fit.check_held_out([made], tau, intercepts)
+    assert not result.passed and result.where[1] == deltas()[15]
+
+
+def test_deepest_sample_of_an_even_count_is_judged():
+    values = samples(-1.5e-9)
+    values[15].decision = 300e-12
+    made = fit.make_curve("rise", 0, values)
+    tau, intercepts = fit.fit_curves([made])
+    assert not fit.check_held_out([made], tau, intercepts).passed
+
+
+@pytest.mark.parametrize("rank", [5, 12, 14, 15])
+def test_point_decided_the_wrong_way_fails(rank):
     values = samples(-1.5e-9)
     values[rank].captured = False
     with pytest.raises(fit.FitError, match="wrong way"):
         fit.make_curve("rise", 0, values)
 
 
-@pytest.mark.parametrize("rank", [7, 13])
-def test_held_out_point_without_a_decision_fails(rank):
+@pytest.mark.parametrize("rank", [0, 7, 14, 15])
+def test_point_without_a_decision_fails(rank):
     values = samples(-1.5e-9)
     values[rank].decision = None
     with pytest.raises(fit.FitError, match="no master decision"):
         fit.make_curve("rise", 0, values)
 
 
-def test_missing_first_decision_fails():
-    values = samples(-1.5e-9)
-    values[0].decision = None
-    with pytest.raises(fit.FitError):
-        fit.make_curve("rise", 0, values)
-
-
 def test_split_just_inside_and_past_three_fitted_points():
     fitted, held_out, deep = fit.split(7)
     assert fitted == [0, 2, 4] and held_out == [1, 3] and deep == [5, 6]
+    fitted, held_out, deep = fit.split(8)
+    assert fitted == [0, 2, 4] and held_out == [1, 3, 5] and deep == [6, 7]
     with pytest.raises(fit.FitError, match="fewer than 3"):
-        fit.split(5)
-    with pytest.raises(fit.FitError, match="even rank"):
-        fit.split(8)
+        fit.split(6)
 
 
 def test_too_few_points_fail():
@@ -207,9 +221,10 @@ def test_no_samples_fail():
         fit.make_curve("rise", 0, [])
 
 
-def test_fixed_range_beyond_the_samples_fails():
-    with pytest.raises(fit.FitError, match="range needs"):
-        fit.make_curve("rise", 0, samples(-1.5e-9), start=0, floor=16)
+@pytest.mark.parametrize("start", [16, 3, -2])
+def test_fixed_start_off_the_even_ranks_fails(start):
+    with pytest.raises(fit.FitError, match="cannot start"):
+        fit.make_curve("rise", 0, samples(-1.5e-9), start=start)
 
 
 # -----------------------------------------------------------------------------
@@ -220,7 +235,7 @@ def test_fixed_range_beyond_the_samples_fails():
 # rank is judged. The allowance is 5% of the measured delay: a point moved by
 # s of its predicted delay misses past s = 0.05 / 0.95, 0.0526.
 
-HELD_OUT_RANKS = [1, 3, 5, 7, 9, 11, 13, 14]
+HELD_OUT_RANKS = [1, 3, 5, 7, 9, 11, 13, 14, 15]
 
 
 def moved(rank, share):
@@ -237,9 +252,9 @@ def moved(rank, share):
 @pytest.mark.parametrize("rank", HELD_OUT_RANKS)
 def test_each_held_out_rank_just_inside_and_past_its_allowance(rank):
     made, inside = moved(rank, 0.0520)
-    assert inside.passed and len(made.deltas) == 15
+    assert inside.passed and len(made.deltas) == 16
     made, past = moved(rank, 0.0530)
-    assert not past.passed and len(made.deltas) == 15
+    assert not past.passed and len(made.deltas) == 16
     assert past.where[1] == pytest.approx(deltas()[rank], rel=1e-9, abs=0)
 
 
@@ -290,6 +305,11 @@ def test_worst_check_of_a_non_finite_delay_fails(predicted, measured):
         fit.worst_check("held_out", [("a", 1e-15, 1e-9, 1e-9), ("b", 1e-16, predicted, measured)])
 
 
+def test_check_verdict_is_a_plain_bool():
+    result = fit.check_held_out([curve()], *fit.fit_curves([curve()]))
+    assert json.loads(json.dumps(result.as_dict(), default=float))["passed"] is True
+
+
 def test_check_with_a_non_finite_value_fails():
     with pytest.raises(fit.FitError, match="finite"):
         fit.Check("kick", math.nan, 15.0, True, "%")
@@ -335,6 +355,7 @@ def fitted(tau, intercepts, windows=None, t0=1e-12):
     windows = windows or {}
     return {"tau": tau, "t0": t0, "curves": {
         name: {"intercept": intercept, "delta_min": 1e-18, "delta_max": 1e-13,
+               "distance_min": 1e-18, "distance_max": 1e-13,
                "counted": name in windows, "window_intercept": windows.get(name)}
         for name, intercept in intercepts.items()}}
 
@@ -400,11 +421,21 @@ def test_convergence_with_other_counted_sides_fails():
         fit.check_convergence(BASE, rerun)
 
 
-def test_convergence_over_another_range_fails():
+def test_convergence_over_other_distances_fails():
     rerun = fitted(TAU, {"a": -1.5e-9, "b": -1.6e-9}, {"a": -1.7e-9})
-    rerun["curves"]["b"]["delta_min"] = 1.1e-18
-    with pytest.raises(fit.FitError, match="range ends"):
+    rerun["curves"]["b"]["distance_min"] = 1e-18 * (1 + 2e-9)
+    with pytest.raises(fit.FitError, match="aimed at"):
         fit.check_convergence(BASE, rerun)
+
+
+def test_convergence_accepts_deltas_rounded_apart_at_the_same_distances():
+    # the applied deltas of the deepest point fall 0.5% either side of 1e-18 s
+    base = fitted(TAU, {"a": -1.5e-9, "b": -1.6e-9}, {"a": -1.7e-9})
+    rerun = fitted(TAU, {"a": -1.5e-9, "b": -1.6e-9}, {"a": -1.7e-9})
+    for name in ("a", "b"):
+        base["curves"][name]["delta_min"] = 1.005e-18
+        rerun["curves"][name]["delta_min"] = 0.995e-18
+    assert all(check.passed for check in fit.check_convergence(base, rerun))
 
 
 def test_convergence_without_a_curve_fails():
@@ -417,8 +448,8 @@ def test_rerun_plan_keeps_ranks_and_roles():
     runs = edge_runs()
     base = analysis.analyse(probe(), runs, "tt", 1.8)
     distances, ranges = analysis.rerun_plan(base, runs)
-    assert distances["rise"] == pytest.approx(deltas()[:15], rel=1e-9, abs=0)
-    assert ranges["rise_capture"] == (0, 14)
+    assert distances["rise"] == pytest.approx(deltas(), rel=1e-9, abs=0)
+    assert ranges["rise_capture"] == 0
     # the rerun of the same samples fits the same points to the same figures
     rerun = {}
     for edge, run in runs.items():
@@ -514,7 +545,7 @@ def test_window_follows_the_run_own_nominal():
 
 def test_clock_to_q_check_just_inside_and_past_its_allowance():
     runs = edge_runs()
-    sample = fit.side_points(runs["rise"].samples, 0)[14]
+    sample = fit.side_points(runs["rise"].samples, 0)[15]
     measured = sample.delay
     for share, passed in ((0.0520, True), (0.0530, False)):
         sample.delay = measured * (1 + share)

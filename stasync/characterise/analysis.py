@@ -12,16 +12,14 @@ SIDES = (0, 1)
 def analyse(probe, runs, process, vdd, ranges=None):
     """Fit the runs of both data edges. runs maps edge to EdgeRun.
 
-    ranges maps a curve name to its (start, floor) ranks, fixed for a
-    convergence rerun; without it each curve chooses its own.
+    ranges maps a curve name to its first rank, fixed for a convergence
+    rerun; without it each curve chooses its own.
     """
     curves = []
     for edge in EDGES:
         for side in SIDES:
-            start, floor = (None, None)
-            if ranges is not None:
-                start, floor = ranges[f"{edge}_{'capture' if side == 0 else 'other'}"]
-            curves.append(fit.make_curve(edge, side, runs[edge].samples, start, floor))
+            start = None if ranges is None else ranges[f"{edge}_{'capture' if side == 0 else 'other'}"]
+            curves.append(fit.make_curve(edge, side, runs[edge].samples, start))
     tau, intercepts = fit.fit_curves(curves)
     nominals = {edge: runs[edge].nominal for edge in EDGES}
 
@@ -33,6 +31,8 @@ def analyse(probe, runs, process, vdd, ranges=None):
             "intercept": intercepts[curve.name],
             "delta_min": float(curve.deltas[-1]),
             "delta_max": float(curve.deltas[0]),
+            "distance_min": float(curve.distances[-1]),
+            "distance_max": float(curve.distances[0]),
             "start": curve.start,
             "floor": curve.start + len(curve.deltas) - 1,
             "points": len(curve.deltas),
@@ -77,16 +77,15 @@ def analyse(probe, runs, process, vdd, ranges=None):
 # Convergence rerun
 # -----------------------------------------------------------------------------
 # Both sides of an edge are sampled at the same distances, so one list per
-# edge serves both: it runs from the shallower start to the deeper floor of
-# the two sides, and each side keeps its ranks shifted by that start.
+# edge serves both: it runs from the shallower start of the two sides to the
+# last sample, and each side keeps its ranks shifted by that start.
 
 def rerun_plan(base, runs):
-    """Per edge, the distances to sample again; and the ranges of every curve in the rerun."""
+    """Per edge, the distances to sample again; and the first rank of every curve in the rerun."""
     distances, ranges = {}, {}
     for edge in EDGES:
         lines = [base["curves"][f"{edge}_{name}"] for name in ("capture", "other")]
         first = min(line["start"] for line in lines)
-        last = max(line["floor"] for line in lines)
         sides = [fit.side_points(runs[edge].samples, side) for side in SIDES]
         if len(sides[0]) != len(sides[1]):
             raise fit.FitError(f"data {edge}: the two sides hold {len(sides[0])} and {len(sides[1])} samples")
@@ -94,9 +93,7 @@ def rerun_plan(base, runs):
             if capture.distance != other.distance:
                 raise fit.FitError(f"data {edge}: the sides were sampled at different distances "
                                    f"({capture.distance:.6e} s and {other.distance:.6e} s)")
-        if first % 2:
-            raise fit.FitError(f"data {edge}: the rerun would start on an odd rank")
-        distances[edge] = [sample.distance for sample in sides[0][first:last + 1]]
+        distances[edge] = [sample.distance for sample in sides[0][first:]]
         for name, line in zip(("capture", "other"), lines):
-            ranges[f"{edge}_{name}"] = (line["start"] - first, line["floor"] - first)
+            ranges[f"{edge}_{name}"] = line["start"] - first
     return distances, ranges

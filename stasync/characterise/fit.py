@@ -22,7 +22,7 @@ CONVERGED_PCT   = 1.0      # tau of the convergence rerun
 CONVERGED_PS    = 0.5      # fitted lines of the convergence rerun
 DISTURBED       = 0.10     # Q moved by this share of the supply: the side counts in T0
 MIN_FIT_POINTS  = 3        # per curve, after holding points out
-RANGE_MATCH     = 0.01     # rerun range ends against the baseline's, in ln(delta)
+DISTANCE_MATCH  = 1e-9     # rerun range ends against the baseline's aimed distances
 
 TAU_BOUNDS = {             # seconds, per corner group
     "tt":          (10e-12, 200e-12),
@@ -42,16 +42,18 @@ class FitError(ValueError):
 # -----------------------------------------------------------------------------
 # One curve for each data edge and side of the balance point: the master's
 # decision delay after the clock edge against delta. Every sample of a side
-# has a fixed role by its rank in delta, largest first: even ranks are fitted
-# and odd ranks held out. The fit range and its floor are chosen from the even
-# ranks alone, so a held-out point can never move the range that judges it;
-# the two deepest points of the range are held out as well.
+# has a fixed role by its rank in delta, largest first. The range runs from a
+# start chosen on the even ranks alone to the deck's last sample, whose floor
+# the bracket sets; its two deepest points are held out, and of the others
+# even ranks are fitted and odd ranks held out. No judged point can move the
+# range that judges it, and every point inside it must be usable.
 
 @dataclass
 class Curve:
     edge:       str
     side:       int
     deltas:     np.ndarray
+    distances:  np.ndarray           # distances the deck aimed at
     decisions:  np.ndarray
     q_delays:   list                 # Q's last crossing, None where Q did not cross
     excursions: np.ndarray
@@ -75,38 +77,15 @@ def usable(sample, side):
     return sample.captured == (side == 0) and sample.decision is not None
 
 
-def floor_rank(points, side):
-    """Last even rank of the fit range.
-
-    The walk runs down the even ranks and stops before the first one that is
-    decided the wrong way, has no master decision, or does not rise above the
-    even rank before it.
-    """
-    last = None
-    for rank in range(0, len(points), 2):
-        sample = points[rank]
-        if not usable(sample, side):
-            break
-        if last is not None and sample.decision <= points[last].decision:
-            break
-        last = rank
-    if last is None:
-        raise FitError(f"side {side}: the first sample is not usable")
-    return last
-
-
 def settled_start(deltas, values):
-    """First even rank of the settled range, from the even ranks above the two deepest points.
+    """First even rank of the settled range; deltas and values run from rank 0 to the floor.
 
-    Slopes against ln(delta) are taken between successive even ranks, leaving
-    out the pair that reaches the deepest point. The reference is the median
-    slope over the deeper half of those pairs, and the settled range runs from
-    the first even rank from which every slope lies within SETTLED of it.
+    Slopes against ln(delta) are taken between successive even ranks above
+    the two deepest points. The reference is the median slope over the deeper
+    half of those pairs, and the settled range runs from the first even rank
+    from which every slope lies within SETTLED of it.
     """
-    last = len(deltas) - 1
-    if last % 2:
-        raise FitError("the fit range must end on an even rank")
-    ranks = np.arange(0, last - 1, 2)
+    ranks = np.arange(0, len(deltas) - 2, 2)
     logs = np.log(np.asarray(deltas, dtype=float)[ranks])
     slopes = -np.diff(np.asarray(values, dtype=float)[ranks]) / np.diff(logs)
     if len(slopes) < 2:
@@ -123,9 +102,7 @@ def settled_start(deltas, values):
 
 
 def split(count):
-    """Fitted, held-out and deepest ranks of count points in the fit range, which starts on an even rank."""
-    if count % 2 == 0:
-        raise FitError(f"{count} points in the fit range; it must end on an even rank")
+    """Fitted, held-out and deepest ranks of count points in a fit range that starts on an even rank."""
     fitted = [rank for rank in range(count - 2) if rank % 2 == 0]
     if len(fitted) < MIN_FIT_POINTS:
         raise FitError(f"{count} points in the fit range, {len(fitted)} to fit, "
@@ -134,30 +111,25 @@ def split(count):
     return fitted, held_out, [count - 2, count - 1]
 
 
-def make_curve(edge, side, samples, start=None, floor=None):
-    """The curve of one side; start and floor fix the range by rank, as a convergence rerun does.
+def make_curve(edge, side, samples, start=None):
+    """The curve of one side; start fixes the first rank, as a convergence rerun does.
 
-    Every point of the range must be usable, held-out and deepest points too:
-    a bad one fails the curve and is never trimmed away.
+    Every sample must be usable, held-out and deepest points too: a bad one
+    fails the curve and is never trimmed away.
     """
     points = side_points(samples, side)
-    name = f"{edge} side {side}"
-    if floor is None:
-        floor = floor_rank(points, side)
-    elif floor >= len(points):
-        raise FitError(f"{name}: {len(points)} samples, the range needs {floor + 1}")
-    if start is None:
-        start = settled_start([p.delta for p in points[:floor + 1]],
-                              [p.decision for p in points[:floor + 1]])
-    if start % 2 or floor % 2 or start >= floor:
-        raise FitError(f"{name}: range {start} to {floor} does not run between even ranks")
-    chosen = points[start:floor + 1]
-    for rank, sample in enumerate(chosen, start):
+    for rank, sample in enumerate(points):
         if not usable(sample, side):
-            raise FitError(f"{name}: rank {rank} at delta {sample.delta:.3e} s is decided the wrong "
-                           f"way or has no master decision, inside the fit range")
+            raise FitError(f"{edge} side {side}: rank {rank} at delta {sample.delta:.3e} s is decided "
+                           f"the wrong way or has no master decision")
+    if start is None:
+        start = settled_start([p.delta for p in points], [p.decision for p in points])
+    if start % 2 or not 0 <= start < len(points):
+        raise FitError(f"{edge} side {side}: the fit range cannot start at rank {start} of {len(points)}")
+    chosen = points[start:]
     curve = Curve(edge=edge, side=side,
                   deltas=np.array([p.delta for p in chosen]),
+                  distances=np.array([p.distance for p in chosen]),
                   decisions=np.array([p.decision for p in chosen]),
                   q_delays=[p.delay for p in chosen],
                   excursions=np.array([p.excursion for p in chosen]), start=start)
@@ -219,6 +191,7 @@ class Check:
     where:  tuple = None     # worst point (curve, delta), for checks that pick one
 
     def __post_init__(self):
+        self.passed = bool(self.passed)
         for what in ("value", "limit"):
             number = getattr(self, what)
             if not isinstance(number, (int, float)) or not math.isfinite(number):
@@ -307,12 +280,12 @@ def check_tau_bound(tau, process, vdd):
 # are compared at both ends of each curve's range.
 
 def _line_ends(name, base_line, rerun_line):
-    low, high = base_line["delta_min"], base_line["delta_max"]
-    for delta, other in ((low, rerun_line["delta_min"]), (high, rerun_line["delta_max"])):
-        if abs(math.log(other / delta)) > RANGE_MATCH:
-            raise FitError(f"curve {name}: the rerun's range ends at {other:.3e} s, "
-                           f"the baseline's at {delta:.3e} s")
-    return low, high
+    """Both ends of a curve's range, where the two runs must have aimed at the same distances."""
+    for end in ("distance_min", "distance_max"):
+        if abs(rerun_line[end] / base_line[end] - 1) > DISTANCE_MATCH:
+            raise FitError(f"curve {name}: the rerun aimed at {rerun_line[end]:.6e} s, "
+                           f"the baseline at {base_line[end]:.6e} s")
+    return base_line["delta_min"], base_line["delta_max"]
 
 
 def worst_line_change(base, rerun, key, names):

@@ -23,6 +23,8 @@ INSERTIONS      = 12
 SLOPE_CHANGE    = 0.10
 MAX_POINTS      = 40
 RUN_TAUS        = 25             # run length past the nominal clock-to-Q
+PHASE_SPAN      = 1.5            # clock phases before the edge under test, in clock-to-Q plus ramp
+PHASE_FLOOR     = 0.5e-9         # ... and at least this long (s)
 EXTENSIONS      = 3              # longer reruns of a run that ends mid-rail
 DECIDED         = 0.9            # Q beyond 10% or 90% of the supply is decided
 RERUN_BRACKET   = 1e-12          # convergence rerun: bracket half-width about the baseline balance
@@ -99,7 +101,10 @@ class EdgeRun:
 def timing(probe, ramp):
     """Clock times of the deck, from the probe's clock-to-Q and kick tau."""
     nominal = max(probe.rise, probe.fall)
-    width = max(1e-9, 3 * (nominal + ramp))
+
+    # keep the phases before the edge under test short: they were more than
+    # half of every run, and every run integrates them at the fine step
+    width = max(PHASE_FLOOR, PHASE_SPAN * (nominal + ramp))
     rise1 = 0.1e-9
     clock = rise1 + 2 * width + ramp / 2
     return {

@@ -153,7 +153,8 @@ def metastability_result(work):
         "line_change": named["convergence_line"]["value"],
         "window_change": named["convergence_t0"]["value"],
         "t0_change_pct": abs(rerun["t0"] - base["t0"]) / base["t0"] * 100,
-        "passed": rerun["passed"],
+        "rerun_passed": rerun["passed"],
+        "passed": all(check["passed"] for check in checks),
         "curves": rerun["curves"],
     }
     base["settings"] = {name: edges["rise"].settings for name, edges in runs.items()}
