@@ -115,12 +115,15 @@ apart), Q's last crossing of half the supply and Q's largest move towards
 the other rail.
 
 The decision time d of every side of both edges is fitted together with lmfit
-as d = a - tau ln(delta / 1 s), one tau and one intercept a for each side. The
-fit starts where every slope lies within 2% of the median slope of the
-deeper half of the pairs, the two pairs that touch the deepest points left
-aside, and ends at the floor, the last point before the first one that is
-decided the wrong way or does not rise. Alternate points and the two deepest
-points are held out.
+as d = a - tau ln(delta / 1 s), one tau and one intercept a for each side.
+Every sample of a side has a fixed role by its rank in delta, largest first.
+The fit range runs from its start to the deepest sample, whose floor the
+bisection bracket sets. Its two deepest points are held out, and of the
+others even ranks are fitted and odd ranks held out. The start is the first
+even rank from which every slope between successive fitted ranks lies within
+2% of the median slope of the deeper half, so that a held-out point cannot
+move the range that judges it. Every sample must be decided the right way and
+have a decision, and a bad one fails the fit rather than being trimmed.
 
 The master's decision time gives tau rather than Q's crossing, because the
 transparent slave drifts towards its own threshold while the master hovers.
@@ -148,8 +151,11 @@ deepest sample, about 1.7 ns at tt, are extrapolated.
 4.4 Checks
 ~~~~~~~~~~
 
-A cell at a corner whose fit misses any check below is left out of the
-written Liberty and listed.
+The checks below are made on every fit. When one misses, sync_tau and
+sync_t0 of that cell and corner are left out of the written Liberty and the
+cell stands in ``signoff/pending`` with its figure, while its timing tables
+are kept. The two held-out checks are accuracy gates, so a miss there also
+fails CI.
 
 .. list-table::
    :header-rows: 1
@@ -166,8 +172,13 @@ written Liberty and listed.
      - 15%
    * - Convergence rerun, reltol divided by 10 and time step halved: tau
      - 1%
-   * - Convergence rerun: fitted decision lines over the common range of delta
+   * - Convergence rerun: fitted decision lines at both ends of each range
      - 0.5 ps
+   * - Convergence rerun: window lines of the counted sides, each referred to
+       its own run's nominal clock-to-Q, at both ends of each range
+     - 0.5 ps
+   * - Convergence rerun: every check above on its own fit
+     - as above
    * - tau at tt and ff
      - 10 ps to 200 ps
    * - tau at ss at the design supply
@@ -179,16 +190,70 @@ written Liberty and listed.
 ~~~~~~~~~~~~
 
 Metastability decks use gear integration with reltol 1e-5 and a time step
-capped at tau/160 from the kick. With the trapezoidal rule, single samples on
+capped at tau/320 from the kick. With the trapezoidal rule, single samples on
 the falling-data capturing side of hd dfxtp_1 jumped by up to 5 ps near 1 ns,
-which gear did not show on two shifted sample grids. The convergence rerun
-divides reltol by ten and halves the cap, and multiplies trtol by ten, so
-that the truncation-error control, which does not bind at the baseline, does
-not start to bind there either. Where it did, single samples jumped by 50 ps
-to 140 ps. The rerun searches its balance point again from a bracket of 1 ps
-either side of the baseline's, whose ends the deck checks, and samples the
-main points from 0.1 ps down with no inserted points, which covers the
-baseline's fit range at about 60% of the runs.
+which gear did not show on two shifted sample grids. The clock phases before
+the edge under test last 1.5 times the nominal clock-to-Q plus the ramp, and
+at least 0.5 ns, because every run integrates them at the fine step.
+
+The convergence rerun divides reltol by ten, halves the step cap and
+multiplies trtol by ten, so that the truncation-error bound, which does not
+bind at the baseline, does not start to bind there either. Where it did,
+single samples jumped by 50 ps to 140 ps. The rerun searches its balance point
+again from a bracket of 1 ps either side of the baseline's, whose ends the
+deck checks. It then samples exactly the distances of the baseline's fit
+range from its own balance point, fits them with the same ranks in the same
+roles, and times Q from its own nominal clock-to-Q. The report lists every
+setting of both runs.
+
+The step cap was chosen by a ladder on hdll dfrtp_1 at tt_025C_1v80, whose
+results are given below. Each rung ran a baseline and its rerun with the
+rerun's reltol ten times smaller and its step cap half as large. The figures
+are the worst changes between the two runs at either end of any curve.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Baseline reltol
+     - Baseline step cap
+     - Decision lines (ps)
+     - Window lines (ps)
+     - tau (%)
+   * - 1e-5
+     - tau/160
+     - 0.743
+     - 0.652
+     - 0.030
+   * - 1e-6
+     - tau/160
+     - 0.780
+     - 0.687
+     - 0.023
+   * - 1e-5
+     - tau/320
+     - 0.392
+     - 0.333
+     - 0.022
+   * - 1e-6
+     - tau/320
+     - 0.408
+     - 0.356
+     - 0.020
+
+reltol moved nothing, and the step alone decided the result. The decision
+times of rising data moved by a constant 0.67 ps from 3e-14 s down between
+tau/160 and tau/320, and by 0.33 ps between tau/320 and tau/640, while
+falling data moved by less than 0.05 ps. The rungs ran with the earlier clock
+phases of 3 times the clock-to-Q plus the ramp, and with the fit range then
+ending on the deepest even rank. The first rung is the sample run whose
+baseline decks are the cache entries ``1657edf5d793`` and ``cdaf2264de73``.
+The other rungs are the entries ``7ee6a7238ac7`` and ``832df79200c5``
+(reltol 1e-6 at tau/160, rising data, baseline and rerun),
+``ab13ee8fa1b6`` and ``65cc5e7b1deb`` (reltol 1e-5 at tau/320) and
+``388f23cf3370`` and ``e0e08aeb9c10`` (reltol 1e-6 at tau/320).
+The halving of the change with the step suggests that
+the baseline's own error at tau/320 is about twice the change, 0.7 ps. The
+0.5 ps limit bounds the change between the two runs, not that error.
 
 5. Results
 ----------

@@ -267,3 +267,285 @@ are below.
      - medium
      - Not fixed: the fit cannot see behaviour past its deepest sample.
      - Pending row ``stasync:model:slave_drift``.
+
+4. Review of the metastability checks
+-------------------------------------
+
+A review of the landed method looked for checks that cannot fail, or that
+fail for the wrong reason. Each case below was reproduced on the landed code
+or on a clean-clone CI run of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - M1
+     - The start of the fit range was chosen from the slopes of every point,
+       held-out points included, and the floor trimmed at the first point
+       that did not rise. On a clean 16-point curve with tau 70 ps, moving
+       any one held-out point late by 0.5 ps to 60 ps never gave a FAIL,
+       because the point was dropped by the start rule or the fit errored.
+     - high
+     - Roles are fixed by rank parity. The start is chosen from the even
+       (fitted) ranks alone, the range runs to the deck's last sample, and
+       every held-out and deepest point inside it is judged. A sample that
+       is decided the wrong way or has no decision fails the fit (row V1).
+     - ``tests/test_fit.py::test_each_held_out_rank_just_inside_and_past_its_allowance``
+       (every held-out rank), ``test_settled_start_ignores_held_out_ranks``,
+       ``test_held_out_point_that_does_not_rise_is_judged_not_trimmed``.
+   * - M2
+     - The worst-point checks stored the share of the allowance as their
+       limit, so the report printed a clock-to-Q limit of 6.8e11 ps. An
+       empty list or a NaN error passed with value 0.
+     - medium
+     - A check keeps the allowance at its worst point as its limit. An empty
+       list or a non-finite value raises, and so does a check built with a
+       non-finite value or limit.
+     - ``tests/test_fit.py::test_worst_check_*``,
+       ``test_check_with_a_non_finite_value_fails``;
+       ``tests/test_report.py`` (first tests of the report).
+   * - M3
+     - The tau-bound test of the built models looked only at cells whose
+       checks passed, so a planted hdll tau of 5 ns passed both it and the
+       written-tau test.
+     - high
+     - The fitted tau of every sample result and of its rerun is bounded
+       whatever the verdict, at least one per library. Each pending row
+       that names a sample cell quotes its missed figures, and the quotes
+       are compared with the result.
+     - ``tests/test_built.py::test_fitted_tau_within_its_bound_whatever_the_verdict``,
+       ``test_pending_figures_are_those_of_the_result``; ``[[fault]]
+       tau_fitted_70x`` in ``signoff/stasync_hdll.toml``.
+   * - M4
+     - The convergence rerun fitted another point set (from 1e-13 s against
+       the baseline's 1e-12 s), reused nothing of the baseline's ranks, and
+       its own checks were never read. T0 moved from 6.27 ps to 5.91 ps
+       unchecked, and the report did not say that trtol changed.
+     - high
+     - The rerun samples the baseline's own distances over its fit range,
+       keeps every rank's role, times Q from its own nominal clock-to-Q, and
+       adds its own checks (``rerun_*``) and a window check
+       (``convergence_t0``, 0.5 ps) to the cell's verdict. The report lists
+       every solver setting of both runs.
+     - ``tests/test_fit.py::test_rerun_plan_keeps_ranks_and_roles``,
+       ``test_convergence_*``; the convergence rows of the CI sample in
+       ``reports/metastability.md``.
+   * - M5
+     - Mutations of the worst picks (max to min in the convergence check, in
+       the deepest-point excursion and in the rise and fall pick of the
+       decks) and the written slews multiplied by the derate survived the
+       unit tests. The push-out rule, the three-point minimum of the window
+       intercept, the point count of the split, the readers of every deck
+       and the fatal ngspice lines had no test.
+     - medium
+     - Tests with unequal values in both orders, just-past cases and
+       garbled inputs for each.
+     - ``tests/test_fit.py``, ``tests/test_deck_times.py``,
+       ``tests/test_readers.py``, ``tests/test_push_out.py``,
+       ``tests/test_ngspice.py::test_fatal_ngspice_line_fails``.
+   * - M6
+     - Row R2-1 cited a test that did not exist and described the side rule
+       that row C5 replaced, and row DR9 pointed at it.
+     - low
+     - Both rows point at the rule of row C5 and at tests that exist.
+     - This table.
+   * - M7
+     - ``Curve.final_level`` and ``Header.slew_index`` were dead code, a test
+       helper kept an idle ``balance_q`` parameter, and ``ref`` and ``lib``
+       were not whole words.
+     - low
+     - Removed and renamed.
+     - None needed.
+   * - M8
+     - Tests compared times in seconds with ``pytest.approx`` and a relative
+       bound only, which keeps an absolute floor of 1e-12, a whole
+       picosecond. Two hand values of T0 were off by 0.3% and 2.2% and
+       passed.
+     - medium
+     - Every comparison of seconds passes ``abs=0``, and the hand values are
+       corrected.
+     - ``tests/test_fit.py::test_t0_against_a_hand_calculation``,
+       ``test_window_hand_calculation_at_one_point``.
+
+5. Review of the repaired method
+--------------------------------
+
+The repairs of section 4 and the step chosen by the ladder of datasheet
+section 4.5 were reviewed by a reviewer who had no part in them, with worked
+cases on synthetic curves and on the stored sample results. The findings and
+their cover are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - V1
+     - The floor was still the last even rank that rose, so the deepest
+       point moved the range that judged it. Moved 6% early it failed at
+       84.1 ps against 65.9 ps. Moved 12% early it no longer rose, the range
+       ended two ranks higher and the check passed.
+     - medium
+     - The range runs to the deck's last sample, whose floor the bracket
+       sets. Every sample must be usable, and no sample moves the floor.
+     - ``tests/test_fit.py::test_deepest_point_early_fails_however_far``,
+       ``test_point_decided_the_wrong_way_fails``.
+   * - V2
+     - With an even count of samples the deepest one was dropped by parity
+       and never judged. hd falling data and hdll both have 12, and setting
+       the deepest to 300 ps left the verdict unchanged.
+     - medium
+     - The two deepest samples of the list are the deep points, whatever
+       the parity of the count.
+     - ``tests/test_fit.py::test_deepest_sample_of_an_even_count_is_judged``.
+   * - V3
+     - The rerun's range was matched on applied deltas within 1% in
+       ln(delta), but the deltas are rounded to the 1e-20 s grid of the
+       bisection, 0.5% at 1e-18 s, so two good runs could differ by just
+       over 1% and fail the whole cell.
+     - medium
+     - The two runs must have aimed at the same distances within 1e-9, and
+       the lines are compared at the baseline's applied deltas.
+     - ``tests/test_fit.py::test_convergence_accepts_deltas_rounded_apart_at_the_same_distances``,
+       ``test_convergence_over_other_distances_fails``.
+   * - V4
+     - Datasheet section 4.5 still gave the old step and the old rerun.
+     - low
+     - Section 4.5 rewritten, with the ladder.
+     - Datasheet section 4.5.
+   * - V5
+     - The result's convergence verdict came from the rerun's own checks
+       only, so it said passed while the line check failed, and numpy
+       verdicts were written as 1.0.
+     - low
+     - ``passed`` covers every convergence and rerun check, ``rerun_passed``
+       the rerun's own, and a check's verdict is a plain bool.
+     - ``tests/test_fit.py::test_check_verdict_is_a_plain_bool``.
+   * - V6
+     - The change halves with the step, so the baseline's own step error at
+       tau/320 is about twice the 0.33 ps change, 0.7 ps, while the limit
+       of 0.5 ps bounds the change.
+     - low
+     - Not changed: the specification asks for a convergence check, and the
+       0.5 ps bound is the plan's. Datasheet section 4.5 states that the
+       limit bounds the change between the runs and not the error.
+     - Datasheet section 4.5.
+
+6. Review of the characteriser in use
+-------------------------------------
+
+The characteriser was tried as a new user would, with bad input and
+interrupts, and its constraint and writer code was read against the rules
+for checks. Each case was reproduced on the landed code. Rows S1 to S9 follow
+the items of that review, and rows S10 and S11 are finds of the test pass
+that went with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - The setup reference run put the data at the bracket end that must
+       pass, so the 10% push-out rule held there by construction.
+     - high
+     - The setup reference puts the data twice the bracket end ahead of the
+       clock, and the bracket-end run is judged against it.
+     - ``tests/test_push_out.py::test_bracket_end_just_past_push_out_fails``,
+       ``test_bracket_end_just_inside_push_out_passes``.
+   * - S2
+     - A rising_edge arc with only cell_rise, and a cell with no arcs, were
+       written without error.
+     - medium
+     - Every table of the arc kind, the clock-to-Q arc and setup and hold of
+       every data pin (from the roles that the result records) are
+       required, and a missing one names the cell and table.
+     - ``tests/test_liberty.py::test_malformed_input_raises``.
+   * - S3
+     - The results did not record the kit header, so a time_unit of 1ps or
+       a derate of 0.5 set between characterise and liberty wrote a wrong
+       Liberty with exit 0, and a garbled derate gave a bare conversion
+       error.
+     - high
+     - Each result records the header's units, thresholds and derate, and
+       the writer refuses any difference. Every garbled header value names
+       its attribute and the kit file.
+     - ``tests/test_liberty.py`` (recorded header cases),
+       ``tests/test_kit.py::test_garbled_value_names_attribute_and_file``.
+   * - S4
+     - A changed digit inside a cached record was accepted and changed the
+       Liberty.
+     - high
+     - Each entry carries the SHA-256 of its output. A missing or wrong
+       digest, or output that does not parse, sets the entry aside under
+       ``build/cache/corrupt`` with a line that says so, and the deck runs
+       again.
+     - ``tests/test_ngspice.py`` cache tests, on a copy of a real entry in
+       ``tests/cases/cache``.
+   * - S5
+     - ``characterise`` deleted the result files before it checked anything,
+       so a bad argument, a missing ngspice or an interrupt threw good
+       results away, and an earlier Liberty stayed in ``build/lib`` with
+       nothing marking it stale.
+     - high
+     - Arguments, ngspice and the netlists are checked first, a result is
+       replaced through a temporary file, and a cell that fails has its old
+       result and its library withdrawn.
+     - ``tests/test_cli.py`` (selection, jobs, missing ngspice, interrupt,
+       failed cell and half-written result).
+   * - S6
+     - An interrupt was acted on only when the running phase ended, about 4
+       minutes later, and ended in a traceback.
+     - medium
+     - Queued decks are cancelled, running ngspice processes that stasync
+       started are stopped, finished cache entries stay, and the command
+       exits 130 with one line.
+     - ``tests/test_interrupt.py``, ``tests/test_cli.py::test_interrupt_exits_130_with_one_line``.
+   * - S7
+     - A duplicated cell, a read-only build folder, a truncated result, a
+       result of ``{}`` and ``--jobs 0`` gave tracebacks or silent defaults.
+     - low
+     - Each gives one line that names the argument or file, and exit 2.
+     - ``tests/test_cli.py``.
+   * - S8
+     - Progress was shown only on a terminal, so a CI run was silent for
+       minutes.
+     - low
+     - Off a terminal, one line per finished deck with its label, its
+       verdict and the elapsed times.
+     - ``tests/test_interrupt.py`` progress tests.
+   * - S9
+     - The README lacked the run time of the sample, the venv in each shell,
+       what ``make sample`` rewrites and the meaning of LEFT OUT, and listed
+       a folder that did not exist.
+     - low
+     - README sections 1 and 3.
+     - README.
+   * - S10
+     - Sixteen constraint records with one case repeated left a hole in a
+       table, and an out-of-range case number raised IndexError.
+     - medium
+     - Every case must come back exactly once.
+     - ``tests/test_readers.py::test_garbled_constraint_case_fails``.
+   * - S11
+     - With a data ramp over twice the clock-to-Q plus 1 ns the data PWL of
+       the setup deck had non-increasing times, which ngspice only warned
+       about, and the spinit warning was not caught.
+     - medium
+     - The return edge follows the run and the latest data edge, and both
+       warnings are fatal.
+     - ``tests/test_push_out.py::test_data_times_increase_in_every_kit_case``,
+       ``tests/test_ngspice.py::test_fatal_ngspice_line_fails``.

@@ -18,6 +18,9 @@ tqdm; pytest for the tests).
     python3 -m venv ~/.local/stasync-venv && . ~/.local/stasync-venv/bin/activate
     pip install -e ".[test]"
 
+Every new shell needs the venv activated again
+(`. ~/.local/stasync-venv/bin/activate`) before the commands below.
+
 Two commands cover normal use. The first runs the main job on the built-in
 sample (hd dfxtp_1 and hdll dfrtp_1 at tt_025C_1v80): extraction, the whole
 characterisation, the Liberty files in `build/lib` and
@@ -28,7 +31,11 @@ configurations.
     make sample
     make test
 
-`.ci/run` installs the packages and calls `make test`.
+On eight cores, with the clock-to-Q, capacitance and probe decks already in
+the cache, `make sample` took 13 minutes. It rewrites
+`reports/metastability.md`, whose kit comparison (section 5) is read from
+the report of the last `signoff run`, so it is current only after
+`make test`. `.ci/run` installs the packages and calls `make test`.
 
 ## 2. Sign-off
 
@@ -49,7 +56,22 @@ failure stands in `signoff/pending`, which CI prints on every run.
 
 Every ngspice run is cached in `build/cache` by the SHA-256 of its deck, the
 files it includes and the ngspice version, so a repeated command only fits
-and writes again.
+and writes again. Each entry carries a digest of its own content. An entry
+whose digest does not match is moved to `build/cache/corrupt`, a line says
+so, and the deck runs again.
+
+`characterise` checks its arguments, ngspice and the netlists before any
+deck runs, and replaces a result only with a whole new one. A cell that
+fails loses its earlier result and its library in `build/lib`, so that
+neither looks current. An interrupt (Ctrl-C) cancels the queued decks, stops
+the running ngspice processes and exits with status 130; finished runs stay
+in the cache. Where the output is not a terminal, one line is printed for
+every finished deck.
+
+`liberty` prints one `LEFT OUT sync_tau and sync_t0 of CELL CORNER` line for
+each cell whose metastability checks missed. Such a cell keeps its timing
+tables in the written library but not its two metastability attributes, and
+stands in `signoff/pending` with its measured figure.
 
 ## 4. Layout
 
@@ -60,7 +82,7 @@ and writes again.
 | `decks/` | SPICE deck templates (Jinja) |
 | `signoff/` | signoff configurations and the pending list |
 | `models/sample` | committed sample Liberty, rebuilt and compared in CI |
-| `tests/` | unit tests, tests on built models, `cases/`, `fixtures/`, `faults/` |
+| `tests/` | unit tests, tests on built models, own inputs in `cases/`, fault patches in `faults/` |
 | `doc/` | datasheet and design review |
 | `reports/` | short committed reports |
 

@@ -7,7 +7,7 @@
 The figures below were made by `stasync characterise` and `stasync report` with ngspice-45,
 on the C-only extracted netlists that `signoff extract` writes. Each row names its
 decks by the first twelve digits of their cache keys, so a rerun of the same
-decks reproduces it: dfrtp_1 tt_025C_1v80 1657edf5d793 cdaf2264de73, dfxtp_1 tt_025C_1v80 5e4b8e7a52d4 7dd3c2cc8698.
+decks reproduces it: dfrtp_1 tt_025C_1v80 4d12552c85bc 1f88bd6faedc, dfxtp_1 tt_025C_1v80 0b0a450f20bc 24875cdf6dbe.
 
 ## 2. Results
 
@@ -25,8 +25,8 @@ figure.
 
 | Cell | Corner | tau (ps) | T0 (ps) | Held-out decision (ps) | Held-out clock-to-Q (ps) | Deepest delta (s) | Kick tau (ps) | Convergence (% / ps / ps) | Excursion (rise / fall) | Sides in T0 | Checks |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | tt_025C_1v80 | 72.29 | 3.75 | 3.99 (0.07) | 34.67 (0.58) | 1.0e-18 | 72.04 | 0.013 / 0.233 / 0.228 | 0.0015 / 0.0130 | rise_capture, fall_capture | pass |
-| sky130_fd_sc_hdll__dfrtp_1 | tt_025C_1v80 | 97.83 | 6.27 | 2.66 (0.03) | 12.17 (0.37) | 1.0e-17 | 97.66 | 0.030 / 0.743 / 0.652 | 0.0007 / 0.0036 | rise_capture, fall_capture | FAIL |
+| sky130_fd_sc_hd__dfxtp_1 | tt_025C_1v80 | 72.11 | 3.6 | 3.75 (0.05) | 46.30 (0.69) | 1.0e-18 | 72.04 | 0.001 / 0.027 / 0.015 | 0.0015 / 0.0165 | rise_capture, fall_capture | pass |
+| sky130_fd_sc_hdll__dfrtp_1 | tt_025C_1v80 | 97.80 | 5.9 | 1.48 (0.06) | 15.10 (0.46) | 1.0e-18 | 97.66 | 0.026 / 0.487 / 0.335 | 0.0008 / 0.0047 | rise_capture, fall_capture | pass |
 
 ## 3. Checks
 
@@ -36,32 +36,32 @@ rerun_ are those of the convergence rerun's own fit.
 
 | Cell | Check | Value | Limit | Result | Note |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | held_out | 3.985 ps | 60.263 ps | pass | worst at fall_capture delta 1.000e-17 s, 0.07 of its allowance |
-| sky130_fd_sc_hd__dfxtp_1 | clock_to_q | 34.667 ps | 60.205 ps | pass | worst at fall_capture delta 1.000e-17 s, 0.58 of its allowance |
-| sky130_fd_sc_hd__dfxtp_1 | deep_slope | 1.021 % | 2.000 % | pass | fall_capture slope 71.55 ps |
-| sky130_fd_sc_hd__dfxtp_1 | kick | 0.348 % | 15.000 % | pass | kick tau 72.04 ps |
-| sky130_fd_sc_hd__dfxtp_1 | tau_bound | 72.288 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
-| sky130_fd_sc_hd__dfxtp_1 | convergence_tau | 0.013 % | 1.000 % | pass | tau 72.288 ps, rerun 72.278 ps |
-| sky130_fd_sc_hd__dfxtp_1 | convergence_line | 0.233 ps | 0.500 ps | pass | worst at rise_capture delta 1.005e-18 s |
-| sky130_fd_sc_hd__dfxtp_1 | convergence_t0 | 0.228 ps | 0.500 ps | pass | worst at rise_capture delta 1.005e-18 s; T0 moved 0.00% |
-| sky130_fd_sc_hd__dfxtp_1 | rerun_held_out | 3.896 ps | 60.270 ps | pass | worst at fall_capture delta 9.995e-18 s, 0.06 of its allowance |
-| sky130_fd_sc_hd__dfxtp_1 | rerun_clock_to_q | 34.589 ps | 60.211 ps | pass | worst at fall_capture delta 9.995e-18 s, 0.57 of its allowance |
-| sky130_fd_sc_hd__dfxtp_1 | rerun_deep_slope | 1.003 % | 2.000 % | pass | fall_other slope 71.55 ps |
-| sky130_fd_sc_hd__dfxtp_1 | rerun_kick | 0.335 % | 15.000 % | pass | kick tau 72.04 ps |
-| sky130_fd_sc_hd__dfxtp_1 | rerun_tau_bound | 72.278 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
-| sky130_fd_sc_hdll__dfrtp_1 | held_out | 2.660 ps | 78.438 ps | pass | worst at fall_other delta 1.000e-17 s, 0.03 of its allowance |
-| sky130_fd_sc_hdll__dfrtp_1 | clock_to_q | 12.168 ps | 33.134 ps | pass | worst at rise_capture delta 3.162e-13 s, 0.37 of its allowance |
-| sky130_fd_sc_hdll__dfrtp_1 | deep_slope | 0.314 % | 2.000 % | pass | fall_capture slope 97.52 ps |
-| sky130_fd_sc_hdll__dfrtp_1 | kick | 0.179 % | 15.000 % | pass | kick tau 97.66 ps |
-| sky130_fd_sc_hdll__dfrtp_1 | tau_bound | 97.831 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
-| sky130_fd_sc_hdll__dfrtp_1 | convergence_tau | 0.030 % | 1.000 % | pass | tau 97.831 ps, rerun 97.860 ps |
-| sky130_fd_sc_hdll__dfrtp_1 | convergence_line | 0.743 ps | 0.500 ps | FAIL | worst at rise_other delta 1.000e-17 s |
-| sky130_fd_sc_hdll__dfrtp_1 | convergence_t0 | 0.652 ps | 0.500 ps | FAIL | worst at rise_capture delta 9.995e-18 s; T0 moved 0.01% |
-| sky130_fd_sc_hdll__dfrtp_1 | rerun_held_out | 1.229 ps | 22.773 ps | pass | worst at rise_capture delta 3.162e-13 s, 0.05 of its allowance |
-| sky130_fd_sc_hdll__dfrtp_1 | rerun_clock_to_q | 11.689 ps | 33.128 ps | pass | worst at rise_capture delta 3.162e-13 s, 0.35 of its allowance |
-| sky130_fd_sc_hdll__dfrtp_1 | rerun_deep_slope | 0.376 % | 2.000 % | pass | fall_other slope 97.49 ps |
-| sky130_fd_sc_hdll__dfrtp_1 | rerun_kick | 0.209 % | 15.000 % | pass | kick tau 97.66 ps |
-| sky130_fd_sc_hdll__dfrtp_1 | rerun_tau_bound | 97.860 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
+| sky130_fd_sc_hd__dfxtp_1 | held_out | 3.755 ps | 68.407 ps | pass | worst at fall_capture delta 9.950e-19 s, 0.05 of its allowance |
+| sky130_fd_sc_hd__dfxtp_1 | clock_to_q | 46.296 ps | 67.382 ps | pass | worst at fall_capture delta 9.950e-19 s, 0.69 of its allowance |
+| sky130_fd_sc_hd__dfxtp_1 | deep_slope | 0.837 % | 2.000 % | pass | fall_capture slope 71.51 ps |
+| sky130_fd_sc_hd__dfxtp_1 | kick | 0.109 % | 15.000 % | pass | kick tau 72.04 ps |
+| sky130_fd_sc_hd__dfxtp_1 | tau_bound | 72.114 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
+| sky130_fd_sc_hd__dfxtp_1 | convergence_tau | 0.001 % | 1.000 % | pass | tau 72.114 ps, rerun 72.113 ps |
+| sky130_fd_sc_hd__dfxtp_1 | convergence_line | 0.027 ps | 0.500 ps | pass | worst at fall_other delta 1.005e-18 s |
+| sky130_fd_sc_hd__dfxtp_1 | convergence_t0 | 0.015 ps | 0.500 ps | pass | worst at fall_capture delta 1.000e-14 s; T0 moved 0.03% |
+| sky130_fd_sc_hd__dfxtp_1 | rerun_held_out | 3.870 ps | 65.736 ps | pass | worst at fall_other delta 1.005e-18 s, 0.06 of its allowance |
+| sky130_fd_sc_hd__dfxtp_1 | rerun_clock_to_q | 45.851 ps | 67.404 ps | pass | worst at fall_capture delta 9.950e-19 s, 0.68 of its allowance |
+| sky130_fd_sc_hd__dfxtp_1 | rerun_deep_slope | 1.117 % | 2.000 % | pass | fall_other slope 71.31 ps |
+| sky130_fd_sc_hd__dfxtp_1 | rerun_kick | 0.107 % | 15.000 % | pass | kick tau 72.04 ps |
+| sky130_fd_sc_hd__dfxtp_1 | rerun_tau_bound | 72.113 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
+| sky130_fd_sc_hdll__dfrtp_1 | held_out | 1.480 ps | 22.778 ps | pass | worst at rise_capture delta 3.162e-13 s, 0.06 of its allowance |
+| sky130_fd_sc_hdll__dfrtp_1 | clock_to_q | 15.105 ps | 33.132 ps | pass | worst at rise_capture delta 3.162e-13 s, 0.46 of its allowance |
+| sky130_fd_sc_hdll__dfrtp_1 | deep_slope | 0.480 % | 2.000 % | pass | fall_other slope 97.33 ps |
+| sky130_fd_sc_hdll__dfrtp_1 | kick | 0.149 % | 15.000 % | pass | kick tau 97.66 ps |
+| sky130_fd_sc_hdll__dfrtp_1 | tau_bound | 97.802 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
+| sky130_fd_sc_hdll__dfrtp_1 | convergence_tau | 0.026 % | 1.000 % | pass | tau 97.802 ps, rerun 97.827 ps |
+| sky130_fd_sc_hdll__dfrtp_1 | convergence_line | 0.487 ps | 0.500 ps | pass | worst at rise_other delta 9.950e-19 s |
+| sky130_fd_sc_hdll__dfrtp_1 | convergence_t0 | 0.335 ps | 0.500 ps | pass | worst at rise_capture delta 1.005e-18 s; T0 moved 0.15% |
+| sky130_fd_sc_hdll__dfrtp_1 | rerun_held_out | 1.489 ps | 22.778 ps | pass | worst at rise_capture delta 3.162e-13 s, 0.07 of its allowance |
+| sky130_fd_sc_hdll__dfrtp_1 | rerun_clock_to_q | 15.096 ps | 33.132 ps | pass | worst at rise_capture delta 3.162e-13 s, 0.46 of its allowance |
+| sky130_fd_sc_hdll__dfrtp_1 | rerun_deep_slope | 0.542 % | 2.000 % | pass | fall_other slope 97.30 ps |
+| sky130_fd_sc_hdll__dfrtp_1 | rerun_kick | 0.175 % | 15.000 % | pass | kick tau 97.66 ps |
+| sky130_fd_sc_hdll__dfrtp_1 | rerun_tau_bound | 97.827 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
 
 ## 4. Solver settings
 
@@ -69,10 +69,10 @@ The baseline and the convergence rerun differ in the settings below and in no ot
 
 | Cell | Run | reltol | trtol | step cap (ps) | steps a tau |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | baseline | 1e-05 | 7 | 0.450 | 160 |
-| sky130_fd_sc_hd__dfxtp_1 | convergence | 1e-06 | 70 | 0.225 | 320 |
-| sky130_fd_sc_hdll__dfrtp_1 | baseline | 1e-05 | 7 | 0.610 | 160 |
-| sky130_fd_sc_hdll__dfrtp_1 | convergence | 1e-06 | 70 | 0.305 | 320 |
+| sky130_fd_sc_hd__dfxtp_1 | baseline | 1e-05 | 7 | 0.225 | 320 |
+| sky130_fd_sc_hd__dfxtp_1 | convergence | 1e-06 | 70 | 0.113 | 640 |
+| sky130_fd_sc_hdll__dfrtp_1 | baseline | 1e-05 | 7 | 0.305 | 320 |
+| sky130_fd_sc_hdll__dfrtp_1 | convergence | 1e-06 | 70 | 0.153 | 640 |
 
 ## 5. Kit comparison
 
@@ -81,6 +81,7 @@ tables at the same corner are those of the last `signoff run` on each library
 (its reference check). The bound on delays and slews is 10% for extracted netlists;
 constraints are reported by signoff and not judged there.
 
-signoff has not run on sky130_fd_sc_hd, so its kit comparison is not reported.
-
-signoff has not run on sky130_fd_sc_hdll, so its kit comparison is not reported.
+| Library | Corner | Delays and slews (%) | Constraints (%) |
+|---|---|---|---|
+| sky130_fd_sc_hd | tt_025C_1v80 | 5.25 | 11.31 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | 9.46 | 12.89 |
