@@ -112,7 +112,8 @@ sample lies at 1 ps rather than 10 ps, because the slope settles only below
 about 0.1 ps. Each sample records the master's decision time (the last time
 after the clock edge at which the two master nodes are half the supply
 apart), Q's last crossing of half the supply and Q's largest move towards
-the other rail.
+the other rail. ngspice returns measured times with six significant digits,
+so these times are resolved to 10 fs at the run lengths of tt.
 
 The decision time d of every side of both edges is fitted together with lmfit
 as d = a - tau ln(delta / 1 s), one tau and one intercept a for each side.

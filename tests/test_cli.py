@@ -3,7 +3,6 @@
 # Command arguments, plain errors and kept results
 # =============================================================================
 
-import json
 import pathlib
 
 import pytest

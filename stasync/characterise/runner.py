@@ -4,7 +4,6 @@
 # =============================================================================
 
 import json
-import os
 import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
