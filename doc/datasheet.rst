@@ -207,54 +207,118 @@ range from its own balance point, fits them with the same ranks in the same
 roles, and times Q from its own nominal clock-to-Q. The report lists every
 setting of both runs.
 
-The step cap was chosen by a ladder on hdll dfrtp_1 at tt_025C_1v80, whose
-results are given below. Each rung ran a baseline and its rerun with the
-rerun's reltol ten times smaller and its step cap half as large. The figures
-are the worst changes between the two runs at either end of any curve.
+The step cap was chosen by a ladder of steps and tolerances on both sample
+cells at tt_025C_1v80, whose results are given below. Each rung ran a
+baseline and its rerun with the rerun's reltol ten times smaller and its step
+cap half as large. The figures are the worst changes between the two runs at
+either end of any curve, with the limits of section 4.4 (0.5 ps for both
+lines, 1% for tau).
 
 .. list-table::
    :header-rows: 1
 
-   * - Baseline reltol
+   * - Cell
+     - Baseline reltol
      - Baseline step cap
      - Decision lines (ps)
      - Window lines (ps)
      - tau (%)
-   * - 1e-5
+   * - hd dfxtp_1
+     - 1e-5
      - tau/160
-     - 0.743
-     - 0.652
-     - 0.030
-   * - 1e-6
+     - 0.506
+     - 0.463
+     - 0.011
+   * - hd dfxtp_1
+     - 1e-6
      - tau/160
-     - 0.780
-     - 0.687
-     - 0.023
-   * - 1e-5
+     - 0.508
+     - 0.462
+     - 0.011
+   * - hd dfxtp_1
+     - 1e-5
      - tau/320
-     - 0.392
-     - 0.333
-     - 0.022
-   * - 1e-6
+     - 0.027
+     - 0.015
+     - 0.001
+   * - hd dfxtp_1
+     - 1e-6
      - tau/320
-     - 0.408
-     - 0.356
-     - 0.020
+     - 0.031
+     - 0.019
+     - 0.002
+   * - hdll dfrtp_1
+     - 1e-5
+     - tau/160
+     - 1.354
+     - 1.048
+     - 0.017
+   * - hdll dfrtp_1
+     - 1e-6
+     - tau/160
+     - 1.356
+     - 1.044
+     - 0.018
+   * - hdll dfrtp_1
+     - 1e-5
+     - tau/320
+     - 0.487
+     - 0.335
+     - 0.026
+   * - hdll dfrtp_1
+     - 1e-6
+     - tau/320
+     - 0.495
+     - 0.317
+     - 0.025
 
-reltol moved nothing, and the step alone decided the result. The decision
-times of rising data moved by a constant 0.67 ps from 3e-14 s down between
-tau/160 and tau/320, and by 0.33 ps between tau/320 and tau/640, while
-falling data moved by less than 0.05 ps. The rungs ran with the earlier clock
-phases of 3 times the clock-to-Q plus the ramp, and with the fit range then
-ending on the deepest even rank. The first rung is the sample run whose
-baseline decks are the cache entries ``1657edf5d793`` and ``cdaf2264de73``.
-The other rungs are the entries ``7ee6a7238ac7`` and ``832df79200c5``
-(reltol 1e-6 at tau/160, rising data, baseline and rerun),
-``ab13ee8fa1b6`` and ``65cc5e7b1deb`` (reltol 1e-5 at tau/320) and
-``388f23cf3370`` and ``e0e08aeb9c10`` (reltol 1e-6 at tau/320).
-The halving of the change with the step suggests that
-the baseline's own error at tau/320 is about twice the change, 0.7 ps. The
-0.5 ps limit bounds the change between the two runs, not that error.
+reltol moved nothing, and the step alone decided the result, so the
+baseline runs at tau/320. hdll dfrtp_1 passes there with 0.013 ps to spare
+on its decision lines. Its decision times on rising data move by a nearly
+constant amount from 3e-14 s down, while falling data moves by less than
+0.05 ps. An earlier ladder on hdll dfrtp_1, with clock phases of 3 times the
+clock-to-Q plus the ramp, gave 0.74 ps at tau/160 and 0.39 ps at tau/320.
+
+The rungs at tau/320 and reltol 1e-5 are the sample run of
+``reports/metastability.md``. The other rungs are the cache entries below,
+baseline and rerun of rising data.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Rung
+     - Baseline
+     - Rerun
+   * - hd dfxtp_1
+     - 1e-5, tau/160
+     - ``f4c57f821c23``
+     - ``1ecfc57e9a05``
+   * - hd dfxtp_1
+     - 1e-6, tau/160
+     - ``47a0c21518fa``
+     - ``94080cd688c7``
+   * - hd dfxtp_1
+     - 1e-6, tau/320
+     - ``51cf26dfb9ac``
+     - ``9ad51de5e7e5``
+   * - hdll dfrtp_1
+     - 1e-5, tau/160
+     - ``3ba48d5ccef1``
+     - ``575b9b5f1575``
+   * - hdll dfrtp_1
+     - 1e-6, tau/160
+     - ``cb6ff01d7024``
+     - ``94c1a4fadb2f``
+   * - hdll dfrtp_1
+     - 1e-6, tau/320
+     - ``612a61a9ce3b``
+     - ``83b51ebebd2b``
+
+The change shrinks by a factor of 3 to 19 from tau/160 to tau/320, so the
+baseline's own step error at tau/320 may be of the order of the change
+itself. The 0.5 ps limit bounds the change between the two runs, not that
+error.
 
 5. Results
 ----------

@@ -49,8 +49,8 @@ class Numerics:
 # The rerun divides reltol by ten and halves the step cap. trtol grows tenfold
 # with it, so that the truncation-error bound, which does not bind at the
 # baseline, does not start to bind in the rerun either. The baseline step is
-# tau/320 because at tau/160 the decision times of hdll dfrtp_1 on rising data
-# moved by 0.67 ps between the two runs, with reltol 1e-5 or 1e-6 alike.
+# tau/320 because at tau/160 the rerun moved the fitted lines of both sample
+# cells past 0.5 ps, with reltol 1e-5 or 1e-6 alike.
 BASELINE    = Numerics("baseline",    1e-5, 320, 7)
 CONVERGENCE = Numerics("convergence", 1e-6, 640, 70)
 
