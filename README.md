@@ -31,8 +31,9 @@ configurations.
     make sample
     make test
 
-On eight cores, with the clock-to-Q, capacitance and probe decks already in
-the cache, `make sample` took 13 minutes. It rewrites
+From an empty cache on two cores, the characterisation step of
+`make sample` took 32 minutes in the clean-clone CI run of commit c98fdf8,
+and the whole of `make test` took 35 minutes there. It rewrites
 `reports/metastability.md`, whose kit comparison (section 5) is read from
 the report of the last `signoff run`, so it is current only after
 `make test`. `.ci/run` installs the packages and calls `make test`.
