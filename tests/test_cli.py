@@ -15,6 +15,10 @@ CELL   = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "tt_025C_1v80"
 GOOD   = '{"kept": true}\n'
 
+# a real cache entry: the capacitance deck of hd dfxtp_1 at tt_025C_1v80
+ENTRY  = pathlib.Path(__file__).parent / "cases" / "cache" / \
+    "b52699173a61f9ad27be7d6363c22e73c512e7685413979d24cd9d6e6ab55709.out"
+
 
 # -----------------------------------------------------------------------------
 # Project with an earlier result and library
@@ -31,7 +35,15 @@ def project(tmp_path, monkeypatch):
     library = tmp_path / "build" / "lib" / f"sky130_fd_sc_hd__{CORNER}_stasync.lib"
     library.parent.mkdir(parents=True)
     library.write_text("library () {}\n")
+    entry = tmp_path / "build" / "cache" / ENTRY.name[:2] / ENTRY.name
+    entry.parent.mkdir(parents=True)
+    entry.write_bytes(ENTRY.read_bytes())
     return result, library
+
+
+def cache_kept():
+    entry = pathlib.Path("build") / "cache" / ENTRY.name[:2] / ENTRY.name
+    return entry.is_file() and entry.read_bytes() == ENTRY.read_bytes()
 
 
 def one_line_error(capsys):
@@ -55,6 +67,7 @@ def test_bad_selection_keeps_earlier_results(project, capsys, arguments, message
     assert cli.main(["characterise"] + arguments) == 2
     assert message in one_line_error(capsys)
     assert result.read_text() == GOOD and library.is_file()
+    assert cache_kept()
 
 
 @pytest.mark.parametrize("count", ["0", "-1", "two"])
@@ -84,6 +97,7 @@ def test_missing_ngspice_keeps_earlier_results(project, capsys, monkeypatch, tmp
         ngspice.version.cache_clear()
     assert "ngspice is not on PATH" in one_line_error(capsys)
     assert result.read_text() == GOOD and library.is_file()
+    assert cache_kept()
 
 
 def test_interrupt_keeps_earlier_results(project, monkeypatch):
@@ -108,6 +122,7 @@ def test_interrupt_keeps_earlier_results(project, monkeypatch):
     with pytest.raises(Stopped):
         runner.characterise([CELL], [CORNER], 1)
     assert result.read_text() == GOOD and library.is_file()
+    assert cache_kept()
 
 
 # -----------------------------------------------------------------------------
@@ -132,6 +147,7 @@ def test_failed_cell_withdraws_its_result_and_library(project, monkeypatch):
     assert "the probe deck stopped" in failures[f"{CELL} {CORNER}"]
     assert "removed" in failures[f"{CELL} {CORNER}"]
     assert not result.exists() and not library.exists()
+    assert cache_kept()
 
 
 def test_save_replaces_a_result_only_when_whole(project, monkeypatch):
