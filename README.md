@@ -32,8 +32,8 @@ configurations.
     make test
 
 From an empty cache on two cores, the characterisation step of
-`make sample` took 32 minutes in the clean-clone CI run of commit c98fdf8,
-and the whole of `make test` took 35 minutes there. It rewrites
+`make sample` took 29 minutes in the clean-clone CI run of commit 3acec55,
+and the whole of `make test` took 31 minutes there. It rewrites
 `reports/metastability.md`, whose kit comparison (section 5) is read from
 the report of the last `signoff run`, so it is current only after
 `make test`. `.ci/run` installs the packages and calls `make test`.
