@@ -421,9 +421,11 @@ def test_convergence_with_other_counted_sides_fails():
         fit.check_convergence(BASE, rerun)
 
 
-def test_convergence_over_other_distances_fails():
+def test_convergence_distances_just_inside_and_past_their_match():
     rerun = fitted(TAU, {"a": -1.5e-9, "b": -1.6e-9}, {"a": -1.7e-9})
-    rerun["curves"]["b"]["distance_min"] = 1e-18 * (1 + 2e-9)
+    rerun["curves"]["b"]["distance_min"] = 1e-18 * (1 + 0.9e-9)
+    assert all(check.passed for check in fit.check_convergence(BASE, rerun))
+    rerun["curves"]["b"]["distance_min"] = 1e-18 * (1 + 1.1e-9)
     with pytest.raises(fit.FitError, match="aimed at"):
         fit.check_convergence(BASE, rerun)
 
@@ -459,6 +461,14 @@ def test_rerun_plan_keeps_ranks_and_roles():
     again = analysis.analyse(probe(), rerun, "tt", 1.8, ranges)
     assert again["tau"] == pytest.approx(base["tau"], rel=1e-9, abs=0)
     assert all(check.passed for check in fit.check_convergence(base, again))
+
+
+def test_rerun_plan_fails_on_sides_of_unequal_counts():
+    runs = edge_runs()
+    base = analysis.analyse(probe(), runs, "tt", 1.8)
+    runs["rise"].samples = [s for s in runs["rise"].samples if not (s.side == 1 and s.delta < 4e-19)]
+    with pytest.raises(fit.FitError, match="hold 16 and 15 samples"):
+        analysis.rerun_plan(base, runs)
 
 
 def test_rerun_plan_fails_on_sides_sampled_apart():

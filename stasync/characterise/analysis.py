@@ -34,7 +34,6 @@ def analyse(probe, runs, process, vdd, ranges=None):
             "distance_min": float(curve.distances[-1]),
             "distance_max": float(curve.distances[0]),
             "start": curve.start,
-            "floor": curve.start + len(curve.deltas) - 1,
             "points": len(curve.deltas),
             "fitted": len(curve.fitted),
             "deep_slope": fit.deep_slope(curve),
@@ -53,7 +52,6 @@ def analyse(probe, runs, process, vdd, ranges=None):
         fit.check_kick(tau, probe.tau_kick),
         fit.check_tau_bound(tau, process, vdd),
     ]
-    held_out, clock_to_q = checks[0], checks[1]
     return {
         "tau": tau,
         "t0": fit.t0(tau, list(windows.values())),
@@ -62,10 +60,6 @@ def analyse(probe, runs, process, vdd, ranges=None):
         "nominal": nominals,
         "bracket": {edge: runs[edge].bracket for edge in EDGES},
         "deepest_delta": min(line["delta_min"] for line in lines.values()),
-        "held_out_worst": held_out.value,
-        "held_out_where": held_out.where,
-        "clock_to_q_worst": clock_to_q.value,
-        "clock_to_q_where": clock_to_q.where,
         "excursion": {edge: lines[f"{edge}_other"]["excursion"] for edge in EDGES},
         "curves": lines,
         "checks": [check.as_dict() for check in checks],

@@ -231,15 +231,12 @@ def withdraw(item):
 def characterise(cells, corners, workers):
     """Characterise every cell at every corner; return the failures by cell and corner.
 
-    Arguments, tools and netlists are checked before any deck runs, and no
-    earlier result is touched until a cell has a new one or has failed.
+    The worker count, ngspice and the netlists are checked before any deck
+    runs (the command line checks the names), and no earlier result is
+    touched until a cell has a new one or has failed.
     """
     if not isinstance(workers, int) or workers < 1:
         raise ProjectError(f"--jobs must be a whole number of at least 1, not {workers!r}")
-    for kind, names in (("cell", cells), ("corner", corners)):
-        repeated = sorted({name for name in names if names.count(name) > 1})
-        if repeated:
-            raise ProjectError(f"{kind} {', '.join(repeated)} is named more than once")
     version()
     items = [Work(cell, corner) for cell in cells for corner in corners]
 

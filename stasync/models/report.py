@@ -6,6 +6,7 @@
 import json
 from pathlib import Path
 
+from stasync.characterise.metastability import RERUN_BRACKET
 from stasync.characterise.ngspice import version
 from stasync.project import ProjectError, build, library_of, load_result, result_path, root
 
@@ -152,7 +153,9 @@ def write(cells, corners, output):
         "",
         "## 4. Solver settings",
         "",
-        "The baseline and the convergence rerun differ in the settings below and in no other.",
+        "The baseline and the convergence rerun use the solver settings below. Their decks differ",
+        f"otherwise only in the rerun's starting bracket of {RERUN_BRACKET * 1e12:g} ps either side of the baseline's",
+        "balance point and in its fixed list of distances.",
         "",
         table(["Cell", "Run"] + [title for _, title, _ in SETTINGS],
               [line for result in results for line in settings_rows(result)]),

@@ -65,7 +65,9 @@ rerun_ are those of the convergence rerun's own fit.
 
 ## 4. Solver settings
 
-The baseline and the convergence rerun differ in the settings below and in no other.
+The baseline and the convergence rerun use the solver settings below. Their decks differ
+otherwise only in the rerun's starting bracket of 1 ps either side of the baseline's
+balance point and in its fixed list of distances.
 
 | Cell | Run | reltol | trtol | step cap (ps) | steps a tau |
 |---|---|---|---|---|---|
