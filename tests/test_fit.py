@@ -14,6 +14,7 @@ from stasync.characterise.metastability import EdgeRun, Sample
 from stasync.characterise.probe import Kick, Probe
 
 TAU = 70e-12
+BRACKET = 1e-21     # floor 1e-19 s, below the deepest synthetic sample
 
 
 # -----------------------------------------------------------------------------
@@ -44,7 +45,7 @@ def samples(intercept, tau=TAU, side=0, deep_tau=None, count=16, bend=0.0):
 
 
 def curve(side=0, **options):
-    return fit.make_curve("rise", side, samples(-1.5e-9, side=side, **options))
+    return fit.make_curve("rise", side, samples(-1.5e-9, side=side, **options), BRACKET)
 
 
 def probe():
@@ -62,7 +63,7 @@ def edge_runs(other_delay=None, other_excursion=0.001, nominal=300e-12):
             sample.delay = None if other_delay is None else sample.decision + other_delay
             sample.excursion = other_excursion
         runs[edge] = EdgeRun(edge=edge, numerics="baseline", nominal=nominal, balance=2.5e-9,
-                             bracket=1e-20, steps=37, samples=capture + other)
+                             bracket=BRACKET, steps=37, samples=capture + other)
     return runs
 
 
@@ -71,7 +72,7 @@ def edge_runs(other_delay=None, other_excursion=0.001, nominal=300e-12):
 # -----------------------------------------------------------------------------
 
 def test_fit_recovers_known_tau_and_intercepts():
-    curves = [fit.make_curve("rise", 0, samples(-1.5e-9)), fit.make_curve("fall", 0, samples(-1.6e-9))]
+    curves = [fit.make_curve("rise", 0, samples(-1.5e-9), BRACKET), fit.make_curve("fall", 0, samples(-1.6e-9), BRACKET)]
     tau, intercepts = fit.fit_curves(curves)
     assert tau == pytest.approx(TAU, rel=1e-6, abs=0)
     assert intercepts["rise_capture"] == pytest.approx(-1.5e-9, rel=1e-6, abs=0)
@@ -104,8 +105,8 @@ def test_deep_slope_just_inside_and_past_two_percent():
 
 
 def test_deep_slope_picks_the_worst_curve_in_either_order():
-    good = fit.make_curve("rise", 0, samples(-1.5e-9))
-    bad = fit.make_curve("fall", 0, samples(-1.5e-9, deep_tau=TAU * 1.05))
+    good = fit.make_curve("rise", 0, samples(-1.5e-9), BRACKET)
+    bad = fit.make_curve("fall", 0, samples(-1.5e-9, deep_tau=TAU * 1.05), BRACKET)
     for curves in ([good, bad], [bad, good]):
         result = fit.check_deep_slopes(curves, TAU)
         assert not result.passed and "fall_capture" in result.note
@@ -116,7 +117,7 @@ def test_deep_slope_picks_the_worst_curve_in_either_order():
 # -----------------------------------------------------------------------------
 
 def test_settled_start_comes_after_the_bend():
-    made = fit.make_curve("rise", 0, samples(-1.5e-9, bend=60e-12))
+    made = fit.make_curve("rise", 0, samples(-1.5e-9, bend=60e-12), BRACKET)
     assert made.start > 0 and made.start % 2 == 0
 
 
@@ -140,7 +141,7 @@ def test_settled_start_ignores_held_out_ranks():
     bent = samples(-1.5e-9)
     for rank in (1, 3):
         bent[rank].decision += 20e-12
-    assert fit.make_curve("rise", 0, bent).start == fit.make_curve("rise", 0, clean).start == 0
+    assert fit.make_curve("rise", 0, bent, BRACKET).start == fit.make_curve("rise", 0, clean, BRACKET).start == 0
 
 
 def test_fitted_point_that_does_not_rise_deep_in_the_range_fails():
@@ -148,19 +149,19 @@ def test_fitted_point_that_does_not_rise_deep_in_the_range_fails():
     values = samples(-1.5e-9)
     values[12].decision = values[10].decision - 1e-12
     with pytest.raises(fit.FitError, match="never settles"):
-        fit.make_curve("rise", 0, values)
+        fit.make_curve("rise", 0, values, BRACKET)
 
 
 def test_fitted_point_that_does_not_rise_early_moves_the_start_past_it():
     values = samples(-1.5e-9)
     values[6].decision = values[4].decision - 1e-12
-    assert fit.make_curve("rise", 0, values).start == 8
+    assert fit.make_curve("rise", 0, values, BRACKET).start == 8
 
 
 def test_held_out_point_that_does_not_rise_is_judged_not_trimmed():
     values = samples(-1.5e-9)
     values[9].decision = values[8].decision - 1e-12
-    made = fit.make_curve("rise", 0, values)
+    made = fit.make_curve("rise", 0, values, BRACKET)
     assert len(made.deltas) == 16
     tau, intercepts = fit.fit_curves([made])
     assert not fit.check_held_out([made], tau, intercepts).passed
@@ -171,7 +172,7 @@ def test_deepest_point_early_fails_however_far(share):
     # 12% early no longer rises above rank 13; it must fail all the same
     values = samples(-1.5e-9)
     values[15].decision *= 1 - share
-    made = fit.make_curve("rise", 0, values)
+    made = fit.make_curve("rise", 0, values, BRACKET)
     assert len(made.deltas) == 16
     tau, intercepts = fit.fit_curves([made])
     result = fit.check_held_out([made], tau, intercepts)
@@ -181,7 +182,7 @@ def test_deepest_point_early_fails_however_far(share):
 def test_deepest_sample_of_an_even_count_is_judged():
     values = samples(-1.5e-9)
     values[15].decision = 300e-12
-    made = fit.make_curve("rise", 0, values)
+    made = fit.make_curve("rise", 0, values, BRACKET)
     tau, intercepts = fit.fit_curves([made])
     assert not fit.check_held_out([made], tau, intercepts).passed
 
@@ -191,7 +192,7 @@ def test_point_decided_the_wrong_way_fails(rank):
     values = samples(-1.5e-9)
     values[rank].captured = False
     with pytest.raises(fit.FitError, match="wrong way"):
-        fit.make_curve("rise", 0, values)
+        fit.make_curve("rise", 0, values, BRACKET)
 
 
 @pytest.mark.parametrize("rank", [0, 7, 14, 15])
@@ -199,7 +200,7 @@ def test_point_without_a_decision_fails(rank):
     values = samples(-1.5e-9)
     values[rank].decision = None
     with pytest.raises(fit.FitError, match="no master decision"):
-        fit.make_curve("rise", 0, values)
+        fit.make_curve("rise", 0, values, BRACKET)
 
 
 def test_split_just_inside_and_past_three_fitted_points():
@@ -213,18 +214,66 @@ def test_split_just_inside_and_past_three_fitted_points():
 
 def test_too_few_points_fail():
     with pytest.raises(fit.FitError):
-        fit.make_curve("rise", 0, samples(-1.5e-9, count=6))
+        fit.make_curve("rise", 0, samples(-1.5e-9, count=6), BRACKET)
 
 
 def test_no_samples_fail():
     with pytest.raises(fit.FitError):
-        fit.make_curve("rise", 0, [])
+        fit.make_curve("rise", 0, [], BRACKET)
 
 
 @pytest.mark.parametrize("start", [16, 3, -2])
 def test_fixed_start_off_the_even_ranks_fails(start):
     with pytest.raises(fit.FitError, match="cannot start"):
-        fit.make_curve("rise", 0, samples(-1.5e-9), start=start)
+        fit.make_curve("rise", 0, samples(-1.5e-9), BRACKET, start=start)
+
+
+# -----------------------------------------------------------------------------
+# Balance offset and floor
+# -----------------------------------------------------------------------------
+# The deepest synthetic sample lies on the floor when the bracket is its
+# hundredth. A planted offset of 0.4 brackets bends the raw deep slope by
+# about 0.2%, twenty times the 0.01% to which the corrected slope must agree.
+
+FLOOR_BRACKET = deltas()[-1] / fit.FLOOR_BRACKETS
+
+
+def offset_samples(offset):
+    values = samples(-1.5e-9)
+    for sample in values:
+        sample.decision = -1.5e-9 - TAU * math.log(sample.delta + offset)
+        sample.delay = sample.decision + 100e-12
+    return values
+
+
+def test_planted_offset_is_fitted_before_the_deep_slope_is_read():
+    made = fit.make_curve("rise", 0, offset_samples(0.4 * FLOOR_BRACKET), FLOOR_BRACKET)
+    tau, _ = fit.fit_curves([made])
+    raw = ((made.decisions[15] - made.decisions[14]) / math.log(made.deltas[14] / made.deltas[15]))
+    assert abs(raw / TAU - 1) > 1e-3
+    assert made.offset == pytest.approx(0.4 * FLOOR_BRACKET, rel=0.02, abs=0)
+    assert tau == pytest.approx(TAU, rel=1e-6, abs=0)
+    assert fit.deep_slope(made) == pytest.approx(TAU, rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_stays_within_half_the_bracket(sign):
+    made = fit.make_curve("rise", 0, offset_samples(sign * 2 * FLOOR_BRACKET), FLOOR_BRACKET)
+    fit.fit_curves([made])
+    assert abs(made.offset) <= FLOOR_BRACKET / 2 * (1 + 1e-9)
+    assert made.offset * sign > 0.49 * FLOOR_BRACKET
+
+
+def test_sample_on_the_floor_passes_and_just_below_fails():
+    assert fit.make_curve("rise", 0, samples(-1.5e-9), FLOOR_BRACKET).start == 0
+    with pytest.raises(fit.FitError, match="below the floor"):
+        fit.make_curve("rise", 0, samples(-1.5e-9), FLOOR_BRACKET * 1.0001)
+
+
+@pytest.mark.parametrize("bracket", [0.0, -1e-21, float("nan"), float("inf")])
+def test_bracket_that_is_not_a_positive_number_fails(bracket):
+    with pytest.raises(fit.FitError, match="bracket"):
+        fit.make_curve("rise", 0, samples(-1.5e-9), bracket)
 
 
 # -----------------------------------------------------------------------------
@@ -240,11 +289,11 @@ HELD_OUT_RANKS = [1, 3, 5, 7, 9, 11, 13, 14, 15]
 
 def moved(rank, share):
     values = samples(-1.5e-9)
-    made = fit.make_curve("rise", 0, values)
+    made = fit.make_curve("rise", 0, values, BRACKET)
     tau, intercepts = fit.fit_curves([made])
     predicted = fit.predict(tau, intercepts[made.name], values[rank].delta)
     values[rank].decision = predicted * (1 + share)
-    made = fit.make_curve("rise", 0, values)
+    made = fit.make_curve("rise", 0, values, BRACKET)
     tau, intercepts = fit.fit_curves([made])
     return made, fit.check_held_out([made], tau, intercepts)
 
@@ -270,8 +319,8 @@ def test_held_out_floor_of_two_picoseconds():
 
 
 def test_held_out_picks_the_worst_curve_in_either_order():
-    good = fit.make_curve("rise", 0, samples(-1.5e-9))
-    bad = fit.make_curve("fall", 0, samples(-1.5e-9))
+    good = fit.make_curve("rise", 0, samples(-1.5e-9), BRACKET)
+    bad = fit.make_curve("fall", 0, samples(-1.5e-9), BRACKET)
     tau, intercepts = fit.fit_curves([good, bad])
     bad.decisions[bad.held_out[0]] *= 1.2
     for curves in ([good, bad], [bad, good]):
@@ -356,7 +405,7 @@ def fitted(tau, intercepts, windows=None, t0=1e-12):
     return {"tau": tau, "t0": t0, "curves": {
         name: {"intercept": intercept, "delta_min": 1e-18, "delta_max": 1e-13,
                "distance_min": 1e-18, "distance_max": 1e-13,
-               "counted": name in windows, "window_intercept": windows.get(name)}
+               "offset": 0.0, "counted": name in windows, "window_intercept": windows.get(name)}
         for name, intercept in intercepts.items()}}
 
 
@@ -519,15 +568,53 @@ def test_disturbed_side_picks_the_larger_deep_excursion_in_either_order():
             fit.side_counts(made)
 
 
-def test_window_intercept_just_inside_and_past_three_crossings():
+def test_window_intercept_needs_q_at_every_fitted_point():
     made = curve()
-    crossing = [None] * len(made.q_delays)
-    for rank in made.fitted[:3]:
-        crossing[rank] = made.q_delays[rank]
-    made.q_delays = crossing
-    assert math.isfinite(fit.window_intercept(made, TAU, 300e-12))
     made.q_delays[made.fitted[2]] = None
-    with pytest.raises(fit.FitError, match="2 fitted points"):
+    with pytest.raises(fit.FitError, match="does not cross at fitted"):
+        fit.window_intercept(made, TAU, 300e-12)
+
+
+def tilted_curve(count=16, tilt=0.05):
+    """Q's a_q falls by tilt per second of resolution time, as where the slave drifts."""
+    made = fit.make_curve("rise", 0, samples(-1.5e-9, count=count), BRACKET)
+    nominal = 300e-12
+    for rank, delay in enumerate(made.q_delays):
+        made.q_delays[rank] = delay - tilt * (delay - nominal)
+    return made
+
+
+def test_window_intercept_is_taken_at_the_anchor():
+    # a_q(t) = -1.7 ns - 0.05 t / (1 - 0.05) along the curve, t = q - nominal, so at
+    # the anchor of 10 tau = 700 ps it is -1700 - 35 / 0.95 = -1736.842 ps
+    made = tilted_curve()
+    assert fit.window_intercept(made, TAU, 300e-12) == pytest.approx(-1736.842e-12, rel=1e-6, abs=0)
+
+
+def test_window_intercept_does_not_move_with_the_sampled_range():
+    deep, shallow = tilted_curve(16), tilted_curve(14)
+    assert len(deep.deltas) != len(shallow.deltas)
+    assert (fit.window_intercept(deep, TAU, 300e-12)
+            == pytest.approx(fit.window_intercept(shallow, TAU, 300e-12), rel=1e-12, abs=0))
+
+
+def test_anchor_just_inside_and_past_the_fitted_points():
+    made = curve()
+    last = made.q_delays[made.fitted[-1]] - 300e-12
+    first = made.q_delays[made.fitted[0]] - 300e-12
+    anchor = fit.ANCHOR_TAUS
+    assert math.isfinite(fit.window_intercept(made, last / anchor * (1 - 1e-9), 300e-12))
+    with pytest.raises(fit.FitError, match="not through the anchor"):
+        fit.window_intercept(made, last / anchor * (1 + 1e-6), 300e-12)
+    assert math.isfinite(fit.window_intercept(made, first / anchor * (1 + 1e-9), 300e-12))
+    with pytest.raises(fit.FitError, match="not through the anchor"):
+        fit.window_intercept(made, first / anchor * (1 - 1e-6), 300e-12)
+
+
+def test_resolution_that_does_not_grow_fails():
+    made = curve()
+    made.q_delays[made.fitted[3]] = made.q_delays[made.fitted[2]]
+    with pytest.raises(fit.FitError, match="does not grow"):
         fit.window_intercept(made, TAU, 300e-12)
 
 
@@ -565,7 +652,7 @@ def test_clock_to_q_check_just_inside_and_past_its_allowance():
 
 def test_clock_to_q_picks_the_worst_side_in_either_order():
     runs = edge_runs()
-    curves = [fit.make_curve(edge, 0, runs[edge].samples) for edge in ("rise", "fall")]
+    curves = [fit.make_curve(edge, 0, runs[edge].samples, BRACKET) for edge in ("rise", "fall")]
     tau, _ = fit.fit_curves(curves)
     windows = {curve.name: fit.window_intercept(curve, tau, 300e-12) for curve in curves}
     nominals = {"rise": 300e-12, "fall": 300e-12}

@@ -22,6 +22,8 @@ CONVERGED_PCT   = 1.0      # tau of the convergence rerun
 CONVERGED_PS    = 0.5      # fitted lines of the convergence rerun
 DISTURBED       = 0.10     # Q moved by this share of the supply: the side counts in T0
 MIN_FIT_POINTS  = 3        # per curve, after holding points out
+FLOOR_BRACKETS  = 100      # floor of the samples, in final balance brackets
+ANCHOR_TAUS     = 10       # T0 is taken where Q resolves this many taus late
 DISTANCE_MATCH  = 1e-9     # rerun range ends against the baseline's aimed distances
 
 TAU_BOUNDS = {             # seconds, per corner group
@@ -47,6 +49,11 @@ class FitError(ValueError):
 # the bracket sets; its two deepest points are held out, and of the others
 # even ranks are fitted and odd ranks held out. No judged point can move the
 # range that judges it, and every point inside it must be usable.
+#
+# The balance point is known only to within its final bisection bracket, so
+# each curve carries an offset, fitted within half the bracket, that is added
+# to every delta before any slope or intercept is read. No sample lies below
+# the floor of FLOOR_BRACKETS brackets.
 
 @dataclass
 class Curve:
@@ -57,6 +64,8 @@ class Curve:
     decisions:  np.ndarray
     q_delays:   list                 # Q's last crossing, None where Q did not cross
     excursions: np.ndarray
+    bracket:    float = 0.0          # final bisection bracket of the edge (s)
+    offset:     float = 0.0          # fitted balance offset, added to every delta (s)
     start:      int = 0              # rank of the first point of the fit range
     fitted:     list = field(default_factory=list)
     held_out:   list = field(default_factory=list)
@@ -65,6 +74,11 @@ class Curve:
     @property
     def name(self):
         return f"{self.edge}_{'capture' if self.side == 0 else 'other'}"
+
+    @property
+    def corrected(self):
+        """Deltas from the fitted balance point."""
+        return self.deltas + self.offset
 
 
 def side_points(samples, side):
@@ -111,17 +125,23 @@ def split(count):
     return fitted, held_out, [count - 2, count - 1]
 
 
-def make_curve(edge, side, samples, start=None):
+def make_curve(edge, side, samples, bracket, start=None):
     """The curve of one side; start fixes the first rank, as a convergence rerun does.
 
     Every sample must be usable, held-out and deepest points too: a bad one
-    fails the curve and is never trimmed away.
+    fails the curve and is never trimmed away. So does a sample below the floor.
     """
+    if not (math.isfinite(bracket) and bracket > 0):
+        raise FitError(f"{edge} side {side}: the balance bracket {bracket!r} is not a positive number")
+    floor = FLOOR_BRACKETS * bracket
     points = side_points(samples, side)
     for rank, sample in enumerate(points):
         if not usable(sample, side):
             raise FitError(f"{edge} side {side}: rank {rank} at delta {sample.delta:.3e} s is decided "
                            f"the wrong way or has no master decision")
+        if sample.distance < floor * (1 - 1e-9):
+            raise FitError(f"{edge} side {side}: rank {rank} at distance {sample.distance:.3e} s lies "
+                           f"below the floor of {floor:.3e} s")
     if start is None:
         start = settled_start([p.delta for p in points], [p.decision for p in points])
     if start % 2 or not 0 <= start < len(points):
@@ -132,7 +152,7 @@ def make_curve(edge, side, samples, start=None):
                   distances=np.array([p.distance for p in chosen]),
                   decisions=np.array([p.decision for p in chosen]),
                   q_delays=[p.delay for p in chosen],
-                  excursions=np.array([p.excursion for p in chosen]), start=start)
+                  excursions=np.array([p.excursion for p in chosen]), bracket=bracket, start=start)
     curve.fitted, curve.held_out, curve.deep = split(len(chosen))
     return curve
 
@@ -140,8 +160,10 @@ def make_curve(edge, side, samples, start=None):
 # -----------------------------------------------------------------------------
 # Joint fit
 # -----------------------------------------------------------------------------
-# decision = a - tau ln(delta / 1 s), one tau for every curve and one
-# intercept a for each. Times are fitted in picoseconds.
+# decision = a - tau ln((delta + offset) / 1 s), one tau for every curve and
+# one intercept a and offset for each. Times are fitted in picoseconds and
+# offsets as a share of the bracket, within +-1/2. The fit leaves each
+# curve's offset in the curve.
 
 def fit_curves(curves):
     if not curves:
@@ -153,20 +175,24 @@ def fit_curves(curves):
     for curve in curves:
         params.add(f"a_{curve.name}", value=float(np.mean(curve.decisions * 1e12
                                                             + guess * np.log(curve.deltas))))
+        params.add(f"u_{curve.name}", value=0.0, min=-0.5, max=0.5)
 
     def residual(values):
         parts = []
         for curve in curves:
             index = curve.fitted
-            model = values[f"a_{curve.name}"] - values["tau"] * np.log(curve.deltas[index])
+            deltas = curve.deltas[index] + values[f"u_{curve.name}"] * curve.bracket
+            model = values[f"a_{curve.name}"] - values["tau"] * np.log(deltas)
             parts.append(model - curve.decisions[index] * 1e12)
         return np.concatenate(parts)
 
-    result = lmfit.minimize(residual, params, method="leastsq")
+    result = lmfit.minimize(residual, params, method="least_squares")
     if not result.success:
         raise FitError(f"lmfit did not converge: {result.message}")
     tau = result.params["tau"].value * 1e-12
     intercepts = {curve.name: result.params[f"a_{curve.name}"].value * 1e-12 for curve in curves}
+    for curve in curves:
+        curve.offset = result.params[f"u_{curve.name}"].value * curve.bracket
     return tau, intercepts
 
 
@@ -229,7 +255,7 @@ def worst_check(name, points):
 def check_held_out(curves, tau, intercepts):
     """Decision delays at the held-out and two deepest points against the fit."""
     return worst_check("held_out", [
-        (curve.name, curve.deltas[rank], predict(tau, intercepts[curve.name], curve.deltas[rank]),
+        (curve.name, curve.deltas[rank], predict(tau, intercepts[curve.name], curve.corrected[rank]),
          curve.decisions[rank])
         for curve in curves for rank in curve.held_out + curve.deep])
 
@@ -237,7 +263,16 @@ def check_held_out(curves, tau, intercepts):
 def deep_slope(curve):
     first, second = curve.deep
     return ((curve.decisions[second] - curve.decisions[first])
-            / math.log(curve.deltas[first] / curve.deltas[second]))
+            / math.log(curve.corrected[first] / curve.corrected[second]))
+
+
+def deep_q_slope(curve):
+    """Slope of Q's last crossing against ln(delta) between the two deepest points."""
+    first, second = curve.deep
+    if curve.q_delays[first] is None or curve.q_delays[second] is None:
+        raise FitError(f"{curve.name}: Q does not cross at the deepest points")
+    return ((curve.q_delays[second] - curve.q_delays[first])
+            / math.log(curve.corrected[first] / curve.corrected[second]))
 
 
 def check_deep_slopes(curves, tau):
@@ -296,7 +331,8 @@ def worst_line_change(base, rerun, key, names):
         if other is None:
             raise FitError(f"the convergence rerun has no curve {name}")
         for delta in _line_ends(name, line, other):
-            change = abs(predict(base["tau"], line[key], delta) - predict(rerun["tau"], other[key], delta))
+            change = abs(predict(base["tau"], line[key], delta + line["offset"])
+                         - predict(rerun["tau"], other[key], delta + other["offset"]))
             if worst is None or change > worst[0]:
                 worst = (change, (name, float(delta)))
     if worst is None:
@@ -337,8 +373,10 @@ def check_convergence(base, rerun):
 # transition comes late. A side on which Q moved by more than DISTURBED of the
 # supply at its deepest samples without crossing cannot be timed, and fails.
 # The counted side's clock-to-Q beyond the nominal one follows
-# a_q - tau ln(delta), with tau from the decision fit and a_q the mean over
-# the fitted points. Rising and falling data are equally likely.
+# a_q - tau ln(delta), with tau from the decision fit. Q's own slope is a few
+# per cent below tau while the slave drifts, so a_q is not constant along the
+# curve; it is taken at the fixed anchor of ANCHOR_TAUS tau, so that T0 does
+# not move with the sampled range. Rising and falling data are equally likely.
 
 def t0(tau, intercepts):
     """Window T0 from the clock-to-Q intercepts a_q (s) of every counted side."""
@@ -358,12 +396,26 @@ def side_counts(curve):
 
 
 def window_intercept(curve, tau, nominal):
-    """Intercept a_q of Q's clock-to-Q beyond nominal, over the fitted points."""
-    values = [curve.q_delays[rank] - nominal + tau * math.log(curve.deltas[rank])
-              for rank in curve.fitted if curve.q_delays[rank] is not None]
-    if len(values) < MIN_FIT_POINTS:
-        raise FitError(f"{curve.name}: Q crosses at {len(values)} fitted points, too few")
-    return sum(values) / len(values)
+    """Intercept a_q of Q's clock-to-Q beyond nominal, taken at the anchor.
+
+    a_q = q - nominal + tau ln(delta) at the fitted points is interpolated
+    linearly in the resolution time q - nominal to ANCHOR_TAUS tau.
+    """
+    points = []
+    for rank in curve.fitted:
+        delay = curve.q_delays[rank]
+        if delay is None:
+            raise FitError(f"{curve.name}: Q does not cross at fitted delta {curve.deltas[rank]:.3e} s")
+        points.append((delay - nominal, delay - nominal + tau * math.log(curve.corrected[rank])))
+    for (earlier, _), (later, _) in zip(points, points[1:]):
+        if not later > earlier:
+            raise FitError(f"{curve.name}: Q's resolution time does not grow along the fitted points")
+    anchor = ANCHOR_TAUS * tau
+    for (start, low), (end, high) in zip(points, points[1:]):
+        if start <= anchor <= end:
+            return low + (anchor - start) / (end - start) * (high - low)
+    raise FitError(f"{curve.name}: the fitted points resolve from {points[0][0] * 1e12:.1f} ps "
+                   f"to {points[-1][0] * 1e12:.1f} ps, not through the anchor at {anchor * 1e12:.1f} ps")
 
 
 def check_clock_to_q(curves, tau, intercepts, nominals):
@@ -381,6 +433,6 @@ def check_clock_to_q(curves, tau, intercepts, nominals):
             measured = curve.q_delays[rank]
             if measured is None:
                 raise FitError(f"{curve.name}: Q does not cross at held-out delta {curve.deltas[rank]:.3e}")
-            predicted = nominals[curve.edge] + predict(tau, intercepts[curve.name], curve.deltas[rank])
+            predicted = nominals[curve.edge] + predict(tau, intercepts[curve.name], curve.corrected[rank])
             points.append((curve.name, curve.deltas[rank], predicted, measured))
     return worst_check("clock_to_q", points)
