@@ -79,7 +79,22 @@ def result(cell="sky130_fd_sc_hd__dfxtp_1", library="sky130_fd_sc_hd", reset=Fal
             constraint("D", "setup_rising", 120e-12),
             constraint("D", "hold_rising", -60e-12),
         ],
-        "metastability": {"tau": 7.17e-11, "t0": 5.36e-12, "passed": True, "checks": []},
+        "metastability": {"tau": 7.17e-11, "t0": 5.36e-12, "passed": True, "checks": [],
+                          "window": window()},
+    }
+
+
+def window():
+    """Window entry with a flip inside the hold; ln W of the table is not linear in t."""
+    return {
+        "t_min":    2.31e-10,
+        "t_deep":   1.43e-9,
+        "hold":     1e-8,
+        "segments": [[0.0, 5.36e-12], [3.87e-9, 8.94e-12]],
+        "table":    [[1.79e-11, 6.1e-12], [3.6e-11, 4.4e-12], [7.17e-11, 2.6e-12],
+                     [1.43e-10, 6.9e-13], [2.31e-10, 2.1e-13]],
+        "flips":    {"rise": {"flip": 3.87e-9, "q_held": 0.93, "return": 2.4e-10},
+                     "fall": {"flip": None, "q_held": 0.08, "return": None}},
     }
 
 
@@ -139,8 +154,29 @@ def test_tau_and_t0_in_nanoseconds(hd, tmp_path):
     assert float(cell["sync_tau"]) == pytest.approx(0.0717, rel=1e-12)
     assert float(cell["sync_t0"]) == pytest.approx(0.00536, rel=1e-12)
     assert "sync_tau : 0.07170000000;" in text
-    assert "/* sync_tau and sync_t0 in 1ns */" in text
+    assert "/* sync_tau, sync_t0, sync_t_min, sync_t_flip and sync_t0_flip in 1ns */" in text
     assert "define (sync_tau, cell, float);" in text
+
+
+def test_window_attributes_in_nanoseconds(hd, tmp_path):
+    text, library = written([result()], hd, tmp_path)
+    cell = cell_of(library)
+    assert float(cell["sync_t_min"]) == pytest.approx(0.231, rel=1e-12)
+    assert float(cell["sync_t_flip"]) == pytest.approx(3.87, rel=1e-12)
+    assert float(cell["sync_t0_flip"]) == pytest.approx(0.00894, rel=1e-12)
+    for name in ("sync_t_min", "sync_t_flip", "sync_t0_flip"):
+        assert f"define ({name}, cell, float);" in text
+    assert text.index("sync_t0_flip :") > text.index("sync_t_flip :") > text.index("sync_t_min :")
+
+
+def test_window_without_flip_writes_no_flip_attributes(hd, tmp_path):
+    made = result()
+    made["metastability"]["window"]["segments"].pop()
+    text, library = written([made], hd, tmp_path)
+    cell = cell_of(library)
+    assert float(cell["sync_t_min"]) == pytest.approx(0.231, rel=1e-12)
+    assert "sync_t_flip :" not in text and "sync_t0_flip :" not in text
+    assert "/* sync_tau, sync_t0 and sync_t_min in 1ns */" in text
 
 
 def test_tau_capacitance_and_tables_in_picoseconds(picoseconds, tmp_path):
@@ -148,6 +184,9 @@ def test_tau_capacitance_and_tables_in_picoseconds(picoseconds, tmp_path):
     cell = cell_of(library)
     assert float(cell["sync_tau"]) == pytest.approx(71.7, rel=1e-12)
     assert float(cell["sync_t0"]) == pytest.approx(5.36, rel=1e-12)
+    assert float(cell["sync_t_min"]) == pytest.approx(231.0, rel=1e-12)
+    assert float(cell["sync_t_flip"]) == pytest.approx(3870.0, rel=1e-12)
+    assert float(cell["sync_t0_flip"]) == pytest.approx(8.94, rel=1e-12)
     clock = cell.get_group("pin", "CLK")
     assert float(clock["rise_capacitance"]) == pytest.approx(1.8, rel=1e-12)
     assert float(clock["capacitance"]) == pytest.approx(1.75, rel=1e-12)
@@ -269,12 +308,154 @@ def test_failed_metastability_leaves_out_only_the_sync_attributes(hd, tmp_path):
                              "sky130_fd_sc_hd__dfxtp_2"]
     assert "sync_tau :" in cells["sky130_fd_sc_hd__dfxtp_1"]
     for name in ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfxtp_2"):
-        assert "sync_tau :" not in cells[name] and "sync_t0 :" not in cells[name]
+        for attribute in ("sync_tau", "sync_t0", "sync_t_min", "sync_t_flip", "sync_t0_flip"):
+            assert f"{attribute} :" not in cells[name]
         assert "cell_rise" in cells[name]
     assert left_out(results) == [
         ("sky130_fd_sc_hd__dfrtp_1", "metastability checks failed: convergence_line"),
         ("sky130_fd_sc_hd__dfxtp_2", "metastability result has no t0"),
     ]
+
+
+def no_window(meta):
+    del meta["window"]
+
+
+def no_t_min(meta):
+    del meta["window"]["t_min"]
+
+
+def no_segments(meta):
+    meta["window"]["segments"] = None
+
+
+def window_not_a_mapping(meta):
+    meta["window"] = [meta["window"]]
+
+
+def t_min_as_text(meta):
+    meta["window"]["t_min"] = "2.31e-10"
+
+
+def t_deep_not_finite(meta):
+    meta["window"]["t_deep"] = math.nan
+
+
+def hold_negative(meta):
+    meta["window"]["hold"] = -1e-8
+
+
+def t_deep_before_t_min(meta):
+    meta["window"]["t_deep"] = math.nextafter(2.31e-10, 0)
+
+
+def hold_before_t_deep(meta):
+    meta["window"]["hold"] = math.nextafter(1.43e-9, 0)
+
+
+def hold_at_t_deep(meta):
+    meta["window"]["hold"] = 1.43e-9
+    meta["window"]["segments"].pop()
+
+
+def t_deep_at_t_min(meta):
+    meta["window"]["t_deep"] = 2.31e-10
+
+
+def segment_t0_above(share):
+    def change(meta):
+        meta["window"]["segments"][0][1] = 5.36e-12 * (1 + share)
+    return change
+
+
+def segment_t0_below(share):
+    def change(meta):
+        meta["window"]["segments"][0][1] = 5.36e-12 * (1 - share)
+    return change
+
+
+def first_segment_late(meta):
+    meta["window"]["segments"][0][0] = 1e-12
+
+
+def segments_as_text(meta):
+    meta["window"]["segments"] = "0.0, 5.36e-12"
+
+
+def flip_at(start):
+    def change(meta):
+        meta["window"]["segments"][1][0] = start
+    return change
+
+
+def table_short_of_t_min(meta):
+    meta["window"]["table"][-1][0] = 2.30e-10
+
+
+def table_past_t_min(meta):
+    meta["window"]["table"].append([2.5e-10, 1.5e-13])
+
+
+def table_rising(meta):
+    meta["window"]["table"][3][1] = 2.7e-12
+
+
+def table_row_of_three(meta):
+    meta["window"]["table"][1].append(1e-12)
+
+
+@pytest.mark.parametrize("change, reason", [
+    (no_window,                  "metastability result has no window"),
+    (no_t_min,                   "metastability window: no t_min"),
+    (no_segments,                "metastability window: no segments"),
+    (window_not_a_mapping,       "metastability window: not a mapping"),
+    (t_min_as_text,              "metastability window: t_min is not a number"),
+    (t_deep_not_finite,          "metastability window: t_deep is not finite"),
+    (hold_negative,              "metastability window: hold is not positive"),
+    (t_deep_before_t_min,        "t_deep 2.3099999999999998e-10 s lies before t_min 2.31e-10 s"),
+    (hold_before_t_deep,         "hold 1.4299999999999998e-09 s lies before t_deep 1.43e-09 s"),
+    (segment_t0_above(2e-9),     "segment 0 T0 5.36000001072e-12 s is not t0 5.36e-12 s"),
+    (segment_t0_below(2e-9),     "segment 0 T0 5.35999998928e-12 s is not t0 5.36e-12 s"),
+    (first_segment_late,         "the first window segment starts at 1.000 ps, not 0"),
+    (segments_as_text,           "metastability window: segments is not a list"),
+    (flip_at(1.43e-9),           "segment at 1430.000 ps lies outside t_deep to hold"),
+    (flip_at(math.nextafter(1e-8, 1)), "segment at 10000.000 ps lies outside t_deep to hold"),
+    (table_short_of_t_min,       "lies outside the table"),
+    (table_past_t_min,           "table ends at 250.000 ps, not at t_min"),
+    (table_rising,               "W does not fall at t 143.000 ps"),
+    (table_row_of_three,         "is not a \\(t, value\\) pair"),
+])
+def test_garbled_window_leaves_out_the_metastability_attributes(hd, tmp_path, change, reason):
+    made = result()
+    change(made["metastability"])
+    [(cell, found)] = left_out([made])
+    assert cell == "sky130_fd_sc_hd__dfxtp_1"
+    assert re.search(reason, found), found
+    text = write_library([made], hd, tmp_path / "written.lib")
+    assert "metastability attributes left out: metastability " in text
+    assert "sync_" not in text.split("cell (")[1]
+    assert "cell_rise" in text
+
+
+@pytest.mark.parametrize("change", [
+    t_deep_at_t_min, hold_at_t_deep, segment_t0_above(0.5e-9), segment_t0_below(0.5e-9),
+    flip_at(math.nextafter(1.43e-9, 1)), flip_at(1e-8),
+])
+def test_window_just_inside_is_written(hd, tmp_path, change):
+    made = result()
+    change(made["metastability"])
+    assert left_out([made]) == []
+    _, library = written([made], hd, tmp_path)
+    assert float(cell_of(library)["sync_t_min"]) == pytest.approx(0.231, rel=1e-12)
+
+
+def test_three_segments_raise(hd, tmp_path):
+    made = result()
+    made["metastability"]["window"]["segments"].append([5.2e-9, 1.13e-11])
+    assert left_out([made]) == []
+    with pytest.raises(ValueError, match="sky130_fd_sc_hd__dfxtp_1 has 3 window segments"):
+        write_library([made], hd, tmp_path / "written.lib")
+    assert not (tmp_path / "written.lib").exists()
 
 
 # -----------------------------------------------------------------------------

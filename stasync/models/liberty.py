@@ -8,6 +8,7 @@ import numbers
 import re
 from pathlib import Path
 
+from stasync.characterise import model
 from stasync.kit import THRESHOLDS, UNIT_SCALE
 
 # -----------------------------------------------------------------------------
@@ -23,6 +24,16 @@ UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
          "pulling_resistance_unit")
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+# -----------------------------------------------------------------------------
+# Window model
+# -----------------------------------------------------------------------------
+# Liberty holds T0 from 0 s and from one flip time, so a window with a flip
+# of each data edge inside the hold cannot be written.
+
+WINDOW_KEYS     = ("t_min", "t_deep", "hold", "segments", "table")
+WINDOW_SEGMENTS = 2          # most segments the attributes hold
+T0_MATCH        = 1e-9       # segment 0's T0 against t0, relative
 
 # -----------------------------------------------------------------------------
 # Timing types and tables
@@ -89,6 +100,13 @@ def _quoted(value, what):
     return f'"{value}"'
 
 
+def _positive(value, what):
+    _number(value, what)
+    if value <= 0:
+        raise ValueError(f"{what} is not positive: {value}")
+    return float(value)
+
+
 def _field(mapping, key, what):
     if not isinstance(mapping, dict):
         raise ValueError(f"{what} is not a mapping")
@@ -97,7 +115,8 @@ def _field(mapping, key, what):
     return mapping[key]
 
 
-def _unit_scale(text, what):
+def unit_scale(text, what):
+    """Seconds or farads of a unit text such as 1ns."""
     match = re.fullmatch(r"([0-9.eE+-]+)\s*([a-zA-Z]+)", text.strip())
     if not match or match.group(2).lower() not in UNIT_SCALE:
         raise ValueError(f"cannot read the header {what} {text!r}")
@@ -133,8 +152,47 @@ def _values(rows, what):
 # Selection
 # -----------------------------------------------------------------------------
 
+def check_window(tau, t0, window):
+    """Raise ValueError on a window entry, in seconds, that cannot be written.
+
+    tau and t0 are the cell's fitted figures. The table must end at t_min,
+    segment 0 must start at 0 s with T0 equal to t0, and every later segment
+    must start at a flip past t_deep and within the hold.
+    """
+    if not isinstance(window, dict):
+        raise ValueError("not a mapping")
+    missing = [key for key in WINDOW_KEYS if window.get(key) is None]
+    if missing:
+        raise ValueError(f"no {' or '.join(missing)}")
+    t_min, t_deep, hold = (_positive(window[key], key) for key in ("t_min", "t_deep", "hold"))
+    if t_deep < t_min:
+        raise ValueError(f"t_deep {t_deep!r} s lies before t_min {t_min!r} s")
+    if hold < t_deep:
+        raise ValueError(f"hold {hold!r} s lies before t_deep {t_deep!r} s")
+
+    # segments and table through the model
+    segments, table = window["segments"], window["table"]
+    for name, rows in (("segments", segments), ("table", table)):
+        if not isinstance(rows, (list, tuple)):
+            raise ValueError(f"{name} is not a list")
+    model.window(segments, tau, t_min)
+    model.interpolate(table, t_min)
+
+    # ends and flips
+    if table[-1][0] != t_min:
+        raise ValueError(f"table ends at {table[-1][0] * 1e12:.3f} ps, not at t_min")
+    if not math.isclose(segments[0][1], t0, rel_tol=T0_MATCH, abs_tol=0):
+        raise ValueError(f"segment 0 T0 {segments[0][1]:.12g} s is not t0 {t0:.12g} s")
+    for start, _ in segments[1:]:
+        if not t_deep < start <= hold:
+            raise ValueError(f"segment at {start * 1e12:.3f} ps lies outside t_deep to hold")
+
+
 def _reason(result):
-    """Why a cell's sync_tau and sync_t0 cannot be written, or None."""
+    """Why a cell's metastability attributes cannot be written, or None.
+
+    A garbled tau or t0 of a passing result raises ValueError.
+    """
     meta = result.get("metastability")
     if not isinstance(meta, dict):
         return "no metastability result"
@@ -146,6 +204,20 @@ def _reason(result):
     missing = [key for key in ("tau", "t0") if meta.get(key) is None]
     if missing:
         return f"metastability result has no {' or '.join(missing)}"
+
+    # figures
+    cell = result.get("cell")
+    tau, t0 = (_number(meta[key], f"{cell} {key}") for key in ("tau", "t0"))
+    if float(tau) <= 0 or float(t0) <= 0:
+        raise ValueError(f"{cell}: tau and t0 must be positive")
+
+    # window
+    if meta.get("window") is None:
+        return "metastability result has no window"
+    try:
+        check_window(meta["tau"], meta["t0"], meta["window"])
+    except ValueError as error:
+        return f"metastability window: {error}"
     return None
 
 
@@ -169,10 +241,23 @@ def _check_results(results):
 
 
 def left_out(results):
-    """(cell, reason) for every cell whose sync_tau and sync_t0 write_library leaves out."""
+    """(cell, reason) for every cell whose metastability attributes write_library leaves out."""
     _check_results(results)
     return [(result["cell"], reason) for result in results
             if (reason := _reason(result)) is not None]
+
+
+def sync_results(results, header):
+    """The results whose metastability attributes write_library writes, by cell name."""
+    library, corner = _check_results(results)
+    _check_header(header, library, corner)
+    chosen = []
+    for result in sorted(results, key=lambda result: result["cell"]):
+        _check_recorded(result, header, result["cell"])
+        if _reason(result) is None:
+            _sync(result, header)
+            chosen.append(result)
+    return chosen
 
 
 # -----------------------------------------------------------------------------
@@ -191,7 +276,7 @@ def _check_header(header, library, corner):
     for what, text, scale in (
             ("time_unit", header.time_unit, header.time_scale),
             ("capacitive_load_unit", f"{capacitance[0]}{capacitance[1]}", header.capacitance_scale)):
-        if not isinstance(scale, numbers.Real) or not math.isclose(scale, _unit_scale(text, what)):
+        if not isinstance(scale, numbers.Real) or not math.isclose(scale, unit_scale(text, what)):
             raise ValueError(f"the kit header {what} {text} does not match its scale {scale}")
 
     if header.library != f"{library}__{corner}":
@@ -204,6 +289,9 @@ def _header(header, templates):
     lines = [
         "define (sync_tau, cell, float);",
         "define (sync_t0, cell, float);",
+        "define (sync_t_min, cell, float);",
+        "define (sync_t_flip, cell, float);",
+        "define (sync_t0_flip, cell, float);",
         'technology ("cmos");',
         *_attribute("delay_model", '"table_lookup"'),
     ]
@@ -382,6 +470,21 @@ def _check_roles(result, pins, arcs, cell):
 # Cell
 # -----------------------------------------------------------------------------
 
+def _sync(result, header):
+    """(attribute, value) of a cell whose _reason is None, in the library time unit."""
+    cell = result["cell"]
+    meta = result["metastability"]
+    window = meta["window"]
+    segments = window["segments"]
+    if len(segments) > WINDOW_SEGMENTS:
+        raise ValueError(f"{cell} has {len(segments)} window segments, "
+                         f"more than the {WINDOW_SEGMENTS} its Liberty attributes hold")
+    times = [("sync_tau", meta["tau"]), ("sync_t0", meta["t0"]), ("sync_t_min", window["t_min"])]
+    if len(segments) == WINDOW_SEGMENTS:
+        times += [("sync_t_flip", segments[1][0]), ("sync_t0_flip", segments[1][1])]
+    return [(name, _number(value / header.time_scale, f"{cell} {name}")) for name, value in times]
+
+
 def _pg_pins(pg_pins, header, cell):
     if not isinstance(pg_pins, dict) or not pg_pins:
         raise ValueError(f"{cell} has no pg_pins")
@@ -455,7 +558,6 @@ def _pin(pin, spec, power, ground, timing, header, cell):
 
 def _cell(result, header, templates):
     cell = result["cell"]
-    meta = result.get("metastability")
     pins = _field(result, "pins", cell)
     if not isinstance(pins, dict) or not pins:
         raise ValueError(f"{cell} has no pins")
@@ -489,15 +591,13 @@ def _cell(result, header, templates):
     body = _attribute("area", _number(_field(result, "area", cell), f"{cell} area"))
     reason = _reason(result)
     if reason is None:
-        tau = _number(_field(meta, "tau", cell) / header.time_scale, f"{cell} tau")
-        t0 = _number(_field(meta, "t0", cell) / header.time_scale, f"{cell} t0")
-        if float(tau) <= 0 or float(t0) <= 0:
-            raise ValueError(f"{cell}: tau and t0 must be positive")
-        body.append(f"/* sync_tau and sync_t0 in {header.time_unit} */")
-        body += _attribute("sync_tau", tau)
-        body += _attribute("sync_t0", t0)
+        sync = _sync(result, header)
+        names = [name for name, _ in sync]
+        body.append(f"/* {', '.join(names[:-1])} and {names[-1]} in {header.time_unit} */")
+        for name, value in sync:
+            body += _attribute(name, value)
     else:
-        body.append(f"/* sync_tau and sync_t0 left out: {reason} */")
+        body.append(f"/* metastability attributes left out: {reason} */")
     body += pg_lines
     body += _state(_field(result, "state", cell), cell)
     for pin in sorted(pins):
@@ -534,9 +634,10 @@ def library_text(results, header):
 def write_library(results, header, path):
     """Write one library at one corner and return its text.
 
-    Cells that failed their metastability checks, or lack tau or t0, are left
-    out; left_out lists them. Transition tables arrive already divided by the
-    slew derate, so every time is only rescaled to the header's time unit.
+    The metastability attributes of cells that failed their checks, or lack
+    tau, t0 or a sound window, are left out; left_out lists them. Transition
+    tables arrive already divided by the slew derate, so every time is only
+    rescaled to the header's time unit.
     Every result must record the same units, thresholds and derate as header,
     and its clock-to-Q arc and the setup and hold of each data pin with every
     table.
