@@ -46,6 +46,10 @@ def liberty_path(library, corner):
     return build() / "lib" / f"{library}__{corner}_stasync.lib"
 
 
+def window_table_path(library, corner):
+    return build() / "lib" / f"{library}__{corner}_stasync_window.toml"
+
+
 # -----------------------------------------------------------------------------
 # Subcommands
 # -----------------------------------------------------------------------------
@@ -61,7 +65,7 @@ def command_characterise(arguments):
 
 
 def command_liberty(arguments):
-    from stasync.models import liberty
+    from stasync.models import liberty, window_table
 
     cells, corners = selection(arguments)
     status = 0
@@ -77,9 +81,11 @@ def command_liberty(arguments):
         for library, results in sorted(libraries.items()):
             for cell, reason in liberty.left_out(results):
                 print(f"LEFT OUT sync_tau and sync_t0 of {cell} {corner}: {reason}")
-            target = liberty_path(library, corner)
-            liberty.write_library(results, kit.header(library, corner), target)
-            print(f"wrote {target.relative_to(build().parent)}")
+            header = kit.header(library, corner)
+            for target, write in ((liberty_path(library, corner), liberty.write_library),
+                                  (window_table_path(library, corner), window_table.write_window_table)):
+                write(results, header, target)
+                print(f"wrote {target.relative_to(build().parent)}")
     return status
 
 
