@@ -8,7 +8,8 @@ import os
 import sys
 
 from stasync import kit
-from stasync.project import ProjectError, build, library_of, load_result, result_path, table
+from stasync.project import (ProjectError, build, liberty_path, library_of, load_result, result_path, table,
+                             window_table_path)
 
 # -----------------------------------------------------------------------------
 # Sample
@@ -40,14 +41,6 @@ def jobs(text):
     if value < 1:
         raise argparse.ArgumentTypeError(f"{value} is fewer than one ngspice run at once")
     return value
-
-
-def liberty_path(library, corner):
-    return build() / "lib" / f"{library}__{corner}_stasync.lib"
-
-
-def window_table_path(library, corner):
-    return build() / "lib" / f"{library}__{corner}_stasync_window.toml"
 
 
 # -----------------------------------------------------------------------------

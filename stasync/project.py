@@ -44,6 +44,14 @@ def result_path(library, corner, cell, variant="baseline"):
     return build() / "results" / library / corner / variant / f"{cell}.json"
 
 
+def liberty_path(library, corner):
+    return build() / "lib" / f"{library}__{corner}_stasync.lib"
+
+
+def window_table_path(library, corner):
+    return build() / "lib" / f"{library}__{corner}_stasync_window.toml"
+
+
 def netlist_path(cell):
     return build() / "extracted" / f"{cell}.spice"
 

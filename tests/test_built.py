@@ -10,8 +10,8 @@ from pathlib import Path
 import pytest
 
 from stasync import kit
-from stasync.cli import SAMPLE_CELLS, SAMPLE_CORNERS, liberty_path
-from stasync.project import library_of, result_path
+from stasync.cli import SAMPLE_CELLS, SAMPLE_CORNERS
+from stasync.project import liberty_path, library_of, result_path
 
 pytestmark = pytest.mark.built
 

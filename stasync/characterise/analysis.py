@@ -3,7 +3,9 @@
 # tau, T0 and their checks for one cell at one corner
 # =============================================================================
 
-from stasync.characterise import fit
+import math
+
+from stasync.characterise import fit, model, window
 
 EDGES = ("rise", "fall")
 SIDES = (0, 1)
@@ -19,7 +21,7 @@ def analyse(probe, runs, process, vdd, ranges=None):
     for edge in EDGES:
         for side in SIDES:
             start = None if ranges is None else ranges[f"{edge}_{'capture' if side == 0 else 'other'}"]
-            curves.append(fit.make_curve(edge, side, runs[edge].samples, start))
+            curves.append(fit.make_curve(edge, side, runs[edge].samples, runs[edge].bracket, start))
     tau, intercepts = fit.fit_curves(curves)
     nominals = {edge: runs[edge].nominal for edge in EDGES}
 
@@ -34,6 +36,8 @@ def analyse(probe, runs, process, vdd, ranges=None):
             "distance_min": float(curve.distances[-1]),
             "distance_max": float(curve.distances[0]),
             "start": curve.start,
+            "offset": curve.offset,
+            "bracket": curve.bracket,
             "points": len(curve.deltas),
             "fitted": len(curve.fitted),
             "deep_slope": fit.deep_slope(curve),
@@ -43,7 +47,11 @@ def analyse(probe, runs, process, vdd, ranges=None):
         }
         if counted:
             windows[curve.name] = fit.window_intercept(curve, tau, nominals[curve.edge])
-            lines[curve.name]["window_intercept"] = windows[curve.name]
+            lines[curve.name].update(
+                window_intercept=windows[curve.name],
+                first_resolution=curve.q_delays[0] - nominals[curve.edge],
+                deepest_resolution=curve.q_delays[-1] - nominals[curve.edge],
+                deep_q_slope=fit.deep_q_slope(curve))
 
     checks = [
         fit.check_held_out(curves, tau, intercepts),
@@ -91,3 +99,167 @@ def rerun_plan(base, runs):
         for name, line in zip(("capture", "other"), lines):
             ranges[f"{edge}_{name}"] = line["start"] - first
     return distances, ranges
+
+
+# -----------------------------------------------------------------------------
+# Window model
+# -----------------------------------------------------------------------------
+# The searches of the table and of the direct check run on every counted
+# side, at goals fixed from the baseline alone before any check: the table
+# below t_min, the check times from t_min to the reach of the samples, and
+# one table point again at the rerun's numerics. The hold runs give each
+# edge's flip time.
+
+def curve_name(edge, side):
+    return f"{edge}_{'capture' if side == 0 else 'other'}"
+
+
+def counted_sides(base):
+    return [(edge, side) for edge in EDGES for side in SIDES
+            if base["curves"][curve_name(edge, side)]["counted"]]
+
+
+def window_plan(base, runs, process):
+    """Goals and searches of the window decks, by edge."""
+    lines = base["curves"]
+    sides = counted_sides(base)
+    names = [curve_name(edge, side) for edge, side in sides]
+    t_min, first = model.least_resolution({name: lines[name]["first_resolution"] for name in names})
+    t_reach, deepest = model.reach({name: lines[name]["deepest_resolution"] for name in names})
+    checks = model.check_times(base["tau"], t_min, t_reach)
+    table = model.table_times(base["tau"], t_min)
+    repeat = table[len(table) // 2]
+
+    searches = {edge: [] for edge in EDGES}
+    repeats = {edge: [] for edge in EDGES}
+    for edge, side in sides:
+        run = runs[edge]
+        for goal in table + checks:
+            searches[edge].append(window.Search(edge, side, goal,
+                                                *window.bracket(run.samples, side, run.nominal, goal)))
+        repeats[edge].append(window.Search(edge, side, repeat,
+                                           *window.bracket(run.samples, side, run.nominal, repeat)))
+    return {"t_min": t_min, "first": first, "t_reach": t_reach, "reach": deepest,
+            "check_times": checks, "table_times": table, "repeat_time": repeat,
+            "hold": model.hold_time(process), "searches": searches, "repeats": repeats}
+
+
+def measured_windows(base, goals, found):
+    """[(goal, W)]: half the sum over counted sides of the offset-corrected distance at each goal.
+
+    found maps an edge to its Found records; every counted side must have
+    exactly one record at every goal, and no other side any.
+    """
+    names = [curve_name(edge, side) for edge, side in counted_sides(base)]
+    widths = {goal: {} for goal in goals}
+    for edge, records in found.items():
+        for record in records:
+            name = curve_name(edge, record.search.side)
+            goal = record.search.goal
+            if name not in names or goal not in widths or name in widths[goal]:
+                raise fit.FitError(f"window search of {name} at {goal * 1e12:.3f} ps was not planned once")
+            widths[goal][name] = record.delta + base["curves"][name]["offset"]
+    points = []
+    for goal in goals:
+        missing = sorted(set(names) - set(widths[goal]))
+        if missing:
+            raise fit.FitError(f"no window search of {', '.join(missing)} at {goal * 1e12:.3f} ps")
+        points.append((goal, 0.5 * sum(widths[goal].values())))
+    return points
+
+
+def flip_of(edge, nominal, held, hold):
+    """Flip time past the nominal clock-to-Q and Q's return after the master decides, of one edge.
+
+    The two held runs are the same until the release; the kick then decides
+    them opposite ways. Where Q flipped by itself, the run that ends at the
+    old level must show Q returning after the release, and the other must
+    not move again.
+    """
+    if sorted(run.direction for run in held) != [-1, 1]:
+        raise fit.FitError(f"data {edge}: the held runs are incomplete")
+    flips = [run.flip for run in held]
+    if (flips[0] is None) != (flips[1] is None) or (
+            flips[0] is not None and abs(flips[0] - flips[1]) > 1e-15):
+        raise fit.FitError(f"data {edge}: the held runs differ before the release")
+    stays = [run for run in held if run.captured]
+    returns = [run for run in held if not run.captured]
+    if len(stays) != 1 or len(returns) != 1:
+        raise fit.FitError(f"data {edge}: the two releases did not decide opposite ways")
+    flip = flips[0]
+    entry = {"flip": flip, "q_held": held[0].q_held, "return": None}
+    if flip is None:
+        return entry
+    if flip <= 0:
+        raise fit.FitError(f"data {edge}: Q flipped {flip:.3e} s before the nominal clock-to-Q")
+    release = nominal + hold
+    back = returns[0]
+    if back.decision is None or back.delay is None or not release < back.decision < back.delay:
+        raise fit.FitError(f"data {edge}: Q flipped at {flip:.3e} s but did not return after the release")
+    if stays[0].delay is not None and stays[0].delay > release:
+        raise fit.FitError(f"data {edge}: Q moved again after the release on the side it flipped to")
+    entry["return"] = back.delay - back.decision
+    return entry
+
+
+def window_result(base, plan, probe, found, held, repeated):
+    """The window model, its direct check, table, flips and bands.
+
+    found and repeated map an edge to its Found records, held an edge to
+    (nominal, Held records). Returns the result entry and the two checks.
+    """
+    tau = base["tau"]
+    lines = base["curves"]
+    nominal = min(base["nominal"].values())
+
+    # flips and segments
+    flips, edges = {}, {}
+    for edge in EDGES:
+        flips[edge] = flip_of(edge, held[edge][0], held[edge][1], plan["hold"])
+        terms = [lines[curve_name(edge, side)]["window_intercept"]
+                 for side in SIDES if lines[curve_name(edge, side)]["counted"]]
+        if not terms:
+            continue
+        after = None
+        if flips[edge]["flip"] is not None:
+            other = lines[curve_name(edge, 1)]
+            after = other["intercept"] + flips[edge]["return"] - base["nominal"][edge]
+        edges[edge] = {"intercept": tau * math.log(sum(math.exp(a / tau) for a in terms)),
+                       "flip": flips[edge]["flip"], "after": after}
+    found_segments = model.segments(tau, edges)
+    t_deep = plan["check_times"][-1]
+    early = [edge for edge, entry in edges.items() if entry["flip"] is not None and entry["flip"] <= t_deep]
+    if early:
+        raise fit.FitError(f"data {', '.join(early)}: Q flips by itself inside the checked range")
+
+    # direct check and table
+    windows = measured_windows(base, plan["table_times"] + plan["check_times"], found)
+    table = windows[:len(plan["table_times"])]
+    points = windows[len(plan["table_times"]):]
+    window_check = model.check_window(points, tau, found_segments, nominal)
+    again = measured_windows(base, [plan["repeat_time"]], repeated)[0][1]
+    first = model.interpolate(table, plan["repeat_time"])
+    repeat_check = model.check_repeat(first, again, tau, nominal, plan["repeat_time"])
+
+    # bands past t_deep
+    slopes = {name: lines[name]["deep_q_slope"] for name in lines if lines[name]["counted"]}
+    slopes.update({f"kick_{kick['direction']:+d}": kick["tau"] for kick in base["kicks"]})
+    bands = {f"{t:.6g}": model.band(t, t_deep, tau, slopes) for t in (plan["hold"] / 2, plan["hold"])}
+
+    entry = {
+        "t_min": plan["t_min"], "t_min_curve": plan["first"],
+        "t_reach": plan["t_reach"], "t_reach_curve": plan["reach"], "t_deep": t_deep,
+        "floor": {edge: fit.FLOOR_BRACKETS * base["bracket"][edge] for edge in EDGES},
+        "check_times": plan["check_times"], "hold": plan["hold"],
+        "table": table, "repeat": {"t": plan["repeat_time"], "first": first, "second": again},
+        "points": [{"t": t, "measured": measured, "model": model.window(found_segments, tau, t),
+                    "error": model.window_error(tau, measured, model.window(found_segments, tau, t)),
+                    "bound": model.window_bound(t, nominal, tau)} for t, measured in points],
+        "flips": flips, "edges": edges, "segments": found_segments,
+        "slopes": slopes, "bands": bands,
+        "searches": {edge: [{"side": record.search.side, "goal": record.search.goal,
+                             "delta": record.delta, "stepped": record.stepped, "tries": record.tries,
+                             "widened": record.widened} for record in records]
+                     for edge, records in found.items()},
+    }
+    return entry, [window_check, repeat_check]

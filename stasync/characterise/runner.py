@@ -11,9 +11,10 @@ from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from tqdm import tqdm
 
 from stasync import kit
-from stasync.characterise import analysis, capacitance, constraints, decks, fit, metastability, nldm, probe
+from stasync.characterise import (analysis, capacitance, constraints, decks, fit, metastability, nldm, probe,
+                                  window)
 from stasync.characterise.ngspice import Interrupted, SimulationError, allow_runs, stop_runs, version
-from stasync.project import ProjectError, build, result_path
+from stasync.project import ProjectError, build, liberty_path, result_path, window_table_path
 
 RELTOL = 1e-5     # probe, tables and capacitance
 
@@ -22,8 +23,9 @@ RELTOL = 1e-5     # probe, tables and capacitance
 # Jobs
 # -----------------------------------------------------------------------------
 # Every job is one ngspice deck. The probes come first, because the other
-# decks take their timing from them, and the convergence reruns last, because
-# they start about the baseline balance points; within a phase any order.
+# decks take their timing from them. The convergence reruns, window searches
+# and hold runs come last, because they start about the baseline balance
+# points and take their goals from the baseline fit; within a phase any order.
 
 class Work:
     def __init__(self, cell_name, corner_name):
@@ -31,6 +33,7 @@ class Work:
         self.corner = decks.corner_values(corner_name)
         self.header = kit.header(self.cell.library, corner_name)
         self.probe = None
+        self.plan = None
         self.parts = {}
 
     @property
@@ -55,15 +58,30 @@ class Work:
         return work
 
     def reruns(self, baselines):
-        """Convergence reruns about the baseline balance point of each edge, at its distances."""
+        """Convergence reruns, window searches and hold runs about each edge's baseline balance point."""
         cell, corner, header, found = self.cell, self.corner["corner"], self.header, self.probe
         base = analysis.analyse(found, baselines, self.corner["process"], self.corner["vdd"])
         distances, _ = analysis.rerun_plan(base, baselines)
-        return {("meta", edge, "convergence"):
-                (lambda edge=edge: metastability.run_edge(
+        self.plan = analysis.window_plan(base, baselines, self.corner["process"])
+        work = {}
+        for edge in analysis.EDGES:
+            run = baselines[edge]
+            work[("meta", edge, "convergence")] = (
+                lambda run=run, edge=edge: metastability.run_edge(
                     cell, corner, header, found, edge, metastability.CONVERGENCE,
-                    rerun=(baselines[edge].balance, distances[edge])))
-                for edge in analysis.EDGES}
+                    rerun=(run.balance, distances[edge])))
+            work[("hold", edge)] = (
+                lambda run=run, edge=edge: window.run_hold(
+                    cell, corner, header, found, edge, metastability.BASELINE,
+                    run.balance, run.nominal, self.plan["hold"]))
+            for label, numerics in (("searches", metastability.BASELINE),
+                                    ("repeats", metastability.CONVERGENCE)):
+                if self.plan[label][edge]:
+                    work[(label, edge)] = (
+                        lambda run=run, edge=edge, label=label, numerics=numerics: window.run_window(
+                            cell, corner, header, found, edge, numerics, run.balance, run.nominal,
+                            self.plan[label][edge], label))
+        return work
 
 
 # -----------------------------------------------------------------------------
@@ -143,9 +161,15 @@ def metastability_result(work):
     checks = [check.as_dict() for check in fit.check_convergence(base, rerun)]
     for check in rerun["checks"]:
         checks.append(dict(check, name=f"rerun_{check['name']}"))
+    named = {check["name"]: check for check in checks}
+    base["window"], window_checks = analysis.window_result(
+        base, work.plan, work.probe,
+        {edge: work.parts[("searches", edge)][1] for edge in analysis.EDGES if ("searches", edge) in work.parts},
+        {edge: work.parts[("hold", edge)][:2] for edge in analysis.EDGES},
+        {edge: work.parts[("repeats", edge)][1] for edge in analysis.EDGES if ("repeats", edge) in work.parts})
+    checks += [check.as_dict() for check in window_checks]
     base["checks"] += checks
     base["passed"] = base["passed"] and all(check["passed"] for check in checks)
-    named = {check["name"]: check for check in checks}
     base["convergence"] = {
         "tau": rerun["tau"], "t0": rerun["t0"], "nominal": rerun["nominal"],
         "tau_change_pct": named["convergence_tau"]["value"],
@@ -159,6 +183,8 @@ def metastability_result(work):
     base["settings"] = {name: edges["rise"].settings for name, edges in runs.items()}
     base["keys"] = {f"{name}_{edge}": run.key[:12] for name, edges in runs.items()
                     for edge, run in edges.items()}
+    base["keys"].update({f"{key[0]}_{key[1]}": part[-1][:12] for key, part in work.parts.items()
+                         if key[0] in ("searches", "repeats", "hold")})
     base["runs"] = {name: {edge: {"bracket": run.bracket, "steps": run.steps,
                                   "balance": run.balance, "nominal": run.nominal,
                                   "settings": run.settings,
@@ -217,7 +243,7 @@ def withdraw(item):
     corner = item.corner["corner"]
     removed = []
     for path in (result_path(item.cell.library, corner, item.cell.name),
-                 build() / "lib" / f"{item.cell.library}__{corner}_stasync.lib"):
+                 liberty_path(item.cell.library, corner), window_table_path(item.cell.library, corner)):
         if path.is_file():
             path.unlink()
             removed.append(str(path.relative_to(build().parent)))

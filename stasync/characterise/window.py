@@ -1,0 +1,176 @@
+# =============================================================================
+# window.py
+# Fixed-time window searches and master hold runs
+# =============================================================================
+
+import math
+from dataclasses import dataclass
+
+from stasync.characterise import decks, metastability
+from stasync.characterise.fit import FitError
+from stasync.characterise.ngspice import SimulationError, simulate
+from stasync.characterise.probe import DECISION, KICK_CURRENT, reference
+
+# -----------------------------------------------------------------------------
+# Settings
+# -----------------------------------------------------------------------------
+
+SEARCH_TOLERANCE = 0.05e-12      # miss of Q's crossing against the goal (s)
+SEARCH_TRIES     = 12            # false-position trials a search
+WIDENINGS        = 8             # widenings of the far end a search
+WIDEN_RATIO      = math.sqrt(10)
+SEARCH_PAST      = 10            # run length past the goal, in kick taus
+HOLD_GAIN        = 1e-2          # conductance of the master hold (S)
+HOLD_EDGE        = 10e-12        # hold switched in and out over this time (s)
+HOLD_PAST        = 25            # run length past the release, in kick taus
+
+
+@dataclass(frozen=True)
+class Search:
+    edge:  str
+    side:  int
+    goal:  float     # resolution time past the nominal clock-to-Q (s)
+    near:  float     # distance at which Q comes later than the goal (s)
+    far:   float     # distance at which the search starts its far end (s)
+
+
+@dataclass(frozen=True)
+class Found:
+    search:   Search
+    delta:    float  # applied distance at which Q comes exactly goal late (s)
+    ends:     tuple  # final ends (applied distance, miss), misses of opposite sign
+    stepped:  bool   # stopped at the data-time step, not at the tolerance
+    tries:    int
+    widened:  int
+
+
+def goal_distance(near, far):
+    """Distance at the goal, interpolated in ln(distance) between two ends of opposite miss."""
+    (x_near, miss_near), (x_far, miss_far) = near, far
+    if not miss_near * miss_far <= 0 or miss_near == miss_far:
+        raise FitError(f"the search ends miss by {miss_near:.3e} s and {miss_far:.3e} s, "
+                       f"not on both sides of the goal")
+    x = x_far - miss_far * (x_far - x_near) / (miss_far - miss_near)
+    return math.exp(x)
+
+
+# -----------------------------------------------------------------------------
+# Brackets
+# -----------------------------------------------------------------------------
+
+def bracket(samples, side, nominal, goal):
+    """Near and far distances about a goal, from the baseline samples of one side.
+
+    Samples run from the largest distance down. near is the first sample whose
+    Q comes later than the goal and far the one before it; where the first
+    sample already comes later, far starts there too and the deck widens it.
+    """
+    points = sorted((s for s in samples if s.side == side), key=lambda s: -s.delta)
+    for rank, sample in enumerate(points):
+        if sample.delay is None:
+            raise FitError(f"side {side}: Q does not cross at distance {sample.distance:.3e} s")
+        if sample.delay - nominal > goal:
+            far = points[max(rank - 1, 0)]
+            return sample.distance, far.distance
+    raise FitError(f"side {side}: no sample resolves later than {goal * 1e12:.1f} ps")
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def _common(cell, corner_name, header, probe, edge, numerics):
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"data edge {edge!r}")
+    conditions = reference(cell, header)
+    tmax = numerics.tmax(probe.tau_kick)
+    values = dict(
+        cell=cell.name, netlist=cell.netlist, edge=edge, reltol=decks.spice(numerics.reltol),
+        trtol=decks.spice(numerics.trtol), ramp=conditions.ramp, load=conditions.load,
+        instance=cell.instance({cell.clock: "clk", cell.roles["data"][0]: "d", cell.output: "q"}),
+        output_fraction=cell_threshold(header, edge),
+        new_level=decks.corner_values(corner_name)["vdd"] if edge == "rise" else 0,
+        decided=metastability.DECIDED, decision=DECISION,
+        master=cell.master[0], master_inverted=cell.master[1],
+        step=decks.spice(tmax), tmax=decks.spice(tmax), extensions=metastability.EXTENSIONS,
+        **metastability.timing(probe, conditions.ramp),
+        **decks.corner_values(corner_name),
+    )
+    return values
+
+
+def cell_threshold(header, edge):
+    return header.thresholds[f"output_threshold_pct_{edge}"] / 100.0
+
+
+def window_deck(cell, corner_name, header, probe, edge, numerics, balance, nominal, searches):
+    """Searches of one data edge about the baseline balance point."""
+    if not searches or any(search.edge != edge for search in searches):
+        raise ValueError(f"searches of data {edge} are needed")
+    values = _common(cell, corner_name, header, probe, edge, numerics)
+    return decks.render(
+        "window.sp", balance=balance,
+        sides=[search.side for search in searches],
+        goals=[search.goal for search in searches],
+        nears=[search.near for search in searches],
+        fars=[search.far for search in searches],
+        stops=[values["clock"] + nominal + search.goal + SEARCH_PAST * probe.tau_kick
+               for search in searches],
+        widenings=WIDENINGS, ratio=WIDEN_RATIO, tries=SEARCH_TRIES, tolerance=SEARCH_TOLERANCE,
+        **values)
+
+
+def run_window(cell, corner_name, header, probe, edge, numerics, balance, nominal, searches, label):
+    text = window_deck(cell, corner_name, header, probe, edge, numerics, balance, nominal, searches)
+    result = simulate(text, f"{label}_{cell.name}_{corner_name}_{edge}_{numerics.name}")
+    records = result.all("window")
+    if len(records) != len(searches):
+        raise SimulationError(f"{label} {cell.name} data {edge}: {len(records)} searches of "
+                              f"{len(searches)} finished")
+    found = []
+    for search, values in zip(searches, records):
+        if int(values["side"]) != search.side or not math.isclose(values["goal"], search.goal, rel_tol=1e-9):
+            raise SimulationError(f"{label} {cell.name} data {edge}: search records out of order")
+        ends = ((values["xa"], values["ra"]), (values["xb"], values["rb"]))
+        found.append(Found(search=search, delta=goal_distance(*ends),
+                           ends=tuple((math.exp(x), miss) for x, miss in ends),
+                           stepped=int(values["found"]) == 2, tries=int(values["tries"]),
+                           widened=int(values["widened"])))
+    return result.one("nominal")["delay"], found, result.key
+
+
+@dataclass(frozen=True)
+class Held:
+    direction: int     # sign of the kick at the release
+    flip:      float   # Q's own crossing past the nominal clock-to-Q while held (s), None if none
+    q_held:    float   # Q at the release, share of the supply
+    decision:  float   # master decision after the clock edge (s), None if none
+    delay:     float   # Q's last crossing after the clock edge (s), None if none
+    captured:  bool
+
+
+def hold_deck(cell, corner_name, header, probe, edge, numerics, balance, nominal, hold):
+    """Data at the balance point, master held from nominal to nominal plus hold, then released."""
+    values = _common(cell, corner_name, header, probe, edge, numerics)
+    hold_on = values["clock"] + nominal
+    hold_off = hold_on + hold
+    return decks.render(
+        "hold.sp", balance=balance, gain=HOLD_GAIN, held=probe.balance[0] - probe.balance[1],
+        hold_on=hold_on, hold_off=hold_off, ramp_edge=HOLD_EDGE, kick_current=KICK_CURRENT,
+        run_stop=hold_off + HOLD_PAST * probe.tau_kick, **values)
+
+
+def run_hold(cell, corner_name, header, probe, edge, numerics, balance, nominal, hold):
+    text = hold_deck(cell, corner_name, header, probe, edge, numerics, balance, nominal, hold)
+    result = simulate(text, f"hold_{cell.name}_{corner_name}_{edge}_{numerics.name}")
+    held = []
+    for values in result.all("held"):
+        held.append(Held(direction=int(values["direction"]),
+                         flip=values["flip"] if values["flipped"] > 0.5 else None,
+                         q_held=values["qheld"],
+                         decision=values["decision"] if values["decision"] > 0 else None,
+                         delay=values["delay"] if values["delay"] > 0 else None,
+                         captured=values["captured"] > 0.5))
+    if sorted(run.direction for run in held) != [-1, 1]:
+        raise SimulationError(f"hold {cell.name} data {edge}: the held runs are incomplete")
+    return result.one("nominal")["delay"], held, result.key
