@@ -320,7 +320,7 @@ or on a clean-clone CI run of it.
        are compared with the result.
      - ``tests/test_built.py::test_fitted_tau_within_its_bound_whatever_the_verdict``,
        ``test_pending_figures_are_those_of_the_result``; ``[[fault]]
-       tau_fitted_70x`` in ``signoff/stasync_hdll.toml``.
+       rerun_tau_70x`` in ``signoff/stasync_hdll.toml``.
    * - M4
      - The convergence rerun fitted another point set (from 1e-13 s against
        the baseline's 1e-12 s), reused nothing of the baseline's ranks, and

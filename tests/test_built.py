@@ -4,6 +4,7 @@
 # =============================================================================
 
 import json
+import math
 import re
 from pathlib import Path
 
@@ -43,7 +44,7 @@ def group(corner):
 # Fit checks of the sample
 # -----------------------------------------------------------------------------
 
-ACCURACY_GATES = ("held_out", "clock_to_q")
+ACCURACY_GATES = ("held_out", "clock_to_q", "window")
 
 
 def pending_rows():
@@ -227,3 +228,158 @@ def test_constraint_check_fails_on_values_off_by_ten_picoseconds():
     for wrong in (loose, tight):
         with pytest.raises(SimulationError, match="failed step"):
             verify(cell, corner, wrong)
+
+
+# -----------------------------------------------------------------------------
+# Window model of the sample
+# -----------------------------------------------------------------------------
+# Planted cases on a copy of each real result: T0 doubled, T0 halved and one
+# counted side dropped must each fail the direct check at every committed
+# check time on its own.
+
+def window_of(cell, corner):
+    meta = load(cell, corner)["metastability"]
+    return meta, meta["window"]
+
+
+def scaled(segments, factor):
+    return [[start, t0 * factor] for start, t0 in segments]
+
+
+def point_fails(meta, window, t, measured, segments):
+    from stasync.characterise import model
+
+    nominal = min(meta["nominal"].values())
+    return not model.check_window([(t, measured)], meta["tau"], segments, nominal).passed
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+@pytest.mark.parametrize("cell, corner", SAMPLES)
+def test_window_off_by_two_fails_at_every_check_time(cell, corner, factor):
+    meta, window = window_of(cell, corner)
+    assert window["points"], f"{cell}: no check time"
+    for point in window["points"]:
+        assert not point_fails(meta, window, point["t"], point["measured"], window["segments"])
+        assert point_fails(meta, window, point["t"], point["measured"], scaled(window["segments"], factor)), \
+            f"{cell}: T0 x {factor} passes at {point['t'] * 1e12:.1f} ps"
+
+
+@pytest.mark.parametrize("cell, corner", SAMPLES)
+def test_window_with_one_side_dropped_fails_at_every_check_time(cell, corner):
+    meta, window = window_of(cell, corner)
+    counted = [(edge, side) for edge in ("rise", "fall") for side in (0, 1)
+               if meta["curves"][f"{edge}_{'capture' if side == 0 else 'other'}"]["counted"]]
+    assert len(counted) >= 2, f"{cell}: fewer than two counted sides"
+    for edge, side in counted:
+        name = f"{edge}_{'capture' if side == 0 else 'other'}"
+        for point in window["points"]:
+            records = [record for record in window["searches"][edge]
+                       if record["side"] == side and record["goal"] == point["t"]]
+            assert len(records) == 1, f"{cell}: {name} has no search at {point['t'] * 1e12:.1f} ps"
+            dropped = point["measured"] - 0.5 * (records[0]["delta"] + meta["curves"][name]["offset"])
+            assert dropped > 0
+            assert point_fails(meta, window, point["t"], dropped, window["segments"]), \
+                f"{cell}: {name} dropped passes at {point['t'] * 1e12:.1f} ps"
+
+
+@pytest.mark.parametrize("cell, corner", SAMPLES)
+def test_window_error_at_one_point_by_hand(cell, corner):
+    meta, window = window_of(cell, corner)
+    point = window["points"][0]
+    t0 = window["segments"][0][1]
+    assert window["segments"][0][0] == 0.0 and point["t"] < (window["segments"] + [[1.0, 0.0]])[1][0]
+    hand = meta["tau"] * math.log(point["measured"] / (t0 * math.exp(-point["t"] / meta["tau"])))
+    assert point["error"] == pytest.approx(hand, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("cell, corner", SAMPLES)
+def test_band_at_the_longest_hold_by_hand(cell, corner):
+    meta, window = window_of(cell, corner)
+    tau, hold, t_deep = meta["tau"], window["hold"], window["t_deep"]
+    rate = max(abs(1 / tau - 1 / slope) for slope in window["slopes"].values())
+    low, high = window["bands"][f"{hold:.6g}"]
+    assert high == pytest.approx(math.exp((hold - t_deep) * rate), rel=1e-9, abs=0)
+    assert low == pytest.approx(math.exp(-(hold - t_deep) * rate), rel=1e-9, abs=0)
+    assert set(window["slopes"]) >= {"kick_+1", "kick_-1"}
+
+
+@pytest.mark.parametrize("cell, corner", SAMPLES)
+def test_table_off_its_grid_by_hand(cell, corner):
+    from stasync.characterise import model
+
+    _, window = window_of(cell, corner)
+    table = window["table"]
+    for index in (0, len(table) - 2):
+        (start, low), (end, high) = table[index], table[index + 1]
+        t = start + 0.3 * (end - start)
+        hand = low * (high / low) ** 0.3
+        assert model.interpolate(table, t) == pytest.approx(hand, rel=1e-12, abs=0)
+    assert table[-1][0] == window["t_min"]
+
+
+@pytest.mark.parametrize("corner", SAMPLE_CORNERS)
+@pytest.mark.parametrize("library", sorted({library_of(cell) for cell in SAMPLE_CELLS}))
+def test_written_window_attributes_equal_the_result(library, corner):
+    text = liberty_path(library, corner).read_text()
+    scale = kit.read_header(text).time_scale
+    written = liberty_attributes(text, "sync_t_min")
+    assert written, f"{library}: no sync_t_min written"
+    for cell, value in written.items():
+        _, window = window_of(cell, corner)
+        assert value * scale == pytest.approx(window["t_min"], rel=1e-8, abs=0)
+        flips = liberty_attributes(text, "sync_t_flip")
+        if len(window["segments"]) == 2:
+            start, t0 = window["segments"][1]
+            assert flips[cell] * scale == pytest.approx(start, rel=1e-8, abs=0)
+            assert liberty_attributes(text, "sync_t0_flip")[cell] * scale == pytest.approx(t0, rel=1e-8, abs=0)
+        else:
+            assert cell not in flips
+
+
+@pytest.mark.parametrize("corner", SAMPLE_CORNERS)
+@pytest.mark.parametrize("library", sorted({library_of(cell) for cell in SAMPLE_CELLS}))
+def test_window_table_rebuilt_equals_the_committed_sample(library, corner):
+    from stasync.project import window_table_path
+
+    built = window_table_path(library, corner)
+    committed = Path(__file__).parents[1] / "models" / "sample" / built.name
+    assert built.is_file(), f"{built} is missing: run stasync liberty"
+    assert committed.is_file(), f"{committed} is missing"
+    assert built.read_text() == committed.read_text()
+
+
+# -----------------------------------------------------------------------------
+# Hold runs, second simulation
+# -----------------------------------------------------------------------------
+# The flip time of hd dfxtp_1 on falling data is measured again with a hold
+# ten times as strong and the rerun's numerics. Its return after the master
+# decides is compared with the probe's kick from the DC balance point, where
+# Q already sits on the rail it flips to.
+
+HELD_CELL = "sky130_fd_sc_hd__dfxtp_1"
+
+
+@pytest.mark.ngspice
+def test_flip_time_with_a_stronger_hold_and_finer_steps(monkeypatch):
+    from stasync.characterise import metastability, runner, window
+
+    corner = SAMPLE_CORNERS[0]
+    meta, recorded = window_of(HELD_CELL, corner)
+    run = meta["runs"]["baseline"]["fall"]
+    work = runner.Work(HELD_CELL, corner)
+    work.run_probe()
+    monkeypatch.setattr(window, "HOLD_GAIN", window.HOLD_GAIN * 10)
+    _, held, _ = window.run_hold(work.cell, corner, work.header, work.probe, "fall",
+                                 metastability.CONVERGENCE, run["balance"], run["nominal"], recorded["hold"])
+    flip = recorded["flips"]["fall"]["flip"]
+    assert flip is not None
+    assert held[0].flip == pytest.approx(flip, rel=0.02, abs=0)
+
+
+def test_return_after_the_flip_against_the_probe_kick():
+    meta, window = window_of(HELD_CELL, SAMPLE_CORNERS[0])
+    fall = window["flips"]["fall"]
+    assert fall["flip"] is not None and fall["q_held"] < 0.01
+    kicks = [kick for kick in meta["kicks"] if kick["propagation"] is not None and kick["final_q"] > 0.5]
+    assert len(kicks) == 1
+    assert fall["return"] == pytest.approx(kicks[0]["propagation"], rel=0.02, abs=0)
