@@ -1,6 +1,6 @@
 # =============================================================================
 # test_report.py
-# Metastability report rows, limits and settings
+# Metastability report rows, limits, settings and window model
 # =============================================================================
 
 import json
@@ -19,6 +19,38 @@ CELL = "sky130_fd_sc_hd__dfxtp_1"
 # -----------------------------------------------------------------------------
 # A held-out miss of 3.65 ps where 5% of a 1.28 ns delay allows 64 ps, a
 # clock-to-Q miss of 43.5 ps against 64 ps, and a failed line convergence.
+# The window has tau 72.03 ps, T0 3.87 ps, check times at 6, 8 and 10 tau
+# with errors of +3.1, -12.4 and -26.3 ps, the last past its bound, and a
+# flip of falling data only. kick_-1 at 67.9 ps sets the band.
+
+def window():
+    return {
+        "t_min": 302.5e-12, "t_min_curve": "fall_capture",
+        "t_reach": 1.0512e-9, "t_reach_curve": "rise_capture", "t_deep": 720.3e-12,
+        "floor": {"rise": 9.95e-19, "fall": 2.03e-18},
+        "check_times": [432.18e-12, 576.24e-12, 720.3e-12], "hold": 10e-9,
+        "table": [[18.0075e-12, 3.014e-12], [36.015e-12, 2.347e-12], [72.03e-12, 1.4237e-12],
+                  [144.06e-12, 5.237e-13], [216.09e-12, 1.927e-13], [302.5e-12, 6.12e-14]],
+        "repeat": {"t": 72.03e-12, "first": 1.4237e-12, "second": 1.4358e-12},
+        "points": [
+            {"t": 432.18e-12, "measured": 1.00146e-14, "model": 9.59277e-15, "error": 3.1e-12, "bound": 21.61e-12},
+            {"t": 576.24e-12, "measured": 1.09293e-15, "model": 1.29824e-15, "error": -12.4e-12, "bound": 23.52e-12},
+            {"t": 720.3e-12, "measured": 1.21953e-16, "model": 1.75698e-16, "error": -26.3e-12, "bound": 24.97e-12},
+        ],
+        "flips": {"rise": {"flip": None, "q_held": 0.0031, "return": None},
+                  "fall": {"flip": 1.62e-9, "q_held": 0.0466, "return": 93.4e-12}},
+        "edges": {"rise": {"intercept": -1.893e-9, "flip": None, "after": None},
+                  "fall": {"intercept": -1.921e-9, "flip": 1.62e-9, "after": -1.882e-9}},
+        "segments": [[0.0, 3.87e-12], [1.62e-9, 4.41e-12]],
+        "slopes": {"rise_capture": 70.53e-12, "fall_capture": 73.56e-12,
+                   "kick_+1": 72.88e-12, "kick_-1": 67.9e-12},
+        "bands": {"5e-09": [0.02694564, 37.11176], "1e-08": [3.952014e-4, 2530.355]},
+        "searches": {"rise": [{"side": 0, "goal": 18.0075e-12, "delta": 3.94e-11, "stepped": False,
+                               "tries": 3, "widened": 4}],
+                     "fall": [{"side": 0, "goal": 36.015e-12, "delta": 1.25e-11, "stepped": True,
+                               "tries": 2, "widened": 1}]},
+    }
+
 
 def result():
     checks = [
@@ -38,12 +70,20 @@ def result():
         "metastability": {
             "tau": 72.03e-12, "t0": 3.87e-12, "tau_kick": 72.04e-12, "deepest_delta": 1.0e-18,
             "excursion": {"rise": 0.0015, "fall": 0.0148},
-            "curves": {"rise_capture": {"counted": True}, "rise_other": {"counted": False}},
+            "curves": {"rise_capture": {"counted": True, "offset": -3.1e-21, "bracket": 9.95e-21},
+                       "rise_other": {"counted": False, "offset": 1.4e-21, "bracket": 9.95e-21},
+                       "fall_capture": {"counted": True, "offset": 8.9e-21, "bracket": 2.03e-20},
+                       "fall_other": {"counted": False, "offset": -6.2e-21, "bracket": 2.03e-20}},
             "convergence": {"tau_change_pct": 0.004, "line_change": 1.74e-12, "window_change": 0.2e-12},
             "checks": [check.as_dict() for check in checks],
             "settings": settings,
             "passed": False,
-            "keys": {"baseline_rise": "9dc78eb4430e", "baseline_fall": "443599efa605"},
+            "keys": {"baseline_rise": "9dc78eb4430e", "baseline_fall": "443599efa605",
+                     "convergence_rise": "5b1e0c7a92d4", "convergence_fall": "e07d13c4a5f8",
+                     "searches_rise": "85554e8c27bb", "searches_fall": "04c4e1438c92",
+                     "repeats_rise": "c7d4f5360326", "repeats_fall": "fd0ac742b7af",
+                     "hold_rise": "ae23d8f52157", "hold_fall": "33884b5ebf25"},
+            "window": window(),
         },
     }
 
@@ -66,7 +106,7 @@ def test_result_row_gives_the_share_of_the_allowance():
     assert line[4] == "3.65 (0.06)"
     assert line[5] == "43.50 (0.68)"
     assert line[8] == "0.004 / 1.740 / 0.200"
-    assert line[10] == "rise_capture"
+    assert line[10] == "rise_capture, fall_capture"
     assert line[-1] == "FAIL"
 
 
@@ -91,6 +131,131 @@ def test_missing_check_fails():
 
 
 # -----------------------------------------------------------------------------
+# Window model
+# -----------------------------------------------------------------------------
+
+def test_range_row_gives_every_range_and_offset():
+    assert report.range_row(result()) == [
+        CELL, "72.03", "3.870", "302.5", "fall_capture", "720.3", "1051.2", "rise_capture",
+        "9.95e-19", "2.03e-18",
+        "rise_capture -0.312, rise_other +0.141, fall_capture +0.438, fall_other -0.305"]
+
+
+def test_point_rows_give_signed_errors_against_their_bound():
+    rows = report.point_rows(result())
+    assert rows[0] == [CELL, "432.2", "6.00", "1.0015e-14", "9.5928e-15", "+3.100", "21.610", "pass"]
+    assert rows[1][1:] == ["576.2", "8.00", "1.0929e-15", "1.2982e-15", "-12.400", "23.520", "pass"]
+    assert rows[2][1:] == ["720.3", "10.00", "1.2195e-16", "1.7570e-16", "-26.300", "24.970", "FAIL"]
+
+
+@pytest.mark.parametrize("error, shown", [(24.97e-12 * (1 - 1e-9), "pass"), (24.97e-12 * (1 + 1e-9), "FAIL"),
+                                          (-24.97e-12 * (1 - 1e-9), "pass"), (-24.97e-12 * (1 + 1e-9), "FAIL")])
+def test_point_row_judges_its_bound_just_inside_and_just_past(error, shown):
+    changed = result()
+    changed["metastability"]["window"]["points"][2]["error"] = error
+    assert report.point_rows(changed)[2][-1] == shown
+
+
+def test_points_off_the_check_times_fail():
+    broken = result()
+    broken["metastability"]["window"]["points"][1]["t"] = 576.25e-12
+    with pytest.raises(ProjectError, match=f"{CELL}: the window check points"):
+        report.point_rows(broken)
+
+
+def test_flip_rows_give_the_flip_and_its_segment():
+    rising, falling = report.flip_rows(result())
+    assert rising == [CELL, "rise", "none within 10 ns", "0.0031", "none", "none"]
+    assert falling == [CELL, "fall", "1.620", "0.0466", "93.40", "4.410"]
+
+
+def test_flip_rows_name_the_hold_time_of_the_result():
+    changed = result()
+    changed["metastability"]["window"]["hold"] = 20e-9
+    assert report.flip_rows(changed)[0][2] == "none within 20 ns"
+
+
+def test_flip_without_its_segment_fails():
+    broken = result()
+    broken["metastability"]["window"]["segments"] = [[0.0, 3.87e-12], [1.63e-9, 4.41e-12]]
+    with pytest.raises(ProjectError, match=f"{CELL}: the window flips"):
+        report.flip_rows(broken)
+
+
+def test_flip_without_a_return_fails():
+    broken = result()
+    broken["metastability"]["window"]["flips"]["fall"]["return"] = None
+    with pytest.raises(ProjectError, match="flip without a return"):
+        report.flip_rows(broken)
+
+
+def test_band_row_gives_both_factors_and_the_slope_that_sets_them():
+    assert report.band_row(result()) == [
+        CELL, "0.0269", "37.1", "0.000395", "2.53e+03",
+        "rise_capture 70.53, fall_capture 73.56, kick_+1 72.88, kick_-1 67.90", "kick_-1"]
+
+
+# 70.53 ps lies 1.50 ps below tau and 73.56 ps 1.53 ps above it, yet the
+# first departs more in rate, 2.95e-4 against 2.89e-4 a ps.
+@pytest.mark.parametrize("slopes, expected", [
+    ({"first": 70.53e-12, "second": 73.56e-12}, "first"),
+    ({"second": 73.56e-12, "first": 70.53e-12}, "first"),
+    ({"first": 73.56e-12, "second": 70.53e-12}, "second"),
+    ({"second": 70.53e-12, "first": 73.56e-12}, "second"),
+    ({"first": 71.0e-12, "second": 75.0e-12}, "second"),
+    ({"second": 75.0e-12, "first": 71.0e-12}, "second"),
+])
+def test_band_is_set_by_the_largest_rate(slopes, expected):
+    assert report.band_slope(72.03e-12, slopes) == expected
+
+
+def test_missing_band_time_fails():
+    broken = result()
+    del broken["metastability"]["window"]["bands"]["1e-08"]
+    with pytest.raises(ProjectError, match=f"{CELL}: the window bands"):
+        report.band_row(broken)
+
+
+def test_table_rows_and_repeat():
+    rows = report.table_rows(result())
+    assert len(rows) == 6
+    assert rows[0] == [CELL, "18.0", "3.0140e-12"]
+    assert rows[-1] == [CELL, "302.5", "6.1200e-14"]
+    assert report.repeat_row(result()) == [CELL, "72.0", "1.4237e-12", "1.4358e-12", "+0.610"]
+
+
+@pytest.mark.parametrize("part, change", [
+    ("ranges", lambda window: window["floor"].update(fall=float("nan"))),
+    ("ranges", lambda window: window.update(t_min_curve="nokit_curve")),
+    ("check points", lambda window: window["points"][0].update(measured=None)),
+    ("check points", lambda window: window["points"][2].update(bound=0.0)),
+    ("table", lambda window: window["table"][3].pop()),
+    ("repeat", lambda window: window["repeat"].update(second=-1.4358e-12)),
+    ("bands", lambda window: window["slopes"].update({"kick_+1": "72.88"})),
+])
+def test_garbled_window_fails_naming_the_cell(part, change):
+    broken = result()
+    change(broken["metastability"]["window"])
+    rows = {"ranges": report.range_row, "check points": report.point_rows, "table": report.table_rows,
+            "repeat": report.repeat_row, "bands": report.band_row}
+    with pytest.raises(ProjectError, match=f"{CELL}: the window {part} in the result is missing or garbled"):
+        rows[part](broken)
+
+
+def test_deck_keys_name_every_deck():
+    assert report.deck_keys(result()) == [
+        CELL, "tt_025C_1v80", "9dc78eb4430e 443599efa605", "85554e8c27bb 04c4e1438c92",
+        "c7d4f5360326 fd0ac742b7af", "ae23d8f52157 33884b5ebf25"]
+
+
+def test_missing_deck_key_fails():
+    broken = result()
+    del broken["metastability"]["keys"]["hold_fall"]
+    with pytest.raises(ProjectError, match=f"{CELL}: no hold_fall deck key"):
+        report.deck_keys(broken)
+
+
+# -----------------------------------------------------------------------------
 # Document
 # -----------------------------------------------------------------------------
 
@@ -108,10 +273,24 @@ def project(tmp_path, monkeypatch):
 def test_document_holds_every_section(project):
     report.write([CELL], ["tt_025C_1v80"], "report.md")
     text = (project / "report.md").read_text()
-    for title in ("## 1. Run", "## 2. Results", "## 3. Checks", "## 4. Solver settings",
-                  "## 5. Kit comparison"):
-        assert title in text
+    titles = ["## 1. Run", "## 2. Results", "## 3. Window model", "### 3.1 Ranges", "### 3.2 Direct check",
+              "### 3.3 Flips", "### 3.4 Band past t_deep", "### 3.5 Table below t_min", "## 4. Checks",
+              "## 5. Solver settings", "## 6. Kit comparison"]
+    assert [text.index(title) for title in titles] == sorted(text.index(title) for title in titles)
     assert "| sky130_fd_sc_hd__dfxtp_1 | convergence_line | 1.740 ps | 0.500 ps | FAIL |" in text
+    assert "| sky130_fd_sc_hd__dfxtp_1 | 720.3 | 10.00 | 1.2195e-16 | 1.7570e-16 | -26.300 | 24.970 | FAIL |" in text
+    assert "| sky130_fd_sc_hd__dfxtp_1 | rise | none within 10 ns | 0.0031 | none | none |" in text
+    assert "| Low at 5 ns | High at 5 ns | Low at 10 ns | High at 10 ns |" in text
+
+
+def test_document_without_a_window_fails_naming_the_cell(project):
+    path = project / "build" / "results" / "sky130_fd_sc_hd" / "tt_025C_1v80" / "baseline" / f"{CELL}.json"
+    stale = result()
+    del stale["metastability"]["window"]
+    path.write_text(json.dumps(stale))
+    with pytest.raises(ProjectError, match=f"{CELL}: no window model in the result"):
+        report.write([CELL], ["tt_025C_1v80"], "report.md")
+    assert not (project / "report.md").exists()
 
 
 def test_document_without_results_fails(project):

@@ -4,9 +4,14 @@
 # =============================================================================
 
 import json
+import math
+import numbers
+from contextlib import contextmanager
 from pathlib import Path
 
+from stasync.characterise.fit import FLOOR_BRACKETS
 from stasync.characterise.metastability import RERUN_BRACKET
+from stasync.characterise.model import EDGES, WINDOW_PCT, WINDOW_PS
 from stasync.characterise.ngspice import version
 from stasync.project import ProjectError, build, library_of, load_result, result_path, root
 
@@ -86,6 +91,233 @@ def settings_rows(result):
     return rows
 
 
+# -----------------------------------------------------------------------------
+# Window model
+# -----------------------------------------------------------------------------
+# Every window figure is read inside reading(), so a missing or garbled entry
+# fails naming its cell instead of printing a blank.
+
+BAND_TIMES = (5e-9, 10e-9)     # band times past the nominal clock-to-Q (s)
+
+
+def window_of(result):
+    window = result["metastability"].get("window")
+    if not isinstance(window, dict):
+        raise ProjectError(f"{result['cell']}: no window model in the result")
+    return window
+
+
+@contextmanager
+def reading(result, part):
+    window = window_of(result)
+    try:
+        yield window
+    except (KeyError, IndexError, TypeError, ValueError, ZeroDivisionError) as error:
+        raise ProjectError(f"{result['cell']}: the window {part} in the result is missing or "
+                           f"garbled ({type(error).__name__}: {error})") from None
+
+
+def finite(value, positive=False):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ValueError(f"{value!r} is not a finite number")
+    if positive and value <= 0:
+        raise ValueError(f"{value!r} is not positive")
+    return float(value)
+
+
+def ps(value, digits, signed=False):
+    return f"{finite(value) * 1e12:{'+' if signed else ''}.{digits}f}"
+
+
+def seconds(value):
+    return f"{finite(value, positive=True):.4e}"
+
+
+def curve_of(result, name):
+    if not isinstance(name, str) or name not in result["metastability"]["curves"]:
+        raise ValueError(f"{name!r} is not a curve of the result")
+    return name
+
+
+def tau_of(result):
+    return finite(result["metastability"]["tau"], positive=True)
+
+
+def segment_from(window, start):
+    """T0 of the window segment that starts at start."""
+    for begin, t0 in window["segments"]:
+        if finite(begin) == start:
+            return finite(t0, positive=True)
+    raise ValueError(f"no window segment starts at {start!r} s")
+
+
+def range_row(result):
+    with reading(result, "ranges") as window:
+        offsets = [f"{name} {finite(line['offset']) / finite(line['bracket'], positive=True):+.3f}"
+                   for name, line in result["metastability"]["curves"].items()]
+        return [
+            result["cell"],
+            f"{tau_of(result) * 1e12:.2f}",
+            ps(segment_from(window, 0.0), 3),
+            ps(window["t_min"], 1),
+            curve_of(result, window["t_min_curve"]),
+            ps(window["t_deep"], 1),
+            ps(window["t_reach"], 1),
+            curve_of(result, window["t_reach_curve"]),
+            *(f"{finite(window['floor'][edge], positive=True):.2e}" for edge in EDGES),
+            ", ".join(offsets),
+        ]
+
+
+def point_rows(result):
+    with reading(result, "check points") as window:
+        tau = tau_of(result)
+        times = [finite(t, positive=True) for t in window["check_times"]]
+        if [finite(point["t"], positive=True) for point in window["points"]] != times:
+            raise ValueError("the points do not lie at the check times")
+        rows = []
+        for point in window["points"]:
+            error, bound = finite(point["error"]), finite(point["bound"], positive=True)
+            rows.append([result["cell"], ps(point["t"], 1), f"{point['t'] / tau:.2f}",
+                         seconds(point["measured"]), seconds(point["model"]),
+                         ps(error, 3, signed=True), ps(bound, 3),
+                         "pass" if abs(error) <= bound else "FAIL"])
+        return rows
+
+
+def flip_rows(result):
+    with reading(result, "flips") as window:
+        hold = finite(window["hold"], positive=True)
+        rows = []
+        for edge in EDGES:
+            entry = window["flips"][edge]
+            flip, back = entry["flip"], entry["return"]
+            if (flip is None) != (back is None):
+                raise ValueError(f"data {edge} has a flip without a return or a return without a flip")
+            if flip is None:
+                flipped, returned, t0 = f"none within {hold * 1e9:g} ns", "none", "none"
+            else:
+                flipped = f"{finite(flip, positive=True) * 1e9:.3f}"
+                returned = ps(finite(back, positive=True), 2)
+                t0 = ps(segment_from(window, flip), 3)
+            rows.append([result["cell"], edge, flipped, f"{finite(entry['q_held']):.4f}", returned, t0])
+        return rows
+
+
+def band_slope(tau, slopes):
+    """The slope that departs most from tau in rate, which sets the band."""
+    return max(slopes, key=lambda name: abs(1 / tau - 1 / finite(slopes[name], positive=True)))
+
+
+def band_row(result):
+    with reading(result, "bands") as window:
+        slopes = window["slopes"]
+        if not isinstance(slopes, dict) or not slopes:
+            raise ValueError("no slopes")
+        factors = []
+        for t in BAND_TIMES:
+            low, high = window["bands"][f"{t:.6g}"]
+            factors += [f"{finite(low, positive=True):.3g}", f"{finite(high, positive=True):.3g}"]
+        return [result["cell"], *factors,
+                ", ".join(f"{name} {ps(slope, 2)}" for name, slope in slopes.items()),
+                band_slope(tau_of(result), slopes)]
+
+
+def table_rows(result):
+    with reading(result, "table") as window:
+        return [[result["cell"], ps(t, 1), seconds(value)] for t, value in window["table"]]
+
+
+def repeat_row(result):
+    with reading(result, "repeat") as window:
+        repeat = window["repeat"]
+        first, second = finite(repeat["first"], positive=True), finite(repeat["second"], positive=True)
+        return [result["cell"], ps(repeat["t"], 1), seconds(first), seconds(second),
+                ps(tau_of(result) * math.log(second / first), 3, signed=True)]
+
+
+def window_section(results):
+    return [
+        "## 3. Window model",
+        "",
+        "The window in which Q is still unresolved t seconds after its nominal clock-to-Q is",
+        "modelled as T0 exp(-t / tau). The model is claimed from t_min, where every counted curve",
+        "is inside its fitted range, to t_deep, the deepest check time. Below t_min the measured",
+        "table of section 3.5 is used, and past t_deep the model carries the band of section 3.4.",
+        "",
+        "### 3.1 Ranges",
+        "",
+        "The table below gives the model's tau and its T0 from 0 s, t_min with the curve whose",
+        "first fitted point sets it, t_deep, and the reach with the curve whose deepest sample",
+        "sets it. The floor of each data edge, below which it is not sampled, is",
+        f"{FLOOR_BRACKETS} final brackets of its balance search.",
+        "The offsets are the balance offsets fitted to each curve as a share of its final",
+        "bracket, which the fit keeps within one half.",
+        "",
+        table(["Cell", "tau (ps)", "T0 (ps)", "t_min (ps)", "t_min set by", "t_deep (ps)",
+               "Reach (ps)", "Reach set by", "Floor rise (s)", "Floor fall (s)",
+               "Offsets (share of bracket)"],
+              [range_row(result) for result in results]),
+        "",
+        "### 3.2 Direct check",
+        "",
+        "At each check time the window is also measured directly, as half the sum over the",
+        "counted sides of the offset-corrected distance at which Q resolves exactly that late.",
+        "The table below compares it with the model. The error is tau ln(measured / model), which",
+        f"is positive where the measured window is the larger. The bound is {WINDOW_PCT:g}% of the",
+        f"clock-to-Q at that time or {WINDOW_PS:g} ps, whichever is larger, and never more than",
+        "tau ln(2) / 2. The window check of section 4 takes the point with the largest share of",
+        "its bound.",
+        "",
+        table(["Cell", "t (ps)", "t (tau)", "Measured W (s)", "Model W (s)", "Error (ps)",
+               "Bound (ps)", "Result"],
+              [line for result in results for line in point_rows(result)]),
+        "",
+        "### 3.3 Flips",
+        "",
+        "For each data edge the master is held at its balance point for the hold time past the",
+        "nominal clock-to-Q and then released. The slave may flip Q by itself while",
+        "the master is held, and the table below gives the time of the flip past the nominal",
+        "clock-to-Q and Q at the release as a share of the supply. Where Q flipped, it returns",
+        "after the master decides the other way, and the return is timed from that decision.",
+        "From a flip on, that edge's term of T0 changes, and the last column gives T0 from the flip.",
+        "",
+        table(["Cell", "Data", "Flip (ns)", "Q at release (share)", "Return (ps)",
+               "T0 from flip (ps)"],
+              [line for result in results for line in flip_rows(result)]),
+        "",
+        "### 3.4 Band past t_deep",
+        "",
+        "Past t_deep the extrapolated window lies between the low and the high factor times the",
+        "model, exp(-(t - t_deep) r) and exp((t - t_deep) r). The rate r is the largest",
+        "|1/tau - 1/s| over the offset-corrected deepest Q slopes of the counted curves and the",
+        "two kick taus. The table below gives both factors at "
+        f"{' and at '.join(f'{t * 1e9:g} ns' for t in BAND_TIMES)}, the slopes, and",
+        "the slope that sets r.",
+        "",
+        table(["Cell", *(f"{end} at {t * 1e9:g} ns" for t in BAND_TIMES for end in ("Low", "High")),
+               "Slopes (ps)", "Band set by"],
+              [band_row(result) for result in results]),
+        "",
+        "### 3.5 Table below t_min",
+        "",
+        "Below t_min the window is interpolated in ln W between the measured points below, the",
+        "last of which lies at t_min.",
+        "",
+        table(["Cell", "t (ps)", "W (s)"],
+              [line for result in results for line in table_rows(result)]),
+        "",
+        "One table point of each cell is measured again at the numerics of the convergence",
+        "rerun. The table below gives both windows and their difference as a time,",
+        "tau ln(second / first), which the table_repeat check of section 4 holds to the window",
+        "bound.",
+        "",
+        table(["Cell", "t (ps)", "First W (s)", "Second W (s)", "Difference (ps)"],
+              [repeat_row(result) for result in results]),
+        "",
+    ]
+
+
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
     lines += ["| " + " | ".join(str(cell) for cell in line) + " |" for line in rows]
@@ -108,7 +340,7 @@ def write(cells, corners, output):
     if not results:
         raise ProjectError("no result files: run stasync characterise first")
 
-    keys = sorted({sample_key(result) for result in results})
+    keys = sorted(deck_keys(result) for result in results)
     selection = " ".join(f"--cell {cell}" for cell in cells) + " " + " ".join(f"--corner {corner}" for corner in corners)
     text = [
         f"<!-- generated by stasync report {selection} --output {output} from build/results; do not edit -->",
@@ -118,9 +350,11 @@ def write(cells, corners, output):
         "## 1. Run",
         "",
         f"The figures below were made by `stasync characterise` and `stasync report` with {version()},",
-        "on the C-only extracted netlists that `signoff extract` writes. Each row names its",
-        "decks by the first twelve digits of their cache keys, so a rerun of the same",
-        f"decks reproduces it: {', '.join(keys)}.",
+        "on the C-only extracted netlists that `signoff extract` writes. The table below names",
+        "the decks of each cell by the first twelve digits of their cache keys, rising data",
+        "first, so a rerun of the same decks reproduces its figures.",
+        "",
+        table(["Cell", "Corner"] + [title for _, title in DECKS], keys),
         "",
         "## 2. Results",
         "",
@@ -142,7 +376,8 @@ def write(cells, corners, output):
                "Sides in T0", "Checks"],
               [row(result) for result in results]),
         "",
-        "## 3. Checks",
+        *window_section(results),
+        "## 4. Checks",
         "",
         "Every check on every fit is listed below with its measured value and its limit. A check",
         "that picks a worst point gives the limit that applies at that point. Checks named",
@@ -151,7 +386,7 @@ def write(cells, corners, output):
         table(["Cell", "Check", "Value", "Limit", "Result", "Note"],
               [line for result in results for line in check_rows(result)]),
         "",
-        "## 4. Solver settings",
+        "## 5. Solver settings",
         "",
         "The baseline and the convergence rerun use the solver settings below. Their decks differ",
         f"otherwise only in the rerun's starting bracket of {RERUN_BRACKET * 1e12:g} ps either side of the baseline's",
@@ -163,7 +398,7 @@ def write(cells, corners, output):
     ]
     text += kit_section(sorted({result["library"] for result in results}), corners, cells)
     if missing:
-        text += ["## 6. Missing results", "",
+        text += ["## 7. Missing results", "",
                  "No result file was found for the cells below, so they are not reported.", "",
                  table(["Cell", "Corner"], missing), ""]
     path = root() / output
@@ -183,7 +418,7 @@ def kit_section(libraries, corners, cells):
     from stasync.cli import SAMPLE_CELLS, SAMPLE_CORNERS
 
     if sorted(cells) != sorted(SAMPLE_CELLS) or sorted(corners) != sorted(SAMPLE_CORNERS):
-        return ["## 5. Kit comparison", "",
+        return ["## 6. Kit comparison", "",
                 "signoff runs only on the sample libraries, which hold "
                 f"{' and '.join(SAMPLE_CELLS)}, so no kit comparison is given for this selection.", ""]
     rows, absent = [], []
@@ -199,7 +434,7 @@ def kit_section(libraries, corners, cells):
             rows.append([library, corner,
                          "not reported" if delays is None else f"{delays:.2f}",
                          "not reported" if constraints is None else f"{constraints:.2f}"])
-    lines = ["## 5. Kit comparison", "",
+    lines = ["## 6. Kit comparison", "",
              "The median errors of the written delays, slews and constraints against the kit's own",
              "tables at the same corner are those of the last `signoff run` on each library",
              "(its reference check). The bound on delays and slews is 10% for extracted netlists;",
@@ -211,7 +446,18 @@ def kit_section(libraries, corners, cells):
     return lines
 
 
-def sample_key(result):
+DECKS = (("baseline", "Baseline"), ("searches", "Window searches"), ("repeats", "Repeats"),
+         ("hold", "Hold"))
+
+
+def deck_keys(result):
+    """Cell, corner and the rise and fall cache keys of each deck."""
     keys = result["metastability"]["keys"]
-    return (f"{result['cell'].split('__')[1]} {result['corner']['name']} "
-            f"{keys['baseline_rise']} {keys['baseline_fall']}")
+    row = [result["cell"], result["corner"]["name"]]
+    for deck, _ in DECKS:
+        missing = [f"{deck}_{edge}" for edge in EDGES
+                   if not isinstance(keys.get(f"{deck}_{edge}"), str) or not keys[f"{deck}_{edge}"]]
+        if missing:
+            raise ProjectError(f"{result['cell']}: no {', '.join(missing)} deck key in the result")
+        row.append(" ".join(keys[f"{deck}_{edge}"] for edge in EDGES))
+    return row
