@@ -126,6 +126,14 @@ even rank from which every slope between successive fitted ranks lies within
 move the range that judges it. Every sample must be decided the right way and
 have a decision, and a bad one fails the fit rather than being trimmed.
 
+The balance point is known only to within its final bracket, so each side
+carries an offset that is added to every delta before any slope or intercept
+is read. The offsets are fitted with tau and the intercepts on the fitted
+points, each within half the bracket. No sample may lie below the floor of
+100 final brackets, where a sample below it fails the fit. At the floor an
+offset of half a bracket moves delta by 0.5%, which is 0.36 ps of decision
+time at a tau of 72 ps.
+
 The master's decision time gives tau rather than Q's crossing, because the
 transparent slave drifts towards its own threshold while the master hovers.
 For hd dfxtp_1 at tt, Q's crossing on falling data led the decision by up to
@@ -135,28 +143,111 @@ times of all four sides settled within 1% of the kick tau.
 4.3 Window
 ~~~~~~~~~~
 
-A side of an edge counts in the window when Q crosses half the supply at its
-two deepest samples, so that Q's final transition comes late. A side on which
-Q moves by more than 10% of the supply there without crossing cannot be timed,
-and the fit fails. Q's clock-to-Q beyond the nominal one on a counted side is
-fitted as a_q - tau ln(delta / 1 s), with tau from the decision fit and a_q
-the mean over the fitted points. The window in which Q is still unresolved t
-seconds after its nominal clock-to-Q is T0 exp(-t / tau), with
+The window W(t) is the width of data times for which Q's last transition
+comes more than t after the nominal clock-to-Q, where t is the resolution
+time and the nominal clock-to-Q is that of the same deck with the data well
+ahead. Rising and falling data are equally likely, so W is half the sum of
+the widths of the counted sides. A side counts at t when Q's last transition
+comes after t.
 
-    T0 = 1/2 sum over counted sides of exp(a_q / tau)
+A side of an edge counts in the sampled range when Q crosses half the supply
+at its two deepest samples. A side on which Q moves by more than 10% of the
+supply there without crossing cannot be timed, and the fit fails. Q's
+clock-to-Q beyond the nominal one on a counted side is written
+a_q - tau ln(delta / 1 s), with tau from the decision fit. Q's own slope lies
+a few per cent below tau while the slave drifts, so a_q grows shallower along
+the curve. It is therefore taken at the fixed anchor of 10 tau of resolution
+time, interpolated linearly between the fitted points on either side, so
+that T0 does not move with the sampled range. The model is
 
-where rising and falling data are equally likely and the nominal clock-to-Q
-is that of the same deck with the data well ahead. Resolution times past the
-deepest sample, about 1.7 ns at tt, are extrapolated.
+    W(t) = T0 exp(-t / tau),  T0 = 1/2 sum over counted sides of exp(a_q / tau)
+
+and it is claimed over three ranges of t, each with its own check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range of t
+     - Model
+     - Check
+   * - From 0.25 tau up to t_min
+     - Table of direct searches, ln W interpolated linearly in t
+     - One table point searched again at the rerun's numerics
+   * - t_min to t_deep
+     - T0 exp(-t / tau) over the sides counted at t
+     - Direct searches at the check times against the model
+   * - Past t_deep
+     - T0 exp(-t / tau), extrapolated
+     - A band reported at 5 ns and 10 ns
+
+The least resolution time t_min is the resolution time of the first fitted
+point of the counted side that starts latest. It is fixed by the baseline fit
+before any check runs. The check times are 4, 6, 8, 10, 12, 14, 16, 18, 20,
+24, 28 and 32 tau, so that the same list serves at every corner. Those from
+t_min to the resolution time of the shallowest deepest sample of any counted
+side are searched, and t_deep is the last of them. A direct search finds, on
+each counted side, the distance from the balance point at which Q's last
+crossing of half the supply comes exactly t after the deck's own nominal
+clock-to-Q. It starts from the two baseline samples about t, widens the far
+one by sqrt(10) up to 8 times where no sample comes earlier, and runs false
+position with the Illinois weighting on the logarithm of the applied
+distance. It stops when Q misses t by 0.05 ps or less, or when a trial lands
+on an end again because the six-digit data time steps no finer, and fails
+after 12 trials. The distance at t is interpolated in ln(delta) between the
+two final trials, whose misses have opposite signs, and the side's fitted
+offset is added.
+
+Below t_min the window is the table of direct searches at 0.25, 0.5, 1, 1.5,
+2, 2.5, 3, 3.5, 4, 5, 6, 7 and 8 tau below t_min, and at t_min itself. It is
+interpolated in ln W linearly in t and never extrapolated, and the
+exponential is never evaluated there. The table point nearest the middle of
+the list is searched a second time at the convergence rerun's numerics.
+
+With the clock high and the master held at balance, the transparent slave
+can flip Q by itself. A hold run per data edge places the data at the
+baseline balance point and pulls the master's differential voltage to its DC
+balance value from the probe, through a conductance of 1e-2 S switched in
+and out over 10 ps, from the nominal clock-to-Q to 10 ns past it. That is the longest resolution time the
+lifetime stage uses at tt. The flip time is Q's first crossing of half the
+supply before the release, timed from the nominal clock-to-Q. At the release
+a current of 0.2 uA for 10 ps starts the master's decision, once in each
+direction. Where Q flipped, the run that ends at the old level gives Q's
+return, the time from the master's decision to Q's last crossing. From the
+flip on, that edge's capturing side no longer moves late and its other side
+counts instead, with
+
+    a_after = a_d,other + return - nominal clock-to-Q
+
+where a_d,other is the decision intercept of the other side. T0 changes at
+the flip time, and both parts are written. Just before the flip both sides
+count, which the two-part model does not hold, and a flip inside the checked
+range fails the cell.
+
+Past t_deep the model is extrapolated. A relative slope error e scales the
+window by exp(e (t - t_deep) / tau), and the samples cannot tell its sign, so
+the report gives the band exp(+-(t - t_deep) max|1/tau - 1/s|) at 5 ns and
+10 ns, where s runs over the offset-corrected deepest Q slopes of the counted
+sides and the kick taus of both directions.
+
+``stasync liberty`` writes t_min as ``sync_t_min`` beside ``sync_tau`` and
+``sync_t0``, and where a flip lies within 10 ns, its time as
+``sync_t_flip`` and the T0 from it as ``sync_t0_flip``, all in the library's
+time unit. Beside each Liberty it writes ``LIB__CORNER_stasync_window.toml``,
+which holds tau, the segments of T0, t_min, t_deep and the table for the
+lifetime stage.
 
 4.4 Checks
 ~~~~~~~~~~
 
-The checks below are made on every fit. When one misses, sync_tau and
-sync_t0 of that cell and corner are left out of the written Liberty and the
-cell stands in ``signoff/pending`` with its figure, while its timing tables
-are kept. The two held-out checks are accuracy gates, so a miss there also
-fails CI.
+The checks below are made on every fit. When one misses, the metastability
+attributes of that cell and corner are left out of the written Liberty and
+the cell stands in ``signoff/pending`` with its figure, while its timing
+tables are kept. The two held-out checks and the direct window check are
+accuracy gates, so a miss there also fails CI.
+
+The window bound is 5% of the delay (the nominal clock-to-Q plus t) or 2 ps,
+whichever is larger, but never more than tau ln(2) / 2. The cap makes a T0
+off by a factor of 2 fail at every check time however long the delay.
 
 .. list-table::
    :header-rows: 1
@@ -180,6 +271,11 @@ fails CI.
      - 0.5 ps
    * - Convergence rerun: every check above on its own fit
      - as above
+   * - Direct window search at every check time from t_min to t_deep
+       against the model, time-equivalent error tau ln(W_measured / W_model)
+     - the window bound
+   * - Table point searched again at the rerun's numerics
+     - the window bound
    * - tau at tt and ff
      - 10 ps to 200 ps
    * - tau at ss at the design supply

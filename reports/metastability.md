@@ -5,9 +5,14 @@
 ## 1. Run
 
 The figures below were made by `stasync characterise` and `stasync report` with ngspice-45,
-on the C-only extracted netlists that `signoff extract` writes. Each row names its
-decks by the first twelve digits of their cache keys, so a rerun of the same
-decks reproduces it: dfrtp_1 tt_025C_1v80 4d12552c85bc 1f88bd6faedc, dfxtp_1 tt_025C_1v80 0b0a450f20bc 24875cdf6dbe.
+on the C-only extracted netlists that `signoff extract` writes. The table below names
+the decks of each cell by the first twelve digits of their cache keys, rising data
+first, so a rerun of the same decks reproduces its figures.
+
+| Cell | Corner | Baseline | Window searches | Repeats | Hold |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | tt_025C_1v80 | 0b0a450f20bc 24875cdf6dbe | 85554e8c27bb 04c4e1438c92 | c7d4f5360326 fd0ac742b7af | ae23d8f52157 33884b5ebf25 |
+| sky130_fd_sc_hdll__dfrtp_1 | tt_025C_1v80 | 4d12552c85bc 1f88bd6faedc | cdef5c9b0b4d a25085093c20 | 9e046532a3af f035e5a35892 | 514f4c277c98 96f25a1cf21e |
 
 ## 2. Results
 
@@ -25,10 +30,122 @@ figure.
 
 | Cell | Corner | tau (ps) | T0 (ps) | Held-out decision (ps) | Held-out clock-to-Q (ps) | Deepest delta (s) | Kick tau (ps) | Convergence (% / ps / ps) | Excursion (rise / fall) | Sides in T0 | Checks |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | tt_025C_1v80 | 72.11 | 3.6 | 3.75 (0.05) | 46.30 (0.69) | 1.0e-18 | 72.04 | 0.001 / 0.027 / 0.015 | 0.0015 / 0.0165 | rise_capture, fall_capture | pass |
-| sky130_fd_sc_hdll__dfrtp_1 | tt_025C_1v80 | 97.80 | 5.9 | 1.48 (0.06) | 15.10 (0.46) | 1.0e-18 | 97.66 | 0.026 / 0.487 / 0.335 | 0.0008 / 0.0047 | rise_capture, fall_capture | pass |
+| sky130_fd_sc_hd__dfxtp_1 | tt_025C_1v80 | 72.11 | 3.36 | 3.40 (0.05) | 39.60 (0.59) | 1.0e-18 | 72.04 | 0.001 / 0.027 / 0.013 | 0.0015 / 0.0165 | rise_capture, fall_capture | pass |
+| sky130_fd_sc_hdll__dfrtp_1 | tt_025C_1v80 | 97.80 | 5.4 | 1.47 (0.06) | 25.97 (0.78) | 1.0e-18 | 97.66 | 0.026 / 0.487 / 0.467 | 0.0008 / 0.0047 | rise_capture, fall_capture | pass |
 
-## 3. Checks
+## 3. Window model
+
+The window in which Q is still unresolved t seconds after its nominal clock-to-Q is
+modelled as T0 exp(-t / tau). The model is claimed from t_min, where every counted curve
+is inside its fitted range, to t_deep, the deepest check time. Below t_min the measured
+table of section 3.5 is used, and past t_deep the model carries the band of section 3.4.
+
+### 3.1 Ranges
+
+The table below gives the model's tau and its T0 from 0 s, t_min with the curve whose
+first fitted point sets it, t_deep, and the reach with the curve whose deepest sample
+sets it. The floor of each data edge, below which it is not sampled, is
+100 final brackets of its balance search.
+The offsets are the balance offsets fitted to each curve as a share of its final
+bracket, which the fit keeps within one half.
+
+| Cell | tau (ps) | T0 (ps) | t_min (ps) | t_min set by | t_deep (ps) | Reach (ps) | Reach set by | Floor rise (s) | Floor fall (s) | Offsets (share of bracket) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | 72.11 | 3.358 | 435.3 | fall_capture | 1009.6 | 1028.7 | fall_capture | 1.00e-18 | 1.00e-18 | rise_capture -0.500, rise_other -0.500, fall_capture +0.500, fall_other +0.500 |
+| sky130_fd_sc_hdll__dfrtp_1 | 97.80 | 5.402 | 428.7 | fall_capture | 1369.2 | 1494.9 | rise_capture | 1.00e-18 | 1.00e-18 | rise_capture -0.500, rise_other -0.500, fall_capture +0.500, fall_other +0.500 |
+
+### 3.2 Direct check
+
+At each check time the window is also measured directly, as half the sum over the
+counted sides of the offset-corrected distance at which Q resolves exactly that late.
+The table below compares it with the model. The error is tau ln(measured / model), which
+is positive where the measured window is the larger. The bound is 5% of the
+clock-to-Q at that time or 2 ps, whichever is larger, and never more than
+tau ln(2) / 2. The window check of section 4 takes the point with the largest share of
+its bound.
+
+| Cell | t (ps) | t (tau) | Measured W (s) | Model W (s) | Error (ps) | Bound (ps) | Result |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | 576.9 | 8.00 | 1.2694e-15 | 1.1264e-15 | +8.618 | 24.993 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | 721.1 | 10.00 | 1.5239e-16 | 1.5244e-16 | -0.025 | 24.993 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | 865.4 | 12.00 | 1.8376e-17 | 2.0631e-17 | -8.348 | 24.993 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | 1009.6 | 14.00 | 2.2101e-18 | 2.7921e-18 | -16.856 | 24.993 | pass |
+| sky130_fd_sc_hdll__dfrtp_1 | 586.8 | 6.00 | 1.5548e-14 | 1.3390e-14 | +14.617 | 33.895 | pass |
+| sky130_fd_sc_hdll__dfrtp_1 | 782.4 | 8.00 | 1.9368e-15 | 1.8121e-15 | +6.507 | 33.895 | pass |
+| sky130_fd_sc_hdll__dfrtp_1 | 978.0 | 10.00 | 2.4502e-16 | 2.4524e-16 | -0.088 | 33.895 | pass |
+| sky130_fd_sc_hdll__dfrtp_1 | 1173.6 | 12.00 | 3.1199e-17 | 3.3190e-17 | -6.050 | 33.895 | pass |
+| sky130_fd_sc_hdll__dfrtp_1 | 1369.2 | 14.00 | 3.9871e-18 | 4.4918e-18 | -11.658 | 33.895 | pass |
+
+### 3.3 Flips
+
+For each data edge the master is held at its balance point for the hold time past the
+nominal clock-to-Q and then released. The slave may flip Q by itself while
+the master is held, and the table below gives the time of the flip past the nominal
+clock-to-Q and Q at the release as a share of the supply. Where Q flipped, it returns
+after the master decides the other way, and the return is timed from that decision.
+From a flip on, that edge's term of T0 changes, and the last column gives T0 from the flip.
+
+| Cell | Data | Flip (ns) | Q at release (share) | Return (ps) | T0 from flip (ps) |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | rise | none within 10 ns | 0.0002 | none | none |
+| sky130_fd_sc_hd__dfxtp_1 | fall | 1.604 | 0.0002 | 107.14 | 4.328 |
+| sky130_fd_sc_hdll__dfrtp_1 | rise | none within 10 ns | 0.0128 | none | none |
+| sky130_fd_sc_hdll__dfrtp_1 | fall | 7.384 | 0.1270 | 75.90 | 3.725 |
+
+### 3.4 Band past t_deep
+
+Past t_deep the extrapolated window lies between the low and the high factor times the
+model, exp(-(t - t_deep) r) and exp((t - t_deep) r). The rate r is the largest
+|1/tau - 1/s| over the offset-corrected deepest Q slopes of the counted curves and the
+two kick taus. The table below gives both factors at 5 ns and at 10 ns, the slopes, and
+the slope that sets r.
+
+| Cell | Low at 5 ns | High at 5 ns | Low at 10 ns | High at 10 ns | Slopes (ps) | Band set by |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | 0.000264 | 3.79e+03 | 8.65e-09 | 1.16e+08 | rise_capture 70.56, fall_capture 62.77, kick_+1 72.83, kick_-1 71.24 | fall_capture |
+| sky130_fd_sc_hdll__dfrtp_1 | 0.344 | 2.91 | 0.0791 | 12.6 | rise_capture 95.59, fall_capture 95.07, kick_+1 98.50, kick_-1 96.82 | fall_capture |
+
+### 3.5 Table below t_min
+
+Below t_min the window is interpolated in ln W between the measured points below, the
+last of which lies at t_min.
+
+| Cell | t (ps) | W (s) |
+|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | 18.0 | 3.0172e-11 |
+| sky130_fd_sc_hd__dfxtp_1 | 36.1 | 1.7124e-11 |
+| sky130_fd_sc_hd__dfxtp_1 | 72.1 | 5.8802e-12 |
+| sky130_fd_sc_hd__dfxtp_1 | 108.2 | 2.1140e-12 |
+| sky130_fd_sc_hd__dfxtp_1 | 144.2 | 1.0352e-12 |
+| sky130_fd_sc_hd__dfxtp_1 | 180.3 | 5.5162e-13 |
+| sky130_fd_sc_hd__dfxtp_1 | 216.3 | 3.0386e-13 |
+| sky130_fd_sc_hd__dfxtp_1 | 252.4 | 1.7033e-13 |
+| sky130_fd_sc_hd__dfxtp_1 | 288.5 | 9.6516e-14 |
+| sky130_fd_sc_hd__dfxtp_1 | 360.6 | 3.1855e-14 |
+| sky130_fd_sc_hd__dfxtp_1 | 432.7 | 1.0758e-14 |
+| sky130_fd_sc_hd__dfxtp_1 | 435.3 | 1.0342e-14 |
+| sky130_fd_sc_hdll__dfrtp_1 | 24.5 | 3.4605e-11 |
+| sky130_fd_sc_hdll__dfrtp_1 | 48.9 | 1.9669e-11 |
+| sky130_fd_sc_hdll__dfrtp_1 | 97.8 | 7.4305e-12 |
+| sky130_fd_sc_hdll__dfrtp_1 | 146.7 | 2.6558e-12 |
+| sky130_fd_sc_hdll__dfrtp_1 | 195.6 | 1.3076e-12 |
+| sky130_fd_sc_hdll__dfrtp_1 | 244.5 | 7.0514e-13 |
+| sky130_fd_sc_hdll__dfrtp_1 | 293.4 | 3.9429e-13 |
+| sky130_fd_sc_hdll__dfrtp_1 | 342.3 | 2.2508e-13 |
+| sky130_fd_sc_hdll__dfrtp_1 | 391.2 | 1.3006e-13 |
+| sky130_fd_sc_hdll__dfrtp_1 | 428.7 | 8.6005e-14 |
+
+One table point of each cell is measured again at the numerics of the convergence
+rerun. The table below gives both windows and their difference as a time,
+tau ln(second / first), which the table_repeat check of section 4 holds to the window
+bound.
+
+| Cell | t (ps) | First W (s) | Second W (s) | Difference (ps) |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | 216.3 | 3.0386e-13 | 3.0344e-13 | -0.099 |
+| sky130_fd_sc_hdll__dfrtp_1 | 244.5 | 7.0514e-13 | 7.0424e-13 | -0.125 |
+
+## 4. Checks
 
 Every check on every fit is listed below with its measured value and its limit. A check
 that picks a worst point gives the limit that applies at that point. Checks named
@@ -36,34 +153,38 @@ rerun_ are those of the convergence rerun's own fit.
 
 | Cell | Check | Value | Limit | Result | Note |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | held_out | 3.755 ps | 68.407 ps | pass | worst at fall_capture delta 9.950e-19 s, 0.05 of its allowance |
-| sky130_fd_sc_hd__dfxtp_1 | clock_to_q | 46.296 ps | 67.382 ps | pass | worst at fall_capture delta 9.950e-19 s, 0.69 of its allowance |
-| sky130_fd_sc_hd__dfxtp_1 | deep_slope | 0.837 % | 2.000 % | pass | fall_capture slope 71.51 ps |
-| sky130_fd_sc_hd__dfxtp_1 | kick | 0.109 % | 15.000 % | pass | kick tau 72.04 ps |
+| sky130_fd_sc_hd__dfxtp_1 | held_out | 3.400 ps | 68.407 ps | pass | worst at fall_capture delta 9.950e-19 s, 0.05 of its allowance |
+| sky130_fd_sc_hd__dfxtp_1 | clock_to_q | 39.598 ps | 67.382 ps | pass | worst at fall_capture delta 9.950e-19 s, 0.59 of its allowance |
+| sky130_fd_sc_hd__dfxtp_1 | deep_slope | 0.550 % | 2.000 % | pass | rise_capture slope 71.72 ps |
+| sky130_fd_sc_hd__dfxtp_1 | kick | 0.108 % | 15.000 % | pass | kick tau 72.04 ps |
 | sky130_fd_sc_hd__dfxtp_1 | tau_bound | 72.114 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
 | sky130_fd_sc_hd__dfxtp_1 | convergence_tau | 0.001 % | 1.000 % | pass | tau 72.114 ps, rerun 72.113 ps |
 | sky130_fd_sc_hd__dfxtp_1 | convergence_line | 0.027 ps | 0.500 ps | pass | worst at fall_other delta 1.005e-18 s |
-| sky130_fd_sc_hd__dfxtp_1 | convergence_t0 | 0.015 ps | 0.500 ps | pass | worst at fall_capture delta 1.000e-14 s; T0 moved 0.03% |
-| sky130_fd_sc_hd__dfxtp_1 | rerun_held_out | 3.870 ps | 65.736 ps | pass | worst at fall_other delta 1.005e-18 s, 0.06 of its allowance |
-| sky130_fd_sc_hd__dfxtp_1 | rerun_clock_to_q | 45.851 ps | 67.404 ps | pass | worst at fall_capture delta 9.950e-19 s, 0.68 of its allowance |
-| sky130_fd_sc_hd__dfxtp_1 | rerun_deep_slope | 1.117 % | 2.000 % | pass | fall_other slope 71.31 ps |
-| sky130_fd_sc_hd__dfxtp_1 | rerun_kick | 0.107 % | 15.000 % | pass | kick tau 72.04 ps |
+| sky130_fd_sc_hd__dfxtp_1 | convergence_t0 | 0.013 ps | 0.500 ps | pass | worst at rise_capture delta 9.950e-19 s; T0 moved 0.01% |
+| sky130_fd_sc_hd__dfxtp_1 | rerun_held_out | 3.519 ps | 65.736 ps | pass | worst at fall_other delta 1.005e-18 s, 0.05 of its allowance |
+| sky130_fd_sc_hd__dfxtp_1 | rerun_clock_to_q | 39.141 ps | 67.404 ps | pass | worst at fall_capture delta 9.950e-19 s, 0.58 of its allowance |
+| sky130_fd_sc_hd__dfxtp_1 | rerun_deep_slope | 0.824 % | 2.000 % | pass | fall_other slope 71.52 ps |
+| sky130_fd_sc_hd__dfxtp_1 | rerun_kick | 0.106 % | 15.000 % | pass | kick tau 72.04 ps |
 | sky130_fd_sc_hd__dfxtp_1 | rerun_tau_bound | 72.113 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
-| sky130_fd_sc_hdll__dfrtp_1 | held_out | 1.480 ps | 22.778 ps | pass | worst at rise_capture delta 3.162e-13 s, 0.06 of its allowance |
-| sky130_fd_sc_hdll__dfrtp_1 | clock_to_q | 15.105 ps | 33.132 ps | pass | worst at rise_capture delta 3.162e-13 s, 0.46 of its allowance |
-| sky130_fd_sc_hdll__dfrtp_1 | deep_slope | 0.480 % | 2.000 % | pass | fall_other slope 97.33 ps |
+| sky130_fd_sc_hd__dfxtp_1 | window | 16.856 ps | 24.993 ps | pass | worst at t 1009.6 ps, error -16.856 ps, 0.67 of its bound |
+| sky130_fd_sc_hd__dfxtp_1 | table_repeat | 0.099 ps | 24.993 ps | pass | t 216.3 ps, second bisection -0.099 ps from the first |
+| sky130_fd_sc_hdll__dfrtp_1 | held_out | 1.472 ps | 22.778 ps | pass | worst at rise_capture delta 3.162e-13 s, 0.06 of its allowance |
+| sky130_fd_sc_hdll__dfrtp_1 | clock_to_q | 25.974 ps | 33.132 ps | pass | worst at rise_capture delta 3.162e-13 s, 0.78 of its allowance |
+| sky130_fd_sc_hdll__dfrtp_1 | deep_slope | 0.325 % | 2.000 % | pass | rise_capture slope 97.48 ps |
 | sky130_fd_sc_hdll__dfrtp_1 | kick | 0.149 % | 15.000 % | pass | kick tau 97.66 ps |
 | sky130_fd_sc_hdll__dfrtp_1 | tau_bound | 97.802 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
 | sky130_fd_sc_hdll__dfrtp_1 | convergence_tau | 0.026 % | 1.000 % | pass | tau 97.802 ps, rerun 97.827 ps |
 | sky130_fd_sc_hdll__dfrtp_1 | convergence_line | 0.487 ps | 0.500 ps | pass | worst at rise_other delta 9.950e-19 s |
-| sky130_fd_sc_hdll__dfrtp_1 | convergence_t0 | 0.335 ps | 0.500 ps | pass | worst at rise_capture delta 1.005e-18 s; T0 moved 0.15% |
-| sky130_fd_sc_hdll__dfrtp_1 | rerun_held_out | 1.489 ps | 22.778 ps | pass | worst at rise_capture delta 3.162e-13 s, 0.07 of its allowance |
-| sky130_fd_sc_hdll__dfrtp_1 | rerun_clock_to_q | 15.096 ps | 33.132 ps | pass | worst at rise_capture delta 3.162e-13 s, 0.46 of its allowance |
-| sky130_fd_sc_hdll__dfrtp_1 | rerun_deep_slope | 0.542 % | 2.000 % | pass | fall_other slope 97.30 ps |
+| sky130_fd_sc_hdll__dfrtp_1 | convergence_t0 | 0.467 ps | 0.500 ps | pass | worst at rise_capture delta 1.005e-18 s; T0 moved 0.13% |
+| sky130_fd_sc_hdll__dfrtp_1 | rerun_held_out | 1.481 ps | 22.778 ps | pass | worst at rise_capture delta 3.162e-13 s, 0.07 of its allowance |
+| sky130_fd_sc_hdll__dfrtp_1 | rerun_clock_to_q | 25.834 ps | 33.132 ps | pass | worst at rise_capture delta 3.162e-13 s, 0.78 of its allowance |
+| sky130_fd_sc_hdll__dfrtp_1 | rerun_deep_slope | 0.292 % | 2.000 % | pass | fall_capture slope 98.11 ps |
 | sky130_fd_sc_hdll__dfrtp_1 | rerun_kick | 0.175 % | 15.000 % | pass | kick tau 97.66 ps |
 | sky130_fd_sc_hdll__dfrtp_1 | rerun_tau_bound | 97.827 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
+| sky130_fd_sc_hdll__dfrtp_1 | window | 14.617 ps | 33.895 ps | pass | worst at t 586.8 ps, error +14.617 ps, 0.43 of its bound |
+| sky130_fd_sc_hdll__dfrtp_1 | table_repeat | 0.125 ps | 30.698 ps | pass | t 244.5 ps, second bisection -0.125 ps from the first |
 
-## 4. Solver settings
+## 5. Solver settings
 
 The baseline and the convergence rerun use the solver settings below. Their decks differ
 otherwise only in the rerun's starting bracket of 1 ps either side of the baseline's
@@ -76,14 +197,13 @@ balance point and in its fixed list of distances.
 | sky130_fd_sc_hdll__dfrtp_1 | baseline | 1e-05 | 7 | 0.305 | 320 |
 | sky130_fd_sc_hdll__dfrtp_1 | convergence | 1e-06 | 70 | 0.153 | 640 |
 
-## 5. Kit comparison
+## 6. Kit comparison
 
 The median errors of the written delays, slews and constraints against the kit's own
 tables at the same corner are those of the last `signoff run` on each library
 (its reference check). The bound on delays and slews is 10% for extracted netlists;
 constraints are reported by signoff and not judged there.
 
-| Library | Corner | Delays and slews (%) | Constraints (%) |
-|---|---|---|---|
-| sky130_fd_sc_hd | tt_025C_1v80 | 5.25 | 11.31 |
-| sky130_fd_sc_hdll | tt_025C_1v80 | 9.46 | 12.89 |
+signoff has not run on sky130_fd_sc_hd, so its kit comparison is not reported.
+
+signoff has not run on sky130_fd_sc_hdll, so its kit comparison is not reported.
