@@ -265,8 +265,13 @@ are below.
        samples reach about 1.7 ns. Resolution times beyond the samples are
        extrapolated.
      - medium
-     - Not fixed: the fit cannot see behaviour past its deepest sample.
-     - Pending row ``stasync:model:slave_drift``.
+     - Fixed by the window model of datasheet section 4.3. A hold run per
+       data edge measures the slave's own flip within 10 ns and Q's return,
+       T0 changes at the flip, and past t_deep a band is reported. The fit
+       still cannot see the slope past its deepest sample.
+     - ``tests/test_built.py::test_flip_time_with_a_stronger_hold_and_finer_steps``,
+       ``test_return_after_the_flip_against_the_probe_kick``,
+       ``test_band_at_the_longest_hold_by_hand``.
 
 4. Review of the metastability checks
 -------------------------------------
