@@ -73,7 +73,7 @@ def command_liberty(arguments):
             libraries.setdefault(library_of(cell), []).append(load_result(path))
         for library, results in sorted(libraries.items()):
             for cell, reason in liberty.left_out(results):
-                print(f"LEFT OUT sync_tau and sync_t0 of {cell} {corner}: {reason}")
+                print(f"LEFT OUT metastability attributes of {cell} {corner}: {reason}")
             header = kit.header(library, corner)
             for target, write in ((liberty_path(library, corner), liberty.write_library),
                                   (window_table_path(library, corner), window_table.write_window_table)):

@@ -3,8 +3,10 @@
 stasync characterises the metastability of sky130_fd_sc_hd and
 sky130_fd_sc_hdll flip-flops with ngspice. It fits the resolution time
 constant tau and the window T0 of each cell, and writes Liberty with NLDM
-clock-to-Q, setup and hold tables and the two figures as user attributes
-(`sync_tau`, `sync_t0`, in the library's time unit). Later releases add
+clock-to-Q, setup and hold tables and the window model as user attributes
+(`sync_tau`, `sync_t0`, `sync_t_min`, and `sync_t_flip` with `sync_t0_flip`
+where the slave flips Q by itself, in the library's time unit). Beside each
+Liberty it writes the window table that the lifetime stage reads. Later releases add
 Verilog, SDF and the design lifetime stage; what is not built yet stands in
 `signoff/pending`.
 
@@ -51,7 +53,7 @@ failure stands in `signoff/pending`, which CI prints on every run.
 | Command | Result |
 |---|---|
 | `stasync characterise [--cell C] [--corner K] [--jobs N]` | `build/results/LIB/CORNER/baseline/CELL.json` |
-| `stasync liberty [--cell C] [--corner K]` | `build/lib/LIB__CORNER_stasync.lib`; lists cells left out |
+| `stasync liberty [--cell C] [--corner K]` | `build/lib/LIB__CORNER_stasync.lib` and `build/lib/LIB__CORNER_stasync_window.toml`; lists cells left out |
 | `stasync report [--output F]` | the metastability report |
 | `stasync pairs [--output F]` | `reports/pairs.md`, the requested cells present in both kits |
 
@@ -69,10 +71,11 @@ the running ngspice processes and exits with status 130; finished runs stay
 in the cache. Where the output is not a terminal, one line is printed for
 every finished deck.
 
-`liberty` prints one `LEFT OUT sync_tau and sync_t0 of CELL CORNER` line for
-each cell whose metastability checks missed. Such a cell keeps its timing
-tables in the written library but not its two metastability attributes, and
-stands in `signoff/pending` with its measured figure.
+`liberty` prints one `LEFT OUT metastability attributes of CELL CORNER` line
+for each cell whose metastability checks missed. Such a cell keeps its timing
+tables in the written library but not its metastability attributes or its
+entry in the window table, and stands in `signoff/pending` with its measured
+figure.
 
 ## 4. Layout
 
@@ -82,7 +85,7 @@ stands in `signoff/pending` with its measured figure.
 | `stasync/models` | Liberty writer and report |
 | `decks/` | SPICE deck templates (Jinja) |
 | `signoff/` | signoff configurations and the pending list |
-| `models/sample` | committed sample Liberty, rebuilt and compared in CI |
+| `models/sample` | committed sample Liberty and window tables, rebuilt and compared in CI |
 | `tests/` | unit tests, tests on built models, own inputs in `cases/`, fault patches in `faults/` |
 | `doc/` | datasheet and design review |
 | `reports/` | short committed reports |
