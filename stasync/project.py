@@ -65,7 +65,7 @@ RESULT_KEYS = {
     "":               ("cell", "library", "corner", "area", "pins", "arcs", "metastability"),
     "corner":         ("name", "process", "vdd", "temp"),
     "metastability":  ("tau", "t0", "tau_kick", "deepest_delta", "excursion", "curves",
-                       "convergence", "checks", "settings", "passed", "keys"),
+                       "convergence", "checks", "settings", "passed", "keys", "window"),
 }
 
 

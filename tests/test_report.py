@@ -288,7 +288,7 @@ def test_document_without_a_window_fails_naming_the_cell(project):
     stale = result()
     del stale["metastability"]["window"]
     path.write_text(json.dumps(stale))
-    with pytest.raises(ProjectError, match=f"{CELL}: no window model in the result"):
+    with pytest.raises(ProjectError, match=f"{CELL}.json lacks metastability window"):
         report.write([CELL], ["tt_025C_1v80"], "report.md")
     assert not (project / "report.md").exists()
 

@@ -209,8 +209,6 @@ def test_one_held_run_flipping_alone_fails(index):
         analysis.flip_of("rise", NOMINAL, changed(held(2e-9), index, flip=None), HOLD)
 
 
-@pytest.mark.xfail(strict=True, reason="flip_of compares the flip times of the held runs but not Q at the "
-                                       "release, and keeps the first run's value")
 @pytest.mark.parametrize("flip", [None, 2e-9])
 def test_held_runs_with_q_apart_at_the_release_fail(flip):
     # the kick starts after the release, so both runs hold Q alike until then
@@ -357,7 +355,7 @@ def result_of(base, plan, flips=None, measured=None):
     flips = flips or {}
     measured = measured or base
     holds = {edge: (NOMINAL, held(flips.get(edge))) for edge in analysis.EDGES}
-    return analysis.window_result(base, plan, probe(), on_model(measured, plan["searches"]), holds,
+    return analysis.window_result(base, plan, on_model(measured, plan["searches"]), holds,
                                   on_model(measured, plan["repeats"]))
 
 

@@ -179,8 +179,9 @@ def flip_of(edge, nominal, held, hold):
     if sorted(run.direction for run in held) != [-1, 1]:
         raise fit.FitError(f"data {edge}: the held runs are incomplete")
     flips = [run.flip for run in held]
-    if (flips[0] is None) != (flips[1] is None) or (
-            flips[0] is not None and abs(flips[0] - flips[1]) > 1e-15):
+    if ((flips[0] is None) != (flips[1] is None)
+            or (flips[0] is not None and abs(flips[0] - flips[1]) > 1e-15)
+            or abs(held[0].q_held - held[1].q_held) > 1e-6):
         raise fit.FitError(f"data {edge}: the held runs differ before the release")
     stays = [run for run in held if run.captured]
     returns = [run for run in held if not run.captured]
@@ -202,7 +203,7 @@ def flip_of(edge, nominal, held, hold):
     return entry
 
 
-def window_result(base, plan, probe, found, held, repeated):
+def window_result(base, plan, found, held, repeated):
     """The window model, its direct check, table, flips and bands.
 
     found and repeated map an edge to its Found records, held an edge to

@@ -163,7 +163,7 @@ def metastability_result(work):
         checks.append(dict(check, name=f"rerun_{check['name']}"))
     named = {check["name"]: check for check in checks}
     base["window"], window_checks = analysis.window_result(
-        base, work.plan, work.probe,
+        base, work.plan,
         {edge: work.parts[("searches", edge)][1] for edge in analysis.EDGES if ("searches", edge) in work.parts},
         {edge: work.parts[("hold", edge)][:2] for edge in analysis.EDGES},
         {edge: work.parts[("repeats", edge)][1] for edge in analysis.EDGES if ("repeats", edge) in work.parts})
