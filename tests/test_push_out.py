@@ -14,7 +14,7 @@ from stasync.characterise.ngspice import SimulationError, resolve, simulate
 from stasync.characterise.probe import Probe
 
 PORTS = ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
-ROLES = {"clock": "CLK", "data": ["D"], "output": "Q", "static": {}, "master": ["m", "mb"]}
+ROLES = {"clock": "CLK", "edge": "rising", "data": {"D": {}}, "output": "Q", "static": {}, "master": ["m", "mb"]}
 
 
 # -----------------------------------------------------------------------------
@@ -138,16 +138,22 @@ def kit_cases():
         library = project.library_of(name)
         for corner in project.table()["corner"]:
             header = kit.header(library, corner)
-            index = kit.kit_cell(library, corner, name).indices(roles["data"][0], roles["clock"],
-                                                               "setup_rising")
-            for clock_slew in index["index_1"]:
-                for data_slew in index["index_2"]:
-                    for delay in DELAYS:
-                        probe = Probe(rise=delay, fall=delay, balance=(0.9, 0.9), balance_q=0.5, kicks=())
-                        for kind in ("setup", "hold"):
-                            for edge in ("rise", "fall"):
-                                items.append(constraints.case(kind, edge, header.ramp(clock_slew, "rise"),
-                                                              header.ramp(data_slew, edge), probe))
+            for pin in roles["data"]:
+                items += kit_pin_cases(kit.kit_cell(library, corner, name).indices(pin, roles["clock"],
+                                                                                   "setup_rising"), header)
+    return items
+
+
+def kit_pin_cases(index, header):
+    items = []
+    for clock_slew in index["index_1"]:
+        for data_slew in index["index_2"]:
+            for delay in DELAYS:
+                probe = Probe(rise=delay, fall=delay, balance=(0.9, 0.9), balance_q=0.5, kicks=())
+                for kind in ("setup", "hold"):
+                    for edge in ("rise", "fall"):
+                        items.append(constraints.case(kind, edge, header.ramp(clock_slew, "rise"),
+                                                      header.ramp(data_slew, edge), probe))
     return items
 
 

@@ -86,13 +86,10 @@ def cases_for(cell, header, probe, pin):
 
 
 def render(cell, corner_name, header, probe, pin, reltol, items, resolution):
-    for other in cell.roles["data"]:
-        if other != pin:
-            raise SimulationError(f"{cell.name}: constraints on {pin} with other data pins are not built")
     return decks.render(
         "constraint.sp",
         cell=cell.name, pin=pin, netlist=cell.netlist, reltol=decks.spice(reltol),
-        instance=cell.instance({cell.clock: "clk", pin: "d", cell.output: "q"}),
+        instance=cell.driven(pin),
         load=reference(cell, header).load,
         input_fraction=header.thresholds["input_threshold_pct_rise"] / 100,
         output_fraction=header.thresholds["output_threshold_pct_rise"] / 100,

@@ -69,6 +69,10 @@ class Cell:
         return self.roles["clock"]
 
     @property
+    def edge(self):
+        return self.roles["edge"]
+
+    @property
     def output(self):
         return self.roles["output"]
 
@@ -76,19 +80,67 @@ class Cell:
     def master(self):
         return self.roles["master"]
 
-    def instance(self, nodes):
-        """Instance line x1 with every port tied: nodes maps pin names to deck nodes."""
+    @property
+    def data_pins(self):
+        return list(self.roles["data"])
+
+    @property
+    def metastability_pin(self):
+        """The data pin of the probe, clock-to-Q and metastability decks."""
+        return self.roles.get("metastability", self.data_pins[0])
+
+    def instance(self, nodes, pin=None):
+        """Instance line x1 with every port tied: nodes maps pin names to deck nodes.
+
+        pin is the data pin being driven; the pins it holds static are tied
+        too, unless nodes drives them.
+        """
+        static = dict(self.roles["static"])
+        if pin is not None:
+            static.update(self.roles["data"][pin])
         tied = []
         for port in self.ports:
             if port in SUPPLIES:
                 tied.append(SUPPLIES[port])
             elif port in nodes:
                 tied.append(nodes[port])
-            elif port in self.roles["static"]:
-                tied.append("vpwr" if self.roles["static"][port] else "vgnd")
+            elif port in static:
+                tied.append("vpwr" if static[port] else "vgnd")
             else:
                 raise ProjectError(f"{self.name} port {port} has no role in this deck")
         return f"x1 {' '.join(tied)} {self.name}"
+
+    def driven(self, pin):
+        """Instance with the clock, data pin pin and output on clk, d and q."""
+        return self.instance({self.clock: "clk", pin: "d", self.output: "q"}, pin)
+
+
+def check_roles(name, roles, port_list):
+    """The cell table entry against the netlist's ports."""
+    if roles.get("edge") != "rising":
+        raise ProjectError(f"{name}: capture edge {roles.get('edge')!r} is not built; only rising is")
+    data = roles.get("data")
+    if not isinstance(data, dict) or not data:
+        raise ProjectError(f"{name}: data must map each data pin to its static pins")
+    if len(data) > 1 and roles.get("metastability") not in data:
+        raise ProjectError(f"{name}: metastability must name one of the data pins {', '.join(data)}")
+    known = set(SUPPLIES) | {roles["clock"], roles["output"]} | set(data) | set(roles["static"])
+    unknown = [port for port in port_list if port not in known]
+    if unknown:
+        raise ProjectError(f"{name} netlist has ports with no role: {', '.join(unknown)}")
+    missing = [pin for pin in known - set(SUPPLIES) if pin not in port_list]
+    if missing:
+        raise ProjectError(f"{name} netlist lacks pins {', '.join(sorted(missing))}")
+    for pin, static in data.items():
+        wrong = [held for held in static if held not in data or held == pin]
+        if wrong:
+            raise ProjectError(f"{name} data pin {pin}: {', '.join(wrong)} cannot be held static with it")
+        held_twice = [held for held in static if held in roles["static"]]
+        if held_twice:
+            raise ProjectError(f"{name} data pin {pin}: {', '.join(held_twice)} is static for the whole cell")
+        others = [other for other in data if other != pin and other not in static]
+        if others:
+            raise ProjectError(f"{name} data pin {pin}: {', '.join(others)} has no level while {pin} is driven")
 
 
 def load_cell(name, corner_name="tt_025C_1v80"):
@@ -98,13 +150,7 @@ def load_cell(name, corner_name="tt_025C_1v80"):
     if not path.is_file():
         raise ProjectError(f"netlist {path.relative_to(root())} is missing: run signoff extract first")
     port_list = ports(path.read_text(), name)
-    known = set(SUPPLIES) | {roles["clock"], roles["output"]} | set(roles["data"]) | set(roles["static"])
-    unknown = [port for port in port_list if port not in known]
-    if unknown:
-        raise ProjectError(f"{name} netlist has ports with no role: {', '.join(unknown)}")
-    missing = [pin for pin in known - set(SUPPLIES) if pin not in port_list]
-    if missing:
-        raise ProjectError(f"{name} netlist lacks pins {', '.join(sorted(missing))}")
+    check_roles(name, roles, port_list)
     return Cell(name=name, library=library, netlist=str(path.relative_to(root())),
                 ports=tuple(port_list), roles=roles,
                 kit=kit.kit_cell(library, corner_name, name))

@@ -143,7 +143,7 @@ def deck(cell, corner_name, header, probe, edge, numerics, rerun=None):
         cell=cell.name, netlist=cell.netlist, edge=edge, reltol=decks.spice(numerics.reltol),
         trtol=decks.spice(numerics.trtol),
         ramp=conditions.ramp, load=conditions.load,
-        instance=cell.instance({cell.clock: "clk", cell.roles["data"][0]: "d", cell.output: "q"}),
+        instance=cell.driven(cell.metastability_pin),
         output_fraction=header.thresholds[f"output_threshold_pct_{edge}"] / 100.0,
         new_level=decks.corner_values(corner_name)["vdd"] if edge == "rise" else 0,
         decided=DECIDED, decision=DECISION,

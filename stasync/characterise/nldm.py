@@ -50,7 +50,7 @@ def deck(cell, corner_name, header, probe, reltol):
     return decks.render(
         "clock_to_q.sp",
         cell=cell.name, netlist=cell.netlist, reltol=decks.spice(reltol),
-        instance=cell.instance({cell.clock: "clk", cell.roles["data"][0]: "d", cell.output: "q"}),
+        instance=cell.driven(cell.metastability_pin),
         data_ramp=DATA_RAMP,
         input_fraction=thresholds["input_threshold_pct_rise"] / 100,
         output_fraction=thresholds["output_threshold_pct_rise"] / 100,

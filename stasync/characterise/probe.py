@@ -88,7 +88,7 @@ def probe_deck(cell, corner_name, header, reltol):
         "probe.sp",
         cell=cell.name, netlist=cell.netlist, reltol=decks.spice(reltol),
         ramp=conditions.ramp, load=decks.spice(conditions.load),
-        instance=cell.instance({cell.clock: "clk", cell.roles["data"][0]: "d", cell.output: "q"}),
+        instance=cell.driven(cell.metastability_pin),
         master=cell.master[0], master_inverted=cell.master[1],
         output_fraction=header.thresholds["output_threshold_pct_rise"] / 100.0,
         step="10p", tmax="10p",

@@ -87,7 +87,7 @@ def _common(cell, corner_name, header, probe, edge, numerics):
     values = dict(
         cell=cell.name, netlist=cell.netlist, edge=edge, reltol=decks.spice(numerics.reltol),
         trtol=decks.spice(numerics.trtol), ramp=conditions.ramp, load=conditions.load,
-        instance=cell.instance({cell.clock: "clk", cell.roles["data"][0]: "d", cell.output: "q"}),
+        instance=cell.driven(cell.metastability_pin),
         output_fraction=cell_threshold(header, edge),
         new_level=decks.corner_values(corner_name)["vdd"] if edge == "rise" else 0,
         decided=metastability.DECIDED, decision=DECISION,
