@@ -85,16 +85,22 @@ def result(cell="sky130_fd_sc_hd__dfxtp_1", library="sky130_fd_sc_hd", reset=Fal
 
 
 def window():
-    """Window entry with a flip inside the hold; ln W of the table is not linear in t."""
+    """Window entry with a flip inside the hold; ln W of the table is not linear in t.
+
+    The flip span runs from the flip less 2 tau to the flip plus its return
+    and 80 ps of settling. The bands differ at the two times.
+    """
     return {
-        "t_min":    2.31e-10,
-        "t_deep":   1.43e-9,
-        "hold":     1e-8,
-        "segments": [[0.0, 5.36e-12], [3.87e-9, 8.94e-12]],
-        "table":    [[1.79e-11, 6.1e-12], [3.6e-11, 4.4e-12], [7.17e-11, 2.6e-12],
-                     [1.43e-10, 6.9e-13], [2.31e-10, 2.1e-13]],
-        "flips":    {"rise": {"flip": 3.87e-9, "q_held": 0.93, "return": 2.4e-10},
-                     "fall": {"flip": None, "q_held": 0.08, "return": None}},
+        "t_min":     2.31e-10,
+        "t_deep":    1.43e-9,
+        "hold":      1e-8,
+        "segments":  [[0.0, 5.36e-12], [3.87e-9, 8.94e-12]],
+        "table":     [[1.79e-11, 6.1e-12], [3.6e-11, 4.4e-12], [7.17e-11, 2.6e-12],
+                      [1.43e-10, 6.9e-13], [2.31e-10, 2.1e-13]],
+        "flips":     {"rise": {"flip": 3.87e-9, "q_held": 0.93, "return": 2.4e-10},
+                      "fall": {"flip": None, "q_held": 0.08, "return": None}},
+        "flip_span": [3.7266e-9, 4.19e-9],
+        "bands":     {"5e-09": [7.24e-2, 13.82], "1e-08": [1.83e-3, 546.4]},
     }
 
 
@@ -172,6 +178,7 @@ def test_window_attributes_in_nanoseconds(hd, tmp_path):
 def test_window_without_flip_writes_no_flip_attributes(hd, tmp_path):
     made = result()
     made["metastability"]["window"]["segments"].pop()
+    made["metastability"]["window"]["flip_span"] = None
     text, library = written([made], hd, tmp_path)
     cell = cell_of(library)
     assert float(cell["sync_t_min"]) == pytest.approx(0.231, rel=1e-12)
@@ -351,11 +358,14 @@ def t_deep_before_t_min(meta):
 
 def hold_before_t_deep(meta):
     meta["window"]["hold"] = math.nextafter(1.43e-9, 0)
+    meta["window"]["bands"]["1.43e-09"] = [1.0, 1.0]
 
 
 def hold_at_t_deep(meta):
     meta["window"]["hold"] = 1.43e-9
     meta["window"]["segments"].pop()
+    meta["window"]["flip_span"] = None
+    meta["window"]["bands"]["1.43e-09"] = [1.0, 1.0]
 
 
 def t_deep_at_t_min(meta):
@@ -382,10 +392,50 @@ def segments_as_text(meta):
     meta["window"]["segments"] = "0.0, 5.36e-12"
 
 
-def flip_at(start):
+def flip_at(start, span=None):
     def change(meta):
         meta["window"]["segments"][1][0] = start
+        if span is not None:
+            meta["window"]["flip_span"] = span
     return change
+
+
+def span_of(span):
+    def change(meta):
+        meta["window"]["flip_span"] = span
+    return change
+
+
+def no_flip_span(meta):
+    del meta["window"]["flip_span"]
+
+
+def span_without_flip(meta):
+    meta["window"]["segments"].pop()
+
+
+def band_at_hold(band):
+    def change(meta):
+        meta["window"]["bands"]["1e-08"] = band
+    return change
+
+
+def band_at_half_the_hold(band):
+    def change(meta):
+        meta["window"]["bands"]["5e-09"] = band
+    return change
+
+
+def no_bands(meta):
+    del meta["window"]["bands"]
+
+
+def bands_not_a_mapping(meta):
+    meta["window"]["bands"] = [[1.83e-3, 546.4]]
+
+
+def no_band_at_the_hold(meta):
+    del meta["window"]["bands"]["1e-08"]
 
 
 def table_short_of_t_min(meta):
@@ -424,6 +474,41 @@ def table_row_of_three(meta):
     (table_past_t_min,           "table ends at 250.000 ps, not at t_min"),
     (table_rising,               "W does not fall at t 143.000 ps"),
     (table_row_of_three,         "is not a \\(t, value\\) pair"),
+    (no_flip_span,               "metastability window: no flip_span$"),
+    (span_of(None),              "flip at 3870.000 ps has no flip_span"),
+    (span_without_flip,          "flip_span without a flip segment"),
+    (span_of("3.7e-9, 4.19e-9"), "flip_span is not a pair"),
+    (span_of([3.7e-9, 3.8e-9, 4.19e-9]), "flip_span is not a pair"),
+    (span_of([3.7e-9, "4.19e-9"]), "flip_span is not a number"),
+    (span_of([math.nan, 4.19e-9]), "flip_span is not finite"),
+    (span_of([-3.7266e-9, 4.19e-9]),
+     "flip_span -3726.600 ps to 4190.000 ps is not an interval after t_deep and within the hold"),
+    (span_of([1.43e-9, 4.19e-9]),
+     "flip_span 1430.000 ps to 4190.000 ps is not an interval"),
+    (span_of([3.7266e-9, math.nextafter(1e-8, 1)]),
+     "flip_span 3726.600 ps to 10000.000 ps is not an interval"),
+    (span_of([3.87e-9, 3.87e-9]),
+     "flip_span 3870.000 ps to 3870.000 ps is not an interval"),
+    (span_of([4.19e-9, 3.7266e-9]),
+     "flip_span 4190.000 ps to 3726.600 ps is not an interval"),
+    (span_of([math.nextafter(3.87e-9, 1), 4.19e-9]),
+     "flip at 3870.000 ps lies outside its flip_span"),
+    (span_of([3.7266e-9, math.nextafter(3.87e-9, 0)]),
+     "flip at 3870.000 ps lies outside its flip_span"),
+    (no_bands,                   "metastability window: no bands$"),
+    (bands_not_a_mapping,        "bands is not a mapping"),
+    (no_band_at_the_hold,        "no band at the hold, 1e-08 s"),
+    (band_at_hold("0.00183, 546.4"), "band_at_hold is not a pair"),
+    (band_at_hold([1.83e-3]),    "band_at_hold is not a pair"),
+    (band_at_hold([1.83e-3, math.inf]), "band_at_hold is not finite"),
+    (band_at_hold([546.4, 1.83e-3]),
+     "band_at_hold \\[546.4, 0.00183\\] is not positive around 1"),
+    (band_at_hold([math.nextafter(1, 2), 546.4]),
+     "band_at_hold \\[1.0000000000000002, 546.4\\] is not positive around 1"),
+    (band_at_hold([1.83e-3, math.nextafter(1, 0)]),
+     "band_at_hold \\[0.00183, 0.9999999999999999\\] is not positive around 1"),
+    (band_at_hold([0.0, 546.4]), "band_at_hold \\[0.0, 546.4\\] is not positive around 1"),
+    (band_at_hold([-1.83e-3, 546.4]), "band_at_hold \\[-0.00183, 546.4\\] is not positive"),
 ])
 def test_garbled_window_leaves_out_the_metastability_attributes(hd, tmp_path, change, reason):
     made = result()
@@ -439,7 +524,12 @@ def test_garbled_window_leaves_out_the_metastability_attributes(hd, tmp_path, ch
 
 @pytest.mark.parametrize("change", [
     t_deep_at_t_min, hold_at_t_deep, segment_t0_above(0.5e-9), segment_t0_below(0.5e-9),
-    flip_at(math.nextafter(1.43e-9, 1)), flip_at(1e-8),
+    flip_at(math.nextafter(1.43e-9, 1), [math.nextafter(1.43e-9, 1), 1.9e-9]),
+    flip_at(1e-8, [9.8566e-9, 1e-8]),
+    span_of([math.nextafter(1.43e-9, 1), 4.19e-9]), span_of([3.7266e-9, 1e-8]),
+    span_of([3.87e-9, math.nextafter(3.87e-9, 1)]), span_of([3.7266e-9, 3.87e-9]),
+    band_at_hold([1.0, 546.4]), band_at_hold([1.83e-3, 1.0]), band_at_hold([5e-324, 546.4]),
+    band_at_half_the_hold([546.4, 1.83e-3]),
 ])
 def test_window_just_inside_is_written(hd, tmp_path, change):
     made = result()
@@ -449,13 +539,28 @@ def test_window_just_inside_is_written(hd, tmp_path, change):
     assert float(cell_of(library)["sync_t_min"]) == pytest.approx(0.231, rel=1e-12)
 
 
-def test_three_segments_raise(hd, tmp_path):
-    made = result()
-    made["metastability"]["window"]["segments"].append([5.2e-9, 1.13e-11])
-    assert left_out([made]) == []
-    with pytest.raises(ValueError, match="sky130_fd_sc_hd__dfxtp_1 has 3 window segments"):
-        write_library([made], hd, tmp_path / "written.lib")
-    assert not (tmp_path / "written.lib").exists()
+def flip_on_both_edges(cell="sky130_fd_sc_hd__dfxtp_1"):
+    """A result whose window has a flip of each data edge inside the hold."""
+    made = result(cell)
+    window = made["metastability"]["window"]
+    window["segments"].append([5.2e-9, 1.13e-11])
+    window["flips"]["fall"] = {"flip": 5.2e-9, "q_held": 0.11, "return": 2.9e-10}
+    return made
+
+
+def test_flip_on_both_edges_leaves_out_only_that_cell(hd, tmp_path):
+    results = [flip_on_both_edges(), result("sky130_fd_sc_hd__dfrtp_1", reset=True)]
+    reason = "metastability window: 3 segments, more than the 2 the Liberty attributes hold"
+    assert left_out(results) == [("sky130_fd_sc_hd__dfxtp_1", reason)]
+
+    _, library = written(results, hd, tmp_path)
+    kept = cell_of(library, "sky130_fd_sc_hd__dfrtp_1")
+    assert float(kept["sync_t0_flip"]) == pytest.approx(0.00894, rel=1e-12)
+    dropped = cell_of(library)
+    for attribute in ("sync_tau", "sync_t0", "sync_t_min", "sync_t_flip", "sync_t0_flip"):
+        assert dropped.get(attribute) is None
+    text = (tmp_path / "written.lib").read_text()
+    assert f"/* metastability attributes left out: {reason} */" in text
 
 
 # -----------------------------------------------------------------------------

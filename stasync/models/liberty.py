@@ -28,10 +28,13 @@ NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 # -----------------------------------------------------------------------------
 # Window model
 # -----------------------------------------------------------------------------
-# Liberty holds T0 from 0 s and from one flip time, so a window with a flip
-# of each data edge inside the hold cannot be written.
+# Liberty holds T0 from 0 s and from one flip time, so a cell with a flip of
+# each data edge inside the hold has its metastability attributes left out.
+# A result's window carries the bands at two times; the entry keeps the one
+# at the hold.
 
-WINDOW_KEYS     = ("t_min", "t_deep", "hold", "segments", "table")
+WINDOW_KEYS     = ("t_min", "t_deep", "hold", "segments", "table", "flip_span", "bands")
+ENTRY_KEYS      = ("t_min", "t_deep", "hold", "segments", "table", "flip_span", "band_at_hold")
 WINDOW_SEGMENTS = 2          # most segments the attributes hold
 T0_MATCH        = 1e-9       # segment 0's T0 against t0, relative
 
@@ -152,26 +155,62 @@ def _values(rows, what):
 # Selection
 # -----------------------------------------------------------------------------
 
-def check_window(tau, t0, window):
-    """Raise ValueError on a window entry, in seconds, that cannot be written.
+def window_entry(window):
+    """The entry of a result's window that check_window takes, in seconds.
 
-    tau and t0 are the cell's fitted figures. The table must end at t_min,
-    segment 0 must start at 0 s with T0 equal to t0, and every later segment
-    must start at a flip past t_deep and within the hold.
+    flip_span is None or [start, end], and band_at_hold is the band of
+    bands at the hold, [low, high].
     """
     if not isinstance(window, dict):
         raise ValueError("not a mapping")
-    missing = [key for key in WINDOW_KEYS if window.get(key) is None]
+    missing = [key for key in WINDOW_KEYS if key not in window]
     if missing:
         raise ValueError(f"no {' or '.join(missing)}")
-    t_min, t_deep, hold = (_positive(window[key], key) for key in ("t_min", "t_deep", "hold"))
+
+    # band at the hold
+    bands = window["bands"]
+    if not isinstance(bands, dict):
+        raise ValueError("bands is not a mapping")
+    at_hold = f"{_positive(window['hold'], 'hold'):.6g}"
+    if at_hold not in bands:
+        raise ValueError(f"no band at the hold, {at_hold} s")
+    entry = {key: window[key] for key in WINDOW_KEYS if key != "bands"}
+    entry["band_at_hold"] = bands[at_hold]
+    return entry
+
+
+def _pair(value, what):
+    if not isinstance(value, (list, tuple)) or len(value) != 2:
+        raise ValueError(f"{what} is not a pair")
+    for part in value:
+        _number(part, what)
+    return [float(part) for part in value]
+
+
+def check_window(tau, t0, entry):
+    """Raise ValueError on a window entry, in seconds, that cannot be written.
+
+    tau and t0 are the cell's fitted figures. The table must end at t_min,
+    segment 0 must start at 0 s with T0 equal to t0, and the one later
+    segment the attributes hold must start at a flip past t_deep and within
+    the hold. flip_span is None without that flip, and with it an interval
+    holding the flip, past t_deep and within the hold. band_at_hold must be
+    positive with low <= 1 <= high.
+    """
+    if not isinstance(entry, dict):
+        raise ValueError("not a mapping")
+    missing = [key for key in ENTRY_KEYS
+               if key not in entry or (entry[key] is None and key != "flip_span")]
+    if missing:
+        raise ValueError(f"no {' or '.join(missing)}")
+    t_min, t_deep, hold = (_positive(entry[key], key) for key in ("t_min", "t_deep", "hold"))
     if t_deep < t_min:
         raise ValueError(f"t_deep {t_deep!r} s lies before t_min {t_min!r} s")
     if hold < t_deep:
         raise ValueError(f"hold {hold!r} s lies before t_deep {t_deep!r} s")
 
     # segments and table through the model
-    segments, table = window["segments"], window["table"]
+    segments, table = entry["segments"], entry["table"]
     for name, rows in (("segments", segments), ("table", table)):
         if not isinstance(rows, (list, tuple)):
             raise ValueError(f"{name} is not a list")
@@ -183,9 +222,31 @@ def check_window(tau, t0, window):
         raise ValueError(f"table ends at {table[-1][0] * 1e12:.3f} ps, not at t_min")
     if not math.isclose(segments[0][1], t0, rel_tol=T0_MATCH, abs_tol=0):
         raise ValueError(f"segment 0 T0 {segments[0][1]:.12g} s is not t0 {t0:.12g} s")
+    if len(segments) > WINDOW_SEGMENTS:
+        raise ValueError(f"{len(segments)} segments, more than the "
+                         f"{WINDOW_SEGMENTS} the Liberty attributes hold")
     for start, _ in segments[1:]:
         if not t_deep < start <= hold:
             raise ValueError(f"segment at {start * 1e12:.3f} ps lies outside t_deep to hold")
+
+    # flip span
+    span = entry["flip_span"]
+    if span is None and len(segments) > 1:
+        raise ValueError(f"flip at {segments[1][0] * 1e12:.3f} ps has no flip_span")
+    if span is not None:
+        start, end = _pair(span, "flip_span")
+        if len(segments) == 1:
+            raise ValueError("flip_span without a flip segment")
+        if not t_deep < start < end <= hold:
+            raise ValueError(f"flip_span {start * 1e12:.3f} ps to {end * 1e12:.3f} ps "
+                             f"is not an interval after t_deep and within the hold")
+        if not start <= segments[1][0] <= end:
+            raise ValueError(f"flip at {segments[1][0] * 1e12:.3f} ps lies outside its flip_span")
+
+    # band at the hold
+    low, high = _pair(entry["band_at_hold"], "band_at_hold")
+    if not 0 < low <= 1 <= high:
+        raise ValueError(f"band_at_hold [{low!r}, {high!r}] is not positive around 1")
 
 
 def _reason(result):
@@ -215,7 +276,7 @@ def _reason(result):
     if meta.get("window") is None:
         return "metastability result has no window"
     try:
-        check_window(meta["tau"], meta["t0"], meta["window"])
+        check_window(meta["tau"], meta["t0"], window_entry(meta["window"]))
     except ValueError as error:
         return f"metastability window: {error}"
     return None
@@ -476,9 +537,6 @@ def _sync(result, header):
     meta = result["metastability"]
     window = meta["window"]
     segments = window["segments"]
-    if len(segments) > WINDOW_SEGMENTS:
-        raise ValueError(f"{cell} has {len(segments)} window segments, "
-                         f"more than the {WINDOW_SEGMENTS} its Liberty attributes hold")
     times = [("sync_tau", meta["tau"]), ("sync_t0", meta["t0"]), ("sync_t_min", window["t_min"])]
     if len(segments) == WINDOW_SEGMENTS:
         times += [("sync_t_flip", segments[1][0]), ("sync_t0_flip", segments[1][1])]
