@@ -5,6 +5,7 @@
 
 import math
 import numbers
+import sys
 import tomllib
 from pathlib import Path
 
@@ -17,8 +18,9 @@ from stasync.models import liberty
 
 SUFFIX = "_window.toml"
 TIMES  = ("tau", "t0", "t_min", "t_deep", "hold")
+PAIRS  = ("flip_span", "band_at_hold")
 LISTS  = ("segments", "table")
-KEYS   = TIMES + LISTS
+KEYS   = TIMES + PAIRS + LISTS
 WIDTH  = max(len(key) for key in KEYS)
 RULE   = "# " + "=" * 77
 
@@ -42,11 +44,17 @@ def _rows(rows, scale, width=0):
 
 def _entry(result, scale):
     meta = result["metastability"]
-    window = meta["window"]
+    window = liberty.window_entry(meta["window"])
     lines = [f"[cell.{result['cell']}]"]
     for key in TIMES:
         seconds = meta[key] if key in ("tau", "t0") else window[key]
         lines.append(f"{key.ljust(WIDTH)} = {_value(seconds, scale)}")
+
+    # flip span in the time unit, band as factors
+    span = [_value(t, scale) for t in window["flip_span"] or []]
+    band = [repr(float(factor)) for factor in window["band_at_hold"]]
+    lines.append(f"{'flip_span'.ljust(WIDTH)} = [{', '.join(span)}]")
+    lines.append(f"{'band_at_hold'.ljust(WIDTH)} = [{', '.join(band)}]")
     lines.append(f"{'segments'.ljust(WIDTH)} = [{', '.join(_rows(window['segments'], scale))}]")
 
     # table, a row a line
@@ -71,6 +79,8 @@ def window_table_text(results, header):
         "# Below t_min, interpolate ln W linearly in t between the table rows.",
         "# From t_min, W = T0 exp(-t / tau) with T0 of the last segment starting at",
         "# or before t. Never use the exponential below t_min.",
+        "# flip_span is [start, end], where Q flips by itself and W is not given.",
+        "# band_at_hold is [low, high], the factors bounding W at the hold.",
         RULE,
         "",
         f'time_unit = "{header.time_unit}"',
@@ -93,16 +103,22 @@ def write_window_table(results, header, path):
 # Reading
 # -----------------------------------------------------------------------------
 
-def _seconds(value, scale, what):
+def _scaled(value, scale, what):
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
         raise ValueError(f"{what} {value!r} is not a finite number")
     return value * scale
 
 
+def _pair(values, scale, what):
+    if not isinstance(values, list) or len(values) != 2:
+        raise ValueError(f"{what} is not a pair")
+    return tuple(_scaled(value, scale, what) for value in values)
+
+
 def _pairs(rows, scale, what):
     if not isinstance(rows, list) or not all(isinstance(row, list) and len(row) == 2 for row in rows):
         raise ValueError(f"{what} is not a list of pairs")
-    return [tuple(_seconds(value, scale, what) for value in row) for row in rows]
+    return [tuple(_scaled(value, scale, what) for value in row) for row in rows]
 
 
 def _read_entry(entry, scale):
@@ -114,8 +130,11 @@ def _read_entry(entry, scale):
     unknown = sorted(set(entry) - set(KEYS))
     if unknown:
         raise ValueError(f"unknown keys {', '.join(unknown)}")
-    found = {key: _seconds(entry[key], scale, key) for key in TIMES}
+    found = {key: _scaled(entry[key], scale, key) for key in TIMES}
     found.update({key: _pairs(entry[key], scale, key) for key in LISTS})
+    span = entry["flip_span"]
+    found["flip_span"] = None if span == [] else _pair(span, scale, "flip_span")
+    found["band_at_hold"] = _pair(entry["band_at_hold"], 1.0, "band_at_hold")
     liberty.check_window(found["tau"], found["t0"], found)
     return found
 
@@ -123,9 +142,10 @@ def _read_entry(entry, scale):
 def read_window_table(path):
     """{cell: entry} of a window table, every time and window in seconds.
 
-    Each entry holds tau, t0, t_min, t_deep and hold, and segments and table
-    as lists of pairs. A missing or garbled value raises ValueError naming
-    the file and the cell.
+    Each entry holds tau, t0, t_min, t_deep and hold, flip_span as None or
+    (start, end), band_at_hold as (low, high) factors, and segments and
+    table as lists of pairs. A missing or garbled value raises ValueError
+    naming the file and the cell.
     """
     path = Path(path)
     try:
@@ -159,14 +179,39 @@ def read_window_table(path):
 # Window
 # -----------------------------------------------------------------------------
 
-def window_at(entry, t):
-    """W in seconds at t seconds past the nominal clock-to-Q, from a read_window_table entry.
+def _check_time(entry, t):
+    if isinstance(t, bool) or not isinstance(t, numbers.Real) or not math.isfinite(t):
+        raise ValueError(f"t {t!r} is not a finite number")
+    if t > entry["hold"]:
+        raise ValueError(f"t {t * 1e12:.3f} ps lies past the hold {entry['hold'] * 1e12:.3f} ps")
+    span = entry["flip_span"]
+    if span is not None and span[0] <= t <= span[1]:
+        raise ValueError(f"t {t * 1e12:.3f} ps lies inside the flip span, "
+                         f"{span[0] * 1e12:.3f} ps to {span[1] * 1e12:.3f} ps")
 
-    Below t_min the table holds the measured windows, from t_min the
-    segments. t below the first table row raises ValueError.
+
+def ln_window_at(entry, t):
+    """ln of W in seconds at t seconds past the nominal clock-to-Q, from a read_window_table entry.
+
+    Below t_min, ln of the table interpolation. From t_min, ln T0 - t / tau
+    with T0 of the last segment starting at or before t, so that no value
+    underflows. t below the first table row, past the hold or inside the
+    flip span raises ValueError.
     """
-    if isinstance(t, bool) or not isinstance(t, numbers.Real):
-        raise ValueError(f"t {t!r} is not a number")
+    _check_time(entry, t)
     if t < entry["t_min"]:
-        return model.interpolate(entry["table"], t)
-    return model.window(entry["segments"], entry["tau"], t)
+        return math.log(model.interpolate(entry["table"], t))
+    t0 = [t0 for start, t0 in entry["segments"] if start <= t][-1]
+    return math.log(t0) - t / entry["tau"]
+
+
+def window_at(entry, t):
+    """W in seconds at t seconds past the nominal clock-to-Q, exp of ln_window_at.
+
+    A W below the least normal float raises ValueError; ln_window_at gives
+    its logarithm.
+    """
+    found = math.exp(ln_window_at(entry, t))
+    if found < sys.float_info.min:
+        raise ValueError(f"W at t {t * 1e12:.3f} ps underflows; take ln_window_at")
+    return found
