@@ -88,6 +88,35 @@ def test_bracket_over_a_sample_without_a_crossing_fails():
         window.bracket(samples, 0, NOMINAL, 150e-12)
 
 
+def without_crossing(samples, side, distances):
+    for s in samples:
+        if s.side == side and s.distance in distances:
+            s.delay = None
+    return samples
+
+
+def test_bracket_counts_other_side_samples_without_a_crossing_as_early():
+    # the two shallowest other-side samples do not cross, the third resolves at 230 ps
+    samples = without_crossing(bracket_samples(), 1, (1e-11, 1e-12))
+    assert window.bracket(samples, 1, NOMINAL, 10e-12) == (1e-13, 1e-12)
+    assert window.bracket(samples, 1, NOMINAL, 150e-12) == (1e-13, 1e-12)
+    assert window.bracket(samples, 1, NOMINAL, 250e-12) == (1e-14, 1e-13)
+    assert window.bracket(samples, 0, NOMINAL, 150e-12) == (1e-13, 1e-12)
+
+
+def test_bracket_over_shallow_capturing_samples_without_a_crossing_fails():
+    samples = without_crossing(bracket_samples(), 0, (1e-11, 1e-12))
+    for goal in (10e-12, 150e-12):
+        with pytest.raises(FitError, match="side 0: Q does not cross at distance 1.000e-11 s"):
+            window.bracket(samples, 0, NOMINAL, goal)
+
+
+def test_bracket_over_an_other_side_that_never_crosses_fails():
+    samples = without_crossing(bracket_samples(), 1, DISTANCES)
+    with pytest.raises(FitError, match="side 1: no sample resolves later"):
+        window.bracket(samples, 1, NOMINAL, 10e-12)
+
+
 # -----------------------------------------------------------------------------
 # Goal distance
 # -----------------------------------------------------------------------------
@@ -170,13 +199,18 @@ def test_measured_window_with_a_record_not_planned_once_fails(extra):
 # -----------------------------------------------------------------------------
 # The +1 release captures and the -1 release ends at the old level. With a
 # flip, the -1 run decides 60 ps after the release and Q returns 120 ps later.
+# Where Q is decided at the release, it settles 30 ps after its flip.
 
-def held(flip=None):
+SETTLE_AFTER = 30e-12
+
+
+def held(flip=None, settled=True):
     if flip is None:
-        return [window.Held(1, None, 0.5, RELEASE + 40e-12, RELEASE + 140e-12, True),
-                window.Held(-1, None, 0.5, RELEASE + 60e-12, None, False)]
-    return [window.Held(1, flip, 0.9, RELEASE + 40e-12, NOMINAL + flip, True),
-            window.Held(-1, flip, 0.9, RELEASE + 60e-12, RELEASE + 180e-12, False)]
+        return [window.Held(1, None, None, 0.5, RELEASE + 40e-12, RELEASE + 140e-12, True),
+                window.Held(-1, None, None, 0.5, RELEASE + 60e-12, None, False)]
+    settle, q_held = (flip + SETTLE_AFTER, 0.95) if settled else (None, 0.7)
+    return [window.Held(1, flip, settle, q_held, RELEASE + 40e-12, NOMINAL + flip, True),
+            window.Held(-1, flip, settle, q_held, RELEASE + 60e-12, RELEASE + 180e-12, False)]
 
 
 def changed(runs, index, **values):
@@ -187,14 +221,20 @@ def changed(runs, index, **values):
 
 def test_no_flip_gives_no_return():
     entry = analysis.flip_of("rise", NOMINAL, held(), HOLD)
-    assert entry == {"flip": None, "q_held": 0.5, "return": None}
+    assert entry == {"flip": None, "settle": None, "q_held": 0.5, "return": None}
 
 
 def test_flip_return_is_delay_less_decision_of_the_run_back_at_the_old_level():
     for runs in (held(2e-9), held(2e-9)[::-1]):
         entry = analysis.flip_of("rise", NOMINAL, runs, HOLD)
         assert entry["flip"] == 2e-9
+        assert entry["settle"] == 2e-9 + SETTLE_AFTER
         assert entry["return"] == near(120e-12)
+
+
+def test_flip_not_decided_at_the_release_has_no_settle_but_a_return():
+    entry = analysis.flip_of("rise", NOMINAL, held(2e-9, settled=False), HOLD)
+    assert entry == {"flip": 2e-9, "settle": None, "q_held": 0.7, "return": near(120e-12)}
 
 
 def test_flips_just_inside_and_past_one_femtosecond_apart():
@@ -207,6 +247,21 @@ def test_flips_just_inside_and_past_one_femtosecond_apart():
 def test_one_held_run_flipping_alone_fails(index):
     with pytest.raises(FitError, match="differ before the release"):
         analysis.flip_of("rise", NOMINAL, changed(held(2e-9), index, flip=None), HOLD)
+
+
+def test_settles_just_inside_and_past_one_femtosecond_apart():
+    settle = 2e-9 + SETTLE_AFTER
+    analysis.flip_of("rise", NOMINAL, changed(held(2e-9), 1, settle=settle + 0.9e-15), HOLD)
+    with pytest.raises(FitError, match="differ before the release"):
+        analysis.flip_of("rise", NOMINAL, changed(held(2e-9), 1, settle=settle + 1.1e-15), HOLD)
+
+
+@pytest.mark.parametrize("index", [0, 1])
+@pytest.mark.parametrize("settled", [True, False])
+def test_one_held_run_settling_alone_fails(index, settled):
+    runs = held(2e-9, settled)
+    with pytest.raises(FitError, match="differ before the release"):
+        analysis.flip_of("rise", NOMINAL, changed(runs, index, settle=None if settled else 2.03e-9), HOLD)
 
 
 @pytest.mark.parametrize("flip", [None, 2e-9])
@@ -338,35 +393,44 @@ def test_plan_searches_both_sides_where_both_count():
 # so a flip returning 120 ps after the decision gives after = -1550 + 120 -
 # 300 = -1730 ps.
 
-def on_model(base, planned):
+def on_model(base, planned, factors=None):
+    """Records on the model of base; factors maps a goal to a factor on its measured window."""
     tau, lines = base["tau"], base["curves"]
+    factors = factors or {}
     made = {}
     for edge, searches in planned.items():
         made[edge] = []
         for search in searches:
             line = lines[analysis.curve_name(edge, search.side)]
-            delta = math.exp((line["window_intercept"] - search.goal) / tau) - line["offset"]
-            made[edge].append(dataclasses.replace(found(edge, search.side, search.goal, delta), search=search))
+            distance = factors.get(search.goal, 1.0) * math.exp((line["window_intercept"] - search.goal) / tau)
+            record = found(edge, search.side, search.goal, distance - line["offset"])
+            made[edge].append(dataclasses.replace(record, search=search))
     return made
 
 
-def result_of(base, plan, flips=None, measured=None):
-    """The result of base, with every record on the model of measured, base if not given."""
-    flips = flips or {}
+def result_of(base, plan, runs=None, measured=None, factors=None, repeat_factor=1.0):
+    """The result of base, with every record on the model of measured, base if not given.
+
+    runs maps an edge to its held runs, held() where not given; factors
+    plants errors in the searches and repeat_factor in the repeat.
+    """
+    runs = runs or {}
     measured = measured or base
-    holds = {edge: (NOMINAL, held(flips.get(edge))) for edge in analysis.EDGES}
-    return analysis.window_result(base, plan, on_model(measured, plan["searches"]), holds,
-                                  on_model(measured, plan["repeats"]))
+    holds = {edge: (NOMINAL, runs.get(edge, held())) for edge in analysis.EDGES}
+    repeated = on_model(measured, plan["repeats"], {plan["repeat_time"]: repeat_factor})
+    return analysis.window_result(base, plan, on_model(measured, plan["searches"], factors), holds, repeated)
 
 
-def test_records_on_the_model_pass_at_every_check_time():
+def test_records_on_the_model_pass_from_t_min_at_every_check_time():
     base, plan = plan_of(edge_runs())
     entry, checks = result_of(base, plan)
-    assert [point["t"] for point in entry["points"]] == plan["check_times"]
+    assert [point["t"] for point in entry["points"]] == [plan["t_min"]] + plan["check_times"]
+    assert entry["points"][0]["measured"] == entry["table"][-1][1]
     for point in entry["points"]:
         assert point["error"] == pytest.approx(0.0, abs=1e-18)
     assert [(check.name, check.passed) for check in checks] == [("window", True), ("table_repeat", True)]
     assert entry["repeat"]["second"] == pytest.approx(entry["repeat"]["first"], rel=1e-9, abs=0)
+    assert entry["flip_span"] is None
 
 
 def test_doubled_t0_fails_at_every_check_time():
@@ -382,24 +446,97 @@ def test_doubled_t0_fails_at_every_check_time():
     assert not checks[0].passed
 
 
-def test_flip_at_the_deepest_check_time_fails_and_just_past_passes():
+# The bound at t_min is 5% of 300 + 72.99 ps = 18.65 ps, below tau ln(2) / 2
+# = 24.26 ps. t_min lies only 2.99 ps past the table row at 1 tau, so a last
+# row that high above the model no longer falls and the table fails first.
+
+def test_table_last_row_below_the_model_just_inside_and_past_its_bound():
     base, plan = plan_of(edge_runs())
-    t_deep = plan["check_times"][-1]
-    with pytest.raises(FitError, match="flips by itself inside the checked range"):
-        result_of(base, plan, {"rise": t_deep})
-    entry, checks = result_of(base, plan, {"rise": t_deep * (1 + 1e-9)})
+    tau, t_min = base["tau"], plan["t_min"]
+    bound = 0.05 * (NOMINAL + FIRST)
+    entry, checks = result_of(base, plan, factors={t_min: math.exp(-(1 - 1e-6) * bound / tau)})
+    assert entry["points"][0]["bound"] == pytest.approx(bound, rel=1e-6, abs=0)
+    assert checks[0].passed
+    entry, checks = result_of(base, plan, factors={t_min: math.exp(-(1 + 1e-6) * bound / tau)})
+    assert entry["points"][0]["error"] == pytest.approx(-(1 + 1e-6) * bound, rel=1e-9, abs=0)
+    assert not checks[0].passed and checks[0].where == (t_min,)
+
+
+def test_table_last_row_above_the_row_before_fails():
+    base, plan = plan_of(edge_runs())
+    with pytest.raises(FitError, match="W does not fall"):
+        result_of(base, plan, factors={plan["t_min"]: math.exp(3e-12 / base["tau"])})
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_repeat_just_inside_and_past_half_a_picosecond(sign):
+    base, plan = plan_of(edge_runs())
+    tau = base["tau"]
+    _, checks = result_of(base, plan, repeat_factor=math.exp(sign * (1 - 1e-6) * 0.5e-12 / tau))
+    assert checks[1].name == "table_repeat" and checks[1].passed
+    assert checks[1].limit == pytest.approx(0.5e-12, rel=1e-12, abs=0)
+    _, checks = result_of(base, plan, repeat_factor=math.exp(sign * (1 + 1e-6) * 0.5e-12 / tau))
+    assert checks[0].passed and not checks[1].passed
+    assert checks[1].value == pytest.approx((1 + 1e-6) * 0.5e-12, rel=1e-9, abs=0)
+
+
+# A flip spans from FLIP_BEFORE = 2 taus before it to Q's settling plus its
+# return, 2030 + 120 = 2150 ps for a flip at 2 ns, or to the hold where Q is
+# not decided at the release.
+
+def flip_at_span_start(start, tau):
+    """A flip whose span, as window_result subtracts, starts at start to the last bit."""
+    flip = start + analysis.FLIP_BEFORE * tau
+    while flip - analysis.FLIP_BEFORE * tau > start:
+        flip = math.nextafter(flip, 0)
+    while flip - analysis.FLIP_BEFORE * tau < start:
+        flip = math.nextafter(flip, math.inf)
+    return flip
+
+
+@pytest.mark.parametrize("settled", [True, False])
+def test_span_starting_at_the_deepest_check_time_fails_and_just_after_passes(settled):
+    base, plan = plan_of(edge_runs())
+    tau, t_deep = base["tau"], plan["check_times"][-1]
+    at = flip_at_span_start(t_deep, tau)
+    assert at - analysis.FLIP_BEFORE * tau == t_deep
+    with pytest.raises(FitError, match="inside the checked range"):
+        result_of(base, plan, {"rise": held(at, settled)})
+    after = flip_at_span_start(t_deep * (1 + 1e-9), tau)
+    entry, checks = result_of(base, plan, {"rise": held(after, settled)})
+    assert entry["flip_span"][0] == near(t_deep * (1 + 1e-9))
     assert checks[0].passed
 
 
-def test_after_flip_intercept_by_hand():
+def test_settled_flip_spans_to_settle_and_return_with_a_second_segment():
     base, plan = plan_of(edge_runs())
-    entry, _ = result_of(base, plan, {"rise": 2e-9})
+    entry, _ = result_of(base, plan, {"rise": held(2e-9)})
+    assert entry["flip_span"] == [pytest.approx(1.86e-9, rel=1e-6, abs=0), near(2.15e-9)]
+    assert entry["flips"]["rise"]["settle"] == near(2.03e-9)
     assert entry["edges"]["rise"]["after"] == near(-1.73e-9)
     assert entry["edges"]["fall"]["after"] is None
 
     # T0 from the flip = (exp(-1730 / 70) + exp(-1750 / 70)) / 2
     assert [start for start, _ in entry["segments"]] == [0.0, 2e-9]
     assert entry["segments"][1][1] == pytest.approx(1.618440008176786e-11, rel=1e-9, abs=0)
+
+
+def test_unsettled_flip_spans_to_the_hold_without_a_second_segment():
+    base, plan = plan_of(edge_runs())
+    entry, _ = result_of(base, plan, {"rise": held(2e-9, settled=False)})
+    plain, _ = result_of(base, plan)
+    assert entry["flip_span"] == [pytest.approx(1.86e-9, rel=1e-6, abs=0), HOLD]
+    assert entry["flips"]["rise"]["flip"] == 2e-9 and entry["flips"]["rise"]["settle"] is None
+    assert entry["edges"]["rise"]["flip"] is None and entry["edges"]["rise"]["after"] is None
+    assert entry["segments"] == plain["segments"] and len(entry["segments"]) == 1
+
+
+def test_earliest_span_is_kept_in_either_order():
+    base, plan = plan_of(edge_runs())
+    entry, _ = result_of(base, plan, {"rise": held(2e-9), "fall": held(3e-9, settled=False)})
+    assert entry["flip_span"] == [pytest.approx(1.86e-9, rel=1e-6, abs=0), near(2.15e-9)]
+    entry, _ = result_of(base, plan, {"rise": held(3e-9), "fall": held(2e-9, settled=False)})
+    assert entry["flip_span"] == [pytest.approx(1.86e-9, rel=1e-6, abs=0), HOLD]
 
 
 def test_bands_at_half_the_hold_and_the_hold_by_hand():
@@ -502,6 +639,17 @@ def test_hold_deck_holds_from_the_nominal_clock_to_q_for_the_hold(cell, header):
     assert float(re.search(r"^let offv\s+= (.*)$", text, re.M).group(1)) == near(hold_off)
 
 
+@pytest.mark.parametrize("edge, level", [("rise", 1.62), ("fall", 0.18)])
+def test_hold_deck_settles_at_the_decided_level_and_records_it(cell, header, edge, level):
+    # 0.9 and 0.1 of the 1.8 V supply
+    text = window.hold_deck(cell, CORNER, header, probe(), edge, metastability.BASELINE,
+                            2.5e-9, DECK_NOMINAL, HOLD)
+    supply, share = re.search(r"^let vsettle\s+= (\S+) \* (\S+)$", text, re.M).groups()
+    assert float(supply) * float(share) == pytest.approx(level, rel=1e-9, abs=0)
+    assert re.search(r"^\s*print direction flipped flip settled settle qheld decision delay captured ext$",
+                     text, re.M)
+
+
 # -----------------------------------------------------------------------------
 # Records
 # -----------------------------------------------------------------------------
@@ -559,10 +707,11 @@ def test_window_record_with_ends_on_one_side_fails(cell, header, monkeypatch):
         run_window(cell, header, SEARCHES[:1])
 
 
-def held_record(direction, flipped, decision, delay, captured):
+def held_record(direction, flipped, decision, delay, captured, settled=0):
+    # flip and settle carry a time even where their flags are 0
     return ("held", {"direction": float(direction), "flipped": float(flipped), "flip": 2e-9,
-                     "qheld": 0.9, "decision": decision, "delay": delay, "captured": float(captured),
-                     "ext": 0.0})
+                     "settled": float(settled), "settle": 2.03e-9, "qheld": 0.95,
+                     "decision": decision, "delay": delay, "captured": float(captured), "ext": 0.0})
 
 
 def run_hold(cell, header):
@@ -572,13 +721,22 @@ def run_hold(cell, header):
 
 def test_held_records_read_missing_times_as_none(cell, header, monkeypatch):
     records = [("nominal", {"delay": 301e-12}),
-               held_record(1, 1, RELEASE + 40e-12, NOMINAL + 2e-9, 1),
+               held_record(1, 1, RELEASE + 40e-12, NOMINAL + 2e-9, 1, settled=1),
                held_record(-1, 0, -1.0, -1.0, 0)]
     monkeypatch.setattr(window, "simulate", fake_simulate(records))
     nominal, runs, _ = run_hold(cell, header)
     assert nominal == 301e-12
-    assert runs[0] == window.Held(1, 2e-9, 0.9, RELEASE + 40e-12, NOMINAL + 2e-9, True)
-    assert runs[1] == window.Held(-1, None, 0.9, None, None, False)
+    assert runs[0] == window.Held(1, 2e-9, 2.03e-9, 0.95, RELEASE + 40e-12, NOMINAL + 2e-9, True)
+    assert runs[1] == window.Held(-1, None, None, 0.95, None, None, False)
+
+
+def test_held_record_flipped_but_not_settled_reads_no_settle(cell, header, monkeypatch):
+    records = [("nominal", {"delay": 301e-12}),
+               held_record(1, 1, RELEASE + 40e-12, NOMINAL + 2e-9, 1),
+               held_record(-1, 1, RELEASE + 60e-12, RELEASE + 180e-12, 0)]
+    monkeypatch.setattr(window, "simulate", fake_simulate(records))
+    _, runs, _ = run_hold(cell, header)
+    assert [(run.flip, run.settle) for run in runs] == [(2e-9, None), (2e-9, None)]
 
 
 @pytest.mark.parametrize("directions", [[1], [1, 1], [-1, -1, 1]])
