@@ -62,6 +62,9 @@ let direction = 0
 let kval      = 0
 let flip      = 0
 let flipped   = 0
+let settle    = 0
+let settled   = 0
+let vsettle   = {{ vdd }} * {{ decided if new_level > 0 else 1 - decided }}
 let qfar      = 0
 let qheld     = 0
 let tfirst    = 0
@@ -89,9 +92,11 @@ echo STASYNC end
 * Held runs, released each way
 *------------------------------------------------------------------------------
 * Where flipped is 1, flip is Q's first crossing of the output threshold
-* before the release, timed from the nominal clock-to-Q. decision and delay
-* are the trial's, timed from the clock edge, so after the release they are
-* the master's decision and Q's return.
+* before the release, timed from the nominal clock-to-Q. Where Q is also
+* decided at the release, within 10% of the supply of the level it flips
+* to, settled is 1 and settle is its first crossing of that 10% level, timed
+* the same way. decision and delay are the trial's, timed from the clock
+* edge, so after the release they are the master's decision and Q's return.
 
 alterparam hold = {{ gain|spice }}
 let tcv = $&b
@@ -103,6 +108,8 @@ while direction > -2
 {% call trial("runstop") %}
   let flip = 0
   let flipped = 0
+  let settle = 0
+  let settled = 0
 {% if new_level > 0 %}
   meas tran qfm max v(q) from=$&tkv to=$&offv
 {% else %}
@@ -115,10 +122,15 @@ while direction > -2
     meas tran tfm when v(q)=vhalf cross=1 from=$&tkv
     let flip = tfm - tkv - nominal
     let flipped = 1
+    if abs(qhm - vnew) < vlow
+      meas tran tsm when v(q)=$&vsettle cross=1 from=$&tkv
+      let settle = tsm - tkv - nominal
+      let settled = 1
+    end
   end
 {% endcall %}
   echo STASYNC record held
-  print direction flipped flip qheld decision delay captured ext
+  print direction flipped flip settled settle qheld decision delay captured ext
   echo STASYNC end
   let direction = direction - 2
 end

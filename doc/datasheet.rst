@@ -126,13 +126,16 @@ even rank from which every slope between successive fitted ranks lies within
 move the range that judges it. Every sample must be decided the right way and
 have a decision, and a bad one fails the fit rather than being trimmed.
 
-The balance point is known only to within its final bracket, so each side
-carries an offset that is added to every delta before any slope or intercept
-is read. The offsets are fitted with tau and the intercepts on the fitted
-points, each within half the bracket. No sample may lie below the floor of
-100 final brackets, where a sample below it fails the fit. At the floor an
-offset of half a bracket moves delta by 0.5%, which is 0.36 ps of decision
-time at a tau of 72 ps.
+The balance point is known only to within its final bracket, so each curve
+carries an offset that is added to every delta before any slope or
+intercept is read. The offsets are fitted with tau and the intercepts on the
+fitted points, each within half the bracket. No sample may lie below the
+floor of 100 final brackets, where a sample below it fails the fit. At the
+floor an offset of half a bracket moves delta by 0.5%, which is 0.36 ps of
+decision time at a tau of 72 ps. There the data do not determine the
+offsets, and in both sample cells every offset sits at its bound with the
+same sign on both sides of an edge. They therefore say nothing of the
+balance point, and the report gives each as a share of its bracket.
 
 The master's decision time gives tau rather than Q's crossing, because the
 transparent slave drifts towards its own threshold while the master hovers.
@@ -156,9 +159,11 @@ supply there without crossing cannot be timed, and the fit fails. Q's
 clock-to-Q beyond the nominal one on a counted side is written
 a_q - tau ln(delta / 1 s), with tau from the decision fit. Q's own slope lies
 a few per cent below tau while the slave drifts, so a_q grows shallower along
-the curve. It is therefore taken at the fixed anchor of 10 tau of resolution
+the curve. It is therefore taken at the fixed anchor of 9 tau of resolution
 time, interpolated linearly between the fitted points on either side, so
-that T0 does not move with the sampled range. The model is
+that T0 does not move with the sampled range. The anchor lies off the check
+times, so that no check time judges the model where it is exact. The model
+is
 
     W(t) = T0 exp(-t / tau),  T0 = 1/2 sum over counted sides of exp(a_q / tau)
 
@@ -185,7 +190,8 @@ point of the counted side that starts latest. It is fixed by the baseline fit
 before any check runs. The check times are 4, 6, 8, 10, 12, 14, 16, 18, 20,
 24, 28 and 32 tau, so that the same list serves at every corner. Those from
 t_min to the resolution time of the shallowest deepest sample of any counted
-side are searched, and t_deep is the last of them. A direct search finds, on
+side are searched, and t_deep is the last of them. t_min itself is checked
+too, with the table's search there. A direct search finds, on
 each counted side, the distance from the balance point at which Q's last
 crossing of half the supply comes exactly t after the deck's own nominal
 clock-to-Q. It starts from the two baseline samples about t, widens the far
@@ -201,7 +207,9 @@ Below t_min the window is the table of direct searches at 0.25, 0.5, 1, 1.5,
 2, 2.5, 3, 3.5, 4, 5, 6, 7 and 8 tau below t_min, and at t_min itself. It is
 interpolated in ln W linearly in t and never extrapolated, and the
 exponential is never evaluated there. The table point nearest the middle of
-the list is searched a second time at the convergence rerun's numerics.
+the list is searched a second time at the convergence rerun's numerics and
+about the baseline's balance point, and the two must agree within 0.5 ps of
+time-equivalent error, the limit of the rerun's lines.
 
 With the clock high and the master held at balance, the transparent slave
 can flip Q by itself. A hold run per data edge places the data at the
@@ -209,19 +217,23 @@ baseline balance point and pulls the master's differential voltage to its DC
 balance value from the probe, through a conductance of 1e-2 S switched in
 and out over 10 ps, from the nominal clock-to-Q to 10 ns past it. That is the longest resolution time the
 lifetime stage uses at tt. The flip time is Q's first crossing of half the
-supply before the release, timed from the nominal clock-to-Q. At the release
-a current of 0.2 uA for 10 ps starts the master's decision, once in each
-direction. Where Q flipped, the run that ends at the old level gives Q's
-return, the time from the master's decision to Q's last crossing. From the
-flip on, that edge's capturing side no longer moves late and its other side
-counts instead, with
+supply before the release, timed from the nominal clock-to-Q, and Q is
+settled where it lies within 10% of the supply of the level it flipped to at
+the release. At the release a current of 0.2 uA for 10 ps starts the
+master's decision, once in each direction. Where Q flipped, the run that ends
+at the old level gives Q's return, the time from the master's decision to
+Q's last crossing. Once Q has settled, that edge's capturing side no longer
+moves late and its other side counts instead, with
 
     a_after = a_d,other + return - nominal clock-to-Q
 
 where a_d,other is the decision intercept of the other side. T0 changes at
-the flip time, and both parts are written. Just before the flip both sides
-count, which the two-part model does not hold, and a flip inside the checked
-range fails the cell.
+the flip time, and both parts are written. From 2 tau before the flip to the
+settling time plus the return, both sides count and Q is still moving, so
+the model does not hold there. This span is written into the window table,
+which refuses a window inside it. Where Q has not settled at the release,
+the span runs to 10 ns and no second part is written. A span that starts at
+or before t_deep fails the cell.
 
 Past t_deep the model is extrapolated. A relative slope error e scales the
 window by exp(e (t - t_deep) / tau), and the samples cannot tell its sign, so
@@ -245,8 +257,9 @@ the cell stands in ``signoff/pending`` with its figure, while its timing
 tables are kept. The two held-out checks and the direct window check are
 accuracy gates, so a miss there also fails CI.
 
-The window bound is 5% of the delay (the nominal clock-to-Q plus t) or 2 ps,
-whichever is larger, but never more than tau ln(2) / 2. The cap makes a T0
+The window bound is 5% of the delay or 2 ps, whichever is larger, but never
+more than tau ln(2) / 2. The delay is t plus the smaller of the two edges'
+nominal clock-to-Q. The cap makes a T0
 off by a factor of 2 fail at every check time however long the delay.
 
 .. list-table::
@@ -271,11 +284,11 @@ off by a factor of 2 fail at every check time however long the delay.
      - 0.5 ps
    * - Convergence rerun: every check above on its own fit
      - as above
-   * - Direct window search at every check time from t_min to t_deep
+   * - Direct window search at t_min and at every check time to t_deep
        against the model, time-equivalent error tau ln(W_measured / W_model)
      - the window bound
    * - Table point searched again at the rerun's numerics
-     - the window bound
+     - 0.5 ps of time-equivalent error
    * - tau at tt and ff
      - 10 ps to 200 ps
    * - tau at ss at the design supply

@@ -273,6 +273,8 @@ def test_window_with_one_side_dropped_fails_at_every_check_time(cell, corner):
     for edge, side in counted:
         name = f"{edge}_{'capture' if side == 0 else 'other'}"
         for point in window["points"]:
+            if point["t"] not in window["check_times"]:
+                continue
             records = [record for record in window["searches"][edge]
                        if record["side"] == side and record["goal"] == point["t"]]
             assert len(records) == 1, f"{cell}: {name} has no search at {point['t'] * 1e12:.1f} ps"
@@ -328,10 +330,14 @@ def test_written_window_attributes_equal_the_result(library, corner):
         _, window = window_of(cell, corner)
         assert value * scale == pytest.approx(window["t_min"], rel=1e-8, abs=0)
         flips = liberty_attributes(text, "sync_t_flip")
+        found = [entry["flip"] for entry in window["flips"].values() if entry["flip"] is not None]
         if len(window["segments"]) == 2:
             start, t0 = window["segments"][1]
             assert flips[cell] * scale == pytest.approx(start, rel=1e-8, abs=0)
             assert liberty_attributes(text, "sync_t0_flip")[cell] * scale == pytest.approx(t0, rel=1e-8, abs=0)
+        elif found:
+            assert flips[cell] * scale == pytest.approx(min(found), rel=1e-8, abs=0)
+            assert cell not in liberty_attributes(text, "sync_t0_flip")
         else:
             assert cell not in flips
 
@@ -346,6 +352,64 @@ def test_window_table_rebuilt_equals_the_committed_sample(library, corner):
     assert built.is_file(), f"{built} is missing: run stasync liberty"
     assert committed.is_file(), f"{committed} is missing"
     assert built.read_text() == committed.read_text()
+
+
+# Each counted side alone against its own term exp((a_q - t) / tau), from
+# t_min to t_deep. The written model is the sum over the sides, and hd
+# dfxtp_1's falling-data side alone misses: a listed miss that stands in
+# signoff/pending as stasync:model:per_side.
+
+PER_SIDE_MISSES = {"sky130_fd_sc_hd__dfxtp_1"}
+
+
+def side_errors(meta, window):
+    from stasync.characterise import model
+
+    nominal = min(meta["nominal"].values())
+    found = []
+    for edge, records in window["searches"].items():
+        for record in records:
+            name = f"{edge}_{'capture' if record['side'] == 0 else 'other'}"
+            line = meta["curves"][name]
+            if record["goal"] < window["t_min"] or record["goal"] > window["t_deep"]:
+                continue
+            width = record["delta"] + line["offset"]
+            term = math.exp((line["window_intercept"] - record["goal"]) / meta["tau"])
+            found.append((name, record["goal"], meta["tau"] * math.log(width / term),
+                          model.window_bound(record["goal"], nominal, meta["tau"])))
+    return found
+
+
+@pytest.mark.parametrize("cell, corner", [
+    pytest.param(cell, corner, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the falling-data side alone is not exponential in tau"))
+    if cell in PER_SIDE_MISSES else (cell, corner) for cell, corner in SAMPLES])
+def test_each_counted_side_alone_within_the_bound(cell, corner):
+    meta, window = window_of(cell, corner)
+    errors = side_errors(meta, window)
+    assert len(errors) >= 2 * len(window["points"])
+    missed = [f"{name} at {t * 1e12:.1f} ps: {error * 1e12:+.2f} ps against {bound * 1e12:.2f} ps"
+              for name, t, error, bound in errors if abs(error) > bound]
+    assert not missed, "; ".join(missed)
+
+
+def test_after_flip_term_by_hand():
+    terms = 0
+    for cell, corner in SAMPLES:
+        meta, window = window_of(cell, corner)
+        for edge, entry in window["edges"].items():
+            if entry["after"] is None:
+                continue
+            flip = window["flips"][edge]
+            other = meta["curves"][f"{edge}_other"]
+            hand = other["intercept"] + flip["return"] - meta["nominal"][edge]
+            assert entry["after"] == pytest.approx(hand, rel=1e-12, abs=0)
+            rest = [value["intercept"] for name, value in window["edges"].items() if name != edge]
+            t0 = 0.5 * (math.exp(hand / meta["tau"]) + sum(math.exp(a / meta["tau"]) for a in rest))
+            start, written = window["segments"][1]
+            assert start == flip["flip"] and written == pytest.approx(t0, rel=1e-9, abs=0)
+            terms += 1
+    assert terms >= 1, "no sample cell has a term after a flip"
 
 
 # -----------------------------------------------------------------------------

@@ -256,6 +256,21 @@ def test_planted_offset_is_fitted_before_the_deep_slope_is_read():
     assert fit.deep_slope(made) == pytest.approx(TAU, rel=1e-4, abs=0)
 
 
+def test_offsets_of_opposite_sign_on_the_two_sides_are_recovered():
+    # the true balance lies 0.4 brackets later: the capturing side's deltas
+    # are that much larger and the other side's that much smaller
+    shift = 0.4 * FLOOR_BRACKET
+    capture = offset_samples(shift)
+    other = offset_samples(-shift)
+    for sample in other:
+        sample.side, sample.captured = 1, False
+    curves = [fit.make_curve("rise", side, capture + other, FLOOR_BRACKET) for side in (0, 1)]
+    fit.fit_curves(curves)
+    assert curves[0].offset == pytest.approx(shift, rel=0.02, abs=0)
+    assert curves[1].offset == pytest.approx(-shift, rel=0.02, abs=0)
+    assert all(fit.deep_slope(made) == pytest.approx(TAU, rel=1e-4, abs=0) for made in curves)
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_offset_stays_within_half_the_bracket(sign):
     made = fit.make_curve("rise", 0, offset_samples(sign * 2 * FLOOR_BRACKET), FLOOR_BRACKET)
@@ -586,9 +601,10 @@ def tilted_curve(count=16, tilt=0.05):
 
 def test_window_intercept_is_taken_at_the_anchor():
     # a_q(t) = -1.7 ns - 0.05 t / (1 - 0.05) along the curve, t = q - nominal, so at
-    # the anchor of 10 tau = 700 ps it is -1700 - 35 / 0.95 = -1736.842 ps
+    # the anchor of 9 tau = 630 ps it is -1700 - 31.5 / 0.95 = -1733.158 ps
+    assert fit.ANCHOR_TAUS == 9
     made = tilted_curve()
-    assert fit.window_intercept(made, TAU, 300e-12) == pytest.approx(-1736.842e-12, rel=1e-6, abs=0)
+    assert fit.window_intercept(made, TAU, 300e-12) == pytest.approx(-1733.158e-12, rel=1e-6, abs=0)
 
 
 def test_window_intercept_does_not_move_with_the_sampled_range():

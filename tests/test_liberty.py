@@ -179,11 +179,32 @@ def test_window_without_flip_writes_no_flip_attributes(hd, tmp_path):
     made = result()
     made["metastability"]["window"]["segments"].pop()
     made["metastability"]["window"]["flip_span"] = None
+    made["metastability"]["window"]["flips"]["rise"].update({"flip": None, "return": None})
     text, library = written([made], hd, tmp_path)
     cell = cell_of(library)
     assert float(cell["sync_t_min"]) == pytest.approx(0.231, rel=1e-12)
     assert "sync_t_flip :" not in text and "sync_t0_flip :" not in text
     assert "/* sync_tau, sync_t0 and sync_t_min in 1ns */" in text
+
+
+def test_flip_that_does_not_settle_writes_its_time_alone(hd, tmp_path):
+    # Q flips at 3.87 ns but is not decided at the release, so the span runs
+    # to the hold and no T0 from the flip is written
+    made = result()
+    made["metastability"]["window"]["segments"].pop()
+    made["metastability"]["window"]["flip_span"] = [3.7266e-9, 1e-8]
+    text, library = written([made], hd, tmp_path)
+    cell = cell_of(library)
+    assert float(cell["sync_t_flip"]) == pytest.approx(3.87, rel=1e-12)
+    assert "sync_t0_flip :" not in text
+
+
+def test_span_without_a_flip_segment_just_short_of_the_hold_is_left_out(hd):
+    made = result()
+    made["metastability"]["window"]["segments"].pop()
+    made["metastability"]["window"]["flip_span"] = [3.7266e-9, 1e-8 * (1 - 1e-9)]
+    assert left_out([made]) == [(made["cell"], "metastability window: flip_span without a flip "
+                                                       "segment ends before the hold")]
 
 
 def test_tau_capacitance_and_tables_in_picoseconds(picoseconds, tmp_path):
@@ -476,7 +497,7 @@ def table_row_of_three(meta):
     (table_row_of_three,         "is not a \\(t, value\\) pair"),
     (no_flip_span,               "metastability window: no flip_span$"),
     (span_of(None),              "flip at 3870.000 ps has no flip_span"),
-    (span_without_flip,          "flip_span without a flip segment"),
+    (span_without_flip,          "flip_span without a flip segment ends before the hold"),
     (span_of("3.7e-9, 4.19e-9"), "flip_span is not a pair"),
     (span_of([3.7e-9, 3.8e-9, 4.19e-9]), "flip_span is not a pair"),
     (span_of([3.7e-9, "4.19e-9"]), "flip_span is not a number"),

@@ -331,12 +331,12 @@ def test_garbled_table_fails(table):
         model.interpolate(table, 1.5e-10)
 
 
-@pytest.mark.parametrize("t, nominal, tau, bound", REGIMES)
+@pytest.mark.parametrize("tau", [TAU, 100 * TAU])
 @pytest.mark.parametrize("sign", [1, -1])
-def test_repeat_just_inside_and_past_the_bound(t, nominal, tau, bound, sign):
-    first = 3e-12
-    inside = model.check_repeat(first, first * math.exp(sign * (1 - 1e-6) * bound / tau), tau, nominal, t)
-    past = model.check_repeat(first, first * math.exp(sign * (1 + 1e-6) * bound / tau), tau, nominal, t)
+def test_repeat_just_inside_and_past_half_a_picosecond(tau, sign):
+    first, t, bound = 3e-12, 2e-10, 0.5e-12
+    inside = model.check_repeat(first, first * math.exp(sign * (1 - 1e-6) * bound / tau), tau, t)
+    past = model.check_repeat(first, first * math.exp(sign * (1 + 1e-6) * bound / tau), tau, t)
     assert inside.name == "table_repeat" and inside.where == (t,)
     assert inside.limit == pytest.approx(bound, rel=1e-12, abs=0)
     assert inside.passed and not past.passed
@@ -345,7 +345,7 @@ def test_repeat_just_inside_and_past_the_bound(t, nominal, tau, bound, sign):
 def test_repeat_fails_on_garbled_input():
     for first, second in ((3e-12, 0.0), (0.0, 3e-12), (3e-12, float("nan"))):
         with pytest.raises(FitError):
-            model.check_repeat(first, second, TAU, NOMINAL, 1e-10)
+            model.check_repeat(first, second, TAU, 1e-10)
 
 
 # -----------------------------------------------------------------------------

@@ -108,7 +108,11 @@ def rerun_plan(base, runs):
 # side, at goals fixed from the baseline alone before any check: the table
 # below t_min, the check times from t_min to the reach of the samples, and
 # one table point again at the rerun's numerics. The hold runs give each
-# edge's flip time.
+# edge's flip time. From FLIP_BEFORE taus before a flip to Q's settling and
+# return after it, both sides of the edge count and the model does not hold;
+# where Q has not settled at the release, it does not hold up to the hold.
+
+FLIP_BEFORE = 2
 
 def curve_name(edge, side):
     return f"{edge}_{'capture' if side == 0 else 'other'}"
@@ -174,21 +178,23 @@ def flip_of(edge, nominal, held, hold):
     The two held runs are the same until the release; the kick then decides
     them opposite ways. Where Q flipped by itself, the run that ends at the
     old level must show Q returning after the release, and the other must
-    not move again.
+    not move again. settle is None where Q is not yet decided at the release.
     """
     if sorted(run.direction for run in held) != [-1, 1]:
         raise fit.FitError(f"data {edge}: the held runs are incomplete")
-    flips = [run.flip for run in held]
-    if ((flips[0] is None) != (flips[1] is None)
-            or (flips[0] is not None and abs(flips[0] - flips[1]) > 1e-15)
-            or abs(held[0].q_held - held[1].q_held) > 1e-6):
+    for what in ("flip", "settle"):
+        times = [getattr(run, what) for run in held]
+        if (times[0] is None) != (times[1] is None) or (
+                times[0] is not None and abs(times[0] - times[1]) > 1e-15):
+            raise fit.FitError(f"data {edge}: the held runs differ before the release")
+    if abs(held[0].q_held - held[1].q_held) > 1e-6:
         raise fit.FitError(f"data {edge}: the held runs differ before the release")
     stays = [run for run in held if run.captured]
     returns = [run for run in held if not run.captured]
     if len(stays) != 1 or len(returns) != 1:
         raise fit.FitError(f"data {edge}: the two releases did not decide opposite ways")
-    flip = flips[0]
-    entry = {"flip": flip, "q_held": held[0].q_held, "return": None}
+    flip = held[0].flip
+    entry = {"flip": flip, "settle": held[0].settle, "q_held": held[0].q_held, "return": None}
     if flip is None:
         return entry
     if flip <= 0:
@@ -213,34 +219,40 @@ def window_result(base, plan, found, held, repeated):
     lines = base["curves"]
     nominal = min(base["nominal"].values())
 
-    # flips and segments
-    flips, edges = {}, {}
+    # flips, segments and the span about the first flip
+    flips, edges, spans = {}, {}, []
     for edge in EDGES:
         flips[edge] = flip_of(edge, held[edge][0], held[edge][1], plan["hold"])
         terms = [lines[curve_name(edge, side)]["window_intercept"]
                  for side in SIDES if lines[curve_name(edge, side)]["counted"]]
         if not terms:
             continue
-        after = None
-        if flips[edge]["flip"] is not None:
-            other = lines[curve_name(edge, 1)]
-            after = other["intercept"] + flips[edge]["return"] - base["nominal"][edge]
+        flip, settle = flips[edge]["flip"], flips[edge]["settle"]
         edges[edge] = {"intercept": tau * math.log(sum(math.exp(a / tau) for a in terms)),
-                       "flip": flips[edge]["flip"], "after": after}
+                       "flip": None, "after": None}
+        if flip is None:
+            continue
+        if settle is None or settle + flips[edge]["return"] >= plan["hold"]:
+            spans.append([flip - FLIP_BEFORE * tau, plan["hold"]])
+            continue
+        other = lines[curve_name(edge, 1)]
+        edges[edge].update(flip=flip, after=other["intercept"] + flips[edge]["return"] - base["nominal"][edge])
+        spans.append([flip - FLIP_BEFORE * tau, settle + flips[edge]["return"]])
     found_segments = model.segments(tau, edges)
     t_deep = plan["check_times"][-1]
-    early = [edge for edge, entry in edges.items() if entry["flip"] is not None and entry["flip"] <= t_deep]
-    if early:
-        raise fit.FitError(f"data {', '.join(early)}: Q flips by itself inside the checked range")
+    span = min(spans) if spans else None
+    if span is not None and span[0] <= t_deep:
+        raise fit.FitError(f"Q flips by itself {span[0] * 1e12:.1f} ps past the nominal clock-to-Q, "
+                           f"inside the checked range to {t_deep * 1e12:.1f} ps")
 
-    # direct check and table
+    # direct check from t_min, whose window the table holds, and the table
     windows = measured_windows(base, plan["table_times"] + plan["check_times"], found)
     table = windows[:len(plan["table_times"])]
-    points = windows[len(plan["table_times"]):]
+    points = [table[-1]] + windows[len(plan["table_times"]):]
     window_check = model.check_window(points, tau, found_segments, nominal)
     again = measured_windows(base, [plan["repeat_time"]], repeated)[0][1]
     first = model.interpolate(table, plan["repeat_time"])
-    repeat_check = model.check_repeat(first, again, tau, nominal, plan["repeat_time"])
+    repeat_check = model.check_repeat(first, again, tau, plan["repeat_time"])
 
     # bands past t_deep
     slopes = {name: lines[name]["deep_q_slope"] for name in lines if lines[name]["counted"]}
@@ -256,7 +268,7 @@ def window_result(base, plan, found, held, repeated):
         "points": [{"t": t, "measured": measured, "model": model.window(found_segments, tau, t),
                     "error": model.window_error(tau, measured, model.window(found_segments, tau, t)),
                     "bound": model.window_bound(t, nominal, tau)} for t, measured in points],
-        "flips": flips, "edges": edges, "segments": found_segments,
+        "flips": flips, "edges": edges, "segments": found_segments, "flip_span": span,
         "slopes": slopes, "bands": bands,
         "searches": {edge: [{"side": record.search.side, "goal": record.search.goal,
                              "delta": record.delta, "stepped": record.stepped, "tries": record.tries,

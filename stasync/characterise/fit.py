@@ -20,10 +20,10 @@ DEEP_SLOPE_PCT  = 2.0      # fitted tau against the slope of the two deepest poi
 KICK_PCT        = 15.0     # fitted tau against the kick growth tau
 CONVERGED_PCT   = 1.0      # tau of the convergence rerun
 CONVERGED_PS    = 0.5      # fitted lines of the convergence rerun
-DISTURBED       = 0.10     # Q moved by this share of the supply: the side counts in T0
+DISTURBED       = 0.10     # Q moved this share of the supply without crossing: the side cannot be timed
 MIN_FIT_POINTS  = 3        # per curve, after holding points out
 FLOOR_BRACKETS  = 100      # floor of the samples, in final balance brackets
-ANCHOR_TAUS     = 10       # T0 is taken where Q resolves this many taus late
+ANCHOR_TAUS     = 9        # T0 is taken where Q resolves this many taus late, off the check times
 DISTANCE_MATCH  = 1e-9     # rerun range ends against the baseline's aimed distances
 
 TAU_BOUNDS = {             # seconds, per corner group
@@ -53,7 +53,9 @@ class FitError(ValueError):
 # The balance point is known only to within its final bisection bracket, so
 # each curve carries an offset, fitted within half the bracket, that is added
 # to every delta before any slope or intercept is read. No sample lies below
-# the floor of FLOOR_BRACKETS brackets.
+# the floor of FLOOR_BRACKETS brackets. At that floor the offsets are not
+# determined by the data and sit at their bounds; they move a line by less
+# than 0.4 ps there.
 
 @dataclass
 class Curve:

@@ -10,7 +10,7 @@ import math
 import numbers
 from bisect import bisect_right
 
-from stasync.characterise.fit import Check, FitError
+from stasync.characterise.fit import CONVERGED_PS, Check, FitError
 
 # -----------------------------------------------------------------------------
 # Limits
@@ -254,10 +254,13 @@ def interpolate(table, t):
     return math.exp(math.log(low) + fraction * (math.log(high) - math.log(low)))
 
 
-def check_repeat(first, second, tau, nominal, t):
-    """A table point measured by a second bisection against the first."""
+def check_repeat(first, second, tau, t):
+    """A table point measured by a second bisection, at the rerun's numerics, against the first.
+
+    The bound is the convergence rerun's 0.5 ps on its lines, as a time-equivalent error.
+    """
     error = window_error(tau, second, first)
-    bound = window_bound(t, nominal, tau)
+    bound = CONVERGED_PS * 1e-12
     return Check("table_repeat", abs(error), bound, abs(error) <= bound, "s",
                  f"t {t * 1e12:.1f} ps, second bisection {error * 1e12:+.3f} ps from the first", (t,))
 

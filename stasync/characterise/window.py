@@ -64,11 +64,15 @@ def bracket(samples, side, nominal, goal):
     Samples run from the largest distance down. near is the first sample whose
     Q comes later than the goal and far the one before it; where the first
     sample already comes later, far starts there too and the deck widens it.
+    On the other side Q does not move at shallow samples, which count as
+    early; on the capturing side Q must cross at every sample.
     """
     points = sorted((s for s in samples if s.side == side), key=lambda s: -s.delta)
     for rank, sample in enumerate(points):
         if sample.delay is None:
-            raise FitError(f"side {side}: Q does not cross at distance {sample.distance:.3e} s")
+            if side == 0:
+                raise FitError(f"side {side}: Q does not cross at distance {sample.distance:.3e} s")
+            continue
         if sample.delay - nominal > goal:
             far = points[max(rank - 1, 0)]
             return sample.distance, far.distance
@@ -143,6 +147,7 @@ def run_window(cell, corner_name, header, probe, edge, numerics, balance, nomina
 class Held:
     direction: int     # sign of the kick at the release
     flip:      float   # Q's own crossing past the nominal clock-to-Q while held (s), None if none
+    settle:    float   # ... and its crossing of the decided level, None if not decided at the release
     q_held:    float   # Q at the release, share of the supply
     decision:  float   # master decision after the clock edge (s), None if none
     delay:     float   # Q's last crossing after the clock edge (s), None if none
@@ -167,6 +172,7 @@ def run_hold(cell, corner_name, header, probe, edge, numerics, balance, nominal,
     for values in result.all("held"):
         held.append(Held(direction=int(values["direction"]),
                          flip=values["flip"] if values["flipped"] > 0.5 else None,
+                         settle=values["settle"] if values["settled"] > 0.5 else None,
                          q_held=values["qheld"],
                          decision=values["decision"] if values["decision"] > 0 else None,
                          delay=values["delay"] if values["delay"] > 0 else None,

@@ -193,8 +193,9 @@ def check_window(tau, t0, entry):
     tau and t0 are the cell's fitted figures. The table must end at t_min,
     segment 0 must start at 0 s with T0 equal to t0, and the one later
     segment the attributes hold must start at a flip past t_deep and within
-    the hold. flip_span is None without that flip, and with it an interval
-    holding the flip, past t_deep and within the hold. band_at_hold must be
+    the hold. flip_span is None without a flip, and with one an interval past
+    t_deep and within the hold, which holds the flip segment where there is
+    one and otherwise runs to the hold. band_at_hold must be
     positive with low <= 1 <= high.
     """
     if not isinstance(entry, dict):
@@ -235,12 +236,12 @@ def check_window(tau, t0, entry):
         raise ValueError(f"flip at {segments[1][0] * 1e12:.3f} ps has no flip_span")
     if span is not None:
         start, end = _pair(span, "flip_span")
-        if len(segments) == 1:
-            raise ValueError("flip_span without a flip segment")
+        if len(segments) == 1 and end != hold:
+            raise ValueError("flip_span without a flip segment ends before the hold")
         if not t_deep < start < end <= hold:
             raise ValueError(f"flip_span {start * 1e12:.3f} ps to {end * 1e12:.3f} ps "
                              f"is not an interval after t_deep and within the hold")
-        if not start <= segments[1][0] <= end:
+        if len(segments) > 1 and not start <= segments[1][0] <= end:
             raise ValueError(f"flip at {segments[1][0] * 1e12:.3f} ps lies outside its flip_span")
 
     # band at the hold
@@ -538,8 +539,12 @@ def _sync(result, header):
     window = meta["window"]
     segments = window["segments"]
     times = [("sync_tau", meta["tau"]), ("sync_t0", meta["t0"]), ("sync_t_min", window["t_min"])]
+    flips = [entry["flip"] for entry in window["flips"].values() if entry["flip"] is not None]
     if len(segments) == WINDOW_SEGMENTS:
         times += [("sync_t_flip", segments[1][0]), ("sync_t0_flip", segments[1][1])]
+    elif flips:
+        # Q flips but has not settled within the hold: no T0 from the flip
+        times += [("sync_t_flip", min(flips))]
     return [(name, _number(value / header.time_scale, f"{cell} {name}")) for name, value in times]
 
 
