@@ -554,3 +554,151 @@ that went with it.
        warnings are fatal.
      - ``tests/test_push_out.py::test_data_times_increase_in_every_kit_case``,
        ``tests/test_ngspice.py::test_fatal_ngspice_line_fails``.
+
+7. Review of the window model
+-----------------------------
+
+A reviewer who had no part in the window model read the specification, the
+plan and datasheet section 4, and broke the built model with worked cases on
+the two sample results and with short ngspice runs of its own decks. Rows W1
+to W15 follow its findings. Figures quoted for a fix come from the sample
+run of ``reports/metastability.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - W1
+     - Searched directly at 16 tau, one check time past the reach of the
+       samples, hd dfxtp_1's window missed by 26.65 ps against 24.99 ps,
+       while the model was written to 10 ns with an ungated band of 1.2e8
+       at 10 ns.
+     - high
+     - The model is claimed to t_deep only. The window table carries t_deep
+       and the band at the hold, and refuses any t past the hold. The
+       extrapolation stands open in ``signoff/pending`` for the lifetime
+       stage.
+     - Pending row ``stasync:model:extrapolation``;
+       ``tests/test_window_table.py`` hold and band tests;
+       ``tests/test_built.py::test_band_at_the_longest_hold_by_hand``.
+   * - W2
+     - The check judges the summed window, so hd dfxtp_1's falling-data term
+       halved still passed at 24.90 ps against 24.99 ps. Alone, that side
+       misses by up to 44.7 ps.
+     - high
+     - Not fixed: the written model is the sum, and the falling-data side of
+       hd dfxtp_1 alone is not exponential in tau over the range. The
+       per-side check is a listed miss.
+     - ``tests/test_built.py::test_each_counted_side_alone_within_the_bound``
+       (expected to fail for hd dfxtp_1, passes for hdll dfrtp_1); pending
+       row ``stasync:model:per_side``.
+   * - W3
+     - The after-flip term was never checked, and hdll dfrtp_1's return
+       after the flip moved from -29.5 ps to 96.8 ps with the release time
+       because Q had not settled (0.127 of the supply at 10 ns).
+     - high
+     - The hold deck records when Q settles within 10% of the level it
+       flips to. The after-flip term is written only where Q settled before
+       the release. For hd dfxtp_1 it is checked by hand and its return
+       against the probe's kick. For hdll dfrtp_1 only the flip time is
+       written.
+     - ``tests/test_built.py::test_after_flip_term_by_hand``,
+       ``test_return_after_the_flip_against_the_probe_kick``,
+       ``tests/test_window.py`` settle tests; pending row
+       ``stasync:model:unsettled_flip``.
+   * - W4
+     - About the flip the two-part model is wrong on both sides. T0 steps
+       up by 1.29 times at hd dfxtp_1's flip, and nothing marked the span.
+     - medium
+     - The span from 2 tau before the flip to the settling plus the return
+       is written into the result and the window table, which refuses a
+       window inside it.
+     - ``tests/test_window.py`` span tests,
+       ``tests/test_window_table.py::test_inside_the_flip_span_raises``.
+   * - W5
+     - The table and the model disagreed at t_min by 18.3 ps (hd) and
+       23.8 ps (hdll), and t_min itself was never checked.
+     - medium
+     - The direct check starts at t_min with the table's search there.
+     - ``tests/test_window.py`` direct-check tests on the table's last row.
+   * - W6
+     - T0 was anchored at 10 tau, itself a check time, where the error
+       could not exceed 0.11 ps.
+     - low
+     - The anchor is 9 tau, off the check times.
+     - ``tests/test_fit.py::test_window_intercept_is_taken_at_the_anchor``.
+   * - W7
+     - Every fitted offset sits at its bound with the same sign on both
+       sides of an edge, so the offsets do not measure a balance point.
+     - low
+     - Not changed. One offset per edge with opposite signs was built and
+       run, and it moved hdll dfrtp_1's convergence lines to 1.01 ps against
+       0.5 ps through offsets the data do not determine. The offsets stay
+       per curve, the datasheet says what they are, and the report gives
+       each as a share of its bracket.
+     - ``tests/test_fit.py`` offset tests; report section 3.1.
+   * - W8
+     - At a corner with tau 150 times larger, the first fitted point lay
+       past the anchor, and the cell failed.
+     - medium
+     - Not fixed: the cell fails loudly there. Slow corners stand in
+       ``signoff/pending``.
+     - ``tests/test_fit.py::test_anchor_just_inside_and_past_the_fitted_points``.
+   * - W9
+     - The hold time is set for tt only, so the window model cannot run at
+       ss or ff, and the pending list did not say so.
+     - medium
+     - The corner rows of ``signoff/pending`` say so.
+     - Pending rows ``stasync:corner:ss_n40C_1v44`` and
+       ``stasync:corner:ff_100C_1v95``.
+   * - W10
+     - The window table's reader returned the exponential past the hold,
+       and 0.0 by underflow at 100 ns.
+     - medium
+     - It refuses t past the hold and inside the flip span, works in ln W,
+       and refuses a window that would underflow.
+     - ``tests/test_window_table.py``.
+   * - W11
+     - The table repeat was held to the window bound, 50 times the rerun's
+       0.5 ps, and the check times and hold runs had no second run.
+     - medium
+     - The repeat is held to 0.5 ps. The flip time of hd dfxtp_1 is run
+       again at the rerun's numerics with a hold ten times as strong. The
+       check times are not run again.
+     - ``tests/test_model.py::test_repeat_just_inside_and_past_half_a_picosecond``,
+       ``tests/test_built.py::test_flip_time_with_a_stronger_hold_and_finer_steps``.
+   * - W12
+     - A flip on both edges gave three segments, and the writer then
+       stopped the whole library.
+     - low
+     - Such a cell's metastability attributes are left out with the reason,
+       and the other cells are written.
+     - ``tests/test_liberty.py::test_flip_on_both_edges_leaves_out_only_that_cell``.
+   * - W13
+     - A counted other side failed the plan, because its shallow samples
+       have no Q crossing.
+     - low
+     - On the other side a sample without a crossing counts as early.
+     - ``tests/test_window.py`` bracket tests.
+   * - W14
+     - The new decks add about 13 minutes of CI on two cores, and the README
+       quoted run times from before them.
+     - low
+     - The README gives the run times of the clean-clone run of the final
+       code.
+     - README section 1.
+   * - W15
+     - Stated facts disagreed with the code. The comment on the disturbed
+       side said it counts in T0, the floor rule of DR18 is not the one
+       built, and the datasheet did not say which nominal clock-to-Q sets
+       the bound.
+     - low
+     - The comment is corrected. The floor is 100 brackets, as DR20 has it,
+       and the 2% deep-slope check stands for DR18. Datasheet section 4.4
+       names the smaller nominal clock-to-Q.
+     - ``stasync/characterise/fit.py``; datasheet sections 4.2 and 4.4.
