@@ -243,10 +243,12 @@ sides and the kick taus of both directions.
 
 ``stasync liberty`` writes t_min as ``sync_t_min`` beside ``sync_tau`` and
 ``sync_t0``, and where a flip lies within 10 ns, its time as
-``sync_t_flip`` and the T0 from it as ``sync_t0_flip``, all in the library's
-time unit. Beside each Liberty it writes ``LIB__CORNER_stasync_window.toml``,
-which holds tau, the segments of T0, t_min, t_deep and the table for the
-lifetime stage.
+``sync_t_flip`` and, where Q settled before the release, the T0 from it as
+``sync_t0_flip``, all in the library's time unit. Beside each Liberty it writes ``LIB__CORNER_stasync_window.toml``,
+which holds tau, the segments of T0, t_min, t_deep, the hold, the flip span,
+the band at the hold and the table for the lifetime stage. Its reader gives
+ln W and W at any t from the first table row to the hold, and refuses a t
+past the hold or inside the flip span.
 
 4.4 Checks
 ~~~~~~~~~~

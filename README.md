@@ -6,9 +6,9 @@ constant tau and the window T0 of each cell, and writes Liberty with NLDM
 clock-to-Q, setup and hold tables and the window model as user attributes
 (`sync_tau`, `sync_t0`, `sync_t_min`, and `sync_t_flip` with `sync_t0_flip`
 where the slave flips Q by itself, in the library's time unit). Beside each
-Liberty it writes the window table that the lifetime stage reads. Later releases add
-Verilog, SDF and the design lifetime stage; what is not built yet stands in
-`signoff/pending`.
+Liberty it writes the window table that the lifetime stage reads. Later
+releases add Verilog, SDF and the design lifetime stage; what is not built
+yet stands in `signoff/pending`.
 
 ## 1. Set-up
 
