@@ -19,9 +19,13 @@ CELL = "sky130_fd_sc_hd__dfxtp_1"
 # -----------------------------------------------------------------------------
 # A held-out miss of 3.65 ps where 5% of a 1.28 ns delay allows 64 ps, a
 # clock-to-Q miss of 43.5 ps against 64 ps, and a failed line convergence.
-# The window has tau 72.03 ps, T0 3.87 ps, check times at 6, 8 and 10 tau
-# with errors of +3.1, -12.4 and -26.3 ps, the last past its bound, and a
-# flip of falling data only. kick_-1 at 67.9 ps sets the band.
+# The window has tau 72.03 ps, T0 3.87 ps, and fall_other's offset at its
+# bound. The direct check runs from t_min at 4.20 tau, with the table's last
+# window of 6.12e-14 s against 3.87e-12 exp(-302.5 / 72.03) = 5.8054e-14 s,
+# and on at 6, 8 and 10 tau, with errors of +3.801, +3.1, -12.4 and -26.3 ps,
+# the last past its bound. Only falling data flips, at 1.62 ns, and settles
+# at 1.85 ns, so the model does not hold from 1.62 ns - 2 x 72.03 ps =
+# 1.476 ns to 1.85 ns + 93.4 ps = 1.943 ns. kick_-1 at 67.9 ps sets the band.
 
 def window():
     return {
@@ -33,15 +37,17 @@ def window():
                   [144.06e-12, 5.237e-13], [216.09e-12, 1.927e-13], [302.5e-12, 6.12e-14]],
         "repeat": {"t": 72.03e-12, "first": 1.4237e-12, "second": 1.4358e-12},
         "points": [
+            {"t": 302.5e-12, "measured": 6.12e-14, "model": 5.805383e-14, "error": 3.801487e-12, "bound": 15.125e-12},
             {"t": 432.18e-12, "measured": 1.00146e-14, "model": 9.59277e-15, "error": 3.1e-12, "bound": 21.61e-12},
             {"t": 576.24e-12, "measured": 1.09293e-15, "model": 1.29824e-15, "error": -12.4e-12, "bound": 23.52e-12},
             {"t": 720.3e-12, "measured": 1.21953e-16, "model": 1.75698e-16, "error": -26.3e-12, "bound": 24.97e-12},
         ],
-        "flips": {"rise": {"flip": None, "q_held": 0.0031, "return": None},
-                  "fall": {"flip": 1.62e-9, "q_held": 0.0466, "return": 93.4e-12}},
+        "flips": {"rise": {"flip": None, "settle": None, "q_held": 0.0031, "return": None},
+                  "fall": {"flip": 1.62e-9, "settle": 1.85e-9, "q_held": 0.0466, "return": 93.4e-12}},
         "edges": {"rise": {"intercept": -1.893e-9, "flip": None, "after": None},
                   "fall": {"intercept": -1.921e-9, "flip": 1.62e-9, "after": -1.882e-9}},
         "segments": [[0.0, 3.87e-12], [1.62e-9, 4.41e-12]],
+        "flip_span": [1.47594e-9, 1.9434e-9],
         "slopes": {"rise_capture": 70.53e-12, "fall_capture": 73.56e-12,
                    "kick_+1": 72.88e-12, "kick_-1": 67.9e-12},
         "bands": {"5e-09": [0.02694564, 37.11176], "1e-08": [3.952014e-4, 2530.355]},
@@ -73,7 +79,7 @@ def result():
             "curves": {"rise_capture": {"counted": True, "offset": -3.1e-21, "bracket": 9.95e-21},
                        "rise_other": {"counted": False, "offset": 1.4e-21, "bracket": 9.95e-21},
                        "fall_capture": {"counted": True, "offset": 8.9e-21, "bracket": 2.03e-20},
-                       "fall_other": {"counted": False, "offset": -6.2e-21, "bracket": 2.03e-20}},
+                       "fall_other": {"counted": False, "offset": -1.015e-20, "bracket": 2.03e-20}},
             "convergence": {"tau_change_pct": 0.004, "line_change": 1.74e-12, "window_change": 0.2e-12},
             "checks": [check.as_dict() for check in checks],
             "settings": settings,
@@ -86,6 +92,17 @@ def result():
             "window": window(),
         },
     }
+
+
+def unsettled():
+    """Falling data flips at 1.62 ns but Q has not settled at the release."""
+    changed = result()
+    window = changed["metastability"]["window"]
+    window["flips"]["fall"]["settle"] = None
+    window["edges"]["fall"].update(flip=None, after=None)
+    window["segments"] = [[0.0, 3.87e-12]]
+    window["flip_span"] = [1.47594e-9, 10e-9]
+    return changed
 
 
 # -----------------------------------------------------------------------------
@@ -138,35 +155,70 @@ def test_range_row_gives_every_range_and_offset():
     assert report.range_row(result()) == [
         CELL, "72.03", "3.870", "302.5", "fall_capture", "720.3", "1051.2", "rise_capture",
         "9.95e-19", "2.03e-18",
-        "rise_capture -0.312, rise_other +0.141, fall_capture +0.438, fall_other -0.305"]
+        "rise_capture -0.312, rise_other +0.141, fall_capture +0.438, fall_other -0.500 (at bound)"]
 
 
-def test_point_rows_give_signed_errors_against_their_bound():
+@pytest.mark.parametrize("offset, shown", [
+    (4.999e-21, "+0.500 (at bound)"), (-4.999e-21, "-0.500 (at bound)"),
+    (4.998e-21, "+0.500"), (-4.998e-21, "-0.500"),
+    (5e-21, "+0.500 (at bound)"), (-1.2e-21, "-0.120"),
+])
+def test_offset_is_marked_from_its_bound(offset, shown):
+    assert report.offset_share("rise_other", {"offset": offset, "bracket": 1e-20}) == f"rise_other {shown}"
+
+
+def test_point_rows_start_at_t_min_and_give_signed_errors_against_their_bound():
     rows = report.point_rows(result())
-    assert rows[0] == [CELL, "432.2", "6.00", "1.0015e-14", "9.5928e-15", "+3.100", "21.610", "pass"]
-    assert rows[1][1:] == ["576.2", "8.00", "1.0929e-15", "1.2982e-15", "-12.400", "23.520", "pass"]
-    assert rows[2][1:] == ["720.3", "10.00", "1.2195e-16", "1.7570e-16", "-26.300", "24.970", "FAIL"]
+    assert len(rows) == 4
+    assert rows[0] == [CELL, "302.5", "t_min (4.20)", "6.1200e-14", "5.8054e-14", "+3.801", "15.125", "pass"]
+    assert rows[1] == [CELL, "432.2", "6.00", "1.0015e-14", "9.5928e-15", "+3.100", "21.610", "pass"]
+    assert rows[2][1:] == ["576.2", "8.00", "1.0929e-15", "1.2982e-15", "-12.400", "23.520", "pass"]
+    assert rows[3][1:] == ["720.3", "10.00", "1.2195e-16", "1.7570e-16", "-26.300", "24.970", "FAIL"]
 
 
 @pytest.mark.parametrize("error, shown", [(24.97e-12 * (1 - 1e-9), "pass"), (24.97e-12 * (1 + 1e-9), "FAIL"),
                                           (-24.97e-12 * (1 - 1e-9), "pass"), (-24.97e-12 * (1 + 1e-9), "FAIL")])
 def test_point_row_judges_its_bound_just_inside_and_just_past(error, shown):
     changed = result()
-    changed["metastability"]["window"]["points"][2]["error"] = error
-    assert report.point_rows(changed)[2][-1] == shown
+    changed["metastability"]["window"]["points"][3]["error"] = error
+    assert report.point_rows(changed)[3][-1] == shown
 
 
-def test_points_off_the_check_times_fail():
+@pytest.mark.parametrize("change", [
+    lambda window: window["points"][2].update(t=576.25e-12),
+    lambda window: window["points"].pop(0),
+    lambda window: window["points"][0].update(t=302.6e-12),
+    lambda window: window["points"][0].update(measured=6.13e-14),
+    lambda window: window["table"][-1].__setitem__(0, 302.6e-12),
+])
+def test_points_off_t_min_and_the_check_times_fail(change):
     broken = result()
-    broken["metastability"]["window"]["points"][1]["t"] = 576.25e-12
+    change(broken["metastability"]["window"])
     with pytest.raises(ProjectError, match=f"{CELL}: the window check points"):
         report.point_rows(broken)
 
 
-def test_flip_rows_give_the_flip_and_its_segment():
+def test_flip_rows_give_the_flip_its_settling_segment_and_span():
     rising, falling = report.flip_rows(result())
-    assert rising == [CELL, "rise", "none within 10 ns", "0.0031", "none", "none"]
-    assert falling == [CELL, "fall", "1.620", "0.0466", "93.40", "4.410"]
+    assert rising == [CELL, "rise", "none within 10 ns", "none", "0.0031", "none", "none", "1.476 to 1.943"]
+    assert falling == [CELL, "fall", "1.620", "1.850", "0.0466", "93.40", "4.410", "1.476 to 1.943"]
+
+
+def test_flip_rows_without_settling_write_no_t0_from_the_flip():
+    rising, falling = report.flip_rows(unsettled())
+    assert rising[-1] == "1.476 to 10.000"
+    assert falling == [CELL, "fall", "1.620", "not by the release", "0.0466", "93.40",
+                       "not written, Q not settled", "1.476 to 10.000"]
+
+
+def test_flip_rows_without_a_flip_give_no_span():
+    changed = unsettled()
+    window = changed["metastability"]["window"]
+    window["flips"]["fall"].update(flip=None, **{"return": None})
+    window["flip_span"] = None
+    rows = report.flip_rows(changed)
+    assert [line[2:] for line in rows] == [["none within 10 ns", "none", "0.0031", "none", "none", "none"],
+                                           ["none within 10 ns", "none", "0.0466", "none", "none", "none"]]
 
 
 def test_flip_rows_name_the_hold_time_of_the_result():
@@ -175,10 +227,52 @@ def test_flip_rows_name_the_hold_time_of_the_result():
     assert report.flip_rows(changed)[0][2] == "none within 20 ns"
 
 
+# The settling must lie from the flip to the hold. Where it and the return
+# of 93.4 ps end before the hold of 10 ns there is a segment from the flip,
+# and elsewhere none.
+@pytest.mark.parametrize("settle, segment, t0", [
+    (1.62e-9, True, "4.410"),
+    ((10e-9 - 93.4e-12) * (1 - 1e-9), True, "4.410"),
+    ((10e-9 - 93.4e-12) * (1 + 1e-9), False, "not written, Q not settled"),
+    (10e-9, False, "not written, Q not settled"),
+])
+def test_settling_just_inside_its_limits(settle, segment, t0):
+    changed = unsettled()
+    window = changed["metastability"]["window"]
+    window["flips"]["fall"]["settle"] = settle
+    if segment:
+        window["segments"].append([1.62e-9, 4.41e-12])
+    assert report.flip_rows(changed)[1][6] == t0
+
+
+@pytest.mark.parametrize("settle, segment", [
+    (1.62e-9 * (1 - 1e-9), True),
+    (10e-9 * (1 + 1e-9), False),
+    ((10e-9 - 93.4e-12) * (1 - 1e-9), False),
+    ((10e-9 - 93.4e-12) * (1 + 1e-9), True),
+    (None, True),
+])
+def test_settling_just_past_its_limits_fails(settle, segment):
+    broken = unsettled()
+    window = broken["metastability"]["window"]
+    window["flips"]["fall"]["settle"] = settle
+    if segment:
+        window["segments"].append([1.62e-9, 4.41e-12])
+    with pytest.raises(ProjectError, match=f"{CELL}: the window flips in the result is missing or garbled"):
+        report.flip_rows(broken)
+
+
+@pytest.mark.parametrize("end, shown", [(10e-9, "1.476 to 10.000"), (1.47594e-9 * (1 + 1e-9), "1.476 to 1.476")])
+def test_flip_span_just_inside_its_limits(end, shown):
+    changed = result()
+    changed["metastability"]["window"]["flip_span"][1] = end
+    assert report.flip_rows(changed)[1][-1] == shown
+
+
 def test_flip_without_its_segment_fails():
     broken = result()
     broken["metastability"]["window"]["segments"] = [[0.0, 3.87e-12], [1.63e-9, 4.41e-12]]
-    with pytest.raises(ProjectError, match=f"{CELL}: the window flips"):
+    with pytest.raises(ProjectError, match=f"{CELL}: the window flips .* no window segment starts at its flip"):
         report.flip_rows(broken)
 
 
@@ -227,7 +321,20 @@ def test_table_rows_and_repeat():
 @pytest.mark.parametrize("part, change", [
     ("ranges", lambda window: window["floor"].update(fall=float("nan"))),
     ("ranges", lambda window: window.update(t_min_curve="nokit_curve")),
-    ("check points", lambda window: window["points"][0].update(measured=None)),
+    ("check points", lambda window: window["points"][1].update(measured=None)),
+    ("flips", lambda window: window["flips"]["fall"].pop("settle")),
+    ("flips", lambda window: window["flips"]["fall"].update(settle="1.85e-9")),
+    ("flips", lambda window: window["flips"]["fall"].update(settle=float("nan"))),
+    ("flips", lambda window: window["flips"]["rise"].update(settle=1.85e-9)),
+    ("flips", lambda window: window.pop("flip_span")),
+    ("flips", lambda window: window.update(flip_span=None)),
+    ("flips", lambda window: window["flips"]["fall"].update(flip=None, settle=None, **{"return": None})),
+    ("flips", lambda window: window.update(flip_span=[1.47594e-9])),
+    ("flips", lambda window: window.update(flip_span="1.476 to 1.943")),
+    ("flips", lambda window: window.update(flip_span=[1.9434e-9, 1.47594e-9])),
+    ("flips", lambda window: window.update(flip_span=[1.47594e-9, 1.47594e-9])),
+    ("flips", lambda window: window.update(flip_span=[1.47594e-9, 10e-9 * (1 + 1e-9)])),
+    ("flips", lambda window: window.update(flip_span=[float("inf"), 1.9434e-9])),
     ("check points", lambda window: window["points"][2].update(bound=0.0)),
     ("table", lambda window: window["table"][3].pop()),
     ("repeat", lambda window: window["repeat"].update(second=-1.4358e-12)),
@@ -237,7 +344,7 @@ def test_garbled_window_fails_naming_the_cell(part, change):
     broken = result()
     change(broken["metastability"]["window"])
     rows = {"ranges": report.range_row, "check points": report.point_rows, "table": report.table_rows,
-            "repeat": report.repeat_row, "bands": report.band_row}
+            "repeat": report.repeat_row, "bands": report.band_row, "flips": report.flip_rows}
     with pytest.raises(ProjectError, match=f"{CELL}: the window {part} in the result is missing or garbled"):
         rows[part](broken)
 
@@ -279,7 +386,12 @@ def test_document_holds_every_section(project):
     assert [text.index(title) for title in titles] == sorted(text.index(title) for title in titles)
     assert "| sky130_fd_sc_hd__dfxtp_1 | convergence_line | 1.740 ps | 0.500 ps | FAIL |" in text
     assert "| sky130_fd_sc_hd__dfxtp_1 | 720.3 | 10.00 | 1.2195e-16 | 1.7570e-16 | -26.300 | 24.970 | FAIL |" in text
-    assert "| sky130_fd_sc_hd__dfxtp_1 | rise | none within 10 ns | 0.0031 | none | none |" in text
+    assert "| sky130_fd_sc_hd__dfxtp_1 | 302.5 | t_min (4.20) | 6.1200e-14 |" in text
+    assert ("| sky130_fd_sc_hd__dfxtp_1 | fall | 1.620 | 1.850 | 0.0466 | 93.40 | 4.410 | 1.476 to 1.943 |"
+            in text)
+    assert "fall_other -0.500 (at bound) |" in text
+    assert "| Settled (ns) |" in text and "| Model does not hold (ns) |" in text
+    assert "holds to\n0.5 ps, the limit of the convergence rerun's lines." in text
     assert "| Low at 5 ns | High at 5 ns | Low at 10 ns | High at 10 ns |" in text
 
 

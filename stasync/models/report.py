@@ -9,7 +9,7 @@ import numbers
 from contextlib import contextmanager
 from pathlib import Path
 
-from stasync.characterise.fit import FLOOR_BRACKETS
+from stasync.characterise.fit import CONVERGED_PS, FLOOR_BRACKETS
 from stasync.characterise.metastability import RERUN_BRACKET
 from stasync.characterise.model import EDGES, WINDOW_PCT, WINDOW_PS
 from stasync.characterise.ngspice import version
@@ -98,6 +98,7 @@ def settings_rows(result):
 # fails naming its cell instead of printing a blank.
 
 BAND_TIMES = (5e-9, 10e-9)     # band times past the nominal clock-to-Q (s)
+AT_BOUND   = 0.4999            # offset share of its bracket shown as at its bound
 
 
 def window_of(result):
@@ -143,18 +144,34 @@ def tau_of(result):
     return finite(result["metastability"]["tau"], positive=True)
 
 
-def segment_from(window, start):
-    """T0 of the window segment that starts at start."""
+def segment_at(window, start):
+    """T0 of the window segment that starts at start, None where none does."""
     for begin, t0 in window["segments"]:
         if finite(begin) == start:
             return finite(t0, positive=True)
-    raise ValueError(f"no window segment starts at {start!r} s")
+    return None
+
+
+def segment_from(window, start):
+    t0 = segment_at(window, start)
+    if t0 is None:
+        raise ValueError(f"no window segment starts at {start!r} s")
+    return t0
+
+
+def offset_share(name, line):
+    """A curve's balance offset as a share of its bracket, marked where it sits at its bound.
+
+    The fit stops a hair inside its bound of one half, so a share from
+    AT_BOUND on counts as at the bound.
+    """
+    share = finite(line["offset"]) / finite(line["bracket"], positive=True)
+    return f"{name} {share:+.3f}" + (" (at bound)" if abs(share) >= AT_BOUND else "")
 
 
 def range_row(result):
     with reading(result, "ranges") as window:
-        offsets = [f"{name} {finite(line['offset']) / finite(line['bracket'], positive=True):+.3f}"
-                   for name, line in result["metastability"]["curves"].items()]
+        offsets = [offset_share(name, line) for name, line in result["metastability"]["curves"].items()]
         return [
             result["cell"],
             f"{tau_of(result) * 1e12:.2f}",
@@ -172,35 +189,85 @@ def range_row(result):
 def point_rows(result):
     with reading(result, "check points") as window:
         tau = tau_of(result)
-        times = [finite(t, positive=True) for t in window["check_times"]]
+        t_min = finite(window["t_min"], positive=True)
+        times = [t_min] + [finite(t, positive=True) for t in window["check_times"]]
         if [finite(point["t"], positive=True) for point in window["points"]] != times:
-            raise ValueError("the points do not lie at the check times")
+            raise ValueError("the points do not lie at t_min and the check times")
+        last_t, last_window = window["table"][-1]
+        if finite(last_t) != t_min or finite(window["points"][0]["measured"]) != finite(last_window):
+            raise ValueError("the point at t_min is not the last row of the table")
+
         rows = []
-        for point in window["points"]:
+        for index, point in enumerate(window["points"]):
             error, bound = finite(point["error"]), finite(point["bound"], positive=True)
-            rows.append([result["cell"], ps(point["t"], 1), f"{point['t'] / tau:.2f}",
+            in_taus = f"{point['t'] / tau:.2f}"
+            rows.append([result["cell"], ps(point["t"], 1), in_taus if index else f"t_min ({in_taus})",
                          seconds(point["measured"]), seconds(point["model"]),
                          ps(error, 3, signed=True), ps(bound, 3),
                          "pass" if abs(error) <= bound else "FAIL"])
         return rows
 
 
+def flip_span(window, hold, flipped):
+    """The cell's span about its first flip in which the two-part model does not hold."""
+    span = window["flip_span"]
+    if span is None:
+        if flipped:
+            raise ValueError("Q flips but the result gives no flip span")
+        return "none"
+    if not flipped:
+        raise ValueError("the result gives a flip span but Q does not flip")
+    start, end = span
+    start, end = finite(start, positive=True), finite(end, positive=True)
+    if not start < end <= hold:
+        raise ValueError(f"the flip span {span!r} does not run forward and end by the hold")
+    return f"{start * 1e9:.3f} to {end * 1e9:.3f}"
+
+
+def flip_part(window, edge, entry, hold):
+    """Flip, settling, return and T0 from the flip of one data edge.
+
+    Where the settling plus the return reaches the hold, the window result
+    writes no T0 from the flip, as where Q did not settle.
+    """
+    flip, settle, back = entry["flip"], entry["settle"], entry["return"]
+    if (flip is None) != (back is None):
+        raise ValueError(f"data {edge} has a flip without a return or a return without a flip")
+    if flip is None:
+        if settle is not None:
+            raise ValueError(f"data {edge} settles without a flip")
+        return f"none within {hold * 1e9:g} ns", "none", "none", "none"
+
+    flip, back = finite(flip, positive=True), finite(back, positive=True)
+    if settle is None:
+        settled, done = "not by the release", False
+    else:
+        settle = finite(settle, positive=True)
+        if not flip <= settle <= hold:
+            raise ValueError(f"data {edge} settles at {settle!r} s, outside its flip and the hold")
+        settled, done = f"{settle * 1e9:.3f}", settle + back < hold
+
+    t0 = segment_at(window, flip)
+    if t0 is not None and not done:
+        raise ValueError(f"data {edge} has a window segment from its flip, but Q did not settle "
+                         "and return before the release")
+    if t0 is None and done:
+        raise ValueError(f"data {edge} settled and returned before the release, but no window "
+                         f"segment starts at its flip {flip!r} s")
+    return (f"{flip * 1e9:.3f}", settled, ps(back, 2),
+            "not written, Q not settled" if t0 is None else ps(t0, 3))
+
+
 def flip_rows(result):
     with reading(result, "flips") as window:
         hold = finite(window["hold"], positive=True)
+        entries = {edge: window["flips"][edge] for edge in EDGES}
+        span = flip_span(window, hold, any(entry["flip"] is not None for entry in entries.values()))
         rows = []
-        for edge in EDGES:
-            entry = window["flips"][edge]
-            flip, back = entry["flip"], entry["return"]
-            if (flip is None) != (back is None):
-                raise ValueError(f"data {edge} has a flip without a return or a return without a flip")
-            if flip is None:
-                flipped, returned, t0 = f"none within {hold * 1e9:g} ns", "none", "none"
-            else:
-                flipped = f"{finite(flip, positive=True) * 1e9:.3f}"
-                returned = ps(finite(back, positive=True), 2)
-                t0 = ps(segment_from(window, flip), 3)
-            rows.append([result["cell"], edge, flipped, f"{finite(entry['q_held']):.4f}", returned, t0])
+        for edge, entry in entries.items():
+            flipped, settled, returned, t0 = flip_part(window, edge, entry, hold)
+            rows.append([result["cell"], edge, flipped, settled, f"{finite(entry['q_held']):.4f}",
+                         returned, t0, span])
         return rows
 
 
@@ -252,7 +319,9 @@ def window_section(results):
         "sets it. The floor of each data edge, below which it is not sampled, is",
         f"{FLOOR_BRACKETS} final brackets of its balance search.",
         "The offsets are the balance offsets fitted to each curve as a share of its final",
-        "bracket, which the fit keeps within one half.",
+        f"bracket, which the fit keeps within one half. An offset of {AT_BOUND:g} or more either",
+        "way is marked at bound. The data do not determine it there, and it says nothing of the",
+        "balance point.",
         "",
         table(["Cell", "tau (ps)", "T0 (ps)", "t_min (ps)", "t_min set by", "t_deep (ps)",
                "Reach (ps)", "Reach set by", "Floor rise (s)", "Floor fall (s)",
@@ -261,9 +330,10 @@ def window_section(results):
         "",
         "### 3.2 Direct check",
         "",
-        "At each check time the window is also measured directly, as half the sum over the",
-        "counted sides of the offset-corrected distance at which Q resolves exactly that late.",
-        "The table below compares it with the model. The error is tau ln(measured / model), which",
+        "At t_min and at each check time the window is also measured directly, as half the sum",
+        "over the counted sides of the offset-corrected distance at which Q resolves exactly that",
+        "late. The search at t_min is the last row of the table of section 3.5. The table below",
+        "compares each with the model, t_min first. The error is tau ln(measured / model), which",
         f"is positive where the measured window is the larger. The bound is {WINDOW_PCT:g}% of the",
         f"clock-to-Q at that time or {WINDOW_PS:g} ps, whichever is larger, and never more than",
         "tau ln(2) / 2. The window check of section 4 takes the point with the largest share of",
@@ -276,14 +346,20 @@ def window_section(results):
         "### 3.3 Flips",
         "",
         "For each data edge the master is held at its balance point for the hold time past the",
-        "nominal clock-to-Q and then released. The slave may flip Q by itself while",
-        "the master is held, and the table below gives the time of the flip past the nominal",
-        "clock-to-Q and Q at the release as a share of the supply. Where Q flipped, it returns",
-        "after the master decides the other way, and the return is timed from that decision.",
-        "From a flip on, that edge's term of T0 changes, and the last column gives T0 from the flip.",
+        "nominal clock-to-Q and then released. The slave may flip Q by itself while the master",
+        "is held. The table below gives the time of the flip past the nominal clock-to-Q, the",
+        "time Q settled within 10% of the supply of the level it flipped to, and Q at the release",
+        "as a share of the supply. Where Q flipped, it returns after the master decides the other",
+        "way, and the return is timed from that decision. Once Q has settled, that edge's term of",
+        "T0 changes at the flip. T0 from the flip is written only where Q settled before the",
+        "release, and its settling plus the return ends before the hold.",
         "",
-        table(["Cell", "Data", "Flip (ns)", "Q at release (share)", "Return (ps)",
-               "T0 from flip (ps)"],
+        "From 2 tau before the first flip to its settling plus the return, or to the hold where Q",
+        "did not settle, the two-part model does not hold. The last column gives that span for",
+        "the cell on each of its rows.",
+        "",
+        table(["Cell", "Data", "Flip (ns)", "Settled (ns)", "Q at release (share)", "Return (ps)",
+               "T0 from flip (ps)", "Model does not hold (ns)"],
               [line for result in results for line in flip_rows(result)]),
         "",
         "### 3.4 Band past t_deep",
@@ -309,8 +385,8 @@ def window_section(results):
         "",
         "One table point of each cell is measured again at the numerics of the convergence",
         "rerun. The table below gives both windows and their difference as a time,",
-        "tau ln(second / first), which the table_repeat check of section 4 holds to the window",
-        "bound.",
+        "tau ln(second / first), which the table_repeat check of section 4 holds to",
+        f"{CONVERGED_PS:g} ps, the limit of the convergence rerun's lines.",
         "",
         table(["Cell", "t (ps)", "First W (s)", "Second W (s)", "Difference (ps)"],
               [repeat_row(result) for result in results]),
