@@ -9,6 +9,7 @@ import numbers
 from contextlib import contextmanager
 from pathlib import Path
 
+from stasync.characterise.analysis import FLIP_BEFORE
 from stasync.characterise.fit import CONVERGED_PS, FLOOR_BRACKETS
 from stasync.characterise.metastability import RERUN_BRACKET
 from stasync.characterise.model import EDGES, WINDOW_PCT, WINDOW_PS
@@ -354,9 +355,9 @@ def window_section(results):
         "T0 changes at the flip. T0 from the flip is written only where Q settled before the",
         "release, and its settling plus the return ends before the hold.",
         "",
-        "From 2 tau before the first flip to its settling plus the return, or to the hold where Q",
-        "did not settle, the two-part model does not hold. The last column gives that span for",
-        "the cell on each of its rows.",
+        f"From {FLIP_BEFORE:g} tau before the first flip to its settling plus the return, or to the",
+        "hold where Q did not settle, the two-part model does not hold. The last column gives",
+        "that span for the cell on each of its rows.",
         "",
         table(["Cell", "Data", "Flip (ns)", "Settled (ns)", "Q at release (share)", "Return (ps)",
                "T0 from flip (ps)", "Model does not hold (ns)"],
