@@ -8,8 +8,8 @@ import os
 import sys
 
 from stasync import kit
-from stasync.project import (ProjectError, build, liberty_path, library_of, load_result, result_path, table,
-                             window_table_path)
+from stasync.project import (ProjectError, build, liberty_path, library_of, load_result, result_path, root,
+                             table, window_table_path)
 
 # -----------------------------------------------------------------------------
 # Sample
@@ -21,7 +21,9 @@ SAMPLE_CORNERS = ["tt_025C_1v80"]
 
 
 def selection(arguments):
-    cells = arguments.cell or SAMPLE_CELLS
+    if arguments.all and arguments.cell:
+        raise ProjectError("--all and --cell cannot be given together")
+    cells = list(table()["cell"]) if arguments.all else arguments.cell or SAMPLE_CELLS
     corners = arguments.corner or SAMPLE_CORNERS
     for kind, names, known in (("cell", cells, table()["cell"]), ("corner", corners, table()["corner"])):
         for name in names:
@@ -77,8 +79,10 @@ def command_liberty(arguments):
             header = kit.header(library, corner)
             for target, write in ((liberty_path(library, corner), liberty.write_library),
                                   (window_table_path(library, corner), window_table.write_window_table)):
+                if arguments.output is not None:
+                    target = root() / arguments.output / target.name
                 write(results, header, target)
-                print(f"wrote {target.relative_to(build().parent)}")
+                print(f"wrote {target.relative_to(root())}")
     return status
 
 
@@ -109,6 +113,7 @@ def parser():
     def add(name, function, text):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--cell", action="append", help="cell name (default: the CI sample)")
+        sub.add_argument("--all", action="store_true", help="every cell of cells.toml")
         sub.add_argument("--corner", action="append", help="corner name (default: tt_025C_1v80)")
         sub.set_defaults(function=function)
         return sub
@@ -116,7 +121,8 @@ def parser():
     sub = add("characterise", command_characterise, "run ngspice and fit every figure")
     sub.add_argument("--jobs", type=jobs, default=len(os.sched_getaffinity(0)),
                      help="ngspice runs at once (default: the cores this process may use)")
-    add("liberty", command_liberty, "write Liberty from the result files")
+    sub = add("liberty", command_liberty, "write Liberty from the result files")
+    sub.add_argument("--output", help="folder for the Liberty and window table (default: build/lib)")
     sub = add("report", command_report, "write the metastability report")
     sub.add_argument("--output", default="reports/metastability.md")
     sub = commands.add_parser("pairs", help="write the report of cells present in both kits")

@@ -447,3 +447,23 @@ def test_return_after_the_flip_against_the_probe_kick():
     kicks = [kick for kick in meta["kicks"] if kick["propagation"] is not None and kick["final_q"] > 0.5]
     assert len(kicks) == 1
     assert fall["return"] == pytest.approx(kicks[0]["propagation"], rel=0.02, abs=0)
+
+
+# -----------------------------------------------------------------------------
+# Netlist as read against the result
+# -----------------------------------------------------------------------------
+# The probe runs again on the netlist as the project reads it; from the cache
+# where nothing changed. Its kick tau must lie within the kick check's 15% of
+# the result's tau, so a master latch drawn otherwise than the one
+# characterised shows here without characterising again.
+
+@pytest.mark.parametrize("cell, corner", SAMPLES)
+def test_kick_tau_of_the_netlist_agrees_with_the_result(cell, corner):
+    from stasync.characterise import fit, runner
+
+    meta = load(cell, corner)["metastability"]
+    work = runner.Work(cell, corner)
+    work.run_probe()
+    change = abs(work.probe.tau_kick / meta["tau"] - 1) * 100
+    assert change <= fit.KICK_PCT, (f"{cell}: kick tau {work.probe.tau_kick * 1e12:.2f} ps of the netlist "
+                                    f"is {change:.1f}% from the result's tau {meta['tau'] * 1e12:.2f} ps")
