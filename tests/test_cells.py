@@ -1,0 +1,281 @@
+# =============================================================================
+# test_cells.py
+# Cell table checks and instance lines
+# =============================================================================
+
+import copy
+import re
+
+import pytest
+
+from stasync import kit, project
+from stasync.characterise import decks
+from stasync.project import ProjectError
+
+SCAN        = "sky130_fd_sc_hd__sdfrtp_1"
+RESET       = "sky130_fd_sc_hd__dfrtp_1"
+SCAN_PORTS  = ("CLK", "D", "RESET_B", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q")
+RESET_PORTS = ("CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q")
+
+SCAN_ROLES = {
+    "clock":         "CLK",
+    "edge":          "rising",
+    "data":          {"D":   {"SCE": 0, "SCD": 0},
+                      "SCD": {"SCE": 1, "D": 0},
+                      "SCE": {"D": 0, "SCD": 1}},
+    "metastability": "D",
+    "output":        "Q",
+    "static":        {"RESET_B": 1},
+    "master":        ["m0", "m1"],
+}
+RESET_ROLES = {
+    "clock":  "CLK",
+    "edge":   "rising",
+    "data":   {"D": {}},
+    "output": "Q",
+    "static": {"RESET_B": 1},
+    "master": ["m0", "m1"],
+}
+
+
+def scan_roles(**changes):
+    roles = copy.deepcopy(SCAN_ROLES)
+    roles.update(changes)
+    return roles
+
+
+def cell(name, ports, roles):
+    return decks.Cell(name=name, library=project.library_of(name), netlist=f"build/extracted/{name}.spice",
+                      ports=ports, roles=roles, kit=None)
+
+
+def refused(roles, message, ports=SCAN_PORTS):
+    with pytest.raises(ProjectError, match=re.escape(message)):
+        decks.check_roles(SCAN, roles, list(ports))
+
+
+# -----------------------------------------------------------------------------
+# Real cell table
+# -----------------------------------------------------------------------------
+# Each entry against its extracted netlist where signoff extract has run,
+# else against the pins of the kit Liberty, whose order is not the port order.
+
+def real_ports(name):
+    path = project.netlist_path(name)
+    if path.is_file():
+        return decks.ports(path.read_text(), name)
+    found = kit.kit_cell(project.library_of(name), "tt_025C_1v80", name)
+    return list(found.pins) + list(found.pg_pins)
+
+
+@pytest.mark.parametrize("name", sorted(project.table()["cell"]))
+def test_every_table_entry_passes_against_its_ports(name):
+    decks.check_roles(name, project.cell_roles(name), real_ports(name))
+
+
+@pytest.mark.parametrize("name", ["sky130_fd_sc_hd__sdfrtp_1", "sky130_fd_sc_hdll__sdfrtp_1"])
+def test_scan_entry_passes_against_the_kit_pins_in_port_order(name):
+    found = kit.kit_cell(project.library_of(name), "tt_025C_1v80", name)
+    assert sorted([*found.pins, *found.pg_pins]) == sorted(SCAN_PORTS)
+    decks.check_roles(name, project.cell_roles(name), list(SCAN_PORTS))
+
+
+def test_hand_roles_match_the_table():
+    assert project.cell_roles(SCAN) == dict(SCAN_ROLES, master=["a_1079_413", "a_1245_303"])
+    assert project.cell_roles(RESET) == dict(RESET_ROLES, master=["a_543_47", "a_761_289"])
+
+
+# -----------------------------------------------------------------------------
+# Refused entries
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("edge, shown", [("falling", "'falling'"), (None, "None")],
+                         ids=["falling", "missing"])
+def test_capture_edge_other_than_rising_is_refused(edge, shown):
+    roles = scan_roles(edge=edge)
+    if edge is None:
+        del roles["edge"]
+    refused(roles, f"{SCAN}: capture edge {shown} is not built; only rising is")
+
+
+@pytest.mark.parametrize("data", [["D", "SCD", "SCE"], "D", {}], ids=["list", "name", "empty"])
+def test_data_that_is_not_a_table_of_pins_is_refused(data):
+    refused(scan_roles(data=data), f"{SCAN}: data must map each data pin to its static pins")
+
+
+@pytest.mark.parametrize("metastability", [None, "Q"], ids=["missing", "not_data"])
+def test_several_data_pins_need_a_metastability_data_pin(metastability):
+    roles = scan_roles(metastability=metastability)
+    if metastability is None:
+        del roles["metastability"]
+    refused(roles, f"{SCAN}: metastability must name one of the data pins D, SCD, SCE")
+
+
+def test_one_data_pin_needs_no_metastability_pin():
+    decks.check_roles(RESET, RESET_ROLES, list(RESET_PORTS))
+
+
+def test_port_with_no_role_is_refused():
+    refused(SCAN_ROLES, f"{SCAN} netlist has ports with no role: SCAN",
+            ports=SCAN_PORTS[:5] + ("SCAN",) + SCAN_PORTS[5:])
+
+
+def test_role_pins_missing_from_the_ports_are_refused():
+    ports = [port for port in SCAN_PORTS if port not in ("SCE", "RESET_B")]
+    refused(SCAN_ROLES, f"{SCAN} netlist lacks pins RESET_B, SCE", ports=ports)
+
+
+def test_data_pin_holding_itself_static_is_refused():
+    data = dict(SCAN_ROLES["data"], D={"D": 0, "SCE": 0, "SCD": 0})
+    refused(scan_roles(data=data), f"{SCAN} data pin D: D cannot be held static with it")
+
+
+@pytest.mark.parametrize("held", ["CLK", "RESET_B"], ids=["clock", "cell_static"])
+def test_data_pin_holding_a_pin_that_is_not_a_data_pin_is_refused(held):
+    data = dict(SCAN_ROLES["data"], SCD={"SCE": 1, "D": 0, held: 1})
+    refused(scan_roles(data=data), f"{SCAN} data pin SCD: {held} cannot be held static with it")
+
+
+def test_data_pin_holding_a_pin_static_for_the_whole_cell_is_refused():
+    refused(scan_roles(static={"RESET_B": 1, "SCE": 0}),
+            f"{SCAN} data pin D: SCE is static for the whole cell")
+
+
+@pytest.mark.parametrize("pin, table, left", [
+    ("D",   {"SCE": 0},            "SCD"),
+    ("SCE", {"SCD": 1},            "D"),
+], ids=["first_pin", "last_pin"])
+def test_data_pin_leaving_another_data_pin_without_a_level_is_refused(pin, table, left):
+    data = dict(SCAN_ROLES["data"], **{pin: table})
+    refused(scan_roles(data=data), f"{SCAN} data pin {pin}: {left} has no level while {pin} is driven")
+
+
+# -----------------------------------------------------------------------------
+# Entries accepted but not buildable
+# -----------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=True, reason="check_roles tests metastability only where there are several "
+                   "data pins, so a one-pin cell naming Q passes and driven(metastability_pin) "
+                   "fails with KeyError")
+def test_one_data_pin_with_a_metastability_pin_that_is_not_data_is_refused():
+    roles = dict(RESET_ROLES, metastability="Q")
+    with pytest.raises(ProjectError, match="metastability must name one of the data pins D"):
+        decks.check_roles(RESET, roles, list(RESET_PORTS))
+
+
+@pytest.mark.xfail(strict=True, reason="check_roles unites data and static pins without testing their "
+                   "overlap, so D passes as driven and held and the capacitance deck lists it twice")
+def test_data_pin_also_static_for_the_whole_cell_is_refused():
+    roles = dict(RESET_ROLES, static={"RESET_B": 1, "D": 1})
+    with pytest.raises(ProjectError, match="D"):
+        decks.check_roles(RESET, roles, list(RESET_PORTS))
+
+
+@pytest.mark.xfail(strict=True, reason="check_roles iterates the held pins without testing for a table, "
+                   "so a list passes and instance fails in dict.update, and a number raises TypeError")
+@pytest.mark.parametrize("held", [["SCE", "SCD"], 0], ids=["list", "number"])
+def test_held_pins_that_are_not_a_table_are_refused(held):
+    data = dict(SCAN_ROLES["data"], D=held)
+    with pytest.raises(ProjectError, match="data pin D"):
+        decks.check_roles(SCAN, scan_roles(data=data), list(SCAN_PORTS))
+
+
+@pytest.mark.xfail(strict=True, reason="check_roles does not test the held levels and instance ties any "
+                   "true value to vpwr, so the string '0' holds SCE high")
+@pytest.mark.parametrize("level", ["0", 2], ids=["string", "two"])
+def test_held_level_other_than_0_or_1_is_refused(level):
+    data = dict(SCAN_ROLES["data"], D={"SCE": level, "SCD": 0})
+    with pytest.raises(ProjectError, match="SCE"):
+        decks.check_roles(SCAN, scan_roles(data=data), list(SCAN_PORTS))
+
+
+# -----------------------------------------------------------------------------
+# Instance lines
+# -----------------------------------------------------------------------------
+# Port order CLK D RESET_B SCD SCE VGND VNB VPB VPWR Q. Each data pin holds
+# the other two at its own levels, so the three lines all differ.
+
+@pytest.mark.parametrize("pin, line", [
+    ("D",   "x1 clk d    vpwr vgnd vgnd vgnd vgnd vpwr vpwr q"),
+    ("SCD", "x1 clk vgnd vpwr d    vpwr vgnd vgnd vpwr vpwr q"),
+    ("SCE", "x1 clk vgnd vpwr vpwr d    vgnd vgnd vpwr vpwr q"),
+])
+def test_scan_cell_driven_ties_every_port_in_order(pin, line):
+    scan = cell(SCAN, SCAN_PORTS, SCAN_ROLES)
+    assert scan.driven(pin) == " ".join(line.split()) + f" {SCAN}"
+
+
+def test_one_data_pin_cell_keeps_its_line():
+    reset = cell(RESET, RESET_PORTS, RESET_ROLES)
+    line = f"x1 clk d vpwr vgnd vgnd vpwr vpwr q {RESET}"
+    assert reset.driven("D") == line
+    assert reset.instance({"CLK": "clk", "D": "d", "Q": "q"}) == line
+
+
+def test_nodes_win_over_held_pins_and_supplies_over_nodes():
+    scan = cell(SCAN, SCAN_PORTS, SCAN_ROLES)
+    nodes = {"CLK": "clk", "D": "d", "Q": "q", "SCE": "sce", "RESET_B": "reset", "VPWR": "x"}
+    assert scan.instance(nodes, "D") == f"x1 clk d reset vgnd sce vgnd vgnd vpwr vpwr q {SCAN}"
+
+
+# -----------------------------------------------------------------------------
+# Metastability pin
+# -----------------------------------------------------------------------------
+
+def test_metastability_pin_is_the_single_data_pin():
+    assert cell(RESET, RESET_PORTS, RESET_ROLES).metastability_pin == "D"
+
+
+@pytest.mark.parametrize("pin", ["D", "SCE"])
+def test_metastability_pin_is_the_named_pin(pin):
+    assert cell(SCAN, SCAN_PORTS, scan_roles(metastability=pin)).metastability_pin == pin
+
+
+# -----------------------------------------------------------------------------
+# Instances without a driven pin
+# -----------------------------------------------------------------------------
+
+def test_instance_without_pin_ties_only_cell_static_pins():
+    scan = cell(SCAN, SCAN_PORTS, SCAN_ROLES)
+    nodes = {"CLK": "nclk", "D": "nd", "SCD": "nscd", "SCE": "nsce", "Q": "q"}
+    assert scan.instance(nodes) == f"x1 nclk nd vpwr nscd nsce vgnd vgnd vpwr vpwr q {SCAN}"
+
+
+@pytest.mark.parametrize("left", ["SCD", "SCE"])
+def test_instance_without_pin_refuses_an_untied_data_pin(left):
+    scan = cell(SCAN, SCAN_PORTS, SCAN_ROLES)
+    nodes = {pin: pin.lower() for pin in ("CLK", "D", "SCD", "SCE", "Q") if pin != left}
+    with pytest.raises(ProjectError, match=re.escape(f"{SCAN} port {left} has no role in this deck")):
+        scan.instance(nodes)
+
+
+# -----------------------------------------------------------------------------
+# Loading a cell
+# -----------------------------------------------------------------------------
+# A netlist written in a scratch project with the real port order; the kit
+# cell comes from the kit Liberty.
+
+@pytest.fixture
+def scratch(tmp_path, monkeypatch):
+    (tmp_path / "stasync").mkdir()
+    (tmp_path / "pyproject.toml").write_text("")
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    monkeypatch.chdir(tmp_path)
+    return tmp_path / "build" / "extracted" / f"{SCAN}.spice"
+
+
+def test_load_cell_ties_the_table_to_the_netlist(scratch):
+    scratch.write_text(f"* scan\n.subckt {SCAN} {' '.join(SCAN_PORTS)}\n.ends\n")
+    loaded = decks.load_cell(SCAN)
+    assert loaded.ports == SCAN_PORTS
+    assert loaded.netlist == f"build/extracted/{SCAN}.spice"
+    assert loaded.kit.name == SCAN
+    assert loaded.metastability_pin == "D"
+    assert loaded.driven("D") == f"x1 clk d vpwr vgnd vgnd vgnd vgnd vpwr vpwr q {SCAN}"
+
+
+def test_load_cell_refuses_a_netlist_without_a_data_pin(scratch):
+    ports = [port for port in SCAN_PORTS if port != "SCD"]
+    scratch.write_text(f"* scan\n.subckt {SCAN} {' '.join(ports)}\n.ends\n")
+    with pytest.raises(ProjectError, match=re.escape(f"{SCAN} netlist lacks pins SCD")):
+        decks.load_cell(SCAN)
