@@ -136,9 +136,9 @@ def test_data_pin_holding_a_pin_that_is_not_a_data_pin_is_refused(held):
     refused(scan_roles(data=data), f"{SCAN} data pin SCD: {held} cannot be held static with it")
 
 
-def test_data_pin_holding_a_pin_static_for_the_whole_cell_is_refused():
+def test_data_pin_also_static_for_the_whole_cell_is_refused_when_another_holds_it():
     refused(scan_roles(static={"RESET_B": 1, "SCE": 0}),
-            f"{SCAN} data pin D: SCE is static for the whole cell")
+            f"{SCAN}: SCE is a data pin and static for the whole cell")
 
 
 @pytest.mark.parametrize("pin, table, left", [
@@ -151,28 +151,21 @@ def test_data_pin_leaving_another_data_pin_without_a_level_is_refused(pin, table
 
 
 # -----------------------------------------------------------------------------
-# Entries accepted but not buildable
+# Entries that could not be built
 # -----------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="check_roles tests metastability only where there are several "
-                   "data pins, so a one-pin cell naming Q passes and driven(metastability_pin) "
-                   "fails with KeyError")
 def test_one_data_pin_with_a_metastability_pin_that_is_not_data_is_refused():
     roles = dict(RESET_ROLES, metastability="Q")
     with pytest.raises(ProjectError, match="metastability must name one of the data pins D"):
         decks.check_roles(RESET, roles, list(RESET_PORTS))
 
 
-@pytest.mark.xfail(strict=True, reason="check_roles unites data and static pins without testing their "
-                   "overlap, so D passes as driven and held and the capacitance deck lists it twice")
 def test_data_pin_also_static_for_the_whole_cell_is_refused():
     roles = dict(RESET_ROLES, static={"RESET_B": 1, "D": 1})
     with pytest.raises(ProjectError, match="D"):
         decks.check_roles(RESET, roles, list(RESET_PORTS))
 
 
-@pytest.mark.xfail(strict=True, reason="check_roles iterates the held pins without testing for a table, "
-                   "so a list passes and instance fails in dict.update, and a number raises TypeError")
 @pytest.mark.parametrize("held", [["SCE", "SCD"], 0], ids=["list", "number"])
 def test_held_pins_that_are_not_a_table_are_refused(held):
     data = dict(SCAN_ROLES["data"], D=held)
@@ -180,8 +173,6 @@ def test_held_pins_that_are_not_a_table_are_refused(held):
         decks.check_roles(SCAN, scan_roles(data=data), list(SCAN_PORTS))
 
 
-@pytest.mark.xfail(strict=True, reason="check_roles does not test the held levels and instance ties any "
-                   "true value to vpwr, so the string '0' holds SCE high")
 @pytest.mark.parametrize("level", ["0", 2], ids=["string", "two"])
 def test_held_level_other_than_0_or_1_is_refused(level):
     data = dict(SCAN_ROLES["data"], D={"SCE": level, "SCD": 0})

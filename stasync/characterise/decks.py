@@ -122,8 +122,17 @@ def check_roles(name, roles, port_list):
     data = roles.get("data")
     if not isinstance(data, dict) or not data:
         raise ProjectError(f"{name}: data must map each data pin to its static pins")
-    if len(data) > 1 and roles.get("metastability") not in data:
+    if (len(data) > 1 or "metastability" in roles) and roles.get("metastability") not in data:
         raise ProjectError(f"{name}: metastability must name one of the data pins {', '.join(data)}")
+    for what, levels in [("static", roles.get("static"))] + [(f"data pin {pin}", held) for pin, held in data.items()]:
+        if not isinstance(levels, dict):
+            raise ProjectError(f"{name} {what}: the pins held static must be a table of levels")
+        wrong = [pin for pin, level in levels.items() if type(level) is not int or level not in (0, 1)]
+        if wrong:
+            raise ProjectError(f"{name} {what}: {', '.join(wrong)} must be held at 0 or 1")
+    both = [pin for pin in data if pin in roles["static"]]
+    if both:
+        raise ProjectError(f"{name}: {', '.join(both)} is a data pin and static for the whole cell")
     known = set(SUPPLIES) | {roles["clock"], roles["output"]} | set(data) | set(roles["static"])
     unknown = [port for port in port_list if port not in known]
     if unknown:
@@ -135,9 +144,6 @@ def check_roles(name, roles, port_list):
         wrong = [held for held in static if held not in data or held == pin]
         if wrong:
             raise ProjectError(f"{name} data pin {pin}: {', '.join(wrong)} cannot be held static with it")
-        held_twice = [held for held in static if held in roles["static"]]
-        if held_twice:
-            raise ProjectError(f"{name} data pin {pin}: {', '.join(held_twice)} is static for the whole cell")
         others = [other for other in data if other != pin and other not in static]
         if others:
             raise ProjectError(f"{name} data pin {pin}: {', '.join(others)} has no level while {pin} is driven")
