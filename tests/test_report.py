@@ -1,6 +1,6 @@
 # =============================================================================
 # test_report.py
-# Metastability report rows, limits, settings and window model
+# Metastability report rows, limits, settings, window model and kit comparison
 # =============================================================================
 
 import json
@@ -9,7 +9,7 @@ import pytest
 
 from stasync.characterise import fit
 from stasync.models import report
-from stasync.project import ProjectError
+from stasync.project import ProjectError, table as table_of_cells
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 
@@ -408,3 +408,80 @@ def test_document_without_a_window_fails_naming_the_cell(project):
 def test_document_without_results_fails(project):
     with pytest.raises(ProjectError, match="no result files"):
         report.write(["sky130_fd_sc_hd__dfrtp_1"], ["tt_025C_1v80"], "report.md")
+
+
+# -----------------------------------------------------------------------------
+# Kit comparison
+# -----------------------------------------------------------------------------
+# Each configuration's report carries its own figures, so a section that
+# reads the wrong configuration prints the wrong row.
+
+HDLL_CELL = "sky130_fd_sc_hdll__dfrtp_1"
+LIBRARIES = ["sky130_fd_sc_hd", "sky130_fd_sc_hdll"]
+FIGURES   = {"stasync_hd": (5.25, 11.31), "stasync_hdll": (9.46, 12.89),
+             "stasync_hd_cells": (6.02, 10.74), "stasync_hdll_cells": (8.83, 13.57)}
+
+
+def signoff_report(project, name):
+    delays, constraints = FIGURES[name]
+    path = project / "build" / "signoff" / name / "report.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"figures": {"kit_median_error_tt_025C_1v80_extracted_pct": delays,
+                                            "kit_median_error_tt_025C_1v80_constraints_pct": constraints}}))
+
+
+def every_cell():
+    return list(reversed(table_of_cells()["cell"]))
+
+
+def section(cells, corners=("tt_025C_1v80",)):
+    return "\n".join(report.kit_section(LIBRARIES, list(corners), cells))
+
+
+def test_kit_comparison_of_the_sample_reads_the_sample_configurations(project):
+    for name in FIGURES:
+        signoff_report(project, name)
+    text = section([HDLL_CELL, CELL])
+    assert "| sky130_fd_sc_hd | tt_025C_1v80 | 5.25 | 11.31 |" in text
+    assert "| sky130_fd_sc_hdll | tt_025C_1v80 | 9.46 | 12.89 |" in text
+    assert "6.02" not in text and "8.83" not in text and "_cells" not in text
+
+
+def test_kit_comparison_of_every_cell_reads_the_cells_configurations(project):
+    for name in FIGURES:
+        signoff_report(project, name)
+    text = section(every_cell())
+    assert "| sky130_fd_sc_hd | tt_025C_1v80 | 6.02 | 10.74 |" in text
+    assert "| sky130_fd_sc_hdll | tt_025C_1v80 | 8.83 | 13.57 |" in text
+    assert "5.25" not in text and "9.46" not in text
+    assert "signoff runs the configurations stasync_hd_cells and stasync_hdll_cells" in text
+
+
+def test_kit_comparison_without_a_signoff_report_says_so(project):
+    signoff_report(project, "stasync_hd_cells")
+    signoff_report(project, "stasync_hdll")
+    text = section(every_cell())
+    assert "| sky130_fd_sc_hd | tt_025C_1v80 | 6.02 | 10.74 |" in text
+    assert "| sky130_fd_sc_hdll |" not in text
+    assert "signoff has not run on sky130_fd_sc_hdll with stasync_hdll_cells, so its kit comparison" in text
+
+    text = section([CELL, HDLL_CELL])
+    assert "| sky130_fd_sc_hdll | tt_025C_1v80 | 9.46 | 12.89 |" in text
+    assert "signoff has not run on sky130_fd_sc_hd, so its kit comparison is not reported." in text
+
+
+@pytest.mark.parametrize("cells, corners", [
+    ([CELL], ["tt_025C_1v80"]),
+    ([CELL, HDLL_CELL], ["ss_n40C_1v44"]),
+    ([CELL, HDLL_CELL], ["tt_025C_1v80", "ss_n40C_1v44"]),
+    (every_cell()[1:], ["tt_025C_1v80"]),
+    (every_cell(), ["ff_100C_1v95"]),
+])
+def test_other_selections_get_no_kit_comparison(project, cells, corners):
+    for name in FIGURES:
+        signoff_report(project, name)
+    text = section(cells, corners)
+    assert ("signoff runs only at tt_025C_1v80, on the sample libraries, which hold "
+            f"{CELL} and {HDLL_CELL}, and on the libraries of every cell in the cell table. "
+            "No kit comparison is given for this selection.") in text
+    assert "| Library |" not in text

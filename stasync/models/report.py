@@ -14,7 +14,8 @@ from stasync.characterise.fit import CONVERGED_PS, FLOOR_BRACKETS
 from stasync.characterise.metastability import RERUN_BRACKET
 from stasync.characterise.model import EDGES, WINDOW_PCT, WINDOW_PS
 from stasync.characterise.ngspice import version
-from stasync.project import ProjectError, build, library_of, load_result, result_path, root
+from stasync.project import (ProjectError, build, library_of, load_result, result_path, root,
+                             table as table_of_cells)
 
 # -----------------------------------------------------------------------------
 # Rows
@@ -484,23 +485,40 @@ def write(cells, corners, output):
     return Path(output)
 
 
-SIGNOFF_NAMES = {"sky130_fd_sc_hd": "stasync_hd", "sky130_fd_sc_hdll": "stasync_hdll"}
+SIGNOFF_NAMES       = {"sky130_fd_sc_hd": "stasync_hd",       "sky130_fd_sc_hdll": "stasync_hdll"}
+SIGNOFF_CELLS_NAMES = {"sky130_fd_sc_hd": "stasync_hd_cells", "sky130_fd_sc_hdll": "stasync_hdll_cells"}
+
+
+def signoff_names(cells, corners):
+    """The signoff configurations of a selection, None where signoff does not run on it."""
+    from stasync.cli import SAMPLE_CELLS, SAMPLE_CORNERS
+
+    if sorted(corners) != sorted(SAMPLE_CORNERS):
+        return None
+    if sorted(cells) == sorted(SAMPLE_CELLS):
+        return SIGNOFF_NAMES
+    if sorted(cells) == sorted(table_of_cells()["cell"]):
+        return SIGNOFF_CELLS_NAMES
+    return None
 
 
 def kit_section(libraries, corners, cells):
     """Median errors against the kit tables, as the last signoff run reported them.
 
-    signoff runs on the sample libraries only, so other selections get no figure.
+    signoff runs on the sample and on every cell of the cell table at the sample
+    corners, so other selections get no figure.
     """
     from stasync.cli import SAMPLE_CELLS, SAMPLE_CORNERS
 
-    if sorted(cells) != sorted(SAMPLE_CELLS) or sorted(corners) != sorted(SAMPLE_CORNERS):
+    names = signoff_names(cells, corners)
+    if names is None:
         return ["## 6. Kit comparison", "",
-                "signoff runs only on the sample libraries, which hold "
-                f"{' and '.join(SAMPLE_CELLS)}, so no kit comparison is given for this selection.", ""]
+                f"signoff runs only at {' and '.join(SAMPLE_CORNERS)}, on the sample libraries, which hold "
+                f"{' and '.join(SAMPLE_CELLS)}, and on the libraries of every cell in the cell table. "
+                "No kit comparison is given for this selection.", ""]
     rows, absent = [], []
     for library in libraries:
-        path = build() / "signoff" / SIGNOFF_NAMES[library] / "report.json"
+        path = build() / "signoff" / names[library] / "report.json"
         if not path.is_file():
             absent.append(library)
             continue
@@ -516,10 +534,14 @@ def kit_section(libraries, corners, cells):
              "tables at the same corner are those of the last `signoff run` on each library",
              "(its reference check). The bound on delays and slews is 10% for extracted netlists;",
              "constraints are reported by signoff and not judged there.", ""]
+    if names is SIGNOFF_CELLS_NAMES:
+        lines += ["For every cell in the cell table signoff runs the configurations "
+                  f"{' and '.join(names.values())}, which read the committed libraries.", ""]
     if rows:
         lines += [table(["Library", "Corner", "Delays and slews (%)", "Constraints (%)"], rows), ""]
     for library in absent:
-        lines += [f"signoff has not run on {library}, so its kit comparison is not reported.", ""]
+        where = library if names is SIGNOFF_NAMES else f"{library} with {names[library]}"
+        lines += [f"signoff has not run on {where}, so its kit comparison is not reported.", ""]
     return lines
 
 
