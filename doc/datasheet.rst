@@ -194,8 +194,10 @@ side are searched, and t_deep is the last of them. t_min itself is checked
 too, with the table's search there. A direct search finds, on
 each counted side, the distance from the balance point at which Q's last
 crossing of half the supply comes exactly t after the deck's own nominal
-clock-to-Q. It starts from the two baseline samples about t, widens the far
-one by sqrt(10) up to 8 times where no sample comes earlier, and runs false
+clock-to-Q. It starts from the two baseline samples about t. Where even the
+first sample comes later than t, the far end lies 1.5 times as far out as
+the slope of the first two samples asks, and is widened by sqrt(10) up to 8
+times until Q comes earlier. The search then runs false
 position with the Illinois weighting on the logarithm of the applied
 distance. It stops when Q misses t by 0.05 ps or less, or when a trial lands
 on an end again because the six-digit data time steps no finer, and fails
@@ -203,8 +205,9 @@ after 12 trials. The distance at t is interpolated in ln(delta) between the
 two final trials, whose misses have opposite signs, and the side's fitted
 offset is added.
 
-Below t_min the window is the table of direct searches at 0.25, 0.5, 1, 1.5,
-2, 2.5, 3, 3.5, 4, 5, 6, 7 and 8 tau below t_min, and at t_min itself. It is
+Below t_min the window is the table of direct searches at 0.25, 0.5, 1, 2, 3,
+4, 5, 6, 7 and 8 tau, those more than half a tau below t_min, and at t_min
+itself. It is
 interpolated in ln W linearly in t and never extrapolated, and the
 exponential is never evaluated there. The table point nearest the middle of
 the list is searched a second time at the convergence rerun's numerics and

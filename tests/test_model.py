@@ -84,16 +84,21 @@ def test_check_times_fail_when_none_or_reversed():
 
 def test_table_times_run_below_t_min_and_end_on_it():
     times = model.table_times(TAU, 3.2 * TAU)
-    assert [round(t / TAU, 9) for t in times[:-1]] == [0.25, 0.5, 1, 1.5, 2, 2.5, 3]
+    assert [round(t / TAU, 9) for t in times[:-1]] == [0.25, 0.5, 1, 2]
     assert times[-1] == 3.2 * TAU
-    assert [round(t / TAU, 9) for t in model.table_times(TAU, 1 * TAU)] == [0.25, 0.5, 1]
+    assert [round(t / TAU, 9) for t in model.table_times(TAU, 1 * TAU)] == [0.25, 1]
     assert len(model.table_times(TAU, 9 * TAU)) == len(model.TABLE_TAUS) + 1
 
 
+def test_grid_time_half_a_tau_below_t_min_is_left_to_t_min():
+    assert [round(t / TAU, 9) for t in model.table_times(TAU, 3.5 * TAU * (1 + 1e-9))[:-1]] == [0.25, 0.5, 1, 2, 3]
+    assert [round(t / TAU, 9) for t in model.table_times(TAU, 3.5 * TAU * (1 - 1e-9))[:-1]] == [0.25, 0.5, 1, 2]
+
+
 def test_table_times_fail_with_one_point():
-    assert len(model.table_times(TAU, 0.3 * TAU)) == 2
+    assert len(model.table_times(TAU, 0.76 * TAU)) == 2
     with pytest.raises(FitError, match="no table time"):
-        model.table_times(TAU, 0.25 * TAU)
+        model.table_times(TAU, 0.75 * TAU)
     with pytest.raises(FitError):
         model.table_times(TAU, 0.0)
 

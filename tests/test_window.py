@@ -68,8 +68,18 @@ def test_bracket_just_inside_and_at_a_sample_resolution():
     assert window.bracket(samples, 0, NOMINAL, resolution) == (1e-14, 1e-13)
 
 
-def test_bracket_before_the_first_sample_starts_far_at_near():
-    assert window.bracket(bracket_samples(), 0, NOMINAL, 10e-12) == (1e-11, 1e-11)
+def test_bracket_before_the_first_sample_reaches_out_along_its_slope():
+    # first two samples: 50 ps and 120 ps at 1e-11 s and 1e-12 s, a slope of
+    # 70 ps / ln 10; a goal of 10 ps lies 40 ps short, so far is
+    # 1e-11 exp(1.5 * 40 ln 10 / 70) = 1e-11 * 10 ** (6 / 7)
+    near, far = window.bracket(bracket_samples(), 0, NOMINAL, 10e-12)
+    assert near == 1e-11
+    assert far == pytest.approx(1e-11 * 10 ** (6 / 7), rel=1e-12, abs=0)
+
+
+def test_bracket_before_a_lone_first_sample_starts_far_at_near():
+    samples = [s for s in bracket_samples() if s.side == 0 and s.distance == 1e-11]
+    assert window.bracket(samples, 0, NOMINAL, 10e-12) == (1e-11, 1e-11)
 
 
 def test_bracket_past_every_sample_fails():
@@ -357,9 +367,9 @@ def test_plan_times_are_tau_multiples_inside_the_range():
     assert plan["reach"] == "fall_capture"
     assert [round(t / tau, 9) for t in plan["check_times"]] == [4, 6, 8, 10, 12, 14, 16]
     assert all(plan["t_min"] <= t <= plan["t_reach"] for t in plan["check_times"])
-    assert [round(t / tau, 9) for t in plan["table_times"][:-1]] == [0.25, 0.5, 1]
+    assert [round(t / tau, 9) for t in plan["table_times"][:-1]] == [0.25, 0.5]
     assert plan["table_times"][-1] == plan["t_min"]
-    assert plan["repeat_time"] == plan["table_times"][2]
+    assert plan["repeat_time"] == plan["table_times"][1]
     assert plan["hold"] == HOLD
 
 
@@ -464,8 +474,10 @@ def test_table_last_row_below_the_model_just_inside_and_past_its_bound():
 
 def test_table_last_row_above_the_row_before_fails():
     base, plan = plan_of(edge_runs())
+    # W falls by exp(-gap / tau) from the row before to t_min; twice that back makes it rise
+    gap = plan["t_min"] - plan["table_times"][-2]
     with pytest.raises(FitError, match="W does not fall"):
-        result_of(base, plan, factors={plan["t_min"]: math.exp(3e-12 / base["tau"])})
+        result_of(base, plan, factors={plan["t_min"]: math.exp(2 * gap / base["tau"])})
 
 
 @pytest.mark.parametrize("sign", [1, -1])

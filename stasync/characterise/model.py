@@ -19,7 +19,8 @@ from stasync.characterise.fit import CONVERGED_PS, Check, FitError
 # factor of sqrt(2) fails at every check time, however long the delay.
 
 CHECK_TAUS  = (4, 6, 8, 10, 12, 14, 16, 18, 20, 24, 28, 32)     # committed check times, in the corner's tau
-TABLE_TAUS  = (0.25, 0.5, 1, 1.5, 2, 2.5, 3, 3.5, 4, 5, 6, 7, 8)  # table grid below t_min, in tau
+TABLE_TAUS  = (0.25, 0.5, 1, 2, 3, 4, 5, 6, 7, 8)     # table grid below t_min, in tau
+TABLE_CLEAR = 0.5          # grid times this close to t_min, in tau, are left to t_min's own search
 WINDOW_PCT  = 5.0          # window bound: 5% of the delay or 2 ps, never over tau ln(2) / 2
 WINDOW_PS   = 2.0
 HOLD_TIMES  = {            # longest resolution time of the lifetime stage, by process
@@ -118,7 +119,7 @@ def check_times(tau, t_min, t_reach):
 def table_times(tau, t_min):
     tau = _positive("tau", tau)
     t_min = _positive("t_min", t_min)
-    times = [k * tau for k in TABLE_TAUS if k * tau < t_min] + [t_min]
+    times = [k * tau for k in TABLE_TAUS if k < t_min / tau - TABLE_CLEAR] + [t_min]
     if len(times) < 2:
         raise FitError(f"t_min {t_min * 1e12:.3f} ps leaves no table time below it "
                        f"at tau {tau * 1e12:.3f} ps")

@@ -19,6 +19,7 @@ SEARCH_TOLERANCE = 0.05e-12      # miss of Q's crossing against the goal (s)
 SEARCH_TRIES     = 12            # false-position trials a search
 WIDENINGS        = 8             # widenings of the far end a search
 WIDEN_RATIO      = math.sqrt(10)
+FAR_REACH        = 1.5           # far end past the first sample, in its slope's own reach
 SEARCH_PAST      = 10            # run length past the goal, in kick taus
 HOLD_GAIN        = 1e-2          # conductance of the master hold (S)
 HOLD_EDGE        = 10e-12        # hold switched in and out over this time (s)
@@ -62,10 +63,11 @@ def bracket(samples, side, nominal, goal):
     """Near and far distances about a goal, from the baseline samples of one side.
 
     Samples run from the largest distance down. near is the first sample whose
-    Q comes later than the goal and far the one before it; where the first
-    sample already comes later, far starts there too and the deck widens it.
-    On the other side Q does not move at shallow samples, which count as
-    early; on the capturing side Q must cross at every sample.
+    Q comes later than the goal and far the one before it. Where the first
+    sample already comes later, far lies FAR_REACH times as far out along
+    the slope of the first two samples, and the deck widens it if that falls
+    short. On the other side Q does not move at shallow samples, which count
+    as early; on the capturing side Q must cross at every sample.
     """
     points = sorted((s for s in samples if s.side == side), key=lambda s: -s.delta)
     for rank, sample in enumerate(points):
@@ -74,9 +76,19 @@ def bracket(samples, side, nominal, goal):
                 raise FitError(f"side {side}: Q does not cross at distance {sample.distance:.3e} s")
             continue
         if sample.delay - nominal > goal:
-            far = points[max(rank - 1, 0)]
-            return sample.distance, far.distance
+            if rank > 0:
+                return sample.distance, points[rank - 1].distance
+            return sample.distance, reach_out(points, nominal, goal)
     raise FitError(f"side {side}: no sample resolves later than {goal * 1e12:.1f} ps")
+
+
+def reach_out(points, nominal, goal):
+    """Far end for a goal before the first sample, along the first two samples' slope."""
+    first, second = points[0], points[1] if len(points) > 1 else None
+    if second is None or second.delay is None or not second.delay > first.delay:
+        return first.distance
+    slope = (second.delay - first.delay) / math.log(first.distance / second.distance)
+    return first.distance * math.exp(FAR_REACH * (first.delay - nominal - goal) / slope)
 
 
 # -----------------------------------------------------------------------------
