@@ -12,7 +12,7 @@ from stasync.characterise.probe import Kick, Probe
 pytestmark = pytest.mark.ngspice
 
 PORTS = ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
-ROLES = {"clock": "CLK", "edge": "rising", "data": {"D": {}}, "output": "Q", "static": {}, "master": ["m", "mb"]}
+ROLES = {"kind": "flip-flop", "clock": "CLK", "edge": "rising", "data": {"D": {}}, "output": "Q", "static": {}, "master": ["m", "mb"]}
 
 
 def synthetic_cell():

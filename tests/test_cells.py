@@ -18,6 +18,7 @@ SCAN_PORTS  = ("CLK", "D", "RESET_B", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR"
 RESET_PORTS = ("CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q")
 
 SCAN_ROLES = {
+    "kind":          "flip-flop",
     "clock":         "CLK",
     "edge":          "rising",
     "data":          {"D":   {"SCE": 0, "SCD": 0},
@@ -29,6 +30,7 @@ SCAN_ROLES = {
     "master":        ["m0", "m1"],
 }
 RESET_ROLES = {
+    "kind":   "flip-flop",
     "clock":  "CLK",
     "edge":   "rising",
     "data":   {"D": {}},
@@ -89,13 +91,16 @@ def test_hand_roles_match_the_table():
 # Refused entries
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("edge, shown", [("falling", "'falling'"), (None, "None")],
-                         ids=["falling", "missing"])
-def test_capture_edge_other_than_rising_is_refused(edge, shown):
-    roles = scan_roles(edge=edge)
-    if edge is None:
-        del roles["edge"]
-    refused(roles, f"{SCAN}: capture edge {shown} is not built; only rising is")
+@pytest.mark.parametrize("kind, edge", [("flip-flop", "falling"), ("latch", "rising"), ("flip-flop", None),
+                                        (None, "rising"), ("counter", "rising")],
+                         ids=["flip_flop_falling", "latch_rising", "edge_missing", "kind_missing", "unknown_kind"])
+def test_kind_and_edge_other_than_those_built_are_refused(kind, edge):
+    roles = scan_roles(kind=kind, edge=edge)
+    for key, value in (("kind", kind), ("edge", edge)):
+        if value is None:
+            del roles[key]
+    refused(roles, f"{SCAN}: a {kind} capturing on edge {edge!r} is not built; "
+                   "only a flip-flop on rising and a latch on falling are")
 
 
 @pytest.mark.parametrize("data", [["D", "SCD", "SCE"], "D", {}], ids=["list", "name", "empty"])

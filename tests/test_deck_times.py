@@ -16,7 +16,7 @@ FASTER = 100e-12
 TAU    = 20e-12
 
 PORTS = ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
-ROLES = {"clock": "CLK", "edge": "rising", "data": {"D": {}}, "output": "Q", "static": {}, "master": ["m", "mb"]}
+ROLES = {"kind": "flip-flop", "clock": "CLK", "edge": "rising", "data": {"D": {}}, "output": "Q", "static": {}, "master": ["m", "mb"]}
 
 
 def near(value):

@@ -295,7 +295,7 @@ def test_assembled_result_records_roles_and_header(hd, monkeypatch, tmp_path):
                       "function": spec.get("function")} for pin, spec in made["pins"].items()}
     cell = SimpleNamespace(
         name=made["cell"], library=made["library"], clock="CLK", output="Q",
-        roles={"clock": "CLK", "edge": "rising", "output": "Q", "data": {"D": {}}, "static": {}},
+        roles={"kind": "flip-flop", "clock": "CLK", "edge": "rising", "output": "Q", "data": {"D": {}}, "static": {}},
         kit=SimpleNamespace(pins=kit_pins, pg_pins=made["pg_pins"], state=made["state"]))
     parts = {
         ("capacitance",):    {pin: {name: made["pins"][pin][name]

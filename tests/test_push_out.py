@@ -14,7 +14,7 @@ from stasync.characterise.ngspice import SimulationError, resolve, simulate
 from stasync.characterise.probe import Probe
 
 PORTS = ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
-ROLES = {"clock": "CLK", "edge": "rising", "data": {"D": {}}, "output": "Q", "static": {}, "master": ["m", "mb"]}
+ROLES = {"kind": "flip-flop", "clock": "CLK", "edge": "rising", "data": {"D": {}}, "output": "Q", "static": {}, "master": ["m", "mb"]}
 
 
 # -----------------------------------------------------------------------------

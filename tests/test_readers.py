@@ -14,7 +14,7 @@ from stasync.project import ProjectError
 CORNER = "tt_025C_1v80"
 RELTOL = 1e-5
 PORTS  = ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
-ROLES  = {"clock": "CLK", "edge": "rising", "data": {"D": {}}, "output": "Q", "static": {}, "master": ["m", "mb"]}
+ROLES  = {"kind": "flip-flop", "clock": "CLK", "edge": "rising", "data": {"D": {}}, "output": "Q", "static": {}, "master": ["m", "mb"]}
 PROBE  = Probe(rise=120e-12, fall=100e-12, balance=(0.9, 0.9), balance_q=0.5,
                kicks=(Kick(1, 20e-12, 1e-10, 1.0, 1e-11), Kick(-1, 20e-12, 1e-10, 0.0, 1e-11)))
 

@@ -582,7 +582,7 @@ def cell():
     timing = [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
                "tables": {"cell_rise": index}}]
     kit_cell = kit.KitCell(name="stasync_test_step", pins={}, pg_pins={}, state={}, timing=timing)
-    roles = {"clock": "CLK", "edge": "rising", "data": {"D": {}}, "output": "Q", "static": {}, "master": ["m", "mb"]}
+    roles = {"kind": "flip-flop", "clock": "CLK", "edge": "rising", "data": {"D": {}}, "output": "Q", "static": {}, "master": ["m", "mb"]}
     return decks.Cell(name="stasync_test_step", library="sky130_fd_sc_hd",
                       netlist="tests/cases/synthetic_step.spice",
                       ports=("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"), roles=roles, kit=kit_cell)

@@ -13,6 +13,7 @@ from stasync import kit
 from stasync.project import ProjectError, cell_roles, corner, library_of, netlist_path, root
 
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+KINDS    = (("flip-flop", "rising"), ("latch", "falling"))     # cell kind and capture edge
 
 
 # -----------------------------------------------------------------------------
@@ -73,6 +74,10 @@ class Cell:
         return self.roles["edge"]
 
     @property
+    def kind(self):
+        return self.roles["kind"]
+
+    @property
     def output(self):
         return self.roles["output"]
 
@@ -117,8 +122,9 @@ class Cell:
 
 def check_roles(name, roles, port_list):
     """The cell table entry against the netlist's ports."""
-    if roles.get("edge") != "rising":
-        raise ProjectError(f"{name}: capture edge {roles.get('edge')!r} is not built; only rising is")
+    if (roles.get("kind"), roles.get("edge")) not in KINDS:
+        raise ProjectError(f"{name}: a {roles.get('kind')} capturing on edge {roles.get('edge')!r} is not built; "
+                           f"only {' and '.join(f'a {kind} on {edge}' for kind, edge in KINDS)} are")
     data = roles.get("data")
     if not isinstance(data, dict) or not data:
         raise ProjectError(f"{name}: data must map each data pin to its static pins")
