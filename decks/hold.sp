@@ -4,7 +4,7 @@
 * Master held at balance: the slave's own flip and return
 *==============================================================================
 
-{% from "trial.sp" import circuit, trial with context -%}
+{% from "trial.sp" import circuit, reference, trial with context -%}
 {{ circuit() }}
 
 *------------------------------------------------------------------------------
@@ -72,17 +72,10 @@ let offv      = {{ hold_off|spice }}
 let runstop   = {{ run_stop|spice }}
 
 *------------------------------------------------------------------------------
-* Nominal clock-to-Q, data well ahead, no hold
+* {{ reference_title }}, no hold
 *------------------------------------------------------------------------------
 
-let target = {{ early|spice }}
-{{ trial() }}
-if captured = 0
-  echo STASYNC record failure
-  print target captured
-  echo STASYNC end
-  quit
-end
+{{ reference() }}
 let nominal = delay
 echo STASYNC record nominal
 print delay tkv

@@ -4,7 +4,7 @@
 * Balance-point bisection and sampling on one data edge
 *==============================================================================
 
-{% from "trial.sp" import circuit, trial with context -%}
+{% from "trial.sp" import circuit, reference, trial with context -%}
 {{ circuit() }}
 
 .control
@@ -95,17 +95,10 @@ let slope2   = 0
 {% endmacro %}
 
 *------------------------------------------------------------------------------
-* Nominal clock-to-Q, data well ahead
+* {{ reference_title }}
 *------------------------------------------------------------------------------
 
-let target = {{ early|spice }}
-{{ trial() }}
-if captured = 0
-  echo STASYNC record failure
-  print target captured
-  echo STASYNC end
-  quit
-end
+{{ reference() }}
 echo STASYNC record nominal
 print delay decision excursion tkv tdv
 echo STASYNC end

@@ -13,6 +13,14 @@
 *------------------------------------------------------------------------------
 * Supplies, clock and data
 *------------------------------------------------------------------------------
+{% if latch -%}
+* GATE stays high, so the latch is open and Q follows D: D rises and falls
+* once, and both output edges are timed from D, the latch's reference.
+
+vvdd   vpwr 0 {vdd}
+vvss   vgnd 0 0
+vclock clk  0 pwl(0 {vdd} 1 {vdd})
+{%- else -%}
 * The clock rises three times. The first edge stores 0, the second captures 1
 * and the third captures 0, so both output edges are timed in one run.
 
@@ -23,6 +31,7 @@ vclock clk  0 pwl(0 0 {{ rise1|spice }} 0 {{ (rise1 + ramp)|spice }} {vdd}
 +                     {{ rise2|spice }} 0 {{ (rise2 + ramp)|spice }} {vdd}
 +                     {{ fall2|spice }} {vdd} {{ (fall2 + ramp)|spice }} 0
 +                     {{ rise3|spice }} 0 {{ (rise3 + ramp)|spice }} {vdd})
+{%- endif %}
 vdata  d    0 pwl(0 0 {{ data1|spice }} 0 {{ (data1 + ramp)|spice }} {vdd}
 +                     {{ data2|spice }} {vdd} {{ (data2 + ramp)|spice }} 0)
 {{ instance }}
@@ -65,6 +74,15 @@ let points = 0
 let qend = 0
 let propagation = 0
 
+{% if latch -%}
+* D-to-Q, both edges, with the latch open
+tran {{ step }} {{ stop|spice }} 0 {{ tmax }}
+meas tran clk2 when v(d)=vhalf rise=1
+meas tran q2 when v(q)=vhalf cross=LAST from={{ data1|spice }} to={{ data2|spice }}
+meas tran clk3 when v(d)=vhalf fall=1
+meas tran q3 when v(q)=vhalf cross=LAST from={{ data2|spice }}
+meas tran qhigh find v(q) at={{ data2|spice }}
+{%- else -%}
 * clock-to-Q, both edges
 tran {{ step }} {{ stop|spice }} 0 {{ tmax }}
 meas tran clk2 when v(clk)=vhalf rise=2
@@ -72,6 +90,7 @@ meas tran q2 when v(q)=vhalf cross=LAST from={{ rise2|spice }} to={{ rise3|spice
 meas tran clk3 when v(clk)=vhalf rise=3
 meas tran q3 when v(q)=vhalf cross=LAST from={{ rise3|spice }}
 meas tran qhigh find v(q) at={{ rise3|spice }}
+{%- endif %}
 meas tran qlow find v(q) at={{ stop|spice }}
 let rise = q2 - clk2
 let fall = q3 - clk3
@@ -86,8 +105,8 @@ print rise fall high low
 echo STASYNC end
 destroy all
 
-* balance point of the master loop, clock held high
-alter @vclock[pwl] = [ 0 {{ vdd }} 1 {{ vdd }} ]
+* balance point of the master loop, clock held {{ 'low' if latch else 'high' }}
+alter @vclock[pwl] = [ 0 {{ closed }} 1 {{ closed }} ]
 alter @vdata[pwl] = [ 0 0 1 0 ]
 op
 let vm = v(x1.{{ master }})
@@ -110,7 +129,7 @@ while direction > -2
   let kval = {{ kick_current }} * direction
   alterparam kick = $&kval
   reset
-  alter @vclock[pwl] = [ 0 {{ vdd }} 1 {{ vdd }} ]
+  alter @vclock[pwl] = [ 0 {{ closed }} 1 {{ closed }} ]
   alter @vdata[pwl] = [ 0 0 1 0 ]
   let kstop = {{ kick_long }}
   let kmax = {{ kick_long }} / 4000

@@ -21,14 +21,14 @@
 *------------------------------------------------------------------------------
 * Supplies and clock
 *------------------------------------------------------------------------------
-* The first clock edge stores the old level, so Q starts from a known rail.
+* The first {{ 'closing gate' if latch else 'clock' }} edge stores the old level, so Q starts from a known rail.
 * The second edge, at {{ clock|spice }} s, is the one under test.
 
 vvdd   vpwr 0 {vdd}
 vvss   vgnd 0 0
-vclock clk  0 pwl(0 0 {{ rise1|spice }} 0 {{ (rise1 + ramp)|spice }} {vdd}
-+                     {{ fall1|spice }} {vdd} {{ (fall1 + ramp)|spice }} 0
-+                     {{ (clock - ramp / 2)|spice }} 0 {{ (clock + ramp / 2)|spice }} {vdd})
+vclock clk  0 pwl(0 {{ low }} {{ rise1|spice }} {{ low }} {{ (rise1 + ramp)|spice }} {{ high }}
++                     {{ fall1|spice }} {{ high }} {{ (fall1 + ramp)|spice }} {{ low }}
++                     {{ (clock - ramp / 2)|spice }} {{ low }} {{ (clock + ramp / 2)|spice }} {{ high }})
 
 *------------------------------------------------------------------------------
 * Data
@@ -92,7 +92,7 @@ rprobe tprobe 0 1
   if abs(qe - vnew) < vhalf
     let captured = 1
   end
-  meas tran tkm when v(clk)=vhalf rise=2
+  meas tran tkm when v(clk)=vhalf {{ sense }}=2
   let tkv = tkm
 {% if new_level > 0 %}
   meas tran qxm max v(q) from=$&tkv to=$&trun
@@ -124,3 +124,27 @@ rprobe tprobe 0 1
   let tdv = @iprobe[dc]
   destroy all
 {% endmacro %}
+
+{#- --------------------------------------------------------------------------
+  reference: the trial that times the reference delay into vector delay. A
+  flip-flop's is its clock-to-Q with the data well ahead. A latch is open
+  then, and Q has followed D before the gate closes, so its reference is
+  the D-to-Q delay of the same run.
+--------------------------------------------------------------------------- #}
+{% macro reference() -%}
+let target = {{ early|spice }}
+{% if latch -%}
+{% call trial() %}
+  meas tran tqd when v(q)=vhalf cross=LAST
+  let delay = tqd - actual
+{% endcall %}
+{%- else -%}
+{{ trial() }}
+{%- endif %}
+if captured = 0
+  echo STASYNC record failure
+  print target captured
+  echo STASYNC end
+  quit
+end
+{%- endmacro %}

@@ -4,7 +4,7 @@
 * Offsets at which Q resolves at fixed times
 *==============================================================================
 
-{% from "trial.sp" import circuit, trial with context -%}
+{% from "trial.sp" import circuit, reference, trial with context -%}
 {{ circuit() }}
 
 .control
@@ -89,17 +89,10 @@ compose stops values {{ stops|map("spice")|join(" ") }} 0
 {% endmacro %}
 
 *------------------------------------------------------------------------------
-* Nominal clock-to-Q, data well ahead
+* {{ reference_title }}
 *------------------------------------------------------------------------------
 
-let target = {{ early|spice }}
-{{ trial() }}
-if captured = 0
-  echo STASYNC record failure
-  print target captured
-  echo STASYNC end
-  quit
-end
+{{ reference() }}
 let nominal = delay
 echo STASYNC record nominal
 print delay tkv

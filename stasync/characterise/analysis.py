@@ -213,7 +213,8 @@ def window_result(base, plan, found, held, repeated):
     """The window model, its direct check, table, flips and bands.
 
     found and repeated map an edge to its Found records, held an edge to
-    (nominal, Held records). Returns the result entry and the two checks.
+    (nominal, Held records), or to None for a latch, which has no hold runs.
+    Returns the result entry and the two checks.
     """
     tau = base["tau"]
     lines = base["curves"]
@@ -222,7 +223,11 @@ def window_result(base, plan, found, held, repeated):
     # flips, segments and the span about the first flip
     flips, edges, spans = {}, {}, []
     for edge in EDGES:
-        flips[edge] = flip_of(edge, held[edge][0], held[edge][1], plan["hold"])
+        if held[edge] is None:
+            # a latch drives Q from its one loop, so there is no slave to flip it
+            flips[edge] = {"flip": None, "settle": None, "q_held": None, "return": None}
+        else:
+            flips[edge] = flip_of(edge, held[edge][0], held[edge][1], plan["hold"])
         terms = [lines[curve_name(edge, side)]["window_intercept"]
                  for side in SIDES if lines[curve_name(edge, side)]["counted"]]
         if not terms:

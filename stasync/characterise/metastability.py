@@ -119,6 +119,19 @@ def timing(probe, ramp):
     }
 
 
+def clock_values(cell):
+    """Clock levels and edge sense of the decks, and the name of their reference delay.
+
+    A latch's gate is the clock inverted: it opens high and captures as it
+    falls, and the reference is its D-to-Q delay while open.
+    """
+    if cell.kind == "latch":
+        return {"latch": True, "low": "{vdd}", "high": "0", "sense": "fall",
+                "reference_title": "Reference D-to-Q, the latch open"}
+    return {"latch": False, "low": "0", "high": "{vdd}", "sense": "rise",
+            "reference_title": "Nominal clock-to-Q, data well ahead"}
+
+
 def deck(cell, corner_name, header, probe, edge, numerics, rerun=None):
     """The control script; rerun is (baseline balance, baseline distances) for a convergence rerun.
 
@@ -154,6 +167,7 @@ def deck(cell, corner_name, header, probe, edge, numerics, rerun=None):
         first_delta=FIRST_DELTA, ratio=decks.spice(RATIO), floor_factor=FLOOR_FACTOR,
         insertions=INSERTIONS, slope_change=SLOPE_CHANGE, max_points=MAX_POINTS,
         deltas=distances,
+        **clock_values(cell),
         **times,
         **decks.corner_values(corner_name),
     )

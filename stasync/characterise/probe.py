@@ -91,6 +91,7 @@ def probe_deck(cell, corner_name, header, reltol):
         instance=cell.driven(cell.metastability_pin),
         master=cell.master[0], master_inverted=cell.master[1],
         output_fraction=header.thresholds["output_threshold_pct_rise"] / 100.0,
+        latch=cell.kind == "latch", closed=values["vdd"] if cell.kind == "flip-flop" else 0,
         step="10p", tmax="10p",
         kick_current=decks.spice(KICK_CURRENT), kick_charge=decks.spice(KICK_CURRENT * 10e-12),
         decision=DECISION, kick_low=decks.spice(KICK_LOW), kick_high=decks.spice(KICK_HIGH),

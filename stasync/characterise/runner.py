@@ -70,10 +70,11 @@ class Work:
                 lambda run=run, edge=edge: metastability.run_edge(
                     cell, corner, header, found, edge, metastability.CONVERGENCE,
                     rerun=(run.balance, distances[edge])))
-            work[("hold", edge)] = (
-                lambda run=run, edge=edge: window.run_hold(
-                    cell, corner, header, found, edge, metastability.BASELINE,
-                    run.balance, run.nominal, self.plan["hold"]))
+            if cell.kind == "flip-flop":
+                work[("hold", edge)] = (
+                    lambda run=run, edge=edge: window.run_hold(
+                        cell, corner, header, found, edge, metastability.BASELINE,
+                        run.balance, run.nominal, self.plan["hold"]))
             for label, numerics in (("searches", metastability.BASELINE),
                                     ("repeats", metastability.CONVERGENCE)):
                 if self.plan[label][edge]:
@@ -165,7 +166,8 @@ def metastability_result(work):
     base["window"], window_checks = analysis.window_result(
         base, work.plan,
         {edge: work.parts[("searches", edge)][1] for edge in analysis.EDGES if ("searches", edge) in work.parts},
-        {edge: work.parts[("hold", edge)][:2] for edge in analysis.EDGES},
+        {edge: work.parts[("hold", edge)][:2] if ("hold", edge) in work.parts else None
+         for edge in analysis.EDGES},
         {edge: work.parts[("repeats", edge)][1] for edge in analysis.EDGES if ("repeats", edge) in work.parts})
     checks += [check.as_dict() for check in window_checks]
     base["checks"] += checks
@@ -217,8 +219,8 @@ def assemble(work):
         "header": work.header.record(),
         "area": kit.area(cell.library, cell.name),
         "pins": pins,
-        "roles": {"clock": cell.clock, "output": cell.output, "data": list(cell.roles["data"]),
-                  "edge": "rising"},     # capture edge of every cell in cells.toml
+        "roles": {"kind": cell.kind, "clock": cell.clock, "output": cell.output,
+                  "data": list(cell.roles["data"]), "edge": cell.edge},
         "pg_pins": cell.kit.pg_pins,
         "state": cell.kit.state,
         "arcs": arcs,

@@ -109,6 +109,7 @@ def _common(cell, corner_name, header, probe, edge, numerics):
         decided=metastability.DECIDED, decision=DECISION,
         master=cell.master[0], master_inverted=cell.master[1],
         step=decks.spice(tmax), tmax=decks.spice(tmax), extensions=metastability.EXTENSIONS,
+        **metastability.clock_values(cell),
         **metastability.timing(probe, conditions.ramp),
         **decks.corner_values(corner_name),
     )
