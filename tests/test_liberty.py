@@ -294,7 +294,7 @@ def test_assembled_result_records_roles_and_header(hd, monkeypatch, tmp_path):
     kit_pins = {pin: {"direction": spec["direction"], "clock": spec.get("clock", False),
                       "function": spec.get("function")} for pin, spec in made["pins"].items()}
     cell = SimpleNamespace(
-        name=made["cell"], library=made["library"], clock="CLK", output="Q",
+        name=made["cell"], library=made["library"], kind="flip-flop", clock="CLK", edge="rising", output="Q",
         roles={"kind": "flip-flop", "clock": "CLK", "edge": "rising", "output": "Q", "data": {"D": {}}, "static": {}},
         kit=SimpleNamespace(pins=kit_pins, pg_pins=made["pg_pins"], state=made["state"]))
     parts = {
@@ -311,10 +311,153 @@ def test_assembled_result_records_roles_and_header(hd, monkeypatch, tmp_path):
 
     # through the result file's JSON
     assembled = json.loads(json.dumps(runner.assemble(work), default=float))
-    assert assembled["roles"] == {"clock": "CLK", "output": "Q", "data": ["D"], "edge": "rising"}
+    assert assembled["roles"] == {"kind": "flip-flop", "clock": "CLK", "output": "Q", "data": ["D"],
+                                  "edge": "rising"}
     assert assembled["header"] == hd.record()
     expected = write_library([made], hd, tmp_path / "made.lib")
     assert write_library([assembled], hd, tmp_path / "assembled.lib") == expected
+
+
+# -----------------------------------------------------------------------------
+# Latches
+# -----------------------------------------------------------------------------
+# The latch opens on GATE rising and captures on GATE falling. Its tables
+# differ from the flip-flop's and from each other, so a table written under
+# the wrong arc shows.
+
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
+
+
+def latch_result():
+    made = result(LATCH)
+    made["pins"] = {
+        "D":    {"direction": "input", "clock": False,
+                 "rise_capacitance": 1.5e-15, "fall_capacitance": 1.4e-15},
+        "GATE": {"direction": "input", "clock": True,
+                 "rise_capacitance": 1.9e-15, "fall_capacitance": 1.8e-15},
+        "Q":    {"direction": "output", "function": "IQ"},
+    }
+    made["roles"] = {"kind": "latch", "clock": "GATE", "output": "Q", "data": ["D"],
+                     "edge": "falling"}
+    made["state"] = {"group": "latch", "names": ["IQ", "IQ_N"], "enable": "GATE", "data_in": "D"}
+    delay = {"index_1": DELAY_SLEWS, "index_2": DELAY_LOADS}
+    made["arcs"] = [
+        {"pin": "Q", "related_pin": "GATE", "timing_type": "rising_edge",
+         "timing_sense": "non_unate", **delay,
+         "tables": {"cell_rise": table(280e-12, 3, 2), "cell_fall": table(260e-12, 3, 2),
+                    "rise_transition": table(45e-12, 3, 2),
+                    "fall_transition": table(35e-12, 3, 2)}},
+        {"pin": "Q", "related_pin": "D", "timing_type": "combinational",
+         "timing_sense": "positive_unate", **delay,
+         "tables": {"cell_rise": table(310e-12, 3, 2), "cell_fall": table(210e-12, 3, 2),
+                    "rise_transition": table(25e-12, 3, 2),
+                    "fall_transition": table(17e-12, 3, 2)}},
+        dict(constraint("D", "setup_falling", 140e-12), related_pin="GATE"),
+        dict(constraint("D", "hold_falling", -70e-12), related_pin="GATE"),
+    ]
+    return made
+
+
+def test_latch_arcs_written(hd, tmp_path):
+    _, library = written([latch_result()], hd, tmp_path)
+    cell = cell_of(library, LATCH)
+
+    # GATE to Q at the opening edge
+    opening = timing(cell, "Q", "rising_edge")
+    assert opening["related_pin"] == "GATE" and opening["timing_sense"] == "non_unate"
+    assert opening.get_group("cell_fall").get_array("values")[2][1] == pytest.approx(0.281)
+
+    # D to Q while the gate is high
+    through = timing(cell, "Q", "combinational")
+    assert through["related_pin"] == "D" and through["timing_sense"] == "positive_unate"
+    assert through.get_group("cell_rise").get_array("values")[1][0] == pytest.approx(0.320)
+    assert through.get_group("fall_transition").get_array("values")[2][1] == pytest.approx(0.038)
+
+    # setup and hold at the closing edge
+    for timing_type, base in (("setup_falling", 0.140), ("hold_falling", -0.070)):
+        check = timing(cell, "D", timing_type)
+        assert check["related_pin"] == "GATE"
+        assert check.get_group("rise_constraint").get_array("values")[1][2] == pytest.approx(base + 0.012)
+
+    # latch group and clock pin
+    group = cell.get_group("latch", "IQ")
+    assert group["enable"] == "GATE" and group["data_in"] == "D"
+    assert not cell.get_groups("ff")
+    assert cell.get_group("pin", "GATE")["clock"] == "true"
+
+
+def test_latch_with_flip_flop_beside_it(hd, tmp_path):
+    _, library = written([latch_result(), result()], hd, tmp_path)
+    assert cell_of(library, LATCH).get_group("latch", "IQ")["enable"] == "GATE"
+    assert cell_of(library).get_group("ff", "IQ")["clocked_on"] == "CLK"
+
+
+def test_flip_flop_kind_written_as_without_one(hd, tmp_path):
+    typed = result()
+    typed["roles"]["kind"] = "flip-flop"
+    assert (write_library([typed], hd, tmp_path / "typed.lib")
+            == write_library([result()], hd, tmp_path / "untyped.lib"))
+
+
+def drop_arc(timing_type):
+    def change(made):
+        made["arcs"] = [arc for arc in made["arcs"] if arc["timing_type"] != timing_type]
+    return change
+
+
+def retype_arc(old, new):
+    def change(made):
+        for arc in made["arcs"]:
+            if arc["timing_type"] == old:
+                arc["timing_type"] = new
+    return change
+
+
+def set_role(name, value):
+    def change(made):
+        made["roles"][name] = value
+    return change
+
+
+def drop_kind(made):
+    del made["roles"]["kind"]
+
+
+def ff_state(made):
+    made["state"] = {"group": "ff", "names": ["IQ", "IQ_N"], "clocked_on": "GATE", "next_state": "D"}
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop_arc("combinational"),                   "dlxtp_1 has no combinational arc D->Q"),
+    (drop_arc("rising_edge"),                     "dlxtp_1 has no rising_edge arc GATE->Q"),
+    (drop_arc("setup_falling"),                   "dlxtp_1 has no setup_falling arc GATE->D"),
+    (drop_arc("hold_falling"),                    "dlxtp_1 has no hold_falling arc GATE->D"),
+    (retype_arc("setup_falling", "setup_rising"), "dlxtp_1 has no setup_falling arc GATE->D"),
+    (retype_arc("hold_falling", "hold_rising"),   "dlxtp_1 has no hold_falling arc GATE->D"),
+    (retype_arc("rising_edge", "falling_edge"),   "dlxtp_1 has no rising_edge arc GATE->Q"),
+    (set_role("edge", "rising"),                  "dlxtp_1 has no falling_edge arc GATE->Q"),
+    (set_role("kind", "flop"),                    "dlxtp_1 kind 'flop' is neither flip-flop nor latch"),
+    (set_role("kind", None),                      "dlxtp_1 kind None is neither"),
+    (set_role("kind", ["latch"]),                 r"dlxtp_1 kind \['latch'\] is neither"),
+    (drop_kind,                                   "dlxtp_1 has no falling_edge arc GATE->Q"),
+    (ff_state,                                    "dlxtp_1 is a latch, but its state group is 'ff'"),
+], ids=["no_combinational", "no_opening_edge", "no_setup", "no_hold", "setup_rising",
+        "hold_rising", "closing_edge_delay", "capture_on_rising", "unknown_kind", "kind_none",
+        "kind_a_list", "no_kind_read_as_flip_flop", "ff_state"])
+def test_latch_result_without_its_arcs_fails(hd, tmp_path, change, message):
+    made = latch_result()
+    change(made)
+    with pytest.raises(ValueError, match=message):
+        write_library([made], hd, tmp_path / "written.lib")
+    assert not (tmp_path / "written.lib").exists()
+
+
+def test_flip_flop_with_latch_state_fails(hd, tmp_path):
+    made = result()
+    made["roles"]["kind"] = "flip-flop"
+    made["state"] = {"group": "latch", "names": ["IQ", "IQ_N"], "enable": "CLK", "data_in": "D"}
+    with pytest.raises(ValueError, match="dfxtp_1 is a flip-flop, but its state group is 'latch'"):
+        write_library([made], hd, tmp_path / "written.lib")
 
 
 # -----------------------------------------------------------------------------
@@ -786,3 +929,19 @@ def test_yosys_reads(both_cells):
     code, output = run(["yosys", "-q", "-p", f"read_liberty -lib {both_cells}"])
     assert code == 0, output
     assert "warning" not in output.lower() and "error" not in output.lower(), output
+
+
+def test_opensta_reads_the_latch(hd, tmp_path):
+    path = tmp_path / "latch.lib"
+    write_library([latch_result()], hd, path)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n"
+                      f"set arcs [lindex [get_timing_edges -of_objects [get_lib_cells */{LATCH}]] 0]\n"
+                      "foreach arc $arcs { puts \"role [$arc role]\" }\n")
+    code, output = run(["sta", "-no_init", "-no_splash", "-exit", str(script)])
+    assert code == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+
+    # OpenSTA takes the two delay arcs as a latch's, not as a flip-flop's
+    roles = sorted(re.findall(r"^role (.+)$", output, re.M))
+    assert roles == ["Latch D to Q", "Latch En to Q", "hold", "setup"], output

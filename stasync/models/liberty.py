@@ -72,6 +72,9 @@ STATE_ATTRIBUTES = {
               "clear_preset_var1", "clear_preset_var2"),
 }
 
+STATE_GROUPS = {"flip-flop": "ff", "latch": "latch"}     # cell kind and its state group
+OPENING      = {"rising": "falling", "falling": "rising"}  # a latch's capture edge and opening edge
+
 PG_TYPES = ("primary_power", "primary_ground", "backup_power", "backup_ground",
             "internal_power", "internal_ground", "nwell", "pwell", "deepnwell", "deeppwell")
 BIAS     = {"primary_ground": "pwell", "primary_power": "nwell"}
@@ -498,11 +501,20 @@ def _check_recorded(result, header, cell):
 
 
 def _check_roles(result, pins, arcs, cell):
-    """Clock-to-Q arc, and setup and hold on every data pin, at the capture edge."""
+    """Arcs of the cell's kind: setup and hold on every data pin at the capture edge.
+
+    A flip-flop needs Q from the clock at the capture edge. A latch needs Q
+    from the clock at its opening edge and from every data pin, and its
+    state must be a latch group. A result that records no kind is a
+    flip-flop, as every result was before latches.
+    """
     roles = result.get("roles")
     if not isinstance(roles, dict):
         raise ValueError(f"{cell} records no pin roles; characterise it again")
     what = f"{cell} roles"
+    kind = roles.get("kind", "flip-flop")
+    if not isinstance(kind, str) or kind not in STATE_GROUPS:
+        raise ValueError(f"{cell} kind {kind!r} is neither {' nor '.join(STATE_GROUPS)}")
     edge = _field(roles, "edge", what)
     if edge not in ("rising", "falling"):
         raise ValueError(f"{cell} capture edge {edge!r} is neither rising nor falling")
@@ -520,12 +532,22 @@ def _check_roles(result, pins, arcs, cell):
     if clock in data:
         raise ValueError(f"{cell} clock {clock} is also a data pin")
 
+    # state group of the kind
+    if "kind" in roles:
+        group = _field(_field(result, "state", cell), "group", f"{cell} state")
+        if group != STATE_GROUPS[kind]:
+            raise ValueError(f"{cell} is a {kind}, but its state group is {group!r}")
+
     # required arcs
-    required = [(output, f"{edge}_edge")]
-    required += [(pin, f"{check}_{edge}") for pin in data for check in ("setup", "hold")]
-    for pin, timing_type in required:
-        if (pin, clock, timing_type) not in arcs:
-            raise ValueError(f"{cell} has no {timing_type} arc {clock}->{pin}")
+    if kind == "latch":
+        required = [(output, clock, f"{OPENING[edge]}_edge")]
+        required += [(output, pin, "combinational") for pin in data]
+    else:
+        required = [(output, clock, f"{edge}_edge")]
+    required += [(pin, clock, f"{check}_{edge}") for pin in data for check in ("setup", "hold")]
+    for pin, related, timing_type in required:
+        if (pin, related, timing_type) not in arcs:
+            raise ValueError(f"{cell} has no {timing_type} arc {related}->{pin}")
 
 
 # -----------------------------------------------------------------------------
@@ -702,8 +724,7 @@ def write_library(results, header, path):
     tables arrive already divided by the slew derate, so every time is only
     rescaled to the header's time unit.
     Every result must record the same units, thresholds and derate as header,
-    and its clock-to-Q arc and the setup and hold of each data pin with every
-    table.
+    and the arcs of its kind (see _check_roles) with every table.
     """
     text = library_text(results, header)
     path = Path(path)
