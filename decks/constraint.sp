@@ -1,7 +1,7 @@
 * stasync setup and hold: {{ cell }} {{ corner }}, pin {{ pin }}
 *==============================================================================
 * constraint.sp
-* Setup and hold by bisection on clock-to-Q push-out
+* Setup and hold by bisection on {% if latch %}D-to-Q push-out and Q disturbance{% else %}clock-to-Q push-out{% endif %}
 *==============================================================================
 
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {{ process }}
@@ -13,21 +13,42 @@
 *------------------------------------------------------------------------------
 * Stimulus
 *------------------------------------------------------------------------------
+{% if latch -%}
+* The gate starts high, so the latch is open and Q follows D. A short low
+* pulse with {{ store_ramp|spice }} s edges stores the level opposite to
+* the one captured next. The gate then stays high for w and falls with the
+* characterised ramp sr, crossing 50% at the time each case names.
+{% else -%}
 * A short first clock pulse with {{ store_ramp|spice }} s edges stores the level
 * opposite to the one captured next. The clock then stays low for w and rises
 * with the characterised ramp sr, crossing 50% at the time each case names.
+{% endif -%}
 * The data pin moves from v0 to v1 (fractions of the supply) at td1 and back
 * at td2, both times at 50%. A setup case moves td1 towards the clock edge
 * under test from a reference far ahead of it; a hold case sets up the
-* captured level early and moves td2 from a reference after the run.
+* captured level early and moves td2 from a reference after the run.{% if latch %}
+*
+* Q follows D while the gate is high, so a setup run is timed from the data
+* edge. It passes when Q ends at the captured level and crosses 50% at most
+* {{ push_out }} times the reference D-to-Q delay after the data edge. A hold
+* run passes when Q ends at the captured level and, after the gate edge,
+* moves from it by at most {{ disturbance }} of the supply.{% endif %}
 
 vvdd   vpwr 0 {vdd}
 vvss   vgnd 0 0
+{% if latch -%}
+vclock clk  0 pwl(0 {vdd} {{ store_at|spice }} {vdd} {{ (store_at + store_ramp)|spice }} 0
++                     {{ (store_at + store_ramp + store_width)|spice }} 0
++                     {{ (store_at + 2 * store_ramp + store_width)|spice }} {vdd}
++                     { {{ (store_at + 2 * store_ramp + store_width)|spice }}+w } {vdd}
++                     { {{ (store_at + 2 * store_ramp + store_width)|spice }}+w+sr } 0)
+{% else -%}
 vclock clk  0 pwl(0 0 {{ store_at|spice }} 0 {{ (store_at + store_ramp)|spice }} {vdd}
-+                     {{ (store_at + store_ramp + store_high)|spice }} {vdd}
-+                     {{ (store_at + 2 * store_ramp + store_high)|spice }} 0
-+                     { {{ (store_at + 2 * store_ramp + store_high)|spice }}+w } 0
-+                     { {{ (store_at + 2 * store_ramp + store_high)|spice }}+w+sr } {vdd})
++                     {{ (store_at + store_ramp + store_width)|spice }} {vdd}
++                     {{ (store_at + 2 * store_ramp + store_width)|spice }} 0
++                     { {{ (store_at + 2 * store_ramp + store_width)|spice }}+w } 0
++                     { {{ (store_at + 2 * store_ramp + store_width)|spice }}+w+sr } {vdd})
+{% endif -%}
 vdata  d    0 pwl(0 {v0*vdd} {td1-dr/2} {v0*vdd} {td1+dr/2} {v1*vdd}
 +                     {td2-dr/2} {v1*vdd} {td2+dr/2} {v0*vdd})
 {{ instance }}
@@ -51,29 +72,46 @@ let hi        = 0
 let mid       = 0
 let edge      = 0
 let steps     = 0
-let case      = 0
+let case      = 0{% if latch %}
+let moved     = 0{% endif %}
 
 {#- run: one transient, leaving passed (Q ends at the captured level and is at
-    most push_out later than reference) and delay -------------------------- #}
+    most push_out later than reference) and delay, timed from the clock edge
+    tk or, in a latch's setup, from the data edge at edge. In a latch's hold
+    it leaves passed (Q ends at the captured level and moves from it by at
+    most disturbance after tk) and moved, Q's largest move ----------------- #}
 {% macro run(item) %}
   reset
   tran {{ item.tmax|spice }} {{ item.stop|spice }} 0 {{ item.tmax|spice }}
   let points = length(v(q))
   let qe = v(q)[points - 1] / {{ vdd }}
-  meas tran tkm when v(clk)=vclk rise=2
+  meas tran tkm when v(clk)=vclk {{ "fall" if latch else "rise" }}=2
   let tk = tkm
   let delay = -1
   let passed = 0
   if abs(qe - {{ item.captured }}) < 0.1
+{% if latch and item.kind == "hold" %}
 {% if item.captured %}
-    meas tran tqm when v(q)=vhalf rise=LAST from=$&tk
+    meas tran qfar min v(q) from=$&tk
+    let moved = 1 - qfar / {{ vdd }}
 {% else %}
-    meas tran tqm when v(q)=vhalf fall=LAST from=$&tk
+    meas tran qfar max v(q) from=$&tk
+    let moved = qfar / {{ vdd }}
 {% endif %}
-    let delay = tqm - tk
+    if moved <= {{ disturbance }}
+      let passed = 1
+    end
+{%- else -%}
+{% if item.captured %}
+    meas tran tqm when v(q)=vhalf rise=LAST from=$&{{ "edge" if latch else "tk" }}
+{% else %}
+    meas tran tqm when v(q)=vhalf fall=LAST from=$&{{ "edge" if latch else "tk" }}
+{% endif %}
+    let delay = tqm - {{ "edge" if latch else "tk" }}
     if delay <= {{ push_out }} * reference
       let passed = 1
     end
+{%- endif %}
   end
   destroy all
 {% endmacro %}
@@ -88,7 +126,7 @@ let case      = 0
   alterparam td2 = $&edge
 {% endif %}
 {% endmacro %}
-{% for item in cases %}
+{% for item in cases %}{% set judged = "moved" if latch and item.kind == "hold" else "delay" %}
 
 *------------------------------------------------------------------------------
 * case {{ loop.index0 }}: {{ item.kind }}, data {{ item.edge }}, clock ramp {{ item.clock_ramp|spice }} s, data ramp {{ item.data_ramp|spice }} s
@@ -105,15 +143,18 @@ alterparam td2 = {{ item.td2|spice }}
 
 * reference, data far from the edge
 let reference = 1
+{% if latch and item.kind == "setup" -%}
+let edge = {{ item.td1|spice }}
+{% endif -%}
 {{ run(item) }}
 if passed = 0
   let reference_q = qe
   echo STASYNC record failure
-  print case reference_q
+  print case reference_q{% if latch %} {{ judged }}{% endif %}
   echo STASYNC end
   quit
 end
-let reference = delay
+let reference = {{ judged }}
 
 * bracket ends, judged against that reference
 let mid = {{ item.low|spice }}
@@ -122,7 +163,7 @@ let mid = {{ item.low|spice }}
 if passed = 1
   let low_end = mid
   echo STASYNC record failure
-  print case low_end delay reference
+  print case low_end {{ judged }} reference
   echo STASYNC end
   quit
 end
@@ -132,7 +173,7 @@ let mid = {{ item.high|spice }}
 if passed = 0
   let high_end = mid
   echo STASYNC record failure
-  print case high_end delay reference
+  print case high_end {{ judged }} reference
   echo STASYNC end
   quit
 end

@@ -1,6 +1,6 @@
 # =============================================================================
 # constraints.py
-# Setup and hold tables from clock-to-Q push-out
+# Setup and hold tables of flip-flops and latches
 # =============================================================================
 
 from stasync.characterise import decks
@@ -11,17 +11,24 @@ from stasync.characterise.probe import reference
 # Settings
 # -----------------------------------------------------------------------------
 
-PUSH_OUT    = 1.10       # clock-to-Q allowed, as a multiple of its reference
+PUSH_OUT    = 1.10       # clock-to-Q allowed, D-to-Q in a latch's setup, as a multiple of its reference
 RESOLUTION  = 2e-12      # bisection stops at this bracket (s)
 STORE_AT    = 0.1e-9     # first clock pulse, which stores the opposite level
 STORE_RAMP  = 20e-12
-STORE_HIGH  = 3          # ... high for this many probe clock-to-Q delays
+STORE_HIGH  = 3          # ... high (low for a latch) for this many probe delays
 MARGIN      = 0.2e-9
 REFERENCE   = 2          # setup reference data edge, in bracket ends ahead of the clock
 RETURN      = 1e-9       # data return edge, after the run and the latest data edge
 RUN_STEPS   = 800        # largest time step, as a share of the run; at least 1 ps
 
+# Fail a latch's hold when Q moves from the captured level by more than this
+# share of the supply after the gate falls. A closed latch's Q should not
+# move. One that starts to follow D is disturbed, even where Q settles back
+# to the captured level.
+DISTURBANCE = 0.1
+
 EDGE_LEVELS = {"rise": 1, "fall": 0}
+CLOCK_EDGES = {"rising": "rise", "falling": "fall"}     # capture edge, as a ramp's edge
 
 
 def case(kind, edge, clock_ramp, data_ramp, probe):
@@ -71,14 +78,19 @@ def check_cases(found, items, what):
         seen.add(number)
 
 
+def kit_index(cell, pin):
+    """The kit's setup index of pin, on the cell's capture edge."""
+    return cell.kit.indices(pin, cell.clock, f"setup_{cell.edge}")
+
+
 def cases_for(cell, header, probe, pin):
-    index = cell.kit.indices(pin, cell.clock, "setup_rising")
+    index = kit_index(cell, pin)
     items = []
     for row, clock_slew in enumerate(index["index_1"]):
         for column, data_slew in enumerate(index["index_2"]):
             for kind in ("setup", "hold"):
                 for edge in ("rise", "fall"):
-                    item = case(kind, edge, header.ramp(clock_slew, "rise"),
+                    item = case(kind, edge, header.ramp(clock_slew, CLOCK_EDGES[cell.edge]),
                                 header.ramp(data_slew, edge), probe)
                     item.update(row=row, column=column)
                     items.append(item)
@@ -94,8 +106,9 @@ def render(cell, corner_name, header, probe, pin, reltol, items, resolution):
         input_fraction=header.thresholds["input_threshold_pct_rise"] / 100,
         output_fraction=header.thresholds["output_threshold_pct_rise"] / 100,
         push_out=PUSH_OUT, resolution=resolution, cases=items,
+        latch=cell.kind == "latch", disturbance=DISTURBANCE,
         store_at=STORE_AT, store_ramp=STORE_RAMP,
-        store_high=STORE_HIGH * max(probe.rise, probe.fall),
+        store_width=STORE_HIGH * max(probe.rise, probe.fall),
         **decks.corner_values(corner_name),
     )
 
@@ -106,7 +119,7 @@ def deck(cell, corner_name, header, probe, pin, reltol):
 
 
 def characterise(cell, corner_name, header, probe, pin, reltol):
-    """setup_rising and hold_rising arcs of one data pin, in seconds."""
+    """Setup and hold arcs of one data pin on the capture edge, in seconds."""
     text, items, index = deck(cell, corner_name, header, probe, pin, reltol)
     result = simulate(text, f"constraint_{cell.name}_{pin}_{corner_name}")
     found = result.all("constraint")
@@ -117,7 +130,7 @@ def characterise(cell, corner_name, header, probe, pin, reltol):
     arcs = {}
     for kind in ("setup", "hold"):
         arcs[kind] = {
-            "pin": pin, "related_pin": cell.clock, "timing_type": f"{kind}_rising",
+            "pin": pin, "related_pin": cell.clock, "timing_type": f"{kind}_{cell.edge}",
             "index_1": index["index_1"], "index_2": index["index_2"],
             "tables": {f"{edge}_constraint": [[None] * columns for _ in range(rows)]
                        for edge in ("rise", "fall")},
@@ -139,14 +152,14 @@ def characterise(cell, corner_name, header, probe, pin, reltol):
 SHORTFALL = 2 * RESOLUTION
 
 
-def verify_point(cell, corner_name, header, probe, pin, values, reltol):
+def verify_point(cell, corner_name, header, probe, pin, values, reltol, shortfall=SHORTFALL):
     """values: [(kind, edge, row, column, seconds)] read back from a written library."""
-    index = cell.kit.indices(pin, cell.clock, "setup_rising")
+    index = kit_index(cell, pin)
     items = []
     for kind, edge, row, column, value in values:
-        item = case(kind, edge, header.ramp(index["index_1"][row], "rise"),
+        item = case(kind, edge, header.ramp(index["index_1"][row], CLOCK_EDGES[cell.edge]),
                     header.ramp(index["index_2"][column], edge), probe)
-        item.update(row=row, column=column, low=value - SHORTFALL, high=value)
+        item.update(row=row, column=column, low=value - shortfall, high=value)
         items.append(item)
     text = render(cell, corner_name, header, probe, pin, reltol, items, 1.0)
     result = simulate(text, f"verify_{cell.name}_{pin}_{corner_name}")

@@ -1,0 +1,304 @@
+# =============================================================================
+# test_latch_constraints.py
+# Latch setup and hold on the gate's closing edge
+# =============================================================================
+
+import dataclasses
+import hashlib
+import math
+import re
+
+import pytest
+
+from stasync import kit
+from stasync.characterise import constraints, decks, probe, runner
+from stasync.characterise.ngspice import Run
+from stasync.characterise.probe import Probe
+
+CORNER = "tt_025C_1v80"
+LATCH  = "sky130_fd_sc_hd__dlxtp_1"
+PROBE  = Probe(rise=300e-12, fall=250e-12, balance=(0.9, 0.9), balance_q=0.5, kicks=())
+
+
+def near(value):
+    # drop pytest.approx's 1e-12 absolute floor, a whole picosecond here
+    return pytest.approx(value, rel=1e-9, abs=0)
+
+
+# -----------------------------------------------------------------------------
+# Cells
+# -----------------------------------------------------------------------------
+# The latch is the kit's dlxtp_1 with its extracted netlist; rendering reads
+# only the kit, and the netlist is needed by ngspice alone. The flip-flop is
+# the synthetic step cell on a 2 x 1 setup index.
+
+def latch_cell(kit_cell=None):
+    return decks.Cell(name=LATCH, library="sky130_fd_sc_hd",
+                      netlist=f"build/extracted/{LATCH}.spice",
+                      ports=("D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"),
+                      roles={"kind": "latch", "clock": "GATE", "edge": "falling", "data": {"D": {}},
+                             "output": "Q", "static": {}, "master": ["a_560_47", "a_713_21"]},
+                      kit=kit_cell or kit.kit_cell("sky130_fd_sc_hd", CORNER, LATCH))
+
+
+def flip_flop_cell():
+    delay = {"index_1": [0.01, 0.02, 0.05], "index_2": [0.001, 0.002, 0.003]}
+    setup = {"index_1": [0.01, 0.05], "index_2": [0.02]}
+    timing = [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+               "tables": {"cell_rise": delay}},
+              {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+               "tables": {"rise_constraint": setup}}]
+    kit_cell = kit.KitCell(name="stasync_test_step", pins={}, pg_pins={}, state={}, timing=timing)
+    return decks.Cell(name="stasync_test_step", library="sky130_fd_sc_hd",
+                      netlist="tests/cases/synthetic_step.spice",
+                      ports=("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"),
+                      roles={"kind": "flip-flop", "clock": "CLK", "edge": "rising", "data": {"D": {}},
+                             "output": "Q", "static": {}, "master": ["m", "mb"]},
+                      kit=kit_cell)
+
+
+@pytest.fixture
+def hd():
+    return kit.header("sky130_fd_sc_hd", CORNER)
+
+
+def deck(cell, header):
+    text, items, _ = constraints.deck(cell, CORNER, header, PROBE, "D", 1e-5)
+    return text, items
+
+
+def clock_points(text):
+    """(time, level) of vclock's PWL, a level as a share of the supply, a time as written."""
+    source = text[text.index("vclock"):text.index("vdata")]
+    body = source[source.index("pwl(") + 4:source.rindex(")")].replace("\n+", " ")
+    tokens = re.findall(r"\{[^}]*\}|\S+", body)
+    return [(time, 1 if level == "{vdd}" else float(level)) for time, level in zip(tokens[::2], tokens[1::2])]
+
+
+def case_sections(text):
+    """The deck text of each case, in case order."""
+    return re.split(r"^\* case \d+: ", text, flags=re.M)[1:]
+
+
+# -----------------------------------------------------------------------------
+# Gate waveform
+# -----------------------------------------------------------------------------
+# The gate starts high, drops for the storing pulse of 3 x 300 ps, the
+# slower probe delay, rises again and falls at the edge under test.
+
+def test_latch_gate_starts_high_and_falls_at_the_edge_under_test(hd):
+    text, items = deck(latch_cell(), hd)
+    points = clock_points(text)
+
+    assert [level for _, level in points] == [1, 1, 0, 0, 1, 1, 0]
+    assert float(points[3][0]) - float(points[2][0]) == near(900e-12)
+    assert points[5][0] == "{ 1.04e-09+w }" and points[6][0] == "{ 1.04e-09+w+sr }"
+
+    # 50% of the fall at the case's clock time
+    for item in items:
+        assert item["clock"] == near(1.04e-9 + item["width"] + item["clock_ramp"] / 2)
+
+
+def test_flip_flop_clock_keeps_its_rising_edge(hd):
+    text, _ = deck(flip_flop_cell(), hd)
+    assert [level for _, level in clock_points(text)] == [0, 0, 1, 1, 0, 0, 1]
+
+
+def test_latch_edge_is_measured_on_the_gate_fall(hd):
+    text, _ = deck(latch_cell(), hd)
+    runs = text.count("  reset\n")
+    assert runs == 36 * 4
+
+    # the first fall is the storing pulse's
+    assert text.count("meas tran tkm when v(clk)=vclk fall=2\n") == runs
+    assert "rise=2" not in text
+
+
+# -----------------------------------------------------------------------------
+# Judging each run
+# -----------------------------------------------------------------------------
+# The cases run in the order row, column, kind, data edge: setup rise, setup
+# fall, hold rise, hold fall. A setup run is timed from the data edge, whose
+# 50% time the reference run takes from td1. A hold run with the data rising
+# leaves a captured 0, so its largest move is Q's maximum.
+
+def test_latch_setup_is_judged_by_d_to_q_push_out(hd):
+    text, items = deck(latch_cell(), hd)
+    assert len(case_sections(text)) == len(items) == 36
+    for section, item in zip(case_sections(text), items):
+        if item["kind"] != "setup":
+            continue
+        runs = section.count("  reset\n")
+
+        # Q follows the data edge
+        assert f"let reference = 1\nlet edge = {decks.spice(item['td1'])}\n\n  reset\n" in section
+        assert section.count(f"meas tran tqm when v(q)=vhalf {item['edge']}=LAST from=$&edge\n") == runs
+        assert section.count("let delay = tqm - edge\n") == runs
+        assert section.count("if delay <= 1.1 * reference\n") == runs
+        assert "let reference = delay\n" in section
+        assert "moved" not in section
+
+
+def test_latch_hold_is_judged_by_the_disturbance_of_q(hd):
+    text, items = deck(latch_cell(), hd)
+    assert len(case_sections(text)) == len(items) == 36
+    for section, item in zip(case_sections(text), items):
+        if item["kind"] != "hold":
+            continue
+        runs = section.count("  reset\n")
+        if item["edge"] == "rise":
+            measured = "meas tran qfar max v(q) from=$&tk\n    let moved = qfar / 1.8\n"
+        else:
+            measured = "meas tran qfar min v(q) from=$&tk\n    let moved = 1 - qfar / 1.8\n"
+
+        assert section.count(measured) == runs
+        assert section.count("if moved <= 0.1\n") == runs
+        assert "let reference = moved\n" in section
+        assert "print case low_end moved reference\n" in section
+        assert "tqm" not in section
+
+
+def test_flip_flop_deck_carries_no_latch_text(hd):
+    text, _ = deck(flip_flop_cell(), hd)
+    for latch_only in ("moved", "qfar", "fall=2", "from=$&edge", "D-to-Q", "gate", "disturbance"):
+        assert latch_only not in text
+    assert text.count("meas tran tkm when v(clk)=vclk rise=2\n") == text.count("  reset\n")
+
+
+# The flip-flop deck keys the ngspice cache. This digest is that of the deck
+# as rendered before latches were characterised, so no cached flip-flop run
+# is lost.
+FLIP_FLOP_DECK = "e89b5349e197c7d2e50d66e291bab0af016471cd43ac5b0d7331166571d32ebb"
+
+
+def test_flip_flop_deck_renders_as_before(hd):
+    text, _ = deck(flip_flop_cell(), hd)
+    assert hashlib.sha256(text.encode()).hexdigest() == FLIP_FLOP_DECK
+
+
+# -----------------------------------------------------------------------------
+# Cases and arcs
+# -----------------------------------------------------------------------------
+# A header whose fall thresholds are 30% and 70% tells the gate's falling
+# ramp, 0.5 ns / 0.4 = 1.25 ns, from a rising one, 0.5 ns / 0.6. The
+# flip-flop's clock keeps the rising ramp, 0.05 ns / 0.6 in its second row.
+
+def test_latch_cases_take_the_falling_index_and_ramp(hd):
+    thresholds = dict(hd.thresholds, slew_lower_threshold_pct_fall=30.0, slew_upper_threshold_pct_fall=70.0)
+    header = dataclasses.replace(hd, thresholds=thresholds)
+
+    items, index = constraints.cases_for(latch_cell(), header, PROBE, "D")
+    assert index == latch_cell().kit.indices("D", "GATE", "setup_falling")
+    assert len(items) == 36
+    centre = [item for item in items if (item["row"], item["column"]) == (1, 1)]
+    assert [item["clock_ramp"] for item in centre] == [near(1.25e-9)] * 4
+
+    flip_flop, _ = constraints.cases_for(flip_flop_cell(), header, PROBE, "D")
+    assert flip_flop[4]["clock_ramp"] == near(0.05e-9 / 0.6)
+
+
+def test_latch_without_a_falling_setup_arc_fails(hd):
+    rising = [dict(arc, timing_type="setup_rising") if arc["timing_type"] == "setup_falling" else arc
+              for arc in latch_cell().kit.timing]
+    kit_cell = dataclasses.replace(latch_cell().kit, timing=rising)
+    with pytest.raises(kit.KitError, match="no setup_falling arc GATE->D"):
+        constraints.cases_for(latch_cell(kit_cell), hd, PROBE, "D")
+
+
+def stub(monkeypatch, records):
+    kept = []
+
+    def simulate(text, label):
+        kept.append(text)
+        return Run(list(records), False, "stub")
+
+    monkeypatch.setattr(constraints, "simulate", simulate)
+    return kept
+
+
+def records(count):
+    """hi is 1 ps more for each case, so every written entry names its case."""
+    return [("constraint", {"case": float(case), "hi": (case + 1) * 1e-12, "lo": case * 1e-12,
+                            "reference": 300e-12, "steps": 9.0})
+            for case in range(count)]
+
+
+def test_latch_arcs_carry_the_falling_names(monkeypatch, hd):
+    stub(monkeypatch, records(36))
+    setup, hold = constraints.characterise(latch_cell(), CORNER, hd, PROBE, "D", 1e-5)
+
+    assert (setup["timing_type"], setup["related_pin"], setup["pin"]) == ("setup_falling", "GATE", "D")
+    assert (hold["timing_type"], hold["related_pin"], hold["pin"]) == ("hold_falling", "GATE", "D")
+    assert setup["index_1"] == [0.01, 0.5, 1.5]
+
+    # case (row x 3 + column) x 4 + kind x 2 + edge, plus one
+    assert setup["tables"]["rise_constraint"][0][1] == near(5e-12)
+    assert setup["tables"]["fall_constraint"][1][0] == near(14e-12)
+    assert hold["tables"]["rise_constraint"][2][1] == near(31e-12)
+    assert hold["tables"]["fall_constraint"][1][2] == near(24e-12)
+
+
+def test_flip_flop_arcs_keep_the_rising_names(monkeypatch, hd):
+    stub(monkeypatch, records(8))
+    setup, hold = constraints.characterise(flip_flop_cell(), CORNER, hd, PROBE, "D", 1e-5)
+    assert (setup["timing_type"], setup["related_pin"]) == ("setup_rising", "CLK")
+    assert (hold["timing_type"], hold["related_pin"]) == ("hold_rising", "CLK")
+
+
+def test_check_deck_brackets_the_value_by_the_shortfall(monkeypatch, hd):
+    values = [("setup", "rise", 1, 1, 50e-12), ("hold", "fall", 1, 1, -20e-12)]
+    kept = stub(monkeypatch, records(2))
+
+    constraints.verify_point(latch_cell(), CORNER, hd, PROBE, "D", values, 1e-5)
+    constraints.verify_point(latch_cell(), CORNER, hd, PROBE, "D", values, 1e-5, shortfall=15e-12)
+
+    # signoff's 4 ps, then 15 ps
+    assert re.findall(r"^let mid = (\S+)$", kept[0], re.M) == ["4.6e-11", "5e-11", "-2.4e-11", "-2e-11"]
+    assert re.findall(r"^let mid = (\S+)$", kept[1], re.M) == ["3.5e-11", "5e-11", "-3.5e-11", "-2e-11"]
+    assert "meas tran tkm when v(clk)=vclk fall=2" in kept[0]
+
+
+# -----------------------------------------------------------------------------
+# Centre point in ngspice
+# -----------------------------------------------------------------------------
+# The probe and the constraint deck run on the extracted latch at the centre
+# of the kit's 3 x 3 index only. Each written value must then pass a second
+# run that signoff's 4 ps shortfall fails, and one 30% tighter must fail:
+# 30% earlier for a positive value, 30% further past the edge for a negative
+# hold.
+
+TIGHTER = 0.3
+
+
+@pytest.mark.ngspice
+def test_latch_setup_and_hold_at_the_centre_point(monkeypatch, hd):
+    cell = latch_cell()
+    found = probe.run_probe(cell, CORNER, hd, runner.RELTOL)
+    every_case = constraints.cases_for
+
+    def centre_cases(*arguments):
+        items, index = every_case(*arguments)
+        return [item for item in items if (item["row"], item["column"]) == (1, 1)], index
+
+    monkeypatch.setattr(constraints, "cases_for", centre_cases)
+    arcs = constraints.characterise(cell, CORNER, hd, found, "D", runner.RELTOL)
+    monkeypatch.undo()
+
+    # each centre entry found, and no other
+    assert [arc["timing_type"] for arc in arcs] == ["setup_falling", "hold_falling"]
+    values = []
+    for arc in arcs:
+        kind = arc["timing_type"].split("_")[0]
+        for edge in ("rise", "fall"):
+            table = arc["tables"][f"{edge}_constraint"]
+            assert sum(entry is not None for row in table for entry in row) == 1
+            assert math.isfinite(table[1][1])
+            values.append((kind, edge, 1, 1, table[1][1]))
+    print("centre point (ps):", ", ".join(f"{kind} {edge} {value * 1e12:.1f}"
+                                           for kind, edge, _, _, value in values))
+
+    # signoff's judgement, then 30% tighter
+    assert constraints.verify_point(cell, CORNER, hd, found, "D", values, runner.RELTOL) == 4
+    for value in values:
+        assert constraints.verify_point(cell, CORNER, hd, found, "D", [value], runner.RELTOL,
+                                        shortfall=TIGHTER * abs(value[4])) == 1
