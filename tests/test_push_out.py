@@ -138,13 +138,14 @@ def kit_cases():
         library = project.library_of(name)
         for corner in project.table()["corner"]:
             header = kit.header(library, corner)
+            kit_cell = kit.kit_cell(library, corner, name)
             for pin in roles["data"]:
-                items += kit_pin_cases(kit.kit_cell(library, corner, name).indices(pin, roles["clock"],
-                                                                                   "setup_rising"), header)
+                index = kit_cell.indices(pin, roles["clock"], f"setup_{roles['edge']}")
+                items += kit_pin_cases(index, header, constraints.CLOCK_EDGES[roles["edge"]])
     return items
 
 
-def kit_pin_cases(index, header):
+def kit_pin_cases(index, header, clock_edge):
     items = []
     for clock_slew in index["index_1"]:
         for data_slew in index["index_2"]:
@@ -152,7 +153,7 @@ def kit_pin_cases(index, header):
                 probe = Probe(rise=delay, fall=delay, balance=(0.9, 0.9), balance_q=0.5, kicks=())
                 for kind in ("setup", "hold"):
                     for edge in ("rise", "fall"):
-                        items.append(constraints.case(kind, edge, header.ramp(clock_slew, "rise"),
+                        items.append(constraints.case(kind, edge, header.ramp(clock_slew, clock_edge),
                                                       header.ramp(data_slew, edge), probe))
     return items
 
