@@ -106,10 +106,24 @@ rprobe tprobe 0 1
   let delay = -1
   meas tran qsm find v(q) at=$&tkv
   let qs = qsm
+{%- if latch %}
+  if qe > vhalf
+    meas tran qfm min v(q) from=$&actual to=$&trun
+    let vfinal = vhigh
+  else
+    meas tran qfm max v(q) from=$&actual to=$&trun
+    let vfinal = vlow
+  end
+  if abs(qfm - qe) > abs(vhalf - qe) and abs(qs - qe) > abs(vfinal - qe)
+    meas tran tqm when v(q)=$&vfinal cross=LAST from=$&tkv
+    let delay = tqm - tkv
+  end
+{%- else %}
   if excursion > {{ output_fraction }} and abs(qs - vnew) > vhalf
     meas tran tqm when v(q)=vhalf cross=LAST from=$&tkv
     let delay = tqm - tkv
   end
+{%- endif %}
   let decision = -1
   let separation = abs(v(x1.{{ master }}) - v(x1.{{ master_inverted }}))
   meas tran smin min separation from=$&tkv to=$&trun
@@ -130,12 +144,18 @@ rprobe tprobe 0 1
   flip-flop's is its clock-to-Q with the data well ahead. A latch is open
   then, and Q has followed D before the gate closes, so its reference is
   the D-to-Q delay of the same run.
+
+  A latch drives Q from its one loop, and at balance hd dlxtp_1's Q rests
+  at 0.80 of the supply, past the output threshold. Where Q has crossed the
+  output threshold since the data edge and lies outside the 10% band of its
+  final rail at the gate edge, it is therefore timed where it last enters
+  that band, both in the trials and in the reference.
 --------------------------------------------------------------------------- #}
 {% macro reference() -%}
 let target = {{ early|spice }}
 {% if latch -%}
 {% call trial() %}
-  meas tran tqd when v(q)=vhalf cross=LAST
+  meas tran tqd when v(q)=$&vfinal cross=LAST
   let delay = tqd - actual
 {% endcall %}
 {%- else -%}

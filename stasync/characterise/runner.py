@@ -51,6 +51,10 @@ class Work:
             work[("meta", edge, "baseline")] = (
                 lambda edge=edge: metastability.run_edge(cell, corner, header, found, edge))
         work[("nldm",)] = lambda: nldm.characterise(cell, corner, header, found, RELTOL)
+        if cell.kind == "latch":
+            for pin in cell.roles["data"]:
+                work[("data_to_q", pin)] = (
+                    lambda pin=pin: nldm.characterise_data(cell, corner, header, found, pin, RELTOL))
         for pin in cell.roles["data"]:
             work[("constraint", pin)] = (
                 lambda pin=pin: constraints.characterise(cell, corner, header, found, pin, RELTOL))
@@ -209,6 +213,7 @@ def assemble(work):
             entry["function"] = pin["function"]
         pins[name] = entry
     arcs = [work.parts[("nldm",)]]
+    arcs += [work.parts[key] for key in sorted(work.parts) if key[0] == "data_to_q"]
     for pin in cell.roles["data"]:
         arcs += work.parts[("constraint", pin)]
     return {
