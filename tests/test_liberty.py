@@ -23,6 +23,24 @@ from stasync.project import ProjectError
 CASES  = Path(__file__).parent / "cases" / "liberty"
 CORNER = {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}
 
+# Deck keys in the order the runner records them, which is not sorted
+KEYS = {
+    "baseline_rise":    "0b0a450f20bc",
+    "baseline_fall":    "24875cdf6dbe",
+    "convergence_rise": "473d94452a6d",
+    "convergence_fall": "b3f916b8fdc5",
+    "repeats_rise":     "c7d4f5360326",
+    "hold_rise":        "75d945f32747",
+    "hold_fall":        "d8165e96ebb3",
+    "searches_rise":    "85554e8c27bb",
+    "repeats_fall":     "fd0ac742b7af",
+    "searches_fall":    "04c4e1438c92",
+}
+RUN = ("/* deck keys: baseline_fall 24875cdf6dbe, baseline_rise 0b0a450f20bc, "
+       "convergence_fall b3f916b8fdc5, convergence_rise 473d94452a6d, "
+       "hold_fall d8165e96ebb3, hold_rise 75d945f32747, repeats_fall fd0ac742b7af, "
+       "repeats_rise c7d4f5360326, searches_fall 04c4e1438c92, searches_rise 85554e8c27bb */")
+
 DELAY_SLEWS = [0.01, 0.1, 0.5]       # ns
 DELAY_LOADS = [0.001, 0.01]          # pF
 CLOCK_SLEWS = [0.02, 0.4]            # ns
@@ -80,7 +98,7 @@ def result(cell="sky130_fd_sc_hd__dfxtp_1", library="sky130_fd_sc_hd", reset=Fal
             constraint("D", "hold_rising", -60e-12),
         ],
         "metastability": {"tau": 7.17e-11, "t0": 5.36e-12, "passed": True, "checks": [],
-                          "window": window()},
+                          "keys": dict(KEYS), "window": window()},
     }
 
 
@@ -725,6 +743,81 @@ def test_flip_on_both_edges_leaves_out_only_that_cell(hd, tmp_path):
         assert dropped.get(attribute) is None
     text = (tmp_path / "written.lib").read_text()
     assert f"/* metastability attributes left out: {reason} */" in text
+
+
+# -----------------------------------------------------------------------------
+# Run of each cell
+# -----------------------------------------------------------------------------
+
+def cell_bodies(text):
+    return dict(re.findall(r'cell \("([^"]+)"\) \{(.*?)\n    \}\n', text, re.S))
+
+
+def test_each_cell_names_its_run_by_sorted_deck_keys(hd, tmp_path):
+    failed = result("sky130_fd_sc_hd__dfrtp_1", reset=True)
+    failed["metastability"]["passed"] = False
+    failed["metastability"]["checks"] = [{"name": "kick", "passed": False}]
+    failed["metastability"]["keys"] = {"hold_rise": "ffffffffffff", "baseline_fall": "000000000000"}
+
+    cells = cell_bodies(write_library([result(), failed], hd, tmp_path / "written.lib"))
+    passed = cells["sky130_fd_sc_hd__dfxtp_1"].splitlines()
+    assert passed[1:3] == ["        area : 20.01920000;", f"        {RUN}"]
+    assert cells["sky130_fd_sc_hd__dfxtp_1"].count("deck keys") == 1
+
+    # a cell left out keeps the run of its timing tables
+    run = "/* deck keys: baseline_fall 000000000000, hold_rise ffffffffffff */"
+    assert cells["sky130_fd_sc_hd__dfrtp_1"].splitlines()[2] == f"        {run}"
+    assert "metastability attributes left out: metastability checks failed: kick" \
+        in cells["sky130_fd_sc_hd__dfrtp_1"]
+
+
+def keys_of(value):
+    def change(meta):
+        meta["keys"] = value
+    return change
+
+
+def key_of(name, value):
+    def change(meta):
+        meta["keys"][name] = value
+    return change
+
+
+def no_keys(meta):
+    del meta["keys"]
+
+
+@pytest.mark.parametrize("change, reason", [
+    (no_keys,                                  "metastability result has no deck keys"),
+    (keys_of(None),                            "metastability result has no deck keys"),
+    (keys_of({}),                              "metastability result has no deck keys"),
+    (keys_of([["baseline_rise", "0b0a450f20bc"]]), "metastability result has no deck keys"),
+    (key_of("baseline_rise", "0b0a450f20b"),   "metastability deck key baseline_rise is not twelve hex digits"),
+    (key_of("baseline_rise", "0b0a450f20bc0"), "metastability deck key baseline_rise is not twelve hex digits"),
+    (key_of("baseline_rise", "0B0A450F20BC"),  "metastability deck key baseline_rise is not twelve hex digits"),
+    (key_of("baseline_rise", "0b0a450f20bg"),  "metastability deck key baseline_rise is not twelve hex digits"),
+    (key_of("baseline_rise", None),            "metastability deck key baseline_rise is not twelve hex digits"),
+    (key_of("hold */ rise", "75d945f32747"),
+     "metastability result has a deck key name that is not a Liberty name"),
+])
+def test_result_without_sound_deck_keys_is_left_out(hd, tmp_path, change, reason):
+    made = result()
+    change(made["metastability"])
+    assert left_out([made]) == [("sky130_fd_sc_hd__dfxtp_1", reason)]
+    text = write_library([made], hd, tmp_path / "written.lib")
+    body = cell_bodies(text)["sky130_fd_sc_hd__dfxtp_1"]
+    assert f"/* metastability attributes left out: {reason} */" in body
+    assert "deck keys:" not in body and "sync_" not in body and "*/ rise" not in body
+    assert "cell_rise" in body
+
+
+def test_one_sound_deck_key_names_the_run(hd, tmp_path):
+    made = result()
+    made["metastability"]["keys"] = {"baseline_rise": "0123456789ab"}
+    assert left_out([made]) == []
+    text, library = written([made], hd, tmp_path)
+    assert "/* deck keys: baseline_rise 0123456789ab */" in text
+    assert float(cell_of(library)["sync_tau"]) == pytest.approx(0.0717, rel=1e-12)
 
 
 # -----------------------------------------------------------------------------

@@ -24,6 +24,7 @@ UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
          "pulling_resistance_unit")
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+KEY  = re.compile(r"[0-9a-f]{12}")     # first twelve digits of a deck's cache key
 
 # -----------------------------------------------------------------------------
 # Window model
@@ -266,6 +267,9 @@ def _reason(result):
     if meta["passed"] is not True:
         failed = [check["name"] for check in meta.get("checks", []) if not check.get("passed")]
         return "metastability checks failed" + (f": {', '.join(failed)}" if failed else "")
+    problem = _keys_problem(meta)
+    if problem is not None:
+        return problem
     missing = [key for key in ("tau", "t0") if meta.get(key) is None]
     if missing:
         return f"metastability result has no {' or '.join(missing)}"
@@ -284,6 +288,29 @@ def _reason(result):
     except ValueError as error:
         return f"metastability window: {error}"
     return None
+
+
+def _keys_problem(meta):
+    """Why a metastability result's deck keys cannot name its run, or None."""
+    keys = meta.get("keys") if isinstance(meta, dict) else None
+    if not isinstance(keys, dict) or not keys:
+        return "metastability result has no deck keys"
+    for name, key in keys.items():
+        # Keep a garbled name out of the reason: it is written inside a comment.
+        if not isinstance(name, str) or not NAME.fullmatch(name):
+            return "metastability result has a deck key name that is not a Liberty name"
+        if not isinstance(key, str) or not KEY.fullmatch(key):
+            return f"metastability deck key {name} is not twelve hex digits"
+    return None
+
+
+def _run(result):
+    """Comment naming the run by its sorted deck keys; none where they are unsound."""
+    meta = result.get("metastability")
+    if _keys_problem(meta) is not None:
+        return []
+    keys = meta["keys"]
+    return [f"/* deck keys: {', '.join(f'{name} {keys[name]}' for name in sorted(keys))} */"]
 
 
 def _check_results(results):
@@ -674,6 +701,7 @@ def _cell(result, header, templates):
     # body
     pg_lines, power, ground = _pg_pins(result.get("pg_pins"), header, cell)
     body = _attribute("area", _number(_field(result, "area", cell), f"{cell} area"))
+    body += _run(result)
     reason = _reason(result)
     if reason is None:
         sync = _sync(result, header)
@@ -719,10 +747,11 @@ def library_text(results, header):
 def write_library(results, header, path):
     """Write one library at one corner and return its text.
 
-    The metastability attributes of cells that failed their checks, or lack
-    tau, t0 or a sound window, are left out; left_out lists them. Transition
-    tables arrive already divided by the slew derate, so every time is only
-    rescaled to the header's time unit.
+    Each cell group names the run that made it by its metastability deck
+    keys. The metastability attributes of cells that failed their checks, or
+    lack deck keys, tau, t0 or a sound window, are left out; left_out lists
+    them. Transition tables arrive already divided by the slew derate, so
+    every time is only rescaled to the header's time unit.
     Every result must record the same units, thresholds and derate as header,
     and the arcs of its kind (see _check_roles) with every table.
     """
