@@ -82,7 +82,8 @@ def command_liberty(arguments):
                 if arguments.output is not None:
                     target = root() / arguments.output / target.name
                 write(results, header, target)
-                print(f"wrote {target.relative_to(root())}")
+                shown = target.relative_to(root()) if target.is_relative_to(root()) else target
+                print(f"wrote {shown}")
     return status
 
 

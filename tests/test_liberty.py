@@ -15,10 +15,10 @@ from types import SimpleNamespace
 import pytest
 from liberty.parser import parse_liberty
 
-from stasync import kit
+from stasync import cli, kit
 from stasync.characterise import runner
 from stasync.models.liberty import left_out, write_library
-from stasync.project import ProjectError
+from stasync.project import RESULT_KEYS, ProjectError
 
 CASES  = Path(__file__).parent / "cases" / "liberty"
 CORNER = {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}
@@ -818,6 +818,56 @@ def test_one_sound_deck_key_names_the_run(hd, tmp_path):
     text, library = written([made], hd, tmp_path)
     assert "/* deck keys: baseline_rise 0123456789ab */" in text
     assert float(cell_of(library)["sync_tau"]) == pytest.approx(0.0717, rel=1e-12)
+
+
+# -----------------------------------------------------------------------------
+# Command output folder
+# -----------------------------------------------------------------------------
+# The liberty command prints each written path relative to the project where
+# it lies inside it, and as given otherwise.
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A project folder holding one result of hd dfxtp_1; chdir into it."""
+    folder = tmp_path / "project"
+    (folder / "stasync").mkdir(parents=True)
+    (folder / "pyproject.toml").write_text("")
+    made = result()
+    for key in RESULT_KEYS["metastability"]:
+        made["metastability"].setdefault(key, None)
+    path = folder / "build" / "results" / "sky130_fd_sc_hd" / CORNER["name"] / "baseline" / \
+        "sky130_fd_sc_hd__dfxtp_1.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(made))
+    monkeypatch.chdir(folder)
+    return folder
+
+
+NAMES = ["sky130_fd_sc_hd__tt_025C_1v80_stasync.lib",
+         "sky130_fd_sc_hd__tt_025C_1v80_stasync_window.toml"]
+
+
+def liberty_command(output, capsys):
+    status = cli.main(["liberty", "--cell", "sky130_fd_sc_hd__dfxtp_1", "--output", output])
+    captured = capsys.readouterr()
+    assert status == 0, captured.err
+    return captured.out.splitlines()
+
+
+def test_liberty_output_outside_the_project_printed_as_given(project, capsys):
+    outside = project.parent / "elsewhere"
+    assert liberty_command(str(outside), capsys) == [f"wrote {outside / name}" for name in NAMES]
+    for name in NAMES:
+        assert (outside / name).is_file()
+    assert RUN in (outside / NAMES[0]).read_text()
+
+
+@pytest.mark.parametrize("given", ["models", "absolute"])
+def test_liberty_output_inside_the_project_printed_relative(project, capsys, given):
+    output = str(project / "models") if given == "absolute" else "models"
+    assert liberty_command(output, capsys) == [f"wrote models/{name}" for name in NAMES]
+    for name in NAMES:
+        assert (project / "models" / name).is_file()
 
 
 # -----------------------------------------------------------------------------
