@@ -26,23 +26,61 @@ and the ngspice version.
 --------------------
 
 The cells and the Liberty corners built so far are listed below. All other
-cells and corners of the requirements stand in ``signoff/pending``.
+cells and corners of the requirements stand in ``signoff/pending``. Each cell
+is one entry of ``stasync/cells.toml``, which gives its kind and capture edge,
+its data pins with the pins held static while each is driven, the pins held
+static in every deck, and its master latch's nodes in the extraction. The
+metastability decks drive D. The sample cells, hd dfxtp_1 and hdll dfrtp_1,
+are characterised afresh in every CI run. The others are characterised by
+``make library``, and CI signs off their committed libraries.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Kit
      - Corner
+     - Data pins, with the pins held while each is driven
+     - Held in every deck
      - Master nodes in the extraction
    * - sky130_fd_sc_hd__dfxtp_1
-     - hd
      - tt_025C_1v80
+     - D
+     - none
      - a_466_413, a_634_159
-   * - sky130_fd_sc_hdll__dfrtp_1
-     - hdll
+   * - sky130_fd_sc_hd__dfrtp_1
      - tt_025C_1v80
-     - m0, m1 (RESET_B held high)
+     - D
+     - RESET_B high
+     - a_543_47, a_761_289
+   * - sky130_fd_sc_hd__dfrtp_4
+     - tt_025C_1v80
+     - D
+     - RESET_B high
+     - a_543_47, a_761_289
+   * - sky130_fd_sc_hd__sdfrtp_1
+     - tt_025C_1v80
+     - D (SCE low, SCD low), SCD (SCE high, D low), SCE (D low, SCD high)
+     - RESET_B high
+     - a_1079_413, a_1245_303
+   * - sky130_fd_sc_hdll__dfrtp_1
+     - tt_025C_1v80
+     - D
+     - RESET_B high
+     - m0, m1
+   * - sky130_fd_sc_hdll__dfrtp_4
+     - tt_025C_1v80
+     - D
+     - RESET_B high
+     - m0, m1
+   * - sky130_fd_sc_hdll__sdfrtp_1
+     - tt_025C_1v80
+     - D (SCE low, SCD low), SCD (SCE high, D low), SCE (D low, SCD high)
+     - RESET_B high
+     - m0, m1
+
+With D low and SCD high, SCE selects the level captured, so its rising edge
+captures a 1 and its falling edge a 0, and its setup and hold tables are
+found like those of a data pin.
 
 3. Timing tables
 ----------------

@@ -115,7 +115,12 @@ not built yet says so and stands in ``signoff/pending``.
        bin, so ngspice stops.
      - medium
      - The fault names the feedback inverter's pMOS.
-     - Open, issue to come (netlist-damaging fault).
+     - ``[[fault]] feedback_pmos_length`` in ``signoff/stasync_hd.toml``: the
+       netlist reader doubles the length of the pMOS from VPWR to a_561_413
+       gated by a_634_159, and
+       ``tests/test_built.py::test_kick_tau_of_the_netlist_agrees_with_the_result``
+       finds the kick tau of that netlist 49.4% from the result's tau
+       against 15%.
    * - DR14
      - Rise and fall clock-to-Q delays differ by 1.4 to 3.5% at light loads,
        so a swap of delays alone may pass the arcs check.

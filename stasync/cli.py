@@ -125,7 +125,7 @@ def parser():
     sub = add("liberty", command_liberty, "write Liberty from the result files")
     sub.add_argument("--output", help="folder for the Liberty and window table (default: build/lib)")
     sub = add("report", command_report, "write the metastability report")
-    sub.add_argument("--output", default="reports/metastability.md")
+    sub.add_argument("--output", default="build/reports/metastability.md")
     sub = commands.add_parser("pairs", help="write the report of cells present in both kits")
     sub.add_argument("--output", default="reports/pairs.md")
     sub.set_defaults(function=command_pairs)

@@ -351,7 +351,7 @@ def test_garbled_window_fails_naming_the_cell(part, change):
 
 def test_deck_keys_name_every_deck():
     assert report.deck_keys(result()) == [
-        CELL, "tt_025C_1v80", "9dc78eb4430e 443599efa605", "85554e8c27bb 04c4e1438c92",
+        CELL, "tt_025C_1v80", "9dc78eb4430e 443599efa605", "5b1e0c7a92d4 e07d13c4a5f8", "85554e8c27bb 04c4e1438c92",
         "c7d4f5360326 fd0ac742b7af", "ae23d8f52157 33884b5ebf25"]
 
 

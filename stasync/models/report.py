@@ -545,8 +545,8 @@ def kit_section(libraries, corners, cells):
     return lines
 
 
-DECKS = (("baseline", "Baseline"), ("searches", "Window searches"), ("repeats", "Repeats"),
-         ("hold", "Hold"))
+DECKS = (("baseline", "Baseline"), ("convergence", "Convergence rerun"), ("searches", "Window searches"),
+         ("repeats", "Repeats"), ("hold", "Hold"))
 
 
 def deck_keys(result):
