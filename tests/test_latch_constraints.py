@@ -167,13 +167,20 @@ def test_flip_flop_deck_carries_no_latch_text(hd):
 
 # The flip-flop deck keys the ngspice cache. This digest is that of the deck
 # as rendered before latches were characterised, so no cached flip-flop run
-# is lost.
+# is lost. The latch deck's is that of the deck as rendered before a data pin
+# could have several tables of held levels.
 FLIP_FLOP_DECK = "e89b5349e197c7d2e50d66e291bab0af016471cd43ac5b0d7331166571d32ebb"
+LATCH_DECK     = "e6b67db14d0a3657078ba496a49d628ea9a0e7454f24eb9b381c920bcd81afce"
 
 
 def test_flip_flop_deck_renders_as_before(hd):
     text, _ = deck(flip_flop_cell(), hd)
     assert hashlib.sha256(text.encode()).hexdigest() == FLIP_FLOP_DECK
+
+
+def test_latch_deck_renders_as_before(hd):
+    text, _ = deck(latch_cell(), hd)
+    assert hashlib.sha256(text.encode()).hexdigest() == LATCH_DECK
 
 
 # -----------------------------------------------------------------------------

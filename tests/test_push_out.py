@@ -95,6 +95,28 @@ def test_setup_reference_is_far_ahead_of_the_bracket_end():
     assert item["clock"] - item["td1"] >= 2 * item["high"]
 
 
+# -----------------------------------------------------------------------------
+# Sense of the data pin
+# -----------------------------------------------------------------------------
+# A pin whose level Q captures inverted keeps its own edge, its levels and
+# every time. Only the level that Q must end at changes.
+
+@pytest.mark.parametrize("kind, edge, levels, captured", [
+    ("setup", "rise", (0, 1), 1),
+    ("setup", "fall", (1, 0), 0),
+    ("hold",  "rise", (1, 0), 0),
+    ("hold",  "fall", (0, 1), 1),
+])
+def test_negative_sense_inverts_only_the_level_captured(kind, edge, levels, captured):
+    positive = constraints.case(kind, edge, RAMP, 2 * RAMP, PROBE)
+    negative = constraints.case(kind, edge, RAMP, 2 * RAMP, PROBE, -1)
+
+    assert (positive["v0"], positive["v1"]) == (negative["v0"], negative["v1"]) == levels
+    assert (positive["captured"], negative["captured"]) == (captured, 1 - captured)
+    assert {key: value for key, value in negative.items() if key != "captured"} == \
+           {key: value for key, value in positive.items() if key != "captured"}
+
+
 @pytest.mark.ngspice
 def test_bracket_end_just_inside_push_out_passes():
     found = bisect("inside", "stasync_test_push_out_inside")

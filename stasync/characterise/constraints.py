@@ -31,8 +31,12 @@ EDGE_LEVELS = {"rise": 1, "fall": 0}
 CLOCK_EDGES = {"rising": "rise", "falling": "fall"}     # capture edge, as a ramp's edge
 
 
-def case(kind, edge, clock_ramp, data_ramp, probe):
-    """Times of one bisection; the bracket ends are checked by the deck itself."""
+def case(kind, edge, clock_ramp, data_ramp, probe, sense=1):
+    """Times of one bisection; the bracket ends are checked by the deck itself.
+
+    edge is the data pin's own edge. sense is 1 where Q captures the pin's
+    level and -1 where it captures the opposite.
+    """
     delay = max(probe.rise, probe.fall)
     high = clock_ramp / 2 + data_ramp + 2 * delay
     low = -(clock_ramp / 2 + data_ramp / 2 + delay)
@@ -55,12 +59,13 @@ def case(kind, edge, clock_ramp, data_ramp, probe):
     new = EDGE_LEVELS[edge]
     if kind == "setup":
         # the data edge under test is the capture edge itself
-        item.update(v0=1 - new, v1=new, captured=new, td1=clock - ahead, td2=back)
+        item.update(v0=1 - new, v1=new, td1=clock - ahead, td2=back)
     else:
-        # the data edge under test follows the clock and leaves the captured level
-        captured = 1 - new
-        item.update(v0=new, v1=captured, captured=captured,
-                    td1=fall_end + data_ramp / 2 + 20e-12, td2=back)
+        # the data edge under test follows the clock and leaves the level the clock saw
+        item.update(v0=new, v1=1 - new, td1=fall_end + data_ramp / 2 + 20e-12, td2=back)
+
+    # Q takes v1, or its opposite for a negative sense
+    item["captured"] = item["v1"] if sense > 0 else 1 - item["v1"]
     return item
 
 
@@ -83,7 +88,7 @@ def kit_index(cell, pin):
     return cell.kit.indices(pin, cell.clock, f"setup_{cell.edge}")
 
 
-def cases_for(cell, header, probe, pin):
+def cases_for(cell, header, probe, pin, sense=1):
     index = kit_index(cell, pin)
     items = []
     for row, clock_slew in enumerate(index["index_1"]):
@@ -91,17 +96,17 @@ def cases_for(cell, header, probe, pin):
             for kind in ("setup", "hold"):
                 for edge in ("rise", "fall"):
                     item = case(kind, edge, header.ramp(clock_slew, CLOCK_EDGES[cell.edge]),
-                                header.ramp(data_slew, edge), probe)
+                                header.ramp(data_slew, edge), probe, sense)
                     item.update(row=row, column=column)
                     items.append(item)
     return items, index
 
 
-def render(cell, corner_name, header, probe, pin, reltol, items, resolution):
+def render(cell, corner_name, header, probe, pin, reltol, items, resolution, held=None):
     return decks.render(
         "constraint.sp",
         cell=cell.name, pin=pin, netlist=cell.netlist, reltol=decks.spice(reltol),
-        instance=cell.driven(pin),
+        instance=cell.driven(pin, held),
         load=reference(cell, header).load,
         input_fraction=header.thresholds["input_threshold_pct_rise"] / 100,
         output_fraction=header.thresholds["output_threshold_pct_rise"] / 100,
@@ -113,19 +118,40 @@ def render(cell, corner_name, header, probe, pin, reltol, items, resolution):
     )
 
 
-def deck(cell, corner_name, header, probe, pin, reltol):
-    items, index = cases_for(cell, header, probe, pin)
-    return render(cell, corner_name, header, probe, pin, reltol, items, RESOLUTION), items, index
+def deck(cell, corner_name, header, probe, pin, reltol, held=None):
+    """Deck of pin under one table of held levels, by default its only one."""
+    held = cell.held(pin) if held is None else held
+    items, index = cases_for(cell, header, probe, pin, cell.sense(pin, held))
+    return render(cell, corner_name, header, probe, pin, reltol, items, RESOLUTION, held), items, index
+
+
+def run_label(cell, corner_name, pin, held, what):
+    """Run name of a deck, with the held levels where pin has several tables."""
+    levels = "".join(f"_{other}{level}" for other, level in held.items())
+    return f"{what}_{cell.name}_{pin}{levels if len(cell.held_sets(pin)) > 1 else ''}_{corner_name}"
+
+
+def subject(cell, pin, held):
+    """Cell and pin in a message, with the held levels where pin has several tables."""
+    levels = ", ".join(f"{other} = {level}" for other, level in held.items())
+    return f"{cell.name} {pin}" + (f" with {levels}" if len(cell.held_sets(pin)) > 1 else "")
 
 
 def characterise(cell, corner_name, header, probe, pin, reltol):
     """Setup and hold arcs of one data pin on the capture edge, in seconds."""
-    text, items, index = deck(cell, corner_name, header, probe, pin, reltol)
-    result = simulate(text, f"constraint_{cell.name}_{pin}_{corner_name}")
-    found = result.all("constraint")
-    if len(found) != len(items):
-        raise SimulationError(f"constraint deck gave {len(found)} of {len(items)} cases")
-    check_cases(found, items, f"{cell.name} {pin}: constraint")
+    found = {}
+    for held in cell.held_sets(pin):
+        text, items, index = deck(cell, corner_name, header, probe, pin, reltol, held)
+        result = simulate(text, run_label(cell, corner_name, pin, held, "constraint"))
+        records = result.all("constraint")
+        if len(records) != len(items):
+            raise SimulationError(f"{subject(cell, pin, held)}: constraint deck gave {len(records)} "
+                                  f"of {len(items)} cases")
+        check_cases(records, items, f"{subject(cell, pin, held)}: constraint")
+        for values in records:
+            item = items[int(values["case"])]
+            found.setdefault((item["kind"], item["edge"], item["row"], item["column"]), []).append(values["hi"])
+
     rows, columns = len(index["index_1"]), len(index["index_2"])
     arcs = {}
     for kind in ("setup", "hold"):
@@ -135,10 +161,11 @@ def characterise(cell, corner_name, header, probe, pin, reltol):
             "tables": {f"{edge}_constraint": [[None] * columns for _ in range(rows)]
                        for edge in ("rise", "fall")},
         }
-    for values in found:
-        item = items[int(values["case"])]
-        table = arcs[item["kind"]]["tables"][f"{item['edge']}_constraint"]
-        table[item["row"]][item["column"]] = values["hi"]
+
+    # For setup and hold alike the larger value is the tighter requirement,
+    # so each grid point takes the largest over the held sets.
+    for (kind, edge, row, column), values in found.items():
+        arcs[kind]["tables"][f"{edge}_constraint"][row][column] = max(values)
     return [arcs["setup"], arcs["hold"]]
 
 
@@ -152,19 +179,26 @@ def characterise(cell, corner_name, header, probe, pin, reltol):
 SHORTFALL = 2 * RESOLUTION
 
 
-def verify_point(cell, corner_name, header, probe, pin, values, reltol, shortfall=SHORTFALL):
-    """values: [(kind, edge, row, column, seconds)] read back from a written library."""
+def verify_point(cell, corner_name, header, probe, pin, values, reltol, shortfall=SHORTFALL, held=None):
+    """values: [(kind, edge, row, column, seconds)] read back from a written library.
+
+    held is the table of held levels, by default the pin's only one. A pin
+    with several needs it named, since the value tighter fails only under
+    the table that set it.
+    """
+    held = cell.held(pin) if held is None else held
+    sense = cell.sense(pin, held)
     index = kit_index(cell, pin)
     items = []
     for kind, edge, row, column, value in values:
         item = case(kind, edge, header.ramp(index["index_1"][row], CLOCK_EDGES[cell.edge]),
-                    header.ramp(index["index_2"][column], edge), probe)
+                    header.ramp(index["index_2"][column], edge), probe, sense)
         item.update(row=row, column=column, low=value - shortfall, high=value)
         items.append(item)
-    text = render(cell, corner_name, header, probe, pin, reltol, items, 1.0)
-    result = simulate(text, f"verify_{cell.name}_{pin}_{corner_name}")
+    text = render(cell, corner_name, header, probe, pin, reltol, items, 1.0, held)
+    result = simulate(text, run_label(cell, corner_name, pin, held, "verify"))
     found = result.all("constraint")
     if len(found) != len(items):
         raise SimulationError(f"the check deck judged {len(found)} of {len(items)} values")
-    check_cases(found, items, f"{cell.name} {pin}: check")
+    check_cases(found, items, f"{subject(cell, pin, held)}: check")
     return len(items)

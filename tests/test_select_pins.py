@@ -1,0 +1,325 @@
+# =============================================================================
+# test_select_pins.py
+# Select pins: sense, held tables and combined constraints
+# =============================================================================
+
+import hashlib
+import re
+
+import pytest
+
+from stasync import kit
+from stasync.characterise import constraints, decks
+from stasync.characterise.ngspice import Run, SimulationError
+from stasync.characterise.probe import Probe
+from stasync.project import ProjectError
+
+CORNER     = "tt_025C_1v80"
+SCAN       = "sky130_fd_sc_hd__sdfrtp_1"
+PORTS      = ("CLK", "D", "RESET_B", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q")
+NEXT_STATE = "(D&!SCE) | (SCD&SCE)"
+PROBE      = Probe(rise=300e-12, fall=250e-12, balance=(0.9, 0.9), balance_q=0.5, kicks=())
+
+SCD_HIGH = {"D": 0, "SCD": 1}     # SCE rising stores 1
+D_HIGH   = {"D": 1, "SCD": 0}     # SCE rising stores 0
+
+ROLES = {
+    "kind":          "flip-flop",
+    "clock":         "CLK",
+    "edge":          "rising",
+    "data":          {"D":   {"SCE": 0, "SCD": 0},
+                      "SCD": {"SCE": 1, "D": 0},
+                      "SCE": [SCD_HIGH, D_HIGH]},
+    "metastability": "D",
+    "output":        "Q",
+    "static":        {"RESET_B": 1},
+    "master":        ["a_1079_413", "a_1245_303"],
+}
+
+
+def near(value):
+    # drop pytest.approx's 1e-12 absolute floor, a whole picosecond here
+    return pytest.approx(value, rel=1e-9, abs=0)
+
+
+def scan_cell():
+    return decks.Cell(name=SCAN, library="sky130_fd_sc_hd", netlist=f"build/extracted/{SCAN}.spice",
+                      ports=PORTS, roles=ROLES, kit=kit.kit_cell("sky130_fd_sc_hd", CORNER, SCAN))
+
+
+@pytest.fixture(scope="module")
+def hd():
+    return kit.header("sky130_fd_sc_hd", CORNER)
+
+
+# -----------------------------------------------------------------------------
+# Kit functions
+# -----------------------------------------------------------------------------
+# ! binds before & and & before |. Where another grouping gives the other
+# value, the comment names it.
+
+@pytest.mark.parametrize("function, levels, value", [
+    ("A|B&C",     {"A": 1, "B": 0, "C": 0},     1),     # (A|B)&C gives 0
+    ("(A|B)&C",   {"A": 1, "B": 0, "C": 0},     0),
+    ("!A&B",      {"A": 0, "B": 0},             0),     # !(A&B) gives 1
+    ("!(A&B)",    {"A": 0, "B": 0},             1),
+    ("!!A",       {"A": 1},                     1),
+    (NEXT_STATE,  {"D": 1, "SCE": 1, "SCD": 0}, 0),
+    (NEXT_STATE,  {"D": 1, "SCE": 0, "SCD": 0}, 1),
+], ids=["and_first", "parentheses", "not_first", "not_of_group", "double_not", "scan", "data"])
+def test_kit_function_value(function, levels, value):
+    assert decks.evaluate(function, levels, "test") == value
+
+
+@pytest.mark.parametrize("function, message", [
+    ("D&",        "'D&' ends early"),
+    ("(D|SCE",    "'(D|SCE' has an unclosed parenthesis"),
+    ("(D|SCE))",  "cannot read '(D|SCE))' past ')'"),
+    ("D+SCE",     "cannot read 'D+SCE' past '+'"),
+    ("D SCE",     "cannot read 'D SCE' past 'SCE'"),
+    ("D&1",       "cannot read '1' in 'D&1'"),
+    ("D&SCD",     "'D&SCD' names SCD, which has no level here"),
+    ("",          "'' ends early"),
+], ids=["ends_early", "unclosed", "closed_twice", "plus", "two_names", "constant", "no_level", "empty"])
+def test_garbled_kit_function_fails(function, message):
+    with pytest.raises(ProjectError, match=re.escape(f"test: {message}")):
+        decks.evaluate(function, {"D": 1, "SCE": 0}, "test")
+
+
+@pytest.mark.parametrize("name", ["sky130_fd_sc_hd__sdfrtp_1", "sky130_fd_sc_hdll__sdfrtp_1"])
+def test_both_kits_give_the_hand_written_next_state(name):
+    assert decks.next_state(name) == NEXT_STATE
+
+
+# -----------------------------------------------------------------------------
+# Sense
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("pin, held, sense", [
+    ("D",   {"SCE": 0, "SCD": 0},  1),
+    ("D",   {"SCE": 0, "SCD": 1},  1),
+    ("SCD", {"SCE": 1, "D": 0},    1),
+    ("SCD", {"SCE": 1, "D": 1},    1),
+    ("SCE", SCD_HIGH,              1),
+    ("SCE", D_HIGH,               -1),
+], ids=["D", "D_scd_high", "SCD", "SCD_d_high", "SCE_scd_high", "SCE_d_high"])
+def test_sense_of_each_pin_and_table(pin, held, sense):
+    assert decks.sense(SCAN, NEXT_STATE, pin, held, {"RESET_B": 1}) == sense
+
+
+@pytest.mark.parametrize("pin, held, stored", [
+    ("SCE", {"D": 0, "SCD": 0},   0),
+    ("SCE", {"D": 1, "SCD": 1},   1),
+    ("D",   {"SCE": 1, "SCD": 1}, 1),
+    ("SCD", {"SCE": 0, "D": 0},   0),
+], ids=["SCE_both_low", "SCE_both_high", "D_scan", "SCD_data"])
+def test_table_under_which_the_pin_decides_nothing_is_refused(pin, held, stored):
+    levels = ", ".join(f"{other} = {level}" for other, level in held.items())
+    with pytest.raises(ProjectError, match=re.escape(
+            f"{SCAN} data pin {pin}: with {levels} held, the kit's next_state {NEXT_STATE} "
+            f"stores {stored} whatever {pin} is")):
+        decks.sense(SCAN, NEXT_STATE, pin, held, {"RESET_B": 1})
+
+
+def test_inverting_function_gives_a_negative_data_pin():
+    assert decks.sense("nokit_flop", "!D", "D", {}, {}) == -1
+
+
+def test_static_pins_take_part_in_the_function():
+    assert decks.sense("nokit_flop", "D&RESET_B", "D", {}, {"RESET_B": 1}) == 1
+    with pytest.raises(ProjectError, match="with no pin held, the kit's next_state D&RESET_B stores 0"):
+        decks.sense("nokit_flop", "D&RESET_B", "D", {}, {"RESET_B": 0})
+
+
+def test_latch_data_pin_is_positive():
+    state = kit.kit_cell("sky130_fd_sc_hd", CORNER, "sky130_fd_sc_hd__dlxtp_1").state
+    assert "next_state" not in state and state["data_in"] == "D"
+    assert decks.sense("sky130_fd_sc_hd__dlxtp_1", state.get("next_state"), "D", {}, {}) == 1
+
+
+def test_cell_reads_the_sense_from_its_kit_cell():
+    cell = scan_cell()
+    assert [cell.sense("SCE", held) for held in cell.held_sets("SCE")] == [1, -1]
+    assert cell.held_sets("D") == [{"SCE": 0, "SCD": 0}]
+
+
+# -----------------------------------------------------------------------------
+# Constraint decks
+# -----------------------------------------------------------------------------
+# SCE is run once under each table. The data levels follow SCE's own edge in
+# both; the level Q captures is opposite. Setup with SCE rising stores SCD,
+# 1 under the first table and 0 under the second.
+
+def case_sections(text):
+    return re.split(r"^\* case \d+: ", text, flags=re.M)[1:]
+
+
+def test_scan_enable_decks_capture_opposite_levels(hd):
+    cell = scan_cell()
+    first, first_items, _ = constraints.deck(cell, CORNER, hd, PROBE, "SCE", 1e-5, SCD_HIGH)
+    second, second_items, _ = constraints.deck(cell, CORNER, hd, PROBE, "SCE", 1e-5, D_HIGH)
+
+    assert f"x1 clk vgnd vpwr vpwr d vgnd vgnd vpwr vpwr q {SCAN}\n" in first
+    assert f"x1 clk vpwr vpwr vgnd d vgnd vgnd vpwr vpwr q {SCAN}\n" in second
+    assert len(first_items) == len(second_items) == 36
+
+    # each case alike but for the level captured
+    for one, other in zip(first_items, second_items):
+        assert {key: value for key, value in one.items() if key != "captured"} == \
+               {key: value for key, value in other.items() if key != "captured"}
+        assert other["captured"] == 1 - one["captured"]
+    setup_rise = [(one, other) for one, other in zip(first_items, second_items)
+                  if (one["kind"], one["edge"]) == ("setup", "rise")]
+    assert all((one["v0"], one["v1"], one["captured"], other["captured"]) == (0, 1, 1, 0)
+               for one, other in setup_rise)
+
+    # the deck judges each run on that level
+    for text, items in ((first, first_items), (second, second_items)):
+        for section, item in zip(case_sections(text), items):
+            runs = section.count("  reset\n")
+            edge = "rise" if item["captured"] else "fall"
+            assert section.count(f"  if abs(qe - {item['captured']}) < 0.1\n") == runs
+            assert section.count(f"    meas tran tqm when v(q)=vhalf {edge}=LAST from=$&tk\n") == runs
+            assert f"alterparam v0 = {item['v0']}\nalterparam v1 = {item['v1']}\n" in section
+
+
+def test_scan_enable_deck_needs_its_table_named(hd):
+    with pytest.raises(ProjectError, match=re.escape(f"{SCAN} data pin SCE has 2 tables of held levels")):
+        constraints.deck(scan_cell(), CORNER, hd, PROBE, "SCE", 1e-5)
+
+
+# These digests are those of the scan cell's decks as rendered when each data
+# pin had one table, so the cached runs of D, SCD and SCE's first table stay.
+SINGLE_DECKS = {
+    "D":   "cd6c9d828cb0bdf51bc6efb8cb6898b650f014af721444b9a4727ded82b077e1",
+    "SCD": "1b8f55fad4f70e4f82bdf2d149b937199152a8e027ee7bd021a7a807282348db",
+    "SCE": "6b01125e87bffd642a86db97d5e3dca3c3fc8ef065455cb6fdfa1a0fc47ccce7",
+}
+
+
+@pytest.mark.parametrize("pin", sorted(SINGLE_DECKS))
+def test_single_table_decks_render_as_before(hd, pin):
+    held = SCD_HIGH if pin == "SCE" else None
+    text, _, _ = constraints.deck(scan_cell(), CORNER, hd, PROBE, pin, 1e-5, held)
+    assert hashlib.sha256(text.encode()).hexdigest() == SINGLE_DECKS[pin]
+
+
+# -----------------------------------------------------------------------------
+# Combined tables
+# -----------------------------------------------------------------------------
+# The stub tells the two SCE decks by their instance lines. Case c gives
+# c - 20 ps under the first table and 15 - c ps under the second, so the
+# second is larger up to case 17 and the first from case 18 on, with both
+# negative at cases 17 and 18.
+
+FIRST_LINE  = f"x1 clk vgnd vpwr vpwr d vgnd vgnd vpwr vpwr q {SCAN}"
+SECOND_LINE = f"x1 clk vpwr vpwr vgnd d vgnd vgnd vpwr vpwr q {SCAN}"
+
+
+def first_value(case):
+    return (case - 20) * 1e-12
+
+
+def second_value(case):
+    return (15 - case) * 1e-12
+
+
+class Simulator:
+    def __init__(self, first, second):
+        self.records = {FIRST_LINE: first, SECOND_LINE: second}
+        self.labels = []
+
+    def __call__(self, deck, label):
+        self.labels.append(label)
+        line, = [line for line in self.records if line + "\n" in deck]
+        return Run(list(self.records[line]), False, "stub")
+
+
+def records(value, count=36):
+    return [("constraint", {"case": float(case), "hi": value(case), "lo": value(case) - 2e-12,
+                            "reference": 300e-12, "steps": 9.0})
+            for case in range(count)]
+
+
+def test_each_grid_point_takes_the_larger_value(monkeypatch, hd):
+    simulator = Simulator(records(first_value), records(second_value))
+    monkeypatch.setattr(constraints, "simulate", simulator)
+
+    setup, hold = constraints.characterise(scan_cell(), CORNER, hd, PROBE, "SCE", 1e-5)
+
+    assert simulator.labels == [f"constraint_{SCAN}_SCE_D0_SCD1_{CORNER}",
+                                f"constraint_{SCAN}_SCE_D1_SCD0_{CORNER}"]
+    assert (setup["pin"], setup["timing_type"], hold["timing_type"]) == ("SCE", "setup_rising", "hold_rising")
+
+    # case (row x 3 + column) x 4 + kind x 2 + edge
+    assert setup["tables"]["rise_constraint"][0][0] == near(15e-12)     # case 0: -20 or 15
+    assert setup["tables"]["fall_constraint"][1][0] == near(2e-12)      # case 13: -7 or 2
+    assert setup["tables"]["rise_constraint"][1][1] == near(-1e-12)     # case 16: -4 or -1
+    assert hold["tables"]["rise_constraint"][1][1] == near(-2e-12)      # case 18: -2 or -3
+    assert hold["tables"]["fall_constraint"][2][2] == near(15e-12)      # case 35: 15 or -20
+
+    # every point
+    for kind, arc in (("setup", setup), ("hold", hold)):
+        for edge in ("rise", "fall"):
+            for row in range(3):
+                for column in range(3):
+                    case = (row * 3 + column) * 4 + ("setup", "hold").index(kind) * 2 + ("rise", "fall").index(edge)
+                    expected = max(first_value(case), second_value(case))
+                    assert arc["tables"][f"{edge}_constraint"][row][column] == near(expected)
+
+
+def test_larger_value_is_taken_whichever_table_gives_it(monkeypatch, hd):
+    monkeypatch.setattr(constraints, "simulate", Simulator(records(second_value), records(first_value)))
+    setup, hold = constraints.characterise(scan_cell(), CORNER, hd, PROBE, "SCE", 1e-5)
+    assert setup["tables"]["rise_constraint"][0][0] == near(15e-12)
+    assert hold["tables"]["rise_constraint"][1][1] == near(-2e-12)
+    assert hold["tables"]["fall_constraint"][2][2] == near(15e-12)
+
+
+def test_pin_with_one_table_runs_one_deck(monkeypatch, hd):
+    kept = []
+
+    def simulate(deck, label):
+        kept.append(label)
+        return Run(records(first_value), False, "stub")
+
+    monkeypatch.setattr(constraints, "simulate", simulate)
+    setup, _ = constraints.characterise(scan_cell(), CORNER, hd, PROBE, "D", 1e-5)
+    assert kept == [f"constraint_{SCAN}_D_{CORNER}"]
+    assert setup["tables"]["rise_constraint"][0][0] == near(-20e-12)
+
+
+@pytest.mark.parametrize("first, second, message", [
+    (records(first_value), records(second_value, 35), "with D = 1, SCD = 0: constraint deck gave 35 of 36"),
+    (records(first_value, 35), records(second_value), "with D = 0, SCD = 1: constraint deck gave 35 of 36"),
+    (records(first_value), records(second_value)[:35] + [records(second_value)[3]],
+     "with D = 1, SCD = 0: constraint case 3 came back twice"),
+], ids=["second_short", "first_short", "second_repeated"])
+def test_record_missing_under_either_table_fails(monkeypatch, hd, first, second, message):
+    monkeypatch.setattr(constraints, "simulate", Simulator(first, second))
+    with pytest.raises(SimulationError, match=re.escape(f"{SCAN} SCE {message}")):
+        constraints.characterise(scan_cell(), CORNER, hd, PROBE, "SCE", 1e-5)
+
+
+# -----------------------------------------------------------------------------
+# Check deck
+# -----------------------------------------------------------------------------
+
+def test_check_of_a_scan_enable_value_runs_under_the_table_named(monkeypatch, hd):
+    kept = []
+
+    def simulate(deck, label):
+        kept.append((deck, label))
+        return Run([("constraint", {"case": 0.0, "hi": 50e-12})], False, "stub")
+
+    monkeypatch.setattr(constraints, "simulate", simulate)
+    values = [("setup", "rise", 1, 1, 50e-12)]
+    constraints.verify_point(scan_cell(), CORNER, hd, PROBE, "SCE", values, 1e-5, held=D_HIGH)
+
+    deck, label = kept[0]
+    assert label == f"verify_{SCAN}_SCE_D1_SCD0_{CORNER}"
+    assert SECOND_LINE + "\n" in deck
+    assert "  if abs(qe - 0) < 0.1\n" in deck and "abs(qe - 1)" not in deck
+
+    with pytest.raises(ProjectError, match=re.escape(f"{SCAN} data pin SCE has 2 tables of held levels")):
+        constraints.verify_point(scan_cell(), CORNER, hd, PROBE, "SCE", values, 1e-5)
