@@ -23,7 +23,7 @@ SCAN_ROLES = {
     "edge":          "rising",
     "data":          {"D":   {"SCE": 0, "SCD": 0},
                       "SCD": {"SCE": 1, "D": 0},
-                      "SCE": {"D": 0, "SCD": 1}},
+                      "SCE": [{"D": 0, "SCD": 1}, {"D": 1, "SCD": 0}]},
     "metastability": "D",
     "output":        "Q",
     "static":        {"RESET_B": 1},
@@ -147,12 +147,71 @@ def test_data_pin_also_static_for_the_whole_cell_is_refused_when_another_holds_i
 
 
 @pytest.mark.parametrize("pin, table, left", [
-    ("D",   {"SCE": 0},            "SCD"),
-    ("SCE", {"SCD": 1},            "D"),
-], ids=["first_pin", "last_pin"])
+    ("D",   {"SCE": 0},                           "SCD"),
+    ("SCE", {"SCD": 1},                           "D"),
+    ("SCE", [{"D": 0, "SCD": 1}, {"SCD": 0}],     "D"),
+], ids=["first_pin", "last_pin", "second_table"])
 def test_data_pin_leaving_another_data_pin_without_a_level_is_refused(pin, table, left):
     data = dict(SCAN_ROLES["data"], **{pin: table})
     refused(scan_roles(data=data), f"{SCAN} data pin {pin}: {left} has no level while {pin} is driven")
+
+
+# -----------------------------------------------------------------------------
+# Several tables of held levels
+# -----------------------------------------------------------------------------
+# By the kit's next_state (D&!SCE) | (SCD&SCE), SCE decides the level stored
+# only where D and SCD differ. With both at one level it stores that level
+# whichever way SCE goes.
+
+@pytest.mark.parametrize("held", [{"D": 0, "SCD": 1}, {"D": 1, "SCD": 0}], ids=["scd_high", "d_high"])
+def test_each_scan_enable_table_alone_passes(held):
+    data = dict(SCAN_ROLES["data"], SCE=[held])
+    decks.check_roles(SCAN, scan_roles(data=data), list(SCAN_PORTS))
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_scan_enable_table_that_decides_nothing_is_refused(level):
+    data = dict(SCAN_ROLES["data"], SCE=[{"D": 0, "SCD": 1}, {"D": level, "SCD": level}])
+    refused(scan_roles(data=data),
+            f"{SCAN} data pin SCE: with D = {level}, SCD = {level} held, the kit's next_state "
+            f"(D&!SCE) | (SCD&SCE) stores {level} whatever SCE is")
+
+
+def test_data_pin_table_that_decides_nothing_is_refused():
+    data = dict(SCAN_ROLES["data"], D={"SCE": 1, "SCD": 0})
+    refused(scan_roles(data=data), f"{SCAN} data pin D: with SCE = 1, SCD = 0 held")
+
+
+def test_empty_list_of_held_levels_is_refused():
+    data = dict(SCAN_ROLES["data"], SCE=[])
+    refused(scan_roles(data=data), f"{SCAN} data pin SCE: the list of held levels is empty")
+
+
+def test_latch_data_pin_with_several_tables_is_refused():
+    name = "sky130_fd_sc_hd__dlxtp_1"
+    roles = {"kind": "latch", "clock": "GATE", "edge": "falling", "metastability": "D",
+             "data": {"D": {"DE": 1}, "DE": [{"D": 0}, {"D": 1}]},
+             "output": "Q", "static": {}, "master": ["a_560_47", "a_713_21"]}
+    ports = ["D", "DE", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    with pytest.raises(ProjectError, match=re.escape(
+            f"{name} data pin DE: its decks take one table of held levels, not 2")):
+        decks.check_roles(name, roles, ports)
+
+
+def test_metastability_pin_with_several_tables_is_refused():
+    data = dict(SCAN_ROLES["data"], D=[{"SCE": 0, "SCD": 0}, {"SCE": 0, "SCD": 1}])
+    refused(scan_roles(data=data), f"{SCAN} data pin D: its decks take one table of held levels, not 2")
+
+
+@pytest.mark.parametrize("table, message", [
+    ({"D": 1, "SCD": 2},             "data pin SCE: SCD must be held at 0 or 1"),
+    ({"D": 1, "SCD": 0, "CLK": 1},   "data pin SCE: CLK cannot be held static with it"),
+    ({"D": 1, "SCD": "0"},           "data pin SCE: SCD must be held at 0 or 1"),
+    ("D",                            "data pin SCE: the pins held static must be a table of levels"),
+], ids=["two", "not_data", "string", "not_a_table"])
+def test_garbled_table_in_a_list_is_refused(table, message):
+    data = dict(SCAN_ROLES["data"], SCE=[{"D": 0, "SCD": 1}, table])
+    refused(scan_roles(data=data), f"{SCAN} {message}")
 
 
 # -----------------------------------------------------------------------------
@@ -191,14 +250,22 @@ def test_held_level_other_than_0_or_1_is_refused(level):
 # Port order CLK D RESET_B SCD SCE VGND VNB VPB VPWR Q. Each data pin holds
 # the other two at its own levels, so the three lines all differ.
 
-@pytest.mark.parametrize("pin, line", [
-    ("D",   "x1 clk d    vpwr vgnd vgnd vgnd vgnd vpwr vpwr q"),
-    ("SCD", "x1 clk vgnd vpwr d    vpwr vgnd vgnd vpwr vpwr q"),
-    ("SCE", "x1 clk vgnd vpwr vpwr d    vgnd vgnd vpwr vpwr q"),
-])
-def test_scan_cell_driven_ties_every_port_in_order(pin, line):
+@pytest.mark.parametrize("pin, held, line", [
+    ("D",   None,                  "x1 clk d    vpwr vgnd vgnd vgnd vgnd vpwr vpwr q"),
+    ("SCD", None,                  "x1 clk vgnd vpwr d    vpwr vgnd vgnd vpwr vpwr q"),
+    ("SCE", {"D": 0, "SCD": 1},    "x1 clk vgnd vpwr vpwr d    vgnd vgnd vpwr vpwr q"),
+    ("SCE", {"D": 1, "SCD": 0},    "x1 clk vpwr vpwr vgnd d    vgnd vgnd vpwr vpwr q"),
+], ids=["D", "SCD", "SCE_scd_high", "SCE_d_high"])
+def test_scan_cell_driven_ties_every_port_in_order(pin, held, line):
     scan = cell(SCAN, SCAN_PORTS, SCAN_ROLES)
-    assert scan.driven(pin) == " ".join(line.split()) + f" {SCAN}"
+    assert scan.driven(pin, held) == " ".join(line.split()) + f" {SCAN}"
+
+
+def test_pin_with_several_tables_needs_one_named():
+    scan = cell(SCAN, SCAN_PORTS, SCAN_ROLES)
+    with pytest.raises(ProjectError, match=re.escape(f"{SCAN} data pin SCE has 2 tables of held levels; "
+                                                     "this deck takes one")):
+        scan.driven("SCE")
 
 
 def test_one_data_pin_cell_keeps_its_line():
