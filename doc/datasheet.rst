@@ -59,7 +59,8 @@ are characterised afresh in every CI run. The others are characterised by
      - a_543_47, a_761_289
    * - sky130_fd_sc_hd__sdfrtp_1
      - tt_025C_1v80
-     - D (SCE low, SCD low), SCD (SCE high, D low), SCE (D low, SCD high)
+     - D (SCE low, SCD low), SCD (SCE high, D low), SCE (D low and SCD high,
+       then D high and SCD low)
      - RESET_B high
      - a_1079_413, a_1245_303
    * - sky130_fd_sc_hdll__dfrtp_1
@@ -74,13 +75,16 @@ are characterised afresh in every CI run. The others are characterised by
      - m0, m1
    * - sky130_fd_sc_hdll__sdfrtp_1
      - tt_025C_1v80
-     - D (SCE low, SCD low), SCD (SCE high, D low), SCE (D low, SCD high)
+     - D (SCE low, SCD low), SCD (SCE high, D low), SCE (D low and SCD high,
+       then D high and SCD low)
      - RESET_B high
      - m0, m1
 
-With D low and SCD high, SCE selects the level captured, so its rising edge
-captures a 1 and its falling edge a 0, and its setup and hold tables are
-found like those of a data pin.
+SCE selects the level captured. With D low and SCD high its rising edge
+captures a 1, and with D high and SCD low a 0. Its setup and hold are found
+under both sets, with the sense of each taken from the kit's next_state, and
+each grid point writes the larger of the two values. A set under which a
+pin does not decide the captured level is refused before any deck runs.
 
 3. Timing tables
 ----------------

@@ -707,3 +707,96 @@ run of ``reports/metastability.md``.
        and the 2% deep-slope check stands for DR18. Datasheet section 4.4
        names the smaller nominal clock-to-Q.
      - ``stasync/characterise/fit.py``; datasheet sections 4.2 and 4.4.
+
+8. Review of the full set of flip-flops
+---------------------------------------
+
+A reviewer who had no part in the change read the specification, the plan and
+the issue that asks for every requested flip-flop in both kits, and broke the
+change with worked cases and its own short runs of the scan cell's decks.
+Rows F1 to F10 follow its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - F1
+     - SCE was characterised only with D low and SCD high. With D high and
+       SCD low, SCE rising makes Q fall and needs 381.2 ps of setup at the
+       fastest slews (hd), where the table had 249.5 ps.
+     - high
+     - SCE is characterised under both held sets. The sense of each set is
+       taken from the kit's next_state, and each grid point writes the
+       larger value of the two.
+     - ``tests/test_select_pins.py``; signoff's arcs check on
+       ``signoff/stasync_hd_cells.toml`` and ``stasync_hdll_cells.toml``.
+   * - F2
+     - No check read the committed libraries of every cell. They could drift
+       from the CI-built samples, or carry a tau in ps, and CI would pass.
+     - high
+     - Each sample cell's group in the full library must equal the sample's,
+       every sync_tau lies in its bound and equals the window table.
+     - ``tests/test_models.py``.
+   * - F3
+     - A cell whose metastability attributes were left out of a committed
+       library needed no pending row, and a missed accuracy gate there
+       failed nothing.
+     - high
+     - Every left-out cell needs a pending row that quotes its failed
+       checks, and a missed accuracy gate fails outright.
+     - ``tests/test_models.py::test_left_out_cells_stand_in_pending``.
+   * - F4
+     - The committed library did not name the run that made it.
+     - medium
+     - Each cell group names every deck of its run by cache key, and the
+       report lists the same keys.
+     - ``tests/test_models.py::test_every_cell_names_its_run_in_the_report``.
+   * - F5
+     - ``make library`` stopped at the first failed cell and wrote nothing.
+     - medium
+     - It writes the library from the cells that have results and lists the
+       others, which then need pending rows.
+     - ``tests/test_models.py::test_every_cell_in_the_library_or_pending``.
+   * - F6
+     - A new cell needs its name in its library's signoff configuration too,
+       so the README's "one entry" was false.
+     - medium
+     - The configurations' cell lists must equal the cell table, and the
+       README says so.
+     - ``tests/test_models.py`` configuration test; README section 3.
+   * - F7
+     - The feedback-length fault is caught by the kick tau of the netlist
+       against the result, not by a written figure, and row DR13 still read
+       open.
+     - low
+     - Row DR13 names the fault and its catch. The test's figure is the kick
+       tau, 107.76 ps against 72.11 ps.
+     - ``[[fault]] feedback_pmos_length``; the signoff run of the closing
+       note.
+   * - F8
+     - The README named ``reports/pairs.md`` among the outputs of
+       ``make library`` though the Makefile did not write it, and
+       ``stasync report`` without ``--output`` overwrote the report of every
+       cell with the sample's.
+     - low
+     - ``make library`` writes the pairs report. ``stasync report`` writes
+       to ``build/reports`` unless told otherwise.
+     - Makefile targets ``library`` and ``report``.
+   * - F9
+     - Held levels under which the pin cannot decide Q passed the table and
+       failed only inside ngspice.
+     - low
+     - Such a set is refused before any deck runs.
+     - ``tests/test_select_pins.py``.
+   * - F10
+     - ``stasync liberty --output`` with a folder outside the project wrote
+       one file and then failed.
+     - low
+     - The written path is printed relative to the project only where it
+       lies inside it.
+     - ``tests/test_liberty.py``.

@@ -25,37 +25,54 @@ Every new shell needs the venv activated again
 
 Two commands cover normal use. The first runs the main job on the built-in
 sample (hd dfxtp_1 and hdll dfrtp_1 at tt_025C_1v80): extraction, the whole
-characterisation, the Liberty files in `build/lib` and
-`reports/metastability.md`. The second runs what CI runs: the unit tests, the
-sample afresh, the tests on the built models and `signoff run` on both
-configurations.
+characterisation, the Liberty files and window tables in `build/lib` and the
+sample's report in `build/reports/metastability.md`. The second runs what CI
+runs: the unit tests, the sample afresh, the tests on the built models and
+`signoff run` on all four configurations.
 
     make sample
     make test
 
 From an empty cache on two cores, the characterisation step of
-`make sample` took 29 minutes in the clean-clone CI run of commit 3acec55,
-and the whole of `make test` took 31 minutes there. It rewrites
-`reports/metastability.md`, whose kit comparison (section 5) is read from
-the report of the last `signoff run`, so it is current only after
-`make test`. `.ci/run` installs the packages and calls `make test`.
+`make sample` took MINUTES_SAMPLE minutes in the clean-clone CI run of commit
+CI_COMMIT, and the whole of `make test` took MINUTES_TEST minutes there.
+`.ci/run` installs the packages and calls `make test`.
+
+A third command, outside CI, characterises every cell of `stasync/cells.toml`,
+writes the committed libraries and window tables in `models/`, signs them off
+and writes `reports/metastability.md` and `reports/pairs.md` for them all.
+Run it after any change to the method, and commit what it writes.
+
+    make library
 
 ## 2. Sign-off
 
 `signoff` is a tool that this project needs. It is installed and tested on
-the machine, and the project only configures it, in `signoff/stasync_hd.toml`
-and `signoff/stasync_hdll.toml`. A library is signed off only when the last
-line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every
+the machine, and the project only configures it. `signoff/stasync_hd.toml`
+and `signoff/stasync_hdll.toml` judge the sample libraries that CI has just
+built, compare them with the committed samples in `models/sample` and plant
+the faults. `signoff/stasync_hd_cells.toml` and
+`signoff/stasync_hdll_cells.toml` judge the committed libraries of every
+cell in `models/`, which CI reads and simulates but does not characterise
+again. A library is signed off only when the last line of `signoff run` is
+`SIGNOFF PASS`. `SIGNOFF OPEN` means that every
 failure stands in `signoff/pending`, which CI prints on every run.
 
 ## 3. Commands
 
 | Command | Result |
 |---|---|
-| `stasync characterise [--cell C] [--corner K] [--jobs N]` | `build/results/LIB/CORNER/baseline/CELL.json` |
-| `stasync liberty [--cell C] [--corner K]` | `build/lib/LIB__CORNER_stasync.lib` and `build/lib/LIB__CORNER_stasync_window.toml`; lists cells left out |
-| `stasync report [--output F]` | the metastability report |
-| `stasync pairs [--output F]` | `reports/pairs.md`, the requested cells present in both kits |
+| `stasync characterise [--cell C or --all] [--corner K] [--jobs N]` | `build/results/LIB/CORNER/baseline/CELL.json` |
+| `stasync liberty [--cell C or --all] [--corner K] [--output D]` | `LIB__CORNER_stasync.lib` and `LIB__CORNER_stasync_window.toml` in `build/lib` or D; lists cells left out |
+| `stasync report [--cell C or --all] [--output F]` | the metastability report |
+| `stasync pairs [--output F]` | `reports/pairs.md`, the requested cells present in both kits and the tau and T0 of each pair |
+
+Without `--cell` or `--all`, a command takes the CI sample. A new flip-flop
+needs one entry in `stasync/cells.toml` (its kind and capture edge, its data
+pins with the pins held static while each is driven, and its master latch's
+nodes in the extraction) and its name in the cell list of its library's
+`signoff/*_cells.toml`, which `tests/test_models.py` compares with the
+table.
 
 Every ngspice run is cached in `build/cache` by the SHA-256 of its deck, the
 files it includes and the ngspice version, so a repeated command only fits
@@ -85,6 +102,7 @@ figure.
 | `stasync/models` | Liberty writer and report |
 | `decks/` | SPICE deck templates (Jinja) |
 | `signoff/` | signoff configurations and the pending list |
+| `models/` | committed Liberty and window tables of every cell, signed off in CI |
 | `models/sample` | committed sample Liberty and window tables, rebuilt and compared in CI |
 | `tests/` | unit tests, tests on built models, own inputs in `cases/`, fault patches in `faults/` |
 | `doc/` | datasheet and design review |
