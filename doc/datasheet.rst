@@ -360,7 +360,10 @@ single samples jumped by 50 ps to 140 ps. The rerun searches its balance point
 again from a bracket of 1 ps either side of the baseline's, whose ends the
 deck checks. It then samples exactly the distances of the baseline's fit
 range from its own balance point, fits them with the same ranks in the same
-roles, and times Q from its own nominal clock-to-Q. The report lists every
+roles, and times Q from its own nominal clock-to-Q. Its samples are held to
+the baseline's floor, which chose them, because its own bisection can stop
+at its step limit on a bracket a little wider than 1e-20 s (1.00002e-20 s
+on hd dfrtp_4 rising data). The report lists every
 setting of both runs.
 
 The step cap was chosen by a ladder of steps and tolerances on both sample

@@ -285,6 +285,18 @@ def test_sample_on_the_floor_passes_and_just_below_fails():
         fit.make_curve("rise", 0, samples(-1.5e-9), FLOOR_BRACKET * 1.0001)
 
 
+def test_rerun_takes_the_floor_of_the_baseline_bracket():
+    # a rerun whose own bracket came out a little wider still samples the
+    # baseline's distances, which lie on the baseline's floor
+    wider = FLOOR_BRACKET * 1.0001
+    with pytest.raises(fit.FitError, match="below the floor"):
+        fit.make_curve("rise", 0, samples(-1.5e-9), wider)
+    made = fit.make_curve("rise", 0, samples(-1.5e-9), wider, floor_bracket=FLOOR_BRACKET)
+    assert made.bracket == wider
+    with pytest.raises(fit.FitError, match="below the floor"):
+        fit.make_curve("rise", 0, samples(-1.5e-9), FLOOR_BRACKET, floor_bracket=wider)
+
+
 @pytest.mark.parametrize("bracket", [0.0, -1e-21, float("nan"), float("inf")])
 def test_bracket_that_is_not_a_positive_number_fails(bracket):
     with pytest.raises(fit.FitError, match="bracket"):

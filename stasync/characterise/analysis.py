@@ -11,17 +11,19 @@ EDGES = ("rise", "fall")
 SIDES = (0, 1)
 
 
-def analyse(probe, runs, process, vdd, ranges=None):
+def analyse(probe, runs, process, vdd, ranges=None, floors=None):
     """Fit the runs of both data edges. runs maps edge to EdgeRun.
 
     ranges maps a curve name to its first rank, fixed for a convergence
-    rerun; without it each curve chooses its own.
+    rerun; without it each curve chooses its own. floors maps an edge to the
+    bracket that sets its floor, the baseline's for a convergence rerun.
     """
     curves = []
     for edge in EDGES:
         for side in SIDES:
             start = None if ranges is None else ranges[f"{edge}_{'capture' if side == 0 else 'other'}"]
-            curves.append(fit.make_curve(edge, side, runs[edge].samples, runs[edge].bracket, start))
+            curves.append(fit.make_curve(edge, side, runs[edge].samples, runs[edge].bracket, start,
+                                         None if floors is None else floors[edge]))
     tau, intercepts = fit.fit_curves(curves)
     nominals = {edge: runs[edge].nominal for edge in EDGES}
 

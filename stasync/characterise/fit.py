@@ -127,15 +127,18 @@ def split(count):
     return fitted, held_out, [count - 2, count - 1]
 
 
-def make_curve(edge, side, samples, bracket, start=None):
+def make_curve(edge, side, samples, bracket, start=None, floor_bracket=None):
     """The curve of one side; start fixes the first rank, as a convergence rerun does.
 
     Every sample must be usable, held-out and deepest points too: a bad one
-    fails the curve and is never trimmed away. So does a sample below the floor.
+    fails the curve and is never trimmed away. So does a sample below the
+    floor, set by floor_bracket where given: a convergence rerun samples the
+    distances that the baseline chose above its own floor, and takes that.
     """
-    if not (math.isfinite(bracket) and bracket > 0):
-        raise FitError(f"{edge} side {side}: the balance bracket {bracket!r} is not a positive number")
-    floor = FLOOR_BRACKETS * bracket
+    for what, value in (("balance bracket", bracket), ("floor bracket", floor_bracket or bracket)):
+        if not (math.isfinite(value) and value > 0):
+            raise FitError(f"{edge} side {side}: the {what} {value!r} is not a positive number")
+    floor = FLOOR_BRACKETS * (floor_bracket or bracket)
     points = side_points(samples, side)
     for rank, sample in enumerate(points):
         if not usable(sample, side):
