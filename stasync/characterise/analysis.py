@@ -22,8 +22,9 @@ def analyse(probe, runs, process, vdd, ranges=None, floors=None):
     for edge in EDGES:
         for side in SIDES:
             start = None if ranges is None else ranges[f"{edge}_{'capture' if side == 0 else 'other'}"]
+            least = (runs[edge].nominal, fit.RANGE_TAUS * probe.tau_kick)
             curves.append(fit.make_curve(edge, side, runs[edge].samples, runs[edge].bracket, start,
-                                         None if floors is None else floors[edge]))
+                                         None if floors is None else floors[edge], least))
     tau, intercepts = fit.fit_curves(curves)
     nominals = {edge: runs[edge].nominal for edge in EDGES}
 

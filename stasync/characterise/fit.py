@@ -24,6 +24,7 @@ DISTURBED       = 0.10     # Q moved this share of the supply without crossing: 
 MIN_FIT_POINTS  = 3        # per curve, after holding points out
 FLOOR_BRACKETS  = 100      # floor of the samples, in final balance brackets
 ANCHOR_TAUS     = 9        # T0 is taken where Q resolves this many taus late, off the check times
+RANGE_TAUS      = 4        # least resolution time of the fit range, in kick taus
 DISTANCE_MATCH  = 1e-9     # rerun range ends against the baseline's aimed distances
 
 TAU_BOUNDS = {             # seconds, per corner group
@@ -127,13 +128,15 @@ def split(count):
     return fitted, held_out, [count - 2, count - 1]
 
 
-def make_curve(edge, side, samples, bracket, start=None, floor_bracket=None):
+def make_curve(edge, side, samples, bracket, start=None, floor_bracket=None, least=None):
     """The curve of one side; start fixes the first rank, as a convergence rerun does.
 
     Every sample must be usable, held-out and deepest points too: a bad one
     fails the curve and is never trimmed away. So does a sample below the
     floor, set by floor_bracket where given: a convergence rerun samples the
     distances that the baseline chose above its own floor, and takes that.
+    least is (nominal clock-to-Q, least resolution time): a chosen start
+    moves on by even ranks until Q, where it crosses, resolves that late.
     """
     for what, value in (("balance bracket", bracket), ("floor bracket", floor_bracket or bracket)):
         if not (math.isfinite(value) and value > 0):
@@ -149,6 +152,11 @@ def make_curve(edge, side, samples, bracket, start=None, floor_bracket=None):
                            f"below the floor of {floor:.3e} s")
     if start is None:
         start = settled_start([p.delta for p in points], [p.decision for p in points])
+        if least is not None:
+            nominal, resolution = least
+            while (start < len(points) and points[start].delay is not None
+                   and points[start].delay - nominal < resolution):
+                start += 2
     if start % 2 or not 0 <= start < len(points):
         raise FitError(f"{edge} side {side}: the fit range cannot start at rank {start} of {len(points)}")
     chosen = points[start:]
