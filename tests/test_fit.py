@@ -229,6 +229,75 @@ def test_fixed_start_off_the_even_ranks_fails(start):
 
 
 # -----------------------------------------------------------------------------
+# Least resolution of the fit range
+# -----------------------------------------------------------------------------
+# samples puts Q 100 ps after the decision. From a nominal clock-to-Q of
+# 300 ps, samples(-1.5e-9) resolves at -1500 + 70 ln(1e11) + 100 - 300 =
+# 72.99 ps at rank 0 and 70 ln(10) / 2 = 80.59 ps later each rank. Each least
+# is set from a sample's own resolution, so that it can sit on it to the bit.
+
+NOMINAL = 300e-12
+
+
+def resolution(values, rank):
+    return values[rank].delay - NOMINAL
+
+
+def test_start_resolving_at_the_least_stays_and_just_short_moves_on_two_ranks():
+    values = samples(-1.5e-9)
+    first = resolution(values, 0)
+    assert first == pytest.approx(72.9905e-12, rel=1e-5, abs=0)
+    for least, start in ((first, 0), (first / (1 + 1e-9), 0), (first / (1 - 1e-9), 2)):
+        assert fit.make_curve("rise", 0, values, BRACKET, least=(NOMINAL, least)).start == start
+
+
+def test_side_where_q_does_not_cross_at_the_start_is_not_moved():
+    # side 1 resolves at 22.99 ps at rank 0 and 184.17 ps at rank 2
+    values = samples(-1.55e-9, side=1)
+    assert fit.make_curve("rise", 1, values, BRACKET, least=(NOMINAL, 100e-12)).start == 2
+    values[0].delay = None
+    assert fit.make_curve("rise", 1, values, BRACKET, least=(NOMINAL, 100e-12)).start == 0
+
+
+@pytest.mark.parametrize("start", [0, 2])
+def test_fixed_start_of_a_rerun_is_never_moved(start):
+    # every rank resolves short of 10 ns
+    made = fit.make_curve("rise", 0, samples(-1.5e-9), BRACKET, start=start, least=(NOMINAL, 10e-9))
+    assert made.start == start
+
+
+def test_start_moved_into_the_deepest_ranks_leaves_too_few_fitted_points():
+    # rank 8 resolves at 72.99 + 8 x 80.59 = 717.71 ps and leaves 8 points, 3 of
+    # them fitted; rank 10 leaves 6 points, 2 fitted
+    values = samples(-1.5e-9)
+    eighth = resolution(values, 8)
+    assert eighth == pytest.approx(717.7146e-12, rel=1e-5, abs=0)
+    made = fit.make_curve("rise", 0, values, BRACKET, least=(NOMINAL, eighth))
+    assert made.start == 8 and made.fitted == [0, 2, 4]
+    with pytest.raises(fit.FitError, match="6 points in the fit range, 2 to fit, fewer than 3"):
+        fit.make_curve("rise", 0, values, BRACKET, least=(NOMINAL, eighth / (1 - 1e-9)))
+    with pytest.raises(fit.FitError, match="cannot start at rank 16 of 16"):
+        fit.make_curve("rise", 0, values, BRACKET, least=(NOMINAL, 10e-9))
+
+
+def kicked(tau):
+    """probe() with both kicks growing at tau."""
+    return Probe(rise=300e-12, fall=310e-12, balance=(0.79, 0.78), balance_q=0.0,
+                 kicks=(Kick(1, tau, 500e-12, 0.0, None), Kick(-1, tau, 500e-12, 1.0, 100e-12)))
+
+
+@pytest.mark.parametrize("kick_tau, rise, fall", [(TAU, 4, 4), (50e-12, 2, 4)])
+def test_analysis_least_is_four_kick_taus(kick_tau, rise, fall):
+    # edge_runs resolves rise_capture at 72.99, 234.17 and 395.35 ps at ranks
+    # 0, 2 and 4 and fall_capture 50 ps earlier; Q does not cross on the other
+    # sides. 4 x 70 = 280 ps starts both at rank 4, 4 x 50 = 200 ps rise at 2
+    result = analysis.analyse(kicked(kick_tau), edge_runs(), "tt", 1.8)
+    assert result["tau_kick"] == kick_tau
+    starts = {name: line["start"] for name, line in result["curves"].items()}
+    assert starts == {"rise_capture": rise, "rise_other": 0, "fall_capture": fall, "fall_other": 0}
+
+
+# -----------------------------------------------------------------------------
 # Balance offset and floor
 # -----------------------------------------------------------------------------
 # The deepest synthetic sample lies on the floor when the bracket is its
@@ -526,8 +595,11 @@ def test_rerun_plan_keeps_ranks_and_roles():
     runs = edge_runs()
     base = analysis.analyse(probe(), runs, "tt", 1.8)
     distances, ranges = analysis.rerun_plan(base, runs)
+    # rise_capture resolves at 72.99, 234.17 and 395.35 ps at ranks 0, 2 and 4
+    # and starts at rank 4, the first at least 4 kick taus, 280 ps, late.
+    # rise_other, where Q does not cross, starts at rank 0 and keeps every sample
     assert distances["rise"] == pytest.approx(deltas(), rel=1e-9, abs=0)
-    assert ranges["rise_capture"] == 0
+    assert ranges["rise_capture"] == 4 and ranges["rise_other"] == 0
     # the rerun of the same samples fits the same points to the same figures
     rerun = {}
     for edge, run in runs.items():

@@ -329,11 +329,16 @@ def test_held_runs_missing_a_direction_fail(runs):
 # -----------------------------------------------------------------------------
 # Window plan
 # -----------------------------------------------------------------------------
-# edge_runs resolves the first rise_capture sample at
-# -1500 + 70 ln(1e11) + 100 - 300 = 72.99 ps and fall_capture 50 ps earlier.
-# fall_capture reaches 1231.85 ps, so the check times run from 4 to 16 tau.
+# edge_runs resolves rise_capture at -1500 + 70 ln(1e11) + 100 - 300 =
+# 72.99 ps at rank 0 and 70 ln(10) / 2 = 80.59 ps later each rank, and
+# fall_capture 50 ps earlier. A chosen fit range starts at the first even rank
+# that resolves at least 4 kick taus, 280 ps, late. Ranks 0 and 2 resolve at
+# 72.99 and 234.17 ps on rise_capture and at 22.99 and 184.17 ps on
+# fall_capture, so both start at rank 4, at 395.35 and 345.35 ps. t_min is
+# 395.35 ps, 5.65 tau. fall_capture reaches 1231.85 ps, so the check times run
+# from 6 to 16 tau and the table from 0.25 to 5 tau.
 
-FIRST = -1.5e-9 + TAU * math.log(1e11) + 100e-12 - NOMINAL
+FIRST = -1.5e-9 + TAU * math.log(1e13) + 100e-12 - NOMINAL
 
 
 def swapped_runs():
@@ -354,10 +359,12 @@ def test_t_min_is_the_latest_first_resolution_of_the_counted_curves_in_either_or
     assert plan_of(swapped_runs())[1]["t_min"] == near(FIRST)
     assert plan_of(swapped_runs())[1]["first"] == "fall_capture"
 
-    # the other sides count, rise_other 50 ps later than rise_capture
-    _, plan = plan_of(edge_runs(other_delay=200e-12))
+    # the other sides count, Q 350 ps after the decision: rise_other resolves
+    # at -1550 + 350 - 300 + 70 ln(1e11) = 272.99 ps at rank 0, short of 280 ps,
+    # and starts at rank 2, 434.17 ps, 38.82 ps later than rise_capture
+    _, plan = plan_of(edge_runs(other_delay=350e-12))
     assert plan["first"] == "rise_other"
-    assert plan["t_min"] == near(-1.55e-9 + TAU * math.log(1e11) + 200e-12 - NOMINAL)
+    assert plan["t_min"] == near(-1.55e-9 + TAU * math.log(1e12) + 350e-12 - NOMINAL)
 
 
 def test_plan_times_are_tau_multiples_inside_the_range():
@@ -365,11 +372,11 @@ def test_plan_times_are_tau_multiples_inside_the_range():
     tau = base["tau"]
     assert plan["t_reach"] == near(-1.55e-9 + TAU * math.log(10 ** 18.5) + 100e-12 - NOMINAL)
     assert plan["reach"] == "fall_capture"
-    assert [round(t / tau, 9) for t in plan["check_times"]] == [4, 6, 8, 10, 12, 14, 16]
+    assert [round(t / tau, 9) for t in plan["check_times"]] == [6, 8, 10, 12, 14, 16]
     assert all(plan["t_min"] <= t <= plan["t_reach"] for t in plan["check_times"])
-    assert [round(t / tau, 9) for t in plan["table_times"][:-1]] == [0.25, 0.5]
+    assert [round(t / tau, 9) for t in plan["table_times"][:-1]] == [0.25, 0.5, 1, 2, 3, 4, 5]
     assert plan["table_times"][-1] == plan["t_min"]
-    assert plan["repeat_time"] == plan["table_times"][1]
+    assert plan["repeat_time"] == plan["table_times"][4]
     assert plan["hold"] == HOLD
 
 
@@ -381,9 +388,10 @@ def test_plan_searches_every_counted_side_once_a_time_and_repeats_once():
         assert [s.side for s in plan["searches"][edge]] == [0] * len(goals)
         assert [(s.edge, s.side, s.goal) for s in plan["repeats"][edge]] == [(edge, 0, plan["repeat_time"])]
 
-    # fall_capture first resolves later than 70 ps at its second sample
-    assert plan["repeats"]["fall"][0].near == near(1e-11 / math.sqrt(10))
-    assert plan["repeats"]["fall"][0].far == near(1e-11)
+    # the repeat at 3 tau, 210 ps, lies between fall_capture's ranks 2 and 3,
+    # at 184.17 and 264.76 ps
+    assert plan["repeats"]["fall"][0].near == near(1e-12 / math.sqrt(10))
+    assert plan["repeats"]["fall"][0].far == near(1e-12)
 
 
 def test_plan_searches_both_sides_where_both_count():
@@ -456,14 +464,14 @@ def test_doubled_t0_fails_at_every_check_time():
     assert not checks[0].passed
 
 
-# The bound at t_min is 5% of 300 + 72.99 ps = 18.65 ps, below tau ln(2) / 2
-# = 24.26 ps. t_min lies only 2.99 ps past the table row at 1 tau, so a last
-# row that high above the model no longer falls and the table fails first.
+# The bound at t_min is tau ln(2) / 2 = 24.26 ps, below 5% of 300 + 395.35 ps
+# = 34.77 ps.
 
 def test_table_last_row_below_the_model_just_inside_and_past_its_bound():
     base, plan = plan_of(edge_runs())
     tau, t_min = base["tau"], plan["t_min"]
-    bound = 0.05 * (NOMINAL + FIRST)
+    bound = tau * math.log(2) / 2
+    assert bound == pytest.approx(24.26015e-12, rel=1e-6, abs=0)
     entry, checks = result_of(base, plan, factors={t_min: math.exp(-(1 - 1e-6) * bound / tau)})
     assert entry["points"][0]["bound"] == pytest.approx(bound, rel=1e-6, abs=0)
     assert checks[0].passed
