@@ -230,11 +230,13 @@ and it is claimed over three ranges of t, each with its own check.
 The least resolution time t_min is the resolution time of the first fitted
 point of the counted side that starts latest. It is fixed by the baseline fit
 before any check runs. A fit range never starts where Q resolves less than 4
-kick taus late: where the decision slope settles earlier, the start moves on
+kick taus late. Where the decision slope settles earlier, the start moves on
 by even ranks until it does. On hd sdfrtp_1 the decision slope settled from
 the first sample, and the model then missed the window at 2.95 tau by
-29.79 ps against 26.72 ps; below 4 tau the table serves. The check times are 4, 6, 8, 10, 12, 14, 16, 18, 20,
-24, 28 and 32 tau, so that the same list serves at every corner. Those from
+29.79 ps against 26.72 ps. Below 4 tau the table serves.
+
+The check times are 4, 6, 8, 10, 12, 14, 16, 18, 20, 24, 28 and 32 tau, so
+that the same list serves at every corner. Those from
 t_min to the resolution time of the shallowest deepest sample of any counted
 side are searched, and t_deep is the last of them. t_min itself is checked
 too, with the table's search there. A direct search finds, on
