@@ -4,9 +4,11 @@
 # =============================================================================
 
 PYTHON  ?= python3
-CONFIGS := signoff/stasync_hd.toml signoff/stasync_hdll.toml
+SAMPLES := signoff/stasync_hd.toml signoff/stasync_hdll.toml
+CELLS   := signoff/stasync_hd_cells.toml signoff/stasync_hdll_cells.toml
+CONFIGS := $(SAMPLES) $(CELLS)
 
-.PHONY: sample extract characterise liberty report unit test signoff pending
+.PHONY: sample extract characterise liberty report library unit test signoff pending
 
 # -----------------------------------------------------------------------------
 # Main job on the built-in sample
@@ -25,6 +27,22 @@ liberty:
 
 report:
 	$(PYTHON) -m stasync report
+
+# -----------------------------------------------------------------------------
+# Committed library of every cell, outside CI
+# -----------------------------------------------------------------------------
+# Characterises every cell of cells.toml, writes the committed libraries and
+# window tables in models/, signs them off and writes the reports of them all.
+# A cell that fails is listed by name and left out of the library, which is
+# written from the cells that have results; tests/test_models.py then asks
+# for its row in signoff/pending. Commit models/ only after SIGNOFF PASS.
+
+library: extract
+	-$(PYTHON) -m stasync characterise --all
+	-$(PYTHON) -m stasync liberty --all --output models
+	for config in $(CELLS); do signoff run $$config || exit 1; done
+	$(PYTHON) -m stasync report --all --output reports/metastability.md
+	$(PYTHON) -m stasync pairs
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off, as CI runs them
