@@ -233,7 +233,7 @@ before any check runs. A fit range never starts where Q resolves less than 4
 kick taus late. Where the decision slope settles earlier, the start moves on
 by even ranks until it does. On hd sdfrtp_1 the decision slope settled from
 the first sample, and the model then missed the window at 2.95 tau by
-29.79 ps against 26.72 ps. Below 4 tau the table serves.
+29.79 ps against 26.72 ps. Below that the table serves.
 
 The check times are 4, 6, 8, 10, 12, 14, 16, 18, 20, 24, 28 and 32 tau, so
 that the same list serves at every corner. Those from
@@ -366,10 +366,11 @@ single samples jumped by 50 ps to 140 ps. The rerun searches its balance point
 again from a bracket of 1 ps either side of the baseline's, whose ends the
 deck checks. It then samples exactly the distances of the baseline's fit
 range from its own balance point, fits them with the same ranks in the same
-roles, and times Q from its own nominal clock-to-Q. Its samples are held to
-the baseline's floor, which chose them, because its own bisection can stop
-at its step limit on a bracket a little wider than 1e-20 s (1.00002e-20 s
-on hd dfrtp_4 rising data). The report lists every
+roles, and times Q from its own nominal clock-to-Q. Each run's samples are
+held to its own floor, judged to 1e-4 of it. Near the balance point the
+six-digit data time steps by 1e-20 s, so a bisection can end one rounding
+step over its 1e-20 s target and stall there until its 48-step limit, as
+hd dfrtp_4's rerun on rising data did at 1.00002e-20 s. The report lists every
 setting of both runs.
 
 The step cap was chosen by a ladder of steps and tolerances on both sample

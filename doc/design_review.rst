@@ -800,3 +800,98 @@ Rows F1 to F10 follow its findings.
      - The written path is printed relative to the project only where it
        lies inside it.
      - ``tests/test_liberty.py``.
+
+9. Review of the fit-range start and the rerun floor
+----------------------------------------------------
+
+A reviewer who had no part in them broke two changes made while the full set
+of flip-flops was characterised: the fit range that starts no shallower than
+4 kick taus, and the convergence rerun held to the baseline's floor. It
+rebuilt every fit of the seven cells with and without the first change from
+the cached decks. Rows R1 to R10 follow its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - The constant 4 was set after the one failing cell, hd sdfrtp_1,
+       which would pass from about 3.3 tau. Q's slope lies 2% to 13% below
+       tau on every cell, so the error grows with the distance from the
+       anchor at both ends, up to 0.84 of the bound at 14 tau (hd dfxtp_1).
+     - medium-high
+     - Not changed: 4 is the first check time, and t_min stays the
+       resolution of the first fitted point as the method defines it. The
+       deep end is judged at every check time.
+     - ``tests/test_fit.py`` least-resolution tests; report section 3.2.
+   * - R2
+     - The rule moves each side's start, not only t_min, so it refitted
+       cells that did not need it: tau moved by up to 0.11% and T0 by up to
+       1.04%, and the worst held-out clock-to-Q share fell from 0.77 to
+       0.34 on hd dfrtp_4.
+     - medium
+     - Not changed: a side whose first fitted point resolved earlier than
+       4 kick taus would otherwise claim the exponential below t_min.
+     - ``tests/test_fit.py::test_rerun_plan_keeps_ranks_and_roles``.
+   * - R3
+     - At ss 1.44 V the 5% branch of the bound binds up to about 6.8 tau,
+       where it is 0.225 tau at 4.4 tau against 0.19 to 0.21 tau of model
+       error measured at tt.
+     - medium
+     - Not fixed: no ss corner is characterised. The corner rows of
+       ``signoff/pending`` stand.
+     - Pending row ``stasync:corner:ss_n40C_1v44``.
+   * - R4
+     - The datasheet said 4 tau where the rule uses 4 kick taus, which can
+       differ by up to the kick check's 15%.
+     - low
+     - Datasheet section 4.3 says kick taus.
+     - Datasheet section 4.3.
+   * - R5
+     - A start moved past the last ranks failed with a message that did not
+       name the rule.
+     - low
+     - The message names the least resolution that moved it.
+     - ``tests/test_fit.py`` least-resolution tests.
+   * - R6
+     - The table's accuracy off its grid is not searched in the flow; the
+       reviewer's searches agreed within 0.36 ps.
+     - low-medium
+     - Not fixed: the repeat point checks the table at one grid time only.
+     - Closing note of this change.
+   * - R7
+     - The deck's bisection can end one rounding step over its 1e-20 s
+       target and stall to its 48-step limit: 2 of 28 bisections did, a
+       stalled rerun spends about 20 trials more, and hd sdfrtp_1's
+       baseline lost its 1e-18 s sample.
+     - high
+     - Not fixed: stopping on no progress changes every metastability deck
+       and so every result. The floor is judged to 1e-4 of the bracket.
+     - Pending row ``stasync:deck:bisection_stall``.
+   * - R8
+     - Holding the rerun to the baseline's floor removed its own guard: a
+       rerun bracket 100 times too wide would pass its own checks.
+     - medium
+     - Reverted. Each run is held to its own floor, judged to 1e-4 of the
+       bracket, which keeps hd dfrtp_4's rerun at 99.998 brackets and
+       refuses one 1.0001 times over.
+     - ``tests/test_fit.py::test_bracket_one_rounding_step_over_keeps_its_deepest_sample``.
+   * - R9
+     - On the committed cells a dropped side passes at 14 tau for four
+       cells, and T0 times sqrt(2) passes from t_min to 8 tau on all seven,
+       while a comment claimed sqrt(2) always failed.
+     - medium-low
+     - The comment in ``model.py`` is corrected. The planted cases of the
+       sample cells keep failing at every check time. The other cells'
+       escapes are listed here and in the closing note.
+     - ``tests/test_built.py`` planted cases.
+   * - R10
+     - Neither change had a review row.
+     - low
+     - Rows R1 to R10.
+     - This table.

@@ -351,19 +351,16 @@ def test_offset_stays_within_half_the_bracket(sign):
 def test_sample_on_the_floor_passes_and_just_below_fails():
     assert fit.make_curve("rise", 0, samples(-1.5e-9), FLOOR_BRACKET).start == 0
     with pytest.raises(fit.FitError, match="below the floor"):
-        fit.make_curve("rise", 0, samples(-1.5e-9), FLOOR_BRACKET * 1.0001)
+        fit.make_curve("rise", 0, samples(-1.5e-9), FLOOR_BRACKET * 1.0002)
 
 
-def test_rerun_takes_the_floor_of_the_baseline_bracket():
-    # a rerun whose own bracket came out a little wider still samples the
-    # baseline's distances, which lie on the baseline's floor
-    wider = FLOOR_BRACKET * 1.0001
-    with pytest.raises(fit.FitError, match="below the floor"):
-        fit.make_curve("rise", 0, samples(-1.5e-9), wider)
-    made = fit.make_curve("rise", 0, samples(-1.5e-9), wider, floor_bracket=FLOOR_BRACKET)
-    assert made.bracket == wider
-    with pytest.raises(fit.FitError, match="below the floor"):
-        fit.make_curve("rise", 0, samples(-1.5e-9), FLOOR_BRACKET, floor_bracket=wider)
+def test_bracket_one_rounding_step_over_keeps_its_deepest_sample():
+    # hd dfrtp_4's rerun ended on 1.00002e-20 s against its 1e-20 s target
+    for share in (2e-5, 1e-4 * (1 - 1e-6)):
+        assert fit.make_curve("rise", 0, samples(-1.5e-9), FLOOR_BRACKET * (1 + share)).start == 0
+    for wider in (1 + 1e-4 * (1 + 1e-3), 10, 100):
+        with pytest.raises(fit.FitError, match="below the floor"):
+            fit.make_curve("rise", 0, samples(-1.5e-9), FLOOR_BRACKET * wider)
 
 
 @pytest.mark.parametrize("bracket", [0.0, -1e-21, float("nan"), float("inf")])

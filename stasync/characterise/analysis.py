@@ -11,20 +11,18 @@ EDGES = ("rise", "fall")
 SIDES = (0, 1)
 
 
-def analyse(probe, runs, process, vdd, ranges=None, floors=None):
+def analyse(probe, runs, process, vdd, ranges=None):
     """Fit the runs of both data edges. runs maps edge to EdgeRun.
 
     ranges maps a curve name to its first rank, fixed for a convergence
-    rerun; without it each curve chooses its own. floors maps an edge to the
-    bracket that sets its floor, the baseline's for a convergence rerun.
+    rerun; without it each curve chooses its own.
     """
     curves = []
     for edge in EDGES:
         for side in SIDES:
             start = None if ranges is None else ranges[f"{edge}_{'capture' if side == 0 else 'other'}"]
             least = (runs[edge].nominal, fit.RANGE_TAUS * probe.tau_kick)
-            curves.append(fit.make_curve(edge, side, runs[edge].samples, runs[edge].bracket, start,
-                                         None if floors is None else floors[edge], least))
+            curves.append(fit.make_curve(edge, side, runs[edge].samples, runs[edge].bracket, start, least))
     tau, intercepts = fit.fit_curves(curves)
     nominals = {edge: runs[edge].nominal for edge in EDGES}
 

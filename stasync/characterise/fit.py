@@ -23,6 +23,7 @@ CONVERGED_PS    = 0.5      # fitted lines of the convergence rerun
 DISTURBED       = 0.10     # Q moved this share of the supply without crossing: the side cannot be timed
 MIN_FIT_POINTS  = 3        # per curve, after holding points out
 FLOOR_BRACKETS  = 100      # floor of the samples, in final balance brackets
+BRACKET_MATCH   = 1e-4     # share by which a final bracket can miss its target, see below
 ANCHOR_TAUS     = 9        # T0 is taken where Q resolves this many taus late, off the check times
 RANGE_TAUS      = 4        # least resolution time of the fit range, in kick taus
 DISTANCE_MATCH  = 1e-9     # rerun range ends against the baseline's aimed distances
@@ -54,7 +55,10 @@ class FitError(ValueError):
 # The balance point is known only to within its final bisection bracket, so
 # each curve carries an offset, fitted within half the bracket, that is added
 # to every delta before any slope or intercept is read. No sample lies below
-# the floor of FLOOR_BRACKETS brackets. At that floor the offsets are not
+# the floor of FLOOR_BRACKETS brackets, judged to BRACKET_MATCH: the deck's
+# six-digit data time steps by 1e-20 s near the balance point, so a bisection
+# can end one rounding step over its target, 1.00002e-20 s on hd dfrtp_4's
+# rerun, and its floor with it. At that floor the offsets are not
 # determined by the data and sit at their bounds; they move a line by less
 # than 0.4 ps there.
 
@@ -128,26 +132,24 @@ def split(count):
     return fitted, held_out, [count - 2, count - 1]
 
 
-def make_curve(edge, side, samples, bracket, start=None, floor_bracket=None, least=None):
+def make_curve(edge, side, samples, bracket, start=None, least=None):
     """The curve of one side; start fixes the first rank, as a convergence rerun does.
 
     Every sample must be usable, held-out and deepest points too: a bad one
     fails the curve and is never trimmed away. So does a sample below the
-    floor, set by floor_bracket where given: a convergence rerun samples the
-    distances that the baseline chose above its own floor, and takes that.
-    least is (nominal clock-to-Q, least resolution time): a chosen start
-    moves on by even ranks until Q, where it crosses, resolves that late.
+    floor of its own run's bracket. least is (nominal clock-to-Q, least
+    resolution time): a chosen start moves on by even ranks until Q, where
+    it crosses, resolves that late.
     """
-    for what, value in (("balance bracket", bracket), ("floor bracket", floor_bracket or bracket)):
-        if not (math.isfinite(value) and value > 0):
-            raise FitError(f"{edge} side {side}: the {what} {value!r} is not a positive number")
-    floor = FLOOR_BRACKETS * (floor_bracket or bracket)
+    if not (math.isfinite(bracket) and bracket > 0):
+        raise FitError(f"{edge} side {side}: the balance bracket {bracket!r} is not a positive number")
+    floor = FLOOR_BRACKETS * bracket
     points = side_points(samples, side)
     for rank, sample in enumerate(points):
         if not usable(sample, side):
             raise FitError(f"{edge} side {side}: rank {rank} at delta {sample.delta:.3e} s is decided "
                            f"the wrong way or has no master decision")
-        if sample.distance < floor * (1 - 1e-9):
+        if sample.distance < floor * (1 - BRACKET_MATCH):
             raise FitError(f"{edge} side {side}: rank {rank} at distance {sample.distance:.3e} s lies "
                            f"below the floor of {floor:.3e} s")
     if start is None:
@@ -158,7 +160,8 @@ def make_curve(edge, side, samples, bracket, start=None, floor_bracket=None, lea
                    and points[start].delay - nominal < resolution):
                 start += 2
     if start % 2 or not 0 <= start < len(points):
-        raise FitError(f"{edge} side {side}: the fit range cannot start at rank {start} of {len(points)}")
+        moved = "" if least is None else f" (moved on to resolve at least {least[1] * 1e12:.1f} ps late)"
+        raise FitError(f"{edge} side {side}: the fit range cannot start at rank {start} of {len(points)}{moved}")
     chosen = points[start:]
     curve = Curve(edge=edge, side=side,
                   deltas=np.array([p.delta for p in chosen]),

@@ -15,8 +15,9 @@ from stasync.characterise.fit import CONVERGED_PS, Check, FitError
 # -----------------------------------------------------------------------------
 # Limits
 # -----------------------------------------------------------------------------
-# The window bound is capped at tau ln(2) / 2 so that a T0 off by more than a
-# factor of sqrt(2) fails at every check time, however long the delay.
+# The window bound is capped at tau ln(2) / 2, so that a T0 off by a factor
+# of 2 fails at every check time where the model's own error is smaller
+# than that cap. A factor of sqrt(2) alone only reaches the cap.
 
 CHECK_TAUS  = (4, 6, 8, 10, 12, 14, 16, 18, 20, 24, 28, 32)     # committed check times, in the corner's tau
 TABLE_TAUS  = (0.25, 0.5, 1, 2, 3, 4, 5, 6, 7, 8)     # table grid below t_min, in tau

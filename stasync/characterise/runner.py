@@ -162,8 +162,7 @@ def metastability_result(work):
     process, vdd = work.corner["process"], work.corner["vdd"]
     base = analysis.analyse(work.probe, runs["baseline"], process, vdd)
     _, ranges = analysis.rerun_plan(base, runs["baseline"])
-    rerun = analysis.analyse(work.probe, runs["convergence"], process, vdd, ranges,
-                             {edge: run.bracket for edge, run in runs["baseline"].items()})
+    rerun = analysis.analyse(work.probe, runs["convergence"], process, vdd, ranges)
     checks = [check.as_dict() for check in fit.check_convergence(base, rerun)]
     for check in rerun["checks"]:
         checks.append(dict(check, name=f"rerun_{check['name']}"))
