@@ -56,8 +56,17 @@ pending:
 	@cat signoff/pending
 	@echo "-------------------------"
 
+# The two libraries are signed off side by side, each sample before its
+# committed library, and each pair's output is printed when both are done.
 signoff:
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build/reports
+	( for config in $(word 1,$(SAMPLES)) $(word 1,$(CELLS)); do signoff run $$config || exit 1; done ) \
+	    > build/reports/signoff_hd.log 2>&1 & hd=$$!; \
+	( for config in $(word 2,$(SAMPLES)) $(word 2,$(CELLS)); do signoff run $$config || exit 1; done ) \
+	    > build/reports/signoff_hdll.log 2>&1 & hdll=$$!; \
+	wait $$hd; first=$$?; wait $$hdll; second=$$?; \
+	cat build/reports/signoff_hd.log build/reports/signoff_hdll.log; \
+	[ $$first = 0 ] && [ $$second = 0 ]
 
 test: pending unit sample
 	$(PYTHON) -m pytest -q -p no:cacheprovider -m "built or ngspice"

@@ -35,7 +35,7 @@ def near(value):
 
 def latch():
     return decks.Cell(name=LATCH, library="sky130_fd_sc_hd",
-                      netlist=f"build/extracted/{LATCH}.spice", ports=PORTS, roles=dict(ROLES),
+                      netlist=f"tests/fixtures/{LATCH}.spice", ports=PORTS, roles=dict(ROLES),
                       kit=kit.kit_cell("sky130_fd_sc_hd", CORNER, LATCH))
 
 

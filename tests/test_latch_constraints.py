@@ -34,7 +34,7 @@ def near(value):
 
 def latch_cell(kit_cell=None):
     return decks.Cell(name=LATCH, library="sky130_fd_sc_hd",
-                      netlist=f"build/extracted/{LATCH}.spice",
+                      netlist=f"tests/fixtures/{LATCH}.spice",
                       ports=("D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"),
                       roles={"kind": "latch", "clock": "GATE", "edge": "falling", "data": {"D": {}},
                              "output": "Q", "static": {}, "master": ["a_560_47", "a_713_21"]},
@@ -168,9 +168,10 @@ def test_flip_flop_deck_carries_no_latch_text(hd):
 # The flip-flop deck keys the ngspice cache. This digest is that of the deck
 # as rendered before latches were characterised, so no cached flip-flop run
 # is lost. The latch deck's is that of the deck as rendered before a data pin
-# could have several tables of held levels.
+# could have several tables of held levels, with the latch's netlist read
+# from tests/fixtures, since CI extracts only the cells of its configurations.
 FLIP_FLOP_DECK = "e89b5349e197c7d2e50d66e291bab0af016471cd43ac5b0d7331166571d32ebb"
-LATCH_DECK     = "e6b67db14d0a3657078ba496a49d628ea9a0e7454f24eb9b381c920bcd81afce"
+LATCH_DECK     = "a86771c719edc2bccb3c0a4ba17a625ad428c176094c1ae8845dd8f9b1a1b923"
 
 
 def test_flip_flop_deck_renders_as_before(hd):
