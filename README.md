@@ -34,8 +34,9 @@ runs: the unit tests, the sample afresh, the tests on the built models and
     make test
 
 From an empty cache on two cores, the characterisation step of
-`make sample` took MINUTES_SAMPLE minutes in the clean-clone CI run of commit
-CI_COMMIT, and the whole of `make test` took MINUTES_TEST minutes there.
+`make sample` took 47 minutes in the clean-clone CI run of commit dff5276
+(probe 0.5, decks 18.5, convergence reruns with window searches and hold
+runs 27.6), and the whole of `make test` took 54 minutes there.
 `.ci/run` installs the packages and calls `make test`.
 
 A third command, outside CI, characterises every cell of `stasync/cells.toml`,
