@@ -93,7 +93,7 @@ class Cell:
     @property
     def metastability_pin(self):
         """The data pin of the probe, clock-to-Q and metastability decks."""
-        return self.roles.get("metastability", self.data_pins[0])
+        return metastability_pin(self.roles)
 
     def held_sets(self, pin):
         """Every table of levels held static while pin is driven."""
@@ -216,6 +216,11 @@ def sense(name, function, pin, held, static):
 # Cell table entries
 # -----------------------------------------------------------------------------
 
+def metastability_pin(roles):
+    """The named metastability pin, or the one data pin where it is not named."""
+    return roles.get("metastability", next(iter(roles["data"])))
+
+
 def held_sets(entry):
     """A data pin's entry, one table of held levels or a list of them, as a list."""
     return entry if isinstance(entry, list) else [entry]
@@ -269,7 +274,7 @@ def check_roles(name, roles, port_list):
                 raise ProjectError(f"{name} data pin {pin}: {', '.join(others)} has no level while {pin} is driven")
 
     # one table for the probe and metastability decks, and for a latch's D-to-Q decks
-    single = list(data) if roles["kind"] == "latch" else [roles.get("metastability", next(iter(data)))]
+    single = list(data) if roles["kind"] == "latch" else [metastability_pin(roles)]
     several = [pin for pin in single if len(sets[pin]) > 1]
     if several:
         raise ProjectError(f"{name} data pin {several[0]}: its decks take one table of held levels, "
