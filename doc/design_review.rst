@@ -609,9 +609,9 @@ run of ``reports/metastability.md``.
      - high
      - The hold deck records when Q settles within 10% of the level it
        flips to. The after-flip term is written only where Q settled before
-       the release. For hd dfxtp_1 it is checked by hand and its return
-       against the probe's kick. For hdll dfrtp_1 only the flip time is
-       written.
+       the release. For hd dfxtp_1 a test compares it with a hand
+       calculation, and its return with the probe's kick. For hdll dfrtp_1
+       only the flip time is written.
      - ``tests/test_built.py::test_after_flip_term_by_hand``,
        ``test_return_after_the_flip_against_the_probe_kick``,
        ``tests/test_window.py`` settle tests; pending row
