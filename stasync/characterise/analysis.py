@@ -3,6 +3,7 @@
 # tau, T0 and their checks for one cell at one corner
 # =============================================================================
 
+import dataclasses
 import math
 
 from stasync.characterise import fit, model, window
@@ -11,12 +12,53 @@ EDGES = ("rise", "fall")
 SIDES = (0, 1)
 
 
-def analyse(probe, runs, process, vdd, ranges=None):
+# -----------------------------------------------------------------------------
+# Latch timing
+# -----------------------------------------------------------------------------
+# A latch's Q hangs on its loop through an output inverter that sits in its
+# high-gain region while the loop hovers, so Q drifts slowly towards its own
+# balance level and its crossings do not follow the loop. A latch sample is
+# therefore timed at its loop's decision plus the output lag, the latest that
+# Q entered its final 10% band behind the decision over every sample of the
+# run. Q is then settled by that time on every sample, so the window of the
+# loop bounds the window of Q on every side. A sample whose loop stays decided
+# through the edge is timed as if it decided at the edge, which is no earlier.
+
+def output_lag(runs):
+    """Latest lag of Q's settling behind the loop's decision, over every sample of both edges."""
+    lags = [sample.delay - sample.decision for edge in EDGES for sample in runs[edge].samples
+            if sample.delay is not None and sample.decision is not None]
+    if not lags:
+        raise fit.FitError("no sample has both a loop decision and a settling of Q")
+    return max(lags)
+
+
+def loop_timed(runs, lag):
+    """Runs whose delays are each sample's decision plus lag.
+
+    A sample whose loop never came within the decision level after the edge
+    decided by the edge, and is timed as if at it: lag after the edge.
+    """
+    return {edge: dataclasses.replace(run, samples=[
+                dataclasses.replace(sample, delay=(sample.decision or 0.0) + lag)
+                for sample in run.samples])
+            for edge, run in runs.items()}
+
+
+# -----------------------------------------------------------------------------
+# Fit
+# -----------------------------------------------------------------------------
+
+def analyse(probe, runs, process, vdd, ranges=None, kind="flip-flop"):
     """Fit the runs of both data edges. runs maps edge to EdgeRun.
 
     ranges maps a curve name to its first rank, fixed for a convergence
-    rerun; without it each curve chooses its own.
+    rerun; without it each curve chooses its own. A latch is timed by its
+    loop, at the output lag of its own runs.
     """
+    lag = output_lag(runs) if kind == "latch" else None
+    if lag is not None:
+        runs = loop_timed(runs, lag)
     curves = []
     for edge in EDGES:
         for side in SIDES:
@@ -65,6 +107,7 @@ def analyse(probe, runs, process, vdd, ranges=None):
         "tau": tau,
         "t0": fit.t0(tau, list(windows.values())),
         "tau_kick": probe.tau_kick,
+        "output_lag": lag,
         "kicks": [kick.__dict__ for kick in probe.kicks],
         "nominal": nominals,
         "bracket": {edge: runs[edge].bracket for edge in EDGES},
@@ -129,6 +172,8 @@ def window_plan(base, runs, process):
     lines = base["curves"]
     sides = counted_sides(base)
     names = [curve_name(edge, side) for edge, side in sides]
+    if base["output_lag"] is not None:
+        runs = loop_timed(runs, base["output_lag"])
     t_min, first = model.least_resolution({name: lines[name]["first_resolution"] for name in names})
     t_reach, deepest = model.reach({name: lines[name]["deepest_resolution"] for name in names})
     checks = model.check_times(base["tau"], t_min, t_reach)
@@ -146,7 +191,8 @@ def window_plan(base, runs, process):
                                            *window.bracket(run.samples, side, run.nominal, repeat)))
     return {"t_min": t_min, "first": first, "t_reach": t_reach, "reach": deepest,
             "check_times": checks, "table_times": table, "repeat_time": repeat,
-            "hold": model.hold_time(process), "searches": searches, "repeats": repeats}
+            "hold": model.hold_time(process), "searches": searches, "repeats": repeats,
+            "lag": base["output_lag"]}
 
 
 def measured_windows(base, goals, found):

@@ -64,7 +64,8 @@ class Work:
     def reruns(self, baselines):
         """Convergence reruns, window searches and hold runs about each edge's baseline balance point."""
         cell, corner, header, found = self.cell, self.corner["corner"], self.header, self.probe
-        base = analysis.analyse(found, baselines, self.corner["process"], self.corner["vdd"])
+        base = analysis.analyse(found, baselines, self.corner["process"], self.corner["vdd"],
+                                kind=cell.kind)
         distances, _ = analysis.rerun_plan(base, baselines)
         self.plan = analysis.window_plan(base, baselines, self.corner["process"])
         work = {}
@@ -85,7 +86,7 @@ class Work:
                     work[(label, edge)] = (
                         lambda run=run, edge=edge, label=label, numerics=numerics: window.run_window(
                             cell, corner, header, found, edge, numerics, run.balance, run.nominal,
-                            self.plan[label][edge], label))
+                            self.plan[label][edge], label, self.plan["lag"]))
         return work
 
 
@@ -160,9 +161,10 @@ def metastability_result(work):
     runs = {numerics: {edge: work.parts[("meta", edge, numerics)] for edge in analysis.EDGES}
             for numerics in ("baseline", "convergence")}
     process, vdd = work.corner["process"], work.corner["vdd"]
-    base = analysis.analyse(work.probe, runs["baseline"], process, vdd)
+    kind = work.cell.kind
+    base = analysis.analyse(work.probe, runs["baseline"], process, vdd, kind=kind)
     _, ranges = analysis.rerun_plan(base, runs["baseline"])
-    rerun = analysis.analyse(work.probe, runs["convergence"], process, vdd, ranges)
+    rerun = analysis.analyse(work.probe, runs["convergence"], process, vdd, ranges, kind=kind)
     checks = [check.as_dict() for check in fit.check_convergence(base, rerun)]
     for check in rerun["checks"]:
         checks.append(dict(check, name=f"rerun_{check['name']}"))
@@ -178,6 +180,7 @@ def metastability_result(work):
     base["passed"] = base["passed"] and all(check["passed"] for check in checks)
     base["convergence"] = {
         "tau": rerun["tau"], "t0": rerun["t0"], "nominal": rerun["nominal"],
+        "output_lag": rerun["output_lag"],
         "tau_change_pct": named["convergence_tau"]["value"],
         "line_change": named["convergence_line"]["value"],
         "window_change": named["convergence_t0"]["value"],

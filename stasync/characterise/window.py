@@ -110,6 +110,7 @@ def _common(cell, corner_name, header, probe, edge, numerics):
         master=cell.master[0], master_inverted=cell.master[1],
         step=decks.spice(tmax), tmax=decks.spice(tmax), extensions=metastability.EXTENSIONS,
         **metastability.clock_values(cell),
+        **metastability.start_values(cell, probe, edge, decks.corner_values(corner_name)["vdd"]),
         **metastability.timing(probe, conditions.ramp),
         **decks.corner_values(corner_name),
     )
@@ -120,8 +121,8 @@ def cell_threshold(header, edge):
     return header.thresholds[f"output_threshold_pct_{edge}"] / 100.0
 
 
-def window_deck(cell, corner_name, header, probe, edge, numerics, balance, nominal, searches):
-    """Searches of one data edge about the baseline balance point."""
+def window_deck(cell, corner_name, header, probe, edge, numerics, balance, nominal, searches, lag=None):
+    """Searches of one data edge about the baseline balance point; lag times a latch by its loop."""
     if not searches or any(search.edge != edge for search in searches):
         raise ValueError(f"searches of data {edge} are needed")
     values = _common(cell, corner_name, header, probe, edge, numerics)
@@ -134,11 +135,14 @@ def window_deck(cell, corner_name, header, probe, edge, numerics, balance, nomin
         stops=[values["clock"] + nominal + search.goal + SEARCH_PAST * probe.tau_kick
                for search in searches],
         widenings=WIDENINGS, ratio=WIDEN_RATIO, tries=SEARCH_TRIES, tolerance=SEARCH_TOLERANCE,
-        **values)
+        lag=lag, **values)
 
 
-def run_window(cell, corner_name, header, probe, edge, numerics, balance, nominal, searches, label):
-    text = window_deck(cell, corner_name, header, probe, edge, numerics, balance, nominal, searches)
+def run_window(cell, corner_name, header, probe, edge, numerics, balance, nominal, searches, label,
+               lag=None):
+    if (cell.kind == "latch") != (lag is not None):
+        raise ValueError(f"{cell.name}: a latch and only a latch is timed by its loop's output lag")
+    text = window_deck(cell, corner_name, header, probe, edge, numerics, balance, nominal, searches, lag)
     result = simulate(text, f"{label}_{cell.name}_{corner_name}_{edge}_{numerics.name}")
     records = result.all("window")
     if len(records) != len(searches):
