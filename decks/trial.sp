@@ -95,9 +95,14 @@ rprobe tprobe 0 1
   delay (last Q crossing after the clock edge, or -1), decision (last time
   the master nodes come within the decision level of each other, or -1),
   excursion and tdv. A caller's block runs on the trial's vectors before
-  they are destroyed.
+  they are destroyed. decision_from is where the search for that last time
+  starts. From the clock edge itself, a master that dipped just below the
+  decision level there and rose at once left ngspice no crossing to find,
+  which failed a window deck of hd dfrtp_1; the window decks start it a
+  ramp earlier, which finds the same last crossing wherever one lies after
+  the edge.
 --------------------------------------------------------------------------- #}
-{% macro trial(run_stop=stop|spice, halt=true) %}
+{% macro trial(run_stop=stop|spice, halt=true, decision_from="$&tkv") %}
   let f = target - tcv
   let fu = $&f
   let actual = tcv + fu
@@ -172,7 +177,7 @@ rprobe tprobe 0 1
   meas tran smin min separation from=$&tkv to=$&tend
   let send = separation[points - 1]
   if smin < dlevel and send > dlevel
-    meas tran tsm when separation=$&dlevel cross=LAST from=$&tkv
+    meas tran tsm when separation=$&dlevel cross=LAST from={{ decision_from }}
     let decision = tsm - tkv
   end
 {%- if caller is defined %}

@@ -74,7 +74,7 @@ compose stops values {{ stops|map("spice")|join(" ") }} 0
   else
     let target = b + dtarget
   end
-{{ trial("runstop") }}
+{{ trial("runstop", decision_from=(clock - ramp)|spice) }}
 {%- if lag is not none %}
   let delay = {{ lag|spice }}
   if decision > 0

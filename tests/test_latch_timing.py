@@ -234,3 +234,23 @@ def test_latch_deck_starts_open_and_has_one_gate_edge():
     clock = re.search(r"^vclock clk  0 pwl\((.*)\)$", text, re.M).group(1).split()
     assert clock[:2] == ["0", "{vdd}"] and len(clock) == 6 and clock[-1] == "0"
     assert ".nodeset" not in text
+
+
+def test_window_trials_seek_the_decision_from_a_ramp_before_the_edge():
+    cell = decks.load_cell(FLOP)
+    header = kit.header(cell.library, CORNER)
+    found = kicked(1.0, 0.0)
+    searches = [window.Search("rise", 0, 300e-12, 1e-13, 1e-12)]
+    text = window.window_deck(cell, CORNER, header, found, "rise", metastability.BASELINE,
+                              2.5e-9, 300e-12, searches)
+    times = metastability.timing(found, metastability.reference(cell, header).ramp)
+    starts = re.findall(r"meas tran tsm when separation=\$&dlevel cross=LAST from=(\S+)", text)
+
+    # the reference trial from the clock edge, every search trial a ramp earlier
+    assert starts[0] == "$&tkv"
+    assert starts[1:] and all(float(start) == near(times["clock"] - metastability.reference(cell, header).ramp)
+                              for start in starts[1:])
+
+    # the metastability deck keeps the clock edge
+    meta = render(cell, "rise")
+    assert set(re.findall(r"cross=LAST from=(\S+)\n", meta)) == {"$&tkv"}
