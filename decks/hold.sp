@@ -43,7 +43,6 @@ let f         = 0
 let fu        = 0
 let actual    = 0
 let trun      = 0
-let tend      = 0
 let ext       = 0
 let decided   = 0
 let qe        = 0

@@ -27,7 +27,6 @@ let f        = 0
 let fu       = 0
 let actual   = 0
 let trun     = {{ stop|spice }}
-let tend     = 0
 let ext      = 0
 let decided  = 0
 let qe       = 0

@@ -26,7 +26,6 @@ let f         = 0
 let fu        = 0
 let actual    = 0
 let trun      = 0
-let tend      = 0
 let ext       = 0
 let decided   = 0
 let qe        = 0
@@ -74,13 +73,7 @@ compose stops values {{ stops|map("spice")|join(" ") }} 0
   else
     let target = b + dtarget
   end
-{{ trial("runstop", decision_from=(clock - ramp)|spice) }}
-{%- if lag is not none %}
-  let delay = {{ lag|spice }}
-  if decision > 0
-    let delay = decision + {{ lag|spice }}
-  end
-{%- endif %}
+{{ trial("runstop") }}
   if side = 0
     let delta = b - actual
   else
@@ -117,12 +110,6 @@ echo STASYNC end
 * end again because the six-digit data time cannot step any finer. Either end
 * failing, or {{ tries }} trials without a stop, fails the deck. The record
 * gives both final ends, whose misses have opposite signs.
-{%- if lag is not none %}
-* This latch is timed where its loop decides plus the output lag of its
-* baseline, {{ lag|spice }} s, and its reference is its D-to-Q delay. A trial
-* whose loop stays decided through the gate edge is timed as if it decided
-* at the edge.
-{%- endif %}
 
 let tcv = $&b
 while index < {{ goals|length }}

@@ -59,13 +59,10 @@ def synthetic_cell():
 def test_metastability_clock_phases_follow_the_slower_edge(rise, fall):
     times = metastability.timing(probe(rise, fall), 100e-12)
 
-    # 1.5 x (300 ps + 100 ps ramp) beats the 0.5 ns floor; the master opens
-    # at 0.1 ns, the reference data ramp starts once it is open, at 0.2 ns,
-    # and crosses half the supply at 0.25 ns, 0.75 x 0.6 ns ahead of the
-    # edge under test at 0.7 ns
-    assert times["opens"] == near(0.1e-9)
-    assert times["early"] == near(0.25e-9)
-    assert times["clock"] == near(0.7e-9)
+    # 1.5 x (300 ps + 100 ps ramp) beats the 0.5 ns floor; the edge under
+    # test crosses half the supply at 0.1 + 2 x 0.6 + 0.05 ns
+    assert times["fall1"] - times["rise1"] == near(0.6e-9)
+    assert times["clock"] == near(1.35e-9)
     assert times["stop"] - times["clock"] == near(
         SLOWER + metastability.RUN_TAUS * TAU)
 

@@ -1,43 +1,20 @@
 # =============================================================================
 # test_latch_timing.py
-# Latch loop timing, deck start state and halts
+# Latch loop timing and its output lag
 # =============================================================================
 
-import dataclasses
 import math
-import re
 
 import pytest
 
-from stasync import kit
-from stasync.characterise import analysis, decks, metastability, window
+from stasync.characterise import analysis, window
 from stasync.characterise.fit import FitError
-from stasync.characterise.ngspice import SimulationError
-from stasync.characterise.probe import Kick, Probe
 from test_fit import TAU, edge_runs, probe
-
-CORNER = "tt_025C_1v80"
-LATCH  = "sky130_fd_sc_hd__dlxtp_1"
-FLOP   = "sky130_fd_sc_hd__dfxtp_1"
-PORTS  = ("D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q")
-ROLES  = {"kind": "latch", "clock": "GATE", "edge": "falling", "data": {"D": {}}, "output": "Q",
-          "static": {}, "master": ["a_560_47", "a_713_21"]}
 
 
 def near(value):
     # drop pytest.approx's 1e-12 absolute floor, a whole picosecond here
     return pytest.approx(value, rel=1e-9, abs=0)
-
-
-def latch():
-    return decks.Cell(name=LATCH, library="sky130_fd_sc_hd",
-                      netlist=f"tests/fixtures/{LATCH}.spice", ports=PORTS, roles=dict(ROLES),
-                      kit=kit.kit_cell("sky130_fd_sc_hd", CORNER, LATCH))
-
-
-def kicked(up, down):
-    return Probe(rise=300e-12, fall=310e-12, balance=(0.79, 0.78), balance_q=0.0,
-                 kicks=(Kick(1, TAU, 500e-12, up, None), Kick(-1, TAU, 500e-12, down, None)))
 
 
 # -----------------------------------------------------------------------------
@@ -142,115 +119,3 @@ def test_window_plan_of_a_latch_brackets_on_loop_times():
     for search in plan["searches"]["rise"]:
         expected = window.bracket(timed["rise"].samples, search.side, 300e-12, search.goal)
         assert (search.near, search.far) == expected
-
-
-# -----------------------------------------------------------------------------
-# Polarity and start state
-# -----------------------------------------------------------------------------
-
-@pytest.mark.parametrize("up, down, polarity", [(1.0, 0.0, 1), (0.0, 1.0, -1)])
-def test_polarity_follows_the_kicks(up, down, polarity):
-    assert kicked(up, down).polarity == polarity
-
-
-@pytest.mark.parametrize("up, down", [(1.0, 1.0), (0.0, 0.0), (0.51, 0.6)])
-def test_kicks_ending_on_one_rail_fail(up, down):
-    with pytest.raises(SimulationError, match="opposite rails"):
-        kicked(up, down).polarity
-
-
-def test_polarity_just_past_half_the_supply():
-    assert kicked(0.5 + 1e-9, 0.5).polarity == 1
-    with pytest.raises(SimulationError, match="opposite rails"):
-        kicked(0.5, 0.5 - 1e-9).polarity
-
-
-def test_polarity_with_a_kick_missing_fails():
-    one = Probe(rise=300e-12, fall=310e-12, balance=(0.79, 0.78), balance_q=0.0,
-                kicks=(Kick(1, TAU, 500e-12, 1.0, None),))
-    with pytest.raises(SimulationError, match="opposite rails"):
-        one.polarity
-
-
-@pytest.mark.parametrize("edge, up, down, levels", [
-    ("fall", 1.0, 0.0, (1.8, 0.0)),      # Q old high, master node high with Q
-    ("fall", 0.0, 1.0, (0.0, 1.8)),
-    ("rise", 1.0, 0.0, (0.0, 1.8)),      # Q old low
-    ("rise", 0.0, 1.0, (1.8, 0.0)),
-])
-def test_flip_flop_starts_with_its_master_on_the_old_level(edge, up, down, levels):
-    cell = decks.load_cell(FLOP)
-    values = metastability.start_values(cell, kicked(up, down), edge, 1.8)
-    assert values["nodeset"] == dict(zip(cell.master, levels))
-
-
-def test_latch_starts_open_with_no_nodeset():
-    assert metastability.start_values(latch(), kicked(1.0, 0.0), "rise", 1.8)["nodeset"] == {}
-
-
-# -----------------------------------------------------------------------------
-# Decks
-# -----------------------------------------------------------------------------
-
-def render(cell, edge, kicks=(1.0, 0.0)):
-    header = kit.header(cell.library, CORNER)
-    return metastability.deck(cell, CORNER, header, kicked(*kicks), edge, metastability.BASELINE)
-
-
-def stops(text):
-    return re.findall(r"^\s*stop when (.*)$", text, re.M)
-
-
-@pytest.mark.parametrize("kicks, high", [((1.0, 0.0), "a_466_413"), ((0.0, 1.0), "a_634_159")])
-def test_halts_pair_q_with_the_master_node_of_its_polarity(kicks, high):
-    text = render(decks.load_cell(FLOP), "rise", kicks)
-    low = ({"a_466_413", "a_634_159"} - {high}).pop()
-    lines = stops(text)
-    assert lines and len(lines) % 2 == 0
-    for line in lines:
-        assert line.startswith("v(late) gt 1.62 when ")
-        if "v(q) gt" in line:
-            assert f"v(x1.{high}) gt 1.62" in line and f"v(x1.{low}) lt 0.18" in line
-        else:
-            assert f"v(x1.{low}) gt 1.62" in line and f"v(x1.{high}) lt 0.18" in line
-
-
-def test_reference_trial_runs_without_halts_and_checks_the_start():
-    text = render(decks.load_cell(FLOP), "fall")
-    start = text.index("* Nominal clock-to-Q")
-    reference = text[start:text.index("echo STASYNC record nominal", start)]
-    assert "stop when" not in reference
-    assert "let qstart = v(q)[0]" in reference and "if abs(qstart - 1.8) > vlow" in reference
-
-
-def test_flip_flop_deck_opens_the_master_after_the_operating_point():
-    text = render(decks.load_cell(FLOP), "fall")
-    assert re.search(r"^vclock clk  0 pwl\(0 \{vdd\} 1e-10 \{vdd\} ", text, re.M)
-    assert ".nodeset v(x1.a_466_413)=1.8 v(x1.a_634_159)=0" in text
-
-
-def test_latch_deck_starts_open_and_has_one_gate_edge():
-    text = render(latch(), "rise")
-    clock = re.search(r"^vclock clk  0 pwl\((.*)\)$", text, re.M).group(1).split()
-    assert clock[:2] == ["0", "{vdd}"] and len(clock) == 6 and clock[-1] == "0"
-    assert ".nodeset" not in text
-
-
-def test_window_trials_seek_the_decision_from_a_ramp_before_the_edge():
-    cell = decks.load_cell(FLOP)
-    header = kit.header(cell.library, CORNER)
-    found = kicked(1.0, 0.0)
-    searches = [window.Search("rise", 0, 300e-12, 1e-13, 1e-12)]
-    text = window.window_deck(cell, CORNER, header, found, "rise", metastability.BASELINE,
-                              2.5e-9, 300e-12, searches)
-    times = metastability.timing(found, metastability.reference(cell, header).ramp)
-    starts = re.findall(r"meas tran tsm when separation=\$&dlevel cross=LAST from=(\S+)", text)
-
-    # the reference trial from the clock edge, every search trial a ramp earlier
-    assert starts[0] == "$&tkv"
-    assert starts[1:] and all(float(start) == near(times["clock"] - metastability.reference(cell, header).ramp)
-                              for start in starts[1:])
-
-    # the metastability deck keeps the clock edge
-    meta = render(cell, "rise")
-    assert set(re.findall(r"cross=LAST from=(\S+)\n", meta)) == {"$&tkv"}

@@ -652,7 +652,7 @@ def test_window_deck_without_searches_of_its_edge_fails(cell, header, searches):
 def test_hold_deck_holds_from_the_nominal_clock_to_q_for_the_hold(cell, header):
     text = window.hold_deck(cell, CORNER, header, probe(), "rise", metastability.BASELINE,
                             2.5e-9, DECK_NOMINAL, HOLD)
-    hold_on = float(re.search(r"^\+ \* min\(1, max\(0, \(time - ([-+0-9.e]+)\)", text, re.M).group(1))
+    hold_on = float(re.search(r"\(time - ([-+0-9.e]+)\)", text).group(1))
     hold_off = float(re.search(r"\(([-+0-9.e]+) - time\)", text).group(1))
     assert hold_on == near(clock_edge(text) + DECK_NOMINAL)
     assert hold_off == near(hold_on + HOLD)

@@ -23,9 +23,8 @@ INSERTIONS      = 12
 SLOPE_CHANGE    = 0.10
 MAX_POINTS      = 40
 RUN_TAUS        = 25             # run length past the nominal clock-to-Q
-PHASE_SPAN      = 1.5            # clock phase before the edge under test, in clock-to-Q plus ramp
+PHASE_SPAN      = 1.5            # clock phases before the edge under test, in clock-to-Q plus ramp
 PHASE_FLOOR     = 0.5e-9         # ... and at least this long (s)
-QUIET           = 0.1e-9         # time from the operating point to the earliest data ramp (s)
 EXTENSIONS      = 3              # longer reruns of a run that ends mid-rail
 DECIDED         = 0.9            # Q beyond 10% or 90% of the supply is decided
 RERUN_BRACKET   = 1e-12          # convergence rerun: bracket half-width about the baseline balance
@@ -103,13 +102,14 @@ def timing(probe, ramp):
     """Clock times of the deck, from the probe's clock-to-Q and kick tau."""
     nominal = max(probe.rise, probe.fall)
 
-    # start from the operating point, with no clock pulse to store the old
-    # level, because every run integrates the time before the edge under
-    # test at the fine step; the reference data time keeps its lead
+    # keep the phases before the edge under test short: they were more than
+    # half of every run, and every run integrates them at the fine step
     width = max(PHASE_FLOOR, PHASE_SPAN * (nominal + ramp))
-    clock = QUIET + 1.5 * ramp + 0.75 * width
+    rise1 = 0.1e-9
+    clock = rise1 + 2 * width + ramp / 2
     return {
-        "opens": QUIET,
+        "rise1": rise1,
+        "fall1": rise1 + width,
         "clock": clock,
         "early": six_digits(clock - 0.75 * width),
         "low_end": six_digits(clock - 0.75 * width),
@@ -117,23 +117,6 @@ def timing(probe, ramp):
         "stop": clock + nominal + RUN_TAUS * probe.tau_kick,
         "extension": RUN_TAUS * probe.tau_kick,
     }
-
-
-def start_values(cell, probe, edge, vdd):
-    """Polarity of the halts and the operating point's nodeset of one data edge.
-
-    A flip-flop starts with its clock high, so that its master holds the old
-    level and its open slave drives Q with it. Master and slave are both
-    latches, so the operating point needs the master's old state, which the
-    probe's polarity gives. A latch starts open and needs no nodeset.
-    """
-    polarity = probe.polarity
-    if cell.kind == "latch":
-        return {"polarity": polarity, "nodeset": {}}
-    old_high = edge == "fall"
-    master_high = old_high == (polarity > 0)
-    levels = (vdd, 0.0) if master_high else (0.0, vdd)
-    return {"polarity": polarity, "nodeset": dict(zip(cell.master, levels))}
 
 
 def clock_values(cell):
@@ -185,7 +168,6 @@ def deck(cell, corner_name, header, probe, edge, numerics, rerun=None):
         insertions=INSERTIONS, slope_change=SLOPE_CHANGE, max_points=MAX_POINTS,
         deltas=distances,
         **clock_values(cell),
-        **start_values(cell, probe, edge, decks.corner_values(corner_name)["vdd"]),
         **times,
         **decks.corner_values(corner_name),
     )

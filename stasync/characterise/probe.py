@@ -72,14 +72,6 @@ class Probe:
     def tau_kick(self):
         return sum(kick.tau for kick in self.kicks) / len(self.kicks)
 
-    @property
-    def polarity(self):
-        """+1 where Q ends high when the master node is pushed up, -1 where it ends low."""
-        ends = {kick.direction: kick.final_q > 0.5 for kick in self.kicks}
-        if sorted(ends) != [-1, 1] or ends[1] == ends[-1]:
-            raise SimulationError("the two kicks did not leave Q on opposite rails")
-        return 1 if ends[1] else -1
-
 
 def probe_deck(cell, corner_name, header, reltol):
     conditions = reference(cell, header)

@@ -110,7 +110,6 @@ def _common(cell, corner_name, header, probe, edge, numerics):
         master=cell.master[0], master_inverted=cell.master[1],
         step=decks.spice(tmax), tmax=decks.spice(tmax), extensions=metastability.EXTENSIONS,
         **metastability.clock_values(cell),
-        **metastability.start_values(cell, probe, edge, decks.corner_values(corner_name)["vdd"]),
         **metastability.timing(probe, conditions.ramp),
         **decks.corner_values(corner_name),
     )

@@ -69,47 +69,6 @@ def row(result):
     ]
 
 
-def latch_rows(results):
-    """Reference delay and output lag of each latch, which is timed by its loop."""
-    rows = []
-    for result in results:
-        meta = result["metastability"]
-        lag = meta.get("output_lag")
-        if lag is None:
-            continue
-        nominal = meta["nominal"]
-        rows.append([result["cell"], result["corner"]["name"],
-                     f"{nominal['rise'] * 1e12:.2f} / {nominal['fall'] * 1e12:.2f}",
-                     f"{lag * 1e12:.2f}", f"{lag_of(meta) * 1e12:.2f}"])
-    return rows
-
-
-def latch_section(results):
-    rows = latch_rows(results)
-    if not rows:
-        return []
-    return [
-        "A latch drives Q from its storage loop through an inverter that drifts while the loop",
-        "hovers, so it is timed where its loop decides plus its output lag, the latest that Q",
-        "entered its final 10% band behind the decision on any sample of the run. Its",
-        "nominal clock-to-Q is its D-to-Q delay with the gate held high, so its resolution",
-        "time starts that long after the gate falls, and its held-out clock-to-Q column",
-        "judges the loop time. The table below gives that reference delay for rising and",
-        "falling data and the output lag of the baseline and of the convergence rerun.",
-        "",
-        table(["Cell", "Corner", "Reference D-to-Q, rise / fall (ps)", "Output lag (ps)",
-               "Output lag, rerun (ps)"], rows),
-        "",
-    ]
-
-
-def lag_of(meta):
-    lag = meta["convergence"].get("output_lag")
-    if lag is None:
-        raise ProjectError("a latch result without the output lag of its convergence rerun")
-    return lag
-
-
 def check_rows(result):
     rows = []
     for item in result["metastability"]["checks"]:
@@ -495,7 +454,6 @@ def write(cells, corners, output):
                "Sides in T0", "Checks"],
               [row(result) for result in results]),
         "",
-        *latch_section(results),
         *window_section(results),
         "## 4. Checks",
         "",
@@ -556,8 +514,7 @@ def kit_section(libraries, corners, cells):
     if names is None:
         return ["## 6. Kit comparison", "",
                 f"signoff runs only at {' and '.join(SAMPLE_CORNERS)}, on the sample libraries, which hold "
-                f"{', '.join(SAMPLE_CELLS[:-1])} and {SAMPLE_CELLS[-1]}, and on the libraries of every "
-                "cell in the cell table. "
+                f"{' and '.join(SAMPLE_CELLS)}, and on the libraries of every cell in the cell table. "
                 "No kit comparison is given for this selection.", ""]
     rows, absent = [], []
     for library in libraries:
