@@ -108,13 +108,13 @@ rprobe tprobe 0 1
   let qs = qsm
 {%- if latch %}
   if qe > vhalf
-    meas tran qfm min v(q) from=$&actual to=$&trun
+    meas tran qfm min v(q) from=$&tkv to=$&trun
     let vfinal = vhigh
   else
-    meas tran qfm max v(q) from=$&actual to=$&trun
+    meas tran qfm max v(q) from=$&tkv to=$&trun
     let vfinal = vlow
   end
-  if abs(qfm - qe) > abs(vhalf - qe) and abs(qs - qe) > abs(vfinal - qe)
+  if abs(qfm - qe) > abs(vfinal - qe)
     meas tran tqm when v(q)=$&vfinal cross=LAST from=$&tkv
     let delay = tqm - tkv
   end
@@ -145,11 +145,11 @@ rprobe tprobe 0 1
   then, and Q has followed D before the gate closes, so its reference is
   the D-to-Q delay of the same run.
 
-  A latch drives Q from its one loop, and at balance hd dlxtp_1's Q rests
-  at 0.80 of the supply, past the output threshold. Where Q has crossed the
-  output threshold since the data edge and lies outside the 10% band of its
-  final rail at the gate edge, it is therefore timed where it last enters
-  that band, both in the trials and in the reference.
+  A latch drives Q from its one loop through an inverter that drifts while
+  the loop hovers, so a crossing of the output threshold does not mark the
+  loop's decision. Where Q lies outside the 10% band of its final rail at
+  any time after the gate edge, it is therefore timed where it last enters
+  that band, in the trials and the reference.
 --------------------------------------------------------------------------- #}
 {% macro reference() -%}
 let target = {{ early|spice }}

@@ -73,7 +73,11 @@ compose stops values {{ stops|map("spice")|join(" ") }} 0
   else
     let target = b + dtarget
   end
-{{ trial("runstop") }}
+{{ trial("runstop") }}{% if lag is not none %}
+  let delay = {{ lag|spice }}
+  if decision > 0
+    let delay = decision + {{ lag|spice }}
+  end{% endif %}
   if side = 0
     let delta = b - actual
   else
@@ -109,7 +113,11 @@ echo STASYNC end
 * runs until the miss is within {{ tolerance }} s, or until a trial lands on an
 * end again because the six-digit data time cannot step any finer. Either end
 * failing, or {{ tries }} trials without a stop, fails the deck. The record
-* gives both final ends, whose misses have opposite signs.
+* gives both final ends, whose misses have opposite signs.{% if lag is not none %}
+* This latch is timed where its loop decides plus the output lag of its
+* baseline, {{ lag|spice }} s, and its reference is its D-to-Q delay. A trial
+* whose loop stays decided through the gate edge is timed as if it decided
+* at the edge.{% endif %}
 
 let tcv = $&b
 while index < {{ goals|length }}

@@ -20,17 +20,64 @@ SIDES = (0, 1)
 # balance level and its crossings do not follow the loop. A latch sample is
 # therefore timed at its loop's decision plus the output lag, the latest that
 # Q entered its final 10% band behind the decision over every sample of the
-# run. Q is then settled by that time on every sample, so the window of the
-# loop bounds the window of Q on every side. A sample whose loop stays decided
-# through the edge is timed as if it decided at the edge, which is no earlier.
+# baseline. Q is then settled by that time on every sample of the baseline. A
+# sample whose loop stays decided through the edge is timed as if it decided
+# at the edge, which is no earlier. The convergence rerun takes the baseline's
+# lag, and its own lag over the distances that both runs sampled is compared
+# with the baseline's over the same distances.
+#
+# Timed so, the window is not Q's own: the design review (rows L2 to L4)
+# measured it at 2.05 to 2.81 times the window of Q's band entry on hd
+# dlxtp_1 at tt. The settling check therefore judges Q's own band entry
+# against the model at the held-out and deepest points, as the clock-to-Q
+# check does for a flip-flop.
 
-def output_lag(runs):
-    """Latest lag of Q's settling behind the loop's decision, over every sample of both edges."""
-    lags = [sample.delay - sample.decision for edge in EDGES for sample in runs[edge].samples
-            if sample.delay is not None and sample.decision is not None]
+def output_lag(runs, distances=None):
+    """Latest lag of Q's settling behind the loop's decision over both edges; distances limits the samples."""
+    lags = []
+    for edge in EDGES:
+        for sample in runs[edge].samples:
+            if distances is not None and not any(
+                    abs(sample.distance / distance - 1) <= fit.DISTANCE_MATCH for distance in distances[edge]):
+                continue
+            if sample.delay is None or sample.decision is None:
+                continue
+            lag = sample.delay - sample.decision
+            if not math.isfinite(lag):
+                raise fit.FitError(f"data {edge}: a sample at {sample.distance:.3e} s has no finite lag")
+            lags.append(lag)
     if not lags:
         raise fit.FitError("no sample has both a loop decision and a settling of Q")
     return max(lags)
+
+
+def check_lag(base_runs, rerun_runs):
+    """The rerun's output lag against the baseline's over the distances that the rerun sampled."""
+    distances = {edge: [sample.distance for sample in rerun_runs[edge].samples] for edge in EDGES}
+    base = output_lag(base_runs, distances)
+    rerun = output_lag(rerun_runs)
+    change = abs(rerun - base)
+    return fit.Check("convergence_lag", change, fit.CONVERGED_PS * 1e-12, change <= fit.CONVERGED_PS * 1e-12,
+                     "s", f"output lag {base * 1e12:.3f} ps, rerun {rerun * 1e12:.3f} ps")
+
+
+def check_settling(curves, raw, tau, windows, nominals):
+    """Q's own band entry against the loop model at the held-out and two deepest points of every side.
+
+    raw maps an edge to its run as measured. Where Q never left its band it
+    settled by the gate edge, and is judged as settling there.
+    """
+    points = []
+    for curve in curves:
+        delays = {(sample.side, sample.delta): sample.delay for sample in raw[curve.edge].samples}
+        for rank in curve.held_out + curve.deep:
+            key = (curve.side, float(curve.deltas[rank]))
+            if key not in delays:
+                raise fit.FitError(f"{curve.name}: no measured sample at delta {key[1]:.3e} s")
+            measured = 0.0 if delays[key] is None else delays[key]
+            predicted = nominals[curve.edge] + fit.predict(tau, windows[curve.name], curve.corrected[rank])
+            points.append((curve.name, curve.deltas[rank], predicted, measured))
+    return fit.worst_check("settling", points)
 
 
 def loop_timed(runs, lag):
@@ -49,15 +96,18 @@ def loop_timed(runs, lag):
 # Fit
 # -----------------------------------------------------------------------------
 
-def analyse(probe, runs, process, vdd, ranges=None, kind="flip-flop"):
+def analyse(probe, runs, process, vdd, ranges=None, kind="flip-flop", lag=None):
     """Fit the runs of both data edges. runs maps edge to EdgeRun.
 
     ranges maps a curve name to its first rank, fixed for a convergence
     rerun; without it each curve chooses its own. A latch is timed by its
-    loop, at the output lag of its own runs.
+    loop, at lag, by default the output lag of its own runs.
     """
-    lag = output_lag(runs) if kind == "latch" else None
-    if lag is not None:
+    if kind != "latch" and lag is not None:
+        raise ValueError("only a latch is timed by its loop")
+    raw = runs
+    if kind == "latch":
+        lag = output_lag(runs) if lag is None else lag
         runs = loop_timed(runs, lag)
     curves = []
     for edge in EDGES:
@@ -103,6 +153,8 @@ def analyse(probe, runs, process, vdd, ranges=None, kind="flip-flop"):
         fit.check_kick(tau, probe.tau_kick),
         fit.check_tau_bound(tau, process, vdd),
     ]
+    if lag is not None:
+        checks.append(check_settling(curves, raw, tau, windows, nominals))
     return {
         "tau": tau,
         "t0": fit.t0(tau, list(windows.values())),

@@ -164,8 +164,11 @@ def metastability_result(work):
     kind = work.cell.kind
     base = analysis.analyse(work.probe, runs["baseline"], process, vdd, kind=kind)
     _, ranges = analysis.rerun_plan(base, runs["baseline"])
-    rerun = analysis.analyse(work.probe, runs["convergence"], process, vdd, ranges, kind=kind)
+    rerun = analysis.analyse(work.probe, runs["convergence"], process, vdd, ranges, kind=kind,
+                             lag=base["output_lag"])
     checks = [check.as_dict() for check in fit.check_convergence(base, rerun)]
+    if kind == "latch":
+        checks.append(analysis.check_lag(runs["baseline"], runs["convergence"]).as_dict())
     for check in rerun["checks"]:
         checks.append(dict(check, name=f"rerun_{check['name']}"))
     named = {check["name"]: check for check in checks}
