@@ -89,12 +89,25 @@ def gone(pid):
 # Interrupt
 # -----------------------------------------------------------------------------
 
+@pytest.fixture
+def python_sigint():
+    """Python's own SIGINT handler, restored after the test.
+
+    A shell without job control starts a background job with SIGINT
+    ignored, and Python then installs no handler of its own, so a CI
+    started that way would never see the interrupt under test.
+    """
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
+    yield
+    signal.signal(signal.SIGINT, previous)
+
+
 @pytest.mark.parametrize("deliver, ignore_term", [
     pytest.param(lambda: os.kill(os.getpid(), signal.SIGINT), False, id="sigint"),
     pytest.param(_thread.interrupt_main, False, id="interrupt-main"),
     pytest.param(lambda: os.kill(os.getpid(), signal.SIGINT), True, id="term-ignored"),
 ])
-def test_interrupt_stops_runs_and_cancels_the_queue(project, monkeypatch, deliver, ignore_term):
+def test_interrupt_stops_runs_and_cancels_the_queue(project, python_sigint, monkeypatch, deliver, ignore_term):
     if ignore_term:
         monkeypatch.setenv("FAKE_NGSPICE_IGNORE_TERM", "1")
     started = []

@@ -3,11 +3,13 @@
 # Latch loop timing and its output lag
 # =============================================================================
 
+import dataclasses
 import math
 
 import pytest
 
-from stasync.characterise import analysis, window
+from stasync import kit
+from stasync.characterise import analysis, decks, fit, metastability, window
 from stasync.characterise.fit import FitError
 from test_fit import TAU, edge_runs, probe
 
@@ -119,3 +121,159 @@ def test_window_plan_of_a_latch_brackets_on_loop_times():
     for search in plan["searches"]["rise"]:
         expected = window.bracket(timed["rise"].samples, search.side, 300e-12, search.goal)
         assert (search.near, search.far) == expected
+
+
+@pytest.mark.parametrize("first, second", [(float("nan"), 100e-12), (100e-12, float("nan"))])
+def test_output_lag_with_a_garbled_time_fails_in_either_order(first, second):
+    runs = lagged({"rise": 0.0, "fall": 0.0})
+    runs["rise"].samples[0].delay = runs["rise"].samples[0].decision + first
+    runs["fall"].samples[0].delay = runs["fall"].samples[0].decision + second
+    with pytest.raises(FitError, match="no finite lag"):
+        analysis.output_lag(runs)
+
+
+# -----------------------------------------------------------------------------
+# Convergence of the lag
+# -----------------------------------------------------------------------------
+# The rerun samples only the baseline's fit range, so a larger lag on a
+# shallower baseline sample must not enter the comparison.
+
+def rerun_of(runs, start, lags):
+    """A rerun holding the baseline's samples from rank start on, its other sides lagging lags[edge]."""
+    rerun = {}
+    for edge, run in runs.items():
+        deep = sorted({sample.distance for sample in run.samples}, reverse=True)[start:]
+        samples = [dataclasses.replace(sample) for sample in run.samples if sample.distance in deep]
+        for sample in samples:
+            if sample.side == 1:
+                sample.delay = sample.decision + lags[edge]
+        rerun[edge] = dataclasses.replace(run, numerics="convergence", samples=samples)
+    return rerun
+
+
+def shallow_lag(runs, lag):
+    for run in runs.values():
+        for sample in run.samples:
+            if sample.distance == max(s.distance for s in run.samples) and sample.side == 1:
+                sample.delay = sample.decision + lag
+
+
+@pytest.mark.parametrize("change, passed", [(0.49e-12, True), (0.51e-12, False), (-0.51e-12, False)])
+def test_lag_convergence_just_inside_and_past_half_a_picosecond(change, passed):
+    base = lagged({"rise": 120e-12, "fall": 110e-12})
+    shallow_lag(base, 300e-12)
+    rerun = rerun_of(base, 2, {"rise": 120e-12 + change, "fall": 110e-12})
+    check = analysis.check_lag(base, rerun)
+    assert check.passed is passed
+    assert check.value == pytest.approx(abs(change), rel=1e-6, abs=0)
+
+
+def test_rerun_at_the_baseline_lag_keeps_its_window_lines():
+    base_runs = lagged({"rise": 120e-12, "fall": 110e-12})
+    shallow_lag(base_runs, 300e-12)
+    base = analysis.analyse(probe(), base_runs, "tt", 1.8, kind="latch")
+    assert base["output_lag"] == near(300e-12)
+    _, ranges = analysis.rerun_plan(base, base_runs)
+    distances, _ = analysis.rerun_plan(base, base_runs)
+    rerun_runs = {edge: dataclasses.replace(run, samples=[
+                      s for s in run.samples
+                      if any(abs(s.distance / d - 1) < 1e-12 for d in distances[edge])])
+                  for edge, run in base_runs.items()}
+
+    # at its own lag the rerun would lose the shallow sample's 300 ps
+    own = analysis.analyse(probe(), rerun_runs, "tt", 1.8, ranges, kind="latch")
+    assert own["output_lag"] == near(120e-12)
+    rerun = analysis.analyse(probe(), rerun_runs, "tt", 1.8, ranges, kind="latch", lag=base["output_lag"])
+    checks = {check.name: check for check in fit.check_convergence(base, rerun)}
+    assert checks["convergence_t0"].value < 1e-15
+
+
+def test_flip_flop_refuses_a_lag():
+    with pytest.raises(ValueError, match="only a latch"):
+        analysis.analyse(probe(), lagged({"rise": 0.0, "fall": 0.0}), "tt", 1.8, lag=10e-12)
+
+
+# -----------------------------------------------------------------------------
+# Settling of Q against the loop model
+# -----------------------------------------------------------------------------
+# With every side lagging the same 100 ps, Q settles exactly where the loop
+# model puts it. One held-out sample of Q is then moved earlier.
+
+def settling(runs):
+    result = analysis.analyse(probe(), runs, "tt", 1.8, kind="latch")
+    return next(check for check in result["checks"] if check["name"] == "settling")
+
+
+def test_settling_of_q_where_the_model_puts_it_passes():
+    check = settling(lagged({"rise": 100e-12, "fall": 100e-12}))
+    assert check["passed"] and check["value"] < 1e-15
+
+
+@pytest.mark.parametrize("share, passed", [(0.99, True), (1.01, False)])
+def test_settling_of_one_held_out_sample_just_inside_and_past_its_allowance(share, passed):
+    runs = lagged({"rise": 100e-12, "fall": 100e-12})
+    result = analysis.analyse(probe(), runs, "tt", 1.8, kind="latch")
+    curve = result["curves"]["fall_other"]
+    other = sorted((s for s in runs["fall"].samples if s.side == 1), key=lambda s: -s.delta)
+    sample = other[curve["start"] + 1]
+    # Q earlier by x leaves 5% of d - x, so x = share 0.05 d / (1 + 0.05 share)
+    assert fit.allowance(sample.delay) > 2e-12
+    sample.delay -= share * 0.05 * sample.delay / (1 + 0.05 * share)
+    check = settling(runs)
+    assert check["passed"] is passed
+    assert check["value"] / check["limit"] == pytest.approx(share, rel=1e-6, abs=0)
+
+
+def test_q_that_never_left_its_band_is_judged_settled_at_the_edge_and_fails():
+    runs = lagged({"rise": 100e-12, "fall": 100e-12})
+    for sample in runs["rise"].samples:
+        if sample.side == 1:
+            sample.delay = None
+    check = settling(runs)
+    assert not check["passed"] and check["where"][0] == "rise_other"
+
+
+def test_settling_point_without_a_measured_sample_fails():
+    runs = lagged({"rise": 100e-12, "fall": 100e-12})
+    timed = analysis.loop_timed(runs, 100e-12)
+    curves = [fit.make_curve("rise", 0, timed["rise"].samples, runs["rise"].bracket)]
+    deepest = min(sample.delta for sample in runs["rise"].samples if sample.side == 0)
+    raw = {"rise": dataclasses.replace(runs["rise"], samples=[
+        sample for sample in runs["rise"].samples if (sample.side, sample.delta) != (0, deepest)])}
+    tau, intercepts = fit.fit_curves(curves)
+    with pytest.raises(FitError, match="no measured sample"):
+        analysis.check_settling(curves, raw, tau, intercepts, {"rise": 300e-12})
+
+
+# -----------------------------------------------------------------------------
+# Window decks of a latch
+# -----------------------------------------------------------------------------
+
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
+FLOP  = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def window_text(cell, lag):
+    header = kit.header(cell.library, "tt_025C_1v80")
+    searches = [window.Search("rise", 1, 300e-12, 1e-13, 1e-12)]
+    return window.window_deck(cell, "tt_025C_1v80", header, probe(), "rise", metastability.BASELINE,
+                              2.5e-9, 300e-12, searches, lag)
+
+
+def test_latch_window_trial_is_timed_at_decision_plus_lag_or_lag_alone():
+    text = window_text(decks.load_cell(LATCH), 34.33e-12)
+    assert ("  let delay = 3.433e-11\n  if decision > 0\n    let delay = decision + 3.433e-11\n  end\n"
+            "  if side = 0") in text
+
+
+def test_flip_flop_window_trial_keeps_q_crossing():
+    text = window_text(decks.load_cell(FLOP), None)
+    assert "decision + " not in text and "output lag" not in text
+
+
+@pytest.mark.parametrize("name, lag", [(LATCH, None), (FLOP, 10e-12)])
+def test_run_window_refuses_a_latch_without_a_lag_and_a_flip_flop_with_one(name, lag):
+    cell = decks.load_cell(name)
+    with pytest.raises(ValueError, match="only a latch is timed"):
+        window.run_window(cell, "tt_025C_1v80", None, probe(), "rise", None, 2.5e-9, 300e-12, [], "searches",
+                          lag)
