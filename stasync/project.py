@@ -78,6 +78,8 @@ def load_result(path):
         raise ProjectError(f"result {name} does not parse at line {error.lineno}: {error.msg}") from None
     for level, keys in RESULT_KEYS.items():
         group = result.get(level) if level else result
+        if level == "metastability" and result.get("tables_only") is True and group is None:
+            continue
         if not isinstance(group, dict):
             raise ProjectError(f"result {name} has no {level or 'result'} group")
         missing = [key for key in keys if key not in group]

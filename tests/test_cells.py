@@ -4,12 +4,13 @@
 # =============================================================================
 
 import copy
+import json
 import re
 
 import pytest
 
 from stasync import kit, project
-from stasync.characterise import decks
+from stasync.characterise import decks, runner
 from stasync.project import ProjectError
 
 SCAN        = "sky130_fd_sc_hd__sdfrtp_1"
@@ -342,3 +343,41 @@ def test_load_cell_refuses_a_netlist_without_a_data_pin(scratch):
     scratch.write_text(f"* scan\n.subckt {SCAN} {' '.join(ports)}\n.ends\n")
     with pytest.raises(ProjectError, match=re.escape(f"{SCAN} netlist lacks pins SCD")):
         decks.load_cell(SCAN)
+
+
+@pytest.mark.parametrize("value", ["yes", 1, None])
+def test_tables_only_that_is_not_true_or_false_is_refused(value):
+    refused(scan_roles(tables_only=value), f"{SCAN}: tables_only must be true or false, not {value!r}")
+
+
+@pytest.mark.parametrize("value", [True, False])
+def test_tables_only_true_or_false_passes(value):
+    decks.check_roles(SCAN, scan_roles(tables_only=value), list(SCAN_PORTS))
+
+
+def test_tables_only_cell_queues_no_metastability_deck(monkeypatch):
+    monkeypatch.setattr(runner.kit, "header", lambda library, corner: None)
+    work = runner.Work("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80")
+    assert any(key[0] == "meta" for key in work.jobs())
+    work.cell.roles["tables_only"] = True
+    keys = list(work.jobs())
+    assert keys and not any(key[0] == "meta" for key in keys)
+
+
+def result_file(tmp_path, **changes):
+    entry = {"cell": "c", "library": "l", "corner": {"name": "n", "process": "tt", "vdd": 1.8, "temp": 25},
+             "area": 1.0, "pins": {}, "arcs": [], "metastability": None}
+    entry.update(changes)
+    path = tmp_path / "c.json"
+    path.write_text(json.dumps(entry))
+    return path
+
+
+def test_tables_only_result_loads_without_a_metastability_group(tmp_path):
+    assert project.load_result(result_file(tmp_path, tables_only=True))["metastability"] is None
+
+
+@pytest.mark.parametrize("changes", [{}, {"tables_only": False}, {"tables_only": "yes"}])
+def test_result_without_a_metastability_group_fails_unless_tables_only(tmp_path, changes):
+    with pytest.raises(ProjectError, match="has no metastability group"):
+        project.load_result(result_file(tmp_path, **changes))

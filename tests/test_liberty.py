@@ -313,7 +313,7 @@ def test_assembled_result_records_roles_and_header(hd, monkeypatch, tmp_path):
                       "function": spec.get("function")} for pin, spec in made["pins"].items()}
     cell = SimpleNamespace(
         name=made["cell"], library=made["library"], kind="flip-flop", clock="CLK", edge="rising", output="Q",
-        roles={"kind": "flip-flop", "clock": "CLK", "edge": "rising", "output": "Q", "data": {"D": {}}, "static": {}},
+        tables_only=False, roles={"kind": "flip-flop", "clock": "CLK", "edge": "rising", "output": "Q", "data": {"D": {}}, "static": {}},
         kit=SimpleNamespace(pins=kit_pins, pg_pins=made["pg_pins"], state=made["state"]))
     parts = {
         ("capacitance",):    {pin: {name: made["pins"][pin][name]
@@ -334,6 +334,21 @@ def test_assembled_result_records_roles_and_header(hd, monkeypatch, tmp_path):
     assert assembled["header"] == hd.record()
     expected = write_library([made], hd, tmp_path / "made.lib")
     assert write_library([assembled], hd, tmp_path / "assembled.lib") == expected
+
+    # tables only: no metastability deck runs and the attributes are left out
+    cell.tables_only = True
+    monkeypatch.setattr(runner, "metastability_result", lambda work: pytest.fail("metastability assembled"))
+    tables = json.loads(json.dumps(runner.assemble(work), default=float))
+    assert tables["tables_only"] is True and tables["metastability"] is None
+    assert left_out([tables]) == [(made["cell"], "metastability not characterised, tables only")]
+    text = write_library([tables], hd, tmp_path / "tables.lib")
+    assert "sync_tau :" not in text and "left out: metastability not characterised, tables only" in text
+
+
+def test_tables_only_result_with_a_metastability_result_is_judged_as_one(hd):
+    made = result()
+    made["tables_only"] = True
+    assert left_out([made]) == []
 
 
 # -----------------------------------------------------------------------------

@@ -204,6 +204,9 @@ def config_problems(config_text, cells):
     return problems
 
 
+TABLES_ONLY = "metastability attributes left out: metastability not characterised, tables only"
+
+
 def run_problems(text, report, corner):
     """Each cell group names its run, and each key stands in its row of report section 1."""
     section = SECTION.search(report)
@@ -212,6 +215,13 @@ def run_problems(text, report, corner):
     problems = []
     for cell, group in cell_groups(text).items():
         runs = RUN.findall(group)
+        if TABLES_ONLY in group:
+            # timing tables alone: no run, and the report says it leaves the cell out
+            if runs:
+                problems.append(f"{cell} has its tables only but names a run")
+            elif not re.search(rf"The report leaves out [^.]*\b{cell}\b", report):
+                problems.append(f"{cell} has its tables only and the report does not say it leaves it out")
+            continue
         if len(runs) != 1:
             problems.append(f"{cell} names {len(runs)} runs, not one")
             continue
@@ -534,3 +544,26 @@ def test_cell_without_its_run_or_row_fails():
     short = changed(text, keys["hold_rise"], keys["hold_rise"][:11])
     assert run_problems(short, report, CORNER) == [
         f"{CELL}: deck key 'hold_rise {keys['hold_rise'][:11]}' is not a name and twelve hex digits"]
+
+
+def tables_only(text, cell=CELL):
+    """The sample with cell's metastability replaced by the tables-only comment."""
+    group = cell_groups(text)[cell]
+    kept = [line for line in group.splitlines() if "sync_" not in line and "deck keys" not in line]
+    kept.insert(2, f"        /* {TABLES_ONLY} */")
+    return changed(text, group, "\n".join(kept))
+
+
+def test_tables_only_cell_needs_no_run_but_the_report_must_leave_it_out():
+    report = read(REPORT)
+    sample, _ = sample_texts()
+    text = tables_only(sample)
+    named = report.replace("## 2. Results", f"The report leaves out {CELL}, whose timing tables alone "
+                                            "are characterised.\n\n## 2. Results", 1)
+    assert run_problems(text, named, CORNER) == []
+    assert run_problems(text, report, CORNER) == [
+        f"{CELL} has its tables only and the report does not say it leaves it out"]
+
+    # a tables-only group that still names a run
+    with_run, _ = named_run(text, report)
+    assert run_problems(with_run, named, CORNER) == [f"{CELL} has its tables only but names a run"]

@@ -91,6 +91,11 @@ class Cell:
         return list(self.roles["data"])
 
     @property
+    def tables_only(self):
+        """True where only the timing tables are characterised, not the metastability."""
+        return self.roles.get("tables_only", False)
+
+    @property
     def metastability_pin(self):
         """The data pin of the probe, clock-to-Q and metastability decks."""
         return metastability_pin(self.roles)
@@ -237,6 +242,8 @@ def check_roles(name, roles, port_list):
     if (roles.get("kind"), roles.get("edge")) not in KINDS:
         raise ProjectError(f"{name}: a {roles.get('kind')} capturing on edge {roles.get('edge')!r} is not built; "
                            f"only {' and '.join(f'a {kind} on {edge}' for kind, edge in KINDS)} are")
+    if not isinstance(roles.get("tables_only", False), bool):
+        raise ProjectError(f"{name}: tables_only must be true or false, not {roles['tables_only']!r}")
     data = roles.get("data")
     if not isinstance(data, dict) or not data:
         raise ProjectError(f"{name}: data must map each data pin to its static pins")

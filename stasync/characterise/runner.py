@@ -47,7 +47,7 @@ class Work:
         """Every deck but the convergence reruns, which need the baseline balance points."""
         cell, corner, header, found = self.cell, self.corner["corner"], self.header, self.probe
         work = {}
-        for edge in analysis.EDGES:
+        for edge in [] if cell.tables_only else analysis.EDGES:
             work[("meta", edge, "baseline")] = (
                 lambda edge=edge: metastability.run_edge(cell, corner, header, found, edge))
         work[("nldm",)] = lambda: nldm.characterise(cell, corner, header, found, RELTOL)
@@ -235,7 +235,8 @@ def assemble(work):
         "pg_pins": cell.kit.pg_pins,
         "state": cell.kit.state,
         "arcs": arcs,
-        "metastability": metastability_result(work),
+        "tables_only": cell.tables_only,
+        "metastability": None if cell.tables_only else metastability_result(work),
         "probe": {"rise": work.probe.rise, "fall": work.probe.fall,
                   "balance": list(work.probe.balance), "balance_q": work.probe.balance_q},
     }
@@ -291,6 +292,8 @@ def characterise(cells, corners, workers):
                 continue
             if phase == "decks":
                 jobs = item.jobs()
+            elif item.cell.tables_only:
+                continue
             else:
                 try:
                     jobs = item.reruns({edge: results[(item.label, "meta", edge, "baseline")]

@@ -260,6 +260,8 @@ def _reason(result):
     A garbled tau or t0 of a passing result raises ValueError.
     """
     meta = result.get("metastability")
+    if result.get("tables_only") is True and meta is None:
+        return "metastability not characterised, tables only"
     if not isinstance(meta, dict):
         return "no metastability result"
     if "passed" not in meta:

@@ -417,6 +417,10 @@ def write(cells, corners, output):
                 missing.append((cell, corner))
     if not results:
         raise ProjectError("no result files: run stasync characterise first")
+    tables_only = [result["cell"] for result in results if result.get("tables_only") is True]
+    results = [result for result in results if result.get("tables_only") is not True]
+    if not results:
+        raise ProjectError("no result file holds a metastability result")
 
     keys = sorted(deck_keys(result) for result in results)
     selection = " ".join(f"--cell {cell}" for cell in cells) + " " + " ".join(f"--corner {corner}" for corner in corners)
@@ -434,6 +438,8 @@ def write(cells, corners, output):
         "",
         table(["Cell", "Corner"] + [title for _, title in DECKS], keys),
         "",
+        *([f"The report leaves out {', '.join(tables_only)}, whose timing tables alone are "
+           "characterised.", ""] if tables_only else []),
         "## 2. Results",
         "",
         "tau is fitted to the master latch's decision delay against ln(delta) and T0 to Q's",
