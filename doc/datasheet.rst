@@ -9,7 +9,7 @@ stasync metastability characterisation
 1. Design
 ---------
 
-stasync simulates each flip-flop in ngspice on the C-only extraction of the
+stasync simulates each flip-flop and latch in ngspice on the C-only extraction of the
 kit layout that ``signoff extract`` writes, with the sky130 device models of
 ``libs.tech/combined``. For every cell and corner it measures the clock-to-Q
 tables, the setup and hold tables and the input capacitances, fits the
@@ -29,9 +29,10 @@ The cells and the Liberty corners built so far are listed below. All other
 cells and corners of the requirements stand in ``signoff/pending``. Each cell
 is one entry of ``stasync/cells.toml``, which gives its kind and capture edge,
 its data pins with the pins held static while each is driven, the pins held
-static in every deck, and its master latch's nodes in the extraction. The
-metastability decks drive D. The sample cells, hd dfxtp_1 and hdll dfrtp_1,
-are characterised afresh in every CI run. The others are characterised by
+static in every deck, and the nodes of its master latch (for a latch, of
+its own storage loop) in the extraction. The metastability decks drive D.
+The sample cells, hd dfxtp_1 and hdll dfrtp_1, are characterised afresh in
+every CI run. The others are characterised by
 ``make library``, and CI signs off their committed libraries.
 
 .. list-table::
@@ -63,6 +64,11 @@ are characterised afresh in every CI run. The others are characterised by
        then D high and SCD low)
      - RESET_B high
      - a_1079_413, a_1245_303
+   * - sky130_fd_sc_hd__dlxtp_1
+     - tt_025C_1v80
+     - D
+     - none
+     - a_560_47, a_713_21
    * - sky130_fd_sc_hdll__dfrtp_1
      - tt_025C_1v80
      - D
@@ -115,7 +121,22 @@ constraints only roughly, so a second simulation proves the written values
 at the centre point of the index: each of the four values read back from the
 Liberty file must pass and the same value 4 ps tighter must fail.
 
-3.3 Capacitance
+3.3 Latch arcs
+~~~~~~~~~~~~~~
+
+The latch dlxtp_1 is open while GATE is high and stores as GATE falls. Its
+``rising_edge`` arc times Q from GATE's opening edge with D already at the
+new level, by the clock-to-Q deck of section 3.1. Its ``combinational`` arc
+times Q from D with GATE held high, on the kit's own index of that arc, by
+one transient at each grid point that moves D up and then down. Its
+``setup_falling`` and ``hold_falling`` constraints of D to GATE use the
+bisection of section 3.2. A setup run is timed from the data edge, because Q
+follows D while the gate is open, and passes where Q ends at the captured
+level and crosses half the supply no more than 10% later than the reference
+D-to-Q delay. A hold run passes where Q ends at the captured level and moves
+from it by no more than 10% of the supply after the gate falls.
+
+3.4 Capacitance
 ~~~~~~~~~~~~~~~
 
 Each input pin is driven by its own source, with the clock and data low, and
@@ -130,7 +151,7 @@ within a factor of 1.35; no tighter bound is claimed.
 ~~~~~~~~~~~~~~~~~
 
 A probe deck first gives the nominal clock-to-Q and the kick tau. With the
-clock held high, ``.nodeset`` places the master loop on its balance point, a
+clock held high (a latch's gate low), ``.nodeset`` places the master loop on its balance point, a
 charge of 2e-18 C is injected in each direction, and the growth of the
 difference between the two master nodes from 4 mV to 40 mV gives tau. The same
 runs time the master-to-Q delay from the balance state.
@@ -485,6 +506,74 @@ The change shrinks by a factor of 3 to 19 from tau/160 to tau/320, so the
 baseline's own step error at tau/320 may be of the order of the change
 itself. The 0.5 ps limit bounds the change between the two runs, not that
 error.
+
+4.6 Latch
+~~~~~~~~~
+
+The latch dlxtp_1 resolves in its storage loop (a_560_47 and a_713_21)
+after GATE falls. Its decks are those of the flip-flops with the gate
+inverted, and the probe kicks the loop with the gate low. Its reference
+delay is its D-to-Q delay with the gate held high, timed from the data edge
+to Q's last entry into the 10% band of its final rail, in the same deck with
+the data well ahead. Its resolution time therefore starts that long after
+GATE falls, and ``sync_t0`` of a latch is referred to that D-to-Q delay.
+
+Q hangs on the loop through an inverter whose input sits near its own
+switching point while the loop hovers, so Q drifts slowly towards about 0.8
+of the supply. On rising data it rises through half the supply during a long
+hover whichever way the loop then decides, and on falling data the
+non-capturing side dips by 0.02 to 0.15 of the supply and comes back. Timed
+at Q's crossing of half the supply or at its 10% band, some side is then
+timed on part of its range only, or departs from the decision slope by up
+to 8%, so the window model of section 4.3 does not fit Q itself.
+
+A latch sample is therefore timed where its loop decides plus the output
+lag, the latest that Q entered its final 10% band behind the decision over
+every sample of both data edges of the baseline. Q has settled by that time
+on every sampled distance, and all four sides count. A sample whose loop
+stays decided through the gate edge is timed as if it decided at the edge.
+The window searches time the loop in the same way. The convergence rerun
+takes the baseline's lag, and its own lag over the distances that it
+sampled must lie within 0.5 ps of the baseline's over the same distances.
+A latch has no slave, so it has no hold runs and no flip.
+
+The window of the loop is not the window of Q. On the review's runs of hd
+dlxtp_1 at tt_025C_1v80 it was 2.05 to 2.81 times the window of Q's band
+entry from 0.25 to 12 tau, and 2.71 times at the 9 tau anchor, and at the
+table's shallowest searches the fall-capture side alone lay up to 0.90 of
+Q's own (design review, rows L2 to L4). A settling check therefore judges
+Q's own band entry against the model at the held-out and two deepest points
+of every side, with the allowance of the clock-to-Q check. Where Q never
+left its band it is judged as settling at the gate edge.
+
+The settling check is the latch's test of Q at points that the fit never
+saw, so its miss is not a row that can stand in ``signoff/pending``. The
+latch is therefore characterised for its tables only (``tables_only`` in
+``stasync/cells.toml``): the committed hd library holds its timing tables
+and capacitances, which signoff simulates, and leaves out its metastability
+attributes. The run of the loop timing at commit 4fcc018 is given below.
+It passes its other checks, and misses settling where Q never leaves its
+band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - hd dlxtp_1, tt_025C_1v80
+   * - tau, kick tau
+     - 61.85 ps, 61.74 ps
+   * - T0, referred to the D-to-Q delay
+     - 10.39 ps
+   * - Output lag over every baseline sample, and over the rerun's distances
+     - 31.90 ps, and 27.745 ps against the rerun's 27.746 ps
+   * - Convergence: tau, decision lines, window lines
+     - 0.035%, 0.293 ps, 0.358 ps
+   * - Held-out decision, loop time against the fit
+     - 1.60 ps against 59.8 ps
+   * - Direct window check of the loop time
+     - -0.57 ps against 21.4 ps
+   * - Settling of Q against the model
+     - 779.0 ps against 2.0 ps, fall_other at 3.162e-15 s
 
 5. Results
 ----------

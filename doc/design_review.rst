@@ -895,3 +895,119 @@ the cached decks. Rows R1 to R10 follow its findings.
      - low
      - Rows R1 to R10.
      - This table.
+
+10. Review of the latch's loop timing and of faster decks
+---------------------------------------------------------
+
+A reviewer who had no part in them broke three changes made for the latch
+dlxtp_1: timing a latch sample at its loop's decision plus one output lag,
+starting every metastability run from its operating point instead of a
+first clock pulse, and ngspice ``stop`` breakpoints that end a trial once it
+is decided. It ran the latch decks at tt_025C_1v80, fixed trials with and
+without the breakpoints at tt and at ss_n40C_1v44, and the project's own
+analysis on those runs. Rows L1 to L10 follow its findings.
+
+The faster decks were then taken back out, because they change every
+metastability result and the latch could not be signed off with them.
+Measured before that, on an otherwise idle machine, they cut hd dfxtp_1's
+rising-data baseline from 347 s to 249 s with the breakpoints alone, and to
+about 180 s with the start from the operating point as well. On the latter,
+hdll dfrtp_1's convergence rerun moved its decision lines by 0.633 ps
+against 0.5 ps, because its falling-data decision times jumped together by
+0.61 ps from 3e-14 s down, where the earlier decks showed a jump of 0.33 ps
+on rising data. A first form of the breakpoints stopped on time, which puts
+a breakpoint in the transient, and a second stopped at 90% of the gate edge
+itself, which let the latch's falling-data bisection settle on trials
+halted before the data had reached its loop. Neither is in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - The convergence rerun took its own output lag but samples only the
+       baseline's fit range, while the baseline's lag of 34.33 ps came from
+       its 1 ps sample. A rerun that repeats the baseline exactly got
+       27.81 ps and failed convergence_t0 at 6.55 ps against 0.5 ps.
+     - high
+     - The rerun takes the baseline's lag. A convergence_lag check compares
+       the rerun's own lag with the baseline's over the distances that the
+       rerun sampled, within 0.5 ps.
+     - ``tests/test_latch_timing.py`` lag convergence just inside and past
+       0.5 ps, and a rerun at the baseline's lag that keeps its window
+       lines while its own lag would lose the shallow 300 ps.
+   * - L2
+     - Timed by the loop, the latch's held-out clock-to-Q and window checks
+       compare the loop time with a model fitted to it and cannot fail.
+       Against Q's own band entry, held-out errors reach 1.03 and 5.66 of
+       their bounds and the model window is 2.05 to 2.81 times Q's, 44 ps
+       to 64 ps against the 21.4 ps cap. All are pessimistic.
+     - high
+     - A settling check judges Q's own band entry against the model at the
+       held-out and deepest points of every side. Where Q never left its
+       band it is judged as settling at the edge. The latch misses it by
+       779.0 ps against 2.0 ps, so it is characterised for its tables only
+       and stands in ``signoff/pending``.
+     - ``tests/test_latch_timing.py`` settling cases; the latch's run at
+       commit 4fcc018 (datasheet section 4.6).
+   * - L3
+     - The table's shallowest searches on falling data reach 4.7e-12 s to
+       1.4e-11 s, where the fall-capture lag is 39 ps to 49 ps, above the
+       lag. That side's window is 0.90 to 0.97 of Q's there.
+     - medium
+     - Not changed. The datasheet claims the bound only over the sampled
+       distances and gives these figures.
+     - Datasheet section 4.6.
+   * - L4
+     - The lag comes from a 1 ps sample that resolves before the reference
+       D-to-Q, and with all four sides at one lag T0 is 2.71 times Q's
+       window at the anchor. The factor was stated nowhere.
+     - medium
+     - The datasheet states the factor. The settling check fails a model
+       this far from Q.
+     - Datasheet section 4.6; the settling check.
+   * - L5
+     - At ss_n40C_1v44 the breakpoints stopped latch trials 40 ps to 80 ps
+       before the gate edge as not captured, which full runs captured,
+       because the gate's own buffers turn off 432 ps after the edge there.
+     - medium
+     - The breakpoints are not in the project. A later form must also wait
+       for the data time plus the reference delay, which made all 26 ss
+       trials agree with full runs.
+     - None yet; the breakpoints are not built.
+   * - L6
+     - The operating-point start checked only Q at time 0, and the
+       probe's polarity accepted kicks 1 nV about half the supply.
+     - low
+     - Not in the project with the faster decks.
+     - None yet.
+   * - L7
+     - With the breakpoints the excursion is read only up to the stop.
+     - low
+     - Not in the project with the breakpoints.
+     - None yet.
+   * - L8
+     - No test ran the convergence of a latch, the window deck's lag lines
+       or the refusals of ``run_window``.
+     - medium
+     - Tests added.
+     - ``tests/test_latch_timing.py`` window-deck and refusal cases, and
+       the lag convergence cases.
+   * - L9
+     - The latch's tests computed expected brackets with the functions
+       under test and gave every sample one lag.
+     - medium
+     - The new lag tests put a larger lag on a shallow sample outside the
+       rerun's range. The bracket test still compares with the functions
+       it tests.
+     - ``tests/test_latch_timing.py``.
+   * - L10
+     - A non-finite lag gave an answer that depended on the order.
+     - low
+     - ``output_lag`` refuses a non-finite lag.
+     - ``tests/test_latch_timing.py`` garbled lag in both orders.

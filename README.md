@@ -1,7 +1,8 @@
 # stasync
 
 stasync characterises the metastability of sky130_fd_sc_hd and
-sky130_fd_sc_hdll flip-flops with ngspice. It fits the resolution time
+sky130_fd_sc_hdll flip-flops with ngspice, and the timing tables of the hd
+latch dlxtp_1, whose metastability is not signed off yet. It fits the resolution time
 constant tau and the window T0 of each cell, and writes Liberty with NLDM
 clock-to-Q, setup and hold tables and the window model as user attributes
 (`sync_tau`, `sync_t0`, `sync_t_min`, and `sync_t_flip` with `sync_t0_flip`
@@ -69,9 +70,10 @@ failure stands in `signoff/pending`, which CI prints on every run.
 | `stasync pairs [--output F]` | `reports/pairs.md`, the requested cells present in both kits and the tau and T0 of each pair |
 
 Without `--cell` or `--all`, a command takes the CI sample. A new flip-flop
-needs one entry in `stasync/cells.toml` (its kind and capture edge, its data
-pins with the pins held static while each is driven, and its master latch's
-nodes in the extraction) and its name in the cell list of its library's
+or latch needs one entry in `stasync/cells.toml` (its kind and capture edge,
+its data pins with the pins held static while each is driven, and the nodes
+of its master latch, or of a latch's own loop, in the extraction; and
+`tables_only = true` where its metastability is not characterised) and its name in the cell list of its library's
 `signoff/*_cells.toml`, which `tests/test_models.py` compares with the
 table.
 
