@@ -355,9 +355,15 @@ def test_tables_only_true_or_false_passes(value):
     decks.check_roles(SCAN, scan_roles(tables_only=value), list(SCAN_PORTS))
 
 
-def test_tables_only_cell_queues_no_metastability_deck(monkeypatch):
-    monkeypatch.setattr(runner.kit, "header", lambda library, corner: None)
-    work = runner.Work("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80")
+def test_tables_only_cell_queues_no_metastability_deck():
+    # the latch on the extraction copied to tests/fixtures; jobs only queues decks
+    name = "sky130_fd_sc_hd__dlxtp_1"
+    work = runner.Work.__new__(runner.Work)
+    work.cell = decks.Cell(name=name, library="sky130_fd_sc_hd", netlist=f"tests/fixtures/{name}.spice",
+                           ports=("D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"),
+                           roles=dict(project.cell_roles(name), tables_only=False),
+                           kit=kit.kit_cell("sky130_fd_sc_hd", "tt_025C_1v80", name))
+    work.corner, work.header, work.probe = {"corner": "tt_025C_1v80"}, None, None
     assert any(key[0] == "meta" for key in work.jobs())
     work.cell.roles["tables_only"] = True
     keys = list(work.jobs())

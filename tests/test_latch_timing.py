@@ -253,6 +253,24 @@ LATCH = "sky130_fd_sc_hd__dlxtp_1"
 FLOP  = "sky130_fd_sc_hd__dfxtp_1"
 
 
+def latch_cell():
+    """The kit latch on the extraction copied to tests/fixtures, which CI has before it extracts."""
+    roles = {"kind": "latch", "clock": "GATE", "edge": "falling", "data": {"D": {}}, "output": "Q",
+             "static": {}, "master": ["a_560_47", "a_713_21"]}
+    return decks.Cell(name=LATCH, library="sky130_fd_sc_hd", netlist=f"tests/fixtures/{LATCH}.spice",
+                      ports=("D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"), roles=roles,
+                      kit=kit.kit_cell("sky130_fd_sc_hd", "tt_025C_1v80", LATCH))
+
+
+def flop_cell():
+    """The kit flip-flop on a stand-in netlist: the window deck only names it."""
+    roles = {"kind": "flip-flop", "clock": "CLK", "edge": "rising", "data": {"D": {}}, "output": "Q",
+             "static": {}, "master": ["a_466_413", "a_634_159"]}
+    return decks.Cell(name=FLOP, library="sky130_fd_sc_hd", netlist="tests/cases/synthetic_step.spice",
+                      ports=("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"), roles=roles,
+                      kit=kit.kit_cell("sky130_fd_sc_hd", "tt_025C_1v80", FLOP))
+
+
 def window_text(cell, lag):
     header = kit.header(cell.library, "tt_025C_1v80")
     searches = [window.Search("rise", 1, 300e-12, 1e-13, 1e-12)]
@@ -261,19 +279,19 @@ def window_text(cell, lag):
 
 
 def test_latch_window_trial_is_timed_at_decision_plus_lag_or_lag_alone():
-    text = window_text(decks.load_cell(LATCH), 34.33e-12)
+    text = window_text(latch_cell(), 34.33e-12)
     assert ("  let delay = 3.433e-11\n  if decision > 0\n    let delay = decision + 3.433e-11\n  end\n"
             "  if side = 0") in text
 
 
 def test_flip_flop_window_trial_keeps_q_crossing():
-    text = window_text(decks.load_cell(FLOP), None)
+    text = window_text(flop_cell(), None)
     assert "decision + " not in text and "output lag" not in text
 
 
-@pytest.mark.parametrize("name, lag", [(LATCH, None), (FLOP, 10e-12)])
-def test_run_window_refuses_a_latch_without_a_lag_and_a_flip_flop_with_one(name, lag):
-    cell = decks.load_cell(name)
+@pytest.mark.parametrize("make, lag", [(latch_cell, None), (flop_cell, 10e-12)], ids=["latch", "flip_flop"])
+def test_run_window_refuses_a_latch_without_a_lag_and_a_flip_flop_with_one(make, lag):
+    cell = make()
     with pytest.raises(ValueError, match="only a latch is timed"):
         window.run_window(cell, "tt_025C_1v80", None, probe(), "rise", None, 2.5e-9, 300e-12, [], "searches",
                           lag)
