@@ -136,6 +136,30 @@ level and crosses half the supply no more than 10% later than the reference
 D-to-Q delay. A hold run passes where Q ends at the captured level and moves
 from it by no more than 10% of the supply after the gate falls.
 
+signoff's run of ``signoff/stasync_hd_cells.toml`` on commit 2bf2ef1
+simulated the latch's arcs again, each at one grid point and at one point
+between grid points, and passed all 22 of its items (arcs 91 of 91 for the
+library). The delays it compared are below, written value first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Grid point (ps)
+     - Between points (ps)
+   * - GATE to Q, Q rising
+     - 354.90 against 354.97
+     - 326.29 against 326.97
+   * - GATE to Q, Q falling
+     - 362.26 against 362.39
+     - 637.78 against 637.92
+   * - D to Q, Q rising
+     - 351.18 against 351.25
+     - 328.43 against 328.73
+   * - D to Q, Q falling
+     - 750.75 against 757.95
+     - 247.25 against 248.56
+
 3.4 Capacitance
 ~~~~~~~~~~~~~~~
 
