@@ -86,6 +86,9 @@ every CI run. The others are characterised by
      - RESET_B high
      - m0, m1
 
+The latch dlxtp_1 is characterised for its timing tables only, because its
+metastability model misses the settling of its Q (section 4.6).
+
 SCE selects the level captured. With D low and SCD high its rising edge
 captures a 1, and with D high and SCD low a 0. Its setup and hold are found
 under both sets, with the sense of each taken from the kit's next_state, and
