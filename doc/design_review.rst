@@ -915,10 +915,16 @@ about 180 s with the start from the operating point as well. On the latter,
 hdll dfrtp_1's convergence rerun moved its decision lines by 0.633 ps
 against 0.5 ps, because its falling-data decision times jumped together by
 0.61 ps from 3e-14 s down, where the earlier decks showed a jump of 0.33 ps
-on rising data. A first form of the breakpoints stopped on time, which puts
-a breakpoint in the transient, and a second stopped at 90% of the gate edge
-itself, which let the latch's falling-data bisection settle on trials
-halted before the data had reached its loop. Neither is in the project.
+on rising data. With the breakpoints read from a late copy of the edge,
+which puts no breakpoint in the transient, it still moved them by
+0.644 ps. The same start moved hd dfxtp_1's T0 from 3.598 ps to 3.907 ps,
+8.6%, while its convergence rerun moved its window lines by 0.259 ps, so T0
+depends on how the deck brings the cell to its old level by more than the
+convergence check can see. A first form of the breakpoints stopped on
+time, which puts a breakpoint in the transient, and a second stopped at 90%
+of the gate edge itself, which let the latch's falling-data bisection settle
+on trials halted before the data had reached its loop. None of these decks
+is in the project.
 
 .. list-table::
    :header-rows: 1
