@@ -15,6 +15,7 @@ import pytest
 
 from stasync.characterise import ngspice, runner
 from stasync.characterise.ngspice import Interrupted, SimulationError
+from stasync.project import ProjectError
 
 GOOD = """Circuit: * a deck
 STASYNC record point
@@ -220,3 +221,18 @@ def test_no_lines_on_a_terminal(capsys, monkeypatch):
     monkeypatch.setattr(sys.stdout, "isatty", lambda: True)
     runner.run_pool({"cell_a tt_025C_1v80": lambda: None}, 1, "probe")
     assert capsys.readouterr().out == ""
+
+
+# -----------------------------------------------------------------------------
+# Order of a phase
+# -----------------------------------------------------------------------------
+
+def test_longest_kinds_go_first_and_keep_their_order_within_a_kind():
+    tasks = {("a", "capacitance"): 1, ("a", "meta", "rise", "baseline"): 2, ("a", "nldm"): 3,
+             ("b", "constraint", "D"): 4, ("b", "meta", "fall", "baseline"): 5, ("a", "constraint", "D"): 6}
+    assert list(runner.longest_first(tasks).values()) == [2, 5, 4, 6, 3, 1]
+
+
+def test_deck_kind_without_a_length_rank_fails():
+    with pytest.raises(ProjectError, match="no length rank for deck kind probe"):
+        runner.longest_first({("a", "meta", "rise", "baseline"): 1, ("a", "probe"): 2})

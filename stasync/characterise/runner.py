@@ -27,6 +27,21 @@ RELTOL = 1e-5     # probe, tables and capacitance
 # and hold runs come last, because they start about the baseline balance
 # points and take their goals from the baseline fit; within a phase any order.
 
+# Longest kinds first within a phase, so that its last decks do not leave
+# all but one core idle: on two cores the CI sample's decks phase once ended
+# on one 287 s constraint deck while the other core had nothing left.
+LENGTH_RANK = {"meta": 0, "searches": 1, "constraint": 1, "nldm": 2, "data_to_q": 2,
+               "hold": 3, "repeats": 3, "capacitance": 4}
+
+
+def longest_first(tasks):
+    """Tasks keyed (label, kind, ...), longest kinds first, in their own order within a kind."""
+    unknown = sorted({key[1] for key in tasks} - set(LENGTH_RANK))
+    if unknown:
+        raise ProjectError(f"no length rank for deck kind {', '.join(unknown)}")
+    return dict(sorted(tasks.items(), key=lambda entry: LENGTH_RANK[entry[0][1]]))
+
+
 class Work:
     def __init__(self, cell_name, corner_name):
         self.cell = decks.load_cell(cell_name, corner_name)
@@ -303,7 +318,7 @@ def characterise(cells, corners, workers):
                     continue
             for key, task in jobs.items():
                 tasks[(item.label,) + key] = task
-        found, errors = run_pool(tasks, workers, phase)
+        found, errors = run_pool(longest_first(tasks), workers, phase)
         results.update(found)
         for (label, *key), message in errors.items():
             failures.setdefault(label, f"{' '.join(key)}: {message}")
