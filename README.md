@@ -35,9 +35,9 @@ runs: the unit tests, the sample afresh, the tests on the built models and
     make test
 
 From an empty cache on two cores, the characterisation step of
-`make sample` took 48 minutes in the clean-clone CI run of commit 2e43361
-(probe 0.3, decks 17.4, convergence reruns with window searches and hold
-runs 30.5), and the whole of `make test` took 56 minutes there.
+`make sample` took 39 minutes in the clean-clone CI run of commit 1a160cf
+(probe 0.5, decks 17.4, convergence reruns with window searches and hold
+runs 20.8), and the whole of `make test` took 46 minutes there.
 `.ci/run` installs the packages and calls `make test`.
 
 A third command, outside CI, characterises every cell of `stasync/cells.toml`,
