@@ -295,3 +295,21 @@ def test_run_window_refuses_a_latch_without_a_lag_and_a_flip_flop_with_one(make,
     with pytest.raises(ValueError, match="only a latch is timed"):
         window.run_window(cell, "tt_025C_1v80", None, probe(), "rise", None, 2.5e-9, 300e-12, [], "searches",
                           lag)
+
+
+def test_lag_against_a_rerun_distance_that_no_baseline_sample_was_aimed_at_fails():
+    base = lagged({"rise": 120e-12, "fall": 110e-12})
+    rerun = rerun_of(base, 2, {"rise": 120e-12, "fall": 110e-12})
+    for sample in rerun["fall"].samples:
+        if sample.distance == min(s.distance for s in rerun["fall"].samples):
+            sample.distance *= 1 + 1e-8
+    with pytest.raises(FitError, match="data fall: no sample was aimed at"):
+        analysis.check_lag(base, rerun)
+
+
+def test_lag_against_a_rerun_distance_just_inside_the_match_passes():
+    base = lagged({"rise": 120e-12, "fall": 110e-12})
+    rerun = rerun_of(base, 2, {"rise": 120e-12, "fall": 110e-12})
+    for sample in rerun["fall"].samples:
+        sample.distance *= 1 + 0.5e-9
+    assert analysis.check_lag(base, rerun).passed

@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from stasync import kit
+from stasync.models import liberty
 from stasync.models.liberty import unit_scale
 from stasync.project import library_of, liberty_path, table, window_table_path
 from test_built import ACCURACY_GATES, TAU_BOUNDS, pending_rows
@@ -204,7 +205,7 @@ def config_problems(config_text, cells):
     return problems
 
 
-TABLES_ONLY = "metastability attributes left out: metastability not characterised, tables only"
+TABLES_ONLY = f"metastability attributes left out: {liberty.TABLES_ONLY}"
 
 
 def run_problems(text, report, corner):

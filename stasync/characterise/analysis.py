@@ -33,13 +33,24 @@ SIDES = (0, 1)
 # check does for a flip-flop.
 
 def output_lag(runs, distances=None):
-    """Latest lag of Q's settling behind the loop's decision over both edges; distances limits the samples."""
+    """Latest lag of Q's settling behind the loop's decision over both edges.
+
+    distances limits the samples of each edge to those aimed at them, and a
+    distance that no sample was aimed at fails.
+    """
     lags = []
     for edge in EDGES:
-        for sample in runs[edge].samples:
-            if distances is not None and not any(
-                    abs(sample.distance / distance - 1) <= fit.DISTANCE_MATCH for distance in distances[edge]):
-                continue
+        samples = runs[edge].samples
+        if distances is not None:
+            def aimed(sample, distance):
+                return abs(sample.distance / distance - 1) <= fit.DISTANCE_MATCH
+            missing = [distance for distance in distances[edge]
+                       if not any(aimed(sample, distance) for sample in samples)]
+            if missing:
+                raise fit.FitError(f"data {edge}: no sample was aimed at {missing[0]:.6e} s")
+            samples = [sample for sample in samples
+                       if any(aimed(sample, distance) for distance in distances[edge])]
+        for sample in samples:
             if sample.delay is None or sample.decision is None:
                 continue
             lag = sample.delay - sample.decision
@@ -67,13 +78,14 @@ def check_settling(curves, raw, tau, windows, nominals):
     raw maps an edge to its run as measured. Where Q never left its band it
     settled by the gate edge, and is judged as settling there.
     """
+    delays = {(edge, sample.side, sample.delta): sample.delay
+              for edge, run in raw.items() for sample in run.samples}
     points = []
     for curve in curves:
-        delays = {(sample.side, sample.delta): sample.delay for sample in raw[curve.edge].samples}
         for rank in curve.held_out + curve.deep:
-            key = (curve.side, float(curve.deltas[rank]))
+            key = (curve.edge, curve.side, float(curve.deltas[rank]))
             if key not in delays:
-                raise fit.FitError(f"{curve.name}: no measured sample at delta {key[1]:.3e} s")
+                raise fit.FitError(f"{curve.name}: no measured sample at delta {key[2]:.3e} s")
             measured = 0.0 if delays[key] is None else delays[key]
             predicted = nominals[curve.edge] + fit.predict(tau, windows[curve.name], curve.corrected[rank])
             points.append((curve.name, curve.deltas[rank], predicted, measured))

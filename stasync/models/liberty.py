@@ -254,14 +254,22 @@ def check_window(tau, t0, entry):
         raise ValueError(f"band_at_hold [{low!r}, {high!r}] is not positive around 1")
 
 
+TABLES_ONLY = "metastability not characterised, tables only"
+
+
+def tables_only(result):
+    """True for a result of a cell characterised for its tables alone."""
+    return result.get("tables_only") is True and result.get("metastability") is None
+
+
 def _reason(result):
     """Why a cell's metastability attributes cannot be written, or None.
 
     A garbled tau or t0 of a passing result raises ValueError.
     """
     meta = result.get("metastability")
-    if result.get("tables_only") is True and meta is None:
-        return "metastability not characterised, tables only"
+    if tables_only(result):
+        return TABLES_ONLY
     if not isinstance(meta, dict):
         return "no metastability result"
     if "passed" not in meta:

@@ -14,6 +14,7 @@ from stasync.characterise.fit import CONVERGED_PS, FLOOR_BRACKETS
 from stasync.characterise.metastability import RERUN_BRACKET
 from stasync.characterise.model import EDGES, WINDOW_PCT, WINDOW_PS
 from stasync.characterise.ngspice import version
+from stasync.models import liberty
 from stasync.project import (ProjectError, build, library_of, load_result, result_path, root,
                              table as table_of_cells)
 
@@ -417,8 +418,8 @@ def write(cells, corners, output):
                 missing.append((cell, corner))
     if not results:
         raise ProjectError("no result files: run stasync characterise first")
-    tables_only = [result["cell"] for result in results if result.get("tables_only") is True]
-    results = [result for result in results if result.get("tables_only") is not True]
+    tables = [result["cell"] for result in results if liberty.tables_only(result)]
+    results = [result for result in results if not liberty.tables_only(result)]
     if not results:
         raise ProjectError("no result file holds a metastability result")
 
@@ -438,8 +439,8 @@ def write(cells, corners, output):
         "",
         table(["Cell", "Corner"] + [title for _, title in DECKS], keys),
         "",
-        *([f"The report leaves out {', '.join(tables_only)}, whose timing tables alone are "
-           "characterised.", ""] if tables_only else []),
+        *([f"The report leaves out {', '.join(tables)}, whose timing tables alone are "
+           "characterised.", ""] if tables else []),
         "## 2. Results",
         "",
         "tau is fitted to the master latch's decision delay against ln(delta) and T0 to Q's",
