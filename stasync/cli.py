@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import signal
 import sys
 
 from stasync import kit
@@ -46,6 +47,27 @@ def jobs(text):
 
 
 # -----------------------------------------------------------------------------
+# Output folder
+# -----------------------------------------------------------------------------
+
+FILE_SUFFIXES = (".lib", ".toml")     # names of the files liberty writes, never of its folder
+
+
+def output_folder(given):
+    """--output of liberty: a folder, made if missing. A file, or a file's name, is refused."""
+    folder = root() / given
+    existing = next(path for path in (folder, *folder.parents) if path.exists())
+    if not existing.is_dir():
+        if existing == folder:
+            raise ProjectError(f"--output {given} is a file; a folder is expected")
+        shown = existing.relative_to(root()) if existing.is_relative_to(root()) else existing
+        raise ProjectError(f"--output {given} lies under the file {shown}; a folder is expected")
+    if existing != folder and folder.suffix in FILE_SUFFIXES:
+        raise ProjectError(f"--output {given} is a file name; a folder is expected")
+    return folder
+
+
+# -----------------------------------------------------------------------------
 # Subcommands
 # -----------------------------------------------------------------------------
 
@@ -63,6 +85,7 @@ def command_liberty(arguments):
     from stasync.models import liberty, window_table
 
     cells, corners = selection(arguments)
+    folder = output_folder(arguments.output) if arguments.output is not None else None
     status = 0
     for corner in corners:
         libraries = {}
@@ -79,8 +102,8 @@ def command_liberty(arguments):
             header = kit.header(library, corner)
             for target, write in ((liberty_path(library, corner), liberty.write_library),
                                   (window_table_path(library, corner), window_table.write_window_table)):
-                if arguments.output is not None:
-                    target = root() / arguments.output / target.name
+                if folder is not None:
+                    target = folder / target.name
                 write(results, header, target)
                 shown = target.relative_to(root()) if target.is_relative_to(root()) else target
                 print(f"wrote {shown}")
@@ -132,14 +155,23 @@ def parser():
     return top
 
 
-def main(argv=None):
+def first_interrupt(number, frame):
+    """Take the first SIGINT as Python does, and ignore every later one."""
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    raise KeyboardInterrupt
+
+
+def run(arguments):
+    """Exit status of one command; each known failure prints one line."""
     from stasync.characterise.ngspice import Interrupted
 
-    arguments = parser().parse_args(argv)
     try:
         return arguments.function(arguments)
     except Interrupted as error:
         print(f"stasync: {error}", file=sys.stderr)
+        return 130
+    except KeyboardInterrupt:
+        print("stasync: interrupted", file=sys.stderr)
         return 130
     except (ProjectError, ValueError) as error:
         print(f"stasync: {error}", file=sys.stderr)
@@ -147,6 +179,23 @@ def main(argv=None):
     except OSError as error:
         print(f"stasync: {error.filename or 'a file'}: {error.strerror or error}", file=sys.stderr)
         return 2
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+
+    # Ignore SIGINT from the first one on, so that a second Ctrl-C while the
+    # first stops the ngspice runs prints no second traceback; once taken it
+    # stays ignored until the command exits with status 130. A command that
+    # a shell started with SIGINT ignored keeps it ignored.
+    if signal.getsignal(signal.SIGINT) is signal.default_int_handler:
+        signal.signal(signal.SIGINT, first_interrupt)
+    status = run(arguments)
+
+    # Python's own handler again where no SIGINT came
+    if signal.getsignal(signal.SIGINT) is first_interrupt:
+        signal.signal(signal.SIGINT, signal.default_int_handler)
+    return status
 
 
 if __name__ == "__main__":

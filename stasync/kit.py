@@ -46,6 +46,8 @@ THRESHOLDS = (
     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
 )
 
+NOMINAL = ("process", "temperature", "voltage")     # nom_ attributes and operating conditions
+
 
 def kit(library):
     if library not in KITS:
@@ -103,14 +105,25 @@ class Header:
     # record in each result ------------------------------------------------
 
     def record(self):
-        """Units, thresholds and derate that every time of a result depends on."""
+        """Every header value that the Liberty writer copies, under its Liberty name.
+
+        The operating conditions and the voltage map are groups of their own,
+        by attribute and by supply name.
+        """
         number, unit = self.capacitance_unit
         return {
             "library":                  self.library,
             "time_unit":                self.time_unit,
+            "voltage_unit":             self.voltage_unit,
+            "current_unit":             self.current_unit,
+            "leakage_power_unit":       self.leakage_power_unit,
+            "pulling_resistance_unit":  self.pulling_resistance_unit,
             "capacitive_load_unit":     [number, unit],
             **{name: self.thresholds[name] for name in THRESHOLDS},
             "slew_derate_from_library": self.slew_derate,
+            **{f"nom_{name}": self.nominal[name] for name in NOMINAL},
+            "operating_conditions":     dict(self.operating_conditions),
+            "voltage_map":              dict(self.voltage_map),
         }
 
 
@@ -187,8 +200,15 @@ def read_header(text, path=None):
     if not chosen:
         raise KitError(f"{source}: operating_conditions {default} is missing")
     chosen = chosen[0]
-    voltage_map = {_string(name): _number(value, f"voltage_map {_string(name)}", source)
-                   for name, value in library.get_attributes("voltage_map")}
+    voltage_map = {}
+    for entry in library.get_attributes("voltage_map"):
+        if len(entry) != 2:
+            shown = ", ".join(_string(value) for value in entry)
+            raise KitError(f"{source}: voltage_map ({shown}) is not one supply name and one voltage")
+        name = _string(entry[0])
+        if name in voltage_map:
+            raise KitError(f"{source}: voltage_map {name} is given twice")
+        voltage_map[name] = _number(entry[1], f"voltage_map {name}", source)
 
     return Header(
         library=_string(library.args[0]),
@@ -202,11 +222,11 @@ def read_header(text, path=None):
         capacitance_scale=_scale(cap_number, cap_unit, "capacitance", source),
         thresholds=thresholds,
         slew_derate=slew_derate,
-        nominal={name: number(f"nom_{name}") for name in ("process", "temperature", "voltage")},
+        nominal={name: number(f"nom_{name}") for name in NOMINAL},
         operating_conditions={
             "name": default,
             **{name: number(name, chosen, f"operating_conditions {default} ")
-               for name in ("process", "temperature", "voltage")},
+               for name in NOMINAL},
             "tree_type": _string(attribute("tree_type", chosen, f"operating_conditions {default} ")),
         },
         voltage_map=voltage_map,

@@ -202,3 +202,46 @@ def test_interrupt_exits_130_with_one_line(project, capsys, monkeypatch):
     monkeypatch.setattr(cli, "command_characterise", stopped)
     assert cli.main(["characterise"]) == 130
     assert "3 decks cancelled" in one_line_error(capsys)
+
+
+# -----------------------------------------------------------------------------
+# Liberty output folder
+# -----------------------------------------------------------------------------
+# --output of liberty names a folder. A file there or above it, or the name of
+# a Liberty or window table file, stops the command before any result is read:
+# the garbled earlier result would otherwise be the error.
+
+@pytest.mark.parametrize("given, message", [
+    ("out.lib",      "--output out.lib is a file; a folder is expected"),
+    ("notes",        "--output notes is a file; a folder is expected"),
+    ("missing.lib",  "--output missing.lib is a file name; a folder is expected"),
+    ("missing.toml", "--output missing.toml is a file name; a folder is expected"),
+    ("out.lib/sub",  "--output out.lib/sub lies under the file out.lib; a folder is expected"),
+])
+def test_liberty_output_that_is_no_folder_fails(project, capsys, given, message):
+    result, library = project
+    folder = result.parents[5]
+    for name in ("out.lib", "notes"):
+        (folder / name).write_text("kept\n")
+    assert cli.main(["liberty", "--cell", CELL, "--output", given]) == 2
+    assert one_line_error(capsys) == f"stasync: {message}\n"
+    assert all((folder / name).read_text() == "kept\n" for name in ("out.lib", "notes"))
+    assert not (folder / "missing.lib").exists() and not (folder / "missing.toml").exists()
+    assert result.read_text() == GOOD and library.is_file()
+
+
+def test_liberty_output_file_given_absolute_fails(project, capsys):
+    result, _ = project
+    given = result.parents[5] / "out.lib"
+    given.write_text("kept\n")
+    assert cli.main(["liberty", "--cell", CELL, "--output", str(given)]) == 2
+    assert one_line_error(capsys) == f"stasync: --output {given} is a file; a folder is expected\n"
+
+
+def test_liberty_output_folder_taken_as_given(project):
+    result, _ = project
+    folder = result.parents[5]
+    (folder / "old.lib").mkdir()
+    assert cli.output_folder("old.lib") == folder / "old.lib"
+    assert cli.output_folder("new/models") == folder / "new" / "models"
+    assert not (folder / "new").exists()

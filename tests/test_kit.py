@@ -112,6 +112,14 @@ def test_unreadable_unit_fails():
      "operating_conditions tt_025C_1v80 process 'l.0' is not a number"),
     ('voltage_map("VPB", 1.8);', 'voltage_map("VPB", 1.8V);',
      "voltage_map VPB '1.8V' is not a number"),
+    ('voltage_map("VPWR", 1.8);', 'voltage_map("VPWR", 1,8);',
+     "voltage_map (VPWR, 1, 8) is not one supply name and one voltage"),
+    ('voltage_map("VPWR", 1.8);', 'voltage_map("VPWR");',
+     "voltage_map (VPWR) is not one supply name and one voltage"),
+    ('voltage_map("VPWR", 1.8);', 'voltage_map();',
+     "voltage_map () is not one supply name and one voltage"),
+    ('voltage_map("VPB", 1.8);', 'voltage_map("VPWR", 1.8);',
+     "voltage_map VPWR is given twice"),
 ])
 def test_garbled_value_names_attribute_and_file(good, bad, message):
     text = PICOSECONDS.read_text()
@@ -129,6 +137,16 @@ def test_header_names_the_kit_file(monkeypatch):
         kit.header("sky130_fd_sc_hd", "tt_025C_1v80")
 
 
+def test_garbled_voltage_map_names_the_kit_file(monkeypatch):
+    path = kit.liberty_path("sky130_fd_sc_hd", "tt_025C_1v80")
+    text = kit.liberty_text(path)
+    assert text.count('voltage_map("VPWR", 1.8000000000);') == 1
+    text = text.replace('voltage_map("VPWR", 1.8000000000);', 'voltage_map("VPWR", 1,8);')
+    monkeypatch.setattr(kit, "liberty_text", lambda _: text)
+    with pytest.raises(kit.KitError, match=re.escape(f"{path}: voltage_map (VPWR, 1, 8) is not one supply")):
+        kit.header("sky130_fd_sc_hd", "tt_025C_1v80")
+
+
 def test_record_of_the_header():
     record = kit.read_header(PICOSECONDS.read_text()).record()
     assert record["library"] == "sky130_fd_sc_hd__tt_025C_1v80"
@@ -136,6 +154,20 @@ def test_record_of_the_header():
     assert record["capacitive_load_unit"] == [1.0, "ff"]
     assert record["slew_derate_from_library"] == 0.8
     assert [name for name in record if "threshold" in name] == list(kit.THRESHOLDS)
+    assert [record[name] for name in ("voltage_unit", "current_unit", "leakage_power_unit",
+                                      "pulling_resistance_unit")] == ["1V", "1uA", "1pW", "1ohm"]
+    assert [record[f"nom_{name}"] for name in kit.NOMINAL] == [1.0, 25.0, 1.8]
+    assert record["operating_conditions"] == {"name": "tt_025C_1v80", "process": 1.0, "temperature": 25.0,
+                                              "voltage": 1.8, "tree_type": "balanced_tree"}
+    assert record["voltage_map"] == {"VGND": 0.0, "VNB": 0.0, "VPB": 1.8, "VPWR": 1.8}
+
+
+def test_record_is_a_copy():
+    header = kit.read_header(PICOSECONDS.read_text())
+    record = header.record()
+    record["voltage_map"]["VPWR"] = 1.6
+    record["operating_conditions"]["voltage"] = 1.6
+    assert header.voltage_map["VPWR"] == 1.8 and header.operating_conditions["voltage"] == 1.8
 
 
 def test_kit_cell_indices_and_area():

@@ -17,8 +17,8 @@ from liberty.parser import parse_liberty
 
 from stasync import cli, kit
 from stasync.characterise import runner
-from stasync.models.liberty import left_out, write_library
-from stasync.project import RESULT_KEYS, ProjectError
+from stasync.models.liberty import SUFFIX, left_out, write_library
+from stasync.project import RESULT_KEYS, ProjectError, corner as corner_of, table as cell_table
 
 CASES  = Path(__file__).parent / "cases" / "liberty"
 CORNER = {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}
@@ -297,6 +297,262 @@ def test_reproducible(hd, tmp_path):
                            hd, tmp_path / "second.lib")
     assert first == second
     assert (tmp_path / "first.lib").read_bytes() == (tmp_path / "second.lib").read_bytes()
+
+
+# -----------------------------------------------------------------------------
+# Kit header against the record and the corner
+# -----------------------------------------------------------------------------
+# Each header value that the writer copies is recorded in the result and
+# compared exactly, so one step of the last binary digit either way fails.
+# The made-up picosecond header at tt_025C_1v80 gives the labels before any
+# kit is read.
+
+HEADER_TEXT = (CASES / "header_1ps.lib").read_text()
+KIT         = "sky130_fd_sc_hd__tt_025C_1v80"
+
+# a changed text value of each text label
+CHANGED_TEXT = {
+    "library":                        "nokit__tt_025C_1v80",
+    "time_unit":                      "1ns",
+    "voltage_unit":                   "1mV",
+    "current_unit":                   "1mA",
+    "leakage_power_unit":             "1nW",
+    "pulling_resistance_unit":        "1kohm",
+    "operating_conditions name":      "ss_n40C_1v44",
+    "operating_conditions tree_type": "worst_case_tree",
+}
+
+# label, its line in the header text and the number on that line
+HEADER_LINES = [
+    ("nom_voltage",                      "nom_voltage : 1.8;",                 "1.8"),
+    ("nom_temperature",                  "nom_temperature : 25.0;",            "25.0"),
+    ("nom_process",                      "nom_process : 1.0;",                 "1.0"),
+    ("operating_conditions voltage",     "        voltage : 1.8;",             "1.8"),
+    ("operating_conditions temperature", "        temperature : 25.0;",        "25.0"),
+    ("operating_conditions process",     "        process : 1.0;",             "1.0"),
+    ("voltage_map VPWR",                 'voltage_map("VPWR", 1.8);',          "1.8"),
+    ("voltage_map VGND",                 'voltage_map("VGND", 0.0);',          "0.0"),
+    ("slew_derate_from_library",         "slew_derate_from_library : 0.8;",    "0.8"),
+    ("output_threshold_pct_rise",        "output_threshold_pct_rise : 50.0;",  "50.0"),
+]
+
+
+def flat(record):
+    """Label to value, labelled as the writer names them: 'voltage_map VPWR'."""
+    values = {}
+    for name, value in record.items():
+        if isinstance(value, dict):
+            values.update({f"{name} {key}": item for key, item in value.items()})
+        else:
+            values[name] = value
+    return values
+
+
+def stepped(value, direction):
+    """One step of the last binary digit up (+1) or down (-1)."""
+    return math.nextafter(value, direction * math.inf)
+
+
+def header_with(old, new):
+    """The picosecond header with one line of its text changed."""
+    assert HEADER_TEXT.count(old) == 1, f"{old!r} is not once in the header"
+    return kit.read_header(HEADER_TEXT.replace(old, new))
+
+
+def record_changes():
+    """(label, changed value) of every recorded value; numbers one step up and down."""
+    changes = []
+    for label, value in flat(kit.read_header(HEADER_TEXT).record()).items():
+        if isinstance(value, str):
+            changes.append((label, CHANGED_TEXT[label]))
+        elif isinstance(value, list):
+            changes += [(label, [stepped(value[0], direction), value[1]]) for direction in (1, -1)]
+        else:
+            changes += [(label, stepped(value, direction)) for direction in (1, -1)]
+    return changes
+
+
+def set_recorded(made, label, value):
+    group, _, key = label.partition(" ")
+    if key:
+        made["header"][group][key] = value
+    else:
+        made["header"][group] = value
+
+
+def refused(made, header, tmp_path, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        write_library([made], header, tmp_path / "written.lib")
+    assert not (tmp_path / "written.lib").exists()
+
+
+def written_value(value):
+    """A number as read, a text without its quotes."""
+    return value if isinstance(value, float) else str(value).strip('"')
+
+
+def test_every_written_header_value_is_recorded(picoseconds, tmp_path):
+    _, library = written([result(header=picoseconds)], picoseconds, tmp_path)
+    found = {"library": written_value(library.args[0]).removesuffix(SUFFIX)}
+    for attribute in library.attributes:
+        name, value = attribute.name, attribute.value
+        if name in ("technology", "delay_model"):
+            continue  # the writer's own, not the kit's
+        if name == "default_operating_conditions":
+            found["operating_conditions name"] = written_value(value)
+        elif name == "voltage_map":
+            found[f"voltage_map {written_value(value[0])}"] = written_value(value[1])
+        elif name == "capacitive_load_unit":
+            found[name] = [written_value(part) for part in value]
+        else:
+            found[name] = written_value(value)
+    conditions = library.get_groups("operating_conditions")
+    assert len(conditions) == 1
+    for attribute in conditions[0].attributes:
+        found[f"operating_conditions {attribute.name}"] = written_value(attribute.value)
+    assert found == flat(picoseconds.record())
+
+
+@pytest.mark.parametrize("label, changed", record_changes())
+def test_recorded_value_changed_fails(picoseconds, tmp_path, label, changed):
+    made = result(header=picoseconds)
+    original = flat(made["header"])[label]
+    set_recorded(made, label, changed)
+    refused(made, picoseconds, tmp_path, f"dfxtp_1 was characterised with {label} {changed!r}, "
+                                         f"but the kit header {KIT} has {original!r}")
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+@pytest.mark.parametrize("label, line, number", HEADER_LINES)
+def test_header_changed_after_characterise_fails(picoseconds, tmp_path, label, line, number, direction):
+    changed = stepped(float(number), direction)
+    header = header_with(line, line.replace(number, repr(changed)))
+    refused(result(header=picoseconds), header, tmp_path,
+            f"dfxtp_1 was characterised with {label} {float(number)!r}, "
+            f"but the kit header {KIT} has {changed!r}")
+
+
+# header lines of the issue, the supply changed, dropped and added
+@pytest.mark.parametrize("line, new, message", [
+    ("nom_voltage : 1.8;", "nom_voltage : 1.6;",
+     f"with nom_voltage 1.8, but the kit header {KIT} has 1.6"),
+    ("nom_temperature : 25.0;", "nom_temperature : 85.0;",
+     f"with nom_temperature 25.0, but the kit header {KIT} has 85.0"),
+    ('voltage_map("VPWR", 1.8);', 'voltage_map("VPWR", 1.6);',
+     f"with voltage_map VPWR 1.8, but the kit header {KIT} has 1.6"),
+    ('voltage_map("VPB", 1.8);', "",
+     f"with voltage_map VPB 1.8, but the kit header {KIT} has no voltage_map VPB"),
+    ('voltage_map("VPWR", 1.8);', 'voltage_map("VPWR", 1.8);\n    voltage_map("VSS", 0.0);',
+     "records no voltage_map VSS of its kit header; characterise it again"),
+], ids=["issue_1v6", "issue_85C", "supply_1v6", "supply_dropped", "supply_added"])
+def test_header_of_the_issue_fails(picoseconds, tmp_path, line, new, message):
+    refused(result(header=picoseconds), header_with(line, new), tmp_path, message)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+@pytest.mark.parametrize("label, line, number, where", [
+    ("nom_voltage",                      "nom_voltage : 1.8;",          "1.8",  "vdd 1.8"),
+    ("operating_conditions voltage",     "        voltage : 1.8;",      "1.8",  "vdd 1.8"),
+    ("nom_temperature",                  "nom_temperature : 25.0;",     "25.0", "temp 25"),
+    ("operating_conditions temperature", "        temperature : 25.0;", "25.0", "temp 25"),
+])
+def test_header_off_the_corner_before_both_fails(tmp_path, label, line, number, where, direction):
+    changed = stepped(float(number), direction)
+    header = header_with(line, line.replace(number, repr(changed)))
+    refused(result(header=header), header, tmp_path,
+            f"dfxtp_1 was characterised at tt_025C_1v80 with {where}, "
+            f"but the kit header {KIT} has {label} {changed!r}")
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+@pytest.mark.parametrize("supply, number", [("VPB", "1.8"), ("VGND", "0.0")])
+def test_supply_neither_ground_nor_vdd_fails(tmp_path, supply, number, direction):
+    changed = stepped(float(number), direction)
+    line = f'voltage_map("{supply}", {number});'
+    header = header_with(line, line.replace(number, repr(changed)))
+    refused(result(header=header), header, tmp_path,
+            f"dfxtp_1 was characterised at tt_025C_1v80 with vdd 1.8, but the kit header {KIT} "
+            f"has voltage_map {supply} {changed!r}, neither 0 V nor vdd")
+
+
+@pytest.mark.parametrize("supply, pg_type, number, swapped, rail", [
+    ("VPWR", "primary_power",  "1.8", "0.0", "1.8"),
+    ("VPB",  "nwell",          "1.8", "0.0", "1.8"),
+    ("VGND", "primary_ground", "0.0", "1.8", "0.0"),
+    ("VNB",  "pwell",          "0.0", "1.8", "0.0"),
+])
+def test_pg_pin_on_the_other_rail_fails(tmp_path, supply, pg_type, number, swapped, rail):
+    line = f'voltage_map("{supply}", {number});'
+    header = header_with(line, line.replace(number, swapped))
+    refused(result(header=header), header, tmp_path,
+            f"dfxtp_1 pg_pin {supply} is {pg_type} at {rail} V, but the kit header {KIT} "
+            f"has voltage_map {supply} {float(swapped)!r}")
+
+
+def test_conditions_of_another_corner_fail(tmp_path):
+    text = HEADER_TEXT.replace('conditions : "tt_025C_1v80"', 'conditions : "tt_025C_1v60"')
+    text = text.replace('operating_conditions ("tt_025C_1v80")', 'operating_conditions ("tt_025C_1v60")')
+    header = kit.read_header(text)
+    refused(result(header=header), header, tmp_path,
+            f"dfxtp_1 was characterised at tt_025C_1v80, but the kit header {KIT} "
+            f"has operating_conditions name 'tt_025C_1v60'")
+
+
+def test_result_of_the_old_record_fails(picoseconds, tmp_path):
+    made = result(header=picoseconds)
+    made["header"] = {name: made["header"][name]
+                      for name in ("library", "time_unit", "capacitive_load_unit", *kit.THRESHOLDS,
+                                   "slew_derate_from_library")}
+    refused(made, picoseconds, tmp_path,
+            "dfxtp_1 records no voltage_unit, current_unit, leakage_power_unit, pulling_resistance_unit, "
+            "nom_process, nom_temperature, nom_voltage, operating_conditions, voltage_map of its kit header; "
+            "characterise it again")
+
+
+def test_liberty_command_on_a_result_of_the_old_record(project, capsys):
+    path = project / "build" / "results" / "sky130_fd_sc_hd" / CORNER["name"] / "baseline" / \
+        "sky130_fd_sc_hd__dfxtp_1.json"
+    made = json.loads(path.read_text())
+    del made["header"]["voltage_map"], made["header"]["nom_voltage"]
+    path.write_text(json.dumps(made))
+    assert cli.main(["liberty", "--cell", "sky130_fd_sc_hd__dfxtp_1"]) == 2
+    error = capsys.readouterr().err
+    assert error == ("stasync: sky130_fd_sc_hd__dfxtp_1 records no nom_voltage, voltage_map "
+                     "of its kit header; characterise it again\n")
+    assert not (project / "build" / "lib").exists()
+
+
+@pytest.mark.parametrize("label", ["nom_voltage", "operating_conditions tree_type", "voltage_map VNB"])
+def test_result_without_one_recorded_value_fails(picoseconds, tmp_path, label):
+    made = result(header=picoseconds)
+    group, _, key = label.partition(" ")
+    del (made["header"][group] if key else made["header"])[key or group]
+    refused(made, picoseconds, tmp_path,
+            f"dfxtp_1 records no {label} of its kit header; characterise it again")
+
+
+def test_window_table_refuses_a_changed_header(picoseconds, tmp_path):
+    from stasync.models import window_table
+
+    header = header_with("nom_voltage : 1.8;", "nom_voltage : 1.6;")
+    message = f"with nom_voltage 1.8, but the kit header {KIT} has 1.6"
+    with pytest.raises(ValueError, match=re.escape(message)):
+        window_table.write_window_table([result(header=picoseconds)], header, tmp_path / "window.toml")
+    assert not (tmp_path / "window.toml").exists()
+
+
+@pytest.mark.parametrize("corner", list(cell_table()["corner"]))
+@pytest.mark.parametrize("library, cell", [("sky130_fd_sc_hd", "sky130_fd_sc_hd__dfxtp_1"),
+                                           ("sky130_fd_sc_hdll", "sky130_fd_sc_hdll__dfrtp_1")])
+def test_kit_header_of_every_corner_is_of_its_corner(tmp_path, library, cell, corner):
+    try:
+        header = kit.header(library, corner)
+    except ProjectError as error:
+        pytest.fail(f"cannot read the {library} kit header at {corner}: {error}")
+    made = result(cell, library, reset=library.endswith("hdll"), header=header)
+    made["corner"] = {key: corner_of(corner)[key] for key in CORNER}
+    text = write_library([made], header, tmp_path / "written.lib")
+    assert f'nom_voltage : {made["corner"]["vdd"]:#.10g};' in text
 
 
 # -----------------------------------------------------------------------------

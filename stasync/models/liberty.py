@@ -79,6 +79,7 @@ OPENING      = {"rising": "falling", "falling": "rising"}  # a latch's capture e
 PG_TYPES = ("primary_power", "primary_ground", "backup_power", "backup_ground",
             "internal_power", "internal_ground", "nwell", "pwell", "deepnwell", "deeppwell")
 BIAS     = {"primary_ground": "pwell", "primary_power": "nwell"}
+POWER    = ("primary_power", "backup_power", "internal_power", "nwell", "deepnwell")  # at vdd, others at 0 V
 
 
 # -----------------------------------------------------------------------------
@@ -522,19 +523,75 @@ def _seconds(value, header, what):
 # -----------------------------------------------------------------------------
 # Recorded header and roles
 # -----------------------------------------------------------------------------
+# Each result records every header value that the writer copies, as it was
+# when the cell was characterised; the header must still hold each one.
+
+def _flat(record):
+    """Label to value; a group's values are labelled as in 'voltage_map VPWR'."""
+    values = {}
+    for name, value in record.items():
+        if isinstance(value, dict):
+            values.update({f"{name} {key}": item for key, item in value.items()})
+        else:
+            values[name] = value
+    return values
+
 
 def _check_recorded(result, header, cell):
-    """Refuse a result characterised under other units, thresholds or derate."""
+    """Refuse a result characterised under another kit header, or a header not of its corner."""
     recorded = result.get("header")
     if not isinstance(recorded, dict):
         raise ValueError(f"{cell} records no kit header; characterise it again")
     expected = header.record()
-    for name in [*expected, *sorted(set(recorded) - set(expected))]:
-        if name not in recorded:
-            raise ValueError(f"{cell} records no {name} in its kit header")
-        if recorded[name] != expected.get(name):
-            raise ValueError(f"{cell} was characterised with {name} {recorded[name]!r}, "
-                             f"but the kit header {header.library} has {expected.get(name)!r}")
+
+    # missing values, a whole group by its name
+    missing = [name for name in expected if name not in recorded]
+    recorded, expected = _flat(recorded), _flat(expected)
+    missing = missing or [label for label in expected if label not in recorded]
+    if missing:
+        raise ValueError(f"{cell} records no {', '.join(missing)} of its kit header; characterise it again")
+
+    # each value against the header
+    for label in [*expected, *sorted(set(recorded) - set(expected))]:
+        if label not in expected:
+            raise ValueError(f"{cell} was characterised with {label} {recorded[label]!r}, "
+                             f"but the kit header {header.library} has no {label}")
+        if recorded[label] != expected[label]:
+            raise ValueError(f"{cell} was characterised with {label} {recorded[label]!r}, "
+                             f"but the kit header {header.library} has {expected[label]!r}")
+    _check_corner(result, header, cell)
+
+
+def _check_corner(result, header, cell):
+    """The header's supply, temperature and conditions name against the result's corner.
+
+    The decks run at the corner's vdd and temp, so a header of other figures
+    would label the tables wrongly. Both sides are read from decimal text of
+    the same value, so they compare exactly. Every voltage_map supply must be
+    0 V or vdd; _pg_pins puts each pg_pin of the cell on the rail of its type.
+    """
+    corner = _field(result, "corner", cell)
+    name = _field(corner, "name", f"{cell} corner")
+    vdd, temp = (_field(corner, key, f"{cell} corner") for key in ("vdd", "temp"))
+    for key, value in (("vdd", vdd), ("temp", temp)):
+        _number(value, f"{cell} corner {key}")
+    conditions = header.operating_conditions or {}
+    at_vdd, at_temp = f"{name} with vdd {vdd!r}", f"{name} with temp {temp!r}"
+    figures = [
+        ("nom_voltage",                      header.nominal.get("voltage"),     vdd,  at_vdd),
+        ("operating_conditions voltage",     conditions.get("voltage"),         vdd,  at_vdd),
+        ("nom_temperature",                  header.nominal.get("temperature"), temp, at_temp),
+        ("operating_conditions temperature", conditions.get("temperature"),     temp, at_temp),
+        ("operating_conditions name",        conditions.get("name"),            name, name),
+    ]
+    for label, value, wanted, where in figures:
+        if value != wanted:
+            raise ValueError(f"{cell} was characterised at {where}, "
+                             f"but the kit header {header.library} has {label} {value!r}")
+    for supply, voltage in (header.voltage_map or {}).items():
+        if voltage not in (0.0, vdd):
+            raise ValueError(f"{cell} was characterised at {at_vdd}, but the kit header {header.library} "
+                             f"has voltage_map {supply} {voltage!r}, neither 0 V nor vdd")
 
 
 def _check_roles(result, pins, arcs, cell):
@@ -607,7 +664,8 @@ def _sync(result, header):
     return [(name, _number(value / header.time_scale, f"{cell} {name}")) for name, value in times]
 
 
-def _pg_pins(pg_pins, header, cell):
+def _pg_pins(pg_pins, header, vdd, cell):
+    """pg_pin groups, each on the rail of its type at vdd or 0 V, and the primary pins."""
     if not isinstance(pg_pins, dict) or not pg_pins:
         raise ValueError(f"{cell} has no pg_pins")
     by_type = {}
@@ -617,6 +675,10 @@ def _pg_pins(pg_pins, header, cell):
             raise ValueError(f"{cell} pg_pin {pin}: unknown pg_type {pg_type!r}")
         if pin not in (header.voltage_map or {}):
             raise ValueError(f"{cell} pg_pin {pin} has no voltage_map entry in the kit header")
+        rail = vdd if pg_type in POWER else 0.0
+        if header.voltage_map[pin] != rail:
+            raise ValueError(f"{cell} pg_pin {pin} is {pg_type} at {rail!r} V, but the kit header "
+                             f"{header.library} has voltage_map {pin} {header.voltage_map[pin]!r}")
         by_type.setdefault(pg_type, []).append(pin)
     for pg_type in ("primary_power", "primary_ground"):
         if len(by_type.get(pg_type, [])) != 1:
@@ -709,7 +771,7 @@ def _cell(result, header, templates):
     _check_roles(result, pins, seen, cell)
 
     # body
-    pg_lines, power, ground = _pg_pins(result.get("pg_pins"), header, cell)
+    pg_lines, power, ground = _pg_pins(result.get("pg_pins"), header, result["corner"]["vdd"], cell)
     body = _attribute("area", _number(_field(result, "area", cell), f"{cell} area"))
     body += _run(result)
     reason = _reason(result)
@@ -762,8 +824,9 @@ def write_library(results, header, path):
     lack deck keys, tau, t0 or a sound window, are left out; left_out lists
     them. Transition tables arrive already divided by the slew derate, so
     every time is only rescaled to the header's time unit.
-    Every result must record the same units, thresholds and derate as header,
-    and the arcs of its kind (see _check_roles) with every table.
+    Every result must record the same header values as header, which must
+    be those of its corner (see _check_recorded), and the arcs of its kind
+    (see _check_roles) with every table.
     """
     text = library_text(results, header)
     path = Path(path)
