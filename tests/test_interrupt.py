@@ -7,12 +7,14 @@ import _thread
 import os
 import re
 import signal
+import subprocess
 import sys
 import threading
 import time
 
 import pytest
 
+from stasync import cli
 from stasync.characterise import ngspice, runner
 from stasync.characterise.ngspice import Interrupted, SimulationError
 from stasync.project import ProjectError
@@ -183,10 +185,137 @@ def test_no_run_starts_while_runs_are_stopped(project):
 
 
 # -----------------------------------------------------------------------------
+# Second interrupt
+# -----------------------------------------------------------------------------
+# A second Ctrl-C while the first is being handled must not print a second
+# traceback: the command ignores SIGINT from the first one on and exits with
+# status 130 and one line.
+
+STOPPED = "interrupted: 0 decks cancelled, 2 ngspice runs stopped; finished runs stay in build/cache"
+
+# The characterise command on two slow decks through the real pool, under
+# Python's own SIGINT handler whatever the shell left
+TWO_SLOW = """
+import signal
+import sys
+
+signal.signal(signal.SIGINT, signal.default_int_handler)
+
+from stasync import cli
+from stasync.characterise import ngspice, runner
+
+def characterise(arguments):
+    tasks = {name: (lambda name=name: ngspice.simulate(f"* {name}\\n", name))
+             for name in ("slow_1", "slow_2")}
+    runner.run_pool(tasks, 2, "decks")
+    return 0
+
+ngspice.version = lambda: "ngspice-test"
+cli.command_characterise = characterise
+sys.exit(cli.main(["characterise"]))
+"""
+
+
+def interrupted_twice(seen):
+    """A command that takes SIGINT, and a second one while it handles the first."""
+    def command(arguments):
+        try:
+            os.kill(os.getpid(), signal.SIGINT)
+            time.sleep(5)
+        except KeyboardInterrupt:
+            os.kill(os.getpid(), signal.SIGINT)
+            time.sleep(0.2)
+            seen.append(signal.getsignal(signal.SIGINT))
+            raise Interrupted(STOPPED) from None
+        pytest.fail("the first SIGINT was not taken")
+    return command
+
+
+def test_second_sigint_is_ignored_until_the_command_exits(python_sigint, monkeypatch, capsys):
+    seen = []
+    monkeypatch.setattr(cli, "command_pairs", interrupted_twice(seen))
+    assert cli.main(["pairs"]) == 130
+    assert capsys.readouterr().err == f"stasync: {STOPPED}\n"
+    assert seen == [signal.SIG_IGN]
+    assert signal.getsignal(signal.SIGINT) is signal.SIG_IGN
+
+
+def test_bare_keyboard_interrupt_exits_130_with_one_line(python_sigint, monkeypatch, capsys):
+    def command(arguments):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(cli, "command_pairs", command)
+    assert cli.main(["pairs"]) == 130
+    assert capsys.readouterr().err == "stasync: interrupted\n"
+
+
+@pytest.mark.parametrize("status", [0, 2])
+def test_handler_restored_where_no_sigint_came(python_sigint, monkeypatch, status):
+    def command(arguments):
+        assert signal.getsignal(signal.SIGINT) is cli.first_interrupt
+        if status:
+            raise ValueError("a plain error")
+        return status
+
+    monkeypatch.setattr(cli, "command_pairs", command)
+    assert cli.main(["pairs"]) == status
+    assert signal.getsignal(signal.SIGINT) is signal.default_int_handler
+
+
+def test_sigint_ignored_by_the_shell_stays_ignored(monkeypatch):
+    seen = []
+
+    def command(arguments):
+        seen.append(signal.getsignal(signal.SIGINT))
+        return 0
+
+    previous = signal.signal(signal.SIGINT, signal.SIG_IGN)
+    try:
+        monkeypatch.setattr(cli, "command_pairs", command)
+        assert cli.main(["pairs"]) == 0
+        assert seen == [signal.SIG_IGN]
+        assert signal.getsignal(signal.SIGINT) is signal.SIG_IGN
+    finally:
+        signal.signal(signal.SIGINT, previous)
+
+
+@pytest.mark.parametrize("gap", [0.0, 0.03])
+def test_two_sigints_while_runs_stop_print_one_line(project, monkeypatch, gap):
+    # TERM ignored, so stopping the runs takes the whole grace and the
+    # second SIGINT lands while the first is handled
+    monkeypatch.setenv("FAKE_NGSPICE_IGNORE_TERM", "1")
+    child = subprocess.Popen([sys.executable, "-c", TWO_SLOW], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                             text=True)
+    try:
+        for _ in range(500):
+            if len(calls(project)) >= 2 or child.poll() is not None:
+                break
+            time.sleep(0.02)
+        assert len(calls(project)) == 2, child.communicate(timeout=10)
+        child.send_signal(signal.SIGINT)
+        time.sleep(gap)
+        child.send_signal(signal.SIGINT)
+        try:
+            _, error = child.communicate(timeout=20)
+        except subprocess.TimeoutExpired:
+            child.kill()
+            pytest.fail(f"the command has not exited 20 s after the second SIGINT: {child.communicate()[1]}")
+    finally:
+        if child.poll() is None:
+            child.kill()
+            child.wait()
+    assert "Traceback" not in error, error
+    assert error == f"stasync: {STOPPED}\n"
+    assert child.returncode == 130
+    assert all(gone(pid) for pid, _ in calls(project))
+
+
+# -----------------------------------------------------------------------------
 # Progress off a terminal
 # -----------------------------------------------------------------------------
 
-LINE = re.compile(r"^probe (\d)/3 (.+): (ok|FAILED) in (\d+\.\d) s, (\d+\.\d) s into probe$")
+LINE = re.compile(r"^probe (\d)/3 (.+): (ok|FAILED) in (\d+\.\d) s, (\d+\.\d) s into probe, "
+                  r"(about \d+ (?:s|min) left|time left not known yet)$")
 
 
 def failing():

@@ -23,13 +23,17 @@ RELTOL = 1e-5     # probe, tables and capacitance
 # Jobs
 # -----------------------------------------------------------------------------
 # Every job is one ngspice deck. The probes come first, because the other
-# decks take their timing from them. The convergence reruns, window searches
-# and hold runs come last, because they start about the baseline balance
-# points and take their goals from the baseline fit; within a phase any order.
+# decks take their timing from them. A cell's convergence reruns, window
+# searches and hold runs join the pool once its two baselines are done,
+# because they start about the baseline balance points and take their goals
+# from the baseline fit. Its repeated table searches join once its two reruns
+# are done: they run at the rerun's numerics about its own balance point,
+# which lies 0.5 fs to 0.9 fs from the baseline's on hd dlxtp_1, beyond the
+# width of a latch side that leaves its band only below 0.9 fs.
 
-# Longest kinds first within a phase, so that its last decks do not leave
-# all but one core idle: on two cores the CI sample's decks phase once ended
-# on one 287 s constraint deck while the other core had nothing left.
+# Longest kinds first, so that the last decks do not leave all but one core
+# idle: on two cores the CI sample's decks once ended on one 287 s constraint
+# deck while the other core had nothing left.
 LENGTH_RANK = {"meta": 0, "searches": 1, "constraint": 1, "nldm": 2, "data_to_q": 2,
                "hold": 3, "repeats": 3, "capacitance": 4}
 
@@ -95,13 +99,24 @@ class Work:
                     lambda run=run, edge=edge: window.run_hold(
                         cell, corner, header, found, edge, metastability.BASELINE,
                         run.balance, run.nominal, self.plan["hold"]))
-            for label, numerics in (("searches", metastability.BASELINE),
-                                    ("repeats", metastability.CONVERGENCE)):
-                if self.plan[label][edge]:
-                    work[(label, edge)] = (
-                        lambda run=run, edge=edge, label=label, numerics=numerics: window.run_window(
-                            cell, corner, header, found, edge, numerics, run.balance, run.nominal,
-                            self.plan[label][edge], label, self.plan["lag"]))
+            if self.plan["searches"][edge]:
+                work[("searches", edge)] = (
+                    lambda run=run, edge=edge: window.run_window(
+                        cell, corner, header, found, edge, metastability.BASELINE, run.balance, run.nominal,
+                        self.plan["searches"][edge], "searches"))
+        return work
+
+    def repeats(self, reruns):
+        """The repeated table searches of each edge, about the convergence rerun's balance point."""
+        cell, corner, header, found = self.cell, self.corner["corner"], self.header, self.probe
+        work = {}
+        for edge in analysis.EDGES:
+            run = reruns[edge]
+            if self.plan["repeats"][edge]:
+                work[("repeats", edge)] = (
+                    lambda run=run, edge=edge: window.run_window(
+                        cell, corner, header, found, edge, metastability.CONVERGENCE, run.balance, run.nominal,
+                        self.plan["repeats"][edge], "repeats"))
         return work
 
 
@@ -109,59 +124,137 @@ class Work:
 # Pool
 # -----------------------------------------------------------------------------
 # The main thread waits in short polls, so that an interrupt is taken at once
-# and not when the phase ends. Off a terminal, each finished task prints one
-# line instead of the progress bar.
+# and not when the run ends. Off a terminal, each finished task prints one
+# line instead of the progress bar, and a line every minute while no task
+# finishes. Counts and the time left cover the tasks still to follow.
 
-POLL_SECONDS = 0.2
+POLL_SECONDS  = 0.2
+QUIET_SECONDS = 60
 
 
 def timed(task, label, spans):
     """Run one task and keep its start and end times by label."""
     begun = time.monotonic()
+    spans[label] = (begun, None)
     try:
         return task()
     finally:
         spans[label] = (begun, time.monotonic())
 
 
-def progress_line(description, count, total, label, failed, phase, task):
+def kind_of(label):
+    """The kind of deck a task runs: meta, nldm, searches and so on."""
+    return label[1] if isinstance(label, tuple) and len(label) > 1 else label
+
+
+def time_left(finished, waiting, running, workers):
+    """Seconds left, or None before any task has finished.
+
+    finished maps a kind to the seconds of its finished tasks, waiting lists
+    the kinds of the queued and following tasks, running the kind and the
+    seconds so far of each running task. A task is taken at the mean of its
+    kind, or of every finished task where none of its kind has finished.
+    """
+    every = [seconds for times in finished.values() for seconds in times]
+    if not every:
+        return None
+
+    def mean(kind):
+        times = finished.get(kind) or every
+        return sum(times) / len(times)
+
+    work = sum(mean(kind) for kind in waiting)
+    work += sum(max(0.0, mean(kind) - elapsed) for kind, elapsed in running)
+    return work / workers
+
+
+def left_text(seconds):
+    if seconds is None:
+        return "time left not known yet"
+    return f"about {seconds:.0f} s left" if seconds < 90 else f"about {seconds / 60:.0f} min left"
+
+
+def progress_line(description, count, total, label, failed, phase, task, left=None):
     name = " ".join(label) if isinstance(label, tuple) else label
     status = "FAILED" if failed else "ok"
-    return f"{description} {count}/{total} {name}: {status} in {task:.1f} s, {phase:.1f} s into {description}"
+    return (f"{description} {count}/{total} {name}: {status} in {task:.1f} s, {phase:.1f} s into "
+            f"{description}, {left_text(left)}")
 
 
-def run_pool(tasks, workers, description):
-    """Run labelled callables on a pool; return results and errors by label."""
+def quiet_line(description, count, total, running, phase, left=None):
+    """The line printed while no task finishes: the longest running task and the time left."""
+    label, elapsed = max(running, key=lambda entry: entry[1])
+    name = " ".join(label) if isinstance(label, tuple) else label
+    return (f"{description} {count}/{total}: {len(running)} running, {name} for {elapsed:.0f} s, "
+            f"{phase:.1f} s into {description}, {left_text(left)}")
+
+
+def run_pool(tasks, workers, description, follow=None, rank=None, later=None):
+    """Run labelled callables on a pool; return results and errors by label.
+
+    Tasks wait in a queue of their own and go to the pool only as a worker
+    frees. follow(label, result), called on the main thread as each task
+    succeeds, returns further labelled tasks, and rank(label) orders the
+    queue, so that a long task that follows goes ahead of short ones queued
+    before it and no core waits for a whole phase to end. later() lists the
+    kinds of the tasks that follow() has still to return.
+    """
     results, errors, spans = {}, {}, {}
+    queue = list(tasks.items())
     started = time.monotonic()
+    printed = started
     lines = not sys.stdout.isatty()
+    finished = {}
+
+    def status(now):
+        waiting = [kind_of(label) for label, _ in queue] + (later() if later else [])
+        active = [(label, now - spans[label][0]) for label in running.values() if label in spans]
+        left = time_left(finished, waiting, [(kind_of(label), elapsed) for label, elapsed in active],
+                         workers)
+        done = len(results) + len(errors)
+        return done, done + len(running) + len(waiting), active, left
+
     with (ThreadPoolExecutor(max_workers=workers, thread_name_prefix="worker") as pool,
-          tqdm(total=len(tasks), desc=description, unit="deck", disable=None) as bar):
-        futures = {}
+          tqdm(total=len(queue), desc=description, unit="deck", disable=None) as bar):
+        running = {}
         try:
-            for label, task in tasks.items():
-                futures[pool.submit(timed, task, label, spans)] = label
-            pending = set(futures)
-            while pending:
-                finished, pending = wait(pending, timeout=POLL_SECONDS, return_when=FIRST_COMPLETED)
-                for future in finished:
-                    label = futures[future]
+            while queue or running:
+                while queue and len(running) < workers:
+                    label, task = queue.pop(0)
+                    running[pool.submit(timed, task, label, spans)] = label
+                done, _ = wait(running, timeout=POLL_SECONDS, return_when=FIRST_COMPLETED)
+                now = time.monotonic()
+                for future in done:
+                    label = running.pop(future)
                     try:
                         results[label] = future.result()
                     except (SimulationError, ProjectError, fit.FitError) as error:
                         errors[label] = str(error)
+                    begun, ended = spans[label]
+                    finished.setdefault(kind_of(label), []).append(ended - begun)
+                    if label in results and follow is not None:
+                        queue += follow(label, results[label]).items()
+                        if rank is not None:
+                            queue.sort(key=lambda entry: rank(entry[0]))
+                    count, total, _, left = status(now)
+                    bar.total = total
                     bar.update()
                     if lines:
-                        begun, ended = spans[label]
-                        print(progress_line(description, len(results) + len(errors), len(futures), label,
-                                            label in errors, ended - started, ended - begun), flush=True)
+                        print(progress_line(description, count, total, label, label in errors,
+                                            ended - started, ended - begun, left), flush=True)
+                        printed = now
+                if lines and running and now - printed >= QUIET_SECONDS:
+                    count, total, active, left = status(now)
+                    if active:
+                        print(quiet_line(description, count, total, active, now - started, left), flush=True)
+                        printed = now
         except KeyboardInterrupt:
-            # cancel the queue before stopping ngspice, so no freed worker takes a queued task
-            pool.shutdown(wait=False, cancel_futures=True)
+            # drop the queue before stopping ngspice, so no freed worker takes a queued task
+            cancelled = len(queue) + sum(future.cancel() for future in running)
+            queue.clear()
             stopped = stop_runs()
             pool.shutdown(wait=True)
             allow_runs()
-            cancelled = sum(future.cancelled() for future in futures) + len(tasks) - len(futures)
             raise Interrupted(f"interrupted: {cancelled} decks cancelled, {stopped} ngspice runs stopped; "
                               f"finished runs stay in build/cache") from None
     return results, errors
@@ -179,11 +272,8 @@ def metastability_result(work):
     kind = work.cell.kind
     base = analysis.analyse(work.probe, runs["baseline"], process, vdd, kind=kind)
     _, ranges = analysis.rerun_plan(base, runs["baseline"])
-    rerun = analysis.analyse(work.probe, runs["convergence"], process, vdd, ranges, kind=kind,
-                             lag=base["output_lag"])
+    rerun = analysis.analyse(work.probe, runs["convergence"], process, vdd, ranges, kind=kind)
     checks = [check.as_dict() for check in fit.check_convergence(base, rerun)]
-    if kind == "latch":
-        checks.append(analysis.check_lag(runs["baseline"], runs["convergence"]).as_dict())
     for check in rerun["checks"]:
         checks.append(dict(check, name=f"rerun_{check['name']}"))
     named = {check["name"]: check for check in checks}
@@ -198,7 +288,6 @@ def metastability_result(work):
     base["passed"] = base["passed"] and all(check["passed"] for check in checks)
     base["convergence"] = {
         "tau": rerun["tau"], "t0": rerun["t0"], "nominal": rerun["nominal"],
-        "output_lag": rerun["output_lag"],
         "tau_change_pct": named["convergence_tau"]["value"],
         "line_change": named["convergence_line"]["value"],
         "window_change": named["convergence_t0"]["value"],
@@ -208,10 +297,11 @@ def metastability_result(work):
         "curves": rerun["curves"],
     }
     base["settings"] = {name: edges["rise"].settings for name, edges in runs.items()}
-    base["keys"] = {f"{name}_{edge}": run.key[:12] for name, edges in runs.items()
-                    for edge, run in edges.items()}
-    base["keys"].update({f"{key[0]}_{key[1]}": part[-1][:12] for key, part in work.parts.items()
-                         if key[0] in ("searches", "repeats", "hold")})
+    # by name, so that the result does not follow the order in which decks finished
+    keys = {f"{name}_{edge}": run.key[:12] for name, edges in runs.items() for edge, run in edges.items()}
+    keys.update({f"{key[0]}_{key[1]}": part[-1][:12] for key, part in work.parts.items()
+                 if key[0] in ("searches", "repeats", "hold")})
+    base["keys"] = dict(sorted(keys.items()))
     base["runs"] = {name: {edge: {"bracket": run.bracket, "steps": run.steps,
                                   "balance": run.balance, "nominal": run.nominal,
                                   "settings": run.settings,
@@ -299,29 +389,47 @@ def characterise(cells, corners, workers):
     failures = dict(errors)
     running = [item for item in items if item.label not in errors]
 
-    results = {}
-    for phase in ("decks", "reruns"):
-        tasks = {}
+    # each cell's reruns follow its two baselines, and its repeats its two reruns
+    by_label = {item.label: item for item in running}
+    found = {}
+
+    def follow(label, result):
+        found[label] = result
+        item, kind, stage = by_label[label[0]], label[1], label[-1]
+        if kind != "meta" or item.label in failures:
+            return {}
+        done = {edge: found.get((item.label, "meta", edge, stage)) for edge in analysis.EDGES}
+        if any(run is None for run in done.values()):
+            return {}
+        if stage == "baseline":
+            try:
+                jobs = item.reruns(done)
+            except fit.FitError as error:
+                failures[item.label] = f"baseline fit: {error}"
+                return {}
+        else:
+            jobs = item.repeats(done)
+        return {(item.label,) + key: task for key, task in jobs.items()}
+
+    def later():
+        """Kinds of the decks that each cell has still to queue: reruns and repeats."""
+        kinds = []
         for item in running:
-            if item.label in failures:
+            if item.label in failures or item.cell.tables_only:
                 continue
-            if phase == "decks":
-                jobs = item.jobs()
-            elif item.cell.tables_only:
-                continue
-            else:
-                try:
-                    jobs = item.reruns({edge: results[(item.label, "meta", edge, "baseline")]
-                                        for edge in analysis.EDGES})
-                except fit.FitError as error:
-                    failures[item.label] = f"baseline fit: {error}"
-                    continue
-            for key, task in jobs.items():
-                tasks[(item.label,) + key] = task
-        found, errors = run_pool(longest_first(tasks), workers, phase)
-        results.update(found)
-        for (label, *key), message in errors.items():
-            failures.setdefault(label, f"{' '.join(key)}: {message}")
+            stages = [stage for stage in ("baseline", "convergence")
+                      if all((item.label, "meta", edge, stage) in found for edge in analysis.EDGES)]
+            if not stages:
+                kinds += ["meta"] * 2 + ["searches"] * 2 + (["hold"] * 2 if item.cell.kind == "flip-flop" else [])
+            if len(stages) < 2:
+                kinds += ["repeats"] * 2
+        return kinds
+
+    tasks = {(item.label,) + key: task for item in running for key, task in item.jobs().items()}
+    results, errors = run_pool(longest_first(tasks), workers, "decks", follow,
+                               lambda label: LENGTH_RANK[label[1]], later)
+    for (label, *key), message in errors.items():
+        failures.setdefault(label, f"{' '.join(key)}: {message}")
 
     for item in running:
         if item.label in failures:
