@@ -86,9 +86,6 @@ every CI run. The others are characterised by
      - RESET_B high
      - m0, m1
 
-The latch dlxtp_1 is characterised for its timing tables only, because its
-metastability model misses the settling of its Q (section 4.6).
-
 SCE selects the level captured. With D low and SCD high its rising edge
 captures a 1, and with D high and SCD low a 0. Its setup and hold are found
 under both sets, with the sense of each taken from the kit's next_state, and
@@ -290,9 +287,11 @@ side are searched, and t_deep is the last of them. t_min itself is checked
 too, with the table's search there. A direct search finds, on
 each counted side, the distance from the balance point at which Q's last
 crossing of half the supply comes exactly t after the deck's own nominal
-clock-to-Q. It starts from the two baseline samples about t. Where even the
+clock-to-Q. It starts from the two baseline samples about t, whose trials
+the baseline deck has already run at the same numerics and balance point,
+so their times are taken from it. Where even the
 first sample comes later than t, the far end lies 1.5 times as far out as
-the slope of the first two samples asks, and is widened by sqrt(10) up to 8
+the slope of the first two samples asks, is run, and is widened by sqrt(10) up to 8
 times until Q comes earlier. The search then runs false
 position with the Illinois weighting on the logarithm of the applied
 distance. It stops when Q misses t by 0.05 ps or less, or when a trial lands
@@ -307,8 +306,12 @@ itself. It is
 interpolated in ln W linearly in t and never extrapolated, and the
 exponential is never evaluated there. The table point nearest the middle of
 the list is searched a second time at the convergence rerun's numerics and
-about the baseline's balance point, and the two must agree within 0.5 ps of
-time-equivalent error, the limit of the rerun's lines.
+about the rerun's own balance point, with both ends run again, and the two
+must agree within 0.5 ps of time-equivalent error, the limit of the rerun's
+lines. The rerun's balance point lies 0.50 fs and 0.86 fs from the
+baseline's on hd dlxtp_1 at tt, farther than the latch's narrowest side
+reaches (section 4.6), so a repeat about the baseline's balance point would
+measure the shift and not the search.
 
 With the clock high and the master held at balance, the transparent slave
 can flip Q by itself. A hold run per data edge places the data at the
@@ -544,43 +547,68 @@ delay is its D-to-Q delay with the gate held high, timed from the data edge
 to Q's last entry into the 10% band of its final rail, in the same deck with
 the data well ahead. Its resolution time therefore starts that long after
 GATE falls, and ``sync_t0`` of a latch is referred to that D-to-Q delay.
-
-Q hangs on the loop through an inverter whose input sits near its own
-switching point while the loop hovers, so Q drifts slowly towards about 0.8
-of the supply. On rising data it rises through half the supply during a long
-hover whichever way the loop then decides, and on falling data the
-non-capturing side dips by 0.02 to 0.15 of the supply and comes back. Timed
-at Q's crossing of half the supply or at its 10% band, some side is then
-timed on part of its range only, or departs from the decision slope by up
-to 8%, so the window model of section 4.3 does not fit Q itself.
-
-A latch sample is therefore timed where its loop decides plus the output
-lag, the latest that Q entered its final 10% band behind the decision over
-every sample of both data edges of the baseline. Q has settled by that time
-on every sampled distance, and all four sides count. A sample whose loop
-stays decided through the gate edge is timed as if it decided at the edge.
-The window searches time the loop in the same way. The convergence rerun
-takes the baseline's lag, and its own lag over the distances that it
-sampled must lie within 0.5 ps of the baseline's over the same distances.
 A latch has no slave, so it has no hold runs and no flip.
 
-The window of the loop is not the window of Q. On the review's runs of hd
-dlxtp_1 at tt_025C_1v80 it was 2.05 to 2.81 times the window of Q's band
-entry from 0.25 to 12 tau, and 2.71 times at the 9 tau anchor, and at the
-table's shallowest searches the fall-capture side alone lay up to 0.90 of
-Q's own (design review, rows L2 to L4). A settling check therefore judges
-Q's own band entry against the model at the held-out and two deepest points
-of every side, with the allowance of the clock-to-Q check. Where Q never
-left its band it is judged as settling at the gate edge.
+The window of a latch is that of Q, because Q is what the next stage
+samples. A sample fails at t while Q lies outside the 10% band of its final
+rail, so every trial is timed where Q last enters that band after the gate
+edge. tau is fitted to the loop's decision times of all four sides, with the
+fit range, held-out ranks and checks of section 4.2.
 
-The settling check is the latch's test of Q at points that the fit never
-saw, so its miss is not a row that can stand in ``signoff/pending``. The
-latch is therefore characterised for its tables only (``tables_only`` in
-``stasync/cells.toml``): the committed hd library holds its timing tables
-and capacitances, which signoff simulates, and leaves out its metastability
-attributes. The run of the loop timing at commit 4fcc018 is given below.
-It passes its other checks, and misses settling where Q never leaves its
-band.
+Q hangs on the loop through an inverter whose input sits near its own
+switching point while the loop hovers, so Q drifts towards 0.80 of the
+supply, its level at the probe's balance point, on a time scale of
+nanoseconds. On falling data the non-capturing side therefore leaves its
+band only at distances below d_leave, the largest distance at which Q
+leaves it. Above d_leave that side never fails, and below the resolution
+time at d_leave its width is d_leave itself. On each counted side the window
+intercept, the clock-to-Q check and the first fitted point use only the
+ranks at which Q left its band, and those ranks must run on to the deepest
+sample. t_min is the latest such first fitted point of any counted side, as
+for the flip-flops.
+
+A window search counts a trial in which Q stays in its band as early, with
+no miss. Beside such an end it halves the bracket in ln(delta) instead of
+taking false position, and stops when the bracket is narrower than 0.05 ps
+over the kick tau. The width is then d_leave, taken at the geometric mean of
+the two ends. A later goal of the same side whose late end still comes
+after it has the same d_leave, and its search repeats those ends without a
+trial. A latch search may take 12 halvings beyond the 12 trials of a
+flip-flop's.
+
+The drift also bends Q's own slope away from tau, as a flip-flop's slave
+does. The slopes of Q between the two deepest samples of each side of hd
+dlxtp_1 at tt_025C_1v80 are given below beside tau, from the run of
+section 5. The anchor of T0 at 9 tau and the checks at points that the fit
+never saw bound its effect inside the range. Past t_deep the band of
+section 4.3 carries it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side
+     - Q slope at the deepest samples (ps)
+     - Against tau 61.90 ps
+     - d_leave
+   * - Rising data, capturing
+     - 57.87
+     - -6.5%
+     - above the sampled range
+   * - Rising data, other
+     - 62.90
+     - +1.6%
+     - above the sampled range
+   * - Falling data, capturing
+     - 61.52
+     - -0.6%
+     - above the sampled range
+   * - Falling data, other
+     - 66.23
+     - +7.0%
+     - 0.898 fs
+
+The figures of the latch's run are given below. Every check of section 4.4
+passes.
 
 .. list-table::
    :header-rows: 1
@@ -588,19 +616,23 @@ band.
    * - Figure
      - hd dlxtp_1, tt_025C_1v80
    * - tau, kick tau
-     - 61.85 ps, 61.74 ps
+     - 61.90 ps, 61.74 ps
    * - T0, referred to the D-to-Q delay
-     - 10.39 ps
-   * - Output lag over every baseline sample, and over the rerun's distances
-     - 31.90 ps, and 27.745 ps against the rerun's 27.746 ps
+     - 3.968 ps
+   * - Reference D-to-Q delay, rising and falling data
+     - 396.02 ps, 268.73 ps
+   * - t_min, t_deep
+     - 543.4 ps (falling data, other side), 742.8 ps
+   * - Held-out decision times
+     - 1.40 ps against 59.78 ps
+   * - Held-out and deepest Q times
+     - 21.12 ps against 36.07 ps, falling data, other side, 3.162e-16 s
+   * - Direct window check
+     - +0.82 ps against 21.45 ps at 742.8 ps
+   * - Table point searched again
+     - 0.035 ps against 0.5 ps at 247.6 ps
    * - Convergence: tau, decision lines, window lines
-     - 0.035%, 0.293 ps, 0.358 ps
-   * - Held-out decision, loop time against the fit
-     - 1.60 ps against 59.8 ps
-   * - Direct window check of the loop time
-     - -0.57 ps against 21.4 ps
-   * - Settling of Q against the model
-     - 779.0 ps against 2.0 ps, fall_other at 3.162e-15 s
+     - 0.042%, 0.30 ps, 0.37 ps
 
 5. Results
 ----------

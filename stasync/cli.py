@@ -17,7 +17,7 @@ from stasync.project import (ProjectError, build, liberty_path, library_of, load
 # -----------------------------------------------------------------------------
 # The fixed sample that CI characterises afresh on every landing.
 
-SAMPLE_CELLS   = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hdll__dfrtp_1"]
+SAMPLE_CELLS   = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hdll__dfrtp_1"]
 SAMPLE_CORNERS = ["tt_025C_1v80"]
 
 

@@ -1,17 +1,21 @@
 # =============================================================================
 # test_latch_timing.py
-# Latch loop timing and its output lag
+# Latch Q timed at its band entry and d_leave
 # =============================================================================
 
-import dataclasses
 import math
+import re
 
 import pytest
 
 from stasync import kit
 from stasync.characterise import analysis, decks, fit, metastability, window
 from stasync.characterise.fit import FitError
-from test_fit import TAU, edge_runs, probe
+from stasync.characterise.ngspice import SimulationError
+from test_fit import BRACKET, TAU, deltas, edge_runs, kicked, probe, samples
+from test_window import fake_simulate
+
+NOMINAL = 300e-12
 
 
 def near(value):
@@ -20,229 +24,268 @@ def near(value):
 
 
 # -----------------------------------------------------------------------------
-# Output lag
+# Timed ranks
 # -----------------------------------------------------------------------------
-# edge_runs puts Q 100 ps behind the decision on every capturing sample.
+# samples() puts Q 100 ps behind the decision at all 16 ranks, two a decade
+# from 10 ps. Fitted ranks are 0, 2 .. 12, held-out 1, 3 .. 13, deepest 14
+# and 15. A latch side leaving at rank k has no Q time above it.
 
-def lagged(lags):
-    """Latch runs whose other sides settle lags[edge] behind the decision."""
-    runs = edge_runs(other_delay=0.0, other_excursion=0.2)
-    for edge, lag in lags.items():
-        for sample in runs[edge].samples:
-            if sample.side == 1:
-                sample.delay = sample.decision + lag
-    return runs
+def other_curve(edge="rise", intercept=-1.5e-9, band=True):
+    return fit.make_curve(edge, 1, samples(intercept, side=1), BRACKET, band=band)
 
 
-@pytest.mark.parametrize("rise, fall", [(130e-12, 120e-12), (120e-12, 130e-12)])
-def test_output_lag_is_the_latest_in_either_order(rise, fall):
-    assert analysis.output_lag(lagged({"rise": rise, "fall": fall})) == near(130e-12)
+def in_band(curve, ranks):
+    for rank in ranks:
+        curve.q_delays[rank] = None
+    return curve
 
 
-def test_output_lag_below_the_capturing_sides_is_theirs():
-    assert analysis.output_lag(lagged({"rise": -20e-12, "fall": 40e-12})) == near(100e-12)
+@pytest.mark.parametrize("what, rank, ranks, delta", [("fitted",   4, "fitted",   "1.000e-13"),
+                                                     ("held-out", 5, "held_out", "3.162e-14")])
+def test_flip_flop_without_q_at_a_rank_fails_naming_its_kind(what, rank, ranks, delta):
+    curve = in_band(other_curve(band=False), [rank])
+    with pytest.raises(FitError, match=f"rise_other: Q does not cross at {what} delta {delta} s"):
+        fit.timed_ranks(curve, getattr(curve, ranks), what)
 
 
-def test_output_lag_skips_samples_where_q_never_left_its_band():
-    runs = lagged({"rise": 300e-12, "fall": 0.0})
-    for sample in runs["rise"].samples:
-        if sample.side == 1:
-            sample.delay = None
-    assert analysis.output_lag(runs) == near(100e-12)
+def test_latch_inside_its_band_at_shallow_ranks_keeps_only_its_timed_ranks():
+    curve = in_band(other_curve(), range(5))
+    assert fit.timed_ranks(curve, curve.fitted, "fitted") == [6, 8, 10, 12]
+    assert fit.timed_ranks(curve, curve.held_out, "held-out") == [5, 7, 9, 11, 13]
+    assert fit.timed_ranks(curve, curve.deep, "held-out") == [14, 15]
 
 
-def test_output_lag_of_one_sample_just_later_is_taken():
-    runs = lagged({"rise": 0.0, "fall": 0.0})
-    runs["fall"].samples[5].delay += 1e-15
-    assert analysis.output_lag(runs) == near(100e-12 + 1e-15)
+@pytest.mark.parametrize("ranks", [[9], [15], [0, 1, 2, 3, 4, 9], [0, 1, 14]],
+                         ids=["held_out", "deepest", "below_d_leave", "deep_above_timed"])
+def test_latch_inside_its_band_below_a_timed_rank_fails(ranks):
+    # the fitted ranks asked for hold no gap; the curve's own does
+    curve = in_band(other_curve(), ranks)
+    with pytest.raises(FitError, match="rise_other: Q stays inside its band at a distance below one "
+                                       "at which it leaves"):
+        fit.timed_ranks(curve, curve.fitted, "fitted")
 
 
-def test_output_lag_without_any_timed_sample_fails():
-    runs = lagged({"rise": 0.0, "fall": 0.0})
-    for run in runs.values():
-        for sample in run.samples:
-            sample.delay = None
-    with pytest.raises(FitError, match="no sample has both"):
-        analysis.output_lag(runs)
+def test_latch_that_never_leaves_its_band_has_no_timed_rank():
+    curve = in_band(other_curve(), range(16))
+    assert fit.timed_ranks(curve, curve.fitted, "fitted") == []
+    assert fit.leave_bracket(curve) == (None, None)
 
 
-def test_loop_timed_delay_is_decision_plus_lag_and_lag_without_a_decision():
-    runs = lagged({"rise": 0.0, "fall": 0.0})
-    runs["rise"].samples[3].decision = None
-    timed = analysis.loop_timed(runs, 42e-12)
-    first = timed["fall"].samples[0]
-    assert first.delay == near(runs["fall"].samples[0].decision + 42e-12)
+# -----------------------------------------------------------------------------
+# Leave bracket
+# -----------------------------------------------------------------------------
 
-    # decided through the edge: timed as if at it, never as a missing time
-    assert timed["rise"].samples[3].delay == near(42e-12)
+@pytest.mark.parametrize("first", [1, 5, 15])
+def test_leave_bracket_is_the_last_distance_inside_and_the_first_outside(first):
+    curve = in_band(other_curve(), range(first))
+    assert fit.leave_bracket(curve) == (near(deltas()[first - 1]), near(deltas()[first]))
 
-    # the raw runs keep Q's own times
-    assert runs["fall"].samples[0].delay == near(runs["fall"].samples[0].decision + 100e-12)
+
+def test_leave_bracket_of_a_range_that_leaves_at_its_first_rank():
+    assert fit.leave_bracket(other_curve()) == (None, near(1e-11))
+    started = fit.make_curve("rise", 1, samples(-1.5e-9, side=1), BRACKET, start=4, band=True)
+    assert fit.leave_bracket(started) == (None, near(1e-13))
+
+
+# -----------------------------------------------------------------------------
+# Window intercept below d_leave
+# -----------------------------------------------------------------------------
+# Leaving at rank 6, with Q 10 ps later there: rank 6 resolves at
+# -1500 + 70 ln(1e14) + 100 - 300 + 10 = 566.533 ps with a_q = -1690 ps, and
+# rank 8 at 717.714 ps with a_q = -1700 ps. At the anchor of 9 tau, 630 ps,
+# a_q = -1690 - 10 (630 - 566.533) / (717.714 - 566.533) = -1694.198 ps.
+
+def test_window_intercept_of_a_side_timed_below_d_leave_by_hand():
+    assert fit.ANCHOR_TAUS == 9
+    curve = in_band(other_curve(), range(6))
+    curve.q_delays[6] += 10e-12
+    assert fit.window_intercept(curve, TAU, NOMINAL) == pytest.approx(-1694.19806e-12, rel=1e-8, abs=0)
+
+
+# Leaving at rank 10 leaves fitted ranks 10 and 12, at 878.90 and 1040.08 ps;
+# an anchor of 960 ps lies between them.
+
+def test_window_intercept_on_two_timed_fitted_points_passes():
+    curve = in_band(other_curve(), range(10))
+    assert math.isfinite(fit.window_intercept(curve, 960e-12 / fit.ANCHOR_TAUS, NOMINAL))
+
+
+@pytest.mark.parametrize("first, count", [(11, 1), (13, 0)])
+def test_window_intercept_on_fewer_than_two_timed_fitted_points_fails(first, count):
+    curve = in_band(other_curve(), range(first))
+    message = f"rise_other: Q leaves its band at {count} of its fitted points, fewer than 2"
+    with pytest.raises(FitError, match=message):
+        fit.window_intercept(curve, 960e-12 / fit.ANCHOR_TAUS, NOMINAL)
+
+
+# -----------------------------------------------------------------------------
+# Clock-to-Q check
+# -----------------------------------------------------------------------------
+# Both latch curves leave at rank 5, so held-out ranks 1 and 3 have no time.
+
+def clock_to_q_curves():
+    curves = [in_band(other_curve(edge, intercept), range(5))
+              for edge, intercept in (("rise", -1.5e-9), ("fall", -1.55e-9))]
+    windows = {curve.name: fit.window_intercept(curve, TAU, NOMINAL) for curve in curves}
+    return curves, windows
+
+
+def test_clock_to_q_skips_a_latch_held_out_rank_without_a_time():
+    curves, windows = clock_to_q_curves()
+    check = fit.check_clock_to_q(curves, TAU, windows, {"rise": NOMINAL, "fall": NOMINAL})
+    assert check.passed and check.value < 1e-15
+
+
+def test_clock_to_q_of_a_flip_flop_without_a_held_out_time_fails():
+    curves, windows = clock_to_q_curves()
+    for curve in curves:
+        curve.band = False
+    with pytest.raises(FitError, match="rise_other: Q does not cross at held-out delta"):
+        fit.check_clock_to_q(curves, TAU, windows, {"rise": NOMINAL, "fall": NOMINAL})
+
+
+def test_clock_to_q_still_judges_timed_held_out_ranks_and_picks_the_worst_in_either_order():
+    curves, windows = clock_to_q_curves()
+    curves[1].q_delays[5] *= 1.2
+    for ordered in (curves, curves[::-1]):
+        check = fit.check_clock_to_q(ordered, TAU, windows, {"rise": NOMINAL, "fall": NOMINAL})
+        assert not check.passed and check.where == ("fall_other", near(deltas()[5]))
 
 
 # -----------------------------------------------------------------------------
 # Latch analysis against a hand calculation
 # -----------------------------------------------------------------------------
-# Decisions lie on a - tau ln(delta) with a = -1.5 ns and -1.55 ns (rise)
-# and 50 ps earlier (fall). Timed at decision plus the 130 ps lag, every
-# side counts, and each side's window intercept is a + lag - nominal.
+# edge_runs with Q 100 ps behind the decision on every side. Decisions lie on
+# a - tau ln(delta), a = -1500 and -1550 ps (rise) and 50 ps earlier (fall),
+# so every a_q is a - 200 ps. The capturing sides start at rank 4, at 395.35
+# and 345.35 ps; an other side that leaves at rank 5 starts at rank 0 and
+# resolves first at rank 6: 506.53 ps (rise) or 456.53 ps (fall). One that
+# leaves at rank 3 resolves first at rank 4: 345.35 or 295.35 ps.
 
-def test_latch_counts_all_four_sides_and_t0_matches_the_hand_sum():
-    runs = lagged({"rise": 130e-12, "fall": 120e-12})
+def leaving(ranks):
+    """Runs whose other sides stay inside their band above rank ranks[edge]."""
+    runs = edge_runs(other_delay=100e-12)
+    for edge, first in ranks.items():
+        for sample in fit.side_points(runs[edge].samples, 1)[:first]:
+            sample.delay = None
+    return runs
+
+
+def first_resolution(intercept, rank):
+    return intercept - TAU * math.log(deltas()[rank]) + 100e-12 - NOMINAL
+
+
+def test_latch_side_leaving_below_d_leave_is_timed_from_its_first_timed_fitted_rank():
+    runs = leaving({"rise": 5})
     result = analysis.analyse(probe(), runs, "tt", 1.8, kind="latch")
-    assert result["output_lag"] == near(130e-12)
-    assert all(line["counted"] for line in result["curves"].values())
+    lines = result["curves"]
+    assert all(line["counted"] for line in lines.values())
+    assert lines["rise_other"]["start"] == 0
+    assert lines["rise_other"]["first_resolution"] == near(first_resolution(-1.55e-9, 6))
+    assert lines["rise_other"]["first_resolution"] == pytest.approx(506.53e-12, rel=1e-5, abs=0)
 
-    intercepts = [-1.5e-9, -1.55e-9, -1.55e-9, -1.6e-9]
-    hand = 0.5 * sum(math.exp((a + 130e-12 - 300e-12) / TAU) for a in intercepts)
-    assert result["t0"] == pytest.approx(hand, rel=1e-4)
+    # leave brackets
+    assert lines["rise_other"]["leave"] == (near(deltas()[4]), near(deltas()[5]))
+    assert lines["rise_capture"]["leave"] == (None, near(deltas()[4]))
+    assert lines["fall_other"]["leave"] == (None, near(deltas()[lines["fall_other"]["start"]]))
 
-
-def test_flip_flop_on_the_same_runs_counts_its_own_crossings():
-    runs = lagged({"rise": 130e-12, "fall": 120e-12})
-    latch_t0 = analysis.analyse(probe(), runs, "tt", 1.8, kind="latch")["t0"]
-    flop = analysis.analyse(probe(), runs, "tt", 1.8)
-    assert flop["output_lag"] is None
-
-    # the flip-flop reads Q's crossings, 100 ps behind on the capturing sides
-    capture = 0.5 * sum(math.exp((a + 100e-12 - 300e-12) / TAU) for a in (-1.5e-9, -1.55e-9))
-    other = 0.5 * (math.exp((-1.55e-9 + 130e-12 - 300e-12) / TAU)
-                   + math.exp((-1.6e-9 + 120e-12 - 300e-12) / TAU))
-    assert flop["t0"] == pytest.approx(capture + other, rel=1e-4)
-    assert latch_t0 > flop["t0"]
+    # T0 = (exp(-1700 / 70) + 2 exp(-1750 / 70) + exp(-1800 / 70)) / 2
+    hand = 0.5 * sum(math.exp((a - 200e-12) / TAU) for a in (-1.5e-9, -1.55e-9, -1.55e-9, -1.6e-9))
+    assert result["t0"] == pytest.approx(hand, rel=1e-4, abs=0)
+    assert all(check["passed"] for check in result["checks"])
+    assert "output_lag" not in result
 
 
-def test_window_plan_of_a_latch_brackets_on_loop_times():
-    runs = lagged({"rise": 130e-12, "fall": 120e-12})
+@pytest.mark.parametrize("ranks, name, intercept", [
+    ({"rise": 5, "fall": 3}, "rise_other", -1.55e-9),
+    ({"rise": 3, "fall": 5}, "fall_other", -1.6e-9),
+], ids=["rise_later", "fall_later"])
+def test_latch_t_min_is_the_latest_first_timed_resolution_in_either_order(ranks, name, intercept):
+    runs = leaving(ranks)
     base = analysis.analyse(probe(), runs, "tt", 1.8, kind="latch")
     plan = analysis.window_plan(base, runs, "tt")
-    assert plan["lag"] == near(130e-12)
-    timed = analysis.loop_timed(runs, 130e-12)
-    for search in plan["searches"]["rise"]:
-        expected = window.bracket(timed["rise"].samples, search.side, 300e-12, search.goal)
-        assert (search.near, search.far) == expected
+    assert plan["first"] == name
+    assert plan["t_min"] == near(first_resolution(intercept, 6))
 
 
-@pytest.mark.parametrize("first, second", [(float("nan"), 100e-12), (100e-12, float("nan"))])
-def test_output_lag_with_a_garbled_time_fails_in_either_order(first, second):
-    runs = lagged({"rise": 0.0, "fall": 0.0})
-    runs["rise"].samples[0].delay = runs["rise"].samples[0].decision + first
-    runs["fall"].samples[0].delay = runs["fall"].samples[0].decision + second
-    with pytest.raises(FitError, match="no finite lag"):
-        analysis.output_lag(runs)
+def test_latch_window_plan_starts_a_search_below_every_timed_sample_inside_the_band():
+    # rank 5 resolves at 425.94 ps, later than every table time up to 2 tau
+    runs = leaving({"rise": 5})
+    base = analysis.analyse(probe(), runs, "tt", 1.8, kind="latch")
+    plan = analysis.window_plan(base, runs, "tt")
+    search = next(s for s in plan["searches"]["rise"] if s.side == 1)
+    assert search.goal == near(0.25 * base["tau"])
+    assert (search.near, search.far) == (near(deltas()[5]), near(deltas()[4]))
 
 
-# -----------------------------------------------------------------------------
-# Convergence of the lag
-# -----------------------------------------------------------------------------
-# The rerun samples only the baseline's fit range, so a larger lag on a
-# shallower baseline sample must not enter the comparison.
-
-def rerun_of(runs, start, lags):
-    """A rerun holding the baseline's samples from rank start on, its other sides lagging lags[edge]."""
-    rerun = {}
-    for edge, run in runs.items():
-        deep = sorted({sample.distance for sample in run.samples}, reverse=True)[start:]
-        samples = [dataclasses.replace(sample) for sample in run.samples if sample.distance in deep]
-        for sample in samples:
-            if sample.side == 1:
-                sample.delay = sample.decision + lags[edge]
-        rerun[edge] = dataclasses.replace(run, numerics="convergence", samples=samples)
-    return rerun
+def test_flip_flop_on_the_same_runs_fails_where_q_does_not_cross():
+    with pytest.raises(FitError, match="rise_other: Q does not cross at fitted delta 1.000e-11 s"):
+        analysis.analyse(probe(), leaving({"rise": 5}), "tt", 1.8)
 
 
-def shallow_lag(runs, lag):
-    for run in runs.values():
-        for sample in run.samples:
-            if sample.distance == max(s.distance for s in run.samples) and sample.side == 1:
-                sample.delay = sample.decision + lag
+def test_flip_flop_records_no_leave():
+    result = analysis.analyse(probe(), edge_runs(other_delay=100e-12), "tt", 1.8)
+    assert all("leave" not in line for line in result["curves"].values())
 
 
-@pytest.mark.parametrize("change, passed", [(0.49e-12, True), (0.51e-12, False), (-0.51e-12, False)])
-def test_lag_convergence_just_inside_and_past_half_a_picosecond(change, passed):
-    base = lagged({"rise": 120e-12, "fall": 110e-12})
-    shallow_lag(base, 300e-12)
-    rerun = rerun_of(base, 2, {"rise": 120e-12 + change, "fall": 110e-12})
-    check = analysis.check_lag(base, rerun)
-    assert check.passed is passed
-    assert check.value == pytest.approx(abs(change), rel=1e-6, abs=0)
+@pytest.mark.parametrize("kind", ["register", "nokit", "", None])
+def test_analysis_of_a_kind_that_is_neither_flip_flop_nor_latch_fails(kind):
+    with pytest.raises(ValueError, match="cell kind"):
+        analysis.analyse(probe(), leaving({"rise": 5}), "tt", 1.8, kind=kind)
 
 
-def test_rerun_at_the_baseline_lag_keeps_its_window_lines():
-    base_runs = lagged({"rise": 120e-12, "fall": 110e-12})
-    shallow_lag(base_runs, 300e-12)
-    base = analysis.analyse(probe(), base_runs, "tt", 1.8, kind="latch")
-    assert base["output_lag"] == near(300e-12)
-    _, ranges = analysis.rerun_plan(base, base_runs)
-    distances, _ = analysis.rerun_plan(base, base_runs)
-    rerun_runs = {edge: dataclasses.replace(run, samples=[
-                      s for s in run.samples
-                      if any(abs(s.distance / d - 1) < 1e-12 for d in distances[edge])])
-                  for edge, run in base_runs.items()}
-
-    # at its own lag the rerun would lose the shallow sample's 300 ps
-    own = analysis.analyse(probe(), rerun_runs, "tt", 1.8, ranges, kind="latch")
-    assert own["output_lag"] == near(120e-12)
-    rerun = analysis.analyse(probe(), rerun_runs, "tt", 1.8, ranges, kind="latch", lag=base["output_lag"])
-    checks = {check.name: check for check in fit.check_convergence(base, rerun)}
-    assert checks["convergence_t0"].value < 1e-15
+def test_latch_side_timed_at_one_fitted_rank_fails_as_a_fit():
+    with pytest.raises(FitError, match="rise_other: Q leaves its band at 1 of its fitted points, fewer than 2"):
+        analysis.analyse(probe(), leaving({"rise": 12}), "tt", 1.8, kind="latch")
 
 
-def test_flip_flop_refuses_a_lag():
-    with pytest.raises(ValueError, match="only a latch"):
-        analysis.analyse(probe(), lagged({"rise": 0.0, "fall": 0.0}), "tt", 1.8, lag=10e-12)
+def test_latch_side_timed_at_no_fitted_rank_fails_as_a_fit():
+    with pytest.raises(FitError, match="rise_other: Q leaves its band at 0 of its fitted points, fewer than 2"):
+        analysis.analyse(probe(), leaving({"rise": 13}), "tt", 1.8, kind="latch")
+
+
+def test_latch_side_inside_its_band_below_a_timed_rank_fails():
+    runs = leaving({"rise": 5})
+    fit.side_points(runs["rise"].samples, 1)[9].delay = None
+    with pytest.raises(FitError, match="rise_other: Q stays inside its band"):
+        analysis.analyse(probe(), runs, "tt", 1.8, kind="latch")
 
 
 # -----------------------------------------------------------------------------
-# Settling of Q against the loop model
+# Goal distance beside an end inside the band
 # -----------------------------------------------------------------------------
-# With every side lagging the same 100 ps, Q settles exactly where the loop
-# model puts it. One held-out sample of Q is then moved earlier.
+# Ends at 1e-15 s and 1e-14 s: their geometric mean is 10^-14.5 s.
 
-def settling(runs):
-    result = analysis.analyse(probe(), runs, "tt", 1.8, kind="latch")
-    return next(check for check in result["checks"] if check["name"] == "settling")
-
-
-def test_settling_of_q_where_the_model_puts_it_passes():
-    check = settling(lagged({"rise": 100e-12, "fall": 100e-12}))
-    assert check["passed"] and check["value"] < 1e-15
+LATE   = math.log(1e-15)
+INSIDE = math.log(1e-14)
+MEAN   = 3.1622776601683794e-15
 
 
-@pytest.mark.parametrize("share, passed", [(0.99, True), (1.01, False)])
-def test_settling_of_one_held_out_sample_just_inside_and_past_its_allowance(share, passed):
-    runs = lagged({"rise": 100e-12, "fall": 100e-12})
-    result = analysis.analyse(probe(), runs, "tt", 1.8, kind="latch")
-    curve = result["curves"]["fall_other"]
-    other = sorted((s for s in runs["fall"].samples if s.side == 1), key=lambda s: -s.delta)
-    sample = other[curve["start"] + 1]
-    # Q earlier by x leaves 5% of d - x, so x = share 0.05 d / (1 + 0.05 share)
-    assert fit.allowance(sample.delay) > 2e-12
-    sample.delay -= share * 0.05 * sample.delay / (1 + 0.05 * share)
-    check = settling(runs)
-    assert check["passed"] is passed
-    assert check["value"] / check["limit"] == pytest.approx(share, rel=1e-6, abs=0)
+@pytest.mark.parametrize("flipped", [False, True], ids=["late_first", "inside_first"])
+def test_goal_distance_beside_an_end_inside_the_band_is_the_geometric_mean(flipped):
+    ends = [(LATE, 3e-12), (INSIDE, None)]
+    distance, leave = window.goal_distance(*(ends[::-1] if flipped else ends))
+    assert distance == near(MEAN) and leave is True
 
 
-def test_q_that_never_left_its_band_is_judged_settled_at_the_edge_and_fails():
-    runs = lagged({"rise": 100e-12, "fall": 100e-12})
-    for sample in runs["rise"].samples:
-        if sample.side == 1:
-            sample.delay = None
-    check = settling(runs)
-    assert not check["passed"] and check["where"][0] == "rise_other"
+@pytest.mark.parametrize("flipped", [False, True], ids=["late_first", "inside_first"])
+@pytest.mark.parametrize("miss, expected", [
+    (window.SEARCH_TOLERANCE, (1e-15, False)),
+    (window.SEARCH_TOLERANCE * (1 + 1e-9), (MEAN, True)),
+], ids=["at_tolerance", "just_past"])
+def test_late_end_at_and_just_past_the_search_tolerance_beside_an_inside_end(flipped, miss, expected):
+    assert window.SEARCH_TOLERANCE == 0.05e-12
+    ends = [(LATE, miss), (INSIDE, None)]
+    distance, leave = window.goal_distance(*(ends[::-1] if flipped else ends))
+    assert (distance, leave) == (near(expected[0]), expected[1])
 
 
-def test_settling_point_without_a_measured_sample_fails():
-    runs = lagged({"rise": 100e-12, "fall": 100e-12})
-    timed = analysis.loop_timed(runs, 100e-12)
-    curves = [fit.make_curve("rise", 0, timed["rise"].samples, runs["rise"].bracket)]
-    deepest = min(sample.delta for sample in runs["rise"].samples if sample.side == 0)
-    raw = {"rise": dataclasses.replace(runs["rise"], samples=[
-        sample for sample in runs["rise"].samples if (sample.side, sample.delta) != (0, deepest)])}
-    tau, intercepts = fit.fit_curves(curves)
-    with pytest.raises(FitError, match="no measured sample"):
-        analysis.check_settling(curves, raw, tau, intercepts, {"rise": 300e-12})
+@pytest.mark.parametrize("flipped", [False, True], ids=["inside_first", "other_first"])
+@pytest.mark.parametrize("miss", [-1e-12, None, math.nan], ids=["early", "inside", "garbled"])
+def test_end_inside_the_band_beside_an_early_inside_or_garbled_end_fails(flipped, miss):
+    ends = [(INSIDE, None), (LATE, miss)]
+    with pytest.raises(FitError, match="a search end inside the band needs a late end beside it"):
+        window.goal_distance(*(ends[::-1] if flipped else ends))
 
 
 # -----------------------------------------------------------------------------
@@ -271,45 +314,121 @@ def flop_cell():
                       kit=kit.kit_cell("sky130_fd_sc_hd", "tt_025C_1v80", FLOP))
 
 
-def window_text(cell, lag):
+SEARCHES = [window.Search("rise", 1, 300e-12, 1e-15, 1e-14),
+            window.Search("rise", 1, 400e-12, 1e-15, 1e-14)]
+
+
+def window_text(cell, tau_kick=TAU):
     header = kit.header(cell.library, "tt_025C_1v80")
-    searches = [window.Search("rise", 1, 300e-12, 1e-13, 1e-12)]
-    return window.window_deck(cell, "tt_025C_1v80", header, probe(), "rise", metastability.BASELINE,
-                              2.5e-9, 300e-12, searches, lag)
+    return window.window_deck(cell, "tt_025C_1v80", header, kicked(tau_kick), "rise", metastability.BASELINE,
+                              2.5e-9, NOMINAL, SEARCHES[:1])
 
 
-def test_latch_window_trial_is_timed_at_decision_plus_lag_or_lag_alone():
-    text = window_text(latch_cell(), 34.33e-12)
-    assert ("  let delay = 3.433e-11\n  if decision > 0\n    let delay = decision + 3.433e-11\n  end\n"
-            "  if side = 0") in text
+def leave_tolerance(text):
+    return float(re.search(r"^\s*if abs\(xa - xb\) <= (\S+)\n\s*let found = 3$", text, re.M).group(1))
 
 
-def test_flip_flop_window_trial_keeps_q_crossing():
-    text = window_text(flop_cell(), None)
-    assert "decision + " not in text and "output lag" not in text
+def test_latch_window_trial_inside_its_band_is_early_without_a_miss():
+    text = window_text(latch_cell())
+    assert ("  let inband = 0\n  let miss = delay - nominal - goal\n  if delay <= 0\n"
+            "    let inband = 1\n    let miss = -1\n  end\n") in text
+
+    # a wrong capture still fails the deck
+    assert "  if captured = side\n    echo STASYNC record failure\n" in text
 
 
-@pytest.mark.parametrize("make, lag", [(latch_cell, None), (flop_cell, 10e-12)], ids=["latch", "flip_flop"])
-def test_run_window_refuses_a_latch_without_a_lag_and_a_flip_flop_with_one(make, lag):
-    cell = make()
-    with pytest.raises(ValueError, match="only a latch is timed"):
-        window.run_window(cell, "tt_025C_1v80", None, probe(), "rise", None, 2.5e-9, 300e-12, [], "searches",
-                          lag)
+def test_latch_window_search_halves_beside_an_end_inside_the_band():
+    text = window_text(latch_cell())
+    assert ("    if na = 1 or nb = 1\n      let x = (xa + xb) / 2\n    else\n"
+            "      let x = xb - rb * (xb - xa) / (rb - ra * weight)\n    end\n") in text
+    assert re.search(r"^\s*print side goal xa ra xb rb found tries widened na nb$", text, re.M)
 
 
-def test_lag_against_a_rerun_distance_that_no_baseline_sample_was_aimed_at_fails():
-    base = lagged({"rise": 120e-12, "fall": 110e-12})
-    rerun = rerun_of(base, 2, {"rise": 120e-12, "fall": 110e-12})
-    for sample in rerun["fall"].samples:
-        if sample.distance == min(s.distance for s in rerun["fall"].samples):
-            sample.distance *= 1 + 1e-8
-    with pytest.raises(FitError, match="data fall: no sample was aimed at"):
-        analysis.check_lag(base, rerun)
+@pytest.mark.parametrize("tau_kick, tolerance", [(TAU, 1 / 1400), (50e-12, 1e-3)])
+def test_latch_window_search_stops_at_the_search_tolerance_over_the_kick_tau(tau_kick, tolerance):
+    # 0.05 ps over 70 ps and over 50 ps, in ln(distance)
+    found = leave_tolerance(window_text(latch_cell(), tau_kick))
+    assert found == pytest.approx(tolerance, rel=1e-11, abs=0)
 
 
-def test_lag_against_a_rerun_distance_just_inside_the_match_passes():
-    base = lagged({"rise": 120e-12, "fall": 110e-12})
-    rerun = rerun_of(base, 2, {"rise": 120e-12, "fall": 110e-12})
-    for sample in rerun["fall"].samples:
-        sample.distance *= 1 + 0.5e-9
-    assert analysis.check_lag(base, rerun).passed
+def test_latch_window_search_takes_the_further_halvings():
+    assert window.SEARCH_TRIES + window.LEAVE_TRIES == 24
+    assert "  while found = 0 and tries < 24\n" in window_text(latch_cell())
+
+
+def test_flip_flop_window_deck_has_no_band_search():
+    text = window_text(flop_cell())
+    for phrase in ("inband", "na nb", "let na", "found = 3", "(xa + xb) / 2", "d_leave"):
+        assert phrase not in text
+    assert "  while found = 0 and tries < 12\n" in text
+    assert "  if delay <= 0 or captured = side\n" in text
+    assert re.search(r"^\s*print side goal xa ra xb rb found tries widened$", text, re.M)
+
+
+# -----------------------------------------------------------------------------
+# Window records of a latch
+# -----------------------------------------------------------------------------
+# ngspice is replaced by its records. An end inside the band carries the
+# deck's miss of -1 s and a band mark of 1.
+
+def search_record(goal, ends, found_code=3, marks=(0, 1)):
+    (xa, ra), (xb, rb) = ends
+    values = {"side": 1.0, "goal": goal, "xa": xa, "ra": ra, "xb": xb, "rb": rb,
+              "found": float(found_code), "tries": 11.0, "widened": 0.0}
+    for name, mark in zip(("na", "nb"), marks):
+        if mark is not None:
+            values[name] = float(mark)
+    return ("window", values)
+
+
+def run_window(cell, searches=SEARCHES):
+    header = kit.header(cell.library, "tt_025C_1v80")
+    return window.run_window(cell, "tt_025C_1v80", header, probe(), "rise", metastability.BASELINE,
+                             2.5e-9, NOMINAL, searches, "searches")
+
+
+def stub(monkeypatch, records):
+    monkeypatch.setattr(window, "simulate", fake_simulate([("nominal", {"delay": 301e-12})] + records))
+
+
+def test_latch_record_beside_an_end_inside_the_band_gives_d_leave_or_the_late_end(monkeypatch):
+    # far end inside: d_leave; near end inside, far end 0.04 ps late: the far end
+    stub(monkeypatch, [search_record(300e-12, ((LATE, 3e-12), (INSIDE, -1.0)), marks=(0, 1)),
+                       search_record(400e-12, ((INSIDE, -1.0), (LATE, 0.04e-12)), 1, marks=(1, 0))])
+    _, found, _ = run_window(latch_cell())
+    assert [(record.delta, record.leave) for record in found] == [(near(MEAN), True), (near(1e-15), False)]
+    assert found[0].ends == ((near(1e-15), 3e-12), (near(1e-14), None))
+    assert found[1].ends == ((near(1e-14), None), (near(1e-15), 0.04e-12))
+    assert [record.stepped for record in found] == [False, False]
+
+
+def test_latch_record_with_both_ends_outside_the_band_interpolates(monkeypatch):
+    # 3 ps late at 1e-15 s, 1 ps early at 1e-14 s: 1e-15 x 10^0.75
+    stub(monkeypatch, [search_record(300e-12, ((LATE, 3e-12), (INSIDE, -1e-12)), 1, marks=(0, 0))])
+    _, found, _ = run_window(latch_cell(), SEARCHES[:1])
+    assert (found[0].delta, found[0].leave) == (near(5.623413251903491e-15), False)
+
+
+def test_latch_record_with_both_ends_inside_the_band_fails(monkeypatch):
+    stub(monkeypatch, [search_record(300e-12, ((LATE, -1.0), (INSIDE, -1.0)), 2, marks=(1, 1))])
+    with pytest.raises(FitError, match="needs a late end beside it"):
+        run_window(latch_cell(), SEARCHES[:1])
+
+
+@pytest.mark.parametrize("marks", [(None, 1), (0, None), (None, None)], ids=["no_na", "no_nb", "neither"])
+def test_latch_record_without_its_band_marks_fails(monkeypatch, marks):
+    stub(monkeypatch, [search_record(300e-12, ((LATE, 3e-12), (INSIDE, -1.0)), marks=marks)])
+    with pytest.raises(SimulationError, match="no band marks"):
+        run_window(latch_cell(), SEARCHES[:1])
+
+
+def test_latch_record_with_a_garbled_band_mark_fails(monkeypatch):
+    stub(monkeypatch, [search_record(300e-12, ((LATE, 3e-12), (INSIDE, -1.0)), marks=(0, math.nan))])
+    with pytest.raises((FitError, SimulationError)):
+        run_window(latch_cell(), SEARCHES[:1])
+
+
+def test_flip_flop_record_without_band_marks_parses(monkeypatch):
+    stub(monkeypatch, [search_record(300e-12, ((LATE, 3e-12), (INSIDE, -1e-12)), 1, marks=(None, None))])
+    _, found, _ = run_window(flop_cell(), SEARCHES[:1])
+    assert (found[0].delta, found[0].leave) == (near(5.623413251903491e-15), False)

@@ -162,11 +162,6 @@ def window_problems(text, window_text):
     return problems
 
 
-# settling is a latch's test of Q at points the fit never saw, so it is an
-# accuracy gate too; the sample's flip-flops have no such check
-GATES = ACCURACY_GATES + ("settling",)
-
-
 def pending_problems(text, rows):
     """Each left-out cell named by a pending row that quotes its failed checks."""
     problems = []
@@ -177,7 +172,7 @@ def pending_problems(text, rows):
             if failed and not names:
                 problems.append(f"{cell}: left out for failed checks that it does not name")
                 continue
-            gates = [name for name in names if name in GATES]
+            gates = [name for name in names if name in ACCURACY_GATES]
             if gates:
                 problems.append(f"{cell} missed the accuracy gate {', '.join(gates)}, "
                                 f"which is never pending")
@@ -447,8 +442,6 @@ QUOTING = f"stasync:cell:{CELL}   convergence_line 0.612 ps against 0.500 ps and
      f"{CELL} missed the accuracy gate held_out, which is never pending"),
     ("metastability checks failed: window", [f"stasync:cell:{CELL}   window missed"],
      f"{CELL} missed the accuracy gate window, which is never pending"),
-    ("metastability checks failed: settling, convergence_lag", [f"stasync:cell:{CELL}   settling missed"],
-     f"{CELL} missed the accuracy gate settling, which is never pending"),
     ("metastability not characterised, tables only", [f"stasync:cell:{CELL}   tables only"], None),
     ("metastability not characterised, tables only", [],
      f"{CELL} is left out (metastability not characterised, tables only) and no pending row names it"),

@@ -417,6 +417,7 @@ def test_document_without_results_fails(project):
 # reads the wrong configuration prints the wrong row.
 
 HDLL_CELL = "sky130_fd_sc_hdll__dfrtp_1"
+LATCH     = "sky130_fd_sc_hd__dlxtp_1"
 LIBRARIES = ["sky130_fd_sc_hd", "sky130_fd_sc_hdll"]
 FIGURES   = {"stasync_hd": (5.25, 11.31), "stasync_hdll": (9.46, 12.89),
              "stasync_hd_cells": (6.02, 10.74), "stasync_hdll_cells": (8.83, 13.57)}
@@ -441,7 +442,7 @@ def section(cells, corners=("tt_025C_1v80",)):
 def test_kit_comparison_of_the_sample_reads_the_sample_configurations(project):
     for name in FIGURES:
         signoff_report(project, name)
-    text = section([HDLL_CELL, CELL])
+    text = section([HDLL_CELL, LATCH, CELL])
     assert "| sky130_fd_sc_hd | tt_025C_1v80 | 5.25 | 11.31 |" in text
     assert "| sky130_fd_sc_hdll | tt_025C_1v80 | 9.46 | 12.89 |" in text
     assert "6.02" not in text and "8.83" not in text and "_cells" not in text
@@ -465,13 +466,14 @@ def test_kit_comparison_without_a_signoff_report_says_so(project):
     assert "| sky130_fd_sc_hdll |" not in text
     assert "signoff has not run on sky130_fd_sc_hdll with stasync_hdll_cells, so its kit comparison" in text
 
-    text = section([CELL, HDLL_CELL])
+    text = section([CELL, LATCH, HDLL_CELL])
     assert "| sky130_fd_sc_hdll | tt_025C_1v80 | 9.46 | 12.89 |" in text
     assert "signoff has not run on sky130_fd_sc_hd, so its kit comparison is not reported." in text
 
 
 @pytest.mark.parametrize("cells, corners", [
     ([CELL], ["tt_025C_1v80"]),
+    ([CELL, HDLL_CELL], ["tt_025C_1v80"]),
     ([CELL, HDLL_CELL], ["ss_n40C_1v44"]),
     ([CELL, HDLL_CELL], ["tt_025C_1v80", "ss_n40C_1v44"]),
     (every_cell()[1:], ["tt_025C_1v80"]),
@@ -482,6 +484,6 @@ def test_other_selections_get_no_kit_comparison(project, cells, corners):
         signoff_report(project, name)
     text = section(cells, corners)
     assert ("signoff runs only at tt_025C_1v80, on the sample libraries, which hold "
-            f"{CELL} and {HDLL_CELL}, and on the libraries of every cell in the cell table. "
+            f"{CELL}, {LATCH} and {HDLL_CELL}, and on the libraries of every cell in the cell table. "
             "No kit comparison is given for this selection.") in text
     assert "| Library |" not in text

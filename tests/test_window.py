@@ -138,8 +138,10 @@ FAR_END  = (math.log(1e-14), -1e-12)
 
 
 def test_goal_distance_by_hand_in_either_order():
-    assert window.goal_distance(NEAR_END, FAR_END) == pytest.approx(5.623413251903491e-15, rel=1e-12, abs=0)
-    assert window.goal_distance(FAR_END, NEAR_END) == pytest.approx(5.623413251903491e-15, rel=1e-12, abs=0)
+    for ends in ((NEAR_END, FAR_END), (FAR_END, NEAR_END)):
+        distance, leave = window.goal_distance(*ends)
+        assert distance == pytest.approx(5.623413251903491e-15, rel=1e-12, abs=0)
+        assert leave is False
 
 
 @pytest.mark.parametrize("ends", [
@@ -705,6 +707,7 @@ def test_window_records_give_the_goal_distance(cell, header, monkeypatch):
     assert (x_near, x_far) == pytest.approx((1e-15, 1e-14), rel=1e-12, abs=0)
     assert (miss_near, miss_far) == (3e-12, -1e-12)
     assert [record.stepped for record in found_records] == [False, True]
+    assert [record.leave for record in found_records] == [False, False]
     assert (found_records[1].tries, found_records[1].widened) == (5, 1)
 
 

@@ -3,130 +3,47 @@
 # tau, T0 and their checks for one cell at one corner
 # =============================================================================
 
-import dataclasses
 import math
 
 from stasync.characterise import fit, model, window
 
 EDGES = ("rise", "fall")
 SIDES = (0, 1)
+KINDS = ("flip-flop", "latch")
 
 
 # -----------------------------------------------------------------------------
 # Latch timing
 # -----------------------------------------------------------------------------
-# A latch's Q hangs on its loop through an output inverter that sits in its
-# high-gain region while the loop hovers, so Q drifts slowly towards its own
-# balance level and its crossings do not follow the loop. A latch sample is
-# therefore timed at its loop's decision plus the output lag, the latest that
-# Q entered its final 10% band behind the decision over every sample of the
-# baseline. Q is then settled by that time on every sample of the baseline. A
-# sample whose loop stays decided through the edge is timed as if it decided
-# at the edge, which is no earlier. The convergence rerun takes the baseline's
-# lag, and its own lag over the distances that both runs sampled is compared
-# with the baseline's over the same distances.
-#
-# Timed so, the window is not Q's own: the design review (rows L2 to L4)
-# measured it at 2.05 to 2.81 times the window of Q's band entry on hd
-# dlxtp_1 at tt. The settling check therefore judges Q's own band entry
-# against the model at the held-out and deepest points, as the clock-to-Q
-# check does for a flip-flop.
-
-def output_lag(runs, distances=None):
-    """Latest lag of Q's settling behind the loop's decision over both edges.
-
-    distances limits the samples of each edge to those aimed at them, and a
-    distance that no sample was aimed at fails.
-    """
-    lags = []
-    for edge in EDGES:
-        samples = runs[edge].samples
-        if distances is not None:
-            def aimed(sample, distance):
-                return abs(sample.distance / distance - 1) <= fit.DISTANCE_MATCH
-            missing = [distance for distance in distances[edge]
-                       if not any(aimed(sample, distance) for sample in samples)]
-            if missing:
-                raise fit.FitError(f"data {edge}: no sample was aimed at {missing[0]:.6e} s")
-            samples = [sample for sample in samples
-                       if any(aimed(sample, distance) for distance in distances[edge])]
-        for sample in samples:
-            if sample.delay is None or sample.decision is None:
-                continue
-            lag = sample.delay - sample.decision
-            if not math.isfinite(lag):
-                raise fit.FitError(f"data {edge}: a sample at {sample.distance:.3e} s has no finite lag")
-            lags.append(lag)
-    if not lags:
-        raise fit.FitError("no sample has both a loop decision and a settling of Q")
-    return max(lags)
-
-
-def check_lag(base_runs, rerun_runs):
-    """The rerun's output lag against the baseline's over the distances that the rerun sampled."""
-    distances = {edge: [sample.distance for sample in rerun_runs[edge].samples] for edge in EDGES}
-    base = output_lag(base_runs, distances)
-    rerun = output_lag(rerun_runs)
-    change = abs(rerun - base)
-    return fit.Check("convergence_lag", change, fit.CONVERGED_PS * 1e-12, change <= fit.CONVERGED_PS * 1e-12,
-                     "s", f"output lag {base * 1e12:.3f} ps, rerun {rerun * 1e12:.3f} ps")
-
-
-def check_settling(curves, raw, tau, windows, nominals):
-    """Q's own band entry against the loop model at the held-out and two deepest points of every side.
-
-    raw maps an edge to its run as measured. Where Q never left its band it
-    settled by the gate edge, and is judged as settling there.
-    """
-    delays = {(edge, sample.side, sample.delta): sample.delay
-              for edge, run in raw.items() for sample in run.samples}
-    points = []
-    for curve in curves:
-        for rank in curve.held_out + curve.deep:
-            key = (curve.edge, curve.side, float(curve.deltas[rank]))
-            if key not in delays:
-                raise fit.FitError(f"{curve.name}: no measured sample at delta {key[2]:.3e} s")
-            measured = 0.0 if delays[key] is None else delays[key]
-            predicted = nominals[curve.edge] + fit.predict(tau, windows[curve.name], curve.corrected[rank])
-            points.append((curve.name, curve.deltas[rank], predicted, measured))
-    return fit.worst_check("settling", points)
-
-
-def loop_timed(runs, lag):
-    """Runs whose delays are each sample's decision plus lag.
-
-    A sample whose loop never came within the decision level after the edge
-    decided by the edge, and is timed as if at it: lag after the edge.
-    """
-    return {edge: dataclasses.replace(run, samples=[
-                dataclasses.replace(sample, delay=(sample.decision or 0.0) + lag)
-                for sample in run.samples])
-            for edge, run in runs.items()}
-
+# A latch's window is that of Q, because Q is what the next stage samples.
+# A latch sample fails at t while Q lies outside the 10% band of its final
+# rail, so the decks time it where Q last enters that band. While the loop
+# hovers, Q drifts towards about 0.8 of the supply, so on a side that ends
+# near the old rail Q leaves its band only below a distance d_leave. Such a
+# side is timed on its samples below d_leave, and its window searches find
+# d_leave itself at resolution times that no distance reaches. tau is the
+# loop's own, from its decision.
 
 # -----------------------------------------------------------------------------
 # Fit
 # -----------------------------------------------------------------------------
 
-def analyse(probe, runs, process, vdd, ranges=None, kind="flip-flop", lag=None):
+def analyse(probe, runs, process, vdd, ranges=None, kind="flip-flop"):
     """Fit the runs of both data edges. runs maps edge to EdgeRun.
 
     ranges maps a curve name to its first rank, fixed for a convergence
-    rerun; without it each curve chooses its own. A latch is timed by its
-    loop, at lag, by default the output lag of its own runs.
+    rerun; without it each curve chooses its own. A latch's Q is timed at its
+    band entry.
     """
-    if kind != "latch" and lag is not None:
-        raise ValueError("only a latch is timed by its loop")
-    raw = runs
-    if kind == "latch":
-        lag = output_lag(runs) if lag is None else lag
-        runs = loop_timed(runs, lag)
+    if kind not in KINDS:
+        raise ValueError(f"cell kind {kind!r}")
     curves = []
     for edge in EDGES:
         for side in SIDES:
             start = None if ranges is None else ranges[f"{edge}_{'capture' if side == 0 else 'other'}"]
             least = (runs[edge].nominal, fit.RANGE_TAUS * probe.tau_kick)
-            curves.append(fit.make_curve(edge, side, runs[edge].samples, runs[edge].bracket, start, least))
+            curves.append(fit.make_curve(edge, side, runs[edge].samples, runs[edge].bracket, start, least,
+                                         band=kind == "latch"))
     tau, intercepts = fit.fit_curves(curves)
     nominals = {edge: runs[edge].nominal for edge in EDGES}
 
@@ -152,11 +69,14 @@ def analyse(probe, runs, process, vdd, ranges=None, kind="flip-flop", lag=None):
         }
         if counted:
             windows[curve.name] = fit.window_intercept(curve, tau, nominals[curve.edge])
+            first = fit.timed_ranks(curve, curve.fitted, "fitted")[0]
             lines[curve.name].update(
                 window_intercept=windows[curve.name],
-                first_resolution=curve.q_delays[0] - nominals[curve.edge],
+                first_resolution=curve.q_delays[first] - nominals[curve.edge],
                 deepest_resolution=curve.q_delays[-1] - nominals[curve.edge],
                 deep_q_slope=fit.deep_q_slope(curve))
+            if curve.band:
+                lines[curve.name]["leave"] = fit.leave_bracket(curve)
 
     checks = [
         fit.check_held_out(curves, tau, intercepts),
@@ -165,13 +85,11 @@ def analyse(probe, runs, process, vdd, ranges=None, kind="flip-flop", lag=None):
         fit.check_kick(tau, probe.tau_kick),
         fit.check_tau_bound(tau, process, vdd),
     ]
-    if lag is not None:
-        checks.append(check_settling(curves, raw, tau, windows, nominals))
     return {
+        "kind": kind,
         "tau": tau,
         "t0": fit.t0(tau, list(windows.values())),
         "tau_kick": probe.tau_kick,
-        "output_lag": lag,
         "kicks": [kick.__dict__ for kick in probe.kicks],
         "nominal": nominals,
         "bracket": {edge: runs[edge].bracket for edge in EDGES},
@@ -236,27 +154,28 @@ def window_plan(base, runs, process):
     lines = base["curves"]
     sides = counted_sides(base)
     names = [curve_name(edge, side) for edge, side in sides]
-    if base["output_lag"] is not None:
-        runs = loop_timed(runs, base["output_lag"])
     t_min, first = model.least_resolution({name: lines[name]["first_resolution"] for name in names})
     t_reach, deepest = model.reach({name: lines[name]["deepest_resolution"] for name in names})
     checks = model.check_times(base["tau"], t_min, t_reach)
     table = model.table_times(base["tau"], t_min)
     repeat = table[len(table) // 2]
 
+    # the searches start from the baseline's own trials at their ends; the
+    # repeat runs both ends again at its own numerics and balance point
     searches = {edge: [] for edge in EDGES}
     repeats = {edge: [] for edge in EDGES}
+    band = base["kind"] == "latch"
     for edge, side in sides:
         run = runs[edge]
         for goal in table + checks:
-            searches[edge].append(window.Search(edge, side, goal,
-                                                *window.bracket(run.samples, side, run.nominal, goal)))
+            near, far = window.bracket(run.samples, side, run.nominal, goal)
+            ends = window.baseline_ends(run.samples, side, near, far, band)
+            searches[edge].append(window.Search(edge, side, goal, near, far, ends))
         repeats[edge].append(window.Search(edge, side, repeat,
                                            *window.bracket(run.samples, side, run.nominal, repeat)))
     return {"t_min": t_min, "first": first, "t_reach": t_reach, "reach": deepest,
             "check_times": checks, "table_times": table, "repeat_time": repeat,
-            "hold": model.hold_time(process), "searches": searches, "repeats": repeats,
-            "lag": base["output_lag"]}
+            "hold": model.hold_time(process), "searches": searches, "repeats": repeats}
 
 
 def measured_windows(base, goals, found):
@@ -387,7 +306,7 @@ def window_result(base, plan, found, held, repeated):
         "flips": flips, "edges": edges, "segments": found_segments, "flip_span": span,
         "slopes": slopes, "bands": bands,
         "searches": {edge: [{"side": record.search.side, "goal": record.search.goal,
-                             "delta": record.delta, "stepped": record.stepped, "tries": record.tries,
+                             "delta": record.delta, "stepped": record.stepped, "leave": record.leave, "tries": record.tries,
                              "widened": record.widened} for record in records]
                      for edge, records in found.items()},
     }

@@ -72,6 +72,7 @@ class Curve:
     q_delays:   list                 # Q's last crossing, None where Q did not cross
     excursions: np.ndarray
     bracket:    float = 0.0          # final bisection bracket of the edge (s)
+    band:       bool = False         # Q timed at its band entry, as a latch's is
     offset:     float = 0.0          # fitted balance offset, added to every delta (s)
     start:      int = 0              # rank of the first point of the fit range
     fitted:     list = field(default_factory=list)
@@ -132,14 +133,14 @@ def split(count):
     return fitted, held_out, [count - 2, count - 1]
 
 
-def make_curve(edge, side, samples, bracket, start=None, least=None):
+def make_curve(edge, side, samples, bracket, start=None, least=None, band=False):
     """The curve of one side; start fixes the first rank, as a convergence rerun does.
 
     Every sample must be usable, held-out and deepest points too: a bad one
     fails the curve and is never trimmed away. So does a sample below the
     floor of its own run's bracket. least is (nominal clock-to-Q, least
     resolution time): a chosen start moves on by even ranks until Q, where
-    it crosses, resolves that late.
+    it crosses, resolves that late. band marks Q timed at its band entry.
     """
     if not (math.isfinite(bracket) and bracket > 0):
         raise FitError(f"{edge} side {side}: the balance bracket {bracket!r} is not a positive number")
@@ -168,7 +169,8 @@ def make_curve(edge, side, samples, bracket, start=None, least=None):
                   distances=np.array([p.distance for p in chosen]),
                   decisions=np.array([p.decision for p in chosen]),
                   q_delays=[p.delay for p in chosen],
-                  excursions=np.array([p.excursion for p in chosen]), bracket=bracket, start=start)
+                  excursions=np.array([p.excursion for p in chosen]), bracket=bracket, band=band,
+                  start=start)
     curve.fitted, curve.held_out, curve.deep = split(len(chosen))
     return curve
 
@@ -401,6 +403,34 @@ def t0(tau, intercepts):
     return 0.5 * sum(math.exp(a / tau) for a in intercepts)
 
 
+def timed_ranks(curve, ranks, what):
+    """The ranks among ranks at which Q has a time.
+
+    A flip-flop's Q must cross at every one. A latch's Q stays inside its
+    band at distances above the largest one at which it leaves the band,
+    d_leave, and has no time there; below d_leave it must leave the band at
+    every rank, so that the ranks with a time run on to the deepest.
+    """
+    if not curve.band:
+        for rank in ranks:
+            if curve.q_delays[rank] is None:
+                raise FitError(f"{curve.name}: Q does not cross at {what} delta {curve.deltas[rank]:.3e} s")
+        return list(ranks)
+    timed = [rank for rank, delay in enumerate(curve.q_delays) if delay is not None]
+    if timed != list(range(len(curve.q_delays) - len(timed), len(curve.q_delays))):
+        raise FitError(f"{curve.name}: Q stays inside its band at a distance below one at which it leaves")
+    return [rank for rank in ranks if curve.q_delays[rank] is not None]
+
+
+def leave_bracket(curve):
+    """(above, below): distances of the fit range about d_leave, None where the range holds no such end."""
+    timed = timed_ranks(curve, range(len(curve.q_delays)), "any")
+    if not timed:
+        return None, None
+    first = timed[0]
+    return (float(curve.distances[first - 1]) if first > 0 else None), float(curve.distances[first])
+
+
 def side_counts(curve):
     deepest = [curve.q_delays[rank] for rank in curve.deep]
     if all(delay is not None for delay in deepest):
@@ -418,11 +448,11 @@ def window_intercept(curve, tau, nominal):
     linearly in the resolution time q - nominal to ANCHOR_TAUS tau.
     """
     points = []
-    for rank in curve.fitted:
+    for rank in timed_ranks(curve, curve.fitted, "fitted"):
         delay = curve.q_delays[rank]
-        if delay is None:
-            raise FitError(f"{curve.name}: Q does not cross at fitted delta {curve.deltas[rank]:.3e} s")
         points.append((delay - nominal, delay - nominal + tau * math.log(curve.corrected[rank])))
+    if len(points) < 2:
+        raise FitError(f"{curve.name}: Q leaves its band at {len(points)} of its fitted points, fewer than 2")
     for (earlier, _), (later, _) in zip(points, points[1:]):
         if not later > earlier:
             raise FitError(f"{curve.name}: Q's resolution time does not grow along the fitted points")
@@ -445,10 +475,8 @@ def check_clock_to_q(curves, tau, intercepts, nominals):
     for curve in curves:
         if curve.name not in intercepts:
             continue
-        for rank in curve.held_out + curve.deep:
+        for rank in timed_ranks(curve, curve.held_out + curve.deep, "held-out"):
             measured = curve.q_delays[rank]
-            if measured is None:
-                raise FitError(f"{curve.name}: Q does not cross at held-out delta {curve.deltas[rank]:.3e}")
             predicted = nominals[curve.edge] + predict(tau, intercepts[curve.name], curve.corrected[rank])
             points.append((curve.name, curve.deltas[rank], predicted, measured))
     return worst_check("clock_to_q", points)

@@ -509,6 +509,11 @@ def signoff_names(cells, corners):
     return None
 
 
+def listed(names):
+    """Names as a sentence lists them: a, b and c."""
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
 def kit_section(libraries, corners, cells):
     """Median errors against the kit tables, as the last signoff run reported them.
 
@@ -521,7 +526,7 @@ def kit_section(libraries, corners, cells):
     if names is None:
         return ["## 6. Kit comparison", "",
                 f"signoff runs only at {' and '.join(SAMPLE_CORNERS)}, on the sample libraries, which hold "
-                f"{' and '.join(SAMPLE_CELLS)}, and on the libraries of every cell in the cell table. "
+                f"{listed(SAMPLE_CELLS)}, and on the libraries of every cell in the cell table. "
                 "No kit comparison is given for this selection.", ""]
     rows, absent = [], []
     for library in libraries:

@@ -1,12 +1,14 @@
 # stasync
 
 stasync characterises the metastability of sky130_fd_sc_hd and
-sky130_fd_sc_hdll flip-flops with ngspice, and the timing tables of the hd
-latch dlxtp_1, whose metastability is not signed off yet. It fits the resolution time
-constant tau and the window T0 of each cell, and writes Liberty with NLDM
-clock-to-Q, setup and hold tables and the window model as user attributes
-(`sync_tau`, `sync_t0`, `sync_t_min`, and `sync_t_flip` with `sync_t0_flip`
-where the slave flips Q by itself, in the library's time unit). Beside each
+sky130_fd_sc_hdll flip-flops and of the hd latch dlxtp_1 with ngspice. It
+fits the resolution time constant tau and the window T0 of each cell, and
+writes Liberty with NLDM clock-to-Q, setup and hold tables (for the latch,
+GATE to Q, D to Q, setup_falling and hold_falling) and the window model as
+user attributes (`sync_tau`, `sync_t0`, `sync_t_min`, and `sync_t_flip` with
+`sync_t0_flip` where the slave flips Q by itself, in the library's time
+unit). A latch's `sync_t0` is referred to its D-to-Q delay with GATE held
+high. Beside each
 Liberty it writes the window table that the lifetime stage reads. Later
 releases add Verilog, SDF and the design lifetime stage; what is not built
 yet stands in `signoff/pending`.
@@ -25,7 +27,7 @@ Every new shell needs the venv activated again
 (`. ~/.local/stasync-venv/bin/activate`) before the commands below.
 
 Two commands cover normal use. The first runs the main job on the built-in
-sample (hd dfxtp_1 and hdll dfrtp_1 at tt_025C_1v80): extraction, the whole
+sample (hd dfxtp_1, hd dlxtp_1 and hdll dfrtp_1 at tt_025C_1v80): extraction, the whole
 characterisation, the Liberty files and window tables in `build/lib` and the
 sample's report in `build/reports/metastability.md`. The second runs what CI
 runs: the unit tests, the sample afresh, the tests on the built models and
