@@ -109,3 +109,26 @@ def test_quiet_line_while_a_deck_runs(capsys, monkeypatch):
     out = capsys.readouterr().out.splitlines()
     quiet = [line for line in out if re.match(r"^decks 1/2: 1 running, b meta for \d+ s, ", line)]
     assert quiet, out
+
+
+# -----------------------------------------------------------------------------
+# Result independent of the finishing order
+# -----------------------------------------------------------------------------
+
+class Run:
+    def __init__(self, key):
+        self.key = key
+
+
+def test_deck_keys_are_the_same_whatever_order_the_decks_finished_in():
+    runs = {"baseline": {"rise": Run("a" * 64), "fall": Run("b" * 64)},
+            "convergence": {"rise": Run("c" * 64), "fall": Run("d" * 64)}}
+    parts = {("searches", "rise"): (None, [], "e" * 64), ("hold", "fall"): (None, [], "f" * 64),
+             ("nldm",): {}, ("repeats", "rise"): (None, [], "1" * 64)}
+    reversed_runs = {name: dict(reversed(list(edges.items()))) for name, edges in reversed(list(runs.items()))}
+    reversed_parts = dict(reversed(list(parts.items())))
+    first = runner.deck_keys(runs, parts)
+    second = runner.deck_keys(reversed_runs, reversed_parts)
+    assert list(first.items()) == list(second.items())
+    assert list(first) == sorted(first)
+    assert first["hold_fall"] == "f" * 12 and "nldm" not in " ".join(first)

@@ -264,6 +264,14 @@ def run_pool(tasks, workers, description, follow=None, rank=None, later=None):
 # Result assembly
 # -----------------------------------------------------------------------------
 
+def deck_keys(runs, parts):
+    """Short cache keys of the metastability decks by name, whatever order the decks finished in."""
+    keys = {f"{name}_{edge}": run.key[:12] for name, edges in runs.items() for edge, run in edges.items()}
+    keys.update({f"{key[0]}_{key[1]}": part[-1][:12] for key, part in parts.items()
+                 if key[0] in ("searches", "repeats", "hold")})
+    return dict(sorted(keys.items()))
+
+
 def metastability_result(work):
     """Baseline fit with its checks, the rerun's own checks and the convergence checks."""
     runs = {numerics: {edge: work.parts[("meta", edge, numerics)] for edge in analysis.EDGES}
@@ -297,11 +305,7 @@ def metastability_result(work):
         "curves": rerun["curves"],
     }
     base["settings"] = {name: edges["rise"].settings for name, edges in runs.items()}
-    # by name, so that the result does not follow the order in which decks finished
-    keys = {f"{name}_{edge}": run.key[:12] for name, edges in runs.items() for edge, run in edges.items()}
-    keys.update({f"{key[0]}_{key[1]}": part[-1][:12] for key, part in work.parts.items()
-                 if key[0] in ("searches", "repeats", "hold")})
-    base["keys"] = dict(sorted(keys.items()))
+    base["keys"] = deck_keys(runs, work.parts)
     base["runs"] = {name: {edge: {"bracket": run.bracket, "steps": run.steps,
                                   "balance": run.balance, "nominal": run.nominal,
                                   "settings": run.settings,
