@@ -675,6 +675,30 @@ def test_latch_arcs_written(hd, tmp_path):
     assert cell.get_group("pin", "GATE")["clock"] == "true"
 
 
+def cell_text(text, name):
+    """The text of one cell group of a written library."""
+    start = text.index(f'cell ("{name}")')
+    following = text.find("    cell (", start + 1)
+    return text[start:] if following < 0 else text[start:following]
+
+
+def test_latch_t0_reference_stands_beside_its_attributes(hd, tmp_path):
+    text, _ = written([latch_result(), result()], hd, tmp_path)
+    latch, flop = cell_text(text, LATCH), cell_text(text, "sky130_fd_sc_hd__dfxtp_1")
+    note = "/* resolution time counted from the D-to-Q delay with GATE high, after GATE falls */"
+    assert note in latch and latch.index(note) < latch.index("sync_t0 :")
+    assert "D-to-Q" not in flop
+
+
+@pytest.mark.parametrize("edge, message", [("rising_edge", "capture edge 'rising_edge' is neither"),
+                                           (None, "roles has no edge"), ("nokit", "capture edge 'nokit'")])
+def test_latch_with_a_garbled_capture_edge_fails(hd, tmp_path, edge, message):
+    made = latch_result()
+    made["roles"]["edge"] = edge
+    with pytest.raises(ValueError, match=message):
+        write_library([made], hd, tmp_path / "latch.lib")
+
+
 def test_latch_with_flip_flop_beside_it(hd, tmp_path):
     _, library = written([latch_result(), result()], hd, tmp_path)
     assert cell_of(library, LATCH).get_group("latch", "IQ")["enable"] == "GATE"

@@ -779,6 +779,12 @@ def _cell(result, header, templates):
         sync = _sync(result, header)
         names = [name for name, _ in sync]
         body.append(f"/* {', '.join(names[:-1])} and {names[-1]} in {header.time_unit} */")
+        roles = _field(result, "roles", cell)
+        if roles.get("kind") == "latch":
+            # a latch's window is referred to its D-to-Q delay while open
+            level, moves = ("high", "falls") if roles["edge"] == "falling" else ("low", "rises")
+            body.append(f"/* resolution time counted from the D-to-Q delay with {roles['clock']} {level}, "
+                        f"after {roles['clock']} {moves} */")
         for name, value in sync:
             body += _attribute(name, value)
     else:
