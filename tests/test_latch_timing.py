@@ -110,12 +110,38 @@ def test_window_intercept_on_two_timed_fitted_points_passes():
     assert math.isfinite(fit.window_intercept(curve, 960e-12 / fit.ANCHOR_TAUS, NOMINAL))
 
 
-@pytest.mark.parametrize("first, count", [(11, 1), (13, 0)])
-def test_window_intercept_on_fewer_than_two_timed_fitted_points_fails(first, count):
-    curve = in_band(other_curve(), range(first))
-    message = f"rise_other: Q leaves its band at {count} of its fitted points, fewer than 2"
-    with pytest.raises(FitError, match=message):
+def intercept_at(curve, rank, tau):
+    """a_q of one point by hand: its resolution time plus tau ln(delta)."""
+    resolution = curve.q_delays[rank] - NOMINAL
+    return resolution + tau * math.log(curve.corrected[rank])
+
+
+def test_window_intercept_of_a_side_leaving_past_the_anchor_is_its_first_timed_point():
+    # leaving at rank 10, first resolved at 878.90 ps, past the 630 ps anchor;
+    # the deeper point is moved 10 ps, so an interpolation or extrapolation
+    # through it would show
+    curve = in_band(other_curve(), range(10))
+    curve.q_delays[12] += 10e-12
+    assert fit.window_intercept(curve, TAU, NOMINAL) == near(intercept_at(curve, 10, TAU))
+
+
+def test_window_intercept_on_one_timed_fitted_point_past_the_anchor_is_that_point():
+    curve = in_band(other_curve(), range(11))
+    tau = 960e-12 / fit.ANCHOR_TAUS
+    assert fit.window_intercept(curve, tau, NOMINAL) == near(intercept_at(curve, 12, tau))
+
+
+def test_window_intercept_on_no_timed_fitted_point_fails():
+    curve = in_band(other_curve(), range(13))
+    with pytest.raises(FitError, match="rise_other: Q leaves its band at 0 of its fitted points, fewer than 1"):
         fit.window_intercept(curve, 960e-12 / fit.ANCHOR_TAUS, NOMINAL)
+
+
+def test_flip_flop_side_past_the_anchor_still_fails():
+    curve = other_curve(band=False)
+    first = curve.q_delays[0] - NOMINAL
+    with pytest.raises(FitError, match="not through the anchor"):
+        fit.window_intercept(curve, first / fit.ANCHOR_TAUS * (1 - 1e-6), NOMINAL)
 
 
 # -----------------------------------------------------------------------------
@@ -234,13 +260,16 @@ def test_analysis_of_a_kind_that_is_neither_flip_flop_nor_latch_fails(kind):
         analysis.analyse(probe(), leaving({"rise": 5}), "tt", 1.8, kind=kind)
 
 
-def test_latch_side_timed_at_one_fitted_rank_fails_as_a_fit():
-    with pytest.raises(FitError, match="rise_other: Q leaves its band at 1 of its fitted points, fewer than 2"):
-        analysis.analyse(probe(), leaving({"rise": 12}), "tt", 1.8, kind="latch")
+def test_latch_side_timed_at_one_fitted_rank_is_anchored_there():
+    # rank 12 resolves at 1040.08 ps, past the 630 ps anchor
+    result = analysis.analyse(probe(), leaving({"rise": 12}), "tt", 1.8, kind="latch")
+    line = result["curves"]["rise_other"]
+    assert line["first_resolution"] == near(first_resolution(-1.55e-9, 12))
+    assert line["window_intercept"] == pytest.approx(-1.55e-9 + 100e-12 - NOMINAL, rel=1e-4, abs=0)
 
 
 def test_latch_side_timed_at_no_fitted_rank_fails_as_a_fit():
-    with pytest.raises(FitError, match="rise_other: Q leaves its band at 0 of its fitted points, fewer than 2"):
+    with pytest.raises(FitError, match="rise_other: Q leaves its band at 0 of its fitted points, fewer than 1"):
         analysis.analyse(probe(), leaving({"rise": 13}), "tt", 1.8, kind="latch")
 
 

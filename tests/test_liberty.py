@@ -98,7 +98,10 @@ def result(cell="sky130_fd_sc_hd__dfxtp_1", library="sky130_fd_sc_hd", reset=Fal
             constraint("D", "hold_rising", -60e-12),
         ],
         "metastability": {"tau": 7.17e-11, "t0": 5.36e-12, "passed": True, "checks": [],
-                          "keys": dict(KEYS), "window": window()},
+                          "keys": dict(KEYS), "window": window(),
+                          "nominal": {"rise": 3.12e-10, "fall": 2.87e-10},
+                          "reference": {"slew": 5.31329e-11, "load": 3.42157e-15,
+                                        "level": {"rise": 0.5, "fall": 0.5}}},
     }
 
 
@@ -682,12 +685,41 @@ def cell_text(text, name):
     return text[start:] if following < 0 else text[start:following]
 
 
-def test_latch_t0_reference_stands_beside_its_attributes(hd, tmp_path):
-    text, _ = written([latch_result(), result()], hd, tmp_path)
+def test_t0_reference_stands_beside_the_attributes_of_a_latch_and_a_flip_flop(hd, tmp_path):
+    made = latch_result()
+    made["metastability"]["nominal"] = {"rise": 3.9602e-10, "fall": 2.6873e-10}
+    made["metastability"]["reference"]["level"] = {"rise": 0.9, "fall": 0.1}
+    text, _ = written([made, result()], hd, tmp_path)
     latch, flop = cell_text(text, LATCH), cell_text(text, "sky130_fd_sc_hd__dfxtp_1")
-    note = "/* resolution time counted from the D-to-Q delay with GATE high, after GATE falls */"
-    assert note in latch and latch.index(note) < latch.index("sync_t0 :")
+    notes = {
+        latch: ("/* resolution time counted from the D-to-Q delay with GATE high, rising and falling data "
+                "0.3960200000 at 90.00000000% and 0.2687300000 at 10.00000000% of the supply, */"),
+        flop: ("/* resolution time counted from the clock-to-Q delay from CLK, rising and falling data "
+               "0.3120000000 at 50.00000000% and 0.2870000000 at 50.00000000% of the supply, */"),
+    }
+    for body, note in notes.items():
+        assert note in body and body.index(note) < body.index("sync_t0 :")
+        assert "/* at input slew 0.05313290000 and load 0.003421570000 (1ns, 1pf) */" in body
     assert "D-to-Q" not in flop
+
+
+@pytest.mark.parametrize("change", [
+    lambda meta: meta.pop("reference"),
+    lambda meta: meta.pop("nominal"),
+    lambda meta: meta["reference"].update(slew=0.0),
+    lambda meta: meta["reference"].update(load=-1e-15),
+    lambda meta: meta["reference"]["level"].update(rise=1.0),
+    lambda meta: meta["reference"]["level"].update(fall=0.0),
+    lambda meta: meta["reference"]["level"].pop("fall"),
+    lambda meta: meta["nominal"].update(rise=float("nan")),
+], ids=["no_reference", "no_nominal", "zero_slew", "negative_load", "level_one", "level_zero",
+        "no_fall_level", "garbled_delay"])
+def test_result_without_sound_reference_conditions_is_left_out(hd, tmp_path, change):
+    made = result()
+    change(made["metastability"])
+    text, _ = written([made], hd, tmp_path)
+    assert "sync_t0 :" not in text
+    assert "metastability attributes left out: metastability reference:" in text
 
 
 @pytest.mark.parametrize("edge, message", [("rising_edge", "capture edge 'rising_edge' is neither"),

@@ -445,18 +445,25 @@ def window_intercept(curve, tau, nominal):
     """Intercept a_q of Q's clock-to-Q beyond nominal, taken at the anchor.
 
     a_q = q - nominal + tau ln(delta) at the fitted points is interpolated
-    linearly in the resolution time q - nominal to ANCHOR_TAUS tau.
+    linearly in the resolution time q - nominal to ANCHOR_TAUS tau. A side
+    timed at its band entry that leaves its band only past the anchor is
+    taken at its first timed fitted point, where its range starts, because
+    below it the side's width is d_leave and the table serves.
     """
     points = []
     for rank in timed_ranks(curve, curve.fitted, "fitted"):
         delay = curve.q_delays[rank]
         points.append((delay - nominal, delay - nominal + tau * math.log(curve.corrected[rank])))
-    if len(points) < 2:
-        raise FitError(f"{curve.name}: Q leaves its band at {len(points)} of its fitted points, fewer than 2")
+    least = 1 if curve.band else 2
+    if len(points) < least:
+        raise FitError(f"{curve.name}: Q leaves its band at {len(points)} of its fitted points, "
+                       f"fewer than {least}")
     for (earlier, _), (later, _) in zip(points, points[1:]):
         if not later > earlier:
             raise FitError(f"{curve.name}: Q's resolution time does not grow along the fitted points")
     anchor = ANCHOR_TAUS * tau
+    if curve.band and anchor < points[0][0]:
+        return points[0][1]
     for (start, low), (end, high) in zip(points, points[1:]):
         if start <= anchor <= end:
             return low + (anchor - start) / (end - start) * (high - low)

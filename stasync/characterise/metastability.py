@@ -132,6 +132,18 @@ def clock_values(cell):
             "reference_title": "Nominal clock-to-Q, data well ahead"}
 
 
+def reference_levels(cell, header):
+    """Share of the supply at which Q is timed, by data edge.
+
+    A flip-flop's Q is timed at the library's output threshold. A latch's is
+    timed where it last enters the 10% band of its final rail, which rising
+    data takes high.
+    """
+    if cell.kind == "latch":
+        return {"rise": DECIDED, "fall": 1 - DECIDED}
+    return {edge: header.thresholds[f"output_threshold_pct_{edge}"] / 100.0 for edge in ("rise", "fall")}
+
+
 def deck(cell, corner_name, header, probe, edge, numerics, rerun=None):
     """The control script; rerun is (baseline balance, baseline distances) for a convergence rerun.
 

@@ -305,6 +305,10 @@ def metastability_result(work):
         "curves": rerun["curves"],
     }
     base["settings"] = {name: edges["rise"].settings for name, edges in runs.items()}
+    conditions = probe.reference(work.cell, work.header)
+    base["reference"] = {"slew": conditions.slew_index * work.header.time_scale,
+                         "load": conditions.load_index * work.header.capacitance_scale,
+                         "level": metastability.reference_levels(work.cell, work.header)}
     base["keys"] = deck_keys(runs, work.parts)
     base["runs"] = {name: {edge: {"bracket": run.bracket, "steps": run.steps,
                                   "balance": run.balance, "nominal": run.nominal,

@@ -184,6 +184,28 @@ def window_entry(window):
     return entry
 
 
+def reference_entry(meta):
+    """Reference delays of rising and falling data, the share of the supply at which Q is
+    timed for each, and the input slew and output load of the decks, in seconds and farads."""
+    nominal, reference = meta.get("nominal"), meta.get("reference")
+    if not isinstance(nominal, dict) or not isinstance(reference, dict):
+        raise ValueError("no reference delays or conditions")
+    levels = reference.get("level")
+    if not isinstance(levels, dict):
+        raise ValueError("no reference levels")
+    entry = {"delay": {}, "level": {}}
+    for edge in ("rise", "fall"):
+        entry["delay"][edge] = _positive(nominal.get(edge), f"reference delay of {edge} data")
+        level = levels.get(edge)
+        _number(level, f"reference level of {edge} data")
+        if not 0 < level < 1:
+            raise ValueError(f"reference level {level!r} of {edge} data is not a share of the supply")
+        entry["level"][edge] = float(level)
+    for what in ("slew", "load"):
+        entry[what] = _positive(reference.get(what), f"reference {what}")
+    return entry
+
+
 def _pair(value, what):
     if not isinstance(value, (list, tuple)) or len(value) != 2:
         raise ValueError(f"{what} is not a pair")
@@ -298,6 +320,10 @@ def _reason(result):
         check_window(meta["tau"], meta["t0"], window_entry(meta["window"]))
     except ValueError as error:
         return f"metastability window: {error}"
+    try:
+        reference_entry(meta)
+    except ValueError as error:
+        return f"metastability reference: {error}"
     return None
 
 
@@ -664,6 +690,26 @@ def _sync(result, header):
     return [(name, _number(value / header.time_scale, f"{cell} {name}")) for name, value in times]
 
 
+def _reference_note(result, header):
+    """Comment naming what resolution time counts from, and at which slew and load."""
+    roles = _field(result, "roles", result["cell"])
+    reference = reference_entry(result["metastability"])
+    delays = " and ".join(f"{_number(reference['delay'][edge] / header.time_scale, 'reference delay')} "
+                          f"at {_number(100 * reference['level'][edge], 'reference level')}%"
+                          for edge in ("rise", "fall"))
+    if roles.get("kind") == "latch":
+        # a latch's window is referred to its D-to-Q delay while open
+        level = "high" if roles["edge"] == "falling" else "low"
+        start = f"D-to-Q delay with {roles['clock']} {level}"
+    else:
+        start = f"clock-to-Q delay from {roles['clock']}"
+    number, unit = header.capacitance_unit
+    return [f"/* resolution time counted from the {start}, rising and falling data {delays} of the supply, */",
+            f"/* at input slew {_number(reference['slew'] / header.time_scale, 'reference slew')} and load "
+            f"{_number(reference['load'] / header.capacitance_scale, 'reference load')} "
+            f"({header.time_unit}, {number:g}{unit}) */"]
+
+
 def _pg_pins(pg_pins, header, vdd, cell):
     """pg_pin groups, each on the rail of its type at vdd or 0 V, and the primary pins."""
     if not isinstance(pg_pins, dict) or not pg_pins:
@@ -779,12 +825,7 @@ def _cell(result, header, templates):
         sync = _sync(result, header)
         names = [name for name, _ in sync]
         body.append(f"/* {', '.join(names[:-1])} and {names[-1]} in {header.time_unit} */")
-        roles = _field(result, "roles", cell)
-        if roles.get("kind") == "latch":
-            # a latch's window is referred to its D-to-Q delay while open
-            level, moves = ("high", "falls") if roles["edge"] == "falling" else ("low", "rises")
-            body.append(f"/* resolution time counted from the D-to-Q delay with {roles['clock']} {level}, "
-                        f"after {roles['clock']} {moves} */")
+        body += _reference_note(result, header)
         for name, value in sync:
             body += _attribute(name, value)
     else:
