@@ -343,12 +343,23 @@ the report gives the band exp(+-(t - t_deep) max|1/tau - 1/s|) at 5 ns and
 10 ns, where s runs over the offset-corrected deepest Q slopes of the counted
 sides and the kick taus of both directions.
 
+T0 holds at the reference slew and load alone. The nominal delay of the same
+deck takes up most of a change of slew or load, but not all of it: at a
+slew index of 0.650743 ns the review measured the latch's T0 2.13 times as
+large and hd dfxtp_1's rising data 29.8 ps later, and at 61.25 fF the
+latch's T0 at 0.61 to 0.71 of its value (design review M1). The window
+table therefore names the reference slew and load of every cell, each data
+edge's reference delay and the share of the supply at which Q is timed, and
+T0 at other conditions stands in ``signoff/pending``.
+
 ``stasync liberty`` writes t_min as ``sync_t_min`` beside ``sync_tau`` and
 ``sync_t0``, and where a flip lies within 10 ns, its time as
 ``sync_t_flip`` and, where Q settled before the release, the T0 from it as
 ``sync_t0_flip``, all in the library's time unit. Beside each Liberty it writes ``LIB__CORNER_stasync_window.toml``,
 which holds tau, the segments of T0, t_min, t_deep, the hold, the flip span,
-the band at the hold and the table for the lifetime stage. Its reader gives
+the band at the hold, the table and the reference conditions for the
+lifetime stage. A comment beside the Liberty attributes names the reference
+delays, the level at which Q is timed, and the slew and load. Its reader gives
 ln W and W at any t from the first table row to the hold, and refuses a t
 past the hold or inside the flip span.
 
@@ -556,16 +567,24 @@ edge. tau is fitted to the loop's decision times of all four sides, with the
 fit range, held-out ranks and checks of section 4.2.
 
 Q hangs on the loop through an inverter whose input sits near its own
-switching point while the loop hovers, so Q drifts towards 0.80 of the
-supply, its level at the probe's balance point, on a time scale of
-nanoseconds. On falling data the non-capturing side therefore leaves its
+switching point while the loop hovers, so Q drifts towards its level at the
+probe's balance point, 0.80 of the supply at tt_025C_1v80, on a time scale
+of nanoseconds. On falling data the non-capturing side therefore leaves its
 band only at distances below d_leave, the largest distance at which Q
 leaves it. Above d_leave that side never fails, and below the resolution
 time at d_leave its width is d_leave itself. On each counted side the window
 intercept, the clock-to-Q check and the first fitted point use only the
 ranks at which Q left its band, and those ranks must run on to the deepest
-sample. t_min is the latest such first fitted point of any counted side, as
-for the flip-flops.
+sample. A side whose first such point lies past the anchor of 9 tau takes
+its intercept there, because below it the table serves. t_min is the latest
+such first fitted point of any counted side, as for the flip-flops.
+
+The hover level depends on the corner: the review's probes found 0.918 of
+the supply at ff_100C_1v95 and 0.033 at ss_n40C_1v44, inside a final band.
+There a capturing side enters its band while the loop still hovers, so its
+window is bounded rather than exponential. The method does not model such a
+side yet, and the latch's metastability at those corners stands in
+``signoff/pending``.
 
 A window search counts a trial in which Q stays in its band as early, with
 no miss. Beside such an end it halves the bracket in ln(delta) instead of

@@ -1017,3 +1017,97 @@ is in the project.
      - low
      - ``output_lag`` refuses a non-finite lag.
      - ``tests/test_latch_timing.py`` garbled lag in both orders.
+
+11. Review of the latch timed by Q's band entry
+-----------------------------------------------
+
+The loop timing of section 10 was replaced. Every latch trial is now timed
+where Q last enters the 10% band of its final rail, tau comes from the
+loop's decisions, a side that leaves its band only below a distance d_leave
+is timed and anchored on its samples below it, and its window searches stop
+at d_leave (datasheet section 4.6). The output lag, its convergence check and
+the settling check are gone, so rows L1, L2, L4 and L8 to L10 no longer
+apply and their tests went with the code. The plan asked for t_min where
+every counted side's Q slope lies within 2% of tau, and the latch fails that
+rule on two sides for the whole sampled range. t_min is instead the latest
+first fitted Q point of the counted sides, as for the flip-flops, whose Q
+slopes depart from tau by up to 11%. The repeated table search now runs about
+the convergence rerun's own balance point for every cell, and the searches
+take their ends from the baseline's own trials.
+
+A reviewer who had no part in the change received the requirements, the plan
+and the change, and broke it with its own ngspice runs of the project's
+decks at tt_025C_1v80, at other slews and loads, and with probes at
+ss_n40C_1v44 and ff_100C_1v95. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - M1
+     - T0 moves with slew and load. At a clock and data slew index of
+       0.650743 ns, Q's time past its reference delay at fixed distances
+       moved by +130.4 ps and +135 ps on rising data and +28.0 ps and
+       +30.7 ps on falling data, so the latch's T0 became 2.13 times as
+       large, 46.9 ps of time-equivalent error against the 21.45 ps bound.
+       hd dfxtp_1's rising data moved +29.8 ps at the same slew. At a load
+       of 61.25 fF neither other side left its band down to 1e-17 s and T0
+       fell to 0.61 to 0.71 of its value. Every check runs at the reference
+       slew and load alone.
+     - high
+     - The window table and the Liberty comment name the reference slew
+       and load of every cell, and T0 is claimed there alone. T0 at other
+       conditions is not characterised and stands in ``signoff/pending`` as
+       ``stasync:model:slew_load`` with these figures.
+     - ``tests/test_window_table.py`` and ``tests/test_liberty.py``
+       reference cases; the pending row.
+   * - M2
+     - The latch's reference delay is its D-to-Q delay timed at Q's band
+       entry (396.02 ps and 268.73 ps), not the Liberty D-to-Q arc at 50%
+       at the same point (349.42 ps and 244.84 ps). A lifetime stage that
+       took the Liberty arc would get a window 1.52 times too small,
+       26.0 ps of time-equivalent error.
+     - medium-high
+     - The window table writes each data edge's reference delay and the
+       share of the supply at which Q is timed (``reference_delay``,
+       ``reference_level``), and the Liberty comment beside the attributes
+       gives both.
+     - ``tests/test_window_table.py`` round trip and garbled reference
+       entries; ``tests/test_liberty.py`` comment of a latch and a
+       flip-flop.
+   * - M3
+     - Q's hover level is 0.80 of the supply at tt but 0.918 at
+       ff_100C_1v95 and 0.033 at ss_n40C_1v44, inside a final band. There a
+       capturing side enters its band while the loop still hovers, its Q
+       slope falls to 3.4 ps against a tau of 30.4 ps (ff), and the baseline
+       fit raises, which withdrew the latch's timing tables too.
+     - medium-high
+     - A failure of the metastability part keeps the cell's timing tables
+       and leaves out its attributes. A side that reaches its band during
+       the hover is not modelled yet, and stands in ``signoff/pending`` as
+       ``stasync:latch:hover_in_band`` until the latch's corners are built.
+     - ``tests/test_cells.py`` runner cases of a failed metastability
+       part; the pending row.
+   * - M4
+     - With the latch in the CI sample, CI was expected to take about
+       53 minutes on two cores, over the 50-minute budget of the plan.
+     - medium
+     - The searches take their ends from the baseline's trials and reuse a
+       found d_leave, which took the latch's searches from 686 s to 275 s,
+       and the decks of all cells share one pool without phases. The
+       clean-clone CI run is timed and its minutes stand in the README.
+     - The README's minutes of that run.
+   * - M5
+     - The latch's falling-data other side has only two timed fitted
+       points, the first 13.7 ps below the 9 tau anchor. A d_leave below
+       1e-16 s, which the slew and load of M1 give, left one point and
+       withdrew the cell.
+     - low
+     - A band side whose first timed point lies past the anchor takes a_q
+       there, and one timed fitted point suffices.
+     - ``tests/test_latch_timing.py`` anchor cases.
+
+The reviewer also found sound the d_leave stop and its reuse, the rank
+rules of a band side, the known search ends, the repeat about the rerun's
+balance point, the convergence of the window lines and the held-out check of
+Q, which judges ranks below t_min as well.

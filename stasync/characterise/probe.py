@@ -27,7 +27,9 @@ DECISION      = 0.5       # master nodes this share of the supply apart have dec
 # -----------------------------------------------------------------------------
 # The metastability decks drive the clock and data at the third slew of the
 # kit's clock-to-Q index and load Q with its third load. t is measured from
-# the nominal clock-to-Q of the same deck, so this choice cancels in T0.
+# the nominal clock-to-Q of the same deck, which takes up most of a change
+# of slew or load but not all of it, so T0 holds at these conditions alone
+# and the window table names them (design review M1).
 
 REFERENCE_POSITION = 2
 
