@@ -17,6 +17,7 @@ from liberty.parser import parse_liberty
 
 from stasync import cli, kit
 from stasync.characterise import runner
+from stasync.models import liberty
 from stasync.models.liberty import SUFFIX, left_out, write_library
 from stasync.project import RESULT_KEYS, ProjectError, corner as corner_of, table as cell_table
 
@@ -340,15 +341,8 @@ HEADER_LINES = [
 ]
 
 
-def flat(record):
-    """Label to value, labelled as the writer names them: 'voltage_map VPWR'."""
-    values = {}
-    for name, value in record.items():
-        if isinstance(value, dict):
-            values.update({f"{name} {key}": item for key, item in value.items()})
-        else:
-            values[name] = value
-    return values
+# labels as the writer names them: 'voltage_map VPWR'
+flat = liberty._flat
 
 
 def stepped(value, direction):

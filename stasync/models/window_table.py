@@ -174,6 +174,17 @@ def _read_entry(entry, scale, capacitance):
     return found
 
 
+def _unit(data, name, path):
+    """Seconds or farads of the unit that a window table names."""
+    unit = data.get(name)
+    if not isinstance(unit, str):
+        raise ValueError(f"window table {path} has no {name}")
+    try:
+        return liberty.unit_scale(unit, name)
+    except ValueError:
+        raise ValueError(f"window table {path} has an unknown {name} {unit!r}") from None
+
+
 def read_window_table(path):
     """{cell: entry} of a window table, every time and window in seconds.
 
@@ -188,21 +199,8 @@ def read_window_table(path):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ValueError(f"window table {path} does not parse: {error}") from None
 
-    # unit and cells
-    unit = data.get("time_unit")
-    if not isinstance(unit, str):
-        raise ValueError(f"window table {path} has no time_unit")
-    try:
-        scale = liberty.unit_scale(unit, "time_unit")
-    except ValueError:
-        raise ValueError(f"window table {path} has an unknown time_unit {unit!r}") from None
-    load_unit = data.get("capacitance_unit")
-    if not isinstance(load_unit, str):
-        raise ValueError(f"window table {path} has no capacitance_unit")
-    try:
-        capacitance = liberty.unit_scale(load_unit, "capacitance_unit")
-    except ValueError:
-        raise ValueError(f"window table {path} has an unknown capacitance_unit {load_unit!r}") from None
+    # units and cells
+    scale, capacitance = (_unit(data, name, path) for name in ("time_unit", "capacitance_unit"))
     cells = data.get("cell", {})
     if not isinstance(cells, dict) or set(data) - {"time_unit", "capacitance_unit", "cell"}:
         raise ValueError(f"window table {path} holds more than its units and cell tables")
