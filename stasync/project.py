@@ -68,6 +68,21 @@ RESULT_KEYS = {
                        "convergence", "checks", "settings", "passed", "keys", "window"),
 }
 
+# A cell whose metastability part failed keeps its tables and records only the miss
+FAILED_KEYS = ("passed", "failed")
+
+
+def failed_problem(group):
+    """Why a metastability group holding failed is garbled, or None."""
+    if not isinstance(group["failed"], str) or not group["failed"]:
+        return f"metastability failed {group['failed']!r}, which is not a message"
+    if group.get("passed") is not False:
+        return f"metastability failed with passed {group.get('passed')!r}, not false"
+    extra = sorted(set(group) - set(FAILED_KEYS))
+    if extra:
+        return f"metastability failed with the other keys {', '.join(extra)}"
+    return None
+
 
 def load_result(path):
     """A result file, read and checked for its keys; a garbled one names the file."""
@@ -79,6 +94,11 @@ def load_result(path):
     for level, keys in RESULT_KEYS.items():
         group = result.get(level) if level else result
         if level == "metastability" and result.get("tables_only") is True and group is None:
+            continue
+        if level == "metastability" and isinstance(group, dict) and "failed" in group:
+            problem = failed_problem(group)
+            if problem is not None:
+                raise ProjectError(f"result {name} has {problem}")
             continue
         if not isinstance(group, dict):
             raise ProjectError(f"result {name} has no {level or 'result'} group")

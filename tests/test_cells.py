@@ -387,3 +387,33 @@ def test_tables_only_result_loads_without_a_metastability_group(tmp_path):
 def test_result_without_a_metastability_group_fails_unless_tables_only(tmp_path, changes):
     with pytest.raises(ProjectError, match="has no metastability group"):
         project.load_result(result_file(tmp_path, **changes))
+
+
+FAILED = {"passed": False, "failed": "baseline fit: rise side 0: the fit range cannot start at rank 3 of 12"}
+
+
+def test_result_whose_metastability_failed_loads_without_its_figures(tmp_path):
+    loaded = project.load_result(result_file(tmp_path, metastability=dict(FAILED)))
+    assert loaded["metastability"] == FAILED
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"failed": 3},                 "metastability failed 3, which is not a message"),
+    ({"failed": ""},                "metastability failed '', which is not a message"),
+    ({"failed": None},              "metastability failed None, which is not a message"),
+    ({"failed": ["baseline fit"]},  "metastability failed ['baseline fit'], which is not a message"),
+    ({"passed": True},              "metastability failed with passed True, not false"),
+    ({"passed": 0},                 "metastability failed with passed 0, not false"),
+    ({"passed": None},              "metastability failed with passed None, not false"),
+    ({"tau": 7.2e-11},              "metastability failed with the other keys tau"),
+    ({"window": {}, "keys": {}},    "metastability failed with the other keys keys, window"),
+], ids=["number", "empty", "null", "list", "passed", "passed_zero", "passed_null", "tau", "two_keys"])
+def test_garbled_failed_metastability_fails_naming_the_file(tmp_path, changes, message):
+    garbled = dict(FAILED, **changes)
+    with pytest.raises(ProjectError, match=re.escape(f"result {tmp_path / 'c.json'} has {message}")):
+        project.load_result(result_file(tmp_path, metastability=garbled))
+
+
+def test_failed_metastability_without_passed_fails(tmp_path):
+    with pytest.raises(ProjectError, match=re.escape("metastability failed with passed None, not false")):
+        project.load_result(result_file(tmp_path, metastability={"failed": FAILED["failed"]}))

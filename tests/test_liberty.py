@@ -827,6 +827,53 @@ def test_failed_metastability_leaves_out_only_the_sync_attributes(hd, tmp_path):
     ]
 
 
+MISSED = "baseline fit: rise side 0: the fit range cannot start at rank 3 of 12"
+
+
+def missed(message=MISSED, cell="sky130_fd_sc_hd__dfrtp_1"):
+    """A result whose metastability part failed: its tables and the failed record alone."""
+    made = result(cell, reset=True)
+    made["metastability"] = {"passed": False, "failed": message}
+    return made
+
+
+def test_failed_metastability_part_keeps_the_tables_and_names_its_stage(hd, tmp_path):
+    from stasync.models import window_table
+
+    results = [result(), missed()]
+    text, library = written(results, hd, tmp_path)
+    body = cell_text(text, "sky130_fd_sc_hd__dfrtp_1")
+    assert f"/* metastability attributes left out: metastability failed: {MISSED} */" in body
+    assert "sync_" not in body and "deck keys" not in body
+    assert "cell_rise" in body and "rise_constraint" in body
+    assert timing(cell_of(library, "sky130_fd_sc_hd__dfrtp_1"), "D", "hold_rising")
+    assert left_out(results) == [("sky130_fd_sc_hd__dfrtp_1", f"metastability failed: {MISSED}")]
+
+    # the window table follows the Liberty
+    windows = window_table.write_window_table(results, hd, tmp_path / "window.toml")
+    assert "[cell.sky130_fd_sc_hd__dfxtp_1]" in windows and "sky130_fd_sc_hd__dfrtp_1" not in windows
+
+
+@pytest.mark.parametrize("message, shown", [
+    ("meta rise convergence: ngspice reported at line 12: */ end\nof run",
+     "meta rise convergence: ngspice reported at line 12: * / end of run"),
+    ("analysis: first line\r\n\n   second line */", "analysis: first line second line * /"),
+    ("searches fall: a step of 5 \u00b5s\u2028past the end", "searches fall: a step of 5 \\xb5s past the end"),
+])
+def test_failed_message_stays_inside_one_comment_line(hd, tmp_path, message, shown):
+    text, library = written([result(), missed(message)], hd, tmp_path)
+    line = f"        /* metastability attributes left out: metastability failed: {shown} */"
+    assert line in text.splitlines()
+    assert cell_text(text, "sky130_fd_sc_hd__dfrtp_1").count("*/") == 1
+    assert cell_of(library, "sky130_fd_sc_hd__dfrtp_1")["area"] == pytest.approx(20.0192)
+
+
+@pytest.mark.parametrize("message", ["", " \n ", 3, None])
+def test_failed_record_without_a_message_is_still_left_out(hd, message):
+    assert left_out([result(), missed(message)]) == [
+        ("sky130_fd_sc_hd__dfrtp_1", "metastability failed without a message")]
+
+
 def no_window(meta):
     del meta["window"]
 
@@ -1189,6 +1236,20 @@ def test_liberty_output_inside_the_project_printed_relative(project, capsys, giv
     assert liberty_command(output, capsys) == [f"wrote models/{name}" for name in NAMES]
     for name in NAMES:
         assert (project / "models" / name).is_file()
+
+
+def test_liberty_command_names_a_failed_metastability_part(project, capsys):
+    made = result()
+    made["metastability"] = {"passed": False, "failed": f"{MISSED} */\nnext"}
+    path = project / "build" / "results" / "sky130_fd_sc_hd" / CORNER["name"] / "baseline" / \
+        "sky130_fd_sc_hd__dfxtp_1.json"
+    path.write_text(json.dumps(made))
+    assert liberty_command("models", capsys) == [
+        f"LEFT OUT metastability attributes of sky130_fd_sc_hd__dfxtp_1 {CORNER['name']}: "
+        f"metastability failed: {MISSED} * / next",
+        *(f"wrote models/{name}" for name in NAMES)]
+    assert "cell_rise" in (project / "models" / NAMES[0]).read_text()
+    assert "[cell." not in (project / "models" / NAMES[1]).read_text()
 
 
 # -----------------------------------------------------------------------------

@@ -33,6 +33,7 @@ OPENING  = re.compile(r"^\s*cell\s*\(", re.M)
 SYNC     = re.compile(r"^\s*(sync_\w+)\s*:\s*([^;]*);", re.M)
 LEFT_OUT = re.compile(r"/\* metastability attributes left out: (.*?) \*/")
 FAILED   = re.compile(r"metastability checks failed(?:: (.+))?")
+MISSED   = re.compile(r"metastability failed: (.+)")
 RUN      = re.compile(r"/\* deck keys: (.*?) \*/")
 KEY      = re.compile(r"[0-9a-f]{12}")
 SECTION  = re.compile(r"^## 1\. .*?(?=^## |\Z)", re.M | re.S)
@@ -163,10 +164,18 @@ def window_problems(text, window_text):
 
 
 def pending_problems(text, rows):
-    """Each left-out cell named by a pending row that quotes its failed checks."""
+    """Each left-out cell named by a pending row that quotes its failed checks.
+
+    A cell whose metastability part failed names no check, so its row need
+    only name the cell.
+    """
     problems = []
     for cell, group in cell_groups(text).items():
         for reason in LEFT_OUT.findall(group):
+            if MISSED.fullmatch(reason):
+                if not any(names_cell(row, cell) for row in rows):
+                    problems.append(f"{cell} is left out ({reason}) and no pending row names it")
+                continue
             failed = FAILED.fullmatch(reason)
             names = failed.group(1).split(", ") if failed and failed.group(1) else []
             if failed and not names:
@@ -222,6 +231,14 @@ def run_problems(text, report, corner):
                 problems.append(f"{cell} has its tables only but names a run")
             elif not re.search(rf"The report leaves out [^.]*\b{cell}\b", report):
                 problems.append(f"{cell} has its tables only and the report does not say it leaves it out")
+            continue
+        if any(MISSED.fullmatch(reason) for reason in LEFT_OUT.findall(group)):
+            # failed metastability part: no run, and the report's one line on it names the cell
+            if runs:
+                problems.append(f"{cell} failed its metastability part but names a run")
+            elif not re.search(rf"^The report leaves out .*\b{cell} at {corner} \(", report, re.M):
+                problems.append(f"{cell} failed its metastability part and the report does not say "
+                                "it leaves it out")
             continue
         if len(runs) != 1:
             problems.append(f"{cell} names {len(runs)} runs, not one")
@@ -412,7 +429,9 @@ def left_out(reason, cell=CELL):
     return changed(text, group, "\n".join(kept))
 
 
-QUOTING = f"stasync:cell:{CELL}   convergence_line 0.612 ps against 0.500 ps and kick 1.9 % against 1.0 %"
+QUOTING     = f"stasync:cell:{CELL}   convergence_line 0.612 ps against 0.500 ps and kick 1.9 % against 1.0 %"
+MISSED_FIT  = "metastability failed: baseline fit: rise side 0: the fit range cannot start at rank 3 of 12"
+MISSED_GATE = "metastability failed: analysis: held_out has no point past the fit"     # names no check
 
 
 @pytest.mark.parametrize("reason, rows, problem", [
@@ -448,6 +467,12 @@ QUOTING = f"stasync:cell:{CELL}   convergence_line 0.612 ps against 0.500 ps and
     ("metastability result has no window", [f"stasync:cell:{CELL}   window model not written"], None),
     ("metastability result has no window", [],
      f"{CELL} is left out (metastability result has no window) and no pending row names it"),
+    (MISSED_FIT, [f"stasync:cell:{CELL}   the baseline fit cannot start at ff_100C_1v95"], None),
+    (MISSED_FIT, [f"stasync:corner:ff_100C_1v95   {CELL} baseline fit cannot start"], None),
+    (MISSED_FIT, [], f"{CELL} is left out ({MISSED_FIT}) and no pending row names it"),
+    (MISSED_FIT, ["stasync:cell:sky130_fd_sc_hd__dfxtp_2   the baseline fit cannot start"],
+     f"{CELL} is left out ({MISSED_FIT}) and no pending row names it"),
+    (MISSED_GATE, [f"stasync:cell:{CELL}   analysis failed"], None),
 ])
 def test_left_out_cell_against_pending(reason, rows, problem):
     problems = pending_problems(left_out(reason), rows)
@@ -571,3 +596,21 @@ def test_tables_only_cell_needs_no_run_but_the_report_must_leave_it_out():
     # a tables-only group that still names a run
     with_run, _ = named_run(text, report)
     assert run_problems(with_run, named, CORNER) == [f"{CELL} has its tables only but names a run"]
+
+
+def test_cell_whose_metastability_failed_needs_no_run_but_the_report_must_leave_it_out():
+    report = read(REPORT)
+    text = re.sub(r"^ *" + RUN.pattern + r"\n", "", left_out(MISSED_FIT), flags=re.M)
+    named = report.replace("## 2. Results", f"The report leaves out {CELL} at {CORNER} (baseline fit: rise "
+                                            "side 0: the fit range cannot start at rank 3 of 12), whose "
+                                            "metastability characterisation failed and whose timing tables "
+                                            "alone are kept.\n\n## 2. Results", 1)
+    assert run_problems(text, named, CORNER) == []
+    assert run_problems(text, report, CORNER) == [
+        f"{CELL} failed its metastability part and the report does not say it leaves it out"]
+    assert run_problems(text, named, "ss_n40C_1v44") == [
+        f"{CELL} failed its metastability part and the report does not say it leaves it out"]
+
+    # a failed group that still names a run
+    with_run, _ = named_run(text, report)
+    assert run_problems(with_run, named, CORNER) == [f"{CELL} failed its metastability part but names a run"]

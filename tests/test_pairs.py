@@ -115,6 +115,22 @@ def test_failed_checks_are_named_in_the_column_of_their_kit(results):
                                         "not compared"]]
 
 
+def test_failed_metastability_part_gives_no_figure(results):
+    missed = result(HDLL_LIB, "dfrtp_1", 91.40e-12, 5.12e-12)
+    missed["metastability"] = {"passed": False, "failed": "baseline fit: the fit range cannot start"}
+    place(missed, HDLL_LIB, "dfrtp_1")
+    assert compare_rows("dfrtp_1") == [["dfrtp_1", "tau and T0", "passed", "metastability failed",
+                                        "not compared"]]
+
+
+def test_tables_only_result_gives_no_figure(results):
+    tables = result(HD_LIB, "dfrtp_1", 72.03e-12, 3.87e-12)
+    tables.update(tables_only=True, metastability=None)
+    place(tables, HD_LIB, "dfrtp_1")
+    assert compare_rows("dfrtp_1") == [["dfrtp_1", "tau and T0", "timing tables only", "passed",
+                                        "not compared"]]
+
+
 def test_document_compares_every_pair_in_both_kits(results):
     write("pairs.md")
     text = (results / "pairs.md").read_text()

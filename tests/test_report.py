@@ -11,7 +11,9 @@ from stasync.characterise import fit
 from stasync.models import report
 from stasync.project import ProjectError, table as table_of_cells
 
-CELL = "sky130_fd_sc_hd__dfxtp_1"
+CELL  = "sky130_fd_sc_hd__dfxtp_1"
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
+RESET = "sky130_fd_sc_hd__dfrtp_1"
 
 
 # -----------------------------------------------------------------------------
@@ -410,6 +412,39 @@ def test_document_without_results_fails(project):
         report.write(["sky130_fd_sc_hd__dfrtp_1"], ["tt_025C_1v80"], "report.md")
 
 
+def missed(cell, message):
+    """A result whose metastability part failed: its tables and the failed record alone."""
+    made = {key: value for key, value in result().items() if key != "metastability"}
+    made.update(cell=cell, metastability={"passed": False, "failed": message})
+    return made
+
+
+def place(project, made):
+    path = project / "build" / "results" / "sky130_fd_sc_hd" / "tt_025C_1v80" / "baseline" / f"{made['cell']}.json"
+    path.write_text(json.dumps(made))
+
+
+def test_document_leaves_out_failed_metastability_parts_with_their_messages(project):
+    place(project, missed(LATCH, "baseline fit: rise side 0: the fit range\ncannot start at rank 3 of 12"))
+    place(project, missed(RESET, "searches fall: ngspice reported at line 40: timestep too small"))
+    report.write([CELL, LATCH, RESET], ["tt_025C_1v80"], "report.md")
+    text = (project / "report.md").read_text()
+    run, rest = text.split("## 2. Results")
+    assert (f"The report leaves out {LATCH} at tt_025C_1v80 (baseline fit: rise side 0: the fit range cannot "
+            f"start at rank 3 of 12) and {RESET} at tt_025C_1v80 (searches fall: ngspice reported at line "
+            "40: timestep too small), whose metastability characterisation failed and whose timing tables "
+            "alone are kept.\n") in run
+    for cell in (LATCH, RESET):
+        assert f"| {cell} |" not in text
+    assert f"| {CELL} | tt_025C_1v80 | 72.03 |" in rest
+
+
+def test_document_of_failed_metastability_parts_alone_fails(project):
+    place(project, missed(CELL, "analysis: no point past the fit"))
+    with pytest.raises(ProjectError, match="no result file holds a metastability result"):
+        report.write([CELL], ["tt_025C_1v80"], "report.md")
+
+
 # -----------------------------------------------------------------------------
 # Kit comparison
 # -----------------------------------------------------------------------------
@@ -417,7 +452,6 @@ def test_document_without_results_fails(project):
 # reads the wrong configuration prints the wrong row.
 
 HDLL_CELL = "sky130_fd_sc_hdll__dfrtp_1"
-LATCH     = "sky130_fd_sc_hd__dlxtp_1"
 LIBRARIES = ["sky130_fd_sc_hd", "sky130_fd_sc_hdll"]
 FIGURES   = {"stasync_hd": (5.25, 11.31), "stasync_hdll": (9.46, 12.89),
              "stasync_hd_cells": (6.02, 10.74), "stasync_hdll_cells": (8.83, 13.57)}

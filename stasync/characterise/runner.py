@@ -37,6 +37,11 @@ RELTOL = 1e-5     # probe, tables and capacitance
 LENGTH_RANK = {"meta": 0, "searches": 1, "constraint": 1, "nldm": 2, "data_to_q": 2,
                "hold": 3, "repeats": 3, "capacitance": 4}
 
+# Kinds of the metastability part. A failure there, or in the baseline fit,
+# keeps the cell's timing tables and queues no further metastability deck of
+# the cell; a failure of any other kind withdraws the cell.
+METASTABILITY_KINDS = ("meta", "searches", "hold", "repeats")
+
 
 def longest_first(tasks):
     """Tasks keyed (label, kind, ...), longest kinds first, in their own order within a kind."""
@@ -189,7 +194,7 @@ def quiet_line(description, count, total, running, phase, left=None):
             f"{phase:.1f} s into {description}, {left_text(left)}")
 
 
-def run_pool(tasks, workers, description, follow=None, rank=None, later=None):
+def run_pool(tasks, workers, description, follow=None, rank=None, later=None, failed=None):
     """Run labelled callables on a pool; return results and errors by label.
 
     Tasks wait in a queue of their own and go to the pool only as a worker
@@ -197,7 +202,9 @@ def run_pool(tasks, workers, description, follow=None, rank=None, later=None):
     succeeds, returns further labelled tasks, and rank(label) orders the
     queue, so that a long task that follows goes ahead of short ones queued
     before it and no core waits for a whole phase to end. later() lists the
-    kinds of the tasks that follow() has still to return.
+    kinds of the tasks that follow() has still to return. failed(label,
+    message), called on the main thread as each task fails, comes before any
+    later follow(), so that follow() can stop the tasks of a failed cell.
     """
     results, errors, spans = {}, {}, {}
     queue = list(tasks.items())
@@ -230,6 +237,8 @@ def run_pool(tasks, workers, description, follow=None, rank=None, later=None):
                         results[label] = future.result()
                     except (SimulationError, ProjectError, fit.FitError) as error:
                         errors[label] = str(error)
+                        if failed is not None:
+                            failed(label, errors[label])
                     begun, ended = spans[label]
                     finished.setdefault(kind_of(label), []).append(ended - begun)
                     if label in results and follow is not None:
@@ -319,7 +328,23 @@ def metastability_result(work):
     return base
 
 
-def assemble(work):
+def metastability_part(work, missed=None):
+    """The metastability group of a result: None for tables only, the failed record after a miss.
+
+    missed is the stage and message of a miss in the decks or the baseline
+    fit; a miss in the analysis itself is recorded the same way.
+    """
+    if work.cell.tables_only:
+        return None
+    if missed is None:
+        try:
+            return metastability_result(work)
+        except (fit.FitError, SimulationError) as error:
+            missed = f"analysis: {error}"
+    return {"passed": False, "failed": missed}
+
+
+def assemble(work, missed=None):
     cell = work.cell
     capacitances = work.parts[("capacitance",)]
     pins = {}
@@ -349,7 +374,7 @@ def assemble(work):
         "state": cell.kit.state,
         "arcs": arcs,
         "tables_only": cell.tables_only,
-        "metastability": None if cell.tables_only else metastability_result(work),
+        "metastability": metastability_part(work, missed),
         "probe": {"rise": work.probe.rise, "fall": work.probe.fall,
                   "balance": list(work.probe.balance), "balance_q": work.probe.balance_q},
     }
@@ -386,7 +411,9 @@ def characterise(cells, corners, workers):
 
     The worker count, ngspice and the netlists are checked before any deck
     runs (the command line checks the names), and no earlier result is
-    touched until a cell has a new one or has failed.
+    touched until a cell has a new one or has failed. A cell that fails in
+    its metastability part alone keeps a result with its timing tables and
+    a failed metastability record, and is returned among the failures.
     """
     if not isinstance(workers, int) or workers < 1:
         raise ProjectError(f"--jobs must be a whole number of at least 1, not {workers!r}")
@@ -400,11 +427,19 @@ def characterise(cells, corners, workers):
     # each cell's reruns follow its two baselines, and its repeats its two reruns
     by_label = {item.label: item for item in running}
     found = {}
+    missed = {}
+
+    def stopped(label):
+        return label in failures or label in missed
+
+    def failed(label, message):
+        record = missed if label[1] in METASTABILITY_KINDS else failures
+        record.setdefault(label[0], f"{' '.join(label[1:])}: {message}")
 
     def follow(label, result):
         found[label] = result
         item, kind, stage = by_label[label[0]], label[1], label[-1]
-        if kind != "meta" or item.label in failures:
+        if kind != "meta" or stopped(item.label):
             return {}
         done = {edge: found.get((item.label, "meta", edge, stage)) for edge in analysis.EDGES}
         if any(run is None for run in done.values()):
@@ -413,7 +448,7 @@ def characterise(cells, corners, workers):
             try:
                 jobs = item.reruns(done)
             except fit.FitError as error:
-                failures[item.label] = f"baseline fit: {error}"
+                missed[item.label] = f"baseline fit: {error}"
                 return {}
         else:
             jobs = item.repeats(done)
@@ -423,7 +458,7 @@ def characterise(cells, corners, workers):
         """Kinds of the decks that each cell has still to queue: reruns and repeats."""
         kinds = []
         for item in running:
-            if item.label in failures or item.cell.tables_only:
+            if stopped(item.label) or item.cell.tables_only:
                 continue
             stages = [stage for stage in ("baseline", "convergence")
                       if all((item.label, "meta", edge, stage) in found for edge in analysis.EDGES)]
@@ -434,10 +469,8 @@ def characterise(cells, corners, workers):
         return kinds
 
     tasks = {(item.label,) + key: task for item in running for key, task in item.jobs().items()}
-    results, errors = run_pool(longest_first(tasks), workers, "decks", follow,
-                               lambda label: LENGTH_RANK[label[1]], later)
-    for (label, *key), message in errors.items():
-        failures.setdefault(label, f"{' '.join(key)}: {message}")
+    results, _ = run_pool(longest_first(tasks), workers, "decks", follow,
+                          lambda label: LENGTH_RANK[label[1]], later, failed)
 
     for item in running:
         if item.label in failures:
@@ -445,13 +478,19 @@ def characterise(cells, corners, workers):
         item.parts = {tuple(key): value for (label, *key), value in results.items()
                       if label == item.label}
         try:
-            save(assemble(item))
+            result = assemble(item, missed.get(item.label))
+            save(result)
         except (fit.FitError, SimulationError, ProjectError) as error:
             failures[item.label] = f"analysis: {error}"
+            continue
+        if result["metastability"] is not None and "failed" in result["metastability"]:
+            missed[item.label] = result["metastability"]["failed"]
 
     for item in items:
         if item.label in failures:
             removed = withdraw(item)
             if removed:
                 failures[item.label] += f" (removed {', '.join(removed)})"
+        elif item.label in missed:
+            failures[item.label] = f"metastability {missed[item.label]} (timing tables kept)"
     return failures

@@ -102,6 +102,17 @@ def _name(value, what):
     return value
 
 
+def _comment(text):
+    """Text made safe inside one line of a Liberty comment.
+
+    Joins the lines, breaks every */ and escapes what is not ASCII: a
+    message from ngspice may hold any of them, and each would end the
+    comment, break its line or stop the ASCII write.
+    """
+    text = " ".join(line.strip() for line in text.splitlines() if line.strip())
+    return text.replace("*/", "* /").encode("ascii", "backslashreplace").decode("ascii")
+
+
 def _quoted(value, what):
     if not isinstance(value, str) or not value or re.search(r'["\\\n]', value):
         raise ValueError(f"{what} cannot be written as a Liberty string: {value!r}")
@@ -285,6 +296,12 @@ def tables_only(result):
     return result.get("tables_only") is True and result.get("metastability") is None
 
 
+def metastability_failed(result):
+    """The stage and message of a result whose metastability part failed, or None."""
+    meta = result.get("metastability")
+    return meta.get("failed") if isinstance(meta, dict) else None
+
+
 def _reason(result):
     """Why a cell's metastability attributes cannot be written, or None.
 
@@ -295,6 +312,10 @@ def _reason(result):
         return TABLES_ONLY
     if not isinstance(meta, dict):
         return "no metastability result"
+    if "failed" in meta:
+        if not isinstance(meta["failed"], str) or not meta["failed"].strip():
+            return "metastability failed without a message"
+        return f"metastability failed: {_comment(meta['failed'])}"
     if "passed" not in meta:
         return "metastability result has no verdict"
     if meta["passed"] is not True:
@@ -867,10 +888,11 @@ def write_library(results, header, path):
     """Write one library at one corner and return its text.
 
     Each cell group names the run that made it by its metastability deck
-    keys. The metastability attributes of cells that failed their checks, or
-    lack deck keys, tau, t0 or a sound window, are left out; left_out lists
-    them. Transition tables arrive already divided by the slew derate, so
-    every time is only rescaled to the header's time unit.
+    keys. The metastability attributes of cells whose metastability part
+    failed, that failed their checks, or that lack deck keys, tau, t0 or a
+    sound window, are left out; left_out lists them. Transition tables
+    arrive already divided by the slew derate, so every time is only
+    rescaled to the header's time unit.
     Every result must record the same header values as header, which must
     be those of its corner (see _check_recorded), and the arcs of its kind
     (see _check_roles) with every table.

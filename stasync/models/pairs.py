@@ -8,6 +8,7 @@ import numbers
 import re
 
 from stasync import kit
+from stasync.models import liberty
 from stasync.project import ProjectError, load_result, result_path, root
 
 REQUESTED = ["dfxtp_1", "dfrtp_1", "sdfrtp_1", "dlxtp_1", "dfrtp_4"]
@@ -60,6 +61,10 @@ def figures_of(library, name):
     if result["cell"] != cell:
         raise ProjectError(f"{cell}: its result file holds {result['cell']!r}")
     meta = result["metastability"]
+    if liberty.tables_only(result):
+        return "timing tables only"
+    if "failed" in meta:
+        return "metastability failed"
     if meta["passed"] is not True:
         try:
             failed = [check["name"] for check in meta["checks"] if check["passed"] is not True]

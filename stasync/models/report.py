@@ -407,6 +407,14 @@ def table(header, rows):
 # Document
 # -----------------------------------------------------------------------------
 
+def failed_sentence(failed):
+    """The sentence naming the results whose metastability part failed, each with its message."""
+    named = [f"{result['cell']} at {result['corner']['name']} "
+             f"({' '.join(liberty.metastability_failed(result).split())})" for result in failed]
+    return (f"The report leaves out {listed(named)}, whose metastability characterisation failed "
+            "and whose timing tables alone are kept.")
+
+
 def write(cells, corners, output):
     results, missing = [], []
     for corner in corners:
@@ -419,7 +427,9 @@ def write(cells, corners, output):
     if not results:
         raise ProjectError("no result files: run stasync characterise first")
     tables = [result["cell"] for result in results if liberty.tables_only(result)]
-    results = [result for result in results if not liberty.tables_only(result)]
+    failed = [result for result in results if liberty.metastability_failed(result) is not None]
+    results = [result for result in results
+               if not liberty.tables_only(result) and liberty.metastability_failed(result) is None]
     if not results:
         raise ProjectError("no result file holds a metastability result")
 
@@ -441,6 +451,7 @@ def write(cells, corners, output):
         "",
         *([f"The report leaves out {', '.join(tables)}, whose timing tables alone are "
            "characterised.", ""] if tables else []),
+        *([failed_sentence(failed), ""] if failed else []),
         "## 2. Results",
         "",
         "tau is fitted to the master latch's decision delay against ln(delta) and T0 to Q's",
