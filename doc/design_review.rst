@@ -1086,8 +1086,8 @@ ss_n40C_1v44 and ff_100C_1v95. Its findings are listed below.
        and leaves out its attributes. A side that reaches its band during
        the hover is not modelled yet, and stands in ``signoff/pending`` as
        ``stasync:latch:hover_in_band`` until the latch's corners are built.
-     - ``tests/test_cells.py`` runner cases of a failed metastability
-       part; the pending row.
+     - ``tests/test_runner.py`` cases of each kind of failed
+       metastability part; the pending row.
    * - M4
      - With the latch in the CI sample, CI was expected to take about
        53 minutes on two cores, over the 50-minute budget of the plan.

@@ -86,12 +86,22 @@ whose digest does not match is moved to `build/cache/corrupt`, a line says
 so, and the deck runs again.
 
 `characterise` checks its arguments, ngspice and the netlists before any
-deck runs, and replaces a result only with a whole new one. A cell that
-fails loses its earlier result and its library in `build/lib`, so that
-neither looks current. An interrupt (Ctrl-C) cancels the queued decks, stops
-the running ngspice processes and exits with status 130; finished runs stay
-in the cache. Where the output is not a terminal, one line is printed for
-every finished deck.
+deck runs, and replaces a result only with a whole new one. A cell whose
+table decks or probe fail loses its earlier result and its library in
+`build/lib`, so that neither looks current. A cell whose metastability part
+fails (its baseline fit, a metastability, search, hold or repeat deck, or
+their analysis) keeps its timing tables: its result records the failure,
+`liberty` leaves out its metastability attributes, and `characterise`
+still prints it as FAILED and exits with status 1.
+
+All decks after the probes share one pool: a cell's convergence reruns,
+window searches and hold runs join it when its two baselines end, and its
+repeated table searches when its two reruns end. An interrupt (Ctrl-C)
+cancels the queued decks, stops the running ngspice processes and exits
+with status 130, and a second one is ignored; finished runs stay in the
+cache. Where the output is not a terminal, one line is printed for every
+finished deck, and one a minute while none finishes, each with the count
+over every deck queued or still to follow and an estimate of the time left.
 
 `liberty` prints one `LEFT OUT metastability attributes of CELL CORNER` line
 for each cell whose metastability checks missed. Such a cell keeps its timing
