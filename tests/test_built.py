@@ -399,8 +399,19 @@ def test_window_off_by_two_fails_at_every_check_time(cell, corner, factor):
             f"{cell}: T0 x {factor} passes at {point['t'] * 1e12:.1f} ps"
 
 
+# The latch's falling-data capturing side carries 84% of its T0 at tt, so
+# dropping any one of its three other sides moves the summed window by less
+# than the bound: a listed miss that stands in signoff/pending as
+# stasync:model:per_side.
+
+DROPPED_SIDE_MISSES = {"sky130_fd_sc_hd__dlxtp_1"}
+
+
 @pytest.mark.built
-@pytest.mark.parametrize("cell, corner", SAMPLES)
+@pytest.mark.parametrize("cell, corner", [
+    pytest.param(cell, corner, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: one side carries most of the latch's window"))
+    if cell in DROPPED_SIDE_MISSES else (cell, corner) for cell, corner in SAMPLES])
 def test_window_with_one_side_dropped_fails_at_every_check_time(cell, corner):
     meta, window = window_of(cell, corner)
     counted = [(edge, side) for edge in ("rise", "fall") for side in (0, 1)

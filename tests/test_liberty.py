@@ -686,14 +686,14 @@ def test_t0_reference_stands_beside_the_attributes_of_a_latch_and_a_flip_flop(hd
     text, _ = written([made, result()], hd, tmp_path)
     latch, flop = cell_text(text, LATCH), cell_text(text, "sky130_fd_sc_hd__dfxtp_1")
     notes = {
-        latch: ("/* resolution time counted from the D-to-Q delay with GATE high, rising and falling data "
-                "0.3960200000 at 90.00000000% and 0.2687300000 at 10.00000000% of the supply, */"),
-        flop: ("/* resolution time counted from the clock-to-Q delay from CLK, rising and falling data "
-               "0.3120000000 at 50.00000000% and 0.2870000000 at 50.00000000% of the supply, */"),
+        latch: ("/* resolution time counted from the D-to-Q delay with GATE high: rising and falling data "
+                "0.39602 at 90% and 0.26873 at 10% of the supply, */"),
+        flop: ("/* resolution time counted from the clock-to-Q delay from CLK: rising and falling data "
+               "0.312 at 50% and 0.287 at 50% of the supply, */"),
     }
     for body, note in notes.items():
         assert note in body and body.index(note) < body.index("sync_t0 :")
-        assert "/* at input slew 0.05313290000 and load 0.003421570000 (1ns, 1pf) */" in body
+        assert "/* input slew 0.0531329 and load 0.00342157 (1ns, 1pf) */" in body
     assert "D-to-Q" not in flop
 
 

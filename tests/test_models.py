@@ -308,7 +308,21 @@ CELL = "sky130_fd_sc_hd__dfxtp_1"
 
 
 def sample_texts(library=HD):
-    return read(SAMPLE / library_file(library).name), read(SAMPLE / window_file(library).name)
+    """The committed sample library and window table of one library, holding its first cell alone.
+
+    The hd sample holds a flip-flop and the latch; the cases below change one
+    cell, so the other is taken out of both texts first.
+    """
+    text = read(SAMPLE / library_file(library).name)
+    window_text = read(SAMPLE / window_file(library).name)
+    groups = cell_groups(text)
+    first = sorted(groups)[0]
+    for cell, group in groups.items():
+        if cell != first:
+            text = changed(text, group + "\n", "")
+            window_text = re.sub(rf"\n\[cell\.{re.escape(cell)}\]\n.*?(?=\n\[cell\.|\Z)", "",
+                                 window_text, flags=re.S)
+    return text, window_text
 
 
 def changed(text, old, new):
@@ -406,7 +420,7 @@ def test_garbled_library_or_window_table_fails():
     text, window_text = sample_texts()
     problems = window_problems(with_sync(text, "sync_tau", "0.07x"), window_text)
     assert "sync_tau nan ps is outside the tt bound" in problems[0]
-    untimed = re.sub(r"^time_unit = .*\n", "", window_text, flags=re.M)
+    untimed = re.sub(r"^time_unit *= .*\n", "", window_text, flags=re.M)
     assert window_problems(text, untimed) == ["the window table has no time_unit"]
     with pytest.raises(AssertionError, match="not in the writer's layout"):
         stray = '  cell ("sky130_fd_sc_hd__nokit_1") { }\n'

@@ -357,6 +357,41 @@ def test_deck_keys_name_every_deck():
         "c7d4f5360326 fd0ac742b7af", "ae23d8f52157 33884b5ebf25"]
 
 
+def latch_without_flips():
+    latch = result()
+    latch["roles"] = dict(latch.get("roles", {}), kind="latch")
+    window = latch["metastability"]["window"]
+    for edge in ("rise", "fall"):
+        window["flips"][edge] = {"flip": None, "settle": None, "q_held": None, "return": None}
+    window["flip_span"] = None
+    window["segments"] = window["segments"][:1]
+    return latch
+
+
+def test_latch_flip_rows_say_it_has_no_hold_run():
+    rows = report.flip_rows(latch_without_flips())
+    assert [row[1:4] for row in rows] == [["rise", "no hold run, no slave", "none"],
+                                          ["fall", "no hold run, no slave", "none"]]
+
+
+def test_latch_recording_a_flip_fails():
+    latch = latch_without_flips()
+    latch["metastability"]["window"]["flips"]["fall"]["q_held"] = 0.5
+    with pytest.raises(ProjectError, match="flips in the result is missing or garbled"):
+        report.flip_rows(latch)
+
+
+def test_latch_has_no_hold_deck_but_every_other():
+    latch = result()
+    latch["roles"] = dict(latch.get("roles", {}), kind="latch")
+    for edge in ("rise", "fall"):
+        del latch["metastability"]["keys"][f"hold_{edge}"]
+    assert report.deck_keys(latch)[-1] == "none, no slave"
+    del latch["metastability"]["keys"]["repeats_rise"]
+    with pytest.raises(ProjectError, match=f"{CELL}: no repeats_rise deck key"):
+        report.deck_keys(latch)
+
+
 def test_missing_deck_key_fails():
     broken = result()
     del broken["metastability"]["keys"]["hold_fall"]

@@ -715,20 +715,19 @@ def _reference_note(result, header):
     """Comment naming what resolution time counts from, and at which slew and load."""
     roles = _field(result, "roles", result["cell"])
     reference = reference_entry(result["metastability"])
-    delays = " and ".join(f"{_number(reference['delay'][edge] / header.time_scale, 'reference delay')} "
-                          f"at {_number(100 * reference['level'][edge], 'reference level')}%"
-                          for edge in ("rise", "fall"))
+    number, unit = header.capacitance_unit
+    delays = " and ".join(f"{reference['delay'][edge] / header.time_scale:.6g} at "
+                          f"{100 * reference['level'][edge]:g}%" for edge in ("rise", "fall"))
     if roles.get("kind") == "latch":
         # a latch's window is referred to its D-to-Q delay while open
         level = "high" if roles["edge"] == "falling" else "low"
         start = f"D-to-Q delay with {roles['clock']} {level}"
     else:
         start = f"clock-to-Q delay from {roles['clock']}"
-    number, unit = header.capacitance_unit
-    return [f"/* resolution time counted from the {start}, rising and falling data {delays} of the supply, */",
-            f"/* at input slew {_number(reference['slew'] / header.time_scale, 'reference slew')} and load "
-            f"{_number(reference['load'] / header.capacitance_scale, 'reference load')} "
-            f"({header.time_unit}, {number:g}{unit}) */"]
+    return [f"/* resolution time counted from the {start}: rising and falling data {delays} "
+            f"of the supply, */",
+            f"/* input slew {reference['slew'] / header.time_scale:.6g} and load "
+            f"{reference['load'] / header.capacitance_scale:.6g} ({header.time_unit}, {number:g}{unit}) */"]
 
 
 def _pg_pins(pg_pins, header, vdd, cell):

@@ -262,12 +262,20 @@ def flip_part(window, edge, entry, hold):
 
 
 def flip_rows(result):
+    latch = result.get("roles", {}).get("kind") == "latch"
     with reading(result, "flips") as window:
         hold = finite(window["hold"], positive=True)
         entries = {edge: window["flips"][edge] for edge in EDGES}
         span = flip_span(window, hold, any(entry["flip"] is not None for entry in entries.values()))
         rows = []
         for edge, entry in entries.items():
+            if latch:
+                # a latch has no slave to flip Q, so it has no hold runs
+                if any(value is not None for value in entry.values()):
+                    raise ValueError(f"data {edge} of a latch records a flip")
+                rows.append([result["cell"], edge, "no hold run, no slave", "none", "none", "none", "none",
+                             span])
+                continue
             flipped, settled, returned, t0 = flip_part(window, edge, entry, hold)
             rows.append([result["cell"], edge, flipped, settled, f"{finite(entry['q_held']):.4f}",
                          returned, t0, span])
@@ -573,10 +581,14 @@ DECKS = (("baseline", "Baseline"), ("convergence", "Convergence rerun"), ("searc
 
 
 def deck_keys(result):
-    """Cell, corner and the rise and fall cache keys of each deck."""
+    """Cell, corner and the rise and fall cache keys of each deck; a latch has no hold runs."""
     keys = result["metastability"]["keys"]
     row = [result["cell"], result["corner"]["name"]]
+    latch = result.get("roles", {}).get("kind") == "latch"
     for deck, _ in DECKS:
+        if deck == "hold" and latch:
+            row.append("none, no slave")
+            continue
         missing = [f"{deck}_{edge}" for edge in EDGES
                    if not isinstance(keys.get(f"{deck}_{edge}"), str) or not keys[f"{deck}_{edge}"]]
         if missing:

@@ -11,15 +11,14 @@ first, so a rerun of the same decks reproduces its figures.
 
 | Cell | Corner | Baseline | Convergence rerun | Window searches | Repeats | Hold |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | tt_025C_1v80 | 41cd2b8bffad 81fedb68ce1d | fb435858fb99 039689ef1661 | 53a7fe72cfd6 feed30173346 | 7101ebf77df7 652ceceb8047 | 1e444a4b51bf 152f16e4520b |
-| sky130_fd_sc_hd__dfrtp_4 | tt_025C_1v80 | 5c620bf125c7 21375ab27f41 | e22ce8e1ea00 b3b9e567e5ec | 335fbebee7cf e927420e771d | 934b97a477b3 024fd9817bca | 9cda0c8fda1b 003c1b3dd4d8 |
-| sky130_fd_sc_hd__dfxtp_1 | tt_025C_1v80 | 0b0a450f20bc 24875cdf6dbe | 473d94452a6d b3f916b8fdc5 | 402b7b8abed6 bed7ec60a01d | 1e461a19b1df a0731566a6cd | 75d945f32747 d8165e96ebb3 |
-| sky130_fd_sc_hd__sdfrtp_1 | tt_025C_1v80 | e567721bc65e d2ec441f1e9a | b72c1f265f10 7b40dd05c152 | 66cc97b26c87 007f3c7929e6 | e1615615673d 5d42a0d7842f | 9d98cf691a68 103ba285fd62 |
-| sky130_fd_sc_hdll__dfrtp_1 | tt_025C_1v80 | 4d12552c85bc 1f88bd6faedc | 3ec197476bb8 efee6eb40d5a | 810aeff1d3a8 47243fe601d0 | 39641b749d53 9c69ed7e04ae | 13bc89e90b7c 2f0e8a83eaa7 |
-| sky130_fd_sc_hdll__dfrtp_4 | tt_025C_1v80 | 3634367f94ce bb1ae82a1137 | 20a41fea3f79 f052cbbec8e9 | 5a207444e5c8 3cc796b06319 | 4c40c2b138b3 019d1cff4288 | d07a13fb69c1 fc6e4cf7ccb3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | tt_025C_1v80 | c93cad19d92a 9456d6b58e9f | 6bf260906768 790f94613c9b | 47b032ac81e3 db8146cc9d75 | 491a39c885d9 6c10775f5126 | e4781496576f 36d61f15078b |
-
-The report leaves out sky130_fd_sc_hd__dlxtp_1, whose timing tables alone are characterised.
+| sky130_fd_sc_hd__dfrtp_1 | tt_025C_1v80 | 41cd2b8bffad 81fedb68ce1d | fb435858fb99 039689ef1661 | f640e5e30f68 ad5d69bfe44f | a5814bbb29a9 100b7ae2aab9 | 1e444a4b51bf 152f16e4520b |
+| sky130_fd_sc_hd__dfrtp_4 | tt_025C_1v80 | 5c620bf125c7 21375ab27f41 | e22ce8e1ea00 b3b9e567e5ec | dbb6676a7489 d9674964e423 | 04c6cabb62f5 67da725bbf2c | 9cda0c8fda1b 003c1b3dd4d8 |
+| sky130_fd_sc_hd__dfxtp_1 | tt_025C_1v80 | 0b0a450f20bc 24875cdf6dbe | 473d94452a6d b3f916b8fdc5 | 4c309b0a7b9f 65082733b4d3 | daf5d9797275 b14ea947fb88 | 75d945f32747 d8165e96ebb3 |
+| sky130_fd_sc_hd__dlxtp_1 | tt_025C_1v80 | 963e06c13d7c 1e4434de92fd | 693bff193508 b79f872c0b2c | 2cac43d1b442 e371ccd855f8 | 77126061ef22 3b7207db3080 | none, no slave |
+| sky130_fd_sc_hd__sdfrtp_1 | tt_025C_1v80 | e567721bc65e d2ec441f1e9a | b72c1f265f10 7b40dd05c152 | 738e9fb55c65 38c5fc164624 | 296340fdb29e 27be00b5d64b | 9d98cf691a68 103ba285fd62 |
+| sky130_fd_sc_hdll__dfrtp_1 | tt_025C_1v80 | 4d12552c85bc 1f88bd6faedc | 3ec197476bb8 efee6eb40d5a | 82900023052f 48bab57e84f2 | 2735ad822ce8 51ff077ef51c | 13bc89e90b7c 2f0e8a83eaa7 |
+| sky130_fd_sc_hdll__dfrtp_4 | tt_025C_1v80 | 3634367f94ce bb1ae82a1137 | 20a41fea3f79 f052cbbec8e9 | 59f4a67803c0 0a19168b0119 | 202259985606 916e36bba7f0 | d07a13fb69c1 fc6e4cf7ccb3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | tt_025C_1v80 | c93cad19d92a 9456d6b58e9f | 6bf260906768 790f94613c9b | 7702b14854e0 97c422da197e | 11a4fb3da577 b59879ab1866 | e4781496576f 36d61f15078b |
 
 ## 2. Results
 
@@ -44,6 +43,7 @@ figure.
 | sky130_fd_sc_hdll__dfrtp_4 | tt_025C_1v80 | 97.76 | 5.8 | 1.02 (0.03) | 17.92 (0.33) | 1.0e-18 | 97.60 | 0.004 / 0.444 / 0.457 | 0.0004 / 0.0019 | rise_capture, fall_capture | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | tt_025C_1v80 | 77.15 | 9.8 | 1.06 (0.02) | 11.77 (0.29) | 1.0e-18 | 77.16 | 0.003 / 0.055 / 0.032 | 0.0009 / 0.0055 | rise_capture, fall_capture | pass |
 | sky130_fd_sc_hdll__sdfrtp_1 | tt_025C_1v80 | 96.07 | 11 | 1.41 (0.05) | 13.27 (0.28) | 1.0e-18 | 95.81 | 0.002 / 0.465 / 0.553 | 0.0009 / 0.0052 | rise_capture, fall_capture | FAIL |
+| sky130_fd_sc_hd__dlxtp_1 | tt_025C_1v80 | 61.90 | 3.97 | 1.40 (0.02) | 21.12 (0.59) | 1.0e-18 | 61.74 | 0.042 / 0.302 / 0.370 | 0.5975 / 0.1508 | rise_capture, rise_other, fall_capture, fall_other | pass |
 
 ## 3. Window model
 
@@ -72,6 +72,7 @@ balance point.
 | sky130_fd_sc_hdll__dfrtp_4 | 97.76 | 5.799 | 433.2 | fall_capture | 1368.6 | 1497.1 | rise_capture | 1.00e-18 | 8.00e-19 | rise_capture -0.500 (at bound), rise_other -0.500 (at bound), fall_capture +0.500 (at bound), fall_other +0.500 (at bound) |
 | sky130_fd_sc_hd__sdfrtp_1 | 77.15 | 9.801 | 387.7 | fall_capture | 1080.2 | 1121.9 | rise_capture | 1.00e-18 | 8.00e-19 | rise_capture -0.500 (at bound), rise_other -0.500 (at bound), fall_capture +0.500 (at bound), fall_other +0.500 (at bound) |
 | sky130_fd_sc_hdll__sdfrtp_1 | 96.07 | 10.953 | 480.5 | fall_capture | 1345.0 | 1533.6 | rise_capture | 1.00e-18 | 1.00e-18 | rise_capture -0.500 (at bound), rise_other -0.500 (at bound), fall_capture +0.500 (at bound), fall_other +0.500 (at bound) |
+| sky130_fd_sc_hd__dlxtp_1 | 61.90 | 3.968 | 543.4 | fall_other | 742.8 | 772.6 | rise_capture | 1.00e-18 | 1.00e-18 | rise_capture +0.500 (at bound), rise_other +0.500 (at bound), fall_capture +0.311, fall_other -0.500 (at bound) |
 
 ### 3.2 Direct check
 
@@ -87,7 +88,7 @@ its bound.
 | Cell | t (ps) | t (tau) | Measured W (s) | Model W (s) | Error (ps) | Bound (ps) | Result |
 |---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfxtp_1 | 439.9 | t_min (6.11) | 9.6547e-15 | 8.0124e-15 | +13.431 | 24.966 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | 576.3 | 8.00 | 1.2812e-15 | 1.2069e-15 | +4.304 | 24.966 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | 576.3 | 8.00 | 1.2812e-15 | 1.2069e-15 | +4.303 | 24.966 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | 720.4 | 10.00 | 1.5415e-16 | 1.6334e-16 | -4.168 | 24.966 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | 864.4 | 12.00 | 1.8631e-17 | 2.2105e-17 | -12.315 | 24.966 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | 1008.5 | 14.00 | 2.2461e-18 | 2.9916e-18 | -20.646 | 24.966 | pass |
@@ -101,7 +102,7 @@ its bound.
 | sky130_fd_sc_hd__dfrtp_1 | 473.9 | 6.00 | 1.6351e-14 | 1.4219e-14 | +11.034 | 27.373 | pass |
 | sky130_fd_sc_hd__dfrtp_1 | 631.9 | 8.00 | 2.0054e-15 | 1.9244e-15 | +3.259 | 27.373 | pass |
 | sky130_fd_sc_hd__dfrtp_1 | 789.8 | 10.00 | 2.5031e-16 | 2.6044e-16 | -3.133 | 27.373 | pass |
-| sky130_fd_sc_hd__dfrtp_1 | 947.8 | 12.00 | 3.1505e-17 | 3.5246e-17 | -8.863 | 27.373 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | 947.8 | 12.00 | 3.1505e-17 | 3.5246e-17 | -8.864 | 27.373 | pass |
 | sky130_fd_sc_hd__dfrtp_1 | 1105.7 | 14.00 | 3.9842e-18 | 4.7700e-18 | -14.218 | 27.373 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | 402.6 | t_min (5.12) | 4.2972e-14 | 3.4930e-14 | +16.286 | 27.241 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | 471.6 | 6.00 | 1.6873e-14 | 1.4524e-14 | +11.781 | 27.241 | pass |
@@ -112,9 +113,9 @@ its bound.
 | sky130_fd_sc_hdll__dfrtp_4 | 433.2 | t_min (4.43) | 8.5445e-14 | 6.9012e-14 | +20.880 | 33.880 | pass |
 | sky130_fd_sc_hdll__dfrtp_4 | 586.5 | 6.00 | 1.6228e-14 | 1.4373e-14 | +11.862 | 33.880 | pass |
 | sky130_fd_sc_hdll__dfrtp_4 | 782.1 | 8.00 | 2.0168e-15 | 1.9452e-15 | +3.534 | 33.880 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | 977.6 | 10.00 | 2.5424e-16 | 2.6326e-16 | -3.406 | 33.880 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | 977.6 | 10.00 | 2.5424e-16 | 2.6326e-16 | -3.407 | 33.880 | pass |
 | sky130_fd_sc_hdll__dfrtp_4 | 1173.1 | 12.00 | 3.2271e-17 | 3.5628e-17 | -9.673 | 33.880 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | 1368.6 | 14.00 | 4.1090e-18 | 4.8217e-18 | -15.638 | 33.880 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | 1368.6 | 14.00 | 4.1090e-18 | 4.8217e-18 | -15.637 | 33.880 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | 387.7 | t_min (5.03) | 7.8130e-14 | 6.4390e-14 | +14.922 | 26.740 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | 462.9 | 6.00 | 2.7819e-14 | 2.4294e-14 | +10.453 | 26.740 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | 617.2 | 8.00 | 3.4232e-15 | 3.2879e-15 | +3.113 | 26.740 | pass |
@@ -127,6 +128,9 @@ its bound.
 | sky130_fd_sc_hdll__sdfrtp_1 | 960.7 | 10.00 | 4.8065e-16 | 4.9728e-16 | -3.269 | 33.296 | pass |
 | sky130_fd_sc_hdll__sdfrtp_1 | 1152.9 | 12.00 | 6.1097e-17 | 6.7300e-17 | -9.291 | 33.296 | pass |
 | sky130_fd_sc_hdll__sdfrtp_1 | 1345.0 | 14.00 | 7.8063e-18 | 9.1081e-18 | -14.817 | 33.296 | pass |
+| sky130_fd_sc_hd__dlxtp_1 | 543.4 | t_min (8.78) | 6.1117e-16 | 6.1147e-16 | -0.030 | 21.454 | pass |
+| sky130_fd_sc_hd__dlxtp_1 | 619.0 | 10.00 | 1.8117e-16 | 1.8013e-16 | +0.355 | 21.454 | pass |
+| sky130_fd_sc_hd__dlxtp_1 | 742.8 | 12.00 | 2.4704e-17 | 2.4379e-17 | +0.820 | 21.454 | pass |
 
 ### 3.3 Flips
 
@@ -159,6 +163,8 @@ that span for the cell on each of its rows.
 | sky130_fd_sc_hd__sdfrtp_1 | fall | 5.258 | 7.370 | 0.0250 | 92.09 | 6.705 | 5.104 to 7.462 |
 | sky130_fd_sc_hdll__sdfrtp_1 | rise | none within 10 ns | none | 0.0129 | none | none | 7.158 to 10.000 |
 | sky130_fd_sc_hdll__sdfrtp_1 | fall | 7.350 | not by the release | 0.1225 | 79.41 | not written, Q not settled | 7.158 to 10.000 |
+| sky130_fd_sc_hd__dlxtp_1 | rise | no hold run, no slave | none | none | none | none | none |
+| sky130_fd_sc_hd__dlxtp_1 | fall | no hold run, no slave | none | none | none | none | none |
 
 ### 3.4 Band past t_deep
 
@@ -177,6 +183,7 @@ the slope that sets r.
 | sky130_fd_sc_hdll__dfrtp_4 | 0.256 | 3.91 | 0.0392 | 25.5 | rise_capture 95.42, fall_capture 94.30, kick_+1 98.44, kick_-1 96.75 | fall_capture |
 | sky130_fd_sc_hd__sdfrtp_1 | 0.153 | 6.54 | 0.0139 | 71.8 | rise_capture 75.48, fall_capture 74.40, kick_+1 77.91, kick_-1 76.42 | fall_capture |
 | sky130_fd_sc_hdll__sdfrtp_1 | 0.317 | 3.15 | 0.0659 | 15.2 | rise_capture 94.25, fall_capture 93.26, kick_+1 96.63, kick_-1 95.00 | fall_capture |
+| sky130_fd_sc_hd__dlxtp_1 | 0.00824 | 121 | 2.94e-05 | 3.4e+04 | rise_capture 57.87, rise_other 62.90, fall_capture 61.52, fall_other 66.23, kick_+1 62.15, kick_-1 61.33 | rise_capture |
 
 ### 3.5 Table below t_min
 
@@ -233,6 +240,17 @@ last of which lies at t_min.
 | sky130_fd_sc_hdll__sdfrtp_1 | 288.2 | 7.5837e-13 |
 | sky130_fd_sc_hdll__sdfrtp_1 | 384.3 | 2.5332e-13 |
 | sky130_fd_sc_hdll__sdfrtp_1 | 480.5 | 8.7008e-14 |
+| sky130_fd_sc_hd__dlxtp_1 | 15.5 | 3.3905e-12 |
+| sky130_fd_sc_hd__dlxtp_1 | 31.0 | 2.5931e-12 |
+| sky130_fd_sc_hd__dlxtp_1 | 61.9 | 1.5389e-12 |
+| sky130_fd_sc_hd__dlxtp_1 | 123.8 | 5.4708e-13 |
+| sky130_fd_sc_hd__dlxtp_1 | 185.7 | 1.9576e-13 |
+| sky130_fd_sc_hd__dlxtp_1 | 247.6 | 7.0832e-14 |
+| sky130_fd_sc_hd__dlxtp_1 | 309.5 | 2.5967e-14 |
+| sky130_fd_sc_hd__dlxtp_1 | 371.4 | 9.6375e-15 |
+| sky130_fd_sc_hd__dlxtp_1 | 433.3 | 3.5744e-15 |
+| sky130_fd_sc_hd__dlxtp_1 | 495.2 | 1.3242e-15 |
+| sky130_fd_sc_hd__dlxtp_1 | 543.4 | 6.1117e-16 |
 
 One table point of each cell is measured again at the numerics of the convergence
 rerun. The table below gives both windows and their difference as a time,
@@ -241,13 +259,14 @@ tau ln(second / first), which the table_repeat check of section 4 holds to
 
 | Cell | t (ps) | First W (s) | Second W (s) | Difference (ps) |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | 216.1 | 3.0502e-13 | 3.0460e-13 | -0.100 |
-| sky130_fd_sc_hdll__dfrtp_1 | 195.4 | 1.3106e-12 | 1.3096e-12 | -0.073 |
-| sky130_fd_sc_hd__dfrtp_1 | 158.0 | 1.4768e-12 | 1.4764e-12 | -0.024 |
-| sky130_fd_sc_hd__dfrtp_4 | 157.2 | 1.5214e-12 | 1.5209e-12 | -0.026 |
-| sky130_fd_sc_hdll__dfrtp_4 | 195.5 | 1.3550e-12 | 1.3540e-12 | -0.071 |
-| sky130_fd_sc_hd__sdfrtp_1 | 154.3 | 2.3491e-12 | 2.3486e-12 | -0.018 |
-| sky130_fd_sc_hdll__sdfrtp_1 | 192.1 | 2.4301e-12 | 2.4291e-12 | -0.040 |
+| sky130_fd_sc_hd__dfxtp_1 | 216.1 | 3.0502e-13 | 3.0506e-13 | +0.008 |
+| sky130_fd_sc_hdll__dfrtp_1 | 195.4 | 1.3106e-12 | 1.3105e-12 | -0.005 |
+| sky130_fd_sc_hd__dfrtp_1 | 158.0 | 1.4768e-12 | 1.4769e-12 | +0.004 |
+| sky130_fd_sc_hd__dfrtp_4 | 157.2 | 1.5214e-12 | 1.5214e-12 | -0.001 |
+| sky130_fd_sc_hdll__dfrtp_4 | 195.5 | 1.3550e-12 | 1.3548e-12 | -0.013 |
+| sky130_fd_sc_hd__sdfrtp_1 | 154.3 | 2.3491e-12 | 2.3492e-12 | +0.003 |
+| sky130_fd_sc_hdll__sdfrtp_1 | 192.1 | 2.4301e-12 | 2.4302e-12 | +0.003 |
+| sky130_fd_sc_hd__dlxtp_1 | 247.6 | 7.0832e-14 | 7.0792e-14 | -0.035 |
 
 ## 4. Checks
 
@@ -271,7 +290,7 @@ rerun_ are those of the convergence rerun's own fit.
 | sky130_fd_sc_hd__dfxtp_1 | rerun_kick | 0.000 % | 15.000 % | pass | kick tau 72.04 ps |
 | sky130_fd_sc_hd__dfxtp_1 | rerun_tau_bound | 72.036 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
 | sky130_fd_sc_hd__dfxtp_1 | window | 20.646 ps | 24.966 ps | pass | worst at t 1008.5 ps, error -20.646 ps, 0.83 of its bound |
-| sky130_fd_sc_hd__dfxtp_1 | table_repeat | 0.100 ps | 0.500 ps | pass | t 216.1 ps, second bisection -0.100 ps from the first |
+| sky130_fd_sc_hd__dfxtp_1 | table_repeat | 0.008 ps | 0.500 ps | pass | t 216.1 ps, second bisection +0.008 ps from the first |
 | sky130_fd_sc_hdll__dfrtp_1 | held_out | 1.545 ps | 36.964 ps | pass | worst at rise_other delta 3.162e-14 s, 0.04 of its allowance |
 | sky130_fd_sc_hdll__dfrtp_1 | clock_to_q | 16.997 ps | 47.805 ps | pass | worst at fall_capture delta 3.162e-14 s, 0.36 of its allowance |
 | sky130_fd_sc_hdll__dfrtp_1 | deep_slope | 0.360 % | 2.000 % | pass | fall_capture slope 98.07 ps |
@@ -286,7 +305,7 @@ rerun_ are those of the convergence rerun's own fit.
 | sky130_fd_sc_hdll__dfrtp_1 | rerun_kick | 0.088 % | 15.000 % | pass | kick tau 97.66 ps |
 | sky130_fd_sc_hdll__dfrtp_1 | rerun_tau_bound | 97.741 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
 | sky130_fd_sc_hdll__dfrtp_1 | window | 20.223 ps | 33.866 ps | pass | worst at t 428.7 ps, error +20.223 ps, 0.60 of its bound |
-| sky130_fd_sc_hdll__dfrtp_1 | table_repeat | 0.073 ps | 0.500 ps | pass | t 195.4 ps, second bisection -0.073 ps from the first |
+| sky130_fd_sc_hdll__dfrtp_1 | table_repeat | 0.005 ps | 0.500 ps | pass | t 195.4 ps, second bisection -0.005 ps from the first |
 | sky130_fd_sc_hd__dfrtp_1 | held_out | 5.415 ps | 24.557 ps | pass | worst at fall_other delta 3.162e-13 s, 0.22 of its allowance |
 | sky130_fd_sc_hd__dfrtp_1 | clock_to_q | 15.098 ps | 41.526 ps | pass | worst at fall_capture delta 3.162e-14 s, 0.36 of its allowance |
 | sky130_fd_sc_hd__dfrtp_1 | deep_slope | 0.329 % | 2.000 % | pass | fall_other slope 79.24 ps |
@@ -301,7 +320,7 @@ rerun_ are those of the convergence rerun's own fit.
 | sky130_fd_sc_hd__dfrtp_1 | rerun_kick | 0.008 % | 15.000 % | pass | kick tau 78.99 ps |
 | sky130_fd_sc_hd__dfrtp_1 | rerun_tau_bound | 78.987 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
 | sky130_fd_sc_hd__dfrtp_1 | window | 15.700 ps | 27.373 ps | pass | worst at t 400.2 ps, error +15.700 ps, 0.57 of its bound |
-| sky130_fd_sc_hd__dfrtp_1 | table_repeat | 0.024 ps | 0.500 ps | pass | t 158.0 ps, second bisection -0.024 ps from the first |
+| sky130_fd_sc_hd__dfrtp_1 | table_repeat | 0.004 ps | 0.500 ps | pass | t 158.0 ps, second bisection +0.004 ps from the first |
 | sky130_fd_sc_hd__dfrtp_4 | held_out | 5.164 ps | 24.608 ps | pass | worst at fall_other delta 3.162e-13 s, 0.21 of its allowance |
 | sky130_fd_sc_hd__dfrtp_4 | clock_to_q | 16.164 ps | 47.149 ps | pass | worst at fall_capture delta 3.162e-14 s, 0.34 of its allowance |
 | sky130_fd_sc_hd__dfrtp_4 | deep_slope | 0.475 % | 2.000 % | pass | rise_other slope 78.23 ps |
@@ -316,7 +335,7 @@ rerun_ are those of the convergence rerun's own fit.
 | sky130_fd_sc_hd__dfrtp_4 | rerun_kick | 0.087 % | 15.000 % | pass | kick tau 78.54 ps |
 | sky130_fd_sc_hd__dfrtp_4 | rerun_tau_bound | 78.605 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
 | sky130_fd_sc_hd__dfrtp_4 | window | 16.286 ps | 27.241 ps | pass | worst at t 402.6 ps, error +16.286 ps, 0.60 of its bound |
-| sky130_fd_sc_hd__dfrtp_4 | table_repeat | 0.026 ps | 0.500 ps | pass | t 157.2 ps, second bisection -0.026 ps from the first |
+| sky130_fd_sc_hd__dfrtp_4 | table_repeat | 0.001 ps | 0.500 ps | pass | t 157.2 ps, second bisection -0.001 ps from the first |
 | sky130_fd_sc_hdll__dfrtp_4 | held_out | 1.018 ps | 37.233 ps | pass | worst at rise_other delta 3.162e-14 s, 0.03 of its allowance |
 | sky130_fd_sc_hdll__dfrtp_4 | clock_to_q | 17.924 ps | 54.932 ps | pass | worst at fall_capture delta 3.162e-14 s, 0.33 of its allowance |
 | sky130_fd_sc_hdll__dfrtp_4 | deep_slope | 0.509 % | 2.000 % | pass | rise_capture slope 97.26 ps |
@@ -331,7 +350,7 @@ rerun_ are those of the convergence rerun's own fit.
 | sky130_fd_sc_hdll__dfrtp_4 | rerun_kick | 0.158 % | 15.000 % | pass | kick tau 97.60 ps |
 | sky130_fd_sc_hdll__dfrtp_4 | rerun_tau_bound | 97.754 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
 | sky130_fd_sc_hdll__dfrtp_4 | window | 20.880 ps | 33.880 ps | pass | worst at t 433.2 ps, error +20.880 ps, 0.62 of its bound |
-| sky130_fd_sc_hdll__dfrtp_4 | table_repeat | 0.071 ps | 0.500 ps | pass | t 195.5 ps, second bisection -0.071 ps from the first |
+| sky130_fd_sc_hdll__dfrtp_4 | table_repeat | 0.013 ps | 0.500 ps | pass | t 195.5 ps, second bisection -0.013 ps from the first |
 | sky130_fd_sc_hd__sdfrtp_1 | held_out | 1.055 ps | 62.622 ps | pass | worst at rise_other delta 1.000e-17 s, 0.02 of its allowance |
 | sky130_fd_sc_hd__sdfrtp_1 | clock_to_q | 11.774 ps | 40.834 ps | pass | worst at fall_capture delta 3.162e-14 s, 0.29 of its allowance |
 | sky130_fd_sc_hd__sdfrtp_1 | deep_slope | 0.451 % | 2.000 % | pass | fall_other slope 77.50 ps |
@@ -346,7 +365,7 @@ rerun_ are those of the convergence rerun's own fit.
 | sky130_fd_sc_hd__sdfrtp_1 | rerun_kick | 0.017 % | 15.000 % | pass | kick tau 77.16 ps |
 | sky130_fd_sc_hd__sdfrtp_1 | rerun_tau_bound | 77.152 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
 | sky130_fd_sc_hd__sdfrtp_1 | window | 14.922 ps | 26.740 ps | pass | worst at t 387.7 ps, error +14.922 ps, 0.56 of its bound |
-| sky130_fd_sc_hd__sdfrtp_1 | table_repeat | 0.018 ps | 0.500 ps | pass | t 154.3 ps, second bisection -0.018 ps from the first |
+| sky130_fd_sc_hd__sdfrtp_1 | table_repeat | 0.003 ps | 0.500 ps | pass | t 154.3 ps, second bisection +0.003 ps from the first |
 | sky130_fd_sc_hdll__sdfrtp_1 | held_out | 1.406 ps | 27.606 ps | pass | worst at rise_other delta 3.162e-13 s, 0.05 of its allowance |
 | sky130_fd_sc_hdll__sdfrtp_1 | clock_to_q | 13.266 ps | 47.996 ps | pass | worst at fall_capture delta 3.162e-14 s, 0.28 of its allowance |
 | sky130_fd_sc_hdll__sdfrtp_1 | deep_slope | 0.566 % | 2.000 % | pass | rise_other slope 95.53 ps |
@@ -361,7 +380,22 @@ rerun_ are those of the convergence rerun's own fit.
 | sky130_fd_sc_hdll__sdfrtp_1 | rerun_kick | 0.266 % | 15.000 % | pass | kick tau 95.81 ps |
 | sky130_fd_sc_hdll__sdfrtp_1 | rerun_tau_bound | 96.070 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
 | sky130_fd_sc_hdll__sdfrtp_1 | window | 15.954 ps | 33.296 ps | pass | worst at t 480.5 ps, error +15.954 ps, 0.48 of its bound |
-| sky130_fd_sc_hdll__sdfrtp_1 | table_repeat | 0.040 ps | 0.500 ps | pass | t 192.1 ps, second bisection -0.040 ps from the first |
+| sky130_fd_sc_hdll__sdfrtp_1 | table_repeat | 0.003 ps | 0.500 ps | pass | t 192.1 ps, second bisection +0.003 ps from the first |
+| sky130_fd_sc_hd__dlxtp_1 | held_out | 1.396 ps | 59.783 ps | pass | worst at rise_capture delta 1.005e-18 s, 0.02 of its allowance |
+| sky130_fd_sc_hd__dlxtp_1 | clock_to_q | 21.125 ps | 36.072 ps | pass | worst at fall_other delta 3.162e-16 s, 0.59 of its allowance |
+| sky130_fd_sc_hd__dlxtp_1 | deep_slope | 0.306 % | 2.000 % | pass | fall_capture slope 61.71 ps |
+| sky130_fd_sc_hd__dlxtp_1 | kick | 0.263 % | 15.000 % | pass | kick tau 61.74 ps |
+| sky130_fd_sc_hd__dlxtp_1 | tau_bound | 61.903 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
+| sky130_fd_sc_hd__dlxtp_1 | convergence_tau | 0.042 % | 1.000 % | pass | tau 61.903 ps, rerun 61.877 ps |
+| sky130_fd_sc_hd__dlxtp_1 | convergence_line | 0.302 ps | 0.500 ps | pass | worst at fall_other delta 9.950e-19 s |
+| sky130_fd_sc_hd__dlxtp_1 | convergence_t0 | 0.370 ps | 0.500 ps | pass | worst at fall_other delta 9.950e-19 s; T0 moved 0.20% |
+| sky130_fd_sc_hd__dlxtp_1 | rerun_held_out | 1.273 ps | 58.308 ps | pass | worst at rise_other delta 1.005e-18 s, 0.02 of its allowance |
+| sky130_fd_sc_hd__dlxtp_1 | rerun_clock_to_q | 21.230 ps | 36.056 ps | pass | worst at fall_other delta 3.162e-16 s, 0.59 of its allowance |
+| sky130_fd_sc_hd__dlxtp_1 | rerun_deep_slope | 0.411 % | 2.000 % | pass | fall_capture slope 61.62 ps |
+| sky130_fd_sc_hd__dlxtp_1 | rerun_kick | 0.221 % | 15.000 % | pass | kick tau 61.74 ps |
+| sky130_fd_sc_hd__dlxtp_1 | rerun_tau_bound | 61.877 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
+| sky130_fd_sc_hd__dlxtp_1 | window | 0.820 ps | 21.454 ps | pass | worst at t 742.8 ps, error +0.820 ps, 0.04 of its bound |
+| sky130_fd_sc_hd__dlxtp_1 | table_repeat | 0.035 ps | 0.500 ps | pass | t 247.6 ps, second bisection -0.035 ps from the first |
 
 ## 5. Solver settings
 
@@ -385,6 +419,8 @@ balance point and in its fixed list of distances.
 | sky130_fd_sc_hd__sdfrtp_1 | convergence | 1e-06 | 70 | 0.121 | 640 |
 | sky130_fd_sc_hdll__sdfrtp_1 | baseline | 1e-05 | 7 | 0.299 | 320 |
 | sky130_fd_sc_hdll__sdfrtp_1 | convergence | 1e-06 | 70 | 0.150 | 640 |
+| sky130_fd_sc_hd__dlxtp_1 | baseline | 1e-05 | 7 | 0.193 | 320 |
+| sky130_fd_sc_hd__dlxtp_1 | convergence | 1e-06 | 70 | 0.096 | 640 |
 
 ## 6. Kit comparison
 
