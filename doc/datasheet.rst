@@ -597,8 +597,9 @@ flip-flop's.
 
 The drift also bends Q's own slope away from tau, as a flip-flop's slave
 does. The slopes of Q between the two deepest samples of each side of hd
-dlxtp_1 at tt_025C_1v80 are given below beside tau, from the run of
-section 5. The anchor of T0 at 9 tau and the checks at points that the fit
+dlxtp_1 at tt_025C_1v80 are given below beside tau, from the run that
+``reports/metastability.md`` names (baseline decks 963e06c13d7c and
+1e4434de92fd). The anchor of T0 at 9 tau and the checks at points that the fit
 never saw bound its effect inside the range. Past t_deep the band of
 section 4.3 carries it.
 
@@ -626,8 +627,9 @@ section 4.3 carries it.
      - +7.0%
      - 0.898 fs
 
-The figures of the latch's run are given below. Every check of section 4.4
-passes.
+The figures of that run are given below. Every check of section 4.4
+passes, and signoff's run of ``signoff/stasync_hd.toml`` on commit 70c0fc8
+passed all 22 items of the latch's arcs and capacitances.
 
 .. list-table::
    :header-rows: 1
