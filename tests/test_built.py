@@ -497,12 +497,15 @@ def test_written_window_attributes_equal_the_result(library, corner):
 # Rebuilt sample against the committed one
 # -----------------------------------------------------------------------------
 # Keys, structure and strings must be the same, and numbers the same to a
-# relative 1e-6. Hosts differ in the last digits of every fitted figure
-# (about 2e-11 of tau and T0 between two hosts), while 1e-6 of a window is
-# 1e-6 tau of time-equivalent error, far below the 0.5 ps of the tightest
-# metastability limit.
+# relative 1e-4. Hosts differ in the last digits of every fitted figure
+# (about 2e-11 of tau and T0 between two hosts), and a venv on other releases
+# of numpy and scipy moved the latch's T0 by 4.2e-7 and its band at the
+# hold, which multiplies a slope difference by some 150 taus, by 7.3e-6.
+# 1e-4 of a window is 1e-4 tau of time-equivalent error, 0.006 ps for the
+# latch, and 1e-4 of tau is 0.01%, far below the 0.5 ps and 1% of the
+# tightest metastability limits.
 
-REBUILT_RTOL = 1e-6
+REBUILT_RTOL = 1e-4
 
 
 def sample_differences(built, committed, where=""):
