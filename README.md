@@ -36,10 +36,27 @@ runs: the unit tests, the sample afresh, the tests on the built models and
     make sample
     make test
 
-From an empty cache on two cores, the characterisation step of
-`make sample` took 39 minutes in the clean-clone CI run of commit 1a160cf
-(probe 0.5, decks 17.4, convergence reruns with window searches and hold
-runs 20.8), and the whole of `make test` took 46 minutes there.
+From an empty cache, `make test` took 66 minutes in the clean-clone CI run
+of commit 74259ba on the development host, with an empty HOME, pinned to two
+cores and nothing else running. Its steps took the minutes below.
+
+| Step | Minutes |
+|---|---|
+| packages | 0.4 |
+| unit tests | 0.8 |
+| extraction | 0.2 |
+| characterisation: probes | 0.7 |
+| characterisation: decks | 56.6 |
+| Liberty, window tables and report | 0.2 |
+| tests on the built models | 6.5 |
+| `signoff run` on the four configurations | 1.9 |
+
+That is over the 60 minutes that CI allows. The decks took 6782 core-seconds,
+of which hd dfxtp_1 took 33%, hd dlxtp_1 28% and hdll dfrtp_1 39%. The CI host of the two landings
+before the latch ran the same steps 2.0 and 2.6 times as fast as this host
+(23 and 25 minutes there for a two-cell sample that took 46 and 54 minutes
+here). Decks that cost less stand in `signoff/pending`.
+
 `.ci/run` installs the packages and calls `make test`.
 
 A third command, outside CI, characterises every cell of `stasync/cells.toml`,
