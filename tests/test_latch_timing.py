@@ -461,3 +461,49 @@ def test_flip_flop_record_without_band_marks_parses(monkeypatch):
     stub(monkeypatch, [search_record(300e-12, ((LATE, 3e-12), (INSIDE, -1e-12)), 1, marks=(None, None))])
     _, found, _ = run_window(flop_cell(), SEARCHES[:1])
     assert (found[0].delta, found[0].leave) == (near(5.623413251903491e-15), False)
+
+
+# -----------------------------------------------------------------------------
+# Known search ends and reference levels
+# -----------------------------------------------------------------------------
+# A known end is (-ln applied distance, Q's time after the clock edge,
+# inside); both figures go to compose, which reads a minus sign between
+# values as a subtraction, so each must be positive.
+
+KNOWN = ((math.log(1e15), 7.1e-10, False), (math.log(1e14), 6.4e-10, False))
+
+
+def known_deck(cell, ends):
+    header = kit.header(cell.library, "tt_025C_1v80")
+    search = window.Search("rise", 1, 300e-12, 1e-15, 1e-14, ends)
+    return window.window_deck(cell, "tt_025C_1v80", header, probe(), "rise", metastability.BASELINE,
+                              2.5e-9, NOMINAL, [search])
+
+
+def test_known_ends_go_to_the_deck_as_given():
+    text = known_deck(flop_cell(), KNOWN)
+    assert "compose knowns     values 2 0\n" in text
+    assert f"compose neardepths values {math.log(1e15):.12g} 0\n" in text
+    assert "compose fardelays  values 6.4e-10 0\n" in text
+
+
+@pytest.mark.parametrize("ends", [
+    ((-math.log(1e15), 7.1e-10, False), KNOWN[1]),
+    (KNOWN[0], (math.log(1e14), -6.4e-10, False)),
+    ((math.log(1e15), 0.0, False), KNOWN[1]),
+], ids=["negative_depth", "negative_delay", "zero_delay"])
+def test_known_end_that_is_not_positive_fails(ends):
+    with pytest.raises(ValueError, match="not positive"):
+        known_deck(flop_cell(), ends)
+
+
+def test_far_end_inside_the_band_goes_to_a_latch_deck_without_a_time():
+    text = known_deck(latch_cell(), (KNOWN[0], (math.log(1e14), None, True)))
+    assert "compose farinside values 1 0\n" in text
+    assert "compose fardelays  values 0 0\n" in text
+
+
+def test_reference_levels_of_a_latch_and_of_a_flip_flop_by_hand():
+    header = kit.header("sky130_fd_sc_hd", "tt_025C_1v80")
+    assert metastability.reference_levels(latch_cell(), header) == {"rise": 0.9, "fall": pytest.approx(0.1)}
+    assert metastability.reference_levels(flop_cell(), header) == {"rise": 0.5, "fall": 0.5}
