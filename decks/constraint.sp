@@ -8,7 +8,7 @@
 .include "$ROOT/{{ netlist }}"
 .temp {{ temp }}
 .option reltol={{ reltol }} method=gear
-.param vdd={{ vdd }} sr=100p dr=100p w=1n td1=1n td2=2n v0=0 v1=1
+.param vdd={{ vdd }} sr=100p dr=100p w=1n a1=1n o1=0 a2=2n o2=0 v0=0 v1=1
 
 *------------------------------------------------------------------------------
 * Stimulus
@@ -26,7 +26,20 @@
 * The data pin moves from v0 to v1 (fractions of the supply) at td1 and back
 * at td2, both times at 50%. A setup case moves td1 towards the clock edge
 * under test from a reference far ahead of it; a hold case sets up the
-* captured level early and moves td2 from a reference after the run.{% if latch %}
+* captured level early and moves td2 from a reference after the run.
+*
+* Each data edge is a behavioural ramp of dr. Unlike a PWL source it puts no
+* breakpoint at the moving edge: a PWL corner that the time steps reached
+* within a few ulps stopped runs, ngspice cutting its step to 2.5e-24 s.
+* td1 = a1 + o1 and td2 = a2 + o2, where the anchor a is the case's clock
+* edge or fixed time, written in full, and the offset o carries the
+* bisection, because ngspice substitutes vectors into commands with six
+* digits only.
+*
+* A bracket end on the wrong side stops the deck with a failure record. A
+* bounded case, which brackets a value known beforehand, records instead
+* which side of its bracket the data time lies (outside -1 below the low
+* end, 1 above the high end) and is not bisected.{% if latch %}
 *
 * Q follows D while the gate is high, so a setup run is timed from the data
 * edge. It passes when Q ends at the captured level and crosses 50% at most
@@ -49,8 +62,8 @@ vclock clk  0 pwl(0 0 {{ store_at|spice }} 0 {{ (store_at + store_ramp)|spice }}
 +                     { {{ (store_at + 2 * store_ramp + store_width)|spice }}+w } 0
 +                     { {{ (store_at + 2 * store_ramp + store_width)|spice }}+w+sr } {vdd})
 {% endif -%}
-vdata  d    0 pwl(0 {v0*vdd} {td1-dr/2} {v0*vdd} {td1+dr/2} {v1*vdd}
-+                     {td2-dr/2} {v1*vdd} {td2+dr/2} {v0*vdd})
+bdata  d    0 v = {vdd} * ({v0} + ({v1} - {v0}) * (min(1, max(0, (time - a1 - o1) / dr + 0.5))
++                                        - min(1, max(0, (time - a2 - o2) / dr + 0.5))))
 {{ instance }}
 cload  q    0 {{ load|spice }}
 
@@ -71,6 +84,7 @@ let lo        = 0
 let hi        = 0
 let mid       = 0
 let edge      = 0
+let offset    = 0
 let steps     = 0
 let case      = 0{% if latch %}
 let moved     = 0{% endif %}
@@ -120,10 +134,11 @@ let moved     = 0{% endif %}
 {% macro place(item) %}
 {% if item.kind == "setup" %}
   let edge = {{ item.clock|spice }} - mid
-  alterparam td1 = $&edge
+  let offset = 0 - mid
+  alterparam o1 = $&offset
 {% else %}
   let edge = {{ item.clock|spice }} + mid
-  alterparam td2 = $&edge
+  alterparam o2 = $&mid
 {% endif %}
 {% endmacro %}
 {% for item in cases %}{% set judged = "moved" if latch and item.kind == "hold" else "delay" %}
@@ -138,8 +153,17 @@ alterparam dr = {{ item.data_ramp|spice }}
 alterparam w = {{ item.width|spice }}
 alterparam v0 = {{ item.v0 }}
 alterparam v1 = {{ item.v1 }}
-alterparam td1 = {{ item.td1|spice }}
-alterparam td2 = {{ item.td2|spice }}
+{% if item.kind == "setup" %}
+alterparam a1 = {{ item.clock|spice }}
+alterparam o1 = {{ (item.td1 - item.clock)|spice }}
+alterparam a2 = {{ item.td2|spice }}
+alterparam o2 = 0
+{% else %}
+alterparam a1 = {{ item.td1|spice }}
+alterparam o1 = 0
+alterparam a2 = {{ item.clock|spice }}
+alterparam o2 = {{ (item.td2 - item.clock)|spice }}
+{% endif %}
 
 * reference, data far from the edge
 let reference = 1
@@ -157,44 +181,57 @@ end
 let reference = {{ judged }}
 
 * bracket ends, judged against that reference
+let outside = 0
 let mid = {{ item.low|spice }}
 {{ place(item) }}
 {{ run(item) }}
 if passed = 1
+{% if item.bounded %}
+  let outside = -1
+{% else %}
   let low_end = mid
   echo STASYNC record failure
   print case low_end {{ judged }} reference
   echo STASYNC end
   quit
+{% endif %}
 end
-let mid = {{ item.high|spice }}
+if outside = 0
+  let mid = {{ item.high|spice }}
 {{ place(item) }}
 {{ run(item) }}
-if passed = 0
-  let high_end = mid
-  echo STASYNC record failure
-  print case high_end {{ judged }} reference
-  echo STASYNC end
-  quit
+  if passed = 0
+{% if item.bounded %}
+    let outside = 1
+{% else %}
+    let high_end = mid
+    echo STASYNC record failure
+    print case high_end {{ judged }} reference
+    echo STASYNC end
+    quit
+{% endif %}
+  end
 end
 
-* bisection
+* bisection, inside the bracket only
 let lo = {{ item.low|spice }}
 let hi = {{ item.high|spice }}
 let steps = 0
-while hi - lo > {{ resolution|spice }}
-  let mid = (lo + hi) / 2
+if outside = 0
+  while hi - lo > {{ resolution|spice }}
+    let mid = (lo + hi) / 2
 {{ place(item) }}
 {{ run(item) }}
-  if passed = 1
-    let hi = mid
-  else
-    let lo = mid
+    if passed = 1
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let steps = steps + 1
   end
-  let steps = steps + 1
 end
 echo STASYNC record constraint
-print case hi lo reference steps
+print case hi lo reference steps outside
 echo STASYNC end
 {% endfor %}
 

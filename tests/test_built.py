@@ -311,10 +311,13 @@ def test_written_tau_equals_the_fit(library, corner):
 # -----------------------------------------------------------------------------
 # Setup and hold, second simulation at one grid point
 # -----------------------------------------------------------------------------
-# signoff compares constraints only roughly. Each written value at the centre
-# of the 3 by 3 index must pass the 10% push-out rule, and fail 4 ps short.
+# signoff compares constraints only roughly. Each written value at the second
+# grid point of each axis must pass the 10% push-out rule, and fail twice the
+# resolution short. Each table's own index gives its slews, since rounds
+# between grid points may have refined it past the kit's 3 by 3.
 
 def written_constraints(library, corner, cell, pin="D"):
+    """[(kind, edge, clock slew, data slew, seconds)] of entry [1][1] of each table, slews in library units."""
     from liberty.parser import parse_liberty
 
     text = liberty_path(library, corner).read_text()
@@ -330,7 +333,8 @@ def written_constraints(library, corner, cell, pin="D"):
             kind = str(arc["timing_type"]).strip('"').split("_")[0]
             for table in arc.groups:
                 edge = table.group_name.split("_")[0]
-                found.append((kind, edge, 1, 1, table.get_array("values")[1][1] * scale))
+                x, y = (float(table.get_array(name)[0][1]) for name in ("index_1", "index_2"))
+                found.append((kind, edge, x, y, table.get_array("values")[1][1] * scale))
     assert len(found) == 4, f"{cell}: {len(found)} constraint tables on {pin}"
     return found
 
@@ -346,7 +350,7 @@ def verify(cell, corner, values):
 
 @pytest.mark.built
 @pytest.mark.parametrize("cell, corner", SAMPLES)
-def test_written_setup_and_hold_at_the_centre_point(cell, corner):
+def test_written_setup_and_hold_at_the_second_grid_point(cell, corner):
     assert verify(cell, corner, written_constraints(library_of(cell), corner, cell)) == 4
 
 

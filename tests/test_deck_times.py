@@ -86,10 +86,10 @@ def test_constraint_bracket_follows_the_slower_edge(rise, fall):
 @ORDERS
 def test_constraint_store_pulse_follows_the_slower_edge(rise, fall):
     header = kit.header("sky130_fd_sc_hd", "tt_025C_1v80")
-    text, _, _ = constraints.deck(synthetic_cell(), "tt_025C_1v80", header, probe(rise, fall), "D", 1e-5)
+    text, _ = constraints.deck(synthetic_cell(), "tt_025C_1v80", header, probe(rise, fall), "D", 1e-5)
 
     # the clock PWL holds the supply from the first ramp's end to the pulse's end
-    clock = text[text.index("vclock"):text.index("vdata")]
+    clock = text[text.index("vclock"):text.index("bdata")]
     high = [float(value) for value in re.findall(r"([-+0-9.e]+) \{vdd\}", clock)]
     held = constraints.STORE_AT + constraints.STORE_RAMP + constraints.STORE_HIGH * SLOWER
     assert high[1] == near(held)

@@ -12,8 +12,8 @@ import pytest
 
 from stasync import kit
 from stasync.characterise import constraints, decks, probe, runner
-from stasync.characterise.ngspice import Run
 from stasync.characterise.probe import Probe
+from test_readers import Bisection
 
 CORNER = "tt_025C_1v80"
 LATCH  = "sky130_fd_sc_hd__dlxtp_1"
@@ -63,13 +63,12 @@ def hd():
 
 
 def deck(cell, header):
-    text, items, _ = constraints.deck(cell, CORNER, header, PROBE, "D", 1e-5)
-    return text, items
+    return constraints.deck(cell, CORNER, header, PROBE, "D", 1e-5)
 
 
 def clock_points(text):
     """(time, level) of vclock's PWL, a level as a share of the supply, a time as written."""
-    source = text[text.index("vclock"):text.index("vdata")]
+    source = text[text.index("vclock"):text.index("bdata")]
     body = source[source.index("pwl(") + 4:source.rindex(")")].replace("\n+", " ")
     tokens = re.findall(r"\{[^}]*\}|\S+", body)
     return [(time, 1 if level == "{vdd}" else float(level)) for time, level in zip(tokens[::2], tokens[1::2])]
@@ -117,10 +116,11 @@ def test_latch_edge_is_measured_on_the_gate_fall(hd):
 # -----------------------------------------------------------------------------
 # Judging each run
 # -----------------------------------------------------------------------------
-# The cases run in the order row, column, kind, data edge: setup rise, setup
-# fall, hold rise, hold fall. A setup run is timed from the data edge, whose
-# 50% time the reference run takes from td1. A hold run with the data rising
-# leaves a captured 0, so its largest move is Q's maximum.
+# The cases run in the order kind, row, column, data edge: every setup grid
+# point, each rising then falling, then every hold grid point. A setup run is
+# timed from the data edge, whose 50% time the reference run takes from td1.
+# A hold run with the data rising leaves a captured 0, so its largest move is
+# Q's maximum.
 
 def test_latch_setup_is_judged_by_d_to_q_push_out(hd):
     text, items = deck(latch_cell(), hd)
@@ -165,13 +165,14 @@ def test_flip_flop_deck_carries_no_latch_text(hd):
     assert text.count("meas tran tkm when v(clk)=vclk rise=2\n") == text.count("  reset\n")
 
 
-# The flip-flop deck keys the ngspice cache. This digest is that of the deck
-# as rendered before latches were characterised, so no cached flip-flop run
-# is lost. The latch deck's is that of the deck as rendered before a data pin
-# could have several tables of held levels, with the latch's netlist read
-# from tests/fixtures, since CI extracts only the cells of its configurations.
-FLIP_FLOP_DECK = "e89b5349e197c7d2e50d66e291bab0af016471cd43ac5b0d7331166571d32ebb"
-LATCH_DECK     = "a86771c719edc2bccb3c0a4ba17a625ad428c176094c1ae8845dd8f9b1a1b923"
+# The deck keys the ngspice cache, so a change to its text runs every case
+# again. These digests are those of the decks as rendered with the grid
+# points alone, the time step capped at 1/800 of the run, the 0.1 ps
+# resolution, the bounded mode and behavioural data ramps, with the latch's
+# netlist read from tests/fixtures, since CI extracts only the cells of its
+# configurations.
+FLIP_FLOP_DECK = "1a3daf5080a830dd335727a3a39daa5b5da0614e0b663b0857e2f1dae5a80060"
+LATCH_DECK     = "1e721ebfe37bbb27c24554dc40452f7fc29df14c96f84ff94cc5d1adacd93518"
 
 
 def test_flip_flop_deck_renders_as_before(hd):
@@ -189,20 +190,25 @@ def test_latch_deck_renders_as_before(hd):
 # -----------------------------------------------------------------------------
 # A header whose fall thresholds are 30% and 70% tells the gate's falling
 # ramp, 0.5 ns / 0.4 = 1.25 ns, from a rising one, 0.5 ns / 0.6. The
-# flip-flop's clock keeps the rising ramp, 0.05 ns / 0.6 in its second row.
+# flip-flop's clock keeps the rising ramp, 0.05 ns / 0.6 in its second row,
+# its third case.
 
 def test_latch_cases_take_the_falling_index_and_ramp(hd):
     thresholds = dict(hd.thresholds, slew_lower_threshold_pct_fall=30.0, slew_upper_threshold_pct_fall=70.0)
     header = dataclasses.replace(hd, thresholds=thresholds)
 
-    items, index = constraints.cases_for(latch_cell(), header, PROBE, "D")
-    assert index == latch_cell().kit.indices("D", "GATE", "setup_falling")
+    axes = constraints.kit_axes(latch_cell(), "D")
+    index = latch_cell().kit.indices("D", "GATE", "setup_falling")
+    assert axes == {kind: (index["index_1"], index["index_2"]) for kind in ("setup", "hold")}
+    items = constraints.cases_for(latch_cell(), header, PROBE, constraints.grid_points(axes))
     assert len(items) == 36
-    centre = [item for item in items if (item["row"], item["column"]) == (1, 1)]
+    centre = [item for item in items if (item["index_1"], item["index_2"]) == (0.5, 0.5)]
     assert [item["clock_ramp"] for item in centre] == [near(1.25e-9)] * 4
 
-    flip_flop, _ = constraints.cases_for(flip_flop_cell(), header, PROBE, "D")
-    assert flip_flop[4]["clock_ramp"] == near(0.05e-9 / 0.6)
+    flip_flop = constraints.cases_for(flip_flop_cell(), header, PROBE,
+                                      constraints.grid_points(constraints.kit_axes(flip_flop_cell(), "D")))
+    assert (flip_flop[2]["kind"], flip_flop[2]["index_1"]) == ("setup", 0.05)
+    assert flip_flop[2]["clock_ramp"] == near(0.05e-9 / 0.6)
 
 
 def test_latch_without_a_falling_setup_arc_fails(hd):
@@ -210,59 +216,54 @@ def test_latch_without_a_falling_setup_arc_fails(hd):
               for arc in latch_cell().kit.timing]
     kit_cell = dataclasses.replace(latch_cell().kit, timing=rising)
     with pytest.raises(kit.KitError, match="no setup_falling arc GATE->D"):
-        constraints.cases_for(latch_cell(kit_cell), hd, PROBE, "D")
+        constraints.deck(latch_cell(kit_cell), CORNER, hd, PROBE, "D", 1e-5)
 
 
-def stub(monkeypatch, records):
-    kept = []
+def stub(monkeypatch):
+    """Case c of the run, counted on over its decks, gives c + 1 hundredths of a ps.
 
-    def simulate(text, label):
-        kept.append(text)
-        return Run(list(records), False, "stub")
-
-    monkeypatch.setattr(constraints, "simulate", simulate)
-    return kept
-
-
-def records(count):
-    """hi is 1 ps more for each case, so every written entry names its case."""
-    return [("constraint", {"case": float(case), "hi": (case + 1) * 1e-12, "lo": case * 1e-12,
-                            "reference": 300e-12, "steps": 9.0})
-            for case in range(count)]
+    The lookup at each centre then misses by well under the 2 ps bound, so no
+    second round runs.
+    """
+    simulator = Bisection(lambda case: (case + 1) * 1e-14)
+    monkeypatch.setattr(constraints, "simulate", simulator)
+    return simulator
 
 
 def test_latch_arcs_carry_the_falling_names(monkeypatch, hd):
-    stub(monkeypatch, records(36))
+    simulator = stub(monkeypatch)
     setup, hold = constraints.characterise(latch_cell(), CORNER, hd, PROBE, "D", 1e-5)
 
+    assert simulator.labels == [f"constraint_setup_hold_{LATCH}_D_{CORNER}",
+                                f"constraint_setup_hold_centres_{LATCH}_D_{CORNER}"]
     assert (setup["timing_type"], setup["related_pin"], setup["pin"]) == ("setup_falling", "GATE", "D")
     assert (hold["timing_type"], hold["related_pin"], hold["pin"]) == ("hold_falling", "GATE", "D")
     assert setup["index_1"] == [0.01, 0.5, 1.5]
 
-    # case (row x 3 + column) x 4 + kind x 2 + edge, plus one
-    assert setup["tables"]["rise_constraint"][0][1] == near(5e-12)
-    assert setup["tables"]["fall_constraint"][1][0] == near(14e-12)
-    assert hold["tables"]["rise_constraint"][2][1] == near(31e-12)
-    assert hold["tables"]["fall_constraint"][1][2] == near(24e-12)
+    # case kind x 18 + (row x 3 + column) x 2 + edge, plus one
+    assert setup["tables"]["rise_constraint"][0][1] == near(3e-14)
+    assert setup["tables"]["fall_constraint"][1][0] == near(8e-14)
+    assert hold["tables"]["rise_constraint"][2][1] == near(33e-14)
+    assert hold["tables"]["fall_constraint"][1][2] == near(30e-14)
 
 
 def test_flip_flop_arcs_keep_the_rising_names(monkeypatch, hd):
-    stub(monkeypatch, records(8))
+    stub(monkeypatch)
     setup, hold = constraints.characterise(flip_flop_cell(), CORNER, hd, PROBE, "D", 1e-5)
     assert (setup["timing_type"], setup["related_pin"]) == ("setup_rising", "CLK")
     assert (hold["timing_type"], hold["related_pin"]) == ("hold_rising", "CLK")
 
 
 def test_check_deck_brackets_the_value_by_the_shortfall(monkeypatch, hd):
-    values = [("setup", "rise", 1, 1, 50e-12), ("hold", "fall", 1, 1, -20e-12)]
-    kept = stub(monkeypatch, records(2))
+    values = [("setup", "rise", 0.5, 0.5, 50e-12), ("hold", "fall", 0.5, 0.5, -20e-12)]
+    kept = stub(monkeypatch).decks
 
     constraints.verify_point(latch_cell(), CORNER, hd, PROBE, "D", values, 1e-5)
     constraints.verify_point(latch_cell(), CORNER, hd, PROBE, "D", values, 1e-5, shortfall=15e-12)
 
-    # signoff's 4 ps, then 15 ps
-    assert re.findall(r"^let mid = (\S+)$", kept[0], re.M) == ["4.6e-11", "5e-11", "-2.4e-11", "-2e-11"]
-    assert re.findall(r"^let mid = (\S+)$", kept[1], re.M) == ["3.5e-11", "5e-11", "-3.5e-11", "-2e-11"]
+    # twice the resolution, 0.2 ps, then 15 ps
+    assert re.findall(r"^ *let mid = (\S+)$", kept[0], re.M) == ["4.98e-11", "5e-11", "-2.02e-11", "-2e-11"]
+    assert re.findall(r"^ *let mid = (\S+)$", kept[1], re.M) == ["3.5e-11", "5e-11", "-3.5e-11", "-2e-11"]
     assert "meas tran tkm when v(clk)=vclk fall=2" in kept[0]
 
 
@@ -271,9 +272,9 @@ def test_check_deck_brackets_the_value_by_the_shortfall(monkeypatch, hd):
 # -----------------------------------------------------------------------------
 # The probe and the constraint deck run on the extracted latch at the centre
 # of the kit's 3 x 3 index only. Each written value must then pass a second
-# run that signoff's 4 ps shortfall fails, and one 30% tighter must fail:
-# 30% earlier for a positive value, 30% further past the edge for a negative
-# hold.
+# run that the default shortfall, twice the resolution, fails, and one 30%
+# tighter must fail: 30% earlier for a positive value, 30% further past the
+# edge for a negative hold.
 
 TIGHTER = 0.3
 
@@ -282,13 +283,11 @@ TIGHTER = 0.3
 def test_latch_setup_and_hold_at_the_centre_point(monkeypatch, hd):
     cell = latch_cell()
     found = probe.run_probe(cell, CORNER, hd, runner.RELTOL)
-    every_case = constraints.cases_for
+    index_1, index_2 = constraints.kit_axes(cell, "D")["setup"]
+    centre = ([index_1[1]], [index_2[1]])
 
-    def centre_cases(*arguments):
-        items, index = every_case(*arguments)
-        return [item for item in items if (item["row"], item["column"]) == (1, 1)], index
-
-    monkeypatch.setattr(constraints, "cases_for", centre_cases)
+    # an index of the centre alone has no interval to check between
+    monkeypatch.setattr(constraints, "kit_axes", lambda cell, pin, kinds: {kind: centre for kind in kinds})
     arcs = constraints.characterise(cell, CORNER, hd, found, "D", runner.RELTOL)
     monkeypatch.undo()
 
@@ -297,11 +296,11 @@ def test_latch_setup_and_hold_at_the_centre_point(monkeypatch, hd):
     values = []
     for arc in arcs:
         kind = arc["timing_type"].split("_")[0]
+        assert (arc["index_1"], arc["index_2"], arc["between"]) == (*centre, [])
         for edge in ("rise", "fall"):
-            table = arc["tables"][f"{edge}_constraint"]
-            assert sum(entry is not None for row in table for entry in row) == 1
-            assert math.isfinite(table[1][1])
-            values.append((kind, edge, 1, 1, table[1][1]))
+            (value,), = arc["tables"][f"{edge}_constraint"]
+            assert math.isfinite(value)
+            values.append((kind, edge, *(axis[0] for axis in centre), value))
     print("centre point (ps):", ", ".join(f"{kind} {edge} {value * 1e12:.1f}"
                                            for kind, edge, _, _, value in values))
 

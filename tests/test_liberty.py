@@ -58,12 +58,20 @@ def table(base, rows, columns):
             for row in range(rows)]
 
 
+def between(edge, error, bound=2e-12, looked_up=100e-12):
+    """One check of the lookup at an interval centre, its verdict from error and bound."""
+    return {"edge": edge, "row": 0, "column": 1, "index_1": 0.5, "index_2": 0.75,
+            "looked_up": looked_up, "direct": looked_up - error, "error": error, "bound": bound,
+            "passed": abs(error) <= bound}
+
+
 def constraint(pin, timing_type, base):
     return {
         "pin": pin, "related_pin": "CLK", "timing_type": timing_type,
         "index_1": CLOCK_SLEWS, "index_2": DATA_SLEWS,
         "tables": {"rise_constraint": table(base, 2, 3),
                    "fall_constraint": table(base + 5e-12, 2, 3)},
+        "between": [between("rise", 0.5e-12), between("fall", -1.5e-12)],
     }
 
 
@@ -569,11 +577,12 @@ def test_assembled_result_records_roles_and_header(hd, monkeypatch, tmp_path):
         tables_only=False, roles={"kind": "flip-flop", "clock": "CLK", "edge": "rising", "output": "Q", "data": {"D": {}}, "static": {}},
         kit=SimpleNamespace(pins=kit_pins, pg_pins=made["pg_pins"], state=made["state"]))
     parts = {
-        ("capacitance",):    {pin: {name: made["pins"][pin][name]
-                                    for name in ("rise_capacitance", "fall_capacitance")}
-                              for pin in inputs},
-        ("nldm",):           made["arcs"][0],
-        ("constraint", "D"): made["arcs"][1:],
+        ("capacitance",):             {pin: {name: made["pins"][pin][name]
+                                             for name in ("rise_capacitance", "fall_capacitance")}
+                                       for pin in inputs},
+        ("nldm",):                    made["arcs"][0],
+        ("constraint", "D", "setup"): made["arcs"][1],
+        ("constraint", "D", "hold"):  made["arcs"][2],
     }
     work = SimpleNamespace(
         cell=cell, header=hd, parts=parts,
@@ -787,6 +796,58 @@ def test_latch_result_without_its_arcs_fails(hd, tmp_path, change, message):
     made = latch_result()
     change(made)
     with pytest.raises(ValueError, match=message):
+        write_library([made], hd, tmp_path / "written.lib")
+    assert not (tmp_path / "written.lib").exists()
+
+
+# -----------------------------------------------------------------------------
+# Constraint arcs that miss between grid points
+# -----------------------------------------------------------------------------
+# The rise miss uses 2.15 of its bound, the fall miss 1.5 of its larger one:
+# the worst is the share of the bound, not the error.
+
+RISE_MISS = between("rise", 4.3e-12)
+FALL_MISS = between("fall", -30e-12, bound=20e-12, looked_up=400e-12)
+WORST     = ("/* hold_rising arc CLK->D left out: rise_constraint at related_pin_transition 0.5 and "
+             "constrained_pin_transition 0.75 (1ns) misses its direct value by +4.30 ps against 2.00 ps */")
+
+
+@pytest.mark.parametrize("checks", [[RISE_MISS, FALL_MISS], [FALL_MISS, RISE_MISS]],
+                         ids=["rise_first", "fall_first"])
+def test_arc_missing_between_points_is_left_out_with_its_worst_miss(hd, tmp_path, checks):
+    made = result()
+    made["arcs"][2]["between"] = [between("rise", 0.1e-12), *checks]
+    text, library = written([made], hd, tmp_path)
+
+    assert text.count(WORST) == 1
+    pin = cell_of(library).get_group("pin", "D")
+    assert [str(group["timing_type"]).strip('"') for group in pin.get_groups("timing")] == ["setup_rising"]
+
+
+def test_arc_within_its_bound_between_points_is_written(hd, tmp_path):
+    made = result()
+    made["arcs"][2]["between"] = [between("rise", 2e-12), between("fall", -2e-12)]
+    text, library = written([made], hd, tmp_path)
+    assert "left out" not in text.split("cell (")[1]
+    timing(cell_of(library), "D", "hold_rising")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda arc: arc.pop("between"),                                "has no between"),
+    (lambda arc: arc.update(between=[]),                            "has no checks between grid points"),
+    (lambda arc: arc["between"][0].update(passed=False),            "verdict does not follow"),
+    (lambda arc: arc["between"][1].update(passed=True, error=3e-12), "verdict does not follow"),
+    (lambda arc: arc["between"][0].update(bound=0.0),               "is not positive"),
+    (lambda arc: arc["between"][0].update(error=float("nan")),      "is not finite"),
+    (lambda arc: arc["between"][0].pop("direct"),                   "has no direct"),
+    (lambda arc: arc["between"][0].update(edge="both"),             "has no edge or no verdict"),
+    (lambda arc: arc["between"][0].update(passed="yes"),            "has no edge or no verdict"),
+], ids=["no_checks", "empty", "false_fail", "false_pass", "zero_bound", "nan_error", "no_direct",
+        "unknown_edge", "verdict_text"])
+def test_garbled_between_checks_fail(hd, tmp_path, change, message):
+    made = result()
+    change(made["arcs"][1])
+    with pytest.raises(ValueError, match=re.escape(message)):
         write_library([made], hd, tmp_path / "written.lib")
     assert not (tmp_path / "written.lib").exists()
 

@@ -34,6 +34,7 @@ SYNC     = re.compile(r"^\s*(sync_\w+)\s*:\s*([^;]*);", re.M)
 LEFT_OUT = re.compile(r"/\* metastability attributes left out: (.*?) \*/")
 FAILED   = re.compile(r"metastability checks failed(?:: (.+))?")
 MISSED   = re.compile(r"metastability failed: (.+)")
+LEFT_ARC = re.compile(r"/\* (\w+) arc (\w+)->(\w+) left out: .*? by ([-+0-9.]+) ps against ([0-9.]+) ps \*/")
 RUN      = re.compile(r"/\* deck keys: (.*?) \*/")
 KEY      = re.compile(r"[0-9a-f]{12}")
 SECTION  = re.compile(r"^## 1\. .*?(?=^## |\Z)", re.M | re.S)
@@ -196,6 +197,19 @@ def pending_problems(text, rows):
     return problems
 
 
+def arc_problems(text, rows):
+    """Each constraint arc left out for its lookup between grid points stands in a row with its error."""
+    problems = []
+    for cell, group in cell_groups(text).items():
+        for timing_type, related, pin, error, limit in LEFT_ARC.findall(group):
+            quoting = [row for row in rows if names_cell(row, cell) and timing_type in row
+                       and f"{error} ps against {limit} ps" in row_reason(row)]
+            if not quoting:
+                problems.append(f"{cell} {timing_type} arc {related}->{pin} is left out and no pending row "
+                                f"quotes it with {error} ps against {limit} ps")
+    return problems
+
+
 def missing_problems(cells, text, rows):
     """Each cell in the library or named by a pending row."""
     groups = cell_groups(text)
@@ -277,6 +291,12 @@ def test_sync_tau_in_bound_and_equal_to_the_window_table(library):
 @pytest.mark.parametrize("library", LIBRARIES)
 def test_left_out_cells_stand_in_pending(library):
     problems = pending_problems(read(library_file(library)), pending_rows())
+    assert not problems, "\n".join(problems)
+
+
+@pytest.mark.parametrize("library", LIBRARIES)
+def test_left_out_arcs_stand_in_pending(library):
+    problems = arc_problems(read(library_file(library)), pending_rows())
     assert not problems, "\n".join(problems)
 
 
@@ -491,6 +511,30 @@ MISSED_GATE = "metastability failed: analysis: held_out has no point past the fi
 def test_left_out_cell_against_pending(reason, rows, problem):
     problems = pending_problems(left_out(reason), rows)
     assert problems == ([] if problem is None else [problem])
+
+
+ARC_LEFT_OUT = ("        /* hold_rising arc CLK->D left out: fall_constraint at related_pin_transition 1 and "
+                "constrained_pin_transition 1 (1ns) misses its direct value by +4.30 ps against 2.00 ps */")
+ARC_ROW      = f"stasync:arc:{CELL}/hold_rising   the lookup misses by +4.30 ps against 2.00 ps"
+
+
+@pytest.mark.parametrize("rows, problem", [
+    ([ARC_ROW], None),
+    ([], "no pending row"),
+    ([ARC_ROW.replace("+4.30", "+4.31")], "no pending row"),
+    ([ARC_ROW.replace("hold_rising", "setup_rising")], "no pending row"),
+    ([ARC_ROW.replace(CELL, "sky130_fd_sc_hd__dfxtp_2")], "no pending row"),
+], ids=["quoted", "no_row", "other_figure", "other_arc", "other_cell"])
+def test_left_out_arc_against_pending(rows, problem):
+    text, _ = sample_texts()
+    group = cell_groups(text)[CELL]
+    lines = group.splitlines()
+    planted = changed(text, group, "\n".join([*lines[:2], ARC_LEFT_OUT, *lines[2:]]))
+    problems = arc_problems(planted, rows)
+    if problem is None:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and problem in problems[0]
 
 
 def test_sample_has_nothing_left_out():

@@ -60,16 +60,23 @@ def bisect(label, name="stasync_test_push_out"):
 # -----------------------------------------------------------------------------
 # The setup written is hi, the last data time that passed; lo, one bisection
 # bracket tighter, failed. Judged by the cell's own delay law, hi must be
-# at most 10% late and lo more than 10% late.
+# at most 10% late and lo more than 10% late, to the 0.01 ps to which the
+# deck times a delay: lo and hi lie 0.1 ps apart in setup, so their delays
+# differ by only 0.025 ps, and the reference is timed 0.001 ps late.
+
+TIMED = 0.01e-12
+
 
 @pytest.mark.ngspice
 def test_setup_stops_at_ten_percent_push_out():
     found = bisect("setting")
-    assert found["reference"] == pytest.approx(BASE, abs=0.01e-12)
+    assert found["reference"] == pytest.approx(BASE, abs=TIMED)
     assert found["hi"] - found["lo"] <= constraints.RESOLUTION
+    assert found["hi"] == pytest.approx(160e-12, abs=constraints.RESOLUTION)
 
     # just inside passes, just past fails
-    assert delay(found["hi"]) <= 1.10 * found["reference"] < delay(found["lo"])
+    assert delay(found["hi"]) <= 1.10 * found["reference"] + TIMED
+    assert delay(found["lo"]) > 1.10 * found["reference"] - TIMED
 
 
 @pytest.mark.ngspice
@@ -78,7 +85,8 @@ def test_tighter_push_out_moves_the_setup(monkeypatch):
     found = bisect("five_percent")
 
     # 5% late at 180 ps instead of 10% at 160 ps
-    assert delay(found["hi"]) <= 1.05 * found["reference"] < delay(found["lo"])
+    assert delay(found["hi"]) <= 1.05 * found["reference"] + TIMED
+    assert delay(found["lo"]) > 1.05 * found["reference"] - TIMED
     assert found["hi"] == pytest.approx(180e-12, abs=constraints.RESOLUTION)
 
 

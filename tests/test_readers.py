@@ -3,6 +3,8 @@
 # Record readers on good, missing and garbled output
 # =============================================================================
 
+import re
+
 import pytest
 
 from stasync import kit
@@ -31,9 +33,10 @@ def near(value):
 # in for ngspice and keeps each deck it is given, so a test can tell that the
 # reader, and not the renderer, raised.
 
-def synthetic_cell():
+def synthetic_cell(index_1=(0.01, 0.05), index_2=(0.02, 0.1)):
+    """The step netlist with a kit cell whose setup index is index_1 by index_2."""
     delay = {"index_1": [0.01, 0.02, 0.05], "index_2": [0.001, 0.002, 0.003]}
-    setup = {"index_1": [0.01, 0.05], "index_2": [0.02, 0.1]}
+    setup = {"index_1": list(index_1), "index_2": list(index_2)}
     timing = [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
                "tables": {"cell_rise": delay}},
               {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
@@ -133,24 +136,93 @@ def test_garbled_clock_to_q_records_fail(monkeypatch, hd, change, message):
 # -----------------------------------------------------------------------------
 # Setup and hold
 # -----------------------------------------------------------------------------
-# The 2 x 2 grid gives 16 cases, in the order row, column, kind, data edge.
+# The 2 x 2 grid gives 16 cases, in the order kind, row, column, data edge.
+# Its one interval centre gives a second deck of 4 cases, setup then hold,
+# each bounded about the lookup there.
 
 def constraint_records(count=16):
-    """hi is 1 ps more for each case, so every written entry names its case."""
-    return [("constraint", {"case": float(case), "hi": (case + 1) * 1e-12, "lo": case * 1e-12,
+    """hi is 0.01 ps more for each case, so every written entry names its case."""
+    return [("constraint", {"case": float(case), "hi": (case + 1) * 1e-14, "lo": case * 1e-14,
                             "reference": 150e-12, "steps": 9.0})
             for case in range(count)]
 
 
+def bracket_ends(deck):
+    """(low, high, bounded) of each case of a constraint deck, as its text sets them."""
+    return [(float(re.search(r"^let lo = (\S+)$", section, re.M)[1]),
+             float(re.search(r"^let hi = (\S+)$", section, re.M)[1]),
+             "let outside = -1" in section)
+            for section in re.split(r"^\* case \d+: ", deck, flags=re.M)[1:]]
+
+
+def side(boundary, low, high):
+    """outside of a bounded case: -1 where its low end passes, 1 where its high end fails."""
+    return -1 if boundary <= low else 1 if boundary > high else 0
+
+
+def bisected(deck, boundary, first=0):
+    """Records of every case of a constraint deck, case c passing from boundary(first + c) on.
+
+    A bounded case whose boundary lies outside its bracket records the side
+    and keeps the bracket ends as lo and hi, as the deck does.
+    """
+    records = []
+    for case, (low, high, bounded) in enumerate(bracket_ends(deck)):
+        value = boundary(first + case)
+        outside = side(value, low, high) if bounded else 0
+        records.append(("constraint", {"case": float(case), "hi": high if outside else value,
+                                       "lo": low if outside else value - constraints.RESOLUTION,
+                                       "reference": 150e-12, "steps": 0.0 if outside else 9.0,
+                                       "outside": float(outside)}))
+    return records
+
+
+class Bisection:
+    """ngspice stand-in for constraint decks, counting cases on over every deck.
+
+    change garbles the records of the first deck.
+    """
+
+    def __init__(self, boundary, change=None):
+        self.boundary = boundary
+        self.change = change
+        self.decks = []
+        self.labels = []
+        self.cases = 0
+
+    def __call__(self, deck, label):
+        records = bisected(deck, self.boundary, self.cases)
+        if self.change and not self.decks:
+            self.change(records)
+        self.decks.append(deck)
+        self.labels.append(label)
+        self.cases += len(records)
+        return Run(records, False, "stub")
+
+
+# Case c of the run gives c + 1 hundredths of a ps. The lookup at the centre
+# then misses by well under the 2 ps bound, so no second round runs.
+
 def test_constraint_records_land_in_their_tables(monkeypatch, hd):
-    stub(monkeypatch, constraints, constraint_records())
+    simulator = Bisection(lambda case: (case + 1) * 1e-14)
+    monkeypatch.setattr(constraints, "simulate", simulator)
 
     setup, hold = constraints.characterise(synthetic_cell(), CORNER, hd, PROBE, "D", RELTOL)
 
-    assert setup["tables"]["rise_constraint"][0][0] == near(1e-12)
-    assert setup["tables"]["fall_constraint"][0][1] == near(6e-12)
-    assert hold["tables"]["rise_constraint"][1][0] == near(11e-12)
-    assert hold["tables"]["fall_constraint"][1][1] == near(16e-12)
+    assert simulator.labels == [f"constraint_setup_hold_stasync_test_step_D_{CORNER}",
+                                f"constraint_setup_hold_centres_stasync_test_step_D_{CORNER}"]
+    assert [[bounded for _, _, bounded in bracket_ends(deck)] for deck in simulator.decks] == \
+           [[False] * 16, [True] * 4]
+
+    # case kind x 8 + (row x 2 + column) x 2 + edge, plus one
+    assert setup["tables"]["rise_constraint"][0][0] == near(1e-14)
+    assert setup["tables"]["fall_constraint"][0][1] == near(4e-14)
+    assert hold["tables"]["rise_constraint"][1][0] == near(13e-14)
+    assert hold["tables"]["fall_constraint"][1][1] == near(16e-14)
+
+    # the centre, cases 16 to 19
+    assert [check["direct"] for check in setup["between"] + hold["between"]] == \
+           [near(17e-14), near(18e-14), near(19e-14), near(20e-14)]
 
 
 def test_missing_constraint_record_fails(monkeypatch, hd):
@@ -180,7 +252,7 @@ def test_garbled_constraint_case_fails(monkeypatch, hd, case, message):
 
 def test_missing_check_record_fails(monkeypatch, hd):
     simulator = stub(monkeypatch, constraints, constraint_records(1))
-    values = [("setup", "rise", 0, 0, 50e-12), ("hold", "fall", 1, 1, -20e-12)]
+    values = [("setup", "rise", 0.01, 0.02, 50e-12), ("hold", "fall", 0.05, 0.1, -20e-12)]
     with pytest.raises(SimulationError, match="judged 1 of 2"):
         constraints.verify_point(synthetic_cell(), CORNER, hd, PROBE, "D", values, RELTOL)
     assert simulator.decks
@@ -190,7 +262,7 @@ def test_repeated_check_record_fails(monkeypatch, hd):
     records = constraint_records(2)
     records[1][1]["case"] = 0.0
     simulator = stub(monkeypatch, constraints, records)
-    values = [("setup", "rise", 0, 0, 50e-12), ("hold", "fall", 1, 1, -20e-12)]
+    values = [("setup", "rise", 0.01, 0.02, 50e-12), ("hold", "fall", 0.05, 0.1, -20e-12)]
     with pytest.raises(SimulationError, match="stasync_test_step D: check case 0 came back twice"):
         constraints.verify_point(synthetic_cell(), CORNER, hd, PROBE, "D", values, RELTOL)
     assert simulator.decks

@@ -87,8 +87,9 @@ class Decks:
     def data_to_q(self, cell, corner, header, found, pin, reltol):
         return self.deck(("data_to_q", pin), DATA_TO_Q)
 
-    def constraints(self, cell, corner, header, found, pin, reltol):
-        return self.deck(("constraint", pin), CONSTRAINTS)
+    def constraints(self, cell, corner, header, found, pin, reltol, kinds=constraints.KINDS):
+        return self.deck(("constraint", pin, *kinds),
+                         [arc for arc in CONSTRAINTS if arc["timing_type"].split("_")[0] in kinds])
 
     def capacitance(self, cell, corner, header, reltol):
         return self.deck(("capacitance",), {pin: dict(CAPACITANCE) for pin, spec in cell.kit.pins.items()
@@ -297,12 +298,12 @@ def test_latch_missing_its_baseline_fit_leaves_the_flip_flop_beside_it_whole(scr
 
 @pytest.mark.parametrize("cell, broken", [
     (FLOP,  [("nldm",)]),
-    (FLOP,  [("constraint", "D")]),
+    (FLOP,  [("constraint", "D", "hold")]),
     (FLOP,  [("capacitance",)]),
     (FLOP,  [("probe",)]),
     (LATCH, [("data_to_q", "D")]),
     (FLOP,  [("searches", "rise"), ("capacitance",)]),
-    (FLOP,  [("constraint", "D"), ("repeats", "fall")]),
+    (FLOP,  [("constraint", "D", "setup"), ("repeats", "fall")]),
 ])
 def test_failed_table_deck_withdraws_the_cell(scratch, monkeypatch, cell, broken):
     stubs = Decks(monkeypatch, broken=broken)

@@ -13,6 +13,7 @@ from stasync.characterise import constraints, decks
 from stasync.characterise.ngspice import Run, SimulationError
 from stasync.characterise.probe import Probe
 from stasync.project import ProjectError
+from test_readers import Bisection
 
 CORNER     = "tt_025C_1v80"
 SCAN       = "sky130_fd_sc_hd__sdfrtp_1"
@@ -156,8 +157,8 @@ def case_sections(text):
 
 def test_scan_enable_decks_capture_opposite_levels(hd):
     cell = scan_cell()
-    first, first_items, _ = constraints.deck(cell, CORNER, hd, PROBE, "SCE", 1e-5, SCD_HIGH)
-    second, second_items, _ = constraints.deck(cell, CORNER, hd, PROBE, "SCE", 1e-5, D_HIGH)
+    first, first_items = constraints.deck(cell, CORNER, hd, PROBE, "SCE", 1e-5, held=SCD_HIGH)
+    second, second_items = constraints.deck(cell, CORNER, hd, PROBE, "SCE", 1e-5, held=D_HIGH)
 
     assert f"x1 clk vgnd vpwr vpwr d vgnd vgnd vpwr vpwr q {SCAN}\n" in first
     assert f"x1 clk vpwr vpwr vgnd d vgnd vgnd vpwr vpwr q {SCAN}\n" in second
@@ -188,115 +189,127 @@ def test_scan_enable_deck_needs_its_table_named(hd):
         constraints.deck(scan_cell(), CORNER, hd, PROBE, "SCE", 1e-5)
 
 
-# These digests are those of the scan cell's decks as rendered when each data
-# pin had one table, so the cached runs of D, SCD and SCE's first table stay.
+# These digests are those of the scan cell's decks as rendered with the grid
+# points alone, the time step capped at 1/800 of the run, the 0.1 ps
+# resolution, the bounded mode and behavioural data ramps. SCE's is that of
+# its first table.
 SINGLE_DECKS = {
-    "D":   "cd6c9d828cb0bdf51bc6efb8cb6898b650f014af721444b9a4727ded82b077e1",
-    "SCD": "1b8f55fad4f70e4f82bdf2d149b937199152a8e027ee7bd021a7a807282348db",
-    "SCE": "6b01125e87bffd642a86db97d5e3dca3c3fc8ef065455cb6fdfa1a0fc47ccce7",
+    "D":   "222d42122ea5b89b5f6902d4ee9e05fb1df873f892cb15c8cf9d9c32c09ab3b7",
+    "SCD": "975780a3d9c4e8fe104d0df8bb324b103fbcb557e83458f9c6887080ad573c26",
+    "SCE": "26b2fb38069051b94102a2e8dd28507121076ecae522c838b2db056200968d79",
 }
 
 
 @pytest.mark.parametrize("pin", sorted(SINGLE_DECKS))
 def test_single_table_decks_render_as_before(hd, pin):
     held = SCD_HIGH if pin == "SCE" else None
-    text, _, _ = constraints.deck(scan_cell(), CORNER, hd, PROBE, pin, 1e-5, held)
+    text, _ = constraints.deck(scan_cell(), CORNER, hd, PROBE, pin, 1e-5, held=held)
     assert hashlib.sha256(text.encode()).hexdigest() == SINGLE_DECKS[pin]
 
 
 # -----------------------------------------------------------------------------
 # Combined tables
 # -----------------------------------------------------------------------------
-# The stub tells the two SCE decks by their instance lines. Case c gives
-# c - 20 ps under the first table and 15 - c ps under the second, so the
-# second is larger up to case 17 and the first from case 18 on, with both
-# negative at cases 17 and 18.
+# The stub tells the two SCE decks by their instance lines. Case c, counted
+# on from the grid deck's 36 cases into the centres deck's 16, gives c - 30
+# hundredths of a ps under the first table and 5 - c under the second, so
+# the second is larger up to case 17 and the first from case 18 on, with
+# both negative from case 6 to case 29. Steps of 0.01 ps keep each centre
+# inside its bracket and the lookup there well inside its 2 ps bound, so no
+# second round runs.
 
 FIRST_LINE  = f"x1 clk vgnd vpwr vpwr d vgnd vgnd vpwr vpwr q {SCAN}"
 SECOND_LINE = f"x1 clk vpwr vpwr vgnd d vgnd vgnd vpwr vpwr q {SCAN}"
+STEP        = 0.01e-12
 
 
 def first_value(case):
-    return (case - 20) * 1e-12
+    return (case - 30) * STEP
 
 
 def second_value(case):
-    return (15 - case) * 1e-12
+    return (5 - case) * STEP
 
 
 class Simulator:
+    """ngspice stand-in: one Bisection a table, told apart by its instance line."""
+
     def __init__(self, first, second):
-        self.records = {FIRST_LINE: first, SECOND_LINE: second}
+        self.tables = {FIRST_LINE: first, SECOND_LINE: second}
         self.labels = []
 
     def __call__(self, deck, label):
         self.labels.append(label)
-        line, = [line for line in self.records if line + "\n" in deck]
-        return Run(list(self.records[line]), False, "stub")
-
-
-def records(value, count=36):
-    return [("constraint", {"case": float(case), "hi": value(case), "lo": value(case) - 2e-12,
-                            "reference": 300e-12, "steps": 9.0})
-            for case in range(count)]
+        line, = [line for line in self.tables if line + "\n" in deck]
+        return self.tables[line](deck, label)
 
 
 def test_each_grid_point_takes_the_larger_value(monkeypatch, hd):
-    simulator = Simulator(records(first_value), records(second_value))
+    simulator = Simulator(Bisection(first_value), Bisection(second_value))
     monkeypatch.setattr(constraints, "simulate", simulator)
 
     setup, hold = constraints.characterise(scan_cell(), CORNER, hd, PROBE, "SCE", 1e-5)
 
-    assert simulator.labels == [f"constraint_{SCAN}_SCE_D0_SCD1_{CORNER}",
-                                f"constraint_{SCAN}_SCE_D1_SCD0_{CORNER}"]
+    assert simulator.labels == [f"constraint_setup_hold_{SCAN}_SCE_D0_SCD1_{CORNER}",
+                                f"constraint_setup_hold_{SCAN}_SCE_D1_SCD0_{CORNER}",
+                                f"constraint_setup_hold_centres_{SCAN}_SCE_D0_SCD1_{CORNER}",
+                                f"constraint_setup_hold_centres_{SCAN}_SCE_D1_SCD0_{CORNER}"]
     assert (setup["pin"], setup["timing_type"], hold["timing_type"]) == ("SCE", "setup_rising", "hold_rising")
 
-    # case (row x 3 + column) x 4 + kind x 2 + edge
-    assert setup["tables"]["rise_constraint"][0][0] == near(15e-12)     # case 0: -20 or 15
-    assert setup["tables"]["fall_constraint"][1][0] == near(2e-12)      # case 13: -7 or 2
-    assert setup["tables"]["rise_constraint"][1][1] == near(-1e-12)     # case 16: -4 or -1
-    assert hold["tables"]["rise_constraint"][1][1] == near(-2e-12)      # case 18: -2 or -3
-    assert hold["tables"]["fall_constraint"][2][2] == near(15e-12)      # case 35: 15 or -20
+    # case kind x 18 + (row x 3 + column) x 2 + edge, in hundredths of a ps
+    assert setup["tables"]["rise_constraint"][0][0] == near(5 * STEP)      # case 0: -30 or 5
+    assert setup["tables"]["fall_constraint"][1][0] == near(-2 * STEP)     # case 7: -23 or -2
+    assert setup["tables"]["rise_constraint"][1][1] == near(-3 * STEP)     # case 8: -22 or -3
+    assert hold["tables"]["rise_constraint"][1][1] == near(-4 * STEP)      # case 26: -4 or -21
+    assert hold["tables"]["fall_constraint"][2][2] == near(5 * STEP)       # case 35: 5 or -30
 
-    # every point
+    # every grid point, then every centre after the 36 grid cases
     for kind, arc in (("setup", setup), ("hold", hold)):
         for edge in ("rise", "fall"):
             for row in range(3):
                 for column in range(3):
-                    case = (row * 3 + column) * 4 + ("setup", "hold").index(kind) * 2 + ("rise", "fall").index(edge)
+                    case = ("setup", "hold").index(kind) * 18 + (row * 3 + column) * 2 + ("rise", "fall").index(edge)
                     expected = max(first_value(case), second_value(case))
                     assert arc["tables"][f"{edge}_constraint"][row][column] == near(expected)
+        for check in arc["between"]:
+            case = (36 + ("setup", "hold").index(kind) * 8 + (check["row"] * 2 + check["column"]) * 2
+                    + ("rise", "fall").index(check["edge"]))
+            assert check["direct"] == near(max(first_value(case), second_value(case)))
 
 
 def test_larger_value_is_taken_whichever_table_gives_it(monkeypatch, hd):
-    monkeypatch.setattr(constraints, "simulate", Simulator(records(second_value), records(first_value)))
+    monkeypatch.setattr(constraints, "simulate", Simulator(Bisection(second_value), Bisection(first_value)))
     setup, hold = constraints.characterise(scan_cell(), CORNER, hd, PROBE, "SCE", 1e-5)
-    assert setup["tables"]["rise_constraint"][0][0] == near(15e-12)
-    assert hold["tables"]["rise_constraint"][1][1] == near(-2e-12)
-    assert hold["tables"]["fall_constraint"][2][2] == near(15e-12)
+    assert setup["tables"]["rise_constraint"][0][0] == near(5 * STEP)
+    assert hold["tables"]["rise_constraint"][1][1] == near(-4 * STEP)
+    assert hold["tables"]["fall_constraint"][2][2] == near(5 * STEP)
 
 
-def test_pin_with_one_table_runs_one_deck(monkeypatch, hd):
-    kept = []
-
-    def simulate(deck, label):
-        kept.append(label)
-        return Run(records(first_value), False, "stub")
-
-    monkeypatch.setattr(constraints, "simulate", simulate)
+def test_pin_with_one_table_runs_one_deck_a_step(monkeypatch, hd):
+    simulator = Bisection(first_value)
+    monkeypatch.setattr(constraints, "simulate", simulator)
     setup, _ = constraints.characterise(scan_cell(), CORNER, hd, PROBE, "D", 1e-5)
-    assert kept == [f"constraint_{SCAN}_D_{CORNER}"]
-    assert setup["tables"]["rise_constraint"][0][0] == near(-20e-12)
+    assert simulator.labels == [f"constraint_setup_hold_{SCAN}_D_{CORNER}",
+                                f"constraint_setup_hold_centres_{SCAN}_D_{CORNER}"]
+    assert setup["tables"]["rise_constraint"][0][0] == near(-30 * STEP)
+
+
+def short(records):
+    del records[-1]
+
+
+def repeated(records):
+    records[-1] = records[3]
 
 
 @pytest.mark.parametrize("first, second, message", [
-    (records(first_value), records(second_value, 35), "with D = 1, SCD = 0: constraint deck gave 35 of 36"),
-    (records(first_value, 35), records(second_value), "with D = 0, SCD = 1: constraint deck gave 35 of 36"),
-    (records(first_value), records(second_value)[:35] + [records(second_value)[3]],
-     "with D = 1, SCD = 0: constraint case 3 came back twice"),
+    (None,   short,     "with D = 1, SCD = 0: constraint deck gave 35 of 36"),
+    (short,  None,      "with D = 0, SCD = 1: constraint deck gave 35 of 36"),
+    (None,   repeated,  "with D = 1, SCD = 0: constraint case 3 came back twice"),
 ], ids=["second_short", "first_short", "second_repeated"])
 def test_record_missing_under_either_table_fails(monkeypatch, hd, first, second, message):
-    monkeypatch.setattr(constraints, "simulate", Simulator(first, second))
+    monkeypatch.setattr(constraints, "simulate",
+                        Simulator(Bisection(first_value, first), Bisection(second_value, second)))
     with pytest.raises(SimulationError, match=re.escape(f"{SCAN} SCE {message}")):
         constraints.characterise(scan_cell(), CORNER, hd, PROBE, "SCE", 1e-5)
 
@@ -313,7 +326,7 @@ def test_check_of_a_scan_enable_value_runs_under_the_table_named(monkeypatch, hd
         return Run([("constraint", {"case": 0.0, "hi": 50e-12})], False, "stub")
 
     monkeypatch.setattr(constraints, "simulate", simulate)
-    values = [("setup", "rise", 1, 1, 50e-12)]
+    values = [("setup", "rise", 0.5, 0.5, 50e-12)]
     constraints.verify_point(scan_cell(), CORNER, hd, PROBE, "SCE", values, 1e-5, held=D_HIGH)
 
     deck, label = kept[0]

@@ -3,6 +3,8 @@
 # Setup and hold tables of flip-flops and latches
 # =============================================================================
 
+import math
+
 from stasync.characterise import decks
 from stasync.characterise.ngspice import SimulationError, simulate
 from stasync.characterise.probe import reference
@@ -12,7 +14,7 @@ from stasync.characterise.probe import reference
 # -----------------------------------------------------------------------------
 
 PUSH_OUT    = 1.10       # clock-to-Q allowed, D-to-Q in a latch's setup, as a multiple of its reference
-RESOLUTION  = 2e-12      # bisection stops at this bracket (s)
+RESOLUTION  = 0.1e-12    # bisection stops at this bracket (s)
 STORE_AT    = 0.1e-9     # first clock pulse, which stores the opposite level
 STORE_RAMP  = 20e-12
 STORE_HIGH  = 3          # ... high (low for a latch) for this many probe delays
@@ -20,6 +22,20 @@ MARGIN      = 0.2e-9
 REFERENCE   = 2          # setup reference data edge, in bracket ends ahead of the clock
 RETURN      = 1e-9       # data return edge, after the run and the latest data edge
 RUN_STEPS   = 800        # largest time step, as a share of the run; at least 1 ps
+BOUND_PCT   = 5.0        # between grid points: 5% of the direct value or 2 ps
+BOUND_PS    = 2.0
+WIDEN       = 1.1        # centre bracket: the lookup give or take this many bounds
+EDGE_WIDEN  = 4.0        # edge bracket, wider because its values become grid points
+ROUNDS      = 4          # rounds of index points added between grid points
+
+KINDS = ("setup", "hold")
+EDGES = ("rise", "fall")
+
+# Cap the time step at a share of the run: a fixed 2 ps cap took about six
+# times as long a case on hd dfxtp_1's grid. The share moves a boundary,
+# 0.24 ps at hd dfxtp_1's fastest hold (4.54 ps against 2 ps) and 0.52 ps at
+# the latch's setup between grid points (17.3 ps against 2 ps), where 2 ps
+# and 1 ps agree within 0.01 ps. signoff/pending lists that miss.
 
 # Fail a latch's hold when Q moves from the captured level by more than this
 # share of the supply after the gate falls. A closed latch's Q should not
@@ -54,7 +70,7 @@ def case(kind, edge, clock_ramp, data_ramp, probe, sense=1):
     item = {
         "kind": kind, "edge": edge, "clock_ramp": clock_ramp, "data_ramp": data_ramp,
         "width": width, "clock": clock, "stop": stop, "low": low, "high": high,
-        "tmax": max(1e-12, stop / RUN_STEPS),
+        "tmax": max(1e-12, stop / RUN_STEPS), "bounded": False,
     }
     new = EDGE_LEVELS[edge]
     if kind == "setup":
@@ -88,18 +104,168 @@ def kit_index(cell, pin):
     return cell.kit.indices(pin, cell.clock, f"setup_{cell.edge}")
 
 
-def cases_for(cell, header, probe, pin, sense=1):
-    index = kit_index(cell, pin)
+# -----------------------------------------------------------------------------
+# Grid and the points between it
+# -----------------------------------------------------------------------------
+# Each table is bisected at its grid points. At the centre of every interval
+# of its index, where STA's bilinear lookup strays furthest from a smooth
+# boundary, a bounded case brackets the lookup give or take WIDEN bounds:
+# inside the bracket the direct value is bisected to RESOLUTION, outside it
+# the lookup misses. WIDEN over 1 makes a centre outside the bracket miss
+# the bound of its own direct value too. Where a centre misses, the
+# midpoints of the interval's four edges are bracketed about the lookup
+# along their edge, EDGE_WIDEN bounds either side, and an axis gains the
+# interval's midpoint where an edge point on it misses. Where none does, the
+# axis whose edge points miss by the larger share gains it. The next round
+# finds the new grid points and centres, reusing the direct values found so
+# far, the edge points among them. A centre still outside after the last
+# round is bisected in full, so that its miss is measured.
+
+def bound(value):
+    """5% of a direct value or 2 ps, whichever is larger."""
+    return max(BOUND_PCT / 100 * abs(value), BOUND_PS * 1e-12)
+
+
+def midpoint(low, high):
+    return (low + high) / 2
+
+
+def grid(index_1, index_2):
+    return [(x, y) for x in index_1 for y in index_2]
+
+
+def centres(index_1, index_2):
+    """(row, column, x, y) of the centre of every interval of an index."""
+    return [(row, column, midpoint(index_1[row], index_1[row + 1]), midpoint(index_2[column], index_2[column + 1]))
+            for row in range(len(index_1) - 1) for column in range(len(index_2) - 1)]
+
+
+def interval(index, value):
+    """The interval of an ascending index that holds value; the end one beyond its ends."""
+    if len(index) < 2:
+        raise ValueError(f"an index of {len(index)} points has no interval")
+    if any(low >= high for low, high in zip(index, index[1:])):
+        raise ValueError(f"index {index} does not ascend")
+    for number in range(len(index) - 2):
+        if value < index[number + 1]:
+            return number
+    return len(index) - 2
+
+
+def bilinear(index_1, index_2, table, x, y):
+    """Value of table at (x, y) as STA looks it up: bilinear in its interval."""
+    row, column = interval(index_1, x), interval(index_2, y)
+    x0, x1 = index_1[row], index_1[row + 1]
+    y0, y1 = index_2[column], index_2[column + 1]
+    u, v = (x - x0) / (x1 - x0), (y - y0) / (y1 - y0)
+    return ((1 - u) * (1 - v) * table[row][column] + (1 - u) * v * table[row][column + 1]
+            + u * (1 - v) * table[row + 1][column] + u * v * table[row + 1][column + 1])
+
+
+def table_of(found, kind, edge, index_1, index_2):
+    return [[found[(kind, edge, x, y)] for y in index_2] for x in index_1]
+
+
+def lookups(found, axes, points):
+    """STA's lookup at (kind, x, y) points, keyed (kind, edge, x, y), on each kind's grid."""
+    return {(kind, edge, x, y): bilinear(*axes[kind], table_of(found, kind, edge, *axes[kind]), x, y)
+            for kind, x, y in points for edge in EDGES}
+
+
+def missed_centres(found, outside, kind, index_1, index_2):
+    """The centres of an arc outside their bracket or past the bound of their direct value."""
+    missed = [check for check in between(found, kind, index_1, index_2, outside) if not check["passed"]]
+    missed += [{"row": row, "column": column} for row, column, x, y in centres(index_1, index_2)
+               if any((kind, edge, x, y) in outside for edge in EDGES)]
+    return missed
+
+
+def between(found, kind, index_1, index_2, outside=()):
+    """The lookup against the direct value at every interval centre of both tables of an arc.
+
+    Centres in outside, which have no direct value, are left to the caller.
+    """
+    checks = []
+    for edge in EDGES:
+        table = table_of(found, kind, edge, index_1, index_2)
+        for row, column, x, y in centres(index_1, index_2):
+            if (kind, edge, x, y) in outside:
+                continue
+            looked_up = bilinear(index_1, index_2, table, x, y)
+            direct = found[(kind, edge, x, y)]
+            error = looked_up - direct
+            checks.append({"edge": edge, "row": row, "column": column, "index_1": x, "index_2": y,
+                           "looked_up": looked_up, "direct": direct, "error": error, "bound": bound(direct),
+                           "passed": abs(error) <= bound(direct)})
+    return checks
+
+
+def interval_points(index_1, index_2, check):
+    """Midpoints of an interval's edges: (along index_1, along index_2), two points each."""
+    row, column = check["row"], check["column"]
+    x0, x1, y0, y1 = index_1[row], index_1[row + 1], index_2[column], index_2[column + 1]
+    return ([(midpoint(x0, x1), y0), (midpoint(x0, x1), y1)],
+            [(x0, midpoint(y0, y1)), (x1, midpoint(y0, y1))])
+
+
+def edge_points(index_1, index_2, missed):
+    """(x, y) of the edge midpoints of every missed interval, each once."""
+    return sorted({point for check in missed for side in interval_points(index_1, index_2, check)
+                   for point in side})
+
+
+def edge_shares(found, outside, around, kind, points):
+    """Share of its bound by which the lookup misses at each (x, y) edge point, worst data edge.
+
+    A point outside its bracket misses by more than its whole bound.
+    """
+    shares = {}
+    for x, y in points:
+        for edge in EDGES:
+            key = (kind, edge, x, y)
+            share = math.inf if key in outside else abs(around[key] - found[key]) / bound(found[key])
+            shares[(x, y)] = max(shares.get((x, y), 0.0), share)
+    return shares
+
+
+def refined(index_1, index_2, missed, shares=None):
+    """Axes with the midpoint of each missed interval added where its edges need it.
+
+    An interval adds its index_1 midpoint where an edge point along index_1
+    misses, its index_2 midpoint likewise. Where no edge point misses, the
+    axis whose edge points miss by the larger share gains it, both where the
+    shares are equal or the edges were not judged.
+    """
+    rows, columns = set(), set()
+    for check in missed:
+        along_1, along_2 = interval_points(index_1, index_2, check)
+        if shares is None:
+            first = second = True
+        else:
+            share_1 = max(shares[point] for point in along_1)
+            share_2 = max(shares[point] for point in along_2)
+            first = share_1 > 1 or (share_2 <= 1 and share_1 >= share_2)
+            second = share_2 > 1 or (share_1 <= 1 and share_2 >= share_1)
+        if first:
+            rows.add(along_1[0][0])
+        if second:
+            columns.add(along_2[0][1])
+    return sorted(set(index_1) | rows), sorted(set(index_2) | columns)
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def cases_for(cell, header, probe, points, sense=1):
+    """Cases of (kind, x, y) points, x the clock slew and y the data slew in library units."""
     items = []
-    for row, clock_slew in enumerate(index["index_1"]):
-        for column, data_slew in enumerate(index["index_2"]):
-            for kind in ("setup", "hold"):
-                for edge in ("rise", "fall"):
-                    item = case(kind, edge, header.ramp(clock_slew, CLOCK_EDGES[cell.edge]),
-                                header.ramp(data_slew, edge), probe, sense)
-                    item.update(row=row, column=column)
-                    items.append(item)
-    return items, index
+    for kind, x, y in points:
+        for edge in EDGES:
+            item = case(kind, edge, header.ramp(x, CLOCK_EDGES[cell.edge]), header.ramp(y, edge), probe, sense)
+            item.update(index_1=x, index_2=y)
+            items.append(item)
+    return items
 
 
 def render(cell, corner_name, header, probe, pin, reltol, items, resolution, held=None):
@@ -118,11 +284,34 @@ def render(cell, corner_name, header, probe, pin, reltol, items, resolution, hel
     )
 
 
-def deck(cell, corner_name, header, probe, pin, reltol, held=None):
-    """Deck of pin under one table of held levels, by default its only one."""
+def grid_points(axes, found=None):
+    """(kind, x, y) of every grid point of each kind's axes not yet found on both edges."""
+    found = {} if found is None else found
+    return [(kind, x, y) for kind, (index_1, index_2) in axes.items() for x, y in grid(index_1, index_2)
+            if any((kind, edge, x, y) not in found for edge in EDGES)]
+
+
+def centre_points(axes, found):
+    """(kind, x, y) of every interval centre of each kind's axes not yet found on both edges."""
+    return [(kind, x, y) for kind, (index_1, index_2) in axes.items() for _, _, x, y in centres(index_1, index_2)
+            if any((kind, edge, x, y) not in found for edge in EDGES)]
+
+
+def kit_axes(cell, pin, kinds=KINDS):
+    index = kit_index(cell, pin)
+    return {kind: (list(index["index_1"]), list(index["index_2"])) for kind in kinds}
+
+
+def deck(cell, corner_name, header, probe, pin, reltol, points=None, held=None):
+    """Deck of (kind, x, y) points of pin under one table of held levels, by default its only one.
+
+    The points are by default every grid point of the kit's index, setup
+    then hold.
+    """
     held = cell.held(pin) if held is None else held
-    items, index = cases_for(cell, header, probe, pin, cell.sense(pin, held))
-    return render(cell, corner_name, header, probe, pin, reltol, items, RESOLUTION, held), items, index
+    points = grid_points(kit_axes(cell, pin)) if points is None else points
+    items = cases_for(cell, header, probe, points, cell.sense(pin, held))
+    return render(cell, corner_name, header, probe, pin, reltol, items, RESOLUTION, held), items
 
 
 def run_label(cell, corner_name, pin, held, what):
@@ -137,36 +326,106 @@ def subject(cell, pin, held):
     return f"{cell.name} {pin}" + (f" with {levels}" if len(cell.held_sets(pin)) > 1 else "")
 
 
-def characterise(cell, corner_name, header, probe, pin, reltol):
-    """Setup and hold arcs of one data pin on the capture edge, in seconds."""
-    found = {}
-    for held in cell.held_sets(pin):
-        text, items, index = deck(cell, corner_name, header, probe, pin, reltol, held)
-        result = simulate(text, run_label(cell, corner_name, pin, held, "constraint"))
-        records = result.all("constraint")
-        if len(records) != len(items):
-            raise SimulationError(f"{subject(cell, pin, held)}: constraint deck gave {len(records)} "
+def measure(cell, corner_name, header, probe, pin, reltol, points, what, around=None, widen=WIDEN):
+    """Values of (kind, x, y) points on both data edges, keyed (kind, edge, x, y), in seconds.
+
+    For setup and hold alike the larger value is the tighter requirement, so
+    each point takes the largest over the held sets. around maps each key
+    to a value that a bounded case brackets, widen bounds either side. A
+    second dictionary then holds the keys whose largest value lies outside
+    the bracket, with the side, 1 above it or -1 below it.
+    """
+    records = {}
+    for held in cell.held_sets(pin) if points else []:
+        items = cases_for(cell, header, probe, points, cell.sense(pin, held))
+        for item in items if around is not None else []:
+            value = around[(item["kind"], item["edge"], item["index_1"], item["index_2"])]
+            reach = widen * bound(value)
+            item.update(low=value - reach, high=value + reach, bounded=True)
+        text = render(cell, corner_name, header, probe, pin, reltol, items, RESOLUTION, held)
+        found = simulate(text, run_label(cell, corner_name, pin, held, what)).all("constraint")
+        if len(found) != len(items):
+            raise SimulationError(f"{subject(cell, pin, held)}: constraint deck gave {len(found)} "
                                   f"of {len(items)} cases")
-        check_cases(records, items, f"{subject(cell, pin, held)}: constraint")
-        for values in records:
+        check_cases(found, items, f"{subject(cell, pin, held)}: constraint")
+        for values in found:
             item = items[int(values["case"])]
-            found.setdefault((item["kind"], item["edge"], item["row"], item["column"]), []).append(values["hi"])
+            side = values.get("outside", 0)
+            if side not in (-1, 0, 1) or (side and around is None):
+                raise SimulationError(f"{subject(cell, pin, held)}: constraint case {values['case']:g} "
+                                      f"came back outside its bracket ({side:g})")
+            records.setdefault((item["kind"], item["edge"], item["index_1"], item["index_2"]), []).append(
+                (side, values["hi"]))
 
-    rows, columns = len(index["index_1"]), len(index["index_2"])
-    arcs = {}
-    for kind in ("setup", "hold"):
-        arcs[kind] = {
+    # the largest over the held sets: above if any is above, below if all are below
+    values, outside = {}, {}
+    for key, sides in records.items():
+        inside = [value for side, value in sides if side == 0]
+        if any(side > 0 for side, _ in sides):
+            outside[key] = 1
+        elif not inside:
+            outside[key] = -1
+        else:
+            values[key] = max(inside)
+    return (values, outside) if around is not None else values
+
+
+# -----------------------------------------------------------------------------
+# Arcs
+# -----------------------------------------------------------------------------
+
+def characterise(cell, corner_name, header, probe, pin, reltol, kinds=KINDS):
+    """Setup and hold arcs of one data pin on the capture edge, in seconds, in the order of kinds.
+
+    Each arc starts on the kit's index and gains index points between grid
+    points for at most ROUNDS rounds. An arc whose lookup still misses at a
+    centre keeps its between checks, failed, for the writer to leave it out.
+    """
+    axes = kit_axes(cell, pin, kinds)
+    found = {}
+    label = f"constraint_{'_'.join(kinds)}"
+    for round_number in range(ROUNDS + 1):
+        suffix = f"_round{round_number}" if round_number else ""
+
+        # grid points, then centres bracketed about the lookup
+        found.update(measure(cell, corner_name, header, probe, pin, reltol, grid_points(axes, found),
+                             f"{label}{suffix}"))
+        points = centre_points(axes, found)
+        values, outside = measure(cell, corner_name, header, probe, pin, reltol, points,
+                                  f"{label}_centres{suffix}", lookups(found, axes, points))
+        found.update(values)
+
+        missed = {kind: missed_centres(found, outside, kind, *axes[kind]) for kind in kinds}
+        if round_number == ROUNDS or not any(missed.values()):
+            break
+
+        # edge midpoints of the missed intervals, bracketed about the lookup along the edge
+        edges = [(kind, x, y) for kind in kinds for x, y in edge_points(*axes[kind], missed[kind])]
+        around = lookups(found, axes, edges)
+        points = [point for point in edges if any((point[0], edge, *point[1:]) not in found for edge in EDGES)]
+        values, sides = measure(cell, corner_name, header, probe, pin, reltol, points,
+                                f"{label}_edges{suffix}", around, EDGE_WIDEN)
+        found.update(values)
+        for kind in kinds:
+            if missed[kind]:
+                shares = edge_shares(found, sides, around, kind, [point[1:] for point in edges if point[0] == kind])
+                axes[kind] = refined(*axes[kind], missed[kind], shares)
+
+    # centres still outside after the last round, bisected in full
+    points = sorted({key[0:1] + key[2:] for key in outside})
+    if points:
+        found.update(measure(cell, corner_name, header, probe, pin, reltol, points, f"{label}_missed"))
+
+    arcs = []
+    for kind in kinds:
+        index_1, index_2 = axes[kind]
+        arcs.append({
             "pin": pin, "related_pin": cell.clock, "timing_type": f"{kind}_{cell.edge}",
-            "index_1": index["index_1"], "index_2": index["index_2"],
-            "tables": {f"{edge}_constraint": [[None] * columns for _ in range(rows)]
-                       for edge in ("rise", "fall")},
-        }
-
-    # For setup and hold alike the larger value is the tighter requirement,
-    # so each grid point takes the largest over the held sets.
-    for (kind, edge, row, column), values in found.items():
-        arcs[kind]["tables"][f"{edge}_constraint"][row][column] = max(values)
-    return [arcs["setup"], arcs["hold"]]
+            "index_1": index_1, "index_2": index_2,
+            "tables": {f"{edge}_constraint": table_of(found, kind, edge, index_1, index_2) for edge in EDGES},
+            "between": between(found, kind, index_1, index_2),
+        })
+    return arcs
 
 
 # -----------------------------------------------------------------------------
@@ -180,20 +439,18 @@ SHORTFALL = 2 * RESOLUTION
 
 
 def verify_point(cell, corner_name, header, probe, pin, values, reltol, shortfall=SHORTFALL, held=None):
-    """values: [(kind, edge, row, column, seconds)] read back from a written library.
+    """values: [(kind, edge, clock slew, data slew, seconds)] read back from a written library.
 
-    held is the table of held levels, by default the pin's only one. A pin
-    with several needs it named, since the value tighter fails only under
-    the table that set it.
+    Slews are in library units. held is the table of held levels, by default
+    the pin's only one. A pin with several needs it named, since the value
+    tighter fails only under the table that set it.
     """
     held = cell.held(pin) if held is None else held
     sense = cell.sense(pin, held)
-    index = kit_index(cell, pin)
     items = []
-    for kind, edge, row, column, value in values:
-        item = case(kind, edge, header.ramp(index["index_1"][row], CLOCK_EDGES[cell.edge]),
-                    header.ramp(index["index_2"][column], edge), probe, sense)
-        item.update(row=row, column=column, low=value - shortfall, high=value)
+    for kind, edge, x, y, value in values:
+        item = case(kind, edge, header.ramp(x, CLOCK_EDGES[cell.edge]), header.ramp(y, edge), probe, sense)
+        item.update(index_1=x, index_2=y, low=value - shortfall, high=value)
         items.append(item)
     text = render(cell, corner_name, header, probe, pin, reltol, items, 1.0, held)
     result = simulate(text, run_label(cell, corner_name, pin, held, "verify"))

@@ -80,8 +80,10 @@ class Work:
                 work[("data_to_q", pin)] = (
                     lambda pin=pin: nldm.characterise_data(cell, corner, header, found, pin, RELTOL))
         for pin in cell.roles["data"]:
-            work[("constraint", pin)] = (
-                lambda pin=pin: constraints.characterise(cell, corner, header, found, pin, RELTOL))
+            for kind in constraints.KINDS:
+                work[("constraint", pin, kind)] = (
+                    lambda pin=pin, kind=kind: constraints.characterise(
+                        cell, corner, header, found, pin, RELTOL, (kind,))[0])
         work[("capacitance",)] = lambda: capacitance.characterise(cell, corner, header, RELTOL)
         return work
 
@@ -359,7 +361,7 @@ def assemble(work, missed=None):
     arcs = [work.parts[("nldm",)]]
     arcs += [work.parts[key] for key in sorted(work.parts) if key[0] == "data_to_q"]
     for pin in cell.roles["data"]:
-        arcs += work.parts[("constraint", pin)]
+        arcs += [work.parts[("constraint", pin, kind)] for kind in constraints.KINDS]
     return {
         "cell": cell.name,
         "library": cell.library,

@@ -561,6 +561,36 @@ def _timing(arc, pins, header, templates, what):
     return kind, _group("timing", "", body)
 
 
+def _between_miss(arc, header, what):
+    """The worst miss of a constraint arc's lookup between grid points, as text, or None.
+
+    The worst is the check with the largest share of its bound. Checks that
+    are missing, empty or garbled raise ValueError.
+    """
+    checks = _field(arc, "between", what)
+    if not isinstance(checks, list) or not checks:
+        raise ValueError(f"{what} has no checks between grid points; characterise it again")
+    worst = None
+    for check in checks:
+        label = f"{what} between check"
+        for name in ("index_1", "index_2", "looked_up", "direct", "error", "bound"):
+            _number(_field(check, name, label), f"{label} {name}")
+        if _field(check, "edge", label) not in ("rise", "fall") or not isinstance(check.get("passed"), bool):
+            raise ValueError(f"{label} has no edge or no verdict")
+        if check["bound"] <= 0:
+            raise ValueError(f"{label} bound {check['bound']!r} is not positive")
+        if check["passed"] != (abs(check["error"]) <= check["bound"]):
+            raise ValueError(f"{label} verdict does not follow from its error and bound")
+        if not check["passed"] and (worst is None
+                                    or abs(check["error"]) / check["bound"] > abs(worst["error"]) / worst["bound"]):
+            worst = check
+    if worst is None:
+        return None
+    return (f"{worst['edge']}_constraint at related_pin_transition {worst['index_1']:.6g} and "
+            f"constrained_pin_transition {worst['index_2']:.6g} ({header.time_unit}) misses its direct "
+            f"value by {worst['error'] * 1e12:+.2f} ps against {worst['bound'] * 1e12:.2f} ps")
+
+
 def _seconds(value, header, what):
     """A time in seconds, in the library time unit."""
     _number(value, what)
@@ -816,8 +846,8 @@ def _cell(result, header, templates):
         _field(spec, "direction", f"{cell} pin {pin}")
     _check_recorded(result, header, cell)
 
-    # timing groups by pin
-    timing, seen = {}, set()
+    # timing groups by pin; a constraint arc that misses between grid points is left out
+    timing, seen, left_out = {}, set(), []
     arcs = _field(result, "arcs", cell)
     if not isinstance(arcs, (list, tuple)):
         raise ValueError(f"{cell} arcs is not a list")
@@ -830,6 +860,11 @@ def _cell(result, header, templates):
         seen.add(key)
         if pin not in pins:
             raise ValueError(f"{what}: {pin!r} is not a pin of the cell")
+        if _kind(key[2], what) == "constraint":
+            miss = _between_miss(arc, header, what)
+            if miss is not None:
+                left_out.append(f"/* {key[2]} arc {key[1]}->{pin} left out: {miss} */")
+                continue
         kind, lines = _timing(arc, pins, header, templates, what)
         if pins[pin]["direction"] != KINDS[kind]["pin"]:
             raise ValueError(f"{what}: a {kind} arc belongs on an {KINDS[kind]['pin']} pin")
@@ -850,6 +885,7 @@ def _cell(result, header, templates):
             body += _attribute(name, value)
     else:
         body.append(f"/* metastability attributes left out: {reason} */")
+    body += left_out
     body += pg_lines
     body += _state(_field(result, "state", cell), cell)
     for pin in sorted(pins):

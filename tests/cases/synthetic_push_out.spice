@@ -14,15 +14,16 @@
 * At the bracket end stasync_test_push_out_inside is 7.5% late (knee 380 ps)
 * and stasync_test_push_out_past 12.5% late (knee 400 ps).
 *
-* td1, v0, v1, w and sr are the global parameters of decks/constraint.sp,
-* which alterparam and reset evaluate afresh for each run. The clock edge
+* a1 and o1, whose sum is td1, and v0, v1, w and sr are the global
+* parameters of decks/constraint.sp, which alterparam and reset evaluate
+* afresh for each run. The clock edge
 * crosses 50% at w + sr/2 after the storing pulse ends, which is at 0.44 ns
 * for 100 ps probe delays; tests/test_push_out.py checks that it still is.
 
 .subckt stasync_test_push_out CLK D VGND VNB VPB VPWR Q knee=200e-12
 .param stored=0.44e-9 base=100e-12 slope=0.25
 .param clock={stored + w + sr / 2}
-.param crossing={clock + base + slope * max(0, knee - (clock - td1))}
+.param crossing={clock + base + slope * max(0, knee - (clock - a1 - o1))}
 bq q vgnd v = v(vpwr) * ({v0} + ({v1} - {v0}) * (1 + tanh((time - {crossing}) / 20e-12)) / 2)
 .ends
 
