@@ -108,18 +108,171 @@ and ``fall_transition`` together.
 3.2 Setup and hold
 ~~~~~~~~~~~~~~~~~~
 
-Setup and hold are found by bisection to 2 ps on the kit's 3 by 3 constraint
-index. A data time passes when Q ends at the captured level no more than 10%
-later than its clock-to-Q with the data far from the edge. The passing end
-of the bracket lies half the clock ramp, the data ramp and two clock-to-Q
-delays from the clock edge. The setup reference puts the data edge twice that
+A data time passes when Q ends at the captured level no more than 10% later
+than its clock-to-Q with the data far from the edge. The passing end of the
+bracket lies half the clock ramp, the data ramp and two clock-to-Q delays
+from the clock edge. The setup reference puts the data edge twice that
 distance ahead of the clock, and the hold reference moves the data only after
 the run ends. Both bracket ends are judged against the reference like any
 other time, so a cell already pushed out at the passing end fails. The output
-is loaded with the third load of the clock-to-Q index. signoff compares
-constraints only roughly, so a second simulation proves the written values
-at the centre point of the index: each of the four values read back from the
-Liberty file must pass and the same value 4 ps tighter must fail.
+is loaded with the third load of the clock-to-Q index.
+
+Each value is bisected in ngspice to a 0.1 ps bracket, and the passing end
+is written, so a written value lies at most 0.1 ps on the tight side of the
+boundary that the deck finds. The data edges are behavioural ramps, which
+put no breakpoint at the moving edge, and the bisection reaches ngspice as
+an offset from the clock edge, so the six digits that ngspice substitutes
+into commands lose nothing. The time step is capped at 1/800 of the run, at
+least 1 ps.
+
+3.2.1 Index
+^^^^^^^^^^^
+
+Each arc starts on the kit's constraint index, whose grid points are
+bisected first. At the centre of every interval, a second deck brackets
+STA's bilinear lookup by 1.1 times the bound and bisects the direct value
+inside that bracket. The bound is the specification's, 5% of the direct
+value or 2 ps, whichever is larger. Where the lookup at a centre misses, the
+midpoints of the interval's four edges are bracketed in the same way about
+the lookup along their edge. An axis gains the interval's midpoint where an
+edge point on it misses. Where none misses, the axis whose edge points miss
+by the larger share gains it. The next round finds the new grid points and
+centres and reuses every direct value found so far, for at most four
+rounds. An arc that still misses is left out of the library with a comment
+that names its worst miss, and stands in ``signoff/pending`` with its
+measured error.
+
+The run of ``stasync characterise`` on the sample with these decks refined
+every arc of the sample. The table below gives each arc's final index,
+index_1 by index_2, and its worst interval centre, where the lookup less the
+direct value uses the largest share of its bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Index
+     - Worst centre (ns, ns)
+     - Error (ps)
+     - Bound (ps)
+   * - hd dfxtp_1
+     - setup_rising
+     - 9 by 6
+     - fall_constraint, 0.625, 0.07125
+     - +1.86
+     - 2.00
+   * - hd dfxtp_1
+     - hold_rising
+     - 9 by 7
+     - rise_constraint, 0.875, 0.75
+     - +2.78
+     - 3.74
+   * - hd dlxtp_1
+     - setup_falling
+     - 6 by 6
+     - fall_constraint, 0.3775, 0.07125
+     - +4.16
+     - 4.38
+   * - hd dlxtp_1
+     - hold_falling
+     - 7 by 6
+     - rise_constraint, 1.25, 0.07125
+     - +1.65
+     - 2.00
+   * - hdll dfrtp_1
+     - setup_rising
+     - 8 by 6
+     - fall_constraint, 0.625, 0.07125
+     - +1.82
+     - 2.00
+   * - hdll dfrtp_1
+     - hold_rising
+     - 8 by 6
+     - fall_constraint, 0.07125, 0.07125
+     - -1.86
+     - 2.00
+
+The constraint decks of that run took the times below, one job per cell and
+kind, each on one core of the development host with every core busy. The
+decks they replace, run on the same host that session with six runs at once,
+took 242 s (hd dfxtp_1), 191 s (hd dlxtp_1) and 282 s (hdll dfrtp_1) of
+ngspice time for both kinds together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - setup (s)
+     - hold (s)
+     - Both against the earlier decks
+   * - hd dfxtp_1
+     - 1367
+     - 1662
+     - 12.5 times
+   * - hd dlxtp_1
+     - 797
+     - 1119
+     - 10.0 times
+   * - hdll dfrtp_1
+     - 1407
+     - 1280
+     - 9.5 times
+
+3.2.2 Checks
+^^^^^^^^^^^^
+
+signoff compares constraints only roughly, so the project checks them
+itself. A second simulation proves the written values at the second grid
+point of each axis: each of the four values read back from the Liberty file
+must pass and the same value 0.2 ps tighter must fail. A direct check
+bisects every written value of the sample again, at every grid point and at
+the centre of the last interval of both axes, from a bracket of the written
+value give or take 1.1 times its bound, to 0.1 ps, and holds each to the
+bound.
+
+The built tests run on that sample held all 594 points within their bound,
+and the second simulation passed at each cell. The table below gives each
+cell's worst point, the written value less the direct one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Points
+     - Worst point (ns, ns)
+     - Error (ps)
+     - Bound (ps)
+   * - hd dfxtp_1
+     - 238
+     - setup_rising rise_constraint, 1.375, 1.25
+     - -1.30
+     - 6.39
+   * - hd dlxtp_1
+     - 160
+     - setup_falling fall_constraint, 1.25, 1.25
+     - +0.62
+     - 2.00
+   * - hdll dfrtp_1
+     - 196
+     - setup_rising rise_constraint, 1.375, 1.25
+     - -1.28
+     - 7.14
+
+The same check on the libraries that the earlier decks wrote, with their
+2 ps bisection on the kit's 3 by 3 index, missed at hd dfxtp_1's
+hold_rising rise_constraint at 0.01, 0.01 by +2.13 ps against 2.00 ps, and
+at hd dlxtp_1's setup_falling fall_constraint at the centre of the last
+interval, 1, 1, by more than its 2.20 ps bracket.
+
+The step cap moves a boundary by more than the resolution. Runs of this
+deck at one case each, bisected to 0.05 ps, put hd dfxtp_1's hold at its
+fastest slews 0.24 ps higher at the 4.54 ps cap than at a 2 ps cap, and the
+latch's setup_falling at the centre of its last kit interval 0.52 ps higher
+at the 17.3 ps cap, where 2 ps and 1 ps agreed within 0.01 ps at both. A
+fixed 2 ps cap took about six times as long a case on hd dfxtp_1's grid, so
+the miss stands in ``signoff/pending`` as ``stasync:constraint:step_cap``,
+and the test that halves the cap at the fastest hold is a listed miss.
 
 3.3 Latch arcs
 ~~~~~~~~~~~~~~

@@ -1111,3 +1111,27 @@ The reviewer also found sound the d_leave stop and its reuse, the rank
 rules of a band side, the known search ends, the repeat about the rerun's
 balance point, the convergence of the window lines and the held-out check of
 Q, which judges ranks below t_min as well.
+
+12. Constraint tables against direct runs
+-----------------------------------------
+
+A check of the committed sample against direct bisections found setup and
+hold values past the specification's bound. The finding and its cover are
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - K1
+     - A 2 ps bisection, a step of 1/800 of the run and the 3 by 3 index
+       missed the 2 ps bound against direct runs.
+     - high
+     - A 0.1 ps bisection, and index points where interval centres miss.
+       The step stays pending.
+     - ``tests/test_constraint_direct.py``.

@@ -57,6 +57,14 @@ before the latch ran the same steps 2.0 and 2.6 times as fast as this host
 (23 and 25 minutes there for a two-cell sample that took 46 and 54 minutes
 here). Decks that cost less stand in `signoff/pending`.
 
+Those minutes predate the repaired setup and hold decks of datasheet
+section 3.2. On the development host the sample's constraint decks took
+7632 core-seconds against 715 for the decks they replace, which adds about
+58 minutes on two cores there. The tests on the built models, with the
+direct check of the written values among them, took 19 minutes on five cores
+of that host beside three other runs. No clean-clone CI run has timed the
+sum yet.
+
 `.ci/run` installs the packages and calls `make test`.
 
 A third command, outside CI, characterises every cell of `stasync/cells.toml`,
