@@ -133,8 +133,8 @@ bisected first. At the centre of every interval, a second deck brackets
 STA's bilinear lookup by 1.1 times the bound and bisects the direct value
 inside that bracket. The bound is the specification's, 5% of the direct
 value or 2 ps, whichever is larger. Where the lookup at a centre misses, the
-midpoints of the interval's four edges are bracketed in the same way about
-the lookup along their edge. An axis gains the interval's midpoint where an
+midpoints of the interval's four edges are bracketed about the lookup along
+their edge, 4 times the bound either side. An axis gains the interval's midpoint where an
 edge point on it misses. Where none misses, the axis whose edge points miss
 by the larger share gains it. The next round finds the new grid points and
 centres and reuses every direct value found so far, for at most four

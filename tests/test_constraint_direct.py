@@ -195,7 +195,7 @@ def test_written_constraints_within_the_bound_of_direct_runs(directs, cell, corn
 # signoff/pending as stasync:constraint:step_cap.
 
 @pytest.mark.built
-@pytest.mark.xfail(reason="listed miss stasync:constraint:step_cap", strict=True)
+@pytest.mark.xfail(reason="listed miss stasync:constraint:step_cap", strict=True, raises=AssertionError)
 def test_halving_the_step_moves_the_fastest_hold_by_less_than_the_resolution():
     cell_name, corner = "sky130_fd_sc_hd__dfxtp_1", SAMPLE_CORNERS[0]
     work = runner.Work(cell_name, corner)

@@ -756,3 +756,40 @@ def test_bounded_case_records_its_side_instead_of_quitting(hd):
     # every block closed
     lines = [line.strip() for line in text.splitlines()]
     assert sum(line.startswith(("if ", "while ")) for line in lines) == lines.count("end")
+
+
+# -----------------------------------------------------------------------------
+# Listed misses between grid points
+# -----------------------------------------------------------------------------
+# A saddle bends by the same amount along both slews with opposite signs, so
+# on an index of equal intervals the bilinear error cancels at every
+# interval centre while the midpoints of the interval edges miss: at 0.75,
+# 1.5 the lookup lies 2.5 ps above a 12.5 ps boundary against its 2 ps
+# bound. The characterisation judges centres alone before it judges edges,
+# so it keeps the kit index and writes a table that misses between grid
+# points. Listed as stasync:constraint:edge_midpoints.
+
+SADDLE_INDEX = [0.5, 1.0, 1.5]
+
+
+def saddle(kind, edge, x, y):
+    return 80 * PS + 40 * PS * (x * x - y * y)
+
+
+@pytest.mark.xfail(reason="listed miss stasync:constraint:edge_midpoints", strict=True, raises=AssertionError)
+def test_saddle_between_grid_points_within_the_bound_at_edge_midpoints(monkeypatch, hd):
+    Boundary(monkeypatch, saddle)
+    setup, _ = constraints.characterise(readers_cell(SADDLE_INDEX, SADDLE_INDEX), CORNER, hd, PROBE, "D", RELTOL)
+
+    index_1, index_2 = setup["index_1"], setup["index_2"]
+    table = setup["tables"]["rise_constraint"]
+    misses = []
+    for check in constraints.centres(index_1, index_2):
+        interval = {"row": check[0], "column": check[1]}
+        for side in constraints.interval_points(index_1, index_2, interval):
+            for x, y in side:
+                direct = saddle("setup", "rise", x, y)
+                error = constraints.bilinear(index_1, index_2, table, x, y) - direct
+                if abs(error) > constraints.bound(direct):
+                    misses.append(f"{x:g}, {y:g}: {error / PS:+.2f} ps against {constraints.bound(direct) / PS:.2f} ps")
+    assert not misses, "\n".join(misses)
