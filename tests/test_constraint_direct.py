@@ -160,6 +160,12 @@ def judged(point):
     return error, constraints.bound(direct), f"direct {direct * 1e12:.2f} ps"
 
 
+def within(point):
+    """True where the direct value is found and the written one lies within its bound of it."""
+    error, limit, _ = judged(point)
+    return error is not None and abs(error) <= limit
+
+
 # -----------------------------------------------------------------------------
 # Tests
 # -----------------------------------------------------------------------------
@@ -175,7 +181,7 @@ def test_written_constraints_within_the_bound_of_direct_runs(directs, cell, corn
         line = (f"{pin} {kind} {edge}_constraint at {x:.6g}, {y:.6g}: written {point['written'] * 1e12:.2f} ps, "
                 f"{text}, error {shown} against {limit * 1e12:.2f} ps")
         lines.append(line)
-        if error is None or abs(error) > limit:
+        if not within(point):
             misses.append(line)
     # every point, for the datasheet's figures
     report = build() / "reports" / f"constraint_direct_{cell}_{corner}.txt"
@@ -214,3 +220,32 @@ def test_halving_the_step_moves_the_fastest_hold_by_less_than_the_resolution():
     moved = abs(found[1] - found[2])
     print(f"\nhold rise at {x:g}, {y:g}: {found[1] * 1e12:.3f} ps at the cap, {found[2] * 1e12:.3f} ps at half of it")
     assert moved <= constraints.RESOLUTION, f"halving the step moved the hold by {moved * 1e12:.3f} ps"
+
+
+# -----------------------------------------------------------------------------
+# Judgement of one point
+# -----------------------------------------------------------------------------
+# A written 20 ps has a 2 ps bound either way; held sets each give a direct
+# value or the side of the bracket it lies on.
+
+PS = 1e-12
+
+
+@pytest.mark.parametrize("direct, outside, inside", [
+    ([18.05 * PS], [0], True),                       # 1.95 ps under
+    ([17.95 * PS], [0], False),                      # 2.05 ps under
+    ([21.95 * PS], [0], True),                       # 1.95 ps over
+    ([22.05 * PS], [0], False),                      # 2.05 ps over
+    ([0.0], [1], False),                             # above the bracket
+    ([0.0], [-1], False),                            # below it
+    ([19.0 * PS, 0.0], [0, -1], True),               # the set inside counts
+    ([0.0, 19.0 * PS], [-1, 0], True),
+    ([19.0 * PS, 0.0], [0, 1], False),               # one set above is a miss
+    ([0.0, 19.0 * PS], [1, 0], False),
+    ([18.5 * PS, 17.0 * PS], [0, 0], True),          # the larger of two, in both orders
+    ([17.0 * PS, 18.5 * PS], [0, 0], True),
+    ([], [], False),                                 # no record
+], ids=["under_inside", "under_past", "over_inside", "over_past", "above", "below", "inside_below",
+        "below_inside", "inside_above", "above_inside", "larger_first", "larger_second", "none"])
+def test_point_judged_against_its_bound(direct, outside, inside):
+    assert within({"written": 20 * PS, "direct": direct, "outside": outside}) is inside
