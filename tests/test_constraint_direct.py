@@ -17,15 +17,15 @@ from stasync.project import build, liberty_path, library_of
 # -----------------------------------------------------------------------------
 # Settings
 # -----------------------------------------------------------------------------
-# Each written value of the sample's setup and hold tables is bisected again
-# in ngspice, at every grid point and at the centre of the last interval of
-# both axes, where the value is STA's bilinear lookup. The bracket is the
-# written value give or take WIDEN times its bound, so a direct value inside
-# it is found to RESOLUTION and one outside it misses the bound. The bound
-# is the specification's, 5% of the direct value or 2 ps.
+# Each written value of the sample's setup and hold tables is judged again
+# in ngspice, at every grid point and, in the last interval of both axes, at
+# the centre and the midpoints of the four edges, where the value is STA's
+# bilinear lookup. A judging case runs the two ends of the bracket of direct
+# values whose bound holds the written value: the low end must fail and the
+# high end pass. The bound is the specification's, 5% of the direct value
+# or 2 ps.
 
-RESOLUTION = 0.1e-12
-WIDEN      = 1.1
+JUDGED = 1.0             # resolution over any bracket, so that the deck runs its ends alone
 
 
 # -----------------------------------------------------------------------------
@@ -59,14 +59,15 @@ def written_tables(library, corner, cell):
 
 
 def points_of_table(index_1, index_2, rows):
-    """(x, y, written) at every grid point, then the centre of the last interval of both axes.
+    """(x, y, written) at every grid point, then at the last interval's centre and edge midpoints.
 
-    The centre's value is the mean of its interval's four corners, which is
-    what a bilinear lookup gives there.
+    Between grid points the value is the bilinear lookup of the table.
     """
     points = [(x, y, rows[row][column]) for row, x in enumerate(index_1) for column, y in enumerate(index_2)]
-    corners = [rows[row][column] for row in (-2, -1) for column in (-2, -1)]
-    points.append(((index_1[-2] + index_1[-1]) / 2, (index_2[-2] + index_2[-1]) / 2, sum(corners) / 4))
+    last = {"row": len(index_1) - 2, "column": len(index_2) - 2}
+    along_1, along_2 = constraints.interval_points(index_1, index_2, last)
+    between = [((index_1[-2] + index_1[-1]) / 2, (index_2[-2] + index_2[-1]) / 2)] + along_1 + along_2
+    points += [(x, y, constraints.bilinear(index_1, index_2, rows, x, y)) for x, y in between]
     return points
 
 
@@ -75,20 +76,19 @@ def points_of_table(index_1, index_2, rows):
 # -----------------------------------------------------------------------------
 
 def bracketed(cell, header, probe, pin, held, kind, edge, x, y, written):
-    """A bounded case about a written value."""
+    """A judging case of a written value."""
     item = constraints.case(kind, edge, header.ramp(x, constraints.CLOCK_EDGES[cell.edge]),
                             header.ramp(y, edge), probe, cell.sense(pin, held))
-    reach = WIDEN * constraints.bound(written)
-    item.update(index_1=x, index_2=y, low=written - reach, high=written + reach, bounded=True)
+    low, high = constraints.accepted(written)
+    item.update(index_1=x, index_2=y, written=written, low=low, high=high, bounded=True)
     return item
 
 
 def direct_values(cell_name, corner):
-    """Written and direct value of every point of one cell, keyed (pin, kind, edge, x, y).
+    """Judging decks of every point of one cell, one a table and held set.
 
-    A direct value outside the bracket is None, with the side it lies on.
-    Each table runs a deck under each of its pin's held sets, and a point
-    takes the largest direct value over them, as the characterisation does.
+    A point takes the largest direct value over its pin's held sets, as the
+    characterisation does, so it is judged on the sides of all of them.
     """
     work = runner.Work(cell_name, corner)
     work.run_probe()
@@ -104,7 +104,7 @@ def direct_values(cell_name, corner):
                      for x, y, written in points_of_table(*table)]
             for item in items:
                 item["pin"] = pin
-            text = constraints.render(cell, corner, header, probe, pin, runner.RELTOL, items, RESOLUTION, held)
+            text = constraints.render(cell, corner, header, probe, pin, runner.RELTOL, items, JUDGED, held)
             jobs.append((items, text, constraints.run_label(cell, corner, pin, held, f"direct_{kind}_{edge}")))
     return cell, jobs
 
@@ -140,30 +140,27 @@ def directs():
         for item, values in records:
             point = points.setdefault(key, {}).setdefault(
                 (item["pin"], item["kind"], item["edge"], item["index_1"], item["index_2"]),
-                {"written": (item["low"] + item["high"]) / 2, "direct": [], "outside": []})
+                {"written": item["written"], "low": item["low"], "high": item["high"], "outside": []})
             point["outside"].append(int(values["outside"]))
-            point["direct"].append(values["hi"])
     return points
 
 
-def judged(point):
-    """(error, bound, text) of one point; an error past the bracket is None."""
-    written = point["written"]
-    outside = [side for side in point["outside"] if side]
-    reach = WIDEN * constraints.bound(written)
-    if any(side > 0 for side in outside):
-        return None, constraints.bound(written), f"direct above {(written + reach) * 1e12:.2f} ps"
-    if len(outside) == len(point["outside"]):
-        return None, constraints.bound(written), f"direct below {(written - reach) * 1e12:.2f} ps"
-    direct = max(value for value, side in zip(point["direct"], point["outside"]) if not side)
-    error = written - direct
-    return error, constraints.bound(direct), f"direct {direct * 1e12:.2f} ps"
-
-
 def within(point):
-    """True where the direct value is found and the written one lies within its bound of it."""
-    error, limit, _ = judged(point)
-    return error is not None and abs(error) <= limit
+    """True where the largest direct value over the held sets lies inside the bracket.
+
+    That is where no set lies above it and at least one inside.
+    """
+    sides = point["outside"]
+    return bool(sides) and not any(side > 0 for side in sides) and any(side == 0 for side in sides)
+
+
+def verdict_text(point):
+    sides = point["outside"]
+    if any(side > 0 for side in sides):
+        return f"direct above {point['high'] * 1e12:.2f} ps"
+    if not within(point):
+        return f"direct below {point['low'] * 1e12:.2f} ps"
+    return f"direct within {point['low'] * 1e12:.2f} ps to {point['high'] * 1e12:.2f} ps"
 
 
 # -----------------------------------------------------------------------------
@@ -176,10 +173,8 @@ def test_written_constraints_within_the_bound_of_direct_runs(directs, cell, corn
     points = directs[(cell, corner)]
     lines, misses = [], []
     for (pin, kind, edge, x, y), point in sorted(points.items()):
-        error, limit, text = judged(point)
-        shown = "past its bracket" if error is None else f"{error * 1e12:+.2f} ps"
         line = (f"{pin} {kind} {edge}_constraint at {x:.6g}, {y:.6g}: written {point['written'] * 1e12:.2f} ps, "
-                f"{text}, error {shown} against {limit * 1e12:.2f} ps")
+                f"{verdict_text(point)}")
         lines.append(line)
         if not within(point):
             misses.append(line)
@@ -225,27 +220,29 @@ def test_halving_the_step_moves_the_fastest_hold_by_less_than_the_resolution():
 # -----------------------------------------------------------------------------
 # Judgement of one point
 # -----------------------------------------------------------------------------
-# A written 20 ps has a 2 ps bound either way; held sets each give a direct
-# value or the side of the bracket it lies on.
+# Each held set gives the side of the bracket its direct value lies on: 0
+# inside, 1 above, -1 below. The bracket itself is accepted()'s, tested with
+# the characterisation's.
 
-PS = 1e-12
+@pytest.mark.parametrize("outside, inside", [
+    ([0],      True),
+    ([1],      False),
+    ([-1],     False),
+    ([0, -1],  True),               # the set inside counts
+    ([-1, 0],  True),
+    ([0, 1],   False),              # one set above is a miss
+    ([1, 0],   False),
+    ([-1, -1], False),
+    ([],       False),              # no record
+], ids=["inside", "above", "below", "inside_below", "below_inside", "inside_above", "above_inside",
+        "both_below", "none"])
+def test_point_judged_on_the_sides_of_its_held_sets(outside, inside):
+    assert within({"written": 20e-12, "low": 18e-12, "high": 22e-12, "outside": outside}) is inside
 
 
-@pytest.mark.parametrize("direct, outside, inside", [
-    ([18.05 * PS], [0], True),                       # 1.95 ps under
-    ([17.95 * PS], [0], False),                      # 2.05 ps under
-    ([21.95 * PS], [0], True),                       # 1.95 ps over
-    ([22.05 * PS], [0], False),                      # 2.05 ps over
-    ([0.0], [1], False),                             # above the bracket
-    ([0.0], [-1], False),                            # below it
-    ([19.0 * PS, 0.0], [0, -1], True),               # the set inside counts
-    ([0.0, 19.0 * PS], [-1, 0], True),
-    ([19.0 * PS, 0.0], [0, 1], False),               # one set above is a miss
-    ([0.0, 19.0 * PS], [1, 0], False),
-    ([18.5 * PS, 17.0 * PS], [0, 0], True),          # the larger of two, in both orders
-    ([17.0 * PS, 18.5 * PS], [0, 0], True),
-    ([], [], False),                                 # no record
-], ids=["under_inside", "under_past", "over_inside", "over_past", "above", "below", "inside_below",
-        "below_inside", "inside_above", "above_inside", "larger_first", "larger_second", "none"])
-def test_point_judged_against_its_bound(direct, outside, inside):
-    assert within({"written": 20 * PS, "direct": direct, "outside": outside}) is inside
+def test_points_of_a_table_between_grid_points_by_hand():
+    rows = [[10, 12, 17], [14, 19, 25], [22, 28, 37]]
+    points = points_of_table([0.01, 0.5, 1.5], [0.02, 0.1, 0.3], rows)
+    assert len(points) == 9 + 5
+    assert [(round(x, 9), round(y, 9), pytest.approx(value)) for x, y, value in points[9:]] == [
+        (1.0, 0.2, 27.25), (1.0, 0.1, 23.5), (1.0, 0.3, 31.0), (0.5, 0.2, 22.0), (1.5, 0.2, 32.5)]

@@ -1,6 +1,6 @@
 # =============================================================================
 # test_constraint_grid.py
-# Constraint grid, interval centres and the rounds between them
+# Constraint grid, judged points and the rounds between them
 # =============================================================================
 
 import math
@@ -237,11 +237,84 @@ def test_refined_axes_by_interval_and_both_without_shares():
 
 
 # -----------------------------------------------------------------------------
-# Between grid points
+# Accepted bracket
 # -----------------------------------------------------------------------------
-# Every grid point of a 2 x 2 index is 10 ps, or 100 ps, so the lookup at the
-# centre is that value; the direct value there sets the error and the bound.
-# Below 40 ps the bound is the 2 ps floor, above it 5% of the direct value.
+# The direct values whose bound holds a lookup: the lookup give or take the
+# 2 ps floor, widened where 5% of the direct value reaches further. At 40 ps
+# the floor sets the low end and the share the high end.
+
+@pytest.mark.parametrize("looked_up, low, high", [
+    (10,    8.0,            12.0),
+    (40,    38.0,           40 / 0.95),
+    (100,   100 / 1.05,     100 / 0.95),
+    (-10,   -12.0,          -8.0),
+    (-100,  -100 / 0.95,    -100 / 1.05),
+    (0,     -2.0,           2.0),
+], ids=["floor", "floor_low_share_high", "share", "negative_floor", "negative_share", "zero"])
+def test_accepted_bracket_by_hand(looked_up, low, high):
+    assert constraints.accepted(looked_up * PS) == (near(low * PS), near(high * PS))
+
+
+@pytest.mark.parametrize("looked_up", [10, 40, 100, -10, -100, 0])
+def test_accepted_ends_hold_the_bound_just_inside_and_not_past(looked_up):
+    low, high = constraints.accepted(looked_up * PS)
+    for end, outward in ((low, -1), (high, 1)):
+        for step, holds in ((-1e-9 * PS, True), (1e-6 * PS, False)):
+            direct = end + outward * step
+            assert (abs(looked_up * PS - direct) <= constraints.bound(direct)) is holds
+
+
+# -----------------------------------------------------------------------------
+# Points judged between grid points
+# -----------------------------------------------------------------------------
+# Each interval names its centre, then the midpoints of its edges along
+# index_1, then those along index_2.
+
+def test_judged_points_of_each_interval_by_hand():
+    points = constraints.judged_points([0.01, 0.5], [0.1, 0.3, 0.5])
+    assert [(row, column, round(x, 9), round(y, 9)) for row, column, x, y in points] == [
+        (0, 0, 0.255, 0.2), (0, 0, 0.255, 0.1), (0, 0, 0.255, 0.3), (0, 0, 0.01, 0.2), (0, 0, 0.5, 0.2),
+        (0, 1, 0.255, 0.4), (0, 1, 0.255, 0.3), (0, 1, 0.255, 0.5), (0, 1, 0.01, 0.4), (0, 1, 0.5, 0.4)]
+    assert constraints.judged_points([0.01, 0.5], [0.1]) == []
+
+
+# A direct value judges any lookup. A verdict of a judging case stands for
+# the lookup it judged, and for one moved by LOOKUP_MATCH, not further.
+
+VERDICT_KEY = ("hold", "rise", 0.255, 0.2)
+
+
+@pytest.mark.parametrize("found, verdicts, looked_up, expected", [
+    ({VERDICT_KEY: 10 * PS},  {},                               11.99 * PS,                         True),
+    ({VERDICT_KEY: 10 * PS},  {},                               12.01 * PS,                         False),
+    ({VERDICT_KEY: 10 * PS},  {VERDICT_KEY: (50 * PS, True)},  50 * PS,                            False),
+    ({},                      {VERDICT_KEY: (20 * PS, False)},  20 * PS,                            False),
+    ({},                      {VERDICT_KEY: (20 * PS, True)},   20 * PS + constraints.LOOKUP_MATCH / 2, True),
+    ({},                      {VERDICT_KEY: (20 * PS, True)},   20 * PS + 2 * constraints.LOOKUP_MATCH, None),
+    ({},                      {VERDICT_KEY: (20 * PS, True)},   20 * PS - 2 * constraints.LOOKUP_MATCH, None),
+    ({},                      {},                               20 * PS,                            None),
+], ids=["direct_inside", "direct_past", "direct_over_verdict", "judged_missed", "judged_within_match",
+        "judged_moved_up", "judged_moved_down", "not_judged"])
+def test_verdict_of_a_lookup(found, verdicts, looked_up, expected):
+    assert constraints.verdict(found, verdicts, VERDICT_KEY, looked_up) is expected
+
+
+# Every grid point of a 2 x 2 index is 10 ps, or 100 ps, so the lookup at
+# every point between is that value. The centre has a direct value, which
+# sets the error and the bound, and the edge midpoints are judged. Below
+# 40 ps the bound is the 2 ps floor, above it 5% of the direct value.
+
+HOLD_INDEX_1 = [0.01, 0.5]
+HOLD_INDEX_2 = [0.1, 0.3]
+EDGE_MIDPOINTS = [(0.255, 0.1), (0.255, 0.3), (0.01, 0.2), (0.5, 0.2)]
+
+
+def judged_grid(grid):
+    found = {("hold", edge, x, y): grid * PS for edge in constraints.EDGES
+             for x in HOLD_INDEX_1 for y in HOLD_INDEX_2}
+    verdicts = {("hold", edge, x, y): (grid * PS, True) for edge in constraints.EDGES for x, y in EDGE_MIDPOINTS}
+    return found, verdicts
+
 
 @pytest.mark.parametrize("grid, direct, passed", [
     (10,   11.99,  True),
@@ -254,21 +327,35 @@ def test_refined_axes_by_interval_and_both_without_shares():
     (100,  95.2,   False),      # error 4.8, bound 4.76
 ], ids=["floor_low_inside", "floor_low_past", "floor_high_inside", "floor_high_past",
         "share_low_inside", "share_low_past", "share_high_inside", "share_high_past"])
-def test_centre_check_against_its_bound(grid, direct, passed):
-    found = {("hold", edge, x, y): grid * PS for edge in ("rise", "fall") for x in (0.01, 0.5) for y in (0.1, 0.3)}
+def test_between_checks_a_direct_value_against_its_bound(grid, direct, passed):
+    found, verdicts = judged_grid(grid)
     found[("hold", "rise", 0.255, 0.2)] = direct * PS
     found[("hold", "fall", 0.255, 0.2)] = grid * PS
 
-    rise, fall = constraints.between(found, "hold", [0.01, 0.5], [0.1, 0.3])
+    checks = constraints.between(found, verdicts, "hold", HOLD_INDEX_1, HOLD_INDEX_2)
+    assert [(check["edge"], round(check["index_1"], 9), round(check["index_2"], 9)) for check in checks] == [
+        (edge, x, y) for edge in constraints.EDGES for x, y in [(0.255, 0.2)] + EDGE_MIDPOINTS]
+    rise, fall = checks[0], checks[5]
 
-    assert (rise["edge"], rise["row"], rise["column"]) == ("rise", 0, 0)
-    assert (rise["index_1"], rise["index_2"]) == (0.255, 0.2)
     assert rise["looked_up"] == near(grid * PS)
     assert rise["direct"] == near(direct * PS)
     assert rise["error"] == near((grid - direct) * PS)
     assert rise["bound"] == near(constraints.bound(direct * PS))
     assert rise["passed"] is passed
     assert fall["passed"] is True and abs(fall["error"]) < 1e-6 * PS
+
+    # edge midpoints judged by their brackets
+    for check in checks[1:5] + checks[6:]:
+        assert "direct" not in check and check["passed"] is True
+        assert (check["low"], check["high"]) == constraints.accepted(check["looked_up"])
+
+
+def test_between_fails_on_a_point_missed_without_a_direct_value():
+    found, verdicts = judged_grid(10)
+    found.update({("hold", edge, 0.255, 0.2): 10 * PS for edge in constraints.EDGES})
+    verdicts[("hold", "fall", 0.5, 0.2)] = (10 * PS, False)
+    with pytest.raises(ValueError, match="hold fall at 0.5, 0.2 missed without a direct value"):
+        constraints.between(found, verdicts, "hold", HOLD_INDEX_1, HOLD_INDEX_2)
 
 
 # -----------------------------------------------------------------------------
@@ -291,15 +378,33 @@ def test_grid_points_skip_those_found_on_both_edges():
     assert constraints.grid_points(AXES, found) == every[1:]
 
 
-def test_centre_points_skip_those_found_on_both_edges():
-    assert CENTRES == [(0.255, pytest.approx(0.06)), (0.255, 0.2), (1.0, pytest.approx(0.06)), (1.0, 0.2)]
-    every = [(kind, x, y) for kind in constraints.KINDS for x, y in CENTRES]
-    assert constraints.centre_points(AXES, {}) == every
+def grid_values(axes):
+    return {(kind, edge, x, y): smooth(kind, edge, x, y) for kind, (index_1, index_2) in axes.items()
+            for edge in constraints.EDGES for x, y in constraints.grid(index_1, index_2)}
 
-    # found on both edges, then on rising data alone; grid points found change nothing
-    found = {("setup", "rise", *CENTRES[1]): 1 * PS, ("setup", "fall", *CENTRES[1]): 2 * PS,
-             ("hold", "rise", *CENTRES[2]): 3 * PS, ("setup", "rise", 0.01, 0.02): 4 * PS}
-    assert constraints.centre_points(AXES, found) == [point for point in every if point != ("setup", *CENTRES[1])]
+
+def test_points_to_judge_skip_those_judged_on_both_edges():
+    every = sorted({(kind, x, y) for kind in constraints.KINDS
+                    for _, _, x, y in constraints.judged_points(INDEX_1, INDEX_2)})
+    assert len(every) == 2 * 16
+    found = grid_values(AXES)
+    points, around = constraints.to_judge(found, {}, AXES)
+    assert points == every
+    assert around[("setup", "fall", *CENTRES[3])] == near(smooth("setup", "fall", *CENTRES[3]))
+
+    # judged on both edges, on rising data alone, and on both with the falling lookup since moved
+    verdicts = {("setup", "rise", *CENTRES[1]): (around[("setup", "rise", *CENTRES[1])], True),
+                ("setup", "fall", *CENTRES[1]): (around[("setup", "fall", *CENTRES[1])], False),
+                ("hold", "rise", *CENTRES[2]): (around[("hold", "rise", *CENTRES[2])], True),
+                ("hold", "rise", *CENTRES[0]): (around[("hold", "rise", *CENTRES[0])], True),
+                ("hold", "fall", *CENTRES[0]): (around[("hold", "fall", *CENTRES[0])] + 1e-15, True)}
+    points, _ = constraints.to_judge(found, verdicts, AXES)
+    assert points == [point for point in every if point != ("setup", *CENTRES[1])]
+
+    # a direct value judges a point on its edge
+    found.update({("hold", edge, *CENTRES[3]): 0.0 for edge in constraints.EDGES})
+    points, _ = constraints.to_judge(found, verdicts, AXES)
+    assert ("hold", *CENTRES[3]) not in points and ("hold", *CENTRES[2]) in points
 
 
 # -----------------------------------------------------------------------------
@@ -334,6 +439,7 @@ class Boundary:
         self.decks = []
         self.sides = []
         self.items = []
+        self.texts = []
         build = constraints.cases_for
 
         def cases_for(*arguments):
@@ -348,6 +454,7 @@ class Boundary:
         assert len(bracket_ends(deck)) == len(items)
         records = bisected(deck, lambda case: self.value(*key(items[case])))
         self.labels.append(label)
+        self.texts.append(deck)
         self.decks.append(items)
         self.sides.append([values["outside"] for _, values in records])
         return Run(records, False, "stub")
@@ -407,66 +514,72 @@ def test_lookups_at_one_centre_of_each_kind_by_hand():
                          ("hold", "fall", 0.255, 0.2):  near(-1.5 * PS)}
 
 
-# Every setup value follows the smooth boundary but two: the centre of row
-# 0, column 1 lies outside its bracket on one data edge or both, and the
-# falling value at the centre of row 1, column 0 is 5 ps off. The centre
-# outside misses once, after the failed check.
+# Every setup lookup passes but two: the centre of row 0, column 1 on one
+# data edge or both, and the falling edge midpoint at a clock slew of 1.5
+# between data slews of 0.02 and 0.1, which only row 1, column 0 names. The
+# rising edge midpoint shared by rows 0 and 1 of column 1 misses in the
+# second case, and both its intervals miss.
 
 @pytest.mark.parametrize("edges", [("rise",), ("fall",), ("rise", "fall")], ids=["rise", "fall", "both"])
-def test_missed_centres_count_a_centre_outside_on_either_edge(edges):
-    found = {("setup", edge, x, y): smooth("setup", edge, x, y)
-             for edge in constraints.EDGES for x, y in constraints.grid(INDEX_1, INDEX_2) + CENTRES}
-    found[("setup", "fall", *CENTRES[2])] += 5 * PS
-    outside = {}
+def test_missed_intervals_count_a_point_missed_on_either_edge(edges):
+    found = grid_values({"setup": (INDEX_1, INDEX_2)})
+    verdicts = {("setup", edge, x, y): (smooth("setup", edge, x, y), True)
+                for edge in constraints.EDGES for _, _, x, y in constraints.judged_points(INDEX_1, INDEX_2)}
     for edge in edges:
-        del found[("setup", edge, *CENTRES[1])]
-        outside[("setup", edge, *CENTRES[1])] = 1
+        verdicts[("setup", edge, *CENTRES[1])] = (smooth("setup", edge, *CENTRES[1]), False)
+    verdicts[("setup", "fall", 1.5, CENTRES[2][1])] = (smooth("setup", "fall", 1.5, CENTRES[2][1]), False)
 
-    missed = constraints.missed_centres(found, outside, "setup", INDEX_1, INDEX_2)
-    assert [(check["row"], check["column"]) for check in missed] == [(1, 0), (0, 1)]
-    assert (missed[0]["edge"], missed[0]["error"]) == ("fall", near(-5 * PS))
-    assert missed[1] == {"row": 0, "column": 1}
+    missed = constraints.missed_intervals(found, verdicts, "setup", INDEX_1, INDEX_2)
+    assert missed == [{"row": 0, "column": 1}, {"row": 1, "column": 0}]
 
-    # no check where the centre lies outside
-    checks = constraints.between(found, "setup", INDEX_1, INDEX_2, outside)
-    assert len(checks) == 2 * 4 - len(edges)
-    assert all((check["row"], check["column"]) != (0, 1) or check["edge"] not in edges for check in checks)
+    verdicts[("setup", "rise", 0.5, 0.2)] = (smooth("setup", "rise", 0.5, 0.2), False)
+    missed = constraints.missed_intervals(found, verdicts, "setup", INDEX_1, INDEX_2)
+    assert missed == [{"row": 0, "column": 1}, {"row": 1, "column": 0}, {"row": 1, "column": 1}]
+
+
+def test_missed_intervals_fail_on_a_point_not_judged():
+    found = grid_values({"setup": (INDEX_1, INDEX_2)})
+    with pytest.raises(ValueError, match="setup rise at 0.255, 0.06 is not judged"):
+        constraints.missed_intervals(found, {}, "setup", INDEX_1, INDEX_2)
 
 
 # -----------------------------------------------------------------------------
 # Rounds on a synthetic boundary
 # -----------------------------------------------------------------------------
 
-def test_smooth_boundary_runs_one_grid_deck_and_one_centres_deck(monkeypatch, hd):
+def test_smooth_boundary_runs_one_grid_deck_and_one_judging_deck(monkeypatch, hd):
     boundary = Boundary(monkeypatch, smooth)
     setup, hold = constraints.characterise(synthetic_cell(), CORNER, hd, PROBE, "D", RELTOL)
 
-    assert boundary.labels == [label(), label("_centres")]
+    assert boundary.labels == [label(), label("_judged")]
     assert boundary.points(0) == [(kind, x, y) for kind in constraints.KINDS for x in INDEX_1 for y in INDEX_2]
-    assert boundary.points(1) == [(kind, x, y) for kind in constraints.KINDS for x, y in CENTRES]
+    judged = sorted({(kind, x, y) for kind in constraints.KINDS
+                     for _, _, x, y in constraints.judged_points(INDEX_1, INDEX_2)})
+    assert boundary.points(1) == judged
 
-    # each centre bracketed about its lookup, and found inside
+    # each point bracketed by the direct values that its lookup accepts, and judged by the ends alone
     for item in boundary.decks[1]:
-        lookup = smooth(*key(item))
-        reach = constraints.WIDEN * constraints.bound(lookup)
-        assert (item["bounded"], item["low"], item["high"]) == (True, near(lookup - reach), near(lookup + reach))
+        low, high = constraints.accepted(smooth(*key(item)))
+        assert (item["bounded"], item["low"], item["high"]) == (True, near(low), near(high))
     assert not any(item["bounded"] for item in boundary.decks[0])
-    assert boundary.sides == [[0] * 36, [0] * 16]
+    assert boundary.sides == [[0] * 36, [0] * 64]
+    assert "\nif outside = 0\n  while hi - lo > 1\n" in boundary.texts[1]
+    assert "\nif outside = 0\n  while hi - lo > 1e-13\n" in boundary.texts[0]
 
     for kind, arc in (("setup", setup), ("hold", hold)):
         assert (arc["index_1"], arc["index_2"]) == (INDEX_1, INDEX_2)
-        assert len(arc["between"]) == 2 * 4
-        assert all(check["passed"] for check in arc["between"])
+        assert len(arc["between"]) == 2 * 16
+        assert all(check["passed"] and "direct" not in check for check in arc["between"])
         assert arc["tables"]["fall_constraint"][2][1] == near(smooth(kind, "fall", 1.5, 0.1))
 
 
-# One setup centre lies 3 ps off the bilinear boundary with rising data:
-# inside its bracket, the lookup of 55.61 ps give or take 3.06 ps, but past
-# the 2.93 ps bound of its direct value. Of its interval's edge midpoints,
-# the one at 0.255, 0.1 lies 0.5 ps off the boundary and the others on it,
-# so no edge point misses and index_1, whose edge point misses by the
-# larger share, gains 0.255 alone. The edge values along it are grid points
-# then, and the new centres lie within the bound.
+# One setup centre lies 3 ps off the bilinear boundary with rising data,
+# above the bracket its lookup of 55.61 ps accepts, 52.96 ps to 58.54 ps.
+# Of its interval's edge midpoints, the one at 0.255, 0.1 lies 0.5 ps off
+# the boundary and the others on it, so every edge point passes and index_1,
+# whose edge point misses by the larger share, gains 0.255 alone. The edge
+# values along it are grid points then, and the new interval points pass.
+# The centre, now an edge midpoint whose lookup has moved, is judged again.
 
 SPIKE = (0.255, 0.2)
 NUDGE = (0.255, 0.1)
@@ -483,9 +596,10 @@ def test_missed_centre_adds_its_midpoint_to_one_axis_of_one_arc(monkeypatch, hd)
     boundary = Boundary(monkeypatch, spiked)
     setup, hold = constraints.characterise(synthetic_cell(), CORNER, hd, PROBE, "D", RELTOL)
 
-    assert boundary.labels == [label(), label("_centres"), label("_edges"), label("_round1"),
-                               label("_centres_round1")]
-    assert boundary.sides[1] == [0] * 16
+    assert boundary.labels == [label(), label("_judged"), label("_edges"), label("_round1"),
+                               label("_judged_round1")]
+    spike = boundary.points(1).index(("setup", *SPIKE))
+    assert boundary.sides[1] == [1 if case == 2 * spike else 0 for case in range(64)]
 
     # the four edge midpoints of the missed interval, each found inside its bracket
     edges = [(0.01, 0.2), (0.255, 0.1), (0.255, 0.3), (0.5, 0.2)]
@@ -497,25 +611,30 @@ def test_missed_centre_adds_its_midpoint_to_one_axis_of_one_arc(monkeypatch, hd)
     assert (setup["index_1"], setup["index_2"]) == ([0.01, 0.255, 0.5, 1.5], INDEX_2)
     assert (hold["index_1"], hold["index_2"]) == (INDEX_1, INDEX_2)
 
-    # the one new grid point that no edge value covers, then the four new centres
-    new_centres = [(x, y) for x in (0.1325, 0.3775) for y in (0.06, 0.2)]
+    # the one new grid point that no edge value covers, then the points of the new intervals
+    new = ([(x, y) for x in (0.1325, 0.3775) for y in (0.06, 0.2)]
+           + [(x, y) for x in (0.1325, 0.3775) for y in INDEX_2] + [(0.255, 0.06), SPIKE])
     assert rounded(boundary.points(3)) == rounded([("setup", 0.255, 0.02)])
-    assert rounded(boundary.points(4)) == rounded(("setup", x, y) for x, y in new_centres)
+    assert rounded(boundary.points(4)) == rounded(("setup", x, y) for x, y in new)
+    assert boundary.sides[4] == [0] * 24
 
     # the edge values as grid points, with their first-round values
     assert setup["tables"]["rise_constraint"][1][1] == near(smooth("setup", "rise", *NUDGE) + 0.5 * PS)
     assert setup["tables"]["fall_constraint"][1][2] == near(smooth("setup", "fall", 0.255, 0.3))
-    assert (len(setup["between"]), len(hold["between"])) == (2 * 6, 2 * 4)
+    assert (len(setup["between"]), len(hold["between"])) == (2 * 23, 2 * 16)
     assert all(check["passed"] for check in setup["between"] + hold["between"])
+    measured = [(check["edge"], round(check["index_1"], 9), check["index_2"])
+                for check in setup["between"] if "direct" in check]
+    assert sorted(measured) == sorted((edge, x, 0.2) for edge in constraints.EDGES for x in (0.01, 0.5))
 
 
 # Setup bends along the data slew alone, 210 ps times its square, and stays
 # under 40 ps, on the 2 ps floor. Midway between data slews of 0.1 and 0.3
 # the lookup lies 2.1 ps above it, 0.336 ps midway between 0.02 and 0.1.
-# The centres and edge points along index_2 at 0.2 miss the bound, inside
-# their brackets of 2.2 ps either side, while the edge points along index_1
+# The centres and edge points along index_2 at 0.2 lie below the brackets
+# of their lookups, 2 ps either side, while the edge points along index_1
 # lie on the boundary. index_2 gains 0.2, whose grid points the edges deck
-# has found, and the new centres miss by 0.525 ps.
+# has found, and the new interval points lie 0.525 ps above it.
 
 def bent(kind, edge, x, y):
     if kind == "setup":
@@ -528,15 +647,17 @@ def test_boundary_bent_along_index_2_refines_index_2_alone(monkeypatch, hd):
     setup, hold = constraints.characterise(synthetic_cell(), CORNER, hd, PROBE, "D", RELTOL)
 
     # no grid deck in the second round
-    assert boundary.labels == [label(), label("_centres"), label("_edges"), label("_centres_round1")]
-    grid_decks = [name for name in boundary.labels if "_centres" not in name and "_edges" not in name]
+    assert boundary.labels == [label(), label("_judged"), label("_edges"), label("_judged_round1")]
+    grid_decks = [name for name in boundary.labels if "_judged" not in name and "_edges" not in name]
     assert len(grid_decks) <= constraints.ROUNDS + 1
 
-    # every centre found, the lookup of setup above it by the bend
-    assert boundary.sides[1] == [0] * 16
-    for item in boundary.decks[1]:
-        bend = (2.1 * PS if item["index_2"] == 0.2 else 0.336 * PS) if item["kind"] == "setup" else 0.0
+    # every point judged, the lookup of setup above it by the bend
+    for item, side in zip(boundary.decks[1], boundary.sides[1]):
+        bend = 0.0
+        if item["kind"] == "setup":
+            bend = {0.2: 2.1 * PS, 0.06: 0.336 * PS}.get(round(item["index_2"], 9), 0.0)
         assert midpoint(item) - bent(*key(item)) == pytest.approx(bend, rel=0, abs=1e-6 * PS)
+        assert side == (-1 if bend > 2 * PS else 0)
 
     # the edge midpoints of the two missed intervals, each bracketed EDGE_WIDEN bounds about its lookup
     edges = [(0.01, 0.2), (0.255, 0.1), (0.255, 0.3), (0.5, 0.2), (1.0, 0.1), (1.0, 0.3), (1.5, 0.2)]
@@ -550,25 +671,32 @@ def test_boundary_bent_along_index_2_refines_index_2_alone(monkeypatch, hd):
     # index_1 as the kit has it
     assert (setup["index_1"], setup["index_2"]) == (INDEX_1, [0.02, 0.1, 0.2, 0.3])
     assert (hold["index_1"], hold["index_2"]) == (INDEX_1, INDEX_2)
-    assert rounded(boundary.points(3)) == rounded(("setup", x, y) for x in (0.255, 1.0) for y in (0.15, 0.25))
+    new = ([(x, y) for x in (0.255, 1.0) for y in (0.15, 0.2, 0.25)]
+           + [(x, y) for x in INDEX_1 for y in (0.15, 0.25)])
+    assert rounded(boundary.points(3)) == rounded(("setup", x, y) for x, y in new)
+    for item in boundary.decks[3]:
+        bend = 0.525 * PS if round(item["index_2"], 9) in (0.15, 0.25) else 0.0
+        assert midpoint(item) - bent(*key(item)) == pytest.approx(bend, rel=0, abs=1e-6 * PS)
+    assert boundary.sides[3] == [0] * 24
 
-    # edge values as grid points, each point run once
+    # edge values as grid points, each point bisected once
     for row, x in enumerate(INDEX_1):
         assert setup["tables"]["rise_constraint"][row][2] == near(bent("setup", "rise", x, 0.2))
-    runs = [point for number in range(len(boundary.decks)) for point in rounded(boundary.points(number))]
-    assert len(runs) == len(set(runs))
+    bisected_points = [point for number in (0, 2) for point in rounded(boundary.points(number))]
+    assert len(bisected_points) == len(set(bisected_points))
 
-    assert (len(setup["between"]), len(hold["between"])) == (2 * 6, 2 * 4)
+    # judged again only where the lookup moved, at the old centres now on the new grid line
+    again = set(rounded(boundary.points(1))) & set(rounded(boundary.points(3)))
+    assert again == set(rounded(("setup", x, 0.2) for x in (0.255, 1.0)))
     assert all(check["passed"] for check in setup["between"] + hold["between"])
-    assert max(abs(check["error"]) for check in setup["between"]) == near(0.525 * PS)
 
 
 # Setup steps from 50 ps to 100 ps at a clock slew of 0.3 and is flat along
-# the data slew, so only edge points along index_1 miss and only index_1 is
-# refined. The step lies between grid points in every round, so the centres
-# beside it lie outside their brackets in every round. After the last round
-# the centres of that round still outside, at a clock slew of 0.3009375, are
-# bisected in full, and their lookups miss by 25 ps.
+# the data slew, so only points along index_1 miss and only index_1 is
+# refined. The step lies between grid points in every round, so the points
+# beside it miss in every round. After the last round the points of that
+# round still missing, the centres and edge midpoints at a clock slew of
+# 0.3009375, are bisected in full, and their lookups miss by 25 ps.
 
 def stepped(kind, edge, x, y):
     if kind == "setup":
@@ -576,18 +704,18 @@ def stepped(kind, edge, x, y):
     return smooth(kind, edge, x, y)
 
 
-def test_centres_outside_after_the_last_round_are_bisected_in_full(monkeypatch, hd):
+def test_points_missing_after_the_last_round_are_bisected_in_full(monkeypatch, hd):
     boundary = Boundary(monkeypatch, stepped)
     setup, hold = constraints.characterise(synthetic_cell(), CORNER, hd, PROBE, "D", RELTOL)
 
     rounds = [""] + [f"_round{number}" for number in range(1, constraints.ROUNDS + 1)]
-    decks = [label(suffix) for number in rounds for suffix in (number, f"_centres{number}", f"_edges{number}")]
+    decks = [label(suffix) for number in rounds for suffix in (number, f"_judged{number}", f"_edges{number}")]
     assert boundary.labels == decks[:-1] + [label("_missed")]
 
-    # centres outside in every round
-    centre_decks = [number for number, name in enumerate(boundary.labels) if "_centres" in name]
-    assert len(centre_decks) == constraints.ROUNDS + 1
-    assert all(any(boundary.sides[number]) for number in centre_decks)
+    # points missed in every round
+    judging = [number for number, name in enumerate(boundary.labels) if "_judged" in name]
+    assert len(judging) == constraints.ROUNDS + 1
+    assert all(any(boundary.sides[number]) for number in judging)
 
     # edge points found in one round are not run again in the next
     assert rounded(boundary.points(2)) == rounded(
@@ -595,10 +723,10 @@ def test_centres_outside_after_the_last_round_are_bisected_in_full(monkeypatch, 
     assert rounded(boundary.points(5)) == rounded(
         [("setup", 0.255, y) for y in (0.06, 0.2)] + [("setup", 0.3775, y) for y in INDEX_2])
 
-    # the centres outside in the last round, each unbounded
+    # the points missed in the last round, each unbounded
     last = [point for point, rise, fall in zip(boundary.points(-2), boundary.sides[-2][::2], boundary.sides[-2][1::2])
             if rise or fall]
-    assert rounded(last) == rounded(("setup", 0.3009375, y) for y in (0.06, 0.2))
+    assert rounded(last) == rounded(("setup", 0.3009375, y) for y in (0.02, 0.06, 0.1, 0.2, 0.3))
     assert boundary.points(-1) == last
     assert not any(item["bounded"] for item in boundary.decks[-1])
 
@@ -651,29 +779,31 @@ def test_measure_fails_on_a_record_outside_its_bracket(monkeypatch, hd, outside)
 
 
 # -----------------------------------------------------------------------------
-# Bounded centres
+# Bounded and judged cases
 # -----------------------------------------------------------------------------
-# A bounded case brackets its lookup give or take 1.1 bounds: 100 ps with
-# rising data, 5.5 ps either side, and -10 ps with falling data, 2.2 ps
-# either side on the 2 ps floor. Each boundary lies 0.01 ps inside or past
-# one end.
+# An edge case brackets its lookup give or take EDGE_WIDEN bounds: 100 ps
+# with rising data, 20 ps either side, and -10 ps with falling data, 8 ps
+# either side on the 2 ps floor. A judging case brackets the direct values
+# that its lookup accepts: 95.238 ps to 105.263 ps, and -12 ps to -8 ps.
+# Each boundary lies 0.01 ps inside or past one end.
 
 AROUND = {("hold", "rise", 0.5, 0.1): 100 * PS, ("hold", "fall", 0.5, 0.1): -10 * PS}
 
 
 @pytest.mark.parametrize("rise, fall, side", [
-    (105.49,  -7.81,   0),
-    (105.51,  -7.79,   1),
-    (94.51,   -12.19,  0),
-    (94.49,   -12.21,  -1),
+    (119.99,  -2.01,   0),
+    (120.01,  -1.99,   1),
+    (80.01,   -17.99,  0),
+    (79.99,   -18.01,  -1),
 ], ids=["inside_high", "past_high", "inside_low", "past_low"])
-def test_measure_judges_a_centre_against_its_widened_bracket(monkeypatch, hd, rise, fall, side):
+def test_measure_brackets_an_edge_point_edge_widen_bounds_about_its_lookup(monkeypatch, hd, rise, fall, side):
     boundary = Boundary(monkeypatch, lambda kind, edge, x, y: (rise if edge == "rise" else fall) * PS)
     values, outside = constraints.measure(synthetic_cell(), CORNER, hd, PROBE, "D", RELTOL, [("hold", 0.5, 0.1)],
-                                          "centres", AROUND)
+                                          "edges", AROUND)
 
     assert [(item["bounded"], item["low"], item["high"]) for item in boundary.decks[0]] == [
-        (True, near(94.5 * PS), near(105.5 * PS)), (True, near(-12.2 * PS), near(-7.8 * PS))]
+        (True, near(80 * PS), near(120 * PS)), (True, near(-18 * PS), near(-2 * PS))]
+    assert "\n  while hi - lo > 1e-13\n" in boundary.texts[0]
     if side:
         assert (values, outside) == ({}, {point: side for point in AROUND})
     else:
@@ -681,7 +811,24 @@ def test_measure_judges_a_centre_against_its_widened_bracket(monkeypatch, hd, ri
         assert outside == {}
 
 
-# SCE's two tables bracket the same lookup, 20 ps give or take 2.2 ps. The
+@pytest.mark.parametrize("rise, fall, passed", [
+    (105.253,  -8.01,   True),
+    (105.273,  -7.99,   False),
+    (95.248,   -11.99,  True),
+    (95.228,   -12.01,  False),
+], ids=["inside_high", "past_high", "inside_low", "past_low"])
+def test_judge_gives_the_verdict_of_the_bracket_ends(monkeypatch, hd, rise, fall, passed):
+    boundary = Boundary(monkeypatch, lambda kind, edge, x, y: (rise if edge == "rise" else fall) * PS)
+    verdicts = constraints.judge(synthetic_cell(), CORNER, hd, PROBE, "D", RELTOL, [("hold", 0.5, 0.1)],
+                                 "judged", AROUND)
+
+    assert [(item["bounded"], item["low"], item["high"]) for item in boundary.decks[0]] == [
+        (True, near(100 / 1.05 * PS), near(100 / 0.95 * PS)), (True, near(-12 * PS), near(-8 * PS))]
+    assert "\n  while hi - lo > 1\n" in boundary.texts[0]
+    assert verdicts == {key: (value, passed) for key, value in AROUND.items()}
+
+
+# SCE's two tables bracket the same lookup, 20 ps give or take 8 ps. The
 # largest value lies above the bracket where either table's does and below
 # it where both do; where one lies below, it is the other's value inside.
 
@@ -759,15 +906,14 @@ def test_bounded_case_records_its_side_instead_of_quitting(hd):
 
 
 # -----------------------------------------------------------------------------
-# Listed misses between grid points
+# Saddle between grid points
 # -----------------------------------------------------------------------------
 # A saddle bends by the same amount along both slews with opposite signs, so
 # on an index of equal intervals the bilinear error cancels at every
 # interval centre while the midpoints of the interval edges miss: at 0.75,
 # 1.5 the lookup lies 2.5 ps above a 12.5 ps boundary against its 2 ps
-# bound. The characterisation judges centres alone before it judges edges,
-# so it keeps the kit index and writes a table that misses between grid
-# points. Listed as stasync:constraint:edge_midpoints.
+# bound. The edge midpoints are judged with the centres, so both axes are
+# refined until every point between grid points passes.
 
 SADDLE_INDEX = [0.5, 1.0, 1.5]
 
@@ -776,10 +922,13 @@ def saddle(kind, edge, x, y):
     return 80 * PS + 40 * PS * (x * x - y * y)
 
 
-@pytest.mark.xfail(reason="listed miss stasync:constraint:edge_midpoints", strict=True, raises=AssertionError)
 def test_saddle_between_grid_points_within_the_bound_at_edge_midpoints(monkeypatch, hd):
-    Boundary(monkeypatch, saddle)
+    boundary = Boundary(monkeypatch, saddle)
     setup, _ = constraints.characterise(readers_cell(SADDLE_INDEX, SADDLE_INDEX), CORNER, hd, PROBE, "D", RELTOL)
+
+    judged = boundary.points(1).index(("setup", 0.75, 1.5))
+    assert boundary.sides[1][2 * judged] == -1
+    assert len(setup["index_1"]) > 3 and len(setup["index_2"]) > 3
 
     index_1, index_2 = setup["index_1"], setup["index_2"]
     table = setup["tables"]["rise_constraint"]

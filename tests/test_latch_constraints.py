@@ -222,8 +222,8 @@ def test_latch_without_a_falling_setup_arc_fails(hd):
 def stub(monkeypatch):
     """Case c of the run, counted on over its decks, gives c + 1 hundredths of a ps.
 
-    The lookup at each centre then misses by well under the 2 ps bound, so no
-    second round runs.
+    The lookup at every judged point then lies well inside its bracket, 2 ps
+    or more either way, so no second round runs.
     """
     simulator = Bisection(lambda case: (case + 1) * 1e-14)
     monkeypatch.setattr(constraints, "simulate", simulator)
@@ -235,7 +235,8 @@ def test_latch_arcs_carry_the_falling_names(monkeypatch, hd):
     setup, hold = constraints.characterise(latch_cell(), CORNER, hd, PROBE, "D", 1e-5)
 
     assert simulator.labels == [f"constraint_setup_hold_{LATCH}_D_{CORNER}",
-                                f"constraint_setup_hold_centres_{LATCH}_D_{CORNER}"]
+                                f"constraint_setup_hold_judged_{LATCH}_D_{CORNER}"]
+    assert [len(case_sections(deck)) for deck in simulator.decks] == [36, 64]
     assert (setup["timing_type"], setup["related_pin"], setup["pin"]) == ("setup_falling", "GATE", "D")
     assert (hold["timing_type"], hold["related_pin"], hold["pin"]) == ("hold_falling", "GATE", "D")
     assert setup["index_1"] == [0.01, 0.5, 1.5]
@@ -245,6 +246,11 @@ def test_latch_arcs_carry_the_falling_names(monkeypatch, hd):
     assert setup["tables"]["fall_constraint"][1][0] == near(8e-14)
     assert hold["tables"]["rise_constraint"][2][1] == near(33e-14)
     assert hold["tables"]["fall_constraint"][1][2] == near(30e-14)
+
+    # 4 centres and 12 edge midpoints, each passed on both data edges
+    for arc in (setup, hold):
+        assert len(arc["between"]) == 32
+        assert all("direct" not in check and check["passed"] is True for check in arc["between"])
 
 
 def test_flip_flop_arcs_keep_the_rising_names(monkeypatch, hd):

@@ -59,10 +59,16 @@ def table(base, rows, columns):
 
 
 def between(edge, error, bound=2e-12, looked_up=100e-12):
-    """One check of the lookup at an interval centre, its verdict from error and bound."""
-    return {"edge": edge, "row": 0, "column": 1, "index_1": 0.5, "index_2": 0.75,
+    """One check of the lookup between grid points with a direct value, its verdict from error and bound."""
+    return {"edge": edge, "index_1": 0.5, "index_2": 0.75,
             "looked_up": looked_up, "direct": looked_up - error, "error": error, "bound": bound,
             "passed": abs(error) <= bound}
+
+
+def judged(edge, low=95e-12, high=105e-12, looked_up=100e-12):
+    """One check of the lookup between grid points judged by its bracket, low to high, which passed."""
+    return {"edge": edge, "index_1": 0.5, "index_2": 0.25,
+            "looked_up": looked_up, "low": low, "high": high, "passed": True}
 
 
 def constraint(pin, timing_type, base):
@@ -832,6 +838,34 @@ def test_arc_within_its_bound_between_points_is_written(hd, tmp_path):
     timing(cell_of(library), "D", "hold_rising")
 
 
+# A check judged by its bracket passed and names no miss. The lookup may
+# lie on either end of the bracket.
+
+@pytest.mark.parametrize("checks", [
+    [judged("rise"), judged("fall")],
+    [judged("rise", low=100e-12), judged("fall", high=100e-12)],
+    [between("rise", 0.5e-12), judged("fall")],
+], ids=["inside", "on_the_ends", "with_a_direct_value"])
+def test_arc_judged_by_its_brackets_is_written(hd, tmp_path, checks):
+    made = result()
+    made["arcs"][2]["between"] = checks
+    text, library = written([made], hd, tmp_path)
+    assert "left out" not in text.split("cell (")[1]
+    timing(cell_of(library), "D", "hold_rising")
+
+
+@pytest.mark.parametrize("checks", [[judged("rise"), RISE_MISS], [RISE_MISS, judged("rise")]],
+                         ids=["judged_first", "miss_first"])
+def test_judged_check_leaves_the_worst_miss_to_the_direct_values(hd, tmp_path, checks):
+    made = result()
+    made["arcs"][2]["between"] = checks
+    text, library = written([made], hd, tmp_path)
+
+    assert text.count(WORST) == 1
+    pin = cell_of(library).get_group("pin", "D")
+    assert [str(group["timing_type"]).strip('"') for group in pin.get_groups("timing")] == ["setup_rising"]
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda arc: arc.pop("between"),                                "has no between"),
     (lambda arc: arc.update(between=[]),                            "has no checks between grid points"),
@@ -839,13 +873,27 @@ def test_arc_within_its_bound_between_points_is_written(hd, tmp_path):
     (lambda arc: arc["between"][1].update(passed=True, error=3e-12), "verdict does not follow"),
     (lambda arc: arc["between"][0].update(bound=0.0),               "is not positive"),
     (lambda arc: arc["between"][0].update(error=float("nan")),      "is not finite"),
-    (lambda arc: arc["between"][0].pop("direct"),                   "has no direct"),
+    (lambda arc: arc["between"][0].pop("direct"),                   "between check has no low"),
+    (lambda arc: arc["between"][0].update(direct=None),             "between check has no direct"),
     (lambda arc: arc["between"][0].update(edge="both"),             "has no edge or no verdict"),
     (lambda arc: arc["between"][0].update(passed="yes"),            "has no edge or no verdict"),
+    (lambda arc: arc["between"][2].update(passed=False),            "judged by its bracket has no direct value"),
+    (lambda arc: arc["between"][2].update(looked_up=105.001e-12),   "judged by its bracket has no direct value"),
+    (lambda arc: arc["between"][2].update(looked_up=94.999e-12),    "judged by its bracket has no direct value"),
+    (lambda arc: arc["between"][2].update(low=106e-12),             "judged by its bracket has no direct value"),
+    (lambda arc: arc["between"][2].pop("low"),                      "between check has no low"),
+    (lambda arc: arc["between"][2].update(low=None),                "between check has no low"),
+    (lambda arc: arc["between"][2].pop("high"),                     "between check has no high"),
+    (lambda arc: arc["between"][2].update(low="95e-12"),            "between check low is not a number"),
+    (lambda arc: arc["between"][2].update(low=float("nan")),        "between check low is not finite"),
+    (lambda arc: arc["between"][2].update(passed="yes"),            "has no edge or no verdict"),
 ], ids=["no_checks", "empty", "false_fail", "false_pass", "zero_bound", "nan_error", "no_direct",
-        "unknown_edge", "verdict_text"])
+        "direct_none", "unknown_edge", "verdict_text", "judged_failed", "judged_above", "judged_below",
+        "judged_reversed", "judged_no_low", "judged_low_none", "judged_no_high", "judged_low_text",
+        "judged_low_nan", "judged_verdict_text"])
 def test_garbled_between_checks_fail(hd, tmp_path, change, message):
     made = result()
+    made["arcs"][1]["between"].append(judged("rise"))
     change(made["arcs"][1])
     with pytest.raises(ValueError, match=re.escape(message)):
         write_library([made], hd, tmp_path / "written.lib")

@@ -137,8 +137,10 @@ def test_garbled_clock_to_q_records_fail(monkeypatch, hd, change, message):
 # Setup and hold
 # -----------------------------------------------------------------------------
 # The 2 x 2 grid gives 16 cases, in the order kind, row, column, data edge.
-# Its one interval centre gives a second deck of 4 cases, setup then hold,
-# each bounded about the lookup there.
+# Its one interval gives 5 judged points of each kind, the centre and the
+# midpoints of the four edges. They make a second deck of 20 cases, each
+# bounded by the direct values whose bound holds the lookup there, at a
+# resolution of 1 s so that only the bracket ends run.
 
 def constraint_records(count=16):
     """hi is 0.01 ps more for each case, so every written entry names its case."""
@@ -200,8 +202,9 @@ class Bisection:
         return Run(records, False, "stub")
 
 
-# Case c of the run gives c + 1 hundredths of a ps. The lookup at the centre
-# then misses by well under the 2 ps bound, so no second round runs.
+# Case c of the run gives c + 1 hundredths of a ps. The lookup at every
+# judged point then lies well inside its bracket, 2 ps or more either way,
+# so every point passes and no second round runs.
 
 def test_constraint_records_land_in_their_tables(monkeypatch, hd):
     simulator = Bisection(lambda case: (case + 1) * 1e-14)
@@ -210,9 +213,12 @@ def test_constraint_records_land_in_their_tables(monkeypatch, hd):
     setup, hold = constraints.characterise(synthetic_cell(), CORNER, hd, PROBE, "D", RELTOL)
 
     assert simulator.labels == [f"constraint_setup_hold_stasync_test_step_D_{CORNER}",
-                                f"constraint_setup_hold_centres_stasync_test_step_D_{CORNER}"]
+                                f"constraint_setup_hold_judged_stasync_test_step_D_{CORNER}"]
     assert [[bounded for _, _, bounded in bracket_ends(deck)] for deck in simulator.decks] == \
-           [[False] * 16, [True] * 4]
+           [[False] * 16, [True] * 20]
+    grid, judged = simulator.decks
+    assert "  while hi - lo > 1e-13\n" in grid
+    assert "  while hi - lo > 1\n" in judged
 
     # case kind x 8 + (row x 2 + column) x 2 + edge, plus one
     assert setup["tables"]["rise_constraint"][0][0] == near(1e-14)
@@ -220,9 +226,30 @@ def test_constraint_records_land_in_their_tables(monkeypatch, hd):
     assert hold["tables"]["rise_constraint"][1][0] == near(13e-14)
     assert hold["tables"]["fall_constraint"][1][1] == near(16e-14)
 
-    # the centre, cases 16 to 19
-    assert [check["direct"] for check in setup["between"] + hold["between"]] == \
-           [near(17e-14), near(18e-14), near(19e-14), near(20e-14)]
+    # the centre and four edge midpoints on each data edge, judged by their brackets
+    x, y = (0.01 + 0.05) / 2, (0.02 + 0.1) / 2
+    points = [(x, y), (x, 0.02), (x, 0.1), (0.01, y), (0.05, y)]
+    checks = setup["between"] + hold["between"]
+    for arc in (setup, hold):
+        assert sorted((check["edge"], check["index_1"], check["index_2"]) for check in arc["between"]) == \
+               sorted((edge, *point) for edge in ("rise", "fall") for point in points)
+    for check in checks:
+        assert "direct" not in check and check["passed"] is True
+        assert (check["low"], check["high"]) == constraints.accepted(check["looked_up"])
+        assert check["low"] < check["looked_up"] < check["high"]
+
+    # lookups by hand, setup rising: cases 0, 2, 4 and 6
+    lookups = {(check["index_1"], check["index_2"]): check["looked_up"]
+               for check in setup["between"] if check["edge"] == "rise"}
+    assert lookups[(x, y)] == near(4e-14)
+    assert lookups[(x, 0.02)] == near(3e-14)
+    assert lookups[(0.05, y)] == near(6e-14)
+
+    # the deck's bracket ends are those of the checks
+    assert sorted(low for low, _, _ in bracket_ends(judged)) == \
+           [near(check["low"]) for check in sorted(checks, key=lambda check: check["low"])]
+    assert sorted(high for _, high, _ in bracket_ends(judged)) == \
+           [near(check["high"]) for check in sorted(checks, key=lambda check: check["high"])]
 
 
 def test_missing_constraint_record_fails(monkeypatch, hd):

@@ -13,7 +13,7 @@ from stasync.characterise import constraints, decks
 from stasync.characterise.ngspice import Run, SimulationError
 from stasync.characterise.probe import Probe
 from stasync.project import ProjectError
-from test_readers import Bisection
+from test_readers import Bisection, bracket_ends
 
 CORNER     = "tt_025C_1v80"
 SCAN       = "sky130_fd_sc_hd__sdfrtp_1"
@@ -211,12 +211,13 @@ def test_single_table_decks_render_as_before(hd, pin):
 # Combined tables
 # -----------------------------------------------------------------------------
 # The stub tells the two SCE decks by their instance lines. Case c, counted
-# on from the grid deck's 36 cases into the centres deck's 16, gives c - 30
+# on from the grid deck's 36 cases into the judged deck's 64, gives c - 30
 # hundredths of a ps under the first table and 5 - c under the second, so
 # the second is larger up to case 17 and the first from case 18 on, with
-# both negative from case 6 to case 29. Steps of 0.01 ps keep each centre
-# inside its bracket and the lookup there well inside its 2 ps bound, so no
-# second round runs.
+# both negative from case 6 to case 29. The judged deck holds the 4 centres
+# and 12 edge midpoints of each kind on both data edges. Steps of 0.01 ps
+# keep each judged value well inside its bracket, 2 ps or more about the
+# lookup, so every point passes and no second round runs.
 
 FIRST_LINE  = f"x1 clk vgnd vpwr vpwr d vgnd vgnd vpwr vpwr q {SCAN}"
 SECOND_LINE = f"x1 clk vpwr vpwr vgnd d vgnd vgnd vpwr vpwr q {SCAN}"
@@ -245,15 +246,16 @@ class Simulator:
 
 
 def test_each_grid_point_takes_the_larger_value(monkeypatch, hd):
-    simulator = Simulator(Bisection(first_value), Bisection(second_value))
+    first, second = Bisection(first_value), Bisection(second_value)
+    simulator = Simulator(first, second)
     monkeypatch.setattr(constraints, "simulate", simulator)
 
     setup, hold = constraints.characterise(scan_cell(), CORNER, hd, PROBE, "SCE", 1e-5)
 
     assert simulator.labels == [f"constraint_setup_hold_{SCAN}_SCE_D0_SCD1_{CORNER}",
                                 f"constraint_setup_hold_{SCAN}_SCE_D1_SCD0_{CORNER}",
-                                f"constraint_setup_hold_centres_{SCAN}_SCE_D0_SCD1_{CORNER}",
-                                f"constraint_setup_hold_centres_{SCAN}_SCE_D1_SCD0_{CORNER}"]
+                                f"constraint_setup_hold_judged_{SCAN}_SCE_D0_SCD1_{CORNER}",
+                                f"constraint_setup_hold_judged_{SCAN}_SCE_D1_SCD0_{CORNER}"]
     assert (setup["pin"], setup["timing_type"], hold["timing_type"]) == ("SCE", "setup_rising", "hold_rising")
 
     # case kind x 18 + (row x 3 + column) x 2 + edge, in hundredths of a ps
@@ -263,7 +265,7 @@ def test_each_grid_point_takes_the_larger_value(monkeypatch, hd):
     assert hold["tables"]["rise_constraint"][1][1] == near(-4 * STEP)      # case 26: -4 or -21
     assert hold["tables"]["fall_constraint"][2][2] == near(5 * STEP)       # case 35: 5 or -30
 
-    # every grid point, then every centre after the 36 grid cases
+    # every grid point
     for kind, arc in (("setup", setup), ("hold", hold)):
         for edge in ("rise", "fall"):
             for row in range(3):
@@ -271,10 +273,21 @@ def test_each_grid_point_takes_the_larger_value(monkeypatch, hd):
                     case = ("setup", "hold").index(kind) * 18 + (row * 3 + column) * 2 + ("rise", "fall").index(edge)
                     expected = max(first_value(case), second_value(case))
                     assert arc["tables"][f"{edge}_constraint"][row][column] == near(expected)
+
+    # each table's judged deck runs its 64 bracket ends alone
+    for table in (first, second):
+        grid, judged = table.decks
+        assert [bounded for _, _, bounded in bracket_ends(grid)] == [False] * 36
+        assert [bounded for _, _, bounded in bracket_ends(judged)] == [True] * 64
+        assert "  while hi - lo > 1\n" in judged
+
+    # every point between grid points judged by its bracket, none with a direct value
+    for arc in (setup, hold):
+        assert len(arc["between"]) == 32
+        assert len({(check["edge"], check["index_1"], check["index_2"]) for check in arc["between"]}) == 32
         for check in arc["between"]:
-            case = (36 + ("setup", "hold").index(kind) * 8 + (check["row"] * 2 + check["column"]) * 2
-                    + ("rise", "fall").index(check["edge"]))
-            assert check["direct"] == near(max(first_value(case), second_value(case)))
+            assert "direct" not in check and check["passed"] is True
+            assert (check["low"], check["high"]) == constraints.accepted(check["looked_up"])
 
 
 def test_larger_value_is_taken_whichever_table_gives_it(monkeypatch, hd):
@@ -285,12 +298,56 @@ def test_larger_value_is_taken_whichever_table_gives_it(monkeypatch, hd):
     assert hold["tables"]["fall_constraint"][2][2] == near(5 * STEP)
 
 
+# A judged lookup of 100 ps holds for direct values from LOW to HIGH. Each
+# point passes only where the larger value of the two tables lies inside,
+# so a value below under one table is outvoted by one inside under the
+# other, and one above fails whichever table gives it. Values 1 ppm past an
+# end fall outside, 1 ppm short of it inside.
+
+LOOKUP    = 100e-12
+LOW, HIGH = constraints.accepted(LOOKUP)
+INSIDE    = LOOKUP
+BELOW     = LOW * (1 - 1e-6)
+ABOVE     = HIGH * (1 + 1e-6)
+
+JUDGED = [
+    # kind    edge    x    y     first                second               passed
+    ("setup", "rise", 0.5, 0.5,  BELOW,               INSIDE,              True),
+    ("setup", "fall", 0.5, 0.5,  INSIDE,              BELOW,               True),
+    ("setup", "rise", 0.5, 1.0,  INSIDE,              ABOVE,               False),
+    ("setup", "fall", 0.5, 1.0,  ABOVE,               INSIDE,              False),
+    ("hold",  "rise", 0.5, 0.5,  BELOW,               BELOW,               False),
+    ("hold",  "fall", 0.5, 0.5,  LOW * (1 + 1e-6),    BELOW,               True),
+    ("hold",  "rise", 1.0, 0.5,  HIGH * (1 - 1e-6),   INSIDE,              True),
+    ("hold",  "fall", 1.0, 0.5,  BELOW,               HIGH * (1 - 1e-6),   True),
+]
+
+
+def test_judged_lookup_follows_the_larger_value(monkeypatch, hd):
+    first = Bisection(lambda case: JUDGED[case][4])
+    second = Bisection(lambda case: JUDGED[case][5])
+    simulator = Simulator(first, second)
+    monkeypatch.setattr(constraints, "simulate", simulator)
+    points = list(dict.fromkeys((kind, x, y) for kind, _, x, y, *_ in JUDGED))
+    around = {(kind, edge, x, y): LOOKUP for kind, edge, x, y, *_ in JUDGED}
+
+    verdicts = constraints.judge(scan_cell(), CORNER, hd, PROBE, "SCE", 1e-5, points,
+                                 "constraint_setup_hold_judged", around)
+
+    assert simulator.labels == [f"constraint_setup_hold_judged_{SCAN}_SCE_D0_SCD1_{CORNER}",
+                                f"constraint_setup_hold_judged_{SCAN}_SCE_D1_SCD0_{CORNER}"]
+    for table in (first, second):
+        assert bracket_ends(table.decks[0]) == [(near(LOW), near(HIGH), True)] * len(JUDGED)
+    assert verdicts == {(kind, edge, x, y): (LOOKUP, passed) for kind, edge, x, y, _, _, passed in JUDGED}
+
+
 def test_pin_with_one_table_runs_one_deck_a_step(monkeypatch, hd):
     simulator = Bisection(first_value)
     monkeypatch.setattr(constraints, "simulate", simulator)
     setup, _ = constraints.characterise(scan_cell(), CORNER, hd, PROBE, "D", 1e-5)
     assert simulator.labels == [f"constraint_setup_hold_{SCAN}_D_{CORNER}",
-                                f"constraint_setup_hold_centres_{SCAN}_D_{CORNER}"]
+                                f"constraint_setup_hold_judged_{SCAN}_D_{CORNER}"]
+    assert [len(bracket_ends(deck)) for deck in simulator.decks] == [36, 64]
     assert setup["tables"]["rise_constraint"][0][0] == near(-30 * STEP)
 
 

@@ -24,8 +24,7 @@ RETURN      = 1e-9       # data return edge, after the run and the latest data e
 RUN_STEPS   = 800        # largest time step, as a share of the run; at least 1 ps
 BOUND_PCT   = 5.0        # between grid points: 5% of the direct value or 2 ps
 BOUND_PS    = 2.0
-WIDEN       = 1.1        # centre bracket: the lookup give or take this many bounds
-EDGE_WIDEN  = 4.0        # edge bracket, wider because its values become grid points
+EDGE_WIDEN  = 4.0        # edge bracket about the lookup, in bounds; its values become grid points
 ROUNDS      = 4          # rounds of index points added between grid points
 
 KINDS = ("setup", "hold")
@@ -107,23 +106,40 @@ def kit_index(cell, pin):
 # -----------------------------------------------------------------------------
 # Grid and the points between it
 # -----------------------------------------------------------------------------
-# Each table is bisected at its grid points. At the centre of every interval
-# of its index, where STA's bilinear lookup strays furthest from a smooth
-# boundary, a bounded case brackets the lookup give or take WIDEN bounds:
-# inside the bracket the direct value is bisected to RESOLUTION, outside it
-# the lookup misses. WIDEN over 1 makes a centre outside the bracket miss
-# the bound of its own direct value too. Where a centre misses, the
-# midpoints of the interval's four edges are bracketed about the lookup
-# along their edge, EDGE_WIDEN bounds either side, and an axis gains the
-# interval's midpoint where an edge point on it misses. Where none does, the
-# axis whose edge points miss by the larger share gains it. The next round
-# finds the new grid points and centres, reusing the direct values found so
-# far, the edge points among them. A centre still outside after the last
-# round is bisected in full, so that its miss is measured.
+# Each table is bisected at its grid points. Between them STA's bilinear
+# lookup is judged at the centre of every interval and at the midpoint of
+# each of its edges, where a boundary bent along one axis or twisted between
+# both strays furthest from it. A judging case runs only the two ends of the
+# bracket of direct values whose bound holds the lookup: the low end must
+# fail and the high end pass. The bound is 5% of the direct value or 2 ps.
+# Where a point of an interval misses, the midpoints of its four edges are
+# bracketed about the lookup along their edge, EDGE_WIDEN bounds either side,
+# and bisected. An axis gains the interval's midpoint where an edge point on
+# it misses. Where none does, the axis whose edge points miss by the larger
+# share gains it. The next round finds the new grid points and judges the
+# new intervals, reusing the direct values found and the verdicts given so
+# far. A point still missing after the last round is bisected in full, so
+# that its miss is measured.
+
+LOOKUP_MATCH = 1e-18     # a verdict stands for a lookup that moved by at most this (s)
+
 
 def bound(value):
     """5% of a direct value or 2 ps, whichever is larger."""
     return max(BOUND_PCT / 100 * abs(value), BOUND_PS * 1e-12)
+
+
+def accepted(looked_up):
+    """(low, high) of the direct values whose bound holds a lookup.
+
+    The union of the lookup give or take 2 ps and the direct values within
+    5% of themselves of it.
+    """
+    share = BOUND_PCT / 100
+    floor = BOUND_PS * 1e-12
+    if looked_up >= 0:
+        return min(looked_up - floor, looked_up / (1 + share)), max(looked_up + floor, looked_up / (1 - share))
+    return min(looked_up - floor, looked_up / (1 - share)), max(looked_up + floor, looked_up / (1 + share))
 
 
 def midpoint(low, high):
@@ -138,6 +154,26 @@ def centres(index_1, index_2):
     """(row, column, x, y) of the centre of every interval of an index."""
     return [(row, column, midpoint(index_1[row], index_1[row + 1]), midpoint(index_2[column], index_2[column + 1]))
             for row in range(len(index_1) - 1) for column in range(len(index_2) - 1)]
+
+
+def interval_points(index_1, index_2, check):
+    """Midpoints of an interval's edges: (along index_1, along index_2), two points each."""
+    row, column = check["row"], check["column"]
+    x0, x1, y0, y1 = index_1[row], index_1[row + 1], index_2[column], index_2[column + 1]
+    return ([(midpoint(x0, x1), y0), (midpoint(x0, x1), y1)],
+            [(x0, midpoint(y0, y1)), (x1, midpoint(y0, y1))])
+
+
+def judged_points(index_1, index_2):
+    """(row, column, x, y) of every interval's centre, then its four edge midpoints.
+
+    An edge midpoint shared by two intervals is named by both.
+    """
+    points = []
+    for row, column, x, y in centres(index_1, index_2):
+        along_1, along_2 = interval_points(index_1, index_2, {"row": row, "column": column})
+        points += [(row, column, x, y)] + [(row, column, *point) for point in along_1 + along_2]
+    return points
 
 
 def interval(index, value):
@@ -172,40 +208,76 @@ def lookups(found, axes, points):
             for kind, x, y in points for edge in EDGES}
 
 
-def missed_centres(found, outside, kind, index_1, index_2):
-    """The centres of an arc outside their bracket or past the bound of their direct value."""
-    missed = [check for check in between(found, kind, index_1, index_2, outside) if not check["passed"]]
-    missed += [{"row": row, "column": column} for row, column, x, y in centres(index_1, index_2)
-               if any((kind, edge, x, y) in outside for edge in EDGES)]
+def verdict(found, verdicts, key, looked_up):
+    """True or False where a lookup is judged already, else None.
+
+    A direct value judges any lookup. A verdict of a judging case stands
+    while the lookup it judged stays within LOOKUP_MATCH.
+    """
+    if key in found:
+        return abs(looked_up - found[key]) <= bound(found[key])
+    if key in verdicts and abs(verdicts[key][0] - looked_up) <= LOOKUP_MATCH:
+        return verdicts[key][1]
+    return None
+
+
+def to_judge(found, verdicts, axes):
+    """(kind, x, y) of every point between grid points not judged yet, each once, with their lookups."""
+    points = sorted({(kind, x, y) for kind, (index_1, index_2) in axes.items()
+                     for _, _, x, y in judged_points(index_1, index_2)})
+    around = lookups(found, axes, points)
+    points = [point for point in points
+              if any(verdict(found, verdicts, (point[0], edge, *point[1:]), around[(point[0], edge, *point[1:])])
+                     is None for edge in EDGES)]
+    return points, around
+
+
+def missed_intervals(found, verdicts, kind, index_1, index_2):
+    """{"row", "column"} of each interval with a point whose lookup misses, each once."""
+    table = {edge: table_of(found, kind, edge, index_1, index_2) for edge in EDGES}
+    missed = []
+    for row, column, x, y in judged_points(index_1, index_2):
+        check = {"row": row, "column": column}
+        if check in missed:
+            continue
+        for edge in EDGES:
+            key = (kind, edge, x, y)
+            passed = verdict(found, verdicts, key, bilinear(index_1, index_2, table[edge], x, y))
+            if passed is None:
+                raise ValueError(f"{kind} {edge} at {x:g}, {y:g} is not judged")
+            if not passed:
+                missed.append(check)
+                break
     return missed
 
 
-def between(found, kind, index_1, index_2, outside=()):
-    """The lookup against the direct value at every interval centre of both tables of an arc.
+def between(found, verdicts, kind, index_1, index_2):
+    """The lookup against its bound at every point between grid points of both tables of an arc.
 
-    Centres in outside, which have no direct value, are left to the caller.
+    A point with a direct value gives its error and bound. One judged by
+    the ends of its bracket gives the bracket, low and high, which passed.
     """
-    checks = []
+    checks, seen = [], set()
     for edge in EDGES:
         table = table_of(found, kind, edge, index_1, index_2)
-        for row, column, x, y in centres(index_1, index_2):
-            if (kind, edge, x, y) in outside:
+        for _, _, x, y in judged_points(index_1, index_2):
+            if (edge, x, y) in seen:
                 continue
+            seen.add((edge, x, y))
+            key = (kind, edge, x, y)
             looked_up = bilinear(index_1, index_2, table, x, y)
-            direct = found[(kind, edge, x, y)]
-            error = looked_up - direct
-            checks.append({"edge": edge, "row": row, "column": column, "index_1": x, "index_2": y,
-                           "looked_up": looked_up, "direct": direct, "error": error, "bound": bound(direct),
-                           "passed": abs(error) <= bound(direct)})
+            check = {"edge": edge, "index_1": x, "index_2": y, "looked_up": looked_up}
+            if key in found:
+                direct = found[key]
+                error = looked_up - direct
+                check.update(direct=direct, error=error, bound=bound(direct), passed=abs(error) <= bound(direct))
+            elif verdict(found, verdicts, key, looked_up):
+                low, high = accepted(looked_up)
+                check.update(low=low, high=high, passed=True)
+            else:
+                raise ValueError(f"{kind} {edge} at {x:g}, {y:g} missed without a direct value")
+            checks.append(check)
     return checks
-
-
-def interval_points(index_1, index_2, check):
-    """Midpoints of an interval's edges: (along index_1, along index_2), two points each."""
-    row, column = check["row"], check["column"]
-    x0, x1, y0, y1 = index_1[row], index_1[row + 1], index_2[column], index_2[column + 1]
-    return ([(midpoint(x0, x1), y0), (midpoint(x0, x1), y1)],
-            [(x0, midpoint(y0, y1)), (x1, midpoint(y0, y1))])
 
 
 def edge_points(index_1, index_2, missed):
@@ -291,12 +363,6 @@ def grid_points(axes, found=None):
             if any((kind, edge, x, y) not in found for edge in EDGES)]
 
 
-def centre_points(axes, found):
-    """(kind, x, y) of every interval centre of each kind's axes not yet found on both edges."""
-    return [(kind, x, y) for kind, (index_1, index_2) in axes.items() for _, _, x, y in centres(index_1, index_2)
-            if any((kind, edge, x, y) not in found for edge in EDGES)]
-
-
 def kit_axes(cell, pin, kinds=KINDS):
     index = kit_index(cell, pin)
     return {kind: (list(index["index_1"]), list(index["index_2"])) for kind in kinds}
@@ -326,23 +392,26 @@ def subject(cell, pin, held):
     return f"{cell.name} {pin}" + (f" with {levels}" if len(cell.held_sets(pin)) > 1 else "")
 
 
-def measure(cell, corner_name, header, probe, pin, reltol, points, what, around=None, widen=WIDEN):
+def measure(cell, corner_name, header, probe, pin, reltol, points, what, around=None, widen=EDGE_WIDEN):
     """Values of (kind, x, y) points on both data edges, keyed (kind, edge, x, y), in seconds.
 
     For setup and hold alike the larger value is the tighter requirement, so
     each point takes the largest over the held sets. around maps each key
-    to a value that a bounded case brackets, widen bounds either side. A
-    second dictionary then holds the keys whose largest value lies outside
-    the bracket, with the side, 1 above it or -1 below it.
+    to a value that a bounded case brackets, widen bounds either side, or
+    with widen None the direct values whose bound holds it, judged by the
+    bracket ends alone. A second dictionary then holds the keys whose
+    largest value lies outside the bracket, with the side, 1 above it or -1
+    below it.
     """
     records = {}
     for held in cell.held_sets(pin) if points else []:
         items = cases_for(cell, header, probe, points, cell.sense(pin, held))
         for item in items if around is not None else []:
             value = around[(item["kind"], item["edge"], item["index_1"], item["index_2"])]
-            reach = widen * bound(value)
-            item.update(low=value - reach, high=value + reach, bounded=True)
-        text = render(cell, corner_name, header, probe, pin, reltol, items, RESOLUTION, held)
+            low, high = accepted(value) if widen is None else (value - widen * bound(value), value + widen * bound(value))
+            item.update(low=low, high=high, bounded=True)
+        resolution = 1.0 if widen is None else RESOLUTION
+        text = render(cell, corner_name, header, probe, pin, reltol, items, resolution, held)
         found = simulate(text, run_label(cell, corner_name, pin, held, what)).all("constraint")
         if len(found) != len(items):
             raise SimulationError(f"{subject(cell, pin, held)}: constraint deck gave {len(found)} "
@@ -370,6 +439,12 @@ def measure(cell, corner_name, header, probe, pin, reltol, points, what, around=
     return (values, outside) if around is not None else values
 
 
+def judge(cell, corner_name, header, probe, pin, reltol, points, what, around):
+    """Verdicts on the lookups around at (kind, x, y) points, keyed (kind, edge, x, y): (lookup, passed)."""
+    inside, outside = measure(cell, corner_name, header, probe, pin, reltol, points, what, around, None)
+    return {key: (around[key], key in inside) for key in list(inside) + list(outside)}
+
+
 # -----------------------------------------------------------------------------
 # Arcs
 # -----------------------------------------------------------------------------
@@ -378,24 +453,23 @@ def characterise(cell, corner_name, header, probe, pin, reltol, kinds=KINDS):
     """Setup and hold arcs of one data pin on the capture edge, in seconds, in the order of kinds.
 
     Each arc starts on the kit's index and gains index points between grid
-    points for at most ROUNDS rounds. An arc whose lookup still misses at a
-    centre keeps its between checks, failed, for the writer to leave it out.
+    points for at most ROUNDS rounds. An arc whose lookup still misses
+    keeps its between checks, failed, for the writer to leave it out.
     """
     axes = kit_axes(cell, pin, kinds)
-    found = {}
+    found, verdicts = {}, {}
     label = f"constraint_{'_'.join(kinds)}"
     for round_number in range(ROUNDS + 1):
         suffix = f"_round{round_number}" if round_number else ""
 
-        # grid points, then centres bracketed about the lookup
+        # grid points, then the lookup judged between them
         found.update(measure(cell, corner_name, header, probe, pin, reltol, grid_points(axes, found),
                              f"{label}{suffix}"))
-        points = centre_points(axes, found)
-        values, outside = measure(cell, corner_name, header, probe, pin, reltol, points,
-                                  f"{label}_centres{suffix}", lookups(found, axes, points))
-        found.update(values)
+        points, around = to_judge(found, verdicts, axes)
+        verdicts.update(judge(cell, corner_name, header, probe, pin, reltol, points,
+                              f"{label}_judged{suffix}", around))
 
-        missed = {kind: missed_centres(found, outside, kind, *axes[kind]) for kind in kinds}
+        missed = {kind: missed_intervals(found, verdicts, kind, *axes[kind]) for kind in kinds}
         if round_number == ROUNDS or not any(missed.values()):
             break
 
@@ -404,15 +478,22 @@ def characterise(cell, corner_name, header, probe, pin, reltol, kinds=KINDS):
         around = lookups(found, axes, edges)
         points = [point for point in edges if any((point[0], edge, *point[1:]) not in found for edge in EDGES)]
         values, sides = measure(cell, corner_name, header, probe, pin, reltol, points,
-                                f"{label}_edges{suffix}", around, EDGE_WIDEN)
+                                f"{label}_edges{suffix}", around)
         found.update(values)
         for kind in kinds:
             if missed[kind]:
                 shares = edge_shares(found, sides, around, kind, [point[1:] for point in edges if point[0] == kind])
                 axes[kind] = refined(*axes[kind], missed[kind], shares)
 
-    # centres still outside after the last round, bisected in full
-    points = sorted({key[0:1] + key[2:] for key in outside})
+    # points still missing after the last round, bisected in full
+    points = []
+    for kind in kinds:
+        index_1, index_2 = axes[kind]
+        table = {edge: table_of(found, kind, edge, index_1, index_2) for edge in EDGES}
+        points += sorted({(kind, x, y) for _, _, x, y in judged_points(index_1, index_2) for edge in EDGES
+                          if (kind, edge, x, y) not in found
+                          and not verdict(found, verdicts, (kind, edge, x, y),
+                                          bilinear(index_1, index_2, table[edge], x, y))})
     if points:
         found.update(measure(cell, corner_name, header, probe, pin, reltol, points, f"{label}_missed"))
 
@@ -423,7 +504,7 @@ def characterise(cell, corner_name, header, probe, pin, reltol, kinds=KINDS):
             "pin": pin, "related_pin": cell.clock, "timing_type": f"{kind}_{cell.edge}",
             "index_1": index_1, "index_2": index_2,
             "tables": {f"{edge}_constraint": table_of(found, kind, edge, index_1, index_2) for edge in EDGES},
-            "between": between(found, kind, index_1, index_2),
+            "between": between(found, verdicts, kind, index_1, index_2),
         })
     return arcs
 

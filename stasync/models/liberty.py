@@ -564,8 +564,11 @@ def _timing(arc, pins, header, templates, what):
 def _between_miss(arc, header, what):
     """The worst miss of a constraint arc's lookup between grid points, as text, or None.
 
-    The worst is the check with the largest share of its bound. Checks that
-    are missing, empty or garbled raise ValueError.
+    A check with a direct value carries its error and bound, and the worst
+    is the check with the largest share of its bound. A check judged by the
+    ends of its bracket carries the bracket, low to high, which holds the
+    lookup and passed. Checks that are missing, empty or garbled raise
+    ValueError.
     """
     checks = _field(arc, "between", what)
     if not isinstance(checks, list) or not checks:
@@ -573,10 +576,18 @@ def _between_miss(arc, header, what):
     worst = None
     for check in checks:
         label = f"{what} between check"
-        for name in ("index_1", "index_2", "looked_up", "direct", "error", "bound"):
+        for name in ("index_1", "index_2", "looked_up"):
             _number(_field(check, name, label), f"{label} {name}")
         if _field(check, "edge", label) not in ("rise", "fall") or not isinstance(check.get("passed"), bool):
             raise ValueError(f"{label} has no edge or no verdict")
+        if "direct" not in check:
+            for name in ("low", "high"):
+                _number(_field(check, name, label), f"{label} {name}")
+            if not check["passed"] or not check["low"] <= check["looked_up"] <= check["high"]:
+                raise ValueError(f"{label} judged by its bracket has no direct value of its miss")
+            continue
+        for name in ("direct", "error", "bound"):
+            _number(_field(check, name, label), f"{label} {name}")
         if check["bound"] <= 0:
             raise ValueError(f"{label} bound {check['bound']!r} is not positive")
         if check["passed"] != (abs(check["error"]) <= check["bound"]):
