@@ -18,14 +18,17 @@ from stasync.project import build, liberty_path, library_of
 # Settings
 # -----------------------------------------------------------------------------
 # Each written value of the sample's setup and hold tables is judged again
-# in ngspice, at every grid point and, in the last interval of both axes, at
-# the centre and the midpoints of the four edges, where the value is STA's
-# bilinear lookup. A judging case runs the two ends of the bracket of direct
-# values whose bound holds the written value: the low end must fail and the
-# high end pass. The bound is the specification's, 5% of the direct value
-# or 2 ps.
+# in ngspice at every grid point. Between grid points, where the value is
+# STA's bilinear lookup, it is judged at the quarter points of the first and
+# last interval of both axes, a quarter and three quarters along each slew.
+# The characterisation judges centres and edge midpoints alone, so these
+# points are new to the method. A judging case runs the two ends of the
+# bracket of direct values whose bound holds the written value: the low end
+# must fail and the high end pass. The bound is the specification's, 5% of
+# the direct value or 2 ps.
 
-JUDGED = 1.0             # resolution over any bracket, so that the deck runs its ends alone
+JUDGED   = 1.0           # resolution over any bracket, so that the deck runs its ends alone
+QUARTERS = (0.25, 0.75)  # along both slews at once
 
 
 # -----------------------------------------------------------------------------
@@ -58,16 +61,19 @@ def written_tables(library, corner, cell):
     return found
 
 
-def points_of_table(index_1, index_2, rows):
-    """(x, y, written) at every grid point, then at the last interval's centre and edge midpoints.
+def quarter_points(index_1, index_2):
+    """(x, y) a quarter and three quarters along both slews of the first and last intervals."""
+    rows = sorted({0, len(index_1) - 2})
+    columns = sorted({0, len(index_2) - 2})
+    return [(index_1[row] + share * (index_1[row + 1] - index_1[row]),
+             index_2[column] + share * (index_2[column + 1] - index_2[column]))
+            for row in rows for column in columns for share in QUARTERS]
 
-    Between grid points the value is the bilinear lookup of the table.
-    """
+
+def points_of_table(index_1, index_2, rows):
+    """(x, y, written) at every grid point, then at the quarter points, where it is the lookup."""
     points = [(x, y, rows[row][column]) for row, x in enumerate(index_1) for column, y in enumerate(index_2)]
-    last = {"row": len(index_1) - 2, "column": len(index_2) - 2}
-    along_1, along_2 = constraints.interval_points(index_1, index_2, last)
-    between = [((index_1[-2] + index_1[-1]) / 2, (index_2[-2] + index_2[-1]) / 2)] + along_1 + along_2
-    points += [(x, y, constraints.bilinear(index_1, index_2, rows, x, y)) for x, y in between]
+    points += [(x, y, constraints.bilinear(index_1, index_2, rows, x, y)) for x, y in quarter_points(index_1, index_2)]
     return points
 
 
@@ -240,9 +246,25 @@ def test_point_judged_on_the_sides_of_its_held_sets(outside, inside):
     assert within({"written": 20e-12, "low": 18e-12, "high": 22e-12, "outside": outside}) is inside
 
 
+# Quarter points of a 3 x 3 table whose corners all differ, by hand. In the
+# last interval, corners 19, 25, 28 and 37 take the weights 9/16, 3/16, 3/16
+# and 1/16 a quarter along, and the reverse three quarters along.
+
 def test_points_of_a_table_between_grid_points_by_hand():
     rows = [[10, 12, 17], [14, 19, 25], [22, 28, 37]]
     points = points_of_table([0.01, 0.5, 1.5], [0.02, 0.1, 0.3], rows)
-    assert len(points) == 9 + 5
+    assert len(points) == 9 + 8
     assert [(round(x, 9), round(y, 9), pytest.approx(value)) for x, y, value in points[9:]] == [
-        (1.0, 0.2, 27.25), (1.0, 0.1, 23.5), (1.0, 0.3, 31.0), (0.5, 0.2, 22.0), (1.5, 0.2, 32.5)]
+        (0.1325, 0.04, 11.6875), (0.3775, 0.08, 16.1875), (0.1325, 0.15, 15.0625), (0.3775, 0.25, 21.5625),
+        (0.75, 0.04, 17.3125), (1.25, 0.08, 24.3125), (0.75, 0.15, 22.9375), (1.25, 0.25, 31.9375)]
+
+
+def test_quarter_points_are_new_to_the_characterisation():
+    index_1, index_2 = [0.01, 0.07125, 0.5, 1.5], [0.02, 0.1, 0.3]
+    judged = {(round(x, 9), round(y, 9)) for _, _, x, y in constraints.judged_points(index_1, index_2)}
+    grid = {(round(x, 9), round(y, 9)) for x, y in constraints.grid(index_1, index_2)}
+    quarters = {(round(x, 9), round(y, 9)) for x, y in quarter_points(index_1, index_2)}
+    assert len(quarters) == 8 and not quarters & (judged | grid)
+
+    # one interval along an axis is both the first and the last
+    assert len(quarter_points([0.01, 0.5], [0.02, 0.1, 0.3])) == 4
