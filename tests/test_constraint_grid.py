@@ -942,3 +942,47 @@ def test_saddle_between_grid_points_within_the_bound_at_edge_midpoints(monkeypat
                 if abs(error) > constraints.bound(direct):
                     misses.append(f"{x:g}, {y:g}: {error / PS:+.2f} ps against {constraints.bound(direct) / PS:.2f} ps")
     assert not misses, "\n".join(misses)
+
+
+# -----------------------------------------------------------------------------
+# Bends between the judged points
+# -----------------------------------------------------------------------------
+# A bend that is not even about the midpoint of an interval strays furthest
+# from the lookup away from the centre and the edge midpoints. A hold with
+# a kink at a data slew of 0.1 misses at 0.01, 0.1 by +2.94 ps against
+# 2 ps while every judged point passes, and a setup with a tanh step of
+# 8 ps at a clock slew of 0.255 misses at 0.204, 0.01 by +5.81 ps against
+# 2.74 ps where every judged point lies on it. Listed as
+# stasync:constraint:off_midpoint_bends.
+
+BEND_INDEX = [0.01, 0.5, 1.5]
+
+
+def kinked(kind, edge, x, y):
+    if kind == "hold":
+        return -20 * PS - 8 * PS * x + 12 * PS * y + 40 * PS * max(0.0, y - 0.1)
+    return smooth(kind, edge, x, y)
+
+
+def stepped_smoothly(kind, edge, x, y):
+    if kind == "setup":
+        return 60 * PS + 10 * PS * x + 30 * PS * y + 8 * PS * math.tanh((x - 0.255) / 0.03)
+    return smooth(kind, edge, x, y)
+
+
+@pytest.mark.xfail(reason="listed miss stasync:constraint:off_midpoint_bends", strict=True, raises=AssertionError)
+@pytest.mark.parametrize("shape, arc, point", [
+    (kinked,            1, (0.01, 0.1)),
+    (stepped_smoothly,  0, (0.204, 0.01)),
+], ids=["kink", "tanh_step"])
+def test_bend_between_judged_points_within_the_bound(monkeypatch, hd, shape, arc, point):
+    Boundary(monkeypatch, shape)
+    arcs = constraints.characterise(readers_cell(BEND_INDEX, BEND_INDEX), CORNER, hd, PROBE, "D", RELTOL)
+
+    written = arcs[arc]
+    kind = written["timing_type"].split("_")[0]
+    looked_up = constraints.bilinear(written["index_1"], written["index_2"],
+                                     written["tables"]["rise_constraint"], *point)
+    direct = shape(kind, "rise", *point)
+    assert abs(looked_up - direct) <= constraints.bound(direct), \
+        f"{looked_up / PS:.2f} ps against {direct / PS:.2f} ps, bound {constraints.bound(direct) / PS:.2f} ps"

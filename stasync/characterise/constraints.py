@@ -108,10 +108,12 @@ def kit_index(cell, pin):
 # -----------------------------------------------------------------------------
 # Each table is bisected at its grid points. Between them STA's bilinear
 # lookup is judged at the centre of every interval and at the midpoint of
-# each of its edges, where a boundary bent along one axis or twisted between
-# both strays furthest from it. A judging case runs only the two ends of the
-# bracket of direct values whose bound holds the lookup: the low end must
-# fail and the high end pass. The bound is 5% of the direct value or 2 ps.
+# each of its edges, where a boundary curved evenly along either axis or
+# twisted between both strays furthest from it. A bend that is not even
+# about the midpoint can stray further elsewhere (signoff/pending). A
+# judging case runs only the two ends of the bracket of direct values whose
+# bound holds the lookup: the low end must fail and the high end pass. The
+# bound is 5% of the direct value or 2 ps.
 # Where a point of an interval misses, the midpoints of its four edges are
 # bracketed about the lookup along their edge, EDGE_WIDEN bounds either side,
 # and bisected. An axis gains the interval's midpoint where an edge point on
