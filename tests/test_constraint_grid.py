@@ -170,33 +170,60 @@ def test_edge_points_list_a_shared_edge_once():
 
 # The lookup at one hold edge point is 100 ps with rising data, a bound of
 # 5% of the direct value, and 10 ps with falling data, on the 2 ps floor.
-# Each case sets the direct values by their miss in ps, or puts a data edge
-# outside its bracket, and gives the worst share of the two.
+# Each case sets the direct values by their miss in ps, puts a data edge
+# outside its bracket, or leaves it judged alone, and gives the worst share
+# of the two. A point judged to pass and not bisected counts as 0, one
+# judged to miss as more than its whole bound.
 
 EDGE_POINT = (0.5, 0.1)
 LOOKED_UP  = {("hold", "rise", *EDGE_POINT): 100 * PS, ("hold", "fall", *EDGE_POINT): 10 * PS}
 
 
 @pytest.mark.parametrize("rise, fall, share", [
-    (2.0,     0.5,     2.0 / 5.1),
-    (5.3,     0.0,     5.3 / 5.265),
-    (0.0,     -2.01,   2.01 / 2.0),
-    (4.0,     1.0,     4.0 / 5.2),
-    (1.0,     1.5,     1.5 / 2.0),
-    (None,    0.5,     math.inf),
-    (2.0,     None,    math.inf),
-], ids=["inside", "rise_past", "fall_past", "rise_worse", "fall_worse", "rise_outside", "fall_outside"])
+    (2.0,       0.5,       2.0 / 5.1),
+    (5.3,       0.0,       5.3 / 5.265),
+    (0.0,       -2.01,     2.01 / 2.0),
+    (4.0,       1.0,       4.0 / 5.2),
+    (1.0,       1.5,       1.5 / 2.0),
+    (None,      0.5,       math.inf),
+    (2.0,       None,      math.inf),
+    ("passed",  1.5,       1.5 / 2.0),
+    (2.0,       "passed",  2.0 / 5.1),
+    ("missed",  0.5,       math.inf),
+    (2.0,       "missed",  math.inf),
+], ids=["inside", "rise_past", "fall_past", "rise_worse", "fall_worse", "rise_outside", "fall_outside",
+        "rise_judged_passed", "fall_judged_passed", "rise_judged_missed", "fall_judged_missed"])
 def test_edge_share_is_the_worst_of_both_data_edges(rise, fall, share):
-    found, outside = {}, {}
+    found, outside, verdicts = {}, {}, {}
     for edge, miss in (("rise", rise), ("fall", fall)):
         key = ("hold", edge, *EDGE_POINT)
         if miss is None:
             outside[key] = -1
+        elif isinstance(miss, str):
+            verdicts[key] = (LOOKED_UP[key], miss == "passed")
         else:
             found[key] = LOOKED_UP[key] + miss * PS
 
-    shares = constraints.edge_shares(found, outside, LOOKED_UP, "hold", [EDGE_POINT])
+    shares = constraints.edge_shares(found, outside, verdicts, LOOKED_UP, "hold", [EDGE_POINT])
     assert shares == {EDGE_POINT: pytest.approx(share, rel=1e-9)}
+
+
+# The interval of row 1, column 2 with each of its edge midpoints judged to
+# pass but one, on one data edge, which names the side it lies on.
+
+@pytest.mark.parametrize("missed, sides", [
+    (None,          (False, False)),
+    ((0.3, 0.2),    (True, False)),
+    ((0.3, 1.0),    (True, False)),
+    ((0.1, 0.6),    (False, True)),
+    ((0.5, 0.6),    (False, True)),
+], ids=["none", "along_1_first", "along_1_second", "along_2_first", "along_2_second"])
+def test_edge_misses_name_the_side_of_a_missed_edge_midpoint(missed, sides):
+    along_1, along_2 = constraints.interval_points(ROWS, COLUMNS, LAST)
+    around = {("setup", edge, x, y): 30 * PS for edge in constraints.EDGES for x, y in along_1 + along_2}
+    verdicts = {key: (30 * PS, not (key[1] == "fall" and (round(key[2], 9), round(key[3], 9)) == missed))
+                for key in around}
+    assert constraints.edge_misses({}, verdicts, around, "setup", ROWS, COLUMNS, LAST) == sides
 
 
 # Shares of the interval's edge points along index_1, then along index_2.
@@ -633,8 +660,10 @@ def test_missed_centre_adds_its_midpoint_to_one_axis_of_one_arc(monkeypatch, hd)
 # the lookup lies 2.1 ps above it, 0.336 ps midway between 0.02 and 0.1.
 # The centres and edge points along index_2 at 0.2 lie below the brackets
 # of their lookups, 2 ps either side, while the edge points along index_1
-# lie on the boundary. index_2 gains 0.2, whose grid points the edges deck
-# has found, and the new interval points lie 0.525 ps above it.
+# lie on the boundary. The judged edge points choose index_2 with no edges
+# deck, and its new grid points at 0.2 are bracketed EDGE_WIDEN bounds about
+# the lookup of the grid before. The new interval points lie 0.525 ps
+# above the boundary.
 
 def bent(kind, edge, x, y):
     if kind == "setup":
@@ -646,10 +675,7 @@ def test_boundary_bent_along_index_2_refines_index_2_alone(monkeypatch, hd):
     boundary = Boundary(monkeypatch, bent)
     setup, hold = constraints.characterise(synthetic_cell(), CORNER, hd, PROBE, "D", RELTOL)
 
-    # no grid deck in the second round
-    assert boundary.labels == [label(), label("_judged"), label("_edges"), label("_judged_round1")]
-    grid_decks = [name for name in boundary.labels if "_judged" not in name and "_edges" not in name]
-    assert len(grid_decks) <= constraints.ROUNDS + 1
+    assert boundary.labels == [label(), label("_judged"), label("_round1"), label("_judged_round1")]
 
     # every point judged, the lookup of setup above it by the bend
     for item, side in zip(boundary.decks[1], boundary.sides[1]):
@@ -659,14 +685,12 @@ def test_boundary_bent_along_index_2_refines_index_2_alone(monkeypatch, hd):
         assert midpoint(item) - bent(*key(item)) == pytest.approx(bend, rel=0, abs=1e-6 * PS)
         assert side == (-1 if bend > 2 * PS else 0)
 
-    # the edge midpoints of the two missed intervals, each bracketed EDGE_WIDEN bounds about its lookup
-    edges = [(0.01, 0.2), (0.255, 0.1), (0.255, 0.3), (0.5, 0.2), (1.0, 0.1), (1.0, 0.3), (1.5, 0.2)]
-    assert rounded(boundary.points(2)) == rounded(("setup", x, y) for x, y in edges)
+    # the new grid points, each bracketed EDGE_WIDEN bounds about the lookup of the grid before
+    assert rounded(boundary.points(2)) == rounded(("setup", x, 0.2) for x in INDEX_1)
     for item in boundary.decks[2]:
-        bend = 2.1 * PS if item["index_2"] == 0.2 else 0.0
         assert item["bounded"] and item["high"] - item["low"] == near(2 * constraints.EDGE_WIDEN * 2 * PS)
-        assert midpoint(item) - bent(*key(item)) == pytest.approx(bend, rel=0, abs=1e-6 * PS)
-    assert boundary.sides[2] == [0] * 14
+        assert midpoint(item) - bent(*key(item)) == pytest.approx(2.1 * PS, rel=0, abs=1e-6 * PS)
+    assert boundary.sides[2] == [0] * 6
 
     # index_1 as the kit has it
     assert (setup["index_1"], setup["index_2"]) == (INDEX_1, [0.02, 0.1, 0.2, 0.3])
@@ -679,7 +703,7 @@ def test_boundary_bent_along_index_2_refines_index_2_alone(monkeypatch, hd):
         assert midpoint(item) - bent(*key(item)) == pytest.approx(bend, rel=0, abs=1e-6 * PS)
     assert boundary.sides[3] == [0] * 24
 
-    # edge values as grid points, each point bisected once
+    # new grid values as written, each grid point bisected once
     for row, x in enumerate(INDEX_1):
         assert setup["tables"]["rise_constraint"][row][2] == near(bent("setup", "rise", x, 0.2))
     bisected_points = [point for number in (0, 2) for point in rounded(boundary.points(number))]
@@ -693,8 +717,10 @@ def test_boundary_bent_along_index_2_refines_index_2_alone(monkeypatch, hd):
 
 # Setup steps from 50 ps to 100 ps at a clock slew of 0.3 and is flat along
 # the data slew, so only points along index_1 miss and only index_1 is
-# refined. The step lies between grid points in every round, so the points
-# beside it miss in every round. After the last round the points of that
+# refined, with no edges deck. The step lies between grid points in every
+# round, so each round's new grid points lie outside the brackets about the
+# lookup of the grid before and are bisected in full, and the points beside
+# the step miss in every round. After the last round the points of that
 # round still missing, the centres and edge midpoints at a clock slew of
 # 0.3009375, are bisected in full, and their lookups miss by 25 ps.
 
@@ -708,20 +734,25 @@ def test_points_missing_after_the_last_round_are_bisected_in_full(monkeypatch, h
     boundary = Boundary(monkeypatch, stepped)
     setup, hold = constraints.characterise(synthetic_cell(), CORNER, hd, PROBE, "D", RELTOL)
 
-    rounds = [""] + [f"_round{number}" for number in range(1, constraints.ROUNDS + 1)]
-    decks = [label(suffix) for number in rounds for suffix in (number, f"_judged{number}", f"_edges{number}")]
-    assert boundary.labels == decks[:-1] + [label("_missed")]
+    rounds = [f"_round{number}" for number in range(1, constraints.ROUNDS + 1)]
+    decks = [label(), label("_judged")]
+    decks += [label(suffix) for number in rounds for suffix in (number, f"_full{number}", f"_judged{number}")]
+    assert boundary.labels == decks + [label("_missed")]
+
+    # each round's new grid points outside their brackets, then bisected in full
+    for number in range(1, constraints.ROUNDS + 1):
+        bracketed, full = 3 * number - 1, 3 * number
+        assert all(boundary.sides[bracketed]) and not any(boundary.sides[full])
+        assert boundary.points(bracketed) == boundary.points(full)
+        assert all(item["bounded"] for item in boundary.decks[bracketed])
+        assert not any(item["bounded"] for item in boundary.decks[full])
+    assert rounded(boundary.points(2)) == rounded(("setup", 0.255, y) for y in INDEX_2)
+    assert rounded(boundary.points(5)) == rounded(("setup", 0.3775, y) for y in INDEX_2)
 
     # points missed in every round
     judging = [number for number, name in enumerate(boundary.labels) if "_judged" in name]
     assert len(judging) == constraints.ROUNDS + 1
     assert all(any(boundary.sides[number]) for number in judging)
-
-    # edge points found in one round are not run again in the next
-    assert rounded(boundary.points(2)) == rounded(
-        [("setup", x, y) for x in (0.01, 0.5) for y in (0.06, 0.2)] + [("setup", 0.255, y) for y in INDEX_2])
-    assert rounded(boundary.points(5)) == rounded(
-        [("setup", 0.255, y) for y in (0.06, 0.2)] + [("setup", 0.3775, y) for y in INDEX_2])
 
     # the points missed in the last round, each unbounded
     last = [point for point, rise, fall in zip(boundary.points(-2), boundary.sides[-2][::2], boundary.sides[-2][1::2])

@@ -114,11 +114,13 @@ def kit_index(cell, pin):
 # judging case runs only the two ends of the bracket of direct values whose
 # bound holds the lookup: the low end must fail and the high end pass. The
 # bound is 5% of the direct value or 2 ps.
-# Where a point of an interval misses, the midpoints of its four edges are
-# bracketed about the lookup along their edge, EDGE_WIDEN bounds either side,
-# and bisected. An axis gains the interval's midpoint where an edge point on
-# it misses. Where none does, the axis whose edge points miss by the larger
-# share gains it. The next round finds the new grid points and judges the
+# Where a point of an interval misses, an axis gains the interval's midpoint
+# where a judged edge midpoint on it misses. Where only the centre misses,
+# the midpoints of the four edges are bracketed about the lookup along their
+# edge, EDGE_WIDEN bounds either side, and bisected, and the axis whose edge
+# points miss by the larger share gains it. The next round brackets each
+# new grid point about the lookup of the grid before, EDGE_WIDEN bounds
+# either side, bisects one outside in full, and judges the points of the
 # new intervals, reusing the direct values found and the verdicts given so
 # far. A point still missing after the last round is bisected in full, so
 # that its miss is measured.
@@ -288,16 +290,31 @@ def edge_points(index_1, index_2, missed):
                    for point in side})
 
 
-def edge_shares(found, outside, around, kind, points):
+def edge_misses(found, verdicts, around, kind, index_1, index_2, check):
+    """(along index_1, along index_2): whether a judged edge midpoint of an interval misses on either data edge."""
+    return tuple(any(verdict(found, verdicts, (kind, edge, x, y), around[(kind, edge, x, y)]) is False
+                     for x, y in side for edge in EDGES)
+                 for side in interval_points(index_1, index_2, check))
+
+
+def edge_shares(found, outside, verdicts, around, kind, points):
     """Share of its bound by which the lookup misses at each (x, y) edge point, worst data edge.
 
-    A point outside its bracket misses by more than its whole bound.
+    A point outside its bracket, or judged to miss, misses by more than its
+    whole bound. A point judged to pass and not bisected counts as 0.
     """
     shares = {}
     for x, y in points:
         for edge in EDGES:
             key = (kind, edge, x, y)
-            share = math.inf if key in outside else abs(around[key] - found[key]) / bound(found[key])
+            if key in outside:
+                share = math.inf
+            elif key in found:
+                share = abs(around[key] - found[key]) / bound(found[key])
+            elif verdict(found, verdicts, key, around[key]) is False:
+                share = math.inf
+            else:
+                share = 0.0
             shares[(x, y)] = max(shares.get((x, y), 0.0), share)
     return shares
 
@@ -461,12 +478,20 @@ def characterise(cell, corner_name, header, probe, pin, reltol, kinds=KINDS):
     axes = kit_axes(cell, pin, kinds)
     found, verdicts = {}, {}
     label = f"constraint_{'_'.join(kinds)}"
+    previous = None
     for round_number in range(ROUNDS + 1):
         suffix = f"_round{round_number}" if round_number else ""
 
-        # grid points, then the lookup judged between them
-        found.update(measure(cell, corner_name, header, probe, pin, reltol, grid_points(axes, found),
-                             f"{label}{suffix}"))
+        # new grid points bracketed about the lookup of the grid before, those outside bisected in full
+        points, full = grid_points(axes, found), label
+        if previous is not None and points:
+            values, outside = measure(cell, corner_name, header, probe, pin, reltol, points, f"{label}{suffix}",
+                                      lookups(found, previous, points))
+            found.update(values)
+            points, full = sorted({key[0:1] + key[2:] for key in outside}), f"{label}_full{suffix}"
+        found.update(measure(cell, corner_name, header, probe, pin, reltol, points, full))
+
+        # the lookup judged between grid points
         points, around = to_judge(found, verdicts, axes)
         verdicts.update(judge(cell, corner_name, header, probe, pin, reltol, points,
                               f"{label}_judged{suffix}", around))
@@ -475,16 +500,23 @@ def characterise(cell, corner_name, header, probe, pin, reltol, kinds=KINDS):
         if round_number == ROUNDS or not any(missed.values()):
             break
 
-        # edge midpoints of the missed intervals, bracketed about the lookup along the edge
+        # edge midpoints bisected where only the centre of an interval misses
         edges = [(kind, x, y) for kind in kinds for x, y in edge_points(*axes[kind], missed[kind])]
         around = lookups(found, axes, edges)
-        points = [point for point in edges if any((point[0], edge, *point[1:]) not in found for edge in EDGES)]
+        centre_only = {kind: [check for check in missed[kind]
+                              if not any(edge_misses(found, verdicts, around, kind, *axes[kind], check))]
+                       for kind in kinds}
+        points = [(kind, x, y) for kind in kinds for x, y in edge_points(*axes[kind], centre_only[kind])
+                  if any((kind, edge, x, y) not in found for edge in EDGES)]
         values, sides = measure(cell, corner_name, header, probe, pin, reltol, points,
                                 f"{label}_edges{suffix}", around)
         found.update(values)
+
+        previous = dict(axes)
         for kind in kinds:
             if missed[kind]:
-                shares = edge_shares(found, sides, around, kind, [point[1:] for point in edges if point[0] == kind])
+                shares = edge_shares(found, sides, verdicts, around, kind,
+                                     [point[1:] for point in edges if point[0] == kind])
                 axes[kind] = refined(*axes[kind], missed[kind], shares)
 
     # points still missing after the last round, bisected in full
