@@ -16,7 +16,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from stasync import cli, kit
-from stasync.characterise import runner
+from stasync.characterise import constraints, runner
 from stasync.models import liberty
 from stasync.models.liberty import SUFFIX, left_out, write_library
 from stasync.project import RESULT_KEYS, ProjectError, corner as corner_of, table as cell_table
@@ -58,27 +58,50 @@ def table(base, rows, columns):
             for row in range(rows)]
 
 
-def between(edge, error, bound=2e-12, looked_up=100e-12):
-    """One check of the lookup between grid points with a direct value, its verdict from error and bound."""
-    return {"edge": edge, "index_1": 0.5, "index_2": 0.75,
-            "looked_up": looked_up, "direct": looked_up - error, "error": error, "bound": bound,
-            "passed": abs(error) <= bound}
+# Between checks are built from the arc's own tables, as characterise
+# builds them. A point with a direct value is one at which a run bisected
+# in full, the rest are judged by their brackets. OTHER and POINT are the
+# interval centres (0.21, 0.115) and (0.21, 0.55) as characterise works
+# them out, one binary step off 0.21.
+
+OTHER, POINT = ((x, y) for _, _, x, y in constraints.centres(CLOCK_SLEWS, DATA_SLEWS))
 
 
-def judged(edge, low=95e-12, high=105e-12, looked_up=100e-12):
-    """One check of the lookup between grid points judged by its bracket, low to high, which passed."""
-    return {"edge": edge, "index_1": 0.5, "index_2": 0.25,
-            "looked_up": looked_up, "low": low, "high": high, "passed": True}
+def lookup(arc, edge, point):
+    """STA's lookup in the arc's own table at (x, y)."""
+    return constraints.bilinear(arc["index_1"], arc["index_2"], arc["tables"][f"{edge}_constraint"], *point)
+
+
+def off(arc, edge, point, error):
+    """Direct value at a point whose lookup misses it by error, keyed as checks takes it."""
+    return {(edge, *point): lookup(arc, edge, point) - error}
+
+
+def checks(arc, directs=None):
+    """Between checks of the arc's own tables, judged by their brackets but where directs gives a value.
+
+    directs maps (edge, x, y) to the direct value.
+    """
+    index_1, index_2 = arc["index_1"], arc["index_2"]
+    found = {("arc", edge, x, y): arc["tables"][f"{edge}_constraint"][row][column]
+             for edge in constraints.EDGES
+             for row, x in enumerate(index_1) for column, y in enumerate(index_2)}
+    found.update({("arc", *key): value for key, value in (directs or {}).items()})
+    points = [("arc", x, y) for _, _, x, y in constraints.judged_points(index_1, index_2)]
+    around = constraints.lookups(found, {"arc": (index_1, index_2)}, points)
+    verdicts = {key: (value, True) for key, value in around.items()}
+    return constraints.between(found, verdicts, "arc", index_1, index_2)
 
 
 def constraint(pin, timing_type, base):
-    return {
+    arc = {
         "pin": pin, "related_pin": "CLK", "timing_type": timing_type,
         "index_1": CLOCK_SLEWS, "index_2": DATA_SLEWS,
         "tables": {"rise_constraint": table(base, 2, 3),
                    "fall_constraint": table(base + 5e-12, 2, 3)},
-        "between": [between("rise", 0.5e-12), between("fall", -1.5e-12)],
     }
+    arc["between"] = checks(arc, off(arc, "rise", POINT, 0.5e-12) | off(arc, "fall", POINT, -1.5e-12))
+    return arc
 
 
 def result(cell="sky130_fd_sc_hd__dfxtp_1", library="sky130_fd_sc_hd", reset=False, header=None):
@@ -809,95 +832,336 @@ def test_latch_result_without_its_arcs_fails(hd, tmp_path, change, message):
 # -----------------------------------------------------------------------------
 # Constraint arcs that miss between grid points
 # -----------------------------------------------------------------------------
-# The rise miss uses 2.15 of its bound, the fall miss 1.5 of its larger one:
-# the worst is the share of the bound, not the error.
+# The hold arc's rise table lies near 15 ps, where the bound is its 2 ps
+# floor, and its fall table near 405 ps, where the bound is 5%. The rise
+# miss uses 2.15 of its bound, the fall miss 1.37 of its larger one: the
+# worst is the share of the bound, not the error.
 
-RISE_MISS = between("rise", 4.3e-12)
-FALL_MISS = between("fall", -30e-12, bound=20e-12, looked_up=400e-12)
-WORST     = ("/* hold_rising arc CLK->D left out: rise_constraint at related_pin_transition 0.5 and "
-             "constrained_pin_transition 0.75 (1ns) misses its direct value by +4.30 ps against 2.00 ps */")
+WORST = ("/* hold_rising arc CLK->D left out: rise_constraint at related_pin_transition 0.21 and "
+         "constrained_pin_transition 0.55 (1ns) misses its direct value by +4.30 ps against 2.00 ps */")
 
 
-@pytest.mark.parametrize("checks", [[RISE_MISS, FALL_MISS], [FALL_MISS, RISE_MISS]],
-                         ids=["rise_first", "fall_first"])
-def test_arc_missing_between_points_is_left_out_with_its_worst_miss(hd, tmp_path, checks):
-    made = result()
-    made["arcs"][2]["between"] = [between("rise", 0.1e-12), *checks]
-    text, library = written([made], hd, tmp_path)
+def hold_arc(made):
+    """The result's hold arc with a rise table on the 2 ps bound and a fall table on 5%."""
+    arc = made["arcs"][2]
+    arc["tables"] = {"rise_constraint": table(10e-12, 2, 3), "fall_constraint": table(400e-12, 2, 3)}
+    return arc
 
-    assert text.count(WORST) == 1
+
+def misses(arc):
+    return off(arc, "rise", POINT, 4.3e-12) | off(arc, "fall", POINT, -30e-12)
+
+
+def constraint_types(library):
     pin = cell_of(library).get_group("pin", "D")
-    assert [str(group["timing_type"]).strip('"') for group in pin.get_groups("timing")] == ["setup_rising"]
+    return [str(group["timing_type"]).strip('"') for group in pin.get_groups("timing")]
 
 
-def test_arc_within_its_bound_between_points_is_written(hd, tmp_path):
+@pytest.mark.parametrize("reverse, first", [(False, "rise"), (True, "fall")], ids=["rise_first", "fall_first"])
+def test_arc_missing_between_points_is_left_out_with_its_worst_miss(hd, tmp_path, reverse, first):
     made = result()
-    made["arcs"][2]["between"] = [between("rise", 2e-12), between("fall", -2e-12)]
+    arc = hold_arc(made)
+    arc["between"] = checks(arc, off(arc, "rise", OTHER, 0.1e-12) | misses(arc))
+    if reverse:
+        arc["between"].reverse()
+    missed = [check for check in arc["between"] if not check["passed"]]
+    assert [check["edge"] for check in missed][0] == first and len(missed) == 2
+
+    text, library = written([made], hd, tmp_path)
+    assert text.count(WORST) == 1
+    assert constraint_types(library) == ["setup_rising"]
+
+
+def on_bound(looked_up, side):
+    """The direct value furthest from a lookup on one side, -1 below or 1 above, whose bound holds it."""
+    def holds(direct):
+        return abs(looked_up - direct) <= constraints.bound(direct)
+
+    away = side * math.inf
+    direct = constraints.accepted(looked_up)[side > 0]
+    while not holds(direct):
+        direct = math.nextafter(direct, looked_up)
+    while holds(math.nextafter(direct, away)):
+        direct = math.nextafter(direct, away)
+    return direct
+
+
+# The rise direct value lies below its lookup and the fall one above, each
+# on its bound or one binary step past it.
+
+@pytest.mark.parametrize("rise_past, fall_past", [(False, False), (True, False), (False, True)],
+                         ids=["on_the_bound", "rise_past", "fall_past"])
+def test_arc_within_its_bound_between_points_is_written(hd, tmp_path, rise_past, fall_past):
+    made = result()
+    arc = hold_arc(made)
+    directs = {}
+    for edge, side, past in (("rise", -1, rise_past), ("fall", 1, fall_past)):
+        direct = on_bound(lookup(arc, edge, POINT), side)
+        directs[(edge, *POINT)] = math.nextafter(direct, side * math.inf) if past else direct
+    arc["between"] = checks(arc, directs)
+    assert [check["edge"] for check in arc["between"] if not check["passed"]] == \
+           ["rise"] * rise_past + ["fall"] * fall_past
+
+    text, library = written([made], hd, tmp_path)
+    left = "/* hold_rising arc CLK->D left out" in text
+    assert left == (rise_past or fall_past)
+    assert constraint_types(library) == ["setup_rising"] + ["hold_rising"] * (not left)
+
+
+# A check judged by its bracket passed and names no miss.
+
+@pytest.mark.parametrize("directs", [
+    lambda arc: {},
+    lambda arc: off(arc, "rise", POINT, 0.5e-12),
+], ids=["inside", "with_a_direct_value"])
+def test_arc_judged_by_its_brackets_is_written(hd, tmp_path, directs):
+    made = result()
+    arc = made["arcs"][2]
+    arc["between"] = checks(arc, directs(arc))
     text, library = written([made], hd, tmp_path)
     assert "left out" not in text.split("cell (")[1]
     timing(cell_of(library), "D", "hold_rising")
 
 
-# A check judged by its bracket passed and names no miss. The lookup may
-# lie on either end of the bracket.
-
-@pytest.mark.parametrize("checks", [
-    [judged("rise"), judged("fall")],
-    [judged("rise", low=100e-12), judged("fall", high=100e-12)],
-    [between("rise", 0.5e-12), judged("fall")],
-], ids=["inside", "on_the_ends", "with_a_direct_value"])
-def test_arc_judged_by_its_brackets_is_written(hd, tmp_path, checks):
+@pytest.mark.parametrize("miss_first", [False, True], ids=["judged_first", "miss_first"])
+def test_judged_check_leaves_the_worst_miss_to_the_direct_values(hd, tmp_path, miss_first):
     made = result()
-    made["arcs"][2]["between"] = checks
+    arc = hold_arc(made)
+    arc["between"] = checks(arc, off(arc, "rise", POINT, 4.3e-12))
+    if miss_first:
+        arc["between"].sort(key=lambda check: "direct" not in check)
+    assert ("direct" in arc["between"][0]) == miss_first
+
     text, library = written([made], hd, tmp_path)
-    assert "left out" not in text.split("cell (")[1]
-    timing(cell_of(library), "D", "hold_rising")
-
-
-@pytest.mark.parametrize("checks", [[judged("rise"), RISE_MISS], [RISE_MISS, judged("rise")]],
-                         ids=["judged_first", "miss_first"])
-def test_judged_check_leaves_the_worst_miss_to_the_direct_values(hd, tmp_path, checks):
-    made = result()
-    made["arcs"][2]["between"] = checks
-    text, library = written([made], hd, tmp_path)
-
     assert text.count(WORST) == 1
-    pin = cell_of(library).get_group("pin", "D")
-    assert [str(group["timing_type"]).strip('"') for group in pin.get_groups("timing")] == ["setup_rising"]
+    assert constraint_types(library) == ["setup_rising"]
+
+
+def direct_check(arc, edge):
+    return next(check for check in arc["between"] if check["edge"] == edge and "direct" in check)
+
+
+def judged_check(arc):
+    return next(check for check in arc["between"] if check["edge"] == "rise" and "direct" not in check)
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda arc: arc.pop("between"),                                "has no between"),
     (lambda arc: arc.update(between=[]),                            "has no checks between grid points"),
-    (lambda arc: arc["between"][0].update(passed=False),            "verdict does not follow"),
-    (lambda arc: arc["between"][1].update(passed=True, error=3e-12), "verdict does not follow"),
-    (lambda arc: arc["between"][0].update(bound=0.0),               "is not positive"),
-    (lambda arc: arc["between"][0].update(error=float("nan")),      "is not finite"),
-    (lambda arc: arc["between"][0].pop("direct"),                   "between check has no low"),
-    (lambda arc: arc["between"][0].update(direct=None),             "between check has no direct"),
-    (lambda arc: arc["between"][0].update(edge="both"),             "has no edge or no verdict"),
-    (lambda arc: arc["between"][0].update(passed="yes"),            "has no edge or no verdict"),
-    (lambda arc: arc["between"][2].update(passed=False),            "judged by its bracket has no direct value"),
-    (lambda arc: arc["between"][2].update(looked_up=105.001e-12),   "judged by its bracket has no direct value"),
-    (lambda arc: arc["between"][2].update(looked_up=94.999e-12),    "judged by its bracket has no direct value"),
-    (lambda arc: arc["between"][2].update(low=106e-12),             "judged by its bracket has no direct value"),
-    (lambda arc: arc["between"][2].pop("low"),                      "between check has no low"),
-    (lambda arc: arc["between"][2].update(low=None),                "between check has no low"),
-    (lambda arc: arc["between"][2].pop("high"),                     "between check has no high"),
-    (lambda arc: arc["between"][2].update(low="95e-12"),            "between check low is not a number"),
-    (lambda arc: arc["between"][2].update(low=float("nan")),        "between check low is not finite"),
-    (lambda arc: arc["between"][2].update(passed="yes"),            "has no edge or no verdict"),
+    (lambda arc: direct_check(arc, "rise").update(passed=False),    "verdict does not follow"),
+    (lambda arc: direct_check(arc, "fall").update(passed=True, error=2 * direct_check(arc, "fall")["bound"]),
+     "verdict does not follow"),
+    (lambda arc: direct_check(arc, "rise").update(bound=0.0),       "is not positive"),
+    (lambda arc: direct_check(arc, "rise").update(error=float("nan")), "is not finite"),
+    (lambda arc: direct_check(arc, "rise").pop("direct"),           "between check has no low"),
+    (lambda arc: direct_check(arc, "rise").update(direct=None),     "between check has no direct"),
+    (lambda arc: direct_check(arc, "rise").update(edge="both"),     "has no edge or no verdict"),
+    (lambda arc: direct_check(arc, "rise").update(passed="yes"),    "has no edge or no verdict"),
+    (lambda arc: judged_check(arc).update(passed=False),            "judged by its bracket has no direct value"),
+    (lambda arc: judged_check(arc).update(looked_up=judged_check(arc)["high"] + 1e-15),
+     "judged by its bracket has no direct value"),
+    (lambda arc: judged_check(arc).update(looked_up=judged_check(arc)["low"] - 1e-15),
+     "judged by its bracket has no direct value"),
+    (lambda arc: judged_check(arc).update(low=judged_check(arc)["high"] + 1e-12),
+     "judged by its bracket has no direct value"),
+    (lambda arc: judged_check(arc).pop("low"),                      "between check has no low"),
+    (lambda arc: judged_check(arc).update(low=None),                "between check has no low"),
+    (lambda arc: judged_check(arc).pop("high"),                     "between check has no high"),
+    (lambda arc: judged_check(arc).update(low="95e-12"),            "between check low is not a number"),
+    (lambda arc: judged_check(arc).update(low=float("nan")),        "between check low is not finite"),
+    (lambda arc: judged_check(arc).update(passed="yes"),            "has no edge or no verdict"),
 ], ids=["no_checks", "empty", "false_fail", "false_pass", "zero_bound", "nan_error", "no_direct",
         "direct_none", "unknown_edge", "verdict_text", "judged_failed", "judged_above", "judged_below",
         "judged_reversed", "judged_no_low", "judged_low_none", "judged_no_high", "judged_low_text",
         "judged_low_nan", "judged_verdict_text"])
 def test_garbled_between_checks_fail(hd, tmp_path, change, message):
     made = result()
-    made["arcs"][1]["between"].append(judged("rise"))
     change(made["arcs"][1])
     with pytest.raises(ValueError, match=re.escape(message)):
         write_library([made], hd, tmp_path / "written.lib")
     assert not (tmp_path / "written.lib").exists()
+
+
+# -----------------------------------------------------------------------------
+# Between checks against the arc's own tables and index
+# -----------------------------------------------------------------------------
+# The setup arc's rise check at POINT has a direct value 5 ps under its
+# lookup, large enough that 1e-9 of it passes the 1e-21 s floor. The fall
+# check there has its lookup for direct value, an error of 0 that only the
+# floor holds. A value scaled by 1 + 2e-9 or 1 - 2e-9 lies past the
+# writer's tolerance of 1e-9, and one scaled by 1 + 0.5e-9 or 1 - 0.5e-9
+# inside it. The error of 0 moves 1.5e-21 s past the floor or 0.5e-21 s
+# inside it, and a point 2e-9 or 2e-10 along its index, which is rounded
+# to 9 digits.
+
+SETUP  = "sky130_fd_sc_hd__dfxtp_1 setup_rising arc CLK->D"
+AT     = f"{SETUP} between check of rise at 0.21, 0.55"
+NEXT   = f"{SETUP} between check of rise at 0.21, 0.115"
+FALL   = f"{SETUP} between check of fall at 0.21, 0.55"
+PAST   = 1 + 2e-9
+INSIDE = 1 + 0.5e-9
+
+
+def setup_arc(made):
+    """The result's setup arc with the rise and fall checks at POINT described above."""
+    arc = made["arcs"][1]
+    arc["between"] = checks(arc, off(arc, "rise", POINT, 5e-12) | off(arc, "fall", POINT, 0.0))
+    assert direct_check(arc, "fall")["error"] == 0.0
+    return arc
+
+
+def scaled(name, factor, edge="rise", direct=True):
+    """A change that scales one value of a check, the rise check at POINT or the judged one after it."""
+    def change(arc):
+        check = direct_check(arc, edge) if direct else judged_check(arc)
+        check[name] *= factor
+    return change
+
+
+def relooked(factor, direct=True):
+    """A change that scales a check's lookup and keeps its error or bracket in step."""
+    def change(arc):
+        check = direct_check(arc, "rise") if direct else judged_check(arc)
+        check["looked_up"] *= factor
+        if direct:
+            check["error"] = check["looked_up"] - check["direct"]
+        else:
+            check["low"], check["high"] = constraints.accepted(check["looked_up"])
+    return change
+
+
+def fall_error(error):
+    def change(arc):
+        direct_check(arc, "fall")["error"] = error
+    return change
+
+
+def moved(x, y, check=judged_check):
+    """A change that moves a check to another point, its lookup and bracket those of the new point."""
+    def change(arc):
+        found = check(arc)
+        found.update(index_1=x, index_2=y, looked_up=lookup(arc, found["edge"], (x, y)))
+        found["low"], found["high"] = constraints.accepted(found["looked_up"])
+    return change
+
+
+def wide_bracket(arc):
+    judged_check(arc).update(looked_up=20e-12, low=-1.0, high=1.0)
+
+
+def lookup_on_an_end(end):
+    def change(arc):
+        check = judged_check(arc)
+        check[end] = check["looked_up"]
+    return change
+
+
+def error_naught(arc):
+    bound = constraints.bound(99e-12)
+    direct_check(arc, "rise").update(looked_up=20e-12, direct=99e-12, error=0.0, bound=bound, passed=True)
+
+
+def one_check(arc):
+    arc["between"] = [judged_check(arc)]
+
+
+def rise_only(arc):
+    arc["between"] = [check for check in arc["between"] if check["edge"] == "rise"]
+
+
+def last_dropped(arc):
+    arc["between"].pop()
+
+
+def twice(arc):
+    arc["between"].append(dict(judged_check(arc)))
+
+
+def edges_swapped(arc):
+    for check in arc["between"]:
+        check["edge"] = {"rise": "fall", "fall": "rise"}[check["edge"]]
+
+
+def other_arc(arc):
+    hold = result()["arcs"][2]
+    arc["between"] = checks(hold)
+
+
+@pytest.mark.parametrize("change, message", [
+    (scaled("low", PAST, direct=False),           f"{NEXT} has the bracket"),
+    (scaled("low", 2 - PAST, direct=False),       f"{NEXT} has the bracket"),
+    (scaled("high", PAST, direct=False),          f"{NEXT} has the bracket"),
+    (scaled("high", 2 - PAST, direct=False),      f"{NEXT} has the bracket"),
+    (wide_bracket,                                f"{NEXT} has the bracket -1 to 1 s"),
+    (lookup_on_an_end("low"),                     f"{NEXT} has the bracket"),
+    (lookup_on_an_end("high"),                    f"{NEXT} has the bracket"),
+    (scaled("error", PAST),                       f"{AT} has the error"),
+    (scaled("error", 2 - PAST),                   f"{AT} has the error"),
+    (fall_error(1.5e-21),                         f"{FALL} has the error 1.5e-21 s, not its lookup less its "
+                                                  f"direct value, 0 s"),
+    (fall_error(-1.5e-21),                        f"{FALL} has the error -1.5e-21 s"),
+    (error_naught,                                f"{AT} has the error 0 s"),
+    (scaled("bound", PAST),                       f"{AT} has the bound"),
+    (scaled("bound", 2 - PAST),                   f"{AT} has the bound"),
+    (scaled("bound", PAST, edge="fall"),          f"{FALL} has the bound"),
+    (relooked(PAST),                              f"{AT} has the lookup"),
+    (relooked(2 - PAST),                          f"{AT} has the lookup"),
+    (relooked(PAST, direct=False),                f"{NEXT} has the lookup"),
+    (relooked(2 - PAST, direct=False),            f"{NEXT} has the lookup"),
+    (edges_swapped,                               "has the lookup"),
+    (other_arc,                                   "has the lookup"),
+    (moved(7, 9),                                 f"{SETUP} between check of rise at 7, 9 is not a point judged"),
+    (moved(0.02, 0.03),                           f"{SETUP} between check of rise at 0.02, 0.03 is not a point"),
+    (moved(OTHER[0] + 2e-9, OTHER[1]),                   "is not a point judged between grid points of its index"),
+    (moved(OTHER[0], OTHER[1] - 2e-9),                   "is not a point judged between grid points of its index"),
+    (moved(*POINT),                               f"{SETUP} between check of rise at 0.21, 0.55 appears twice"),
+    (twice,                                       f"{NEXT} appears twice"),
+    (one_check,                                   f"{SETUP} has no between check at 17 of its 18 points"),
+    (rise_only,                                   f"{SETUP} has no between check at 9 of its 18 points judged "
+                                                  f"on both edges, the first fall at 0.02, 0.115"),
+    (last_dropped,                                f"{SETUP} has no between check at 1 of its 18 points"),
+], ids=["low_above", "low_below", "high_above", "high_below", "wide_bracket", "lookup_on_low",
+        "lookup_on_high", "error_above", "error_below", "error_floor_above", "error_floor_below",
+        "error_naught", "bound_above", "bound_below", "bound_fall", "lookup_above", "lookup_below",
+        "judged_lookup_above", "judged_lookup_below", "edges_swapped", "other_arc", "outside",
+        "grid_point", "moved_along_index_1", "moved_along_index_2", "onto_a_direct_point", "twice",
+        "one_check", "rise_only", "last_dropped"])
+def test_between_checks_not_of_the_arc_fail(hd, tmp_path, change, message):
+    made = result()
+    change(setup_arc(made))
+    with pytest.raises(ValueError, match=re.escape(message)):
+        write_library([made], hd, tmp_path / "written.lib")
+    assert not (tmp_path / "written.lib").exists()
+
+
+@pytest.mark.parametrize("change", [
+    lambda arc: None,
+    scaled("low", INSIDE, direct=False),
+    scaled("low", 2 - INSIDE, direct=False),
+    scaled("high", INSIDE, direct=False),
+    scaled("high", 2 - INSIDE, direct=False),
+    scaled("error", INSIDE),
+    scaled("error", 2 - INSIDE),
+    fall_error(0.5e-21),
+    fall_error(-0.5e-21),
+    scaled("bound", INSIDE),
+    scaled("bound", 2 - INSIDE),
+    relooked(INSIDE),
+    relooked(2 - INSIDE),
+    relooked(INSIDE, direct=False),
+    relooked(2 - INSIDE, direct=False),
+    moved(OTHER[0] + 2e-10, OTHER[1]),
+    moved(OTHER[0], OTHER[1] - 2e-10),
+], ids=["as_built", "low_above", "low_below", "high_above", "high_below", "error_above", "error_below",
+        "error_floor_above", "error_floor_below", "bound_above", "bound_below", "lookup_above",
+        "lookup_below", "judged_lookup_above", "judged_lookup_below", "moved_along_index_1",
+        "moved_along_index_2"])
+def test_between_checks_within_their_tolerance_are_written(hd, tmp_path, change):
+    made = result()
+    change(setup_arc(made))
+    text, library = written([made], hd, tmp_path)
+    assert "left out" not in text.split("cell (")[1]
+    timing(cell_of(library), "D", "setup_rising")
 
 
 def test_flip_flop_with_latch_state_fails(hd, tmp_path):

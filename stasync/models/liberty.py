@@ -8,7 +8,7 @@ import numbers
 import re
 from pathlib import Path
 
-from stasync.characterise import model
+from stasync.characterise import constraints, model
 from stasync.kit import THRESHOLDS, UNIT_SCALE
 
 # -----------------------------------------------------------------------------
@@ -61,6 +61,19 @@ KINDS = {
         "pin":       "input",
     },
 }
+
+# -----------------------------------------------------------------------------
+# Checks between grid points
+# -----------------------------------------------------------------------------
+# A constraint arc carries a check of its lookup at every point that
+# characterise judges between grid points, on both data edges. The writer
+# works each check's lookup, bracket, error and bound out again from the
+# arc's own tables and index, so a check garbled or copied from another arc
+# fails.
+
+MATCH_RELATIVE = 1e-9        # a check's value against the writer's, relative
+MATCH_FLOOR    = 1e-21       # ... and at least (s)
+POINT_DIGITS   = 9           # a check's index values, rounded, against the judged points
 
 # -----------------------------------------------------------------------------
 # Cell groups
@@ -518,6 +531,30 @@ def _indices(arc, what):
     return found
 
 
+def _tables(arc, what):
+    tables = _field(arc, "tables", what)
+    if not isinstance(tables, dict) or not tables:
+        raise ValueError(f"{what} has no tables")
+    return tables
+
+
+def _rows(tables, name, index_1, index_2, what):
+    """Rows of one table, shaped as index_1 and index_2 are, every value a number."""
+    label = f"{what} {name}"
+    rows = _field(tables, name, what)
+    try:
+        fits = len(rows) == len(index_1) and all(len(row) == len(index_2) for row in rows)
+    except TypeError:
+        fits = False
+    if not fits:
+        raise ValueError(f"{label} is not {len(index_1)} rows of {len(index_2)} "
+                         f"as its index_1 and index_2 are")
+    for row in rows:
+        for value in row:
+            _number(value, label)
+    return rows
+
+
 def _timing(arc, pins, header, templates, what):
     timing_type = _field(arc, "timing_type", what)
     kind = _kind(timing_type, what)
@@ -536,22 +573,13 @@ def _timing(arc, pins, header, templates, what):
         body += _attribute("timing_sense", f'"{arc["timing_sense"]}"')
 
     # tables
-    tables = _field(arc, "tables", what)
-    if not isinstance(tables, dict) or not tables:
-        raise ValueError(f"{what} has no tables")
+    tables = _tables(arc, what)
     unknown = sorted(set(tables) - set(KINDS[kind]["tables"]))
     if unknown:
         raise ValueError(f"{what}: {', '.join(unknown)} do not belong to a {timing_type} arc")
     for name in KINDS[kind]["tables"]:
         label = f"{what} {name}"
-        rows = _field(tables, name, what)
-        try:
-            fits = len(rows) == len(index_1) and all(len(row) == len(index_2) for row in rows)
-        except TypeError:
-            fits = False
-        if not fits:
-            raise ValueError(f"{label} is not {len(index_1)} rows of {len(index_2)} "
-                             f"as its index_1 and index_2 are")
+        rows = _rows(tables, name, index_1, index_2, what)
         library_rows = [[_seconds(value, header, label) for value in row] for row in rows]
         body += _group(name, f'"{template}"', [
             *_index("index_1", index_1, f"{what} index_1"),
@@ -561,6 +589,10 @@ def _timing(arc, pins, header, templates, what):
     return kind, _group("timing", "", body)
 
 
+def _matches(value, expected):
+    return math.isclose(value, expected, rel_tol=MATCH_RELATIVE, abs_tol=MATCH_FLOOR)
+
+
 def _between_miss(arc, header, what):
     """The worst miss of a constraint arc's lookup between grid points, as text, or None.
 
@@ -568,7 +600,8 @@ def _between_miss(arc, header, what):
     is the check with the largest share of its bound. A check judged by the
     ends of its bracket carries the bracket, low to high, which holds the
     lookup and passed. Checks that are missing, empty or garbled raise
-    ValueError.
+    ValueError, as do checks that do not follow from the arc's own tables
+    and index.
     """
     checks = _field(arc, "between", what)
     if not isinstance(checks, list) or not checks:
@@ -580,26 +613,81 @@ def _between_miss(arc, header, what):
             _number(_field(check, name, label), f"{label} {name}")
         if _field(check, "edge", label) not in ("rise", "fall") or not isinstance(check.get("passed"), bool):
             raise ValueError(f"{label} has no edge or no verdict")
+        at = f"{label} of {check['edge']} at {check['index_1']:g}, {check['index_2']:g}"
+
+        # judged by its bracket
         if "direct" not in check:
             for name in ("low", "high"):
                 _number(_field(check, name, label), f"{label} {name}")
             if not check["passed"] or not check["low"] <= check["looked_up"] <= check["high"]:
                 raise ValueError(f"{label} judged by its bracket has no direct value of its miss")
+            low, high = constraints.accepted(check["looked_up"])
+            if not (_matches(check["low"], low) and _matches(check["high"], high)):
+                raise ValueError(f"{at} has the bracket {check['low']:.10g} to {check['high']:.10g} s, "
+                                 f"not the {low:.10g} to {high:.10g} s that its lookup accepts")
             continue
+
+        # with a direct value
         for name in ("direct", "error", "bound"):
             _number(_field(check, name, label), f"{label} {name}")
         if check["bound"] <= 0:
             raise ValueError(f"{label} bound {check['bound']!r} is not positive")
         if check["passed"] != (abs(check["error"]) <= check["bound"]):
             raise ValueError(f"{label} verdict does not follow from its error and bound")
+        error, bound = check["looked_up"] - check["direct"], constraints.bound(check["direct"])
+        if not _matches(check["error"], error):
+            raise ValueError(f"{at} has the error {check['error']:.10g} s, not its lookup less its "
+                             f"direct value, {error:.10g} s")
+        if not _matches(check["bound"], bound):
+            raise ValueError(f"{at} has the bound {check['bound']:.10g} s, not its direct value's, "
+                             f"{bound:.10g} s")
         if not check["passed"] and (worst is None
                                     or abs(check["error"]) / check["bound"] > abs(worst["error"]) / worst["bound"]):
             worst = check
+    _check_points(arc, checks, what)
     if worst is None:
         return None
     return (f"{worst['edge']}_constraint at related_pin_transition {worst['index_1']:.6g} and "
             f"constrained_pin_transition {worst['index_2']:.6g} ({header.time_unit}) misses its direct "
             f"value by {worst['error'] * 1e12:+.2f} ps against {worst['bound'] * 1e12:.2f} ps")
+
+
+def _check_points(arc, checks, what):
+    """Fail unless the checks name each judged point of the arc's index once on each edge, with its lookup.
+
+    The judged points are the centre and the four edge midpoints of every
+    interval. The lookup is STA's bilinear one in the arc's own table.
+    """
+    index_1, index_2 = ([float(value) for value in axis] for axis in _indices(arc, what))
+    tables = _tables(arc, what)
+    rows = {edge: _rows(tables, f"{edge}_constraint", index_1, index_2, what) for edge in constraints.EDGES}
+
+    # each check at a judged point, once
+    judged = {(edge, round(x, POINT_DIGITS), round(y, POINT_DIGITS))
+              for _, _, x, y in constraints.judged_points(index_1, index_2) for edge in constraints.EDGES}
+    seen = set()
+    for check in checks:
+        edge, x, y = check["edge"], check["index_1"], check["index_2"]
+        at = f"{what} between check of {edge} at {x:g}, {y:g}"
+        point = (edge, round(x, POINT_DIGITS), round(y, POINT_DIGITS))
+        if point not in judged:
+            raise ValueError(f"{at} is not a point judged between grid points of its index")
+        if point in seen:
+            raise ValueError(f"{at} appears twice")
+        seen.add(point)
+
+        # its lookup in the arc's own table
+        looked_up = constraints.bilinear(index_1, index_2, rows[edge], x, y)
+        if not _matches(check["looked_up"], looked_up):
+            raise ValueError(f"{at} has the lookup {check['looked_up']:.10g} s, not its "
+                             f"{edge}_constraint table's {looked_up:.10g} s")
+
+    # every judged point checked
+    missing = sorted(judged - seen)
+    if missing:
+        edge, x, y = missing[0]
+        raise ValueError(f"{what} has no between check at {len(missing)} of its {len(judged)} points judged "
+                         f"on both edges, the first {edge} at {x:g}, {y:g}")
 
 
 def _seconds(value, header, what):
