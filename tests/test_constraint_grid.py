@@ -1017,3 +1017,44 @@ def test_bend_between_judged_points_within_the_bound(monkeypatch, hd, shape, arc
     direct = shape(kind, "rise", *point)
     assert abs(looked_up - direct) <= constraints.bound(direct), \
         f"{looked_up / PS:.2f} ps against {direct / PS:.2f} ps, bound {constraints.bound(direct) / PS:.2f} ps"
+
+
+# -----------------------------------------------------------------------------
+# Kinds refined in different rounds
+# -----------------------------------------------------------------------------
+# Setup steps as above and is refined in every round, hold bends along the
+# data slew and is refined once. Each new grid point of either kind is
+# bracketed about the lookup that the round before judged there, on the
+# grid of its own kind before that round's refinement.
+
+def stepped_and_bent(kind, edge, x, y):
+    if kind == "setup":
+        return stepped(kind, edge, x, y)
+    return bent("setup", edge, x, y)
+
+
+def test_new_grid_points_bracketed_about_the_lookup_judged_the_round_before(monkeypatch, hd):
+    boundary = Boundary(monkeypatch, stepped_and_bent)
+    judged = []
+    judge = constraints.judge
+
+    def recording(*arguments):
+        judged.append(dict(arguments[-1]))
+        return judge(*arguments)
+
+    monkeypatch.setattr(constraints, "judge", recording)
+    setup, hold = constraints.characterise(synthetic_cell(), CORNER, hd, PROBE, "D", RELTOL)
+    assert (hold["index_1"], hold["index_2"]) == (INDEX_1, [0.02, 0.1, 0.2, 0.3])
+    assert len(setup["index_1"]) == 3 + constraints.ROUNDS
+
+    # every bracketed grid deck against the judging deck before it
+    bracketed = [label(f"_round{number}") for number in range(1, constraints.ROUNDS + 1)]
+    assert [name for name in boundary.labels if name in bracketed] == bracketed
+    kinds = set()
+    for name in bracketed:
+        number = boundary.labels.index(name)
+        before = judged[sum("_judged" in earlier for earlier in boundary.labels[:number]) - 1]
+        for item in boundary.decks[number]:
+            kinds.add(item["kind"])
+            assert midpoint(item) == near(before[key(item)])
+    assert kinds == {"setup", "hold"}
