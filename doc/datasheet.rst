@@ -129,23 +129,37 @@ least 1 ps.
 ^^^^^^^^^^^
 
 Each arc starts on the kit's constraint index, whose grid points are
-bisected first. At the centre of every interval, a second deck brackets
-STA's bilinear lookup by 1.1 times the bound and bisects the direct value
-inside that bracket. The bound is the specification's, 5% of the direct
-value or 2 ps, whichever is larger. Where the lookup at a centre misses, the
-midpoints of the interval's four edges are bracketed about the lookup along
-their edge, 4 times the bound either side. An axis gains the interval's midpoint where an
-edge point on it misses. Where none misses, the axis whose edge points miss
-by the larger share gains it. The next round finds the new grid points and
-centres and reuses every direct value found so far, for at most four
-rounds. An arc that still misses is left out of the library with a comment
-that names its worst miss, and stands in ``signoff/pending`` with its
-measured error.
+bisected first. Between them, STA's bilinear lookup is judged at the centre
+of every interval and at the midpoint of each of its edges, where a boundary
+curved evenly along either slew or twisted between both strays furthest from
+it. A bend that is not even about the midpoint can stray further elsewhere,
+and stands in ``signoff/pending``. The
+bound is the specification's, 5% of the direct value or 2 ps, whichever is
+larger. A judging case brackets the direct values whose bound holds the
+lookup and runs only the two ends, so it needs three transients with its
+reference. The low end must fail and the high end pass.
 
-The run of ``stasync characterise`` on the sample with these decks refined
-every arc of the sample. The table below gives each arc's final index,
-index_1 by index_2, and its worst interval centre, where the lookup less the
-direct value uses the largest share of its bound.
+Where a point of an interval misses, an axis gains the interval's midpoint
+where a judged edge midpoint on it misses. Where only the centre misses,
+the midpoints of the interval's four edges are bracketed about the lookup
+along their edge, 4 times the bound either side, and bisected, and the axis
+whose edge points miss by the larger share gains the midpoint. The next
+round brackets each new grid point about the lookup that the round before
+judged there, 4 times the bound either side, bisects a point outside that
+bracket in full, and judges the points of the new intervals. A verdict is
+reused while the lookup it judged stays within 1e-18 s, and a point whose
+lookup moved is judged again. There are at most four rounds. A point still
+missing after the last round is bisected in full. An arc that still misses
+is left out of the library with a comment that names its worst miss, and
+stands in ``signoff/pending`` with its measured error.
+
+The run of ``make library`` at commit 9afd94a refined arcs of every cell
+and left no arc out. The table below gives the sample's arcs. Index is the
+final index, index_1 by index_2. Checks counts the points between grid
+points on both data edges, every one of which passed. Bisected counts those
+with a direct value, the edge points of intervals whose centre alone missed,
+and the last column gives the worst of them, the lookup less the direct
+value against its bound.
 
 .. list-table::
    :header-rows: 1
@@ -153,71 +167,83 @@ direct value uses the largest share of its bound.
    * - Cell
      - Arc
      - Index
-     - Worst centre (ns, ns)
-     - Error (ps)
-     - Bound (ps)
+     - Checks
+     - Bisected
+     - Worst bisected (ps)
    * - hd dfxtp_1
      - setup_rising
-     - 9 by 6
-     - fall_constraint, 0.625, 0.07125
-     - +1.86
-     - 2.00
+     - 10 by 6
+     - 298
+     - 4
+     - -1.81 against 2.00
    * - hd dfxtp_1
      - hold_rising
-     - 9 by 7
-     - rise_constraint, 0.875, 0.75
-     - +2.78
-     - 3.74
+     - 9 by 8
+     - 366
+     - 4
+     - +0.31 against 2.00
    * - hd dlxtp_1
      - setup_falling
-     - 6 by 6
-     - fall_constraint, 0.3775, 0.07125
-     - +4.16
-     - 4.38
+     - 9 by 8
+     - 366
+     - 0
+     -
    * - hd dlxtp_1
      - hold_falling
-     - 7 by 6
-     - rise_constraint, 1.25, 0.07125
-     - +1.65
-     - 2.00
+     - 10 by 9
+     - 466
+     - 0
+     -
    * - hdll dfrtp_1
      - setup_rising
-     - 8 by 6
-     - fall_constraint, 0.625, 0.07125
-     - +1.82
-     - 2.00
+     - 9 by 6
+     - 266
+     - 4
+     - +1.44 against 2.00
    * - hdll dfrtp_1
      - hold_rising
      - 8 by 6
-     - fall_constraint, 0.07125, 0.07125
-     - -1.86
-     - 2.00
+     - 234
+     - 4
+     - -0.88 against 2.00
 
-The constraint decks of that run took the times below, one job per cell and
-kind, each on one core of the development host with every core busy. The
-decks they replace, run on the same host that session with six runs at once,
-took 242 s (hd dfxtp_1), 191 s (hd dlxtp_1) and 282 s (hdll dfrtp_1) of
-ngspice time for both kinds together.
+The sample's constraint decks of that run took the transients and ngspice
+seconds below, one job per cell and kind, eight jobs at once. For 65 of its
+94 minutes of decks the run had six cores of the development host, while a
+clean-clone CI run, stopped before it ended, had the other two. The decks
+of the 2 ps bisection on the kit's 3 by 3 index took 242 s (hd dfxtp_1),
+191 s (hd dlxtp_1) and 282 s (hdll dfrtp_1) for both kinds, six runs at
+once on the same host. The decks that bisected interval centres, before the
+judged points, took 3029 s, 1916 s and 2687 s there with every core busy,
+and refined the latch to 6 by 6 and 7 by 6 only.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - setup transients
      - setup (s)
+     - hold transients
      - hold (s)
-     - Both against the earlier decks
+     - Both against the 2 ps decks
    * - hd dfxtp_1
-     - 1367
-     - 1662
-     - 12.5 times
+     - 3062
+     - 1586
+     - 3593
+     - 1899
+     - 14.4 times
    * - hd dlxtp_1
-     - 797
-     - 1119
-     - 10.0 times
+     - 3479
+     - 1385
+     - 4339
+     - 1632
+     - 15.8 times
    * - hdll dfrtp_1
-     - 1407
-     - 1280
-     - 9.5 times
+     - 2710
+     - 1591
+     - 2380
+     - 1417
+     - 10.7 times
 
 3.2.2 Checks
 ^^^^^^^^^^^^
@@ -225,44 +251,26 @@ ngspice time for both kinds together.
 signoff compares constraints only roughly, so the project checks them
 itself. A second simulation proves the written values at the second grid
 point of each axis: each of the four values read back from the Liberty file
-must pass and the same value 0.2 ps tighter must fail. A direct check
-bisects every written value of the sample again, at every grid point and at
-the centre of the last interval of both axes, from a bracket of the written
-value give or take 1.1 times its bound, to 0.1 ps, and holds each to the
-bound.
+must pass and the same value 0.2 ps tighter must fail. A direct check judges
+every written value of the sample again, read back from the Liberty file,
+at every grid point and at the quarter points of the first and last
+interval of both axes, a quarter and three quarters along both slews. The
+characterisation judges centres and edge midpoints alone, so the quarter
+points are new to the method. Each point runs the two ends of the bracket
+of direct values whose bound holds the written value, as the
+characterisation's judging cases do.
 
-The built tests run on that sample held all 594 points within their bound,
-and the second simulation passed at each cell. The table below gives each
-cell's worst point, the written value less the direct one.
+The built tests on the sample libraries of that run held all 888 points
+within their bound, 296 of hd dfxtp_1, 356 of hd dlxtp_1 and 236 of hdll
+dfrtp_1, 32 quarter points of each among them. The second simulation passed
+at each cell. The tests on the built models took 7.6 minutes on eight cores
+of the development host with nothing else running, 24.5 core-minutes.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Points
-     - Worst point (ns, ns)
-     - Error (ps)
-     - Bound (ps)
-   * - hd dfxtp_1
-     - 238
-     - setup_rising rise_constraint, 1.375, 1.25
-     - -1.30
-     - 6.39
-   * - hd dlxtp_1
-     - 160
-     - setup_falling fall_constraint, 1.25, 1.25
-     - +0.62
-     - 2.00
-   * - hdll dfrtp_1
-     - 196
-     - setup_rising rise_constraint, 1.375, 1.25
-     - -1.28
-     - 7.14
-
-The same check on the libraries that the earlier decks wrote, with their
-2 ps bisection on the kit's 3 by 3 index, missed at hd dfxtp_1's
-hold_rising rise_constraint at 0.01, 0.01 by +2.13 ps against 2.00 ps, and
-at hd dlxtp_1's setup_falling fall_constraint at the centre of the last
+The same check, then with bisections about each written value, missed on
+the libraries that the earlier decks wrote, with their 2 ps bisection on
+the kit's 3 by 3 index. It missed at hd dfxtp_1's hold_rising
+rise_constraint at 0.01, 0.01 by +2.13 ps against 2.00 ps, and at hd
+dlxtp_1's setup_falling fall_constraint at the centre of the last
 interval, 1, 1, by more than its 2.20 ps bracket.
 
 The step cap moves a boundary by more than the resolution. Runs of this

@@ -1116,8 +1116,10 @@ Q, which judges ranks below t_min as well.
 -----------------------------------------
 
 A check of the committed sample against direct bisections found setup and
-hold values past the specification's bound. The finding and its cover are
-below.
+hold values past the specification's bound (K1). Reviews of the repaired
+decks, by stubbed runs that stand in a smooth function for ngspice, found
+the cases K2 to K7 and K9 to K10, and a read of the datasheet found K8. Each
+finding and its cover are below.
 
 .. list-table::
    :header-rows: 1
@@ -1135,3 +1137,75 @@ below.
      - A 0.1 ps bisection, and index points where interval centres miss.
        The step stays pending.
      - ``tests/test_constraint_direct.py``.
+   * - K2
+     - A boundary bent with opposite signs along the two slews passes at
+       every interval centre. With the kit's hd dfxtp_1 tables as a stand-in
+       boundary, the refined setup table missed by -5.70 ps against 5.13 ps
+       at an edge midpoint.
+     - high
+     - The lookup is judged at every edge midpoint as well as the centre.
+     - Saddle case in ``tests/test_constraint_grid.py``.
+   * - K3
+     - A centre that missed became an edge midpoint of a one-axis
+       refinement and was not judged again.
+     - medium
+     - A verdict stands only for the lookup it judged, and a point whose
+       lookup moved by more than 1e-18 s is judged again.
+     - Verdict cases and the bent boundary's second judging deck in
+       ``tests/test_constraint_grid.py``.
+   * - K4
+     - A bend that is not even about the midpoint passes every judged
+       point. A hold kinked at a data slew of 0.1 misses by +2.94 ps against
+       2.00 ps, and a setup with an 8 ps tanh step by +5.81 ps against
+       2.74 ps.
+     - medium
+     - Not fixed. The direct check judges quarter points of the first and
+       last intervals of the sample.
+     - Listed misses in ``tests/test_constraint_grid.py`` and
+       ``stasync:constraint:off_midpoint_bends``.
+   * - K5
+     - The direct check judged between grid points only points that the
+       characterisation had judged, with the same deck and step.
+     - medium
+     - The direct check judges quarter points, which the method never
+       judges. The step stays pending.
+     - ``tests/test_constraint_direct.py`` and
+       ``stasync:proof:constraint_direct``.
+   * - K6
+     - Judging five points an interval at three transients each cost about
+       as much as bisecting the centres, 7% more transients on a bent
+       stand-in.
+     - medium
+     - Judged edge midpoints choose the refined axis, edges are bisected only
+       where the centre alone misses, and new grid points are bracketed
+       about the lookup of the grid before.
+     - Round cases in ``tests/test_constraint_grid.py``. Cost in datasheet
+       section 3.2.1.
+   * - K7
+     - The writer accepted garbled checks between grid points, among them a
+       bracket of -1 s to 1 s, one check for a whole 3 by 3 arc and an error
+       of 0 for a 79 ps miss.
+     - low
+     - The writer checks each bracket, error, bound, lookup and point
+       against the arc's own tables and index.
+     - Garbled cases in ``tests/test_liberty.py``.
+   * - K8
+     - Datasheet section 3.2 gave the figures of the earlier decks.
+     - low
+     - Section 3.2 gives the figures of the run of these decks.
+     - Datasheet section 3.2.
+   * - K9
+     - A new grid point found inside its bracket on one data edge and
+       outside on the other is bisected again in full on both. Over 300
+       random stand-in boundaries that re-ran 1.3% of the transients.
+     - low
+     - Not fixed. The written tables moved by at most 0.11 ps.
+     - The review's count only.
+   * - K10
+     - Each bracketed bisection spans 4 bounds either side of a lookup that
+       the round before judged. For a point judged to pass, the bracket of
+       the judging case would do, two steps fewer, 3.1% of the transients
+       over 150 stand-in boundaries.
+     - low
+     - Not fixed.
+     - The review's count only.
