@@ -114,6 +114,7 @@ def kit_index(cell, pin):
 # judging case runs only the two ends of the bracket of direct values whose
 # bound holds the lookup: the low end must fail and the high end pass. The
 # bound is 5% of the direct value or 2 ps.
+#
 # Where a point of an interval misses, an axis gains the interval's midpoint
 # where a judged edge midpoint on it misses. Where only the centre misses,
 # the midpoints of the four edges are bracketed about the lookup along their
