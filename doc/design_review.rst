@@ -1179,8 +1179,8 @@ finding and its cover are below.
      - Judged edge midpoints choose the refined axis, edges are bisected only
        where the centre alone misses, and new grid points are bracketed
        about the lookup of the grid before.
-     - Round cases in ``tests/test_constraint_grid.py``. Cost in datasheet
-       section 3.2.1.
+     - Round cases in ``tests/test_constraint_grid.py``, among them kinds
+       refined in different rounds. Cost in datasheet section 3.2.1.
    * - K7
      - The writer accepted garbled checks between grid points, among them a
        bracket of -1 s to 1 s, one check for a whole 3 by 3 arc and an error
