@@ -133,11 +133,11 @@ bisected first. Between them, STA's bilinear lookup is judged at the centre
 of every interval and at the midpoint of each of its edges, where a boundary
 curved evenly along either slew or twisted between both strays furthest from
 it. A bend that is not even about the midpoint can stray further elsewhere,
-and stands in ``signoff/pending``. The
-bound is the specification's, 5% of the direct value or 2 ps, whichever is
-larger. A judging case brackets the direct values whose bound holds the
-lookup and runs only the two ends, so it needs three transients with its
-reference. The low end must fail and the high end pass.
+and stands in ``signoff/pending``. The bound is the specification's, 5% of
+the direct value or 2 ps, whichever is larger. A judging case brackets the
+direct values whose bound holds the lookup and runs only the two ends, so it
+needs three transients with its reference. The low end must fail and the
+high end pass.
 
 Where a point of an interval misses, an axis gains the interval's midpoint
 where a judged edge midpoint on it misses. Where only the centre misses,
