@@ -253,18 +253,21 @@ itself. A second simulation proves the written values at the second grid
 point of each axis: each of the four values read back from the Liberty file
 must pass and the same value 0.2 ps tighter must fail. A direct check judges
 every written value of the sample again, read back from the Liberty file,
-at every grid point and at the quarter points of the first and last
-interval of both axes, a quarter and three quarters along both slews. The
-characterisation judges centres and edge midpoints alone, so the quarter
-points are new to the method. Each point runs the two ends of the bracket
+at every grid point, at the centre of the last interval of both axes, and at
+the quarter points of the first and last intervals, a quarter and three
+quarters along both slews. The characterisation judges centres and edge
+midpoints alone, so the quarter points are new to the method. Each point runs the two ends of the bracket
 of direct values whose bound holds the written value, as the
 characterisation's judging cases do.
 
-The built tests on the sample libraries of that run held all 888 points
-within their bound, 296 of hd dfxtp_1, 356 of hd dlxtp_1 and 236 of hdll
-dfrtp_1, 32 quarter points of each among them. The second simulation passed
-at each cell. The tests on the built models took 7.6 minutes on eight cores
-of the development host with nothing else running, 24.5 core-minutes.
+The built tests on the sample libraries of that run, before the last
+centre joined the check, held all 888 points within their bound, 296 of hd
+dfxtp_1, 356 of hd dlxtp_1 and 236 of hdll dfrtp_1, 32 quarter points of
+each among them. The second simulation passed at each cell. The tests on the
+built models took 7.6 minutes on eight cores of the development host with
+nothing else running, 24.5 core-minutes. The check's own judging cases at
+the 12 last centres, run alone on the same libraries, held each within its
+bound.
 
 The same check, then with bisections about each written value, missed on
 the libraries that the earlier decks wrote, with their 2 ps bisection on

@@ -19,10 +19,11 @@ from stasync.project import build, liberty_path, library_of
 # -----------------------------------------------------------------------------
 # Each written value of the sample's setup and hold tables is judged again
 # in ngspice at every grid point. Between grid points, where the value is
-# STA's bilinear lookup, it is judged at the quarter points of the first and
-# last interval of both axes, a quarter and three quarters along each slew.
-# The characterisation judges centres and edge midpoints alone, so these
-# points are new to the method. A judging case runs the two ends of the
+# STA's bilinear lookup, it is judged at the centre of the last interval of
+# both axes and at the quarter points of the first and last intervals, a
+# quarter and three quarters along each slew. The characterisation judges
+# centres and edge midpoints alone, so the quarter points are new to the
+# method. A judging case runs the two ends of the
 # bracket of direct values whose bound holds the written value: the low end
 # must fail and the high end pass. The bound is the specification's, 5% of
 # the direct value or 2 ps.
@@ -71,9 +72,14 @@ def quarter_points(index_1, index_2):
 
 
 def points_of_table(index_1, index_2, rows):
-    """(x, y, written) at every grid point, then at the quarter points, where it is the lookup."""
+    """(x, y, written) at every grid point, then at the last centre and the quarter points.
+
+    Between grid points the written value is the lookup.
+    """
     points = [(x, y, rows[row][column]) for row, x in enumerate(index_1) for column, y in enumerate(index_2)]
-    points += [(x, y, constraints.bilinear(index_1, index_2, rows, x, y)) for x, y in quarter_points(index_1, index_2)]
+    centre = ((index_1[-2] + index_1[-1]) / 2, (index_2[-2] + index_2[-1]) / 2)
+    points += [(x, y, constraints.bilinear(index_1, index_2, rows, x, y))
+               for x, y in [centre] + quarter_points(index_1, index_2)]
     return points
 
 
@@ -246,16 +252,17 @@ def test_point_judged_on_the_sides_of_its_held_sets(outside, inside):
     assert within({"written": 20e-12, "low": 18e-12, "high": 22e-12, "outside": outside}) is inside
 
 
-# Quarter points of a 3 x 3 table whose corners all differ, by hand. In the
-# last interval, corners 19, 25, 28 and 37 take the weights 9/16, 3/16, 3/16
-# and 1/16 a quarter along, and the reverse three quarters along.
+# The last centre and the quarter points of a 3 x 3 table whose corners all
+# differ, by hand. In the last interval, corners 19, 25, 28 and 37 take the
+# weight 1/4 each at the centre, 9/16, 3/16, 3/16 and 1/16 a quarter along,
+# and the reverse three quarters along.
 
 def test_points_of_a_table_between_grid_points_by_hand():
     rows = [[10, 12, 17], [14, 19, 25], [22, 28, 37]]
     points = points_of_table([0.01, 0.5, 1.5], [0.02, 0.1, 0.3], rows)
-    assert len(points) == 9 + 8
+    assert len(points) == 9 + 1 + 8
     assert [(round(x, 9), round(y, 9), pytest.approx(value)) for x, y, value in points[9:]] == [
-        (0.1325, 0.04, 11.6875), (0.3775, 0.08, 16.1875), (0.1325, 0.15, 15.0625), (0.3775, 0.25, 21.5625),
+        (1.0, 0.2, 27.25), (0.1325, 0.04, 11.6875), (0.3775, 0.08, 16.1875), (0.1325, 0.15, 15.0625), (0.3775, 0.25, 21.5625),
         (0.75, 0.04, 17.3125), (1.25, 0.08, 24.3125), (0.75, 0.15, 22.9375), (1.25, 0.25, 31.9375)]
 
 
