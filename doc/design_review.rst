@@ -1118,8 +1118,7 @@ Q, which judges ranks below t_min as well.
 A check of the committed sample against direct bisections found setup and
 hold values past the specification's bound (K1). Reviews of the repaired
 decks, by stubbed runs that stand in a smooth function for ngspice, found
-the cases K2 to K7 and K9 to K10, and a read of the datasheet found K8. Each
-finding and its cover are below.
+the cases K2 to K8. Each finding and its cover are below.
 
 .. list-table::
    :header-rows: 1
@@ -1134,8 +1133,8 @@ finding and its cover are below.
      - A 2 ps bisection, a step of 1/800 of the run and the 3 by 3 index
        missed the 2 ps bound against direct runs.
      - high
-     - A 0.1 ps bisection, and index points where interval centres miss.
-       The step stays pending.
+     - A 0.1 ps bisection, and index points where the lookup between grid
+       points misses. The step stays pending.
      - ``tests/test_constraint_direct.py``.
    * - K2
      - A boundary bent with opposite signs along the two slews passes at
@@ -1172,16 +1171,6 @@ finding and its cover are below.
      - ``tests/test_constraint_direct.py`` and
        ``stasync:proof:constraint_direct``.
    * - K6
-     - Judging five points an interval at three transients each cost about
-       as much as bisecting the centres, 7% more transients on a bent
-       stand-in.
-     - medium
-     - Judged edge midpoints choose the refined axis, edges are bisected only
-       where the centre alone misses, and new grid points are bracketed
-       about the lookup of the grid before.
-     - Round cases in ``tests/test_constraint_grid.py``, among them kinds
-       refined in different rounds. Cost in datasheet section 3.2.1.
-   * - K7
      - The writer accepted garbled checks between grid points, among them a
        bracket of -1 s to 1 s, one check for a whole 3 by 3 arc and an error
        of 0 for a 79 ps miss.
@@ -1189,19 +1178,15 @@ finding and its cover are below.
      - The writer checks each bracket, error, bound, lookup and point
        against the arc's own tables and index.
      - Garbled cases in ``tests/test_liberty.py``.
-   * - K8
-     - Datasheet section 3.2 gave the figures of the earlier decks.
-     - low
-     - Section 3.2 gives the figures of the run of these decks.
-     - Datasheet section 3.2.
-   * - K9
+   * - K7
      - A new grid point found inside its bracket on one data edge and
        outside on the other is bisected again in full on both. Over 300
        random stand-in boundaries that re-ran 1.3% of the transients.
      - low
-     - Not fixed. The written tables moved by at most 0.11 ps.
+     - Not fixed. Bisecting only the data edges outside moved the written
+       stand-in tables by at most 0.11 ps.
      - The review's count only.
-   * - K10
+   * - K8
      - Each bracketed bisection spans 4 bounds either side of a lookup that
        the round before judged. For a point judged to pass, the bracket of
        the judging case would do, two steps fewer, 3.1% of the transients
