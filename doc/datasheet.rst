@@ -211,11 +211,9 @@ The sample's constraint decks of that run took the transients and ngspice
 seconds below, one job per cell and kind, eight jobs at once. For 65 of its
 94 minutes of decks the run had six cores of the development host, while a
 clean-clone CI run, stopped before it ended, had the other two. The decks
-of the 2 ps bisection on the kit's 3 by 3 index took 242 s (hd dfxtp_1),
-191 s (hd dlxtp_1) and 282 s (hdll dfrtp_1) for both kinds, six runs at
-once on the same host. The decks that bisected interval centres, before the
-judged points, took 3029 s, 1916 s and 2687 s there with every core busy,
-and refined the latch to 6 by 6 and 7 by 6 only.
+they replace, a 2 ps bisection on the kit's 3 by 3 index, took 242 s (hd
+dfxtp_1), 191 s (hd dlxtp_1) and 282 s (hdll dfrtp_1) for both kinds, six
+runs at once on the same host.
 
 .. list-table::
    :header-rows: 1
@@ -268,13 +266,6 @@ built models took 7.6 minutes on eight cores of the development host with
 nothing else running, 24.5 core-minutes. The check's own judging cases at
 the 12 last centres, run alone on the same libraries, held each within its
 bound.
-
-The same check, then with bisections about each written value, missed on
-the libraries that the earlier decks wrote, with their 2 ps bisection on
-the kit's 3 by 3 index. It missed at hd dfxtp_1's hold_rising
-rise_constraint at 0.01, 0.01 by +2.13 ps against 2.00 ps, and at hd
-dlxtp_1's setup_falling fall_constraint at the centre of the last
-interval, 1, 1, by more than its 2.20 ps bracket.
 
 The step cap moves a boundary by more than the resolution. Runs of this
 deck at one case each, bisected to 0.05 ps, put hd dfxtp_1's hold at its

@@ -57,18 +57,11 @@ before the latch ran the same steps 2.0 and 2.6 times as fast as this host
 (23 and 25 minutes there for a two-cell sample that took 46 and 54 minutes
 here). Decks that cost less stand in `signoff/pending`.
 
-Those minutes predate the repaired setup and hold decks of datasheet
-section 3.2. The landing CI run of commit 84d2f9a, whose decks bisected the
-interval centres, took 3248 s (54 minutes) on the CI host and stopped at
-signoff's comparison of the rebuilt sample with a committed one that had not
-been rebuilt. Its tests on the built models took 806 s of that, most of it
-the direct check. The decks of section 3.2 judge the points between grid
-points instead, and the direct check judges its points with two runs each.
+Those minutes predate the setup and hold decks of datasheet section 3.2.
 In the `make library` run of commit 9afd94a on the development host the
-sample's constraint decks took 9510 ngspice seconds against 715 for the
-2 ps decks and 7632 for the decks that bisected centres, since judged edge
-midpoints refine the latch further (datasheet section 3.2.1). No
-clean-clone CI run has timed these decks yet.
+sample's constraint decks took 9510 ngspice seconds, against 715 for the
+2 ps decks that they replace (datasheet section 3.2.1). No clean-clone CI
+run has timed them yet.
 
 `.ci/run` installs the packages and calls `make test`.
 
