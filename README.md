@@ -58,10 +58,12 @@ before the latch ran the same steps 2.0 and 2.6 times as fast as this host
 here). Decks that cost less stand in `signoff/pending`.
 
 Those minutes predate the setup and hold decks of datasheet section 3.2.
-In the `make library` run of commit 9afd94a on the development host the
-sample's constraint decks took 9510 ngspice seconds, against 715 for the
-2 ps decks that they replace (datasheet section 3.2.1). No clean-clone CI
-run has timed them yet.
+In a clean-clone run of `.ci/run` at commit 798dfd6 on two otherwise idle
+cores of the development host, the sample's constraint decks took 7780
+ngspice seconds, against 715 for the 2 ps decks that they replace
+(datasheet section 3.2.1). That run was stopped in its later window decks,
+after 104 minutes of decks, so no clean-clone CI run has timed the whole
+of `make test` with these decks yet.
 
 `.ci/run` installs the packages and calls `make test`.
 
