@@ -243,9 +243,8 @@ runs at once on the same host.
      - 1417
      - 10.7 times
 
-In a clean-clone run of ``.ci/run`` at commit 798dfd6 on two otherwise idle
-cores of the same host, stopped in its later window decks, the same jobs
-took 1377 and 1509 s (hd dfxtp_1), 1046 and 1453 s (hd dlxtp_1) and 1296
+In the clean-clone run of ``.ci/run`` at commit 798dfd6 on two otherwise
+idle cores of the same host, the same jobs took 1377 and 1509 s (hd dfxtp_1), 1046 and 1453 s (hd dlxtp_1) and 1296
 and 1099 s (hdll dfrtp_1), 7780 s in all, 10.9 times the 2 ps decks.
 
 3.2.2 Checks

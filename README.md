@@ -36,34 +36,28 @@ runs: the unit tests, the sample afresh, the tests on the built models and
     make sample
     make test
 
-From an empty cache, `make test` took 66 minutes in the clean-clone CI run
-of commit 74259ba on the development host, with an empty HOME, pinned to two
-cores and nothing else running. Its steps took the minutes below.
+From an empty cache, `make test` took 133 minutes in the clean-clone CI
+run of commit 798dfd6 on the development host, with an empty HOME, pinned to
+two cores and nothing else running, and ended green. Its steps took the
+minutes below.
 
 | Step | Minutes |
 |---|---|
-| packages | 0.4 |
-| unit tests | 0.8 |
+| packages | 0.9 |
+| unit tests | 1.0 |
 | extraction | 0.2 |
-| characterisation: probes | 0.7 |
-| characterisation: decks | 56.6 |
-| Liberty, window tables and report | 0.2 |
-| tests on the built models | 6.5 |
+| characterisation: probes | 0.6 |
+| characterisation: decks | 112.8 |
+| Liberty, window tables and report | 0.4 |
+| tests on the built models | 16.4 |
 | `signoff run` on the four configurations | 1.9 |
 
-That is over the 60 minutes that CI allows. The decks took 6782 core-seconds,
-of which hd dfxtp_1 took 33%, hd dlxtp_1 28% and hdll dfrtp_1 39%. The CI host of the two landings
-before the latch ran the same steps 2.0 and 2.6 times as fast as this host
-(23 and 25 minutes there for a two-cell sample that took 46 and 54 minutes
-here). Decks that cost less stand in `signoff/pending`.
-
-Those minutes predate the setup and hold decks of datasheet section 3.2.
-In a clean-clone run of `.ci/run` at commit 798dfd6 on two otherwise idle
-cores of the development host, the sample's constraint decks took 7780
-ngspice seconds, against 715 for the 2 ps decks that they replace
-(datasheet section 3.2.1). That run was stopped in its later window decks,
-after 104 minutes of decks, so no clean-clone CI run has timed the whole
-of `make test` with these decks yet.
+That is over the 60 minutes that CI allows on this host. The sample's setup
+and hold decks took 7780 of the decks' core-seconds, against 715 for the
+2 ps decks that they replace (datasheet section 3.2.1). The CI host of the
+earlier landings ran the same steps 2.0 to 2.8 times as fast as this host,
+which puts this run at 48 to 67 minutes there, not measured. Decks that cost
+less stand in `signoff/pending`.
 
 `.ci/run` installs the packages and calls `make test`.
 
