@@ -23,10 +23,10 @@ from stasync.project import build, liberty_path, library_of
 # both axes and at the quarter points of the first and last intervals, a
 # quarter and three quarters along each slew. The characterisation judges
 # centres and edge midpoints alone, so the quarter points are new to the
-# method. A judging case runs the two ends of the
-# bracket of direct values whose bound holds the written value: the low end
-# must fail and the high end pass. The bound is the specification's, 5% of
-# the direct value or 2 ps.
+# method. A judging case runs the two ends of the bracket of direct values
+# whose bound holds the written value: the low end must fail and the high
+# end pass. The bound is the specification's, 5% of the direct value or
+# 2 ps.
 
 JUDGED   = 1.0           # resolution over any bracket, so that the deck runs its ends alone
 QUARTERS = (0.25, 0.75)  # along both slews at once
@@ -77,9 +77,9 @@ def points_of_table(index_1, index_2, rows):
     Between grid points the written value is the lookup.
     """
     points = [(x, y, rows[row][column]) for row, x in enumerate(index_1) for column, y in enumerate(index_2)]
-    centre = ((index_1[-2] + index_1[-1]) / 2, (index_2[-2] + index_2[-1]) / 2)
+    last_centre = constraints.centres(index_1, index_2)[-1][2:]
     points += [(x, y, constraints.bilinear(index_1, index_2, rows, x, y))
-               for x, y in [centre] + quarter_points(index_1, index_2)]
+               for x, y in [last_centre] + quarter_points(index_1, index_2)]
     return points
 
 
@@ -262,7 +262,8 @@ def test_points_of_a_table_between_grid_points_by_hand():
     points = points_of_table([0.01, 0.5, 1.5], [0.02, 0.1, 0.3], rows)
     assert len(points) == 9 + 1 + 8
     assert [(round(x, 9), round(y, 9), pytest.approx(value)) for x, y, value in points[9:]] == [
-        (1.0, 0.2, 27.25), (0.1325, 0.04, 11.6875), (0.3775, 0.08, 16.1875), (0.1325, 0.15, 15.0625), (0.3775, 0.25, 21.5625),
+        (1.0, 0.2, 27.25),
+        (0.1325, 0.04, 11.6875), (0.3775, 0.08, 16.1875), (0.1325, 0.15, 15.0625), (0.3775, 0.25, 21.5625),
         (0.75, 0.04, 17.3125), (1.25, 0.08, 24.3125), (0.75, 0.15, 22.9375), (1.25, 0.25, 31.9375)]
 
 
