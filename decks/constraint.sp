@@ -7,7 +7,7 @@
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {{ process }}
 .include "$ROOT/{{ netlist }}"
 .temp {{ temp }}
-.option reltol={{ reltol }} method=gear
+.option reltol={{ reltol }} trtol={{ trtol }} chgtol={{ chgtol }} method={{ method }}
 .param vdd={{ vdd }} sr=100p dr=100p w=1n a1=1n o1=0 a2=2n o2=0 v0=0 v1=1
 
 *------------------------------------------------------------------------------

@@ -27,9 +27,16 @@ from stasync.project import build, liberty_path, library_of
 # whose bound holds the written value: the low end must fail and the high
 # end pass. The bound is the specification's, 5% of the direct value or
 # 2 ps.
+#
+# The direct runs take a finer step than the characterisation, so that a
+# bias of its step does not move the written value and its judge alike.
+# Their trtol of 1 shortens every step that the error bound sets to about
+# half, since the truncation error of the trapezoidal rule grows as the
+# cube of the step, and their cap is half the characterisation's.
 
-JUDGED   = 1.0           # resolution over any bracket, so that the deck runs its ends alone
-QUARTERS = (0.25, 0.75)  # along both slews at once
+JUDGED      = 1.0                  # resolution over any bracket, so that the deck runs its ends alone
+QUARTERS    = (0.25, 0.75)         # along both slews at once
+DIRECT_STEP = constraints.Step("trap", 1, 1e-17, 400)
 
 
 # -----------------------------------------------------------------------------
@@ -90,7 +97,7 @@ def points_of_table(index_1, index_2, rows):
 def bracketed(cell, header, probe, pin, held, kind, edge, x, y, written):
     """A judging case of a written value."""
     item = constraints.case(kind, edge, header.ramp(x, constraints.CLOCK_EDGES[cell.edge]),
-                            header.ramp(y, edge), probe, cell.sense(pin, held))
+                            header.ramp(y, edge), probe, cell.sense(pin, held), DIRECT_STEP)
     low, high = constraints.accepted(written)
     item.update(index_1=x, index_2=y, written=written, low=low, high=high, bounded=True)
     return item
@@ -116,7 +123,8 @@ def direct_values(cell_name, corner):
                      for x, y, written in points_of_table(*table)]
             for item in items:
                 item["pin"] = pin
-            text = constraints.render(cell, corner, header, probe, pin, runner.RELTOL, items, JUDGED, held)
+            text = constraints.render(cell, corner, header, probe, pin, runner.RELTOL, items, JUDGED, held,
+                                      DIRECT_STEP)
             jobs.append((items, text, constraints.run_label(cell, corner, pin, held, f"direct_{kind}_{edge}")))
     return cell, jobs
 
@@ -199,33 +207,81 @@ def test_written_constraints_within_the_bound_of_direct_runs(directs, cell, corn
 
 
 # -----------------------------------------------------------------------------
-# Time step
+# Hold at slow clock slews
 # -----------------------------------------------------------------------------
-# The characterisation caps the step at a share of the run, 4.54 ps at the
-# fastest slews of hd dfxtp_1. Halving the cap there must move the hold by
-# no more than the bisection resolution. It moved 0.24 ps against the 0.1 ps
-# resolution when the cap went from 4.54 ps to 2 ps, a miss that stands in
-# signoff/pending as stasync:constraint:step_cap.
+# Falling data's hold between clock slews of 1.0 and 1.5 ns, about a data
+# slew of 0.255 ns, where a step of 1/800 of the run put the grid values
+# 0.7 to 1.7 ps early and the lookup's bend along the clock slew added to
+# that. The points lie between the grid points of the kit's index.
+
+SLOW_CLOCK_HOLD = {
+    "sky130_fd_sc_hd__dfxtp_1":   [(1.1, 0.255), (1.25, 0.255), (1.4, 0.255), (1.2, 0.26725)],
+    "sky130_fd_sc_hdll__dfrtp_1": [(1.2, 0.255), (1.25, 0.255), (1.3, 0.255), (1.2, 0.24275)],
+}
+
 
 @pytest.mark.built
-@pytest.mark.xfail(reason="listed miss stasync:constraint:step_cap", strict=True, raises=AssertionError)
-def test_halving_the_step_moves_the_fastest_hold_by_less_than_the_resolution():
-    cell_name, corner = "sky130_fd_sc_hd__dfxtp_1", SAMPLE_CORNERS[0]
+@pytest.mark.parametrize("cell_name", sorted(SLOW_CLOCK_HOLD))
+def test_slow_clock_hold_within_the_bound_of_direct_runs(cell_name):
+    corner = SAMPLE_CORNERS[0]
     work = runner.Work(cell_name, corner)
     work.run_probe()
     cell, header, probe = work.cell, work.header, work.probe
-    index = constraints.kit_index(cell, "D")
-    x, y = index["index_1"][0], index["index_2"][0]
+    held = cell.held("D")
+    index_1, index_2, rows = written_tables(library_of(cell_name), corner, cell_name)[("D", "hold", "fall")]
+    items = [bracketed(cell, header, probe, "D", held, "hold", "fall", x, y,
+                       constraints.bilinear(index_1, index_2, rows, x, y))
+             for x, y in SLOW_CLOCK_HOLD[cell_name]]
+    text = constraints.render(cell, corner, header, probe, "D", runner.RELTOL, items, JUDGED, held, DIRECT_STEP)
+
+    lines, misses = [], []
+    for item, values in run_job((items, text, constraints.run_label(cell, corner, "D", held, "slow_clock_hold"))):
+        point = {"written": item["written"], "low": item["low"], "high": item["high"],
+                 "outside": [int(values["outside"])]}
+        line = (f"hold_rising fall_constraint at {item['index_1']:g}, {item['index_2']:g}: "
+                f"written {item['written'] * 1e12:.2f} ps, {verdict_text(point)}")
+        lines.append(line)
+        if not within(point):
+            misses.append(line)
+    print(f"\n{cell_name}:\n" + "\n".join(lines))
+    assert not misses, f"{cell_name}: {len(misses)} of {len(lines)} points miss:\n" + "\n".join(misses)
+
+
+# -----------------------------------------------------------------------------
+# Time step
+# -----------------------------------------------------------------------------
+# The direct runs' step, about half the characterisation's, must move a
+# boundary by no more than the bisection resolution. The points are hd
+# dfxtp_1's fastest hold and falling data's hold at a slow clock slew in
+# both kits, where the characterisation's step once moved it most.
+
+STEP_POINTS = [
+    ("sky130_fd_sc_hd__dfxtp_1",   "rise", 0.01, 0.01),
+    ("sky130_fd_sc_hd__dfxtp_1",   "fall", 1.25, 0.255),
+    ("sky130_fd_sc_hdll__dfrtp_1", "fall", 1.25, 0.255),
+]
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("cell_name, edge, x, y", STEP_POINTS)
+def test_halving_the_step_moves_the_hold_by_no_more_than_the_resolution(cell_name, edge, x, y):
+    corner = SAMPLE_CORNERS[0]
+    work = runner.Work(cell_name, corner)
+    work.run_probe()
+    cell, header, probe = work.cell, work.header, work.probe
+    held = cell.held("D")
 
     found = {}
-    for share in (1, 2):
-        item = constraints.cases_for(cell, header, probe, [("hold", x, y)], cell.sense("D", cell.held("D")))[0]
-        item["tmax"] /= share
+    for name, step in (("own", constraints.STEP), ("half", DIRECT_STEP)):
+        item = constraints.case("hold", edge, header.ramp(x, constraints.CLOCK_EDGES[cell.edge]),
+                                header.ramp(y, edge), probe, cell.sense("D", held), step)
+        item.update(index_1=x, index_2=y)
         text = constraints.render(cell, corner, header, probe, "D", runner.RELTOL, [item],
-                                  constraints.RESOLUTION, cell.held("D"))
-        found[share] = simulate(text, f"step_{share}_{cell_name}_D_{corner}").one("constraint")["hi"]
-    moved = abs(found[1] - found[2])
-    print(f"\nhold rise at {x:g}, {y:g}: {found[1] * 1e12:.3f} ps at the cap, {found[2] * 1e12:.3f} ps at half of it")
+                                  constraints.RESOLUTION, held, step)
+        found[name] = simulate(text, f"step_{name}_{cell_name}_D_{corner}").one("constraint")["hi"]
+    moved = abs(found["own"] - found["half"])
+    print(f"\nhold {edge} at {x:g}, {y:g}: {found['own'] * 1e12:.3f} ps at the characterisation's step, "
+          f"{found['half'] * 1e12:.3f} ps at the direct runs' step")
     assert moved <= constraints.RESOLUTION, f"halving the step moved the hold by {moved * 1e12:.3f} ps"
 
 

@@ -4,6 +4,7 @@
 # =============================================================================
 
 import math
+from dataclasses import dataclass
 
 from stasync.characterise import decks
 from stasync.characterise.ngspice import SimulationError, simulate
@@ -21,7 +22,6 @@ STORE_HIGH  = 3          # ... high (low for a latch) for this many probe delays
 MARGIN      = 0.2e-9
 REFERENCE   = 2          # setup reference data edge, in bracket ends ahead of the clock
 RETURN      = 1e-9       # data return edge, after the run and the latest data edge
-RUN_STEPS   = 800        # largest time step, as a share of the run; at least 1 ps
 BOUND_PCT   = 5.0        # between grid points: 5% of the direct value or 2 ps
 BOUND_PS    = 2.0
 EDGE_WIDEN  = 4.0        # edge bracket about the lookup, in bounds; its values become grid points
@@ -29,12 +29,6 @@ ROUNDS      = 4          # rounds of index points added between grid points
 
 KINDS = ("setup", "hold")
 EDGES = ("rise", "fall")
-
-# Cap the time step at a share of the run: a fixed 2 ps cap took about six
-# times as long a case on hd dfxtp_1's grid. The share moves a boundary,
-# 0.24 ps at hd dfxtp_1's fastest hold (4.54 ps against 2 ps) and 0.52 ps at
-# the latch's setup between grid points (17.3 ps against 2 ps), where 2 ps
-# and 1 ps agree within 0.01 ps. signoff/pending lists that miss.
 
 # Fail a latch's hold when Q moves from the captured level by more than this
 # share of the supply after the gate falls. A closed latch's Q should not
@@ -46,11 +40,31 @@ EDGE_LEVELS = {"rise": 1, "fall": 0}
 CLOCK_EDGES = {"rising": "rise", "falling": "fall"}     # capture edge, as a ramp's edge
 
 
-def case(kind, edge, clock_ramp, data_ramp, probe, sense=1):
+# -----------------------------------------------------------------------------
+# Time step
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Step:
+    """Time-step control of a constraint run: integration method, ngspice tolerances and cap."""
+    method: str
+    trtol: float
+    chgtol: float
+    share: int           # largest step, as a share of the run; at least 1 ps
+
+    def tmax(self, stop):
+        return max(1e-12, stop / self.share)
+
+
+STEP = Step("gear", 7, 1e-14, 800)
+
+
+def case(kind, edge, clock_ramp, data_ramp, probe, sense=1, step=STEP):
     """Times of one bisection; the bracket ends are checked by the deck itself.
 
     edge is the data pin's own edge. sense is 1 where Q captures the pin's
-    level and -1 where it captures the opposite.
+    level and -1 where it captures the opposite. step caps the time step,
+    and the deck that runs the case must be rendered with the same step.
     """
     delay = max(probe.rise, probe.fall)
     high = clock_ramp / 2 + data_ramp + 2 * delay
@@ -69,7 +83,7 @@ def case(kind, edge, clock_ramp, data_ramp, probe, sense=1):
     item = {
         "kind": kind, "edge": edge, "clock_ramp": clock_ramp, "data_ramp": data_ramp,
         "width": width, "clock": clock, "stop": stop, "low": low, "high": high,
-        "tmax": max(1e-12, stop / RUN_STEPS), "bounded": False,
+        "tmax": step.tmax(stop), "bounded": False,
     }
     new = EDGE_LEVELS[edge]
     if kind == "setup":
@@ -360,10 +374,11 @@ def cases_for(cell, header, probe, points, sense=1):
     return items
 
 
-def render(cell, corner_name, header, probe, pin, reltol, items, resolution, held=None):
+def render(cell, corner_name, header, probe, pin, reltol, items, resolution, held=None, step=STEP):
     return decks.render(
         "constraint.sp",
         cell=cell.name, pin=pin, netlist=cell.netlist, reltol=decks.spice(reltol),
+        method=step.method, trtol=decks.spice(step.trtol), chgtol=decks.spice(step.chgtol),
         instance=cell.driven(pin, held),
         load=reference(cell, header).load,
         input_fraction=header.thresholds["input_threshold_pct_rise"] / 100,
