@@ -167,12 +167,12 @@ def test_flip_flop_deck_carries_no_latch_text(hd):
 
 # The deck keys the ngspice cache, so a change to its text runs every case
 # again. These digests are those of the decks as rendered with the grid
-# points alone, the time step capped at 1/800 of the run, the 0.1 ps
-# resolution, the bounded mode and behavioural data ramps, with the latch's
-# netlist read from tests/fixtures, since CI extracts only the cells of its
-# configurations.
-FLIP_FLOP_DECK = "1a3daf5080a830dd335727a3a39daa5b5da0614e0b663b0857e2f1dae5a80060"
-LATCH_DECK     = "1e721ebfe37bbb27c24554dc40452f7fc29df14c96f84ff94cc5d1adacd93518"
+# points alone, the trapezoidal rule at trtol 7 and chgtol 1e-17 with the
+# step capped at 1/200 of the run, the 0.1 ps resolution, the bounded mode
+# and behavioural data ramps, with the latch's netlist read from
+# tests/fixtures, since CI extracts only the cells of its configurations.
+FLIP_FLOP_DECK = "2a5bc211576ad443259bb152a517f5b332fe52641c1186db6e5cb3ba931f0ec0"
+LATCH_DECK     = "8ec7ad52c59b2add3e9371d2a8b1dace7dbcddb51b1fbe00d29ae6670e05442c"
 
 
 def test_flip_flop_deck_renders_as_before(hd):

@@ -190,13 +190,13 @@ def test_scan_enable_deck_needs_its_table_named(hd):
 
 
 # These digests are those of the scan cell's decks as rendered with the grid
-# points alone, the time step capped at 1/800 of the run, the 0.1 ps
-# resolution, the bounded mode and behavioural data ramps. SCE's is that of
-# its first table.
+# points alone, the trapezoidal rule at trtol 7 and chgtol 1e-17 with the
+# step capped at 1/200 of the run, the 0.1 ps resolution, the bounded mode
+# and behavioural data ramps. SCE's is that of its first table.
 SINGLE_DECKS = {
-    "D":   "222d42122ea5b89b5f6902d4ee9e05fb1df873f892cb15c8cf9d9c32c09ab3b7",
-    "SCD": "975780a3d9c4e8fe104d0df8bb324b103fbcb557e83458f9c6887080ad573c26",
-    "SCE": "26b2fb38069051b94102a2e8dd28507121076ecae522c838b2db056200968d79",
+    "D":   "5dab8b8f8bae3691a1ba4e328c9956203b1d4f4305b09aed7aed265b62c42acb",
+    "SCD": "1545ebede62cd312f5410643c4c1f8b5904fe7d9b6d36aa0903910b10665075e",
+    "SCE": "9867c15ea95074d35f4804d01c1e51561772abf79bd7c487b40b0102215768c4",
 }
 
 

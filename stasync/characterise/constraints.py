@@ -43,6 +43,14 @@ CLOCK_EDGES = {"rising": "rise", "falling": "fall"}     # capture edge, as a ram
 # -----------------------------------------------------------------------------
 # Time step
 # -----------------------------------------------------------------------------
+# ngspice bounds each step by the truncation error of every capacitor's
+# charge, held to reltol times the charge or to chgtol, whichever is
+# larger. Its default chgtol of 1e-14 C exceeds the charge on any node of
+# these cells, so no error bound holds and the cap alone sets the step,
+# which moves a boundary by up to 4 ps at slow slews. A chgtol of 1e-17 C
+# holds the error to each node's own charge. The trapezoidal rule then
+# takes the fewest steps at that error, and the cap only spans the quiet
+# stretches of the run.
 
 @dataclass(frozen=True)
 class Step:
@@ -56,7 +64,7 @@ class Step:
         return max(1e-12, stop / self.share)
 
 
-STEP = Step("gear", 7, 1e-14, 800)
+STEP = Step("trap", 7, 1e-17, 200)
 
 
 def case(kind, edge, clock_ramp, data_ramp, probe, sense=1, step=STEP):
