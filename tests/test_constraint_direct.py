@@ -210,9 +210,9 @@ def test_written_constraints_within_the_bound_of_direct_runs(directs, cell, corn
 # Hold at slow clock slews
 # -----------------------------------------------------------------------------
 # Falling data's hold between clock slews of 1.0 and 1.5 ns, about a data
-# slew of 0.255 ns, where a step of 1/800 of the run put the grid values
-# 0.7 to 1.7 ps early and the lookup's bend along the clock slew added to
-# that. The points lie between the grid points of the kit's index.
+# slew of 0.255 ns, where the boundary moves most with the time step and
+# the lookup bends along the clock slew. The points lie between the grid
+# points of the kit's index.
 
 SLOW_CLOCK_HOLD = {
     "sky130_fd_sc_hd__dfxtp_1":   [(1.1, 0.255), (1.25, 0.255), (1.4, 0.255), (1.2, 0.26725)],
@@ -253,7 +253,7 @@ def test_slow_clock_hold_within_the_bound_of_direct_runs(cell_name):
 # The direct runs' step, about half the characterisation's, must move a
 # boundary by no more than the bisection resolution. The points are hd
 # dfxtp_1's fastest hold and falling data's hold at a slow clock slew in
-# both kits, where the characterisation's step once moved it most.
+# both kits, where the boundary moves most with the step.
 
 STEP_POINTS = [
     ("sky130_fd_sc_hd__dfxtp_1",   "rise", 0.01, 0.01),

@@ -203,6 +203,54 @@ def test_return_edge_follows_every_run():
         assert data_times(item)[3] > item["stop"]
 
 
+# -----------------------------------------------------------------------------
+# Time step
+# -----------------------------------------------------------------------------
+# The cap is a share of the run and at least 1 ps. A case carries the cap of
+# the step it was made with, and the deck writes that step's method and
+# tolerances.
+
+STEP = constraints.Step("gear", 2, 3e-16, 200)
+
+
+@pytest.mark.parametrize("stop, cap", [
+    (199e-12, 1e-12),           # a share of 0.995 ps, just under the floor
+    (201e-12, 1.005e-12),       # just over it
+    (10e-9,   50e-12),
+])
+def test_step_cap_is_a_share_of_the_run_and_at_least_one_picosecond(stop, cap):
+    assert STEP.tmax(stop) == pytest.approx(cap, rel=1e-12, abs=0)
+
+
+def test_case_carries_the_cap_of_its_step():
+    own = constraints.case("hold", "rise", RAMP, RAMP, PROBE)
+    half = constraints.case("hold", "rise", RAMP, RAMP, PROBE, step=constraints.Step("trap", 1, 1e-17, 400))
+    assert own["stop"] == half["stop"]
+    assert own["tmax"] == constraints.STEP.tmax(own["stop"])
+    assert half["tmax"] == pytest.approx(own["tmax"] / 2, rel=1e-12, abs=0)
+
+
+def test_deck_writes_the_step_of_its_cases():
+    item = constraints.case("setup", "rise", RAMP, RAMP, PROBE, step=STEP)
+    header = kit.header("sky130_fd_sc_hd", "tt_025C_1v80")
+    text = constraints.render(synthetic_cell(), "tt_025C_1v80", header, PROBE, "D", 1e-5,
+                              [item], constraints.RESOLUTION, step=STEP)
+    assert ".option reltol=1e-05 trtol=2 chgtol=3e-16 method=gear\n" in text
+    assert f"  tran {decks.spice(item['tmax'])} {decks.spice(item['stop'])} 0 {decks.spice(item['tmax'])}\n" in text
+
+
+@pytest.mark.parametrize("fields", [
+    ("euler", 7, 1e-17, 200),
+    ("",      7, 1e-17, 200),
+    ("trap",  0, 1e-17, 200),
+    ("trap",  7, -1e-17, 200),
+    ("trap",  7, 1e-17, 0),
+], ids=["unknown_method", "no_method", "trtol_zero", "chgtol_negative", "share_zero"])
+def test_garbled_step_is_refused(fields):
+    with pytest.raises(ValueError):
+        constraints.Step(*fields)
+
+
 # the hd kit's largest data ramp at tt, beyond 2 x 100 ps + 1 ns
 @pytest.mark.ngspice
 def test_ngspice_reads_increasing_data_times(tmp_path):

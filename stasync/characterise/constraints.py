@@ -60,6 +60,12 @@ class Step:
     chgtol: float
     share: int           # largest step, as a share of the run; at least 1 ps
 
+    def __post_init__(self):
+        if self.method not in ("trap", "gear"):
+            raise ValueError(f"integration method {self.method!r} is neither trap nor gear")
+        if not (self.trtol > 0 and self.chgtol > 0 and self.share > 0):
+            raise ValueError(f"step {self} needs a positive trtol, chgtol and share")
+
     def tmax(self, stop):
         return max(1e-12, stop / self.share)
 
