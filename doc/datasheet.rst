@@ -122,8 +122,59 @@ is written, so a written value lies at most 0.1 ps on the tight side of the
 boundary that the deck finds. The data edges are behavioural ramps, which
 put no breakpoint at the moving edge, and the bisection reaches ngspice as
 an offset from the clock edge, so the six digits that ngspice substitutes
-into commands lose nothing. The time step is capped at 1/800 of the run, at
-least 1 ps.
+into commands lose nothing.
+
+ngspice holds the truncation error of every capacitor's charge to trtol
+times reltol times the larger of the charge and chgtol. The decks run the
+trapezoidal rule with reltol 1e-5, trtol 7 and chgtol 1e-17 C, below the
+charge on any node of these cells, so that the bound follows each node's
+own charge. The step is capped at 1/200 of the run, at least 1 ps, which
+only the quiet stretches reach. ngspice's default chgtol of 1e-14 C exceeds
+those charges, so its bound is loose and the cap sets most steps. At trtol
+7 and chgtol 1e-17 C the trapezoidal rule took 1346 time points in the hold
+run counted below, against 1725 for gear.
+
+The step's effect was measured by single cases of this deck, each bisected
+to 0.05 ps within 10 ps of the sample's written value, at 63 points of the
+three sample cells: both data edges of both kinds at the four corners and
+the middle of each table, and falling data's hold at a slow clock slew.
+Against gear at a fixed 1 ps cap, which a 0.5 ps cap moved by less than
+0.05 ps at the first slow-clock point, the table below gives the largest
+difference of each step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Points
+     - Largest difference (ps)
+     - Time points of one hold run
+   * - Gear, default chgtol 1e-14 C, cap 1/800 of the run
+     - 63
+     - 4.26
+     - 934
+   * - Trapezoidal, trtol 7, chgtol 1e-17 C, cap 1/200 (the decks)
+     - 63
+     - 0.08
+     - 1346
+   * - Gear, trtol 1, chgtol 1e-17 C, cap 1/800 (the direct check)
+     - 63
+     - 0.08
+     - 3486
+   * - Gear, default chgtol 1e-14 C, fixed 1 ps cap
+     - 63
+     - reference
+     - 9423
+
+Gear at the default chgtol with a cap of 1/800 of the run put hd dfxtp_1's
+falling-data hold at clock and data slews of 1.5 ns 4.26 ps early. The
+decks' step and the direct check's differed by at most 0.04 ps at the same
+points, and so did the direct check's and gear at trtol 0.5 and chgtol 1e-18
+C. At the centre of the latch's last kit interval both data edges of
+setup_falling lay within 0.04 ps of the 1 ps cap at the decks' step, and
+0.43 and 0.51 ps from it at the default chgtol with a cap of 1/800 of the
+run. The hold run counted is hd dfxtp_1's reference run at clock slew 1.25
+ns and data slew 0.255 ns with falling data.
 
 3.2.1 Index
 ^^^^^^^^^^^

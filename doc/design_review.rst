@@ -1118,7 +1118,8 @@ Q, which judges ranks below t_min as well.
 A check of the committed sample against direct bisections found setup and
 hold values past the specification's bound (K1). Reviews of the repaired
 decks, by stubbed runs that stand in a smooth function for ngspice, found
-the cases K2 to K8. Each finding and its cover are below.
+the cases K2 to K8, and a check of the committed sample at slow clock slews
+found K9. Each finding and its cover are below.
 
 .. list-table::
    :header-rows: 1
@@ -1134,7 +1135,7 @@ the cases K2 to K8. Each finding and its cover are below.
        missed the 2 ps bound against direct runs.
      - high
      - A 0.1 ps bisection, and index points where the lookup between grid
-       points misses. The step stays pending.
+       points misses. The step is K9's.
      - ``tests/test_constraint_direct.py``.
    * - K2
      - A boundary bent with opposite signs along the two slews passes at
@@ -1167,7 +1168,7 @@ the cases K2 to K8. Each finding and its cover are below.
        characterisation had judged, with the same deck and step.
      - medium
      - The direct check judges quarter points, which the method never
-       judges. The step stays pending.
+       judges, at about half the step (K9).
      - ``tests/test_constraint_direct.py`` and
        ``stasync:proof:constraint_direct``.
    * - K6
@@ -1194,3 +1195,9 @@ the cases K2 to K8. Each finding and its cover are below.
      - low
      - Not fixed.
      - The review's count only.
+   * - K9
+     - ngspice's default chgtol left the step to a cap of 1/800 of the run.
+       Holds at slow clock slews missed by up to 2.92 ps.
+     - high
+     - chgtol 1e-17 C, the trapezoidal rule.
+     - Step-halving and slow-clock hold tests.

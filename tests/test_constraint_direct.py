@@ -28,15 +28,14 @@ from stasync.project import build, liberty_path, library_of
 # end pass. The bound is the specification's, 5% of the direct value or
 # 2 ps.
 #
-# The direct runs take a finer step than the characterisation, so that a
-# bias of its step does not move the written value and its judge alike.
-# Their trtol of 1 shortens every step that the error bound sets to about
-# half, since the truncation error of the trapezoidal rule grows as the
-# cube of the step, and their cap is half the characterisation's.
+# The direct runs take the gear rule at trtol 1 against the
+# characterisation's trapezoidal rule at trtol 7, so that neither a bias of
+# its step nor a ringing of its rule moves the written value and its judge
+# alike.
 
 JUDGED      = 1.0                  # resolution over any bracket, so that the deck runs its ends alone
 QUARTERS    = (0.25, 0.75)         # along both slews at once
-DIRECT_STEP = constraints.Step("trap", 1, 1e-17, 400)
+DIRECT_STEP = constraints.Step("gear", 1, 1e-17, 800)
 
 
 # -----------------------------------------------------------------------------
@@ -212,7 +211,7 @@ def test_written_constraints_within_the_bound_of_direct_runs(directs, cell, corn
 # Falling data's hold between clock slews of 1.0 and 1.5 ns, about a data
 # slew of 0.255 ns, where the boundary moves most with the time step and
 # the lookup bends along the clock slew. The points lie between the grid
-# points of the kit's index.
+# points of the kit's index, and the refined index may hold some of them.
 
 SLOW_CLOCK_HOLD = {
     "sky130_fd_sc_hd__dfxtp_1":   [(1.1, 0.255), (1.25, 0.255), (1.4, 0.255), (1.2, 0.26725)],
@@ -250,21 +249,25 @@ def test_slow_clock_hold_within_the_bound_of_direct_runs(cell_name):
 # -----------------------------------------------------------------------------
 # Time step
 # -----------------------------------------------------------------------------
-# The direct runs' step, about half the characterisation's, must move a
-# boundary by no more than the bisection resolution. The points are hd
-# dfxtp_1's fastest hold and falling data's hold at a slow clock slew in
-# both kits, where the boundary moves most with the step.
+# The direct runs' finer step of the other rule must move a boundary by no
+# more than the resolution. Both bisect the same bracket to a quarter of
+# it, so that the move is read in steps of at most 0.025 ps. The points are
+# hd dfxtp_1's fastest hold, falling data's hold at a slow clock slew in
+# both kits and the latch's setup at the centre of its last kit interval,
+# where the boundary moves most with the step.
 
 STEP_POINTS = [
-    ("sky130_fd_sc_hd__dfxtp_1",   "rise", 0.01, 0.01),
-    ("sky130_fd_sc_hd__dfxtp_1",   "fall", 1.25, 0.255),
-    ("sky130_fd_sc_hdll__dfrtp_1", "fall", 1.25, 0.255),
+    ("sky130_fd_sc_hd__dfxtp_1",   "hold",  "rise", 0.01, 0.01),
+    ("sky130_fd_sc_hd__dfxtp_1",   "hold",  "fall", 1.25, 0.255),
+    ("sky130_fd_sc_hdll__dfrtp_1", "hold",  "fall", 1.25, 0.255),
+    ("sky130_fd_sc_hd__dlxtp_1",   "setup", "rise", 1.0,  1.0),
+    ("sky130_fd_sc_hd__dlxtp_1",   "setup", "fall", 1.0,  1.0),
 ]
 
 
 @pytest.mark.built
-@pytest.mark.parametrize("cell_name, edge, x, y", STEP_POINTS)
-def test_halving_the_step_moves_the_hold_by_no_more_than_the_resolution(cell_name, edge, x, y):
+@pytest.mark.parametrize("cell_name, kind, edge, x, y", STEP_POINTS)
+def test_a_finer_step_moves_the_boundary_by_no_more_than_the_resolution(cell_name, kind, edge, x, y):
     corner = SAMPLE_CORNERS[0]
     work = runner.Work(cell_name, corner)
     work.run_probe()
@@ -272,17 +275,17 @@ def test_halving_the_step_moves_the_hold_by_no_more_than_the_resolution(cell_nam
     held = cell.held("D")
 
     found = {}
-    for name, step in (("own", constraints.STEP), ("half", DIRECT_STEP)):
-        item = constraints.case("hold", edge, header.ramp(x, constraints.CLOCK_EDGES[cell.edge]),
+    for name, step in (("own", constraints.STEP), ("finer", DIRECT_STEP)):
+        item = constraints.case(kind, edge, header.ramp(x, constraints.CLOCK_EDGES[cell.edge]),
                                 header.ramp(y, edge), probe, cell.sense("D", held), step)
         item.update(index_1=x, index_2=y)
         text = constraints.render(cell, corner, header, probe, "D", runner.RELTOL, [item],
-                                  constraints.RESOLUTION, held, step)
-        found[name] = simulate(text, f"step_{name}_{cell_name}_D_{corner}").one("constraint")["hi"]
-    moved = abs(found["own"] - found["half"])
-    print(f"\nhold {edge} at {x:g}, {y:g}: {found['own'] * 1e12:.3f} ps at the characterisation's step, "
-          f"{found['half'] * 1e12:.3f} ps at the direct runs' step")
-    assert moved <= constraints.RESOLUTION, f"halving the step moved the hold by {moved * 1e12:.3f} ps"
+                                  constraints.RESOLUTION / 4, held, step)
+        found[name] = simulate(text, f"step_{name}_{kind}_{edge}_{cell_name}_D_{corner}").one("constraint")["hi"]
+    moved = abs(found["own"] - found["finer"])
+    print(f"\n{kind} {edge} at {x:g}, {y:g}: {found['own'] * 1e12:.3f} ps at the characterisation's step, "
+          f"{found['finer'] * 1e12:.3f} ps at the direct runs' step")
+    assert moved <= constraints.RESOLUTION, f"the finer step moved the {kind} by {moved * 1e12:.3f} ps"
 
 
 # -----------------------------------------------------------------------------

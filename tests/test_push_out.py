@@ -208,18 +208,18 @@ def test_return_edge_follows_every_run():
 # -----------------------------------------------------------------------------
 # The cap is a share of the run and at least 1 ps. A case carries the cap of
 # the step it was made with, and the deck writes that step's method and
-# tolerances.
+# tolerances and refuses a case made at another step.
 
-STEP = constraints.Step("gear", 2, 3e-16, 200)
+STEP = constraints.Step("gear", 2, 3e-16, 300)
 
 
 @pytest.mark.parametrize("stop, cap", [
-    (199e-12, 1e-12),           # a share of 0.995 ps, just under the floor
-    (201e-12, 1.005e-12),       # just over it
-    (10e-9,   50e-12),
+    (299e-12, 1e-12),           # a share of 0.997 ps, just under the floor
+    (301e-12, 1.00333e-12),     # just over it
+    (15e-9,   50e-12),
 ])
 def test_step_cap_is_a_share_of_the_run_and_at_least_one_picosecond(stop, cap):
-    assert STEP.tmax(stop) == pytest.approx(cap, rel=1e-12, abs=0)
+    assert STEP.tmax(stop) == pytest.approx(cap, rel=1e-5, abs=0)
 
 
 def test_case_carries_the_cap_of_its_step():
@@ -237,6 +237,18 @@ def test_deck_writes_the_step_of_its_cases():
                               [item], constraints.RESOLUTION, step=STEP)
     assert ".option reltol=1e-05 trtol=2 chgtol=3e-16 method=gear\n" in text
     assert f"  tran {decks.spice(item['tmax'])} {decks.spice(item['stop'])} 0 {decks.spice(item['tmax'])}\n" in text
+    assert item["tmax"] == pytest.approx(item["stop"] / 300, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("made, rendered", [(STEP, constraints.STEP), (constraints.STEP, STEP)],
+                         ids=["case_at_test_step", "case_at_own_step"])
+def test_deck_refuses_a_case_made_at_another_step(made, rendered):
+    items = [constraints.case("setup", "rise", RAMP, RAMP, PROBE, step=rendered),
+             constraints.case("setup", "fall", RAMP, RAMP, PROBE, step=made)]
+    header = kit.header("sky130_fd_sc_hd", "tt_025C_1v80")
+    with pytest.raises(ValueError, match="1 of 2 cases were made at another step"):
+        constraints.render(synthetic_cell(), "tt_025C_1v80", header, PROBE, "D", 1e-5,
+                           items, constraints.RESOLUTION, step=rendered)
 
 
 @pytest.mark.parametrize("fields", [

@@ -43,14 +43,13 @@ CLOCK_EDGES = {"rising": "rise", "falling": "fall"}     # capture edge, as a ram
 # -----------------------------------------------------------------------------
 # Time step
 # -----------------------------------------------------------------------------
-# ngspice bounds each step by the truncation error of every capacitor's
-# charge, held to reltol times the charge or to chgtol, whichever is
-# larger. Its default chgtol of 1e-14 C exceeds the charge on any node of
-# these cells, so no error bound holds and the cap alone sets the step,
-# which moves a boundary by up to 4 ps at slow slews. A chgtol of 1e-17 C
-# holds the error to each node's own charge. The trapezoidal rule then
-# takes the fewest steps at that error, and the cap only spans the quiet
-# stretches of the run.
+# ngspice holds the truncation error of every capacitor's charge to trtol
+# times reltol times the larger of the charge and chgtol. Its default chgtol
+# of 1e-14 C exceeds the charge on any node of these cells, so that bound is
+# loose and the cap sets most steps, which moves a boundary by up to 4 ps at
+# slow slews. At 1e-17 C the bound follows each node's own charge. The
+# trapezoidal rule then takes fewer steps than gear at the same trtol, and
+# the cap only spans the quiet stretches of the run.
 
 @dataclass(frozen=True)
 class Step:
@@ -97,7 +96,7 @@ def case(kind, edge, clock_ramp, data_ramp, probe, sense=1, step=STEP):
     item = {
         "kind": kind, "edge": edge, "clock_ramp": clock_ramp, "data_ramp": data_ramp,
         "width": width, "clock": clock, "stop": stop, "low": low, "high": high,
-        "tmax": step.tmax(stop), "bounded": False,
+        "tmax": step.tmax(stop), "step": step, "bounded": False,
     }
     new = EDGE_LEVELS[edge]
     if kind == "setup":
@@ -389,6 +388,9 @@ def cases_for(cell, header, probe, points, sense=1):
 
 
 def render(cell, corner_name, header, probe, pin, reltol, items, resolution, held=None, step=STEP):
+    mixed = [item for item in items if item.get("step") != step]
+    if mixed:
+        raise ValueError(f"{len(mixed)} of {len(items)} cases were made at another step than the deck's {step}")
     return decks.render(
         "constraint.sp",
         cell=cell.name, pin=pin, netlist=cell.netlist, reltol=decks.spice(reltol),
