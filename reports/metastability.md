@@ -11,14 +11,14 @@ first, so a rerun of the same decks reproduces its figures.
 
 | Cell | Corner | Baseline | Convergence rerun | Window searches | Repeats | Hold |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | tt_025C_1v80 | 41cd2b8bffad 81fedb68ce1d | fb435858fb99 039689ef1661 | e9cba2e513c5 378d50bb1434 | c933d74a8512 90d2ee85c039 | 1e444a4b51bf 152f16e4520b |
-| sky130_fd_sc_hd__dfrtp_4 | tt_025C_1v80 | 5c620bf125c7 21375ab27f41 | e22ce8e1ea00 b3b9e567e5ec | 9dc9a8f35ee4 34c4e79ae951 | d00518ffc637 5b5f02440fe9 | 9cda0c8fda1b 003c1b3dd4d8 |
-| sky130_fd_sc_hd__dfxtp_1 | tt_025C_1v80 | 0b0a450f20bc 24875cdf6dbe | 473d94452a6d b3f916b8fdc5 | e70155122916 80b700a8b6c8 | ead612591b07 aa25d3b2bd93 | 75d945f32747 d8165e96ebb3 |
-| sky130_fd_sc_hd__dlxtp_1 | tt_025C_1v80 | 963e06c13d7c 1e4434de92fd | 693bff193508 b79f872c0b2c | e2c8ce10ea03 a99421b0b8cb | 546deab36e96 86d8eb2b402d | none, no slave |
+| sky130_fd_sc_hd__dfrtp_1 | tt_025C_1v80 | 41cd2b8bffad 81fedb68ce1d | fb435858fb99 039689ef1661 | f640e5e30f68 ad5d69bfe44f | a5814bbb29a9 100b7ae2aab9 | 1e444a4b51bf 152f16e4520b |
+| sky130_fd_sc_hd__dfrtp_4 | tt_025C_1v80 | 5c620bf125c7 21375ab27f41 | e22ce8e1ea00 b3b9e567e5ec | dbb6676a7489 d9674964e423 | 04c6cabb62f5 67da725bbf2c | 9cda0c8fda1b 003c1b3dd4d8 |
+| sky130_fd_sc_hd__dfxtp_1 | tt_025C_1v80 | 0b0a450f20bc 24875cdf6dbe | 473d94452a6d b3f916b8fdc5 | 4c309b0a7b9f 65082733b4d3 | daf5d9797275 b14ea947fb88 | 75d945f32747 d8165e96ebb3 |
+| sky130_fd_sc_hd__dlxtp_1 | tt_025C_1v80 | 963e06c13d7c 1e4434de92fd | 693bff193508 b79f872c0b2c | 2cac43d1b442 e371ccd855f8 | 77126061ef22 3b7207db3080 | none, no slave |
 | sky130_fd_sc_hd__sdfrtp_1 | tt_025C_1v80 | e567721bc65e d2ec441f1e9a | b72c1f265f10 7b40dd05c152 | 738e9fb55c65 38c5fc164624 | 296340fdb29e 27be00b5d64b | 9d98cf691a68 103ba285fd62 |
-| sky130_fd_sc_hdll__dfrtp_1 | tt_025C_1v80 | 4d12552c85bc 1f88bd6faedc | 3ec197476bb8 efee6eb40d5a | 01049dade9fb 8e9123e8b2be | 48ffbc67a125 b97517ada59d | 13bc89e90b7c 2f0e8a83eaa7 |
-| sky130_fd_sc_hdll__dfrtp_4 | tt_025C_1v80 | 3634367f94ce bb1ae82a1137 | 20a41fea3f79 f052cbbec8e9 | a790db3f5d02 1ca82eaa3547 | dc32d985a931 93a43510e0f7 | d07a13fb69c1 fc6e4cf7ccb3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | tt_025C_1v80 | c93cad19d92a 9456d6b58e9f | 6bf260906768 790f94613c9b | 788558c22785 afaa61e63e50 | 5d0c7aa984b7 3b5cefaa0801 | e4781496576f 36d61f15078b |
+| sky130_fd_sc_hdll__dfrtp_1 | tt_025C_1v80 | 4d12552c85bc 1f88bd6faedc | 3ec197476bb8 efee6eb40d5a | 82900023052f 48bab57e84f2 | 2735ad822ce8 51ff077ef51c | 13bc89e90b7c 2f0e8a83eaa7 |
+| sky130_fd_sc_hdll__dfrtp_4 | tt_025C_1v80 | 3634367f94ce bb1ae82a1137 | 20a41fea3f79 f052cbbec8e9 | 59f4a67803c0 0a19168b0119 | 202259985606 916e36bba7f0 | d07a13fb69c1 fc6e4cf7ccb3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | tt_025C_1v80 | c93cad19d92a 9456d6b58e9f | 6bf260906768 790f94613c9b | 7702b14854e0 97c422da197e | 11a4fb3da577 b59879ab1866 | e4781496576f 36d61f15078b |
 
 ## 2. Results
 
@@ -72,7 +72,7 @@ balance point.
 | sky130_fd_sc_hdll__dfrtp_4 | 97.76 | 5.799 | 433.2 | fall_capture | 1368.6 | 1497.1 | rise_capture | 1.00e-18 | 8.00e-19 | rise_capture -0.500 (at bound), rise_other -0.500 (at bound), fall_capture +0.500 (at bound), fall_other +0.500 (at bound) |
 | sky130_fd_sc_hd__sdfrtp_1 | 77.15 | 9.801 | 387.7 | fall_capture | 1080.2 | 1121.9 | rise_capture | 1.00e-18 | 8.00e-19 | rise_capture -0.500 (at bound), rise_other -0.500 (at bound), fall_capture +0.500 (at bound), fall_other +0.500 (at bound) |
 | sky130_fd_sc_hdll__sdfrtp_1 | 96.07 | 10.953 | 480.5 | fall_capture | 1345.0 | 1533.6 | rise_capture | 1.00e-18 | 1.00e-18 | rise_capture -0.500 (at bound), rise_other -0.500 (at bound), fall_capture +0.500 (at bound), fall_other +0.500 (at bound) |
-| sky130_fd_sc_hd__dlxtp_1 | 61.90 | 3.968 | 543.4 | fall_other | 742.8 | 772.6 | rise_capture | 1.00e-18 | 1.00e-18 | rise_capture +0.500 (at bound), rise_other +0.500 (at bound), fall_capture +0.310, fall_other -0.500 (at bound) |
+| sky130_fd_sc_hd__dlxtp_1 | 61.90 | 3.968 | 543.4 | fall_other | 742.8 | 772.6 | rise_capture | 1.00e-18 | 1.00e-18 | rise_capture +0.500 (at bound), rise_other +0.500 (at bound), fall_capture +0.311, fall_other -0.500 (at bound) |
 
 ### 3.2 Direct check
 
@@ -391,7 +391,7 @@ rerun_ are those of the convergence rerun's own fit.
 | sky130_fd_sc_hd__dlxtp_1 | convergence_t0 | 0.370 ps | 0.500 ps | pass | worst at fall_other delta 9.950e-19 s; T0 moved 0.20% |
 | sky130_fd_sc_hd__dlxtp_1 | rerun_held_out | 1.273 ps | 58.308 ps | pass | worst at rise_other delta 1.005e-18 s, 0.02 of its allowance |
 | sky130_fd_sc_hd__dlxtp_1 | rerun_clock_to_q | 21.230 ps | 36.056 ps | pass | worst at fall_other delta 3.162e-16 s, 0.59 of its allowance |
-| sky130_fd_sc_hd__dlxtp_1 | rerun_deep_slope | 0.409 % | 2.000 % | pass | fall_capture slope 61.62 ps |
+| sky130_fd_sc_hd__dlxtp_1 | rerun_deep_slope | 0.411 % | 2.000 % | pass | fall_capture slope 61.62 ps |
 | sky130_fd_sc_hd__dlxtp_1 | rerun_kick | 0.221 % | 15.000 % | pass | kick tau 61.74 ps |
 | sky130_fd_sc_hd__dlxtp_1 | rerun_tau_bound | 61.877 ps | 200.000 ps | pass | group tt: 10 ps to 200 ps |
 | sky130_fd_sc_hd__dlxtp_1 | window | 0.820 ps | 21.454 ps | pass | worst at t 742.8 ps, error +0.820 ps, 0.04 of its bound |
@@ -433,5 +433,5 @@ For every cell in the cell table signoff runs the configurations stasync_hd_cell
 
 | Library | Corner | Delays and slews (%) | Constraints (%) |
 |---|---|---|---|
-| sky130_fd_sc_hd | tt_025C_1v80 | 6.13 | 12.29 |
-| sky130_fd_sc_hdll | tt_025C_1v80 | 7.72 | 9.34 |
+| sky130_fd_sc_hd | tt_025C_1v80 | 6.13 | 12.13 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | 7.72 | 9.37 |
