@@ -204,7 +204,7 @@ missing after the last round is bisected in full. An arc that still misses
 is left out of the library with a comment that names its worst miss, and
 stands in ``signoff/pending`` with its measured error.
 
-The run of ``make library`` at commit 9afd94a refined arcs of every cell
+The run of ``make library`` at commit 22acea9 refined arcs of every cell
 and left no arc out. The table below gives the sample's arcs. Index is the
 final index, index_1 by index_2. Checks counts the points between grid
 points on both data edges, every one of which passed. Bisected counts those
@@ -226,23 +226,23 @@ value against its bound.
      - 10 by 6
      - 298
      - 4
-     - -1.81 against 2.00
+     - -1.88 against 2.00
    * - hd dfxtp_1
      - hold_rising
      - 9 by 8
      - 366
      - 4
-     - +0.31 against 2.00
+     - +0.44 against 2.00
    * - hd dlxtp_1
      - setup_falling
-     - 9 by 8
-     - 366
-     - 0
-     -
+     - 9 by 9
+     - 416
+     - 4
+     - +1.12 against 2.16
    * - hd dlxtp_1
      - hold_falling
-     - 10 by 9
-     - 466
+     - 8 by 9
+     - 366
      - 0
      -
    * - hdll dfrtp_1
@@ -250,53 +250,53 @@ value against its bound.
      - 9 by 6
      - 266
      - 4
-     - +1.44 against 2.00
+     - -1.00 against 2.00
    * - hdll dfrtp_1
      - hold_rising
-     - 8 by 6
-     - 234
+     - 9 by 6
+     - 266
      - 4
-     - -0.88 against 2.00
+     - +1.00 against 2.00
 
-The sample's constraint decks of that run took the transients and ngspice
-seconds below, one job per cell and kind, eight jobs at once. For 65 of its
-94 minutes of decks the run had six cores of the development host, while a
-clean-clone CI run, stopped before it ended, had the other two. The decks
-they replace, a 2 ps bisection on the kit's 3 by 3 index, took 242 s (hd
-dfxtp_1), 191 s (hd dlxtp_1) and 282 s (hdll dfrtp_1) for both kinds, six
-runs at once on the same host.
+The sample's constraint decks took the transients and seconds below, one
+job per cell and kind, beside the decks that they replace, gear at the
+default chgtol with a cap of 1/800 of the run (commit e8d6e64). Each pair ran
+side by side on the development host. hd dfxtp_1's new jobs ran in the
+clean-clone run of ``.ci/run`` at commit 22acea9 on two cores while its old
+jobs ran on two others, and ``make library`` held the last four. The other
+two cells' old and new jobs, eight in all, ran at once on six cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - setup transients
-     - setup (s)
-     - hold transients
-     - hold (s)
-     - Both against the 2 ps decks
+     - Transients, setup and hold
+     - Transients replaced
+     - Both jobs (s)
+     - Both jobs replaced (s)
+     - Ratio
    * - hd dfxtp_1
-     - 3062
-     - 1586
-     - 3593
-     - 1899
-     - 14.4 times
+     - 3061 and 3592
+     - 3062 and 3593
+     - 2512
+     - 2118
+     - 1.19
    * - hd dlxtp_1
-     - 3479
-     - 1385
-     - 4339
-     - 1632
-     - 15.8 times
+     - 3999 and 3482
+     - 3479 and 4339
+     - 2059
+     - 1742
+     - 1.18
    * - hdll dfrtp_1
-     - 2710
-     - 1591
-     - 2380
-     - 1417
-     - 10.7 times
+     - 2709 and 2689
+     - 2710 and 2380
+     - 2399
+     - 1805
+     - 1.33
 
-In the clean-clone run of ``.ci/run`` at commit 798dfd6 on two otherwise
-idle cores of the same host, the same jobs took 1377 and 1509 s (hd dfxtp_1), 1046 and 1453 s (hd dlxtp_1) and 1296
-and 1099 s (hdll dfrtp_1), 7780 s in all, 10.9 times the 2 ps decks.
+In the clean-clone run at commit 22acea9 the six jobs took 1122 and 1391 s
+(hd dfxtp_1), 969 and 929 s (hd dlxtp_1) and 1051 and 1094 s (hdll
+dfrtp_1), 6556 s in all.
 
 3.2.2 Checks
 ^^^^^^^^^^^^
@@ -309,27 +309,33 @@ every written value of the sample again, read back from the Liberty file,
 at every grid point, at the centre of the last interval of both axes, and at
 the quarter points of the first and last intervals, a quarter and three
 quarters along both slews. The characterisation judges centres and edge
-midpoints alone, so the quarter points are new to the method. Each point runs the two ends of the bracket
-of direct values whose bound holds the written value, as the
-characterisation's judging cases do.
+midpoints alone, so the quarter points are new to the method. Each point
+runs the two ends of the bracket of direct values whose bound holds the
+written value, as the characterisation's judging cases do. The direct runs
+take gear at trtol 1 and chgtol 1e-17 C with a cap of 1/800 of the run,
+another rule at a finer step than the decks', so that neither a bias of the
+decks' step nor a ringing of their rule moves the written value and its
+judge alike.
 
-The built tests on the sample libraries of that run, before the last
-centre joined the check, held all 888 points within their bound, 296 of hd
-dfxtp_1, 356 of hd dlxtp_1 and 236 of hdll dfrtp_1, 32 quarter points of
-each among them. The second simulation passed at each cell. The tests on the
-built models took 7.6 minutes on eight cores of the development host with
-nothing else running, 24.5 core-minutes. The check's own judging cases at
-the 12 last centres, run alone on the same libraries, held each within its
-bound.
+Two further tests judge the step. Falling data's hold of hd dfxtp_1 and
+hdll dfrtp_1 is judged like the direct check's points at four points each
+between clock slews of 1.1 and 1.4 ns about a data slew of 0.255 ns, where
+the boundary moves most with the step and the lookup bends along the clock
+slew. At hd dfxtp_1's fastest hold, at falling data's hold at clock slew
+1.25 ns and data slew 0.255 ns in both kits and at both data edges of the
+latch's setup at the centre of its last kit interval, the decks' step and
+the direct runs' step must agree within the 0.1 ps resolution, each
+bisected to 0.025 ps.
 
-The step cap moves a boundary by more than the resolution. Runs of this
-deck at one case each, bisected to 0.05 ps, put hd dfxtp_1's hold at its
-fastest slews 0.24 ps higher at the 4.54 ps cap than at a 2 ps cap, and the
-latch's setup_falling at the centre of its last kit interval 0.52 ps higher
-at the 17.3 ps cap, where 2 ps and 1 ps agreed within 0.01 ps at both. A
-fixed 2 ps cap took about six times as long a case on hd dfxtp_1's grid, so
-the miss stands in ``signoff/pending`` as ``stasync:constraint:step_cap``,
-and the test that halves the cap at the fastest hold is a listed miss.
+The built tests of commit 995f658 on the sample libraries of the run of
+``make library`` at commit 22acea9 held all 894 points of the direct check
+within their bound, 300 of hd dfxtp_1, 342 of hd dlxtp_1 and 252 of hdll
+dfrtp_1. The 8 slow-clock points lay within their bound as well, hd
+dfxtp_1's written 6.19 ps at clock slew 1.25 ns within its bracket of 4.19
+to 8.19 ps. The two steps agreed within 0.020 ps at the five step points.
+The second simulation passed at each cell. The tests on the built models
+took 10.4 minutes on six cores of the development host while a clean-clone
+run of ``.ci/run`` held the other two.
 
 3.3 Latch arcs
 ~~~~~~~~~~~~~~

@@ -1168,7 +1168,7 @@ found K9. Each finding and its cover are below.
        characterisation had judged, with the same deck and step.
      - medium
      - The direct check judges quarter points, which the method never
-       judges, at about half the step (K9).
+       judges, at a finer step of another rule (K9).
      - ``tests/test_constraint_direct.py`` and
        ``stasync:proof:constraint_direct``.
    * - K6
@@ -1196,8 +1196,9 @@ found K9. Each finding and its cover are below.
      - Not fixed.
      - The review's count only.
    * - K9
-     - ngspice's default chgtol left the step to a cap of 1/800 of the run.
-       Holds at slow clock slews missed by up to 2.92 ps.
+     - The default chgtol left the step to a cap of 1/800 of the run. hd
+       dfxtp_1's hold at clock slew 1.25 ns missed by 2.9 ps (commit
+       e8d6e64).
      - high
      - chgtol 1e-17 C, the trapezoidal rule.
-     - Step-halving and slow-clock hold tests.
+     - Step and slow-clock hold tests.
