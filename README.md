@@ -36,28 +36,31 @@ runs: the unit tests, the sample afresh, the tests on the built models and
     make sample
     make test
 
-From an empty cache, `make test` took 133 minutes in the clean-clone CI
-run of commit 798dfd6 on the development host, with an empty HOME, pinned to
-two cores and nothing else running, and ended green. Its steps took the
+From an empty cache, `make test` took 97 minutes in the clean-clone CI run
+of commit 995f658 on the development host, with an empty HOME, pinned to two
+cores while the other six ran other jobs for its first 40 minutes, and ended
+green with SIGNOFF PASS on all four configurations. Its steps took the
 minutes below.
 
 | Step | Minutes |
 |---|---|
-| packages | 0.9 |
-| unit tests | 1.0 |
-| extraction | 0.2 |
-| characterisation: probes | 0.6 |
-| characterisation: decks | 112.8 |
-| Liberty, window tables and report | 0.4 |
-| tests on the built models | 16.4 |
-| `signoff run` on the four configurations | 1.9 |
+| packages and extraction | 0.8 |
+| unit tests | 0.5 |
+| characterisation: probes | 0.3 |
+| characterisation: decks | 74.6 |
+| Liberty, window tables and report | 0.1 |
+| tests on the built models | 20.3 |
+| `signoff run` on the four configurations | 0.9 |
 
-That is over the 60 minutes that CI allows on this host. The sample's setup
-and hold decks took 7780 of the decks' core-seconds, against 715 for the
-2 ps decks that they replace (datasheet section 3.2.1). The CI host of the
-earlier landings ran the same steps 2.0 to 2.8 times as fast as this host,
-which puts this run at 48 to 67 minutes there, not measured. Decks that cost
-less stand in `signoff/pending`.
+That is over the 60 minutes that CI allows on this host. The CI host ran
+commit 61ddd7a, of the method before this step, in 2613 s, 3.05 times as
+fast as the earlier development host ran the same method's commit 798dfd6.
+This host ran hd dfxtp_1's constraint jobs of that method 1.36 times as
+fast as the earlier host, so the CI host is about 2.2 times as fast as this
+one, which puts this run near 43 minutes there, not measured. The sample's
+setup and hold decks took 5745 of the decks' core-seconds, 1.18 to 1.33
+times as long as the decks that they replace side by side on this host
+(datasheet section 3.2.1). Decks that cost less stand in `signoff/pending`.
 
 `.ci/run` installs the packages and calls `make test`.
 
