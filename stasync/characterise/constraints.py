@@ -76,8 +76,9 @@ def case(kind, edge, clock_ramp, data_ramp, probe, sense=1, step=STEP):
     """Times of one bisection; the bracket ends are checked by the deck itself.
 
     edge is the data pin's own edge. sense is 1 where Q captures the pin's
-    level and -1 where it captures the opposite. step caps the time step,
-    and the deck that runs the case must be rendered with the same step.
+    level and -1 where it captures the opposite. step is the time-step
+    control, which the deck that runs the case must share: render refuses
+    a case of another step.
     """
     delay = max(probe.rise, probe.fall)
     high = clock_ramp / 2 + data_ramp + 2 * delay
