@@ -102,15 +102,20 @@ def bracketed(cell, header, probe, pin, held, kind, edge, x, y, written):
     return item
 
 
+def probed(cell_name, corner):
+    """Cell, header and probe of a sample cell."""
+    work = runner.Work(cell_name, corner)
+    work.run_probe()
+    return work.cell, work.header, work.probe
+
+
 def direct_values(cell_name, corner):
     """Judging decks of every point of one cell, one a table and held set.
 
     A point takes the largest direct value over its pin's held sets, as the
     characterisation does, so it is judged on the sides of all of them.
     """
-    work = runner.Work(cell_name, corner)
-    work.run_probe()
-    cell, header, probe = work.cell, work.header, work.probe
+    cell, header, probe = probed(cell_name, corner)
     tables = written_tables(library_of(cell_name), corner, cell_name)
     assert tables, f"{cell_name}: no constraint table written"
 
@@ -122,8 +127,7 @@ def direct_values(cell_name, corner):
                      for x, y, written in points_of_table(*table)]
             for item in items:
                 item["pin"] = pin
-            text = constraints.render(cell, corner, header, probe, pin, runner.RELTOL, items, JUDGED, held,
-                                      DIRECT_STEP)
+            text = constraints.render(cell, corner, header, probe, pin, runner.RELTOL, items, JUDGED, held)
             jobs.append((items, text, constraints.run_label(cell, corner, pin, held, f"direct_{kind}_{edge}")))
     return cell, jobs
 
@@ -223,15 +227,13 @@ SLOW_CLOCK_HOLD = {
 @pytest.mark.parametrize("cell_name", sorted(SLOW_CLOCK_HOLD))
 def test_slow_clock_hold_within_the_bound_of_direct_runs(cell_name):
     corner = SAMPLE_CORNERS[0]
-    work = runner.Work(cell_name, corner)
-    work.run_probe()
-    cell, header, probe = work.cell, work.header, work.probe
+    cell, header, probe = probed(cell_name, corner)
     held = cell.held("D")
     index_1, index_2, rows = written_tables(library_of(cell_name), corner, cell_name)[("D", "hold", "fall")]
     items = [bracketed(cell, header, probe, "D", held, "hold", "fall", x, y,
                        constraints.bilinear(index_1, index_2, rows, x, y))
              for x, y in SLOW_CLOCK_HOLD[cell_name]]
-    text = constraints.render(cell, corner, header, probe, "D", runner.RELTOL, items, JUDGED, held, DIRECT_STEP)
+    text = constraints.render(cell, corner, header, probe, "D", runner.RELTOL, items, JUDGED, held)
 
     lines, misses = [], []
     for item, values in run_job((items, text, constraints.run_label(cell, corner, "D", held, "slow_clock_hold"))):
@@ -269,9 +271,7 @@ STEP_POINTS = [
 @pytest.mark.parametrize("cell_name, kind, edge, x, y", STEP_POINTS)
 def test_a_finer_step_moves_the_boundary_by_no_more_than_the_resolution(cell_name, kind, edge, x, y):
     corner = SAMPLE_CORNERS[0]
-    work = runner.Work(cell_name, corner)
-    work.run_probe()
-    cell, header, probe = work.cell, work.header, work.probe
+    cell, header, probe = probed(cell_name, corner)
     held = cell.held("D")
 
     found = {}
@@ -280,7 +280,7 @@ def test_a_finer_step_moves_the_boundary_by_no_more_than_the_resolution(cell_nam
                                 header.ramp(y, edge), probe, cell.sense("D", held), step)
         item.update(index_1=x, index_2=y)
         text = constraints.render(cell, corner, header, probe, "D", runner.RELTOL, [item],
-                                  constraints.RESOLUTION / 4, held, step)
+                                  constraints.RESOLUTION / 4, held)
         found[name] = simulate(text, f"step_{name}_{kind}_{edge}_{cell_name}_D_{corner}").one("constraint")["hi"]
     moved = abs(found["own"] - found["finer"])
     print(f"\n{kind} {edge} at {x:g}, {y:g}: {found['own'] * 1e12:.3f} ps at the characterisation's step, "

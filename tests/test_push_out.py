@@ -208,7 +208,7 @@ def test_return_edge_follows_every_run():
 # -----------------------------------------------------------------------------
 # The cap is a share of the run and at least 1 ps. A case carries the cap of
 # the step it was made with, and the deck writes that step's method and
-# tolerances and refuses a case made at another step.
+# tolerances. A deck refuses cases made at two steps or at none.
 
 STEP = constraints.Step("gear", 2, 3e-16, 300)
 
@@ -234,21 +234,29 @@ def test_deck_writes_the_step_of_its_cases():
     item = constraints.case("setup", "rise", RAMP, RAMP, PROBE, step=STEP)
     header = kit.header("sky130_fd_sc_hd", "tt_025C_1v80")
     text = constraints.render(synthetic_cell(), "tt_025C_1v80", header, PROBE, "D", 1e-5,
-                              [item], constraints.RESOLUTION, step=STEP)
+                              [item], constraints.RESOLUTION)
     assert ".option reltol=1e-05 trtol=2 chgtol=3e-16 method=gear\n" in text
     assert f"  tran {decks.spice(item['tmax'])} {decks.spice(item['stop'])} 0 {decks.spice(item['tmax'])}\n" in text
     assert item["tmax"] == pytest.approx(item["stop"] / 300, rel=1e-12, abs=0)
 
 
-@pytest.mark.parametrize("made, rendered", [(STEP, constraints.STEP), (constraints.STEP, STEP)],
-                         ids=["case_at_test_step", "case_at_own_step"])
-def test_deck_refuses_a_case_made_at_another_step(made, rendered):
-    items = [constraints.case("setup", "rise", RAMP, RAMP, PROBE, step=rendered),
-             constraints.case("setup", "fall", RAMP, RAMP, PROBE, step=made)]
+@pytest.mark.parametrize("first, second", [(STEP, constraints.STEP), (constraints.STEP, STEP)],
+                         ids=["test_step_first", "own_step_first"])
+def test_deck_refuses_cases_made_at_two_steps(first, second):
+    items = [constraints.case("setup", "rise", RAMP, RAMP, PROBE, step=first),
+             constraints.case("setup", "fall", RAMP, RAMP, PROBE, step=second)]
     header = kit.header("sky130_fd_sc_hd", "tt_025C_1v80")
-    with pytest.raises(ValueError, match="1 of 2 cases were made at another step"):
+    with pytest.raises(ValueError, match="not 2 steps over 2 cases"):
         constraints.render(synthetic_cell(), "tt_025C_1v80", header, PROBE, "D", 1e-5,
-                           items, constraints.RESOLUTION, step=rendered)
+                           items, constraints.RESOLUTION)
+
+
+@pytest.mark.parametrize("items", [[], [{"kind": "setup"}]], ids=["no_case", "case_without_step"])
+def test_deck_refuses_cases_without_a_step(items):
+    header = kit.header("sky130_fd_sc_hd", "tt_025C_1v80")
+    with pytest.raises(ValueError, match="a deck needs cases made at one step"):
+        constraints.render(synthetic_cell(), "tt_025C_1v80", header, PROBE, "D", 1e-5,
+                           items, constraints.RESOLUTION)
 
 
 @pytest.mark.parametrize("fields", [

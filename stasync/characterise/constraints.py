@@ -77,8 +77,7 @@ def case(kind, edge, clock_ramp, data_ramp, probe, sense=1, step=STEP):
 
     edge is the data pin's own edge. sense is 1 where Q captures the pin's
     level and -1 where it captures the opposite. step is the time-step
-    control, which the deck that runs the case must share: render refuses
-    a case of another step.
+    control, which the deck takes from its cases.
     """
     delay = max(probe.rise, probe.fall)
     high = clock_ramp / 2 + data_ramp + 2 * delay
@@ -388,10 +387,12 @@ def cases_for(cell, header, probe, points, sense=1):
     return items
 
 
-def render(cell, corner_name, header, probe, pin, reltol, items, resolution, held=None, step=STEP):
-    mixed = [item for item in items if item.get("step") != step]
-    if mixed:
-        raise ValueError(f"{len(mixed)} of {len(items)} cases were made at another step than the deck's {step}")
+def render(cell, corner_name, header, probe, pin, reltol, items, resolution, held=None):
+    """The deck of items, at the one time step that all of them were made with."""
+    steps = {item.get("step") for item in items}
+    if len(steps) != 1 or None in steps:
+        raise ValueError(f"a deck needs cases made at one step, not {len(steps)} steps over {len(items)} cases")
+    step = steps.pop()
     return decks.render(
         "constraint.sp",
         cell=cell.name, pin=pin, netlist=cell.netlist, reltol=decks.spice(reltol),
